@@ -1,0 +1,107 @@
+# ---------------------------------------------------------------------------
+# design.py: design file reader and input checks
+# ---------------------------------------------------------------------------
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from draftsizer import DesignError
+from draftsizer.kit import get_kit
+
+MAX_UNITS_A_STAGE = 20
+
+
+@dataclass(frozen=True)
+class CapArray:
+    unit_um: float
+    units: int
+
+
+@dataclass(frozen=True)
+class ResArray:
+    width_um: float
+    length_um: float
+    r2_units: int
+    r1a_units: int
+    r1b_units: int
+    dummies: int
+
+
+@dataclass(frozen=True)
+class Design:
+    path: str
+    kit: object
+    phases: int
+    cap: CapArray
+    res: ResArray
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise DesignError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where}: '{key}' must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise DesignError(f"{where}: '{key}' must be finite, not {value}")
+    return value
+
+
+def _count(table, key, where, least=1):
+    value = _number(table, key, where)
+    if value != int(value):
+        raise DesignError(f"{where}: '{key}' must be a whole number, not {value}")
+    if value < least:
+        raise DesignError(f"{where}: '{key}' must be at least {least}, not {value}")
+    return int(value)
+
+
+def load(path, kit_name=None):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+
+    kit = get_kit(kit_name or data.get("kit", ""))
+    phases = _count(data, "phases", path, least=3)
+    if phases % 2 == 0:
+        raise DesignError(f"{path}: 'phases' must be odd, not {phases} (an even ring latches)")
+
+    for section in ("cap", "res"):
+        if not isinstance(data.get(section), dict):
+            raise DesignError(f"{path}: section [{section}] is missing")
+
+    where = f"{path} [cap]"
+    cap = CapArray(unit_um=_number(data["cap"], "unit_um", where),
+                   units=_count(data["cap"], "units", where))
+    if cap.unit_um < kit.mim_min_um:
+        raise DesignError(f"{where}: unit_um {cap.unit_um} is below the {kit.name} "
+                          f"MiM minimum of {kit.mim_min_um} um")
+    if cap.units * phases % 2:
+        raise DesignError(f"{where}: {phases} x {cap.units} units cannot be placed "
+                          f"point-symmetric, use an even count a stage")
+
+    where = f"{path} [res]"
+    res = ResArray(width_um=_number(data["res"], "width_um", where),
+                   length_um=_number(data["res"], "length_um", where),
+                   r2_units=_count(data["res"], "r2_units", where),
+                   r1a_units=_count(data["res"], "r1a_units", where),
+                   r1b_units=_count(data["res"], "r1b_units", where),
+                   dummies=_count(data["res"], "dummies", where))
+    kit.xpoly(res.width_um)
+    if res.length_um < kit.xpoly_min_length_um:
+        raise DesignError(f"{where}: length_um {res.length_um} is below the {kit.name} "
+                          f"res_xhigh_po minimum of {kit.xpoly_min_length_um} um")
+    stage = res.r2_units + res.r1a_units + res.r1b_units
+    if stage > MAX_UNITS_A_STAGE:
+        raise DesignError(f"{where}: {stage} units a stage, at most {MAX_UNITS_A_STAGE}")
+    for key in ("r2_units", "r1a_units", "r1b_units"):
+        if getattr(res, key) % 2:
+            raise DesignError(f"{where}: '{key}' must be even, so that both ends of "
+                              f"the string lie on the top row of heads")
+
+    return Design(path=str(path), kit=kit, phases=phases, cap=cap, res=res)

@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# kit.py: process kits and their device data
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from draftsizer import DesignError
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    mim: str
+    mim_min_um: float
+    mim_area_ff_um2: float
+    mim_edge_um: float
+    xpoly_prefix: str
+    xpoly_widths: tuple
+    xpoly_min_length_um: float
+    xpoly_sheet_ohm: float
+    xpoly_head_ohm_um: float
+    xpoly_length_trim_um: float
+    xpoly_width_trim_um: float
+
+    def xpoly(self, width_um):
+        if width_um not in self.xpoly_widths:
+            raise DesignError(
+                f"{self.name} has no res_xhigh_po of width {width_um} um "
+                f"(widths: {', '.join(str(w) for w in self.xpoly_widths)})")
+        return f"{self.xpoly_prefix}_{str(width_um).replace('.', 'p')}"
+
+    def mim_ff(self, width_um, length_um):
+        return (self.mim_area_ff_um2 * (width_um + self.mim_edge_um)
+                * (length_um + self.mim_edge_um))
+
+    def xpoly_ohm(self, width_um, length_um):
+        # typical model equations of the kit's res_xhigh_po, width at or above 0.69 um
+        weff = width_um - self.xpoly_width_trim_um
+        head = self.xpoly_head_ohm_um / (weff + 1.41)
+        body = self.xpoly_sheet_ohm * (length_um - self.xpoly_length_trim_um) / weff
+        return 2 * head + body
+
+
+# ---------------------------------------------------------------------------
+# Kit table
+# ---------------------------------------------------------------------------
+KITS = {
+    "sky130A": Kit(
+        name                 = "sky130A",
+        mim                  = "sky130_fd_pr__cap_mim_m3_1",
+        mim_min_um           = 1.0,
+        mim_area_ff_um2      = 2.0,
+        mim_edge_um          = 0.15,
+        xpoly_prefix         = "sky130_fd_pr__res_xhigh_po",
+        xpoly_widths         = (0.69, 1.41, 2.85, 5.73),
+        xpoly_min_length_um  = 0.5,
+        xpoly_sheet_ohm      = 2000.0,
+        xpoly_head_ohm_um    = 188.2,
+        xpoly_length_trim_um = 0.0592,
+        xpoly_width_trim_um  = 0.056,
+    ),
+}
+
+
+def get_kit(name):
+    try:
+        return KITS[name]
+    except KeyError:
+        raise DesignError(f"unknown kit '{name}' (known: {', '.join(sorted(KITS))})") from None

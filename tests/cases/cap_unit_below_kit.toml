@@ -1,0 +1,15 @@
+# test case: a MiM unit just under the kit's 1 um minimum
+kit    = "sky130A"
+phases = 3
+
+[cap]
+unit_um = 0.995
+units   = 24
+
+[res]
+width_um  = 1.41
+length_um = 3.35
+r2_units  = 8
+r1a_units = 6
+r1b_units = 6
+dummies   = 2

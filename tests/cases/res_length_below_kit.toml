@@ -1,0 +1,15 @@
+# test case: a segment just under the kit's 0.5 um minimum length
+kit    = "sky130A"
+phases = 3
+
+[cap]
+unit_um = 12.0
+units   = 24
+
+[res]
+width_um  = 1.41
+length_um = 0.495
+r2_units  = 8
+r1a_units = 6
+r1b_units = 6
+dummies   = 2

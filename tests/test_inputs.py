@@ -1,0 +1,67 @@
+# ---------------------------------------------------------------------------
+# test_inputs.py: refused designs and repeatable builds
+# ---------------------------------------------------------------------------
+import filecmp
+
+import pytest
+
+from conftest import CASES, run_tool
+
+REFUSED = {
+    "cap_units_zero":       "'units' must be at least 1, not 0",
+    "cap_units_negative":   "'units' must be at least 1, not -2",
+    "cap_units_odd":        "point-symmetric",
+    "res_units_zero":       "'r2_units' must be at least 1, not 0",
+    "res_units_negative":   "'r2_units' must be at least 1, not -2",
+    "cap_unit_below_kit":   "unit_um 0.995 is below the sky130A MiM minimum of 1.0 um",
+    "res_length_below_kit": "length_um 0.495 is below the sky130A res_xhigh_po minimum of 0.5 um",
+    "res_width_not_in_kit": "no res_xhigh_po of width 1.0 um",
+    "res_units_over_stage": "22 units a stage, at most 20",
+    "nokit":                "unknown kit 'nokit'",
+    "garbled":              "garbled.toml",
+}
+
+
+@pytest.mark.parametrize("step", ["netlist", "layout"])
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_refused_design_leaves_nothing(case, step, tmp_path):
+    out = tmp_path / "out"
+    option = "--cells" if step == "netlist" else "--gds"
+    result = run_tool(step, "--design", str(CASES / f"{case}.toml"), option, str(out))
+    assert result.returncode == 1
+    assert REFUSED[case] in result.stderr
+    assert result.stderr.startswith("draftsizer: error:")
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_kit_option_nokit_fails(tmp_path):
+    result = run_tool("layout", "--kit", "nokit", "--gds", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "unknown kit 'nokit' (known: sky130A)" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_design_fails(tmp_path):
+    result = run_tool("netlist", "--design", str(tmp_path / "none.toml"), "--cells", str(tmp_path))
+    assert result.returncode == 1
+    assert "no such design file" in result.stderr
+
+
+def test_segment_at_kit_minimum_builds(tmp_path):
+    result = run_tool("layout", "--design", str(CASES / "res_length_at_kit.toml"), "--gds", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "mso3_res.gds").stat().st_size > 0
+
+
+def test_two_builds_are_identical(built, tmp_path):
+    for step in (("netlist", "--cells", str(tmp_path)), ("layout", "--gds", str(tmp_path))):
+        assert run_tool(*step).returncode == 0
+    names = ["mso3_cap.gds", "mso3_res.gds", "mso3_cap.spice", "mso3_res.spice"]
+    match, mismatch, errors = filecmp.cmpfiles(built, tmp_path, names, shallow=False)
+    assert sorted(match) == sorted(names), (mismatch, errors)
+
+
+def test_committed_schematics_are_current(built):
+    from conftest import ROOT
+    for name in ("mso3_cap.spice", "mso3_res.spice"):
+        assert (ROOT / "cells" / name).read_text() == (built / name).read_text()
