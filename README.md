@@ -1,0 +1,33 @@
+# draftsizer
+
+draftsizer sizes odd-phase sinusoidal oscillators built from VD-DIBA low-pass stages on the SKY130 PDK, after Electronically Tunable Voltage-Mode Multiphase Sinusoidal Oscillator with Low Output Impedance Nodes Employing VD-DIBAs (section 4). Its first block, mso3, is a three-phase 1 MHz oscillator at 1.8 V with an enable. Each stage is an OTA that charges a grounded MiM capacitor, followed by a unity differential buffer whose gain is set by R1 and R2, and three stages close the ring. The tool writes every cell's schematic and draws every layout with its own gdstk generators. So far the capacitor array mso3_cap and the resistor array mso3_res are drawn and clean in DRC, LVS and extraction. The OTA, the buffer, the amplitude loop, the bias and the whole block follow.
+
+## Set-up
+
+Two commands do all the work from the project's root, after `.ci/run` or `python3 -m venv .venv && .venv/bin/pip install -r requirements.txt` has made the virtual environment:
+
+```
+make          # schematics and layouts of mso3 into build/
+make test     # pytest
+```
+
+The package runs as `python -m draftsizer` from the root and is never installed, so a patched copy of the project runs its own code. `make cells` renews the committed schematics in cells/ after a change of the design file or the generators, and `make signoff` builds and runs every sign-off configuration.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine, which judges what the project has built (DRC, LVS, extraction, the specification and the planted faults). It is run as `signoff run signoff/mso3.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+signoff/pending lists, one row each, every figure of the specification that is not met yet and every cell, row and fault that is not built yet, with the reason. It starts as the locked list and only shrinks, except for rows whose reason starts with 'tool:'. A row is removed once nothing fails under it. CI prints the list at the end of every run.
+
+## Files
+
+The folders of the project are listed below.
+
+| Folder | Content |
+|---|---|
+| draftsizer/ | the tool: design file, kit data, array placement, schematics and layout generators |
+| designs/ | the design files (mso3.toml) |
+| cells/ | generated schematics, committed and checked against the rebuilt ones |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, with its inputs in tests/cases/ |
+| doc/ | datasheets and study reports |
