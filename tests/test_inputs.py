@@ -19,6 +19,9 @@ REFUSED = {
     "res_units_over_stage": "22 units a stage, at most 20",
     "nokit":                "unknown kit 'nokit'",
     "garbled":              "garbled.toml",
+    "cap_units_text":       "'units' must be a number, not '24'",
+    "res_section_missing":  "section [res] is missing",
+    "phases_even":          "'phases' must be odd, not 4",
 }
 
 

@@ -1,0 +1,15 @@
+# test case: a unit count written as text
+kit    = "sky130A"
+phases = 3
+
+[cap]
+unit_um = 12.0
+units   = "24"
+
+[res]
+width_um  = 1.41
+length_um = 3.35
+r2_units  = 8
+r1a_units = 6
+r1b_units = 6
+dummies   = 2
