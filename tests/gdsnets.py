@@ -34,7 +34,7 @@ class Nets:
 
     def __init__(self, path, metals):
         library = gdstk.read_gds(str(path))
-        self.cell = library.top_level()[0]
+        self.cell = library.top_level()[0].copy("flat").flatten()
         self.shapes = [(layer, box) for layer in metals for box in boxes(self.cell, layer)]
         self.parent = list(range(len(self.shapes)))
         by_layer = {}

@@ -68,3 +68,11 @@ def test_committed_schematics_are_current(built):
     from conftest import ROOT
     for name in ("mso3_cap.spice", "mso3_res.spice"):
         assert (ROOT / "cells" / name).read_text() == (built / name).read_text()
+
+
+def test_tracks_that_do_not_fit_fail(tmp_path):
+    result = run_tool("layout", "--design", str(CASES / "cap_tracks_do_not_fit.toml"),
+                      "--gds", str(tmp_path / "out"))
+    assert result.returncode == 1
+    assert "5 met5 tracks need 14.4 um, more than a 12.0 um MiM unit gives" in result.stderr
+    assert not (tmp_path / "out").exists()

@@ -19,8 +19,10 @@ TRUNK_SPACE = 1.2
 RING_SPACE  = 1.5     # bottom plate and collectors to the tap ring
 
 
-def unit(cell, x, y, size):
-    """One MiM unit: capm, its met4 top plate and the via3 field between them."""
+def unit(size, name):
+    """One MiM unit cell: capm, its met4 top plate and the via3 field between them."""
+    cell = gdstk.Cell(name)
+    x = y = 0
     rect(cell, "capm", x, y, x + size, y + size)
     rect(cell, "met4", x + PLATE_INSET, y + PLATE_INSET,
          x + size - PLATE_INSET, y + size - PLATE_INSET)
@@ -30,6 +32,7 @@ def unit(cell, x, y, size):
     for x0, x1 in ((x + VIA3_INSET, middle - VIA4_CLEAR), (middle + VIA4_CLEAR, x + size - VIA3_INSET)):
         cuts(cell, "via3", x0, y + VIA3_INSET, x1, y + size - VIA3_INSET,
              RULES["via3"], VIA3_PITCH - RULES["via3"])
+    return cell
 
 
 def track_offsets(phases, size):
@@ -51,9 +54,10 @@ def build(design, name="mso3_cap"):
     cell = gdstk.Cell(name)
 
     # units
+    unit_cell = unit(size, f"{name}_unit")
     for r, line in enumerate(plan.grid):
         for c, stage in enumerate(line):
-            unit(cell, c * pitch, r * pitch, size)
+            cell.add(gdstk.Reference(unit_cell, (c * pitch, r * pitch)))
 
     # bottom plate and the dummy frame, both on vss
     width = plan.columns * pitch - GAP

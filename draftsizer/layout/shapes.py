@@ -49,11 +49,11 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
 
 
 def write(cell, path):
-    """Write one cell to GDS through a temporary file, so a failure leaves none."""
+    """Write a cell and its subcells to GDS through a temporary file, so a failure leaves none."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
+    library.add(cell, *sorted(cell.dependencies(True), key=lambda sub: sub.name))
     handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".part")
     os.close(handle)
     try:

@@ -23,8 +23,10 @@ def counts_of(design):
     return {"r2": res.r2_units, "r1a": res.r1a_units, "r1b": res.r1b_units}
 
 
-def segment(cell, x, width, length):
-    """One res_xhigh_po segment centred on (x, 0), heads up and down."""
+def segment(width, length, name):
+    """One res_xhigh_po segment cell centred on the origin, heads up and down."""
+    cell = gdstk.Cell(name)
+    x = 0
     head = RULES["xpoly.head"]
     half = length / 2
     rect(cell, "polyres", x - width / 2, -half, x + width / 2, half)
@@ -45,6 +47,7 @@ def segment(cell, x, width, length):
         rect(cell, "met1", x - width / 2 + 0.05, low + 0.025, x + width / 2 - 0.05, high - 0.03)
         cuts(cell, "mcon", x - width / 2 + 0.12, low + 0.09, x + width / 2 - 0.12, high - 0.09,
              RULES["mcon"], RULES["mcon.space"])
+    return cell
 
 
 def assign_tracks(spans):
@@ -75,8 +78,9 @@ def build(design, name="mso3_res"):
     xs = [i * pitch for i in range(len(plan))]
     head = RULES["xpoly.head"]
     poly_end = length / 2 + head
+    unit_cell = segment(width, length, f"{name}_unit")
     for x in xs:
-        segment(cell, x, width, length)
+        cell.add(gdstk.Reference(unit_cell, (x, 0)))
 
     # implants over the whole row
     left, right = xs[0] - width / 2, xs[-1] + width / 2

@@ -1,0 +1,15 @@
+# test case: five stages, whose met5 tracks do not fit over a 12 um unit
+kit    = "sky130A"
+phases = 5
+
+[cap]
+unit_um = 12.0
+units   = 24
+
+[res]
+width_um  = 1.41
+length_um = 3.35
+r2_units  = 8
+r1a_units = 6
+r1b_units = 6
+dummies   = 2
