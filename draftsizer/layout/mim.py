@@ -5,7 +5,7 @@ import gdstk
 
 from draftsizer import DesignError
 from draftsizer.arrays import cap_plan, check_cap_plan
-from draftsizer.layout.layers import RULES
+from draftsizer.layout.layers import LAYERS, RULES
 from draftsizer.layout.shapes import RING, cuts, label, rect, ring
 
 GAP         = 1.2     # capm to capm
@@ -22,15 +22,14 @@ RING_SPACE  = 1.5     # bottom plate and collectors to the tap ring
 def unit(size, name):
     """One MiM unit cell: capm, its met4 top plate and the via3 field between them."""
     cell = gdstk.Cell(name)
-    x = y = 0
-    rect(cell, "capm", x, y, x + size, y + size)
-    rect(cell, "met4", x + PLATE_INSET, y + PLATE_INSET,
-         x + size - PLATE_INSET, y + size - PLATE_INSET)
+    rect(cell, "capm", 0, 0, size, size)
+    rect(cell, "met4", PLATE_INSET, PLATE_INSET, size - PLATE_INSET, size - PLATE_INSET)
+
     # Magic splits a via3 field where a via4 stands over it, so the centre column
     # that carries the via4 landings is kept free of via3
-    middle = x + size / 2
-    for x0, x1 in ((x + VIA3_INSET, middle - VIA4_CLEAR), (middle + VIA4_CLEAR, x + size - VIA3_INSET)):
-        cuts(cell, "via3", x0, y + VIA3_INSET, x1, y + size - VIA3_INSET,
+    middle = size / 2
+    for x0, x1 in ((VIA3_INSET, middle - VIA4_CLEAR), (middle + VIA4_CLEAR, size - VIA3_INSET)):
+        cuts(cell, "via3", x0, VIA3_INSET, x1, size - VIA3_INSET,
              RULES["via3"], VIA3_PITCH - RULES["via3"])
     return cell
 
@@ -55,8 +54,8 @@ def build(design, name="mso3_cap"):
 
     # units
     unit_cell = unit(size, f"{name}_unit")
-    for r, line in enumerate(plan.grid):
-        for c, stage in enumerate(line):
+    for r in range(plan.rows):
+        for c in range(plan.columns):
             cell.add(gdstk.Reference(unit_cell, (c * pitch, r * pitch)))
 
     # bottom plate and the dummy frame, both on vss
@@ -66,7 +65,8 @@ def build(design, name="mso3_cap"):
     outer = gdstk.rectangle((-MARGIN, -MARGIN), (width + MARGIN, height + MARGIN))
     inner = gdstk.rectangle((pitch - PLATE_INSET - GAP, pitch - PLATE_INSET - GAP),
                             (width - pitch + GAP + PLATE_INSET, height - pitch + GAP + PLATE_INSET))
-    for polygon in gdstk.boolean(outer, inner, "not", layer=71, datatype=20):
+    number, datatype = LAYERS["met4"]
+    for polygon in gdstk.boolean(outer, inner, "not", layer=number, datatype=datatype):
         cell.add(polygon)
     via_space = RULES["via3.space"] * 2
     for x0, y0, x1, y1 in ((-MARGIN, -MARGIN, width + MARGIN, -0.7),

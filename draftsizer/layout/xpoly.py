@@ -26,11 +26,10 @@ def counts_of(design):
 def segment(width, length, name):
     """One res_xhigh_po segment cell centred on the origin, heads up and down."""
     cell = gdstk.Cell(name)
-    x = 0
     head = RULES["xpoly.head"]
     half = length / 2
-    rect(cell, "polyres", x - width / 2, -half, x + width / 2, half)
-    rect(cell, "poly", x - width / 2, -half - head, x + width / 2, half + head)
+    rect(cell, "polyres", -width / 2, -half, width / 2, half)
+    rect(cell, "poly", -width / 2, -half - head, width / 2, half + head)
 
     slot, slot_len = RULES["xpoly.slot"], RULES["xpoly.slot.len"]
     pitch = slot + RULES["xpoly.slot.space"]
@@ -39,13 +38,13 @@ def segment(width, length, name):
         inner, outer = sign * half, sign * (half + head)
         low, high = min(inner, outer), max(inner, outer)
         for i in range(slots):
-            cx = x + (i - (slots - 1) / 2) * pitch
+            cx = (i - (slots - 1) / 2) * pitch
             y0 = half if sign > 0 else -half - slot_len
             rect(cell, "licon", cx - slot / 2, y0, cx + slot / 2, y0 + slot_len)
-        rect(cell, "li", x - width / 2, low - (0.08 if sign > 0 else 0),
-             x + width / 2, high + (0 if sign > 0 else 0.08))
-        rect(cell, "met1", x - width / 2 + 0.05, low + 0.025, x + width / 2 - 0.05, high - 0.03)
-        cuts(cell, "mcon", x - width / 2 + 0.12, low + 0.09, x + width / 2 - 0.12, high - 0.09,
+        rect(cell, "li", -width / 2, low - (0.08 if sign > 0 else 0),
+             width / 2, high + (0 if sign > 0 else 0.08))
+        rect(cell, "met1", -width / 2 + 0.05, low + 0.025, width / 2 - 0.05, high - 0.03)
+        cuts(cell, "mcon", -width / 2 + 0.12, low + 0.09, width / 2 - 0.12, high - 0.09,
              RULES["mcon"], RULES["mcon.space"])
     return cell
 
