@@ -85,3 +85,29 @@ The wiring capacitance of mso3_cap from ``signoff run signoff/mso3.toml`` (Magic
      - 220, 227, 221 fF
 
 The coupling of about 3 % of C between each pair of stages is not yet folded into the sizing, which is not built yet.
+
+5. Other sizes
+==============
+
+The generators take the unit size, the segment width and length and the unit counts from the design file. Besides the default, the sizes below were built and run through ``signoff run signoff/mso3.toml --only drc,lvs,pex`` once, outside CI, and passed all three checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stages
+     - MiM unit and count a stage
+     - Segment width and length
+   * - 3
+     - 12 um, 24
+     - 0.69 um, 1.6 um
+   * - 3
+     - 10 um, 34
+     - 2.85 um, 6.9 um
+   * - 3
+     - 20 um, 8
+     - 5.73 um, 14 um
+   * - 5
+     - 16 um, 24
+     - 1.41 um, 3.35 um
+
+Five stages need a MiM unit of at least 14.6 um, because the five metal5 tracks of a row run over its units, and the generator refuses a smaller one.
