@@ -17,7 +17,7 @@ The package runs as `python -m draftsizer` from the root and is never installed,
 
 The project needs the `signoff` command of this machine, which judges what the project has built (DRC, LVS, extraction, the specification and the planted faults). It is run as `signoff run signoff/mso3.toml`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-signoff/pending lists, one row each, every figure of the specification that is not met yet and every cell, row and fault that is not built yet, with the reason. It starts as the locked list and only shrinks, except for rows whose reason starts with 'tool:'. A row is removed once nothing fails under it. CI prints the list at the end of every run.
+signoff/pending lists, one row each, every figure of the specification that is not met yet and every cell, row and fault that is not built yet, with the reason. It starts as the locked list, whose rows the project may drop or narrow, and the only new rows allowed are those whose reason starts with 'tool:'. A row is removed once nothing fails under it. CI prints the list at the end of every run.
 
 ## Files
 
