@@ -1,25 +1,36 @@
 # ---------------------------------------------------------------------------
 # Makefile: build, test and sign off mso3
 # ---------------------------------------------------------------------------
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-DESIGN ?= designs/mso3.toml
-TOOL    = $(PYTHON) -m draftsizer
+SYSTEM_PYTHON ?= /usr/bin/python3
+DESIGN        ?= designs/mso3.toml
+VENV           = .venv
+PYTHON         = $(VENV)/bin/python
+TOOL           = $(PYTHON) -m draftsizer
 
-.PHONY: all layout netlist cells test signoff clean
+.PHONY: all machine layout netlist cells test signoff clean
 
 all: netlist layout
 
-netlist:
+# virtual environment, renewed when the requirements change
+$(VENV)/requirements.stamp: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+machine: $(VENV)/requirements.stamp
+	@$(TOOL) machine
+
+netlist: machine
 	$(TOOL) netlist --design $(DESIGN) --cells build/cells
 
-layout:
+layout: machine
 	$(TOOL) layout --design $(DESIGN) --gds build/gds
 
 # renew the committed schematics after a change of the design or generators
-cells:
+cells: machine
 	$(TOOL) netlist --design $(DESIGN) --cells cells
 
-test:
+test: machine
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -54,7 +54,7 @@ The plan was reviewed once before design work started (Design review of the arch
    * - DR-8
      - Sizing that reads extraction output builds a different design in CI.
      - medium
-     - The wiring estimate is a committed file written by hand-run ``draftsizer wiring``.
+     - The wiring estimate runs as a step of its own (``draftsizer wiring``) after a layout change, and its file is committed, so the flow has no loop.
      - The committed schematics are held equal to the rebuilt ones by signoff's rebuilt check, and two builds give identical GDS and schematics (tests/test_inputs.py). The wiring step is not built yet.
    * - DR-9
      - The power-down bench could not see floating bias lines.
@@ -87,28 +87,32 @@ The plan was reviewed once before design work started (Design review of the arch
      - Even or too small phase counts and unreachable targets are refused.
      - The design file refuses even and small phase counts and bad unit counts (tests/test_inputs.py). The sizing checks are not built yet.
 
-2. Cases of the second review
-=============================
+2. Findings of the second review
+================================
 
-Three further cases were found by reading the plan and the specification. Each held for the plan, and each part it concerns is not built yet, so the rule below is carried into the part's description here and the case stands on the pending list.
+Three further findings came from a second reading of the plan and the specification (Design review of the architecture, section 1.1). Each part they concern is not built yet, so the rule below is carried into the part's description here and the finding stands on the pending list.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 36 24
+   :widths: 8 30 8 30 24
 
-   * - Case
+   * - Finding
      - Failing case
+     - Severity
      - Rule for the part
      - Pending row
-   * - 1
+   * - DR-15
      - A positive strike on the pad with vss grounded and vdd floating flows through the upper diode into vdd, and no planned cell carries it to vss. A bench with an ideal vdd source absorbs the current and passes.
+     - high
      - amux3 gets a project-drawn vdd-to-vss clamp sized for 1.33 A. The clamp voltage is measured pad to vss with vdd floating and pad to vdd with vss floating, in both polarities.
      - amux3:spec:clamp_vdd_floating, amux3:spec:clamp_vss_floating
-   * - 2
+   * - DR-16
      - The crossings of the corners run only the shortest bench, which is power-down, so the oscillator is never checked at ss, -40 C and 1.62 V, and power-down leakage never at ff, 85 C and 1.98 V.
+     - medium
      - osc.sp and powerdown.sp both run at every crossing, every row of each is checked, and ff at 85 C and 1.98 V is added to the crossings.
      - build:crossings
-   * - 3
+   * - DR-17
      - bias_span counts 10 uA as good although the supply current then exceeds its limit. The budget of 180 uA for mirrored parts at 5 uA doubles to 360 uA, which with 20 uA for vcm gives about 380 uA against 250 uA.
-     - bias_span counts a bias only where the supply_current and startup rows hold as well as phase, mismatch, THD and amplitude. With the present budget the span is at most 2.
+     - medium
+     - bias_span counts a bias only where the supply_current and startup rows hold as well as phase, mismatch, THD and amplitude. Only the OTA tails follow ibias, and the buffers, detector and vcm run from a self-biased reference in mso3_bias. With everything mirrored from ibias the span is at most 2.
      - miss:bias_span_supply_current

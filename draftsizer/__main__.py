@@ -28,6 +28,12 @@ def layout(arguments):
         print(f"wrote {path}")
 
 
+def machine(arguments):
+    from draftsizer.machine import TOOLS, check, kit_root
+    check()
+    print(f"kit {kit_root()}, tools {', '.join(TOOLS)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m draftsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -39,6 +45,9 @@ def main(argv=None):
     step = commands.add_parser("layout", help="write the cell layouts")
     step.add_argument("--gds", default="build/gds")
     step.set_defaults(run=layout)
+
+    step = commands.add_parser("machine", help="check the kit and the tools")
+    step.set_defaults(run=machine)
 
     for step in commands.choices.values():
         step.add_argument("--design", default="designs/mso3.toml")

@@ -4,12 +4,14 @@ draftsizer sizes odd-phase sinusoidal oscillators built from VD-DIBA low-pass st
 
 ## Set-up
 
-Two commands do all the work from the project's root, after `.ci/run` or `python3 -m venv .venv && .venv/bin/pip install -r requirements.txt` has made the virtual environment:
+Two commands, run from the root of a fresh clone, do all the work:
 
 ```
-make          # schematics and layouts of mso3 into build/
-make test     # pytest
+make          # virtual environment, then schematics and layouts of mso3 into build/
+make test     # virtual environment if missing, then pytest
 ```
+
+Both need python3 with its venv module, make, and the package index for the packages in requirements.txt. The first command makes .venv and renews it whenever requirements.txt changes. Both stop with one line naming what is missing when PDK_ROOT does not hold the sky130A kit or when ngspice, magic, netgen, klayout or signoff is not on PATH. On Debian, `apt-get install python3-venv make` gives the system part, and .ci/run does that before the two commands.
 
 The package runs as `python -m draftsizer` from the root and is never installed, so a patched copy of the project runs its own code. `make cells` renews the committed schematics in cells/ after a change of the design file or the generators, and `make signoff` builds and runs every sign-off configuration.
 
