@@ -7,7 +7,7 @@ VENV           = .venv
 PYTHON         = $(VENV)/bin/python
 TOOL           = $(PYTHON) -m draftsizer
 
-.PHONY: all machine layout netlist cells test signoff clean
+.PHONY: all machine layout netlist cells board study study-doc test signoff clean
 
 all: netlist layout
 
@@ -30,10 +30,21 @@ layout: machine
 cells: machine
 	$(TOOL) netlist --design $(DESIGN) --cells cells
 
+# the anchor paper's cases, and the non-ideal forms against the behavioural ring
+board: machine
+	$(TOOL) board
+
+study: machine
+	$(TOOL) nonideal --tables build/study/nonideal_tables.rst
+
+study-doc: machine
+	$(TOOL) nonideal --tables doc/nonideal_tables.rst
+
 test: machine
 	$(PYTHON) -m pytest -q tests
+	$(TOOL) board
 
-signoff: all
+signoff: all study
 	signoff run signoff/mso3.toml
 
 clean:

@@ -34,6 +34,24 @@ def machine(arguments):
     print(f"kit {kit_root()}, tools {', '.join(TOOLS)}")
 
 
+def board(arguments):
+    from draftsizer.board import check, report
+    lines, ok = report(check())
+    print("\n".join(lines))
+    return 0 if ok else 1
+
+
+def nonideal(arguments):
+    from draftsizer import study
+    rows = study.study(arguments.runs, arguments.jobs)
+    study.write_csv(rows, arguments.csv)
+    study.write_tables(rows, arguments.tables)
+    lines, ok = study.report(rows)
+    print("\n".join(lines))
+    print(f"wrote {arguments.csv} and {arguments.tables}")
+    return 0 if ok else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m draftsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,6 +64,16 @@ def main(argv=None):
     step.add_argument("--gds", default="build/gds")
     step.set_defaults(run=layout)
 
+    step = commands.add_parser("board", help="the anchor paper's cases against the equations")
+    step.set_defaults(run=board)
+
+    step = commands.add_parser("nonideal", help="non-ideal forms against the behavioural ring")
+    step.add_argument("--runs", default="build/study/runs")
+    step.add_argument("--csv", default="build/study/nonideal.csv")
+    step.add_argument("--tables", default="build/study/nonideal_tables.rst")
+    step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
+    step.set_defaults(run=nonideal)
+
     step = commands.add_parser("machine", help="check the kit and the tools")
     step.set_defaults(run=machine)
 
@@ -55,11 +83,10 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except DesignError as error:
         print(f"draftsizer: error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,96 @@
+# ---------------------------------------------------------------------------
+# envelope.py: frequency and envelope growth of a ring waveform
+# ---------------------------------------------------------------------------
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from draftsizer import DesignError
+
+LEAST_CYCLES = 4
+
+
+@dataclass(frozen=True)
+class Growth:
+    frequency: float               # Hz
+    rate: float                    # envelope growth, 1/s (negative decays)
+    cycles: int                    # whole cycles in the fit
+    amplitude: float               # peak at the end of the fit, V
+
+    @property
+    def percent_a_microsecond(self):
+        return 100 * math.expm1(self.rate * 1e-6)
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file: time then the named columns, every line checked."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such waveform file") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise DesignError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DesignError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DesignError(f"{path}:{number}: value not finite in '{line.strip()}'")
+        if rows and values[0] <= rows[-1][0]:
+            raise DesignError(f"{path}:{number}: time {values[0]:g} does not increase")
+        rows.append(values)
+    if not rows:
+        raise DesignError(f"{path}: no samples")
+    return numpy.array(rows)
+
+
+def _extrema(time, signal):
+    """Times and values of local maxima and minima, refined by a parabola."""
+    slope = numpy.diff(signal)
+    turning = numpy.nonzero(numpy.sign(slope[1:]) != numpy.sign(slope[:-1]))[0] + 1
+    times, values = [], []
+    for index in turning:
+        if index <= 0 or index >= len(signal) - 1:
+            continue
+        before, here, after = signal[index - 1], signal[index], signal[index + 1]
+        curvature = before - 2 * here + after
+        if curvature == 0:
+            continue
+        shift = 0.5 * (before - after) / curvature
+        step = 0.5 * (time[index + 1] - time[index - 1])
+        times.append(time[index] + shift * step)
+        values.append(here - 0.25 * (before - after) * shift)
+    return numpy.array(times), numpy.array(values)
+
+
+def fit(time, signal, start):
+    """Frequency and growth rate from the extrema after start.
+
+    The envelope is the half difference of successive extrema, so an offset
+    or a slow drift of the centre does not enter.
+    """
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    keep = time >= start
+    times, values = _extrema(time[keep], signal[keep])
+    if len(times) < 2 * LEAST_CYCLES + 1:
+        raise DesignError(f"{len(times)} extrema after {start * 1e6:g} us, need "
+                          f"{2 * LEAST_CYCLES + 1} for {LEAST_CYCLES} cycles")
+    alternating = numpy.all(numpy.diff(numpy.sign(numpy.diff(values))) != 0)
+    if not alternating:
+        raise DesignError("maxima and minima do not alternate, so the waveform is no ring")
+    swing = 0.5 * numpy.abs(numpy.diff(values))
+    if numpy.any(swing <= 0):
+        raise DesignError("a half cycle has no swing")
+    middle = 0.5 * (times[1:] + times[:-1])
+    rate = numpy.polyfit(middle, numpy.log(swing), 1)[0]
+
+    maxima = times[1::2] if values[1] > values[0] else times[::2]
+    period = numpy.polyfit(numpy.arange(len(maxima)), maxima, 1)[0]
+    return Growth(frequency=float(1 / period), rate=float(rate), cycles=len(maxima) - 1,
+                  amplitude=float(swing[-1]))

@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# spice.py: ngspice runs, one folder and one thread each
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from draftsizer import DesignError
+
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+RUN_SECONDS = 300
+
+
+def with_params(deck, values):
+    """Deck text with the named .param lines set, each name required once."""
+    lines, found = [], set()
+    for line in Path(deck).read_text().splitlines():
+        match = PARAM.match(line)
+        if match and match.group(1).lower() in values:
+            name = match.group(1).lower()
+            if name in found:
+                raise DesignError(f"{deck}: .param {name} is set twice")
+            found.add(name)
+            line = f".param {name} = {float(values[name]):.12g}"
+        lines.append(line)
+    missing = sorted(set(values) - found)
+    if missing:
+        raise DesignError(f"{deck}: no .param line for {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, values, folder, output):
+    """Run deck in its own folder with the values set; the path of its output file."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / Path(deck).name
+    target.write_text(with_params(deck, values))
+    for stale in (folder / output, folder / "ngspice.log"):
+        stale.unlink(missing_ok=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", target.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=RUN_SECONDS)
+    except FileNotFoundError:
+        raise DesignError("missing on PATH: ngspice") from None
+    except subprocess.TimeoutExpired:
+        raise DesignError(f"{target}: ngspice ran past {RUN_SECONDS} s") from None
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if "error" in line.lower()]
+    if result.returncode != 0 or errors or not (folder / output).is_file():
+        detail = errors[0] if errors else f"exit {result.returncode}, no {output}"
+        raise DesignError(f"{target}: {detail} (see {folder / 'ngspice.log'})")
+    return folder / output
+
+
+def run_all(jobs, workers=None):
+    """Run (function, arguments) pairs in a process pool; results in the given order."""
+    workers = workers or os.cpu_count() or 1
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
