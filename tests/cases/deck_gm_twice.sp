@@ -1,0 +1,5 @@
+* a deck that sets gm twice
+.param gm = 27u
+.param ratio = 1
+.param gm = 30u
+.end

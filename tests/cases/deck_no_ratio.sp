@@ -1,0 +1,3 @@
+* a deck with no ratio parameter
+.param gm = 27u
+.end
