@@ -5,11 +5,11 @@ draftsizer and mso3: design review
 1. Findings of the first review
 ===============================
 
-The plan was reviewed once before design work started (Design review of the architecture, section 1). The table below gives each finding with the fix now in the plan and the test or run that covers it. Most parts are not built yet, and a row says so where that is the case.
+The plan was reviewed once before design work started (Design review of the architecture, section 1). The table below gives each finding with its failing case, the fix now in the plan and the test or run that covers it. A part that is not built yet is named with its pending row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 8 30 24
+   :widths: 7 27 7 27 32
 
    * - Finding
      - Failing case
@@ -20,99 +20,157 @@ The plan was reviewed once before design work started (Design review of the arch
      - Matched buffer pairs cancel their own compression, so the ring clips at 375 to 591 mVpp with 19 to 25 % THD.
      - high
      - Amplitude loop on R1b with a triode nfet, a detector and an integrator.
-     - Not built yet (mso3_agc, pending build:mso3_agc and the thd, swing and startup rows).
+     - Not built yet: mso3_agc (build:mso3_agc) and the thd, swing and startup rows (mso3:spec:thd*, mso3:spec:swing*, mso3:spec:startup*). The behavioural ring of doc/nonideal_study.rst is linear and has no loop.
    * - DR-2
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
-     - The tool computes the threshold from lag, buffer gain and OTA output conductance and holds it between 1.02 and 1.15.
-     - Not built yet (pending build:draftsizer_nonideal and fault:r1_below_r2).
+     - The tool computes the threshold from the buffer lag, the buffer gain and the OTA output conductance, and holds it between 0.80 and 1.15 and 0.1 above the swapped ratio (after DR-18).
+     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and in tests/test_study.py (test_ring_follows_the_tool_threshold). The window check is part of the sizing, not built yet (build:draftsizer_sizing), and the fault entry needs the benches (fault:r1_below_r2).
    * - DR-3
      - A decaying ring still reads a valid frequency, spacing and THD.
      - high
      - Below 20 mVpp a phase counts as stopped, and the swing row catches it.
-     - Not built yet (draftsizer.measure, pending mso3:spec:swing*).
+     - The decaying ring at R1/R2 = 0.909 is a pytest case of the behavioural ring (tests/test_study.py, test_decaying_ring_below_the_ideal_threshold). draftsizer.measure and its stopped-phase rule are not built yet (mso3:spec:swing*, fault:r1_below_r2).
    * - DR-4
      - A patch planted in a copy never reaches an installed tool.
      - high
      - draftsizer runs as ``python -m draftsizer`` from the project root and is never installed, and every fault entry rebuilds with ``make``.
-     - The skeleton is built this way. The faults that prove it are not built yet (pending fault:*).
+     - The tan_sec_swap entry (build ``make``, command ``make board``) is caught in ``signoff run signoff/mso3.toml --only faults``, where the patched copy printed 'board check missed'. The run outside CI with different unit counts and cap GDS needs the MiM fault (fault:mim_halved).
    * - DR-5
      - The sign-off run did not fit in 60 minutes.
      - high
      - 5 ns step limit, 52 us runs, at most 20 resistor units a stage, and a timed first extracted osc run.
-     - The 20-unit limit is enforced by the design file checks (tests/test_inputs.py, case res_units_over_stage). The osc run is not built yet.
+     - The 20-unit limit is enforced by the design file checks (tests/test_inputs.py, case res_units_over_stage). The osc run is not built yet (build:mso3).
    * - DR-6
      - The phase sequence runs opposite to the pin numbers, so a correct ring reads 240 degrees.
      - medium
      - phase_deg is the lead of p(i+1) over p(i).
-     - Not built yet (draftsizer.measure and its tests).
+     - ``theory.phase_step`` gives the lead of 120 degrees a stage (tests/test_theory.py). draftsizer.measure and its tests in both orders are not built yet (mso3:spec:phase_spacing*).
    * - DR-7
      - The OTA's large-signal transconductance lowers the frequency by 8 to 16 %.
      - medium
      - The frequency is predicted from the large-signal transconductance at the regulated amplitude.
-     - Not built yet (pending build:draftsizer_sizing).
+     - Not built yet (build:draftsizer_gmid, build:draftsizer_sizing).
    * - DR-8
      - Sizing that reads extraction output builds a different design in CI.
      - medium
      - The wiring estimate runs as a step of its own (``draftsizer wiring``) after a layout change, and its file is committed, so the flow has no loop.
-     - The committed schematics are held equal to the rebuilt ones by signoff's rebuilt check, and two builds give identical GDS and schematics (tests/test_inputs.py). The wiring step is not built yet.
+     - The committed schematics are held equal to the rebuilt ones by signoff's rebuilt check, and two builds give identical GDS and schematics (tests/test_inputs.py). The wiring step is not built yet (build:mso3).
    * - DR-9
      - The power-down bench could not see floating bias lines.
      - medium
      - en low pulls every bias gate to its rail, and the bench measures from 20 us after en falls.
-     - Not built yet (mso3_bias, powerdown.sp).
+     - Not built yet (build:mso3_bias, and powerdown.sp with build:mso3).
    * - DR-10
      - An open switch cannot refuse the reference current, and ibias rises far above vdd.
      - medium
      - Power-down shunts the reference to vss, and every bench prints v(ibias) at the en-low point.
-     - Not built yet (mso3_bias, benches).
+     - Not built yet (build:mso3_bias, build:mso3).
    * - DR-11
      - The buffer's gain spread breaks amplitude matching.
      - medium
      - Tail mirrors sized for a gain spread of 0.8 % or less, checked by a 20-seed mismatch run.
-     - Not built yet (mso3_buf). The resistor strings that set the gain are placed mirror-symmetric with every string's centroid at the array centre (tests/test_res_array.py).
+     - Not built yet (build:mso3_buf, mso3:spec:amplitude_mismatch*). The resistor strings that set the gain are placed mirror-symmetric with every string's centroid at the array centre (tests/test_res_array.py).
    * - DR-12
      - The OTA numbers did not fit together.
      - medium
      - gm Rs between 1 and 1.5 and C about 7 pF a stage.
-     - C is 7.09 pF a stage in mso3_cap (tests/test_nominal.py against ngspice). The OTA is not built yet.
+     - C is 7.09 pF a stage in mso3_cap (tests/test_nominal.py against ngspice). The OTA is not built yet (build:mso3_ota).
    * - DR-13
      - The bench load and buffer current were inconsistent.
      - medium
      - 0.1 pF a phase and the buffer current from its own AC run.
-     - Not built yet (mso3_buf, osc.sp).
+     - Not built yet (build:mso3_buf, mso3:spec:supply_current*).
    * - DR-14
      - Bad targets gave plausible designs.
      - low
-     - Even or too small phase counts and unreachable targets are refused.
-     - The design file refuses even and small phase counts and bad unit counts (tests/test_inputs.py). The sizing checks are not built yet.
+     - Even or too small phase counts and unreachable targets are refused, and the searches are capped.
+     - The theory module refuses n = 0, 1, 2 and 4 and a gm, C or resistance that is not positive and finite, and its threshold search runs a fixed number of steps and refuses a gain it cannot reach (tests/test_theory.py). The design file refuses even and small phase counts (tests/test_inputs.py). An unreachable frequency target belongs to the sizing, not built yet (build:draftsizer_sizing).
 
 2. Findings of the second review
 ================================
 
-Three further findings came from a second reading of the plan and the specification (Design review of the architecture, section 1.1). Each part they concern is not built yet, so the rule below is carried into the part's description here and the finding stands on the pending list.
+Three further findings came from a second reading of the plan and the specification (Design review of the architecture, section 1.1). Each part that they concern is not built yet, so the table gives the rule for the part and the pending row that stands for it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 30 8 30 24
+   :widths: 7 27 7 27 32
 
    * - Finding
      - Failing case
      - Severity
-     - Rule for the part
-     - Pending row
+     - Fix
+     - Covered by
    * - DR-15
      - A positive strike on the pad with vss grounded and vdd floating flows through the upper diode into vdd, and no planned cell carries it to vss. A bench with an ideal vdd source absorbs the current and passes.
      - high
      - amux3 gets a project-drawn vdd-to-vss clamp sized for 1.33 A. The clamp voltage is measured pad to vss with vdd floating and pad to vdd with vss floating, in both polarities.
-     - amux3:spec:clamp_vdd_floating, amux3:spec:clamp_vss_floating
+     - Not built yet (amux3:spec:clamp_vdd_floating, amux3:spec:clamp_vss_floating).
    * - DR-16
      - The crossings of the corners run only the shortest bench, which is power-down, so the oscillator is never checked at ss, -40 C and 1.62 V, and power-down leakage never at ff, 85 C and 1.98 V.
      - medium
      - osc.sp and powerdown.sp both run at every crossing, every row of each is checked, and ff at 85 C and 1.98 V is added to the crossings.
-     - build:crossings
+     - Not run yet (build:crossings).
    * - DR-17
      - bias_span counts 10 uA as good although the supply current then exceeds its limit. The budget of 180 uA for mirrored parts at 5 uA doubles to 360 uA, which with 20 uA for vcm gives about 380 uA against 250 uA.
      - medium
      - bias_span counts a bias only where the supply_current and startup rows hold as well as phase, mismatch, THD and amplitude. Only the OTA tails follow ibias, and the buffers, detector and vcm run from a self-biased reference in mso3_bias. With everything mirrored from ibias the span is at most 2.
-     - miss:bias_span_supply_current
+     - Not built yet (miss:bias_span_supply_current).
+
+3. Findings of the buffer plan review
+=====================================
+
+Five findings came from a review of the buffer, bias and amplitude-loop parts of the plan (Design review of the architecture, section 1.2). They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 7 27 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - Only the OTA output conductance lifts the threshold, so every buffer under 45 uA misses a lower edge of 1.02 and the sizing always refuses.
+     - high
+     - The threshold lies between 0.80 and 1.15 and 0.1 above the swapped ratio of 0.67, no loss is added to lift it, and the capacitance at v enters the threshold.
+     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5), and the review's exact roots of 1.044, 1.012, 0.982 and 0.932 are reproduced within 0.0005 (tests/test_theory.py, test_review_figures, and the study's review table). The window and the threshold at three corners against the transistor ring belong to the buffer sizing, not built yet (build:draftsizer_sizing, build:mso3_buf).
+   * - DR-19
+     - The buffer pairs carry the whole phase amplitude, so weak-inversion pairs give buffer gains of 0.88 to 1.12 at 150 mV and -40 C.
+     - high
+     - Moderate inversion or degeneration for a linear range past the regulated peak, the headroom check with the gate-source voltage that range needs, and the gain spread from a mismatch run at the regulated amplitude.
+     - Not built yet (build:mso3_buf, mso3:spec:amplitude_mismatch*).
+   * - DR-20
+     - A constant-gm reference on res_xhigh_po runs hot, for totals of 231 to 304 uA against 250 uA.
+     - high
+     - A positive-coefficient resistor in series until the current moves by 15 % or less, the supply budgeted at its worst crossing, or everything back on ibias with bias_span as a listed miss.
+     - Not built yet (build:mso3_bias, build:crossings, mso3:spec:supply_current*).
+   * - DR-21
+     - Near threshold the envelope moves by under 1 % a microsecond, so a kicked ring just below threshold still shows 186 mVpp after 50 us.
+     - medium
+     - The threshold comes from the sign and rate of the fitted envelope growth after a kick of 10 mV or less, interpolated between two bracketing ratios.
+     - The growth fit is ``draftsizer.envelope.fit``, checked on synthetic growing and decaying sines of known rate (tests/test_envelope.py) and used by the non-ideal study with a 10 mV kick. benches/ring.sp at transistor level belongs to the buffer work, not built yet (build:mso3_buf).
+   * - DR-22
+     - The control nfet loses its gate drive at vcm, so at ss, -40 C and 1.62 V the smallest R1/R2 is 1.05 and the ring clips.
+     - medium
+     - nfet_01v8_lvt control devices, an integrator output within 0.1 V of vdd, and the smallest-gain check at that crossing.
+     - Not built yet (build:mso3_agc).
+
+4. Figures found sound
+======================
+
+The review recomputed some figures of the plan (Design review of the architecture, section 2). Those that the tool now makes are checked as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Check
+   * - 523.76 kHz for 1.9 mS and 1 nF, 1.2649 MHz for 91.77 uS and 20 pF, 1.2543 MHz for 91 uS
+     - ``python -m draftsizer board``, against a hand calculation in tests/test_board.py.
+   * - 604.8 kHz with tan and sec swapped
+     - The tan_sec_swap fault copy printed 604.79 kHz in ``signoff run --only faults``.
+   * - Equation 18 as printed disagrees with equation 17
+     - doc/nonideal_study.rst, section 4.

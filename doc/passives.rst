@@ -1,6 +1,6 @@
-=====================================
+=======================================
 mso3 passive arrays: mso3_cap, mso3_res
-=====================================
+=======================================
 
 1. Capacitor array
 ==================
