@@ -28,6 +28,12 @@ def layout(arguments):
         print(f"wrote {path}")
 
 
+def gmid(arguments):
+    from draftsizer.gmid import build
+    seconds = build(arguments.tables, arguments.runs, arguments.jobs)
+    print(f"gmid: all tables in {seconds:.1f} s")
+
+
 def machine(arguments):
     from draftsizer.machine import TOOLS, check, kit_root
     check()
@@ -63,6 +69,12 @@ def main(argv=None):
     step = commands.add_parser("layout", help="write the cell layouts")
     step.add_argument("--gds", default="build/gds")
     step.set_defaults(run=layout)
+
+    step = commands.add_parser("gmid", help="device tables from kit sweeps")
+    step.add_argument("--tables", default="build/gmid")
+    step.add_argument("--runs", default="build/gmid/runs")
+    step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
+    step.set_defaults(run=gmid)
 
     step = commands.add_parser("board", help="the anchor paper's cases against the equations")
     step.set_defaults(run=board)
