@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 
 from draftsizer import DesignError
-from draftsizer.machine import kit_root
+from draftsizer.corners import CORNERS, header
 
 DEVICES = {
     "nfet_01v8":     ("sky130_fd_pr__nfet_01v8", 1),
@@ -18,20 +18,19 @@ DEVICES = {
     "pfet_01v8_lvt": ("sky130_fd_pr__pfet_01v8_lvt", -1),
 }
 
-# name: (process, temperature); ss_cold serves the headroom check
-CORNERS = {
-    "tt":      ("tt", 27),
-    "ss_hot":  ("ss", 85),
-    "ff_cold": ("ff", -40),
-    "ss_cold": ("ss", -40),
+# the pair's source rides above the substrate, so its device gets a body axis
+BODY_V = {
+    "nfet_01v8":     (0.0,),
+    "nfet_01v8_lvt": (0.0, 0.2, 0.4),
+    "pfet_01v8_lvt": (0.0,),
 }
 
 LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
-WIDTH_UM = 5.0
-VGS_STEP, VGS_TOP = 0.025, 1.8
+WIDTH_UM = 2.0             # one finger; every device is drawn from such fingers
+VGS_STEP, VGS_TOP = 0.01, 1.8
 VDS_STEP, VDS_LOW, VDS_TOP = 0.05, 0.05, 1.8
-COLUMNS = ("l_um", "vgs", "vds", "id", "gm", "gds", "cgg")
-FIGURES = ("id", "gm", "gds", "cgg")
+FIGURES = ("id", "gm", "gds", "gmbs", "cgg")
+COLUMNS = ("l_um", "vsb", "vgs", "vds") + FIGURES
 
 
 def grid(step, low, top):
@@ -46,16 +45,13 @@ VDS = grid(VDS_STEP, VDS_LOW, VDS_TOP)
 # ---------------------------------------------------------------------------
 # sweeps
 # ---------------------------------------------------------------------------
-def deck(device, corner):
+def deck(device, corner, vsb):
     model, sign = DEVICES[device]
-    process, temperature = CORNERS[corner]
-    lines = [f"* gm/ID sweep of {device} at {corner}",
-             f".lib {kit_root()}/libs.tech/combined/sky130.lib.spice {process}",
-             f".temp {temperature}", ".option tnom=27",
-             "vd d 0 0", "vg g 0 0"]
+    lines = [f"* gm/ID sweep of {device} at {corner}, VSB = {vsb:g} V", *header(corner),
+             "vd d 0 0", "vg g 0 0", f"vb b 0 {-sign * vsb:g}"]
     saves = []
     for index, length in enumerate(LENGTHS_UM, start=1):
-        lines.append(f"XM{index} d g 0 0 {model} W={WIDTH_UM} L={length} nf=1")
+        lines.append(f"XM{index} d g 0 b {model} W={WIDTH_UM} L={length} nf=1")
         saves += [f"@m.xm{index}.m{model}[{figure}]" for figure in FIGURES]
     sweep = (f"dc vg 0 {sign * VGS_TOP} {sign * VGS_STEP} "
              f"vd {sign * VDS_LOW} {sign * VDS_TOP} {sign * VDS_STEP}")
@@ -64,11 +60,11 @@ def deck(device, corner):
     return "\n".join(lines) + "\n"
 
 
-def sweep(device, corner, folder):
-    """One corner of one device: every length over the whole grid."""
+def sweep(device, corner, vsb, folder):
+    """One device at one corner and body voltage: every length over the grid."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.sp").write_text(deck(device, corner))
+    (folder / "sweep.sp").write_text(deck(device, corner, vsb))
     (folder / "sweep.out").unlink(missing_ok=True)
     started = time.monotonic()
     try:
@@ -89,13 +85,12 @@ def sweep(device, corner, folder):
             line = data[vds_index * len(VGS) + vgs_index]
             for index, length in enumerate(LENGTHS_UM):
                 values = line[1 + index * len(FIGURES):1 + (index + 1) * len(FIGURES)]
-                rows.append((length, vgs, vds, *[abs(value) for value in values]))
-    rows.sort()
-    return device, corner, rows, time.monotonic() - started
+                rows.append((length, vsb, vgs, vds, *[abs(value) for value in values]))
+    return rows, time.monotonic() - started
 
 
 def _read_sweep(path):
-    """wrdata of a nested dc sweep, which repeats the time column's value."""
+    """wrdata of a nested dc sweep: the inner source, then every saved figure."""
     expected = 1 + len(LENGTHS_UM) * len(FIGURES)
     lines = []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
@@ -117,10 +112,10 @@ def _read_sweep(path):
 def write_table(device, corner, rows, folder):
     path = Path(folder) / f"{device}_{corner}.csv"
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = [f"# {device} at {corner}, W = {WIDTH_UM} um, VSB = 0, magnitudes in V, A, S and F",
+    text = [f"# {device} at {corner}, one finger W = {WIDTH_UM} um, magnitudes in V, A, S and F",
             ",".join(COLUMNS)]
-    text += [f"{length:g},{vgs:.3f},{vds:.3f},{id_:.6e},{gm:.6e},{gds:.6e},{cgg:.6e}"
-             for length, vgs, vds, id_, gm, gds, cgg in rows]
+    text += [f"{length:g},{vsb:g},{vgs:.3f},{vds:.3f}," + ",".join(f"{value:.6e}" for value in rest)
+             for length, vsb, vgs, vds, *rest in sorted(rows)]
     path.write_text("\n".join(text) + "\n")
     return path
 
@@ -128,14 +123,26 @@ def write_table(device, corner, rows, folder):
 def build(folder, runs, workers=None, report=print):
     """Every device at every corner; the tables and the time taken."""
     started = time.monotonic()
-    jobs = [(device, corner) for device in DEVICES for corner in CORNERS]
+    jobs = {(device, corner): [] for device in DEVICES for corner in CORNERS}
+    seconds = {key: 0.0 for key in jobs}
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(sweep, device, corner, Path(runs) / f"{device}_{corner}")
-                   for device, corner in jobs]
+        futures = {}
+        for device, corner in jobs:
+            for vsb in BODY_V[device]:
+                folder_name = f"{device}_{corner}_vsb{vsb:g}"
+                future = pool.submit(sweep, device, corner, vsb, Path(runs) / folder_name)
+                futures[future] = (device, corner)
+        left = {key: len(BODY_V[key[0]]) for key in jobs}
         for future in as_completed(futures):
-            device, corner, rows, seconds = future.result()
-            path = write_table(device, corner, rows, folder)
-            report(f"gmid: {device} {corner}: {len(rows)} points in {seconds:.1f} s, wrote {path}")
+            key = futures[future]
+            rows, taken = future.result()
+            jobs[key] += rows
+            seconds[key] += taken
+            left[key] -= 1
+            if left[key] == 0:
+                path = write_table(*key, jobs[key], folder)
+                report(f"gmid: {key[0]} {key[1]}: {len(jobs[key])} points in "
+                       f"{seconds[key]:.1f} s of ngspice, wrote {path}")
     return time.monotonic() - started
 
 
@@ -166,27 +173,29 @@ class Table:
             if not all(math.isfinite(value) for value in values):
                 raise DesignError(f"{self.path}:{number}: value not finite in '{line}'")
             rows.append(values)
-        data = numpy.array(rows) if rows else numpy.zeros((0, len(COLUMNS)))
+        if not rows:
+            raise DesignError(f"{self.path}: no points")
+        data = numpy.array(rows)
 
-        self.lengths = tuple(sorted(set(data[:, 0].tolist())))
         self.vgs = numpy.array(VGS)
         self.vds = numpy.array(VDS)
-        self.figures = {}
+        self.lengths = tuple(sorted(set(data[:, 0].tolist())))
+        self.body = tuple(sorted(set(data[:, 1].tolist())))
         shape = (len(self.vgs), len(self.vds))
+        self.figures = {}
         for length in self.lengths:
-            block = data[data[:, 0] == length]
-            if len(block) != shape[0] * shape[1]:
-                raise DesignError(f"{self.path}: L = {length:g} um has {len(block)} points, "
-                                  f"expected {shape[0] * shape[1]}")
-            order = numpy.lexsort((block[:, 2], block[:, 1]))
-            block = block[order]
-            if not (numpy.allclose(block[:, 1].reshape(shape)[:, 0], self.vgs)
-                    and numpy.allclose(block[:, 2].reshape(shape)[0], self.vds)):
-                raise DesignError(f"{self.path}: L = {length:g} um is not on the sweep grid")
-            self.figures[length] = {name: block[:, 3 + index].reshape(shape)
-                                    for index, name in enumerate(FIGURES)}
-        if not self.lengths:
-            raise DesignError(f"{self.path}: no points")
+            for vsb in self.body:
+                block = data[(data[:, 0] == length) & (data[:, 1] == vsb)]
+                if len(block) != shape[0] * shape[1]:
+                    raise DesignError(f"{self.path}: L = {length:g} um, VSB = {vsb:g} V has "
+                                      f"{len(block)} points, expected {shape[0] * shape[1]}")
+                block = block[numpy.lexsort((block[:, 3], block[:, 2]))]
+                if not (numpy.allclose(block[:, 2].reshape(shape)[:, 0], self.vgs)
+                        and numpy.allclose(block[:, 3].reshape(shape)[0], self.vds)):
+                    raise DesignError(f"{self.path}: L = {length:g} um, VSB = {vsb:g} V is not "
+                                      "on the sweep grid")
+                self.figures[length, vsb] = {name: block[:, 4 + index].reshape(shape)
+                                             for index, name in enumerate(FIGURES)}
 
     # grid checks
     def _length(self, length):
@@ -197,20 +206,37 @@ class Table:
                           f"(lengths {', '.join(f'{value:g}' for value in self.lengths)})")
 
     def _inside(self, name, value, axis):
-        if not axis[0] <= value <= axis[-1]:
+        if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
             raise DesignError(f"{self.path}: {name} = {value:.4g} V lies outside the table's "
                               f"{axis[0]:g} to {axis[-1]:g} V")
 
-    def _column(self, length, vds, figure):
-        """A figure along VGS at one VDS, linear in VDS between grid lines."""
+    @staticmethod
+    def _pair(axis, value):
+        """Grid neighbours of value and the share of the upper one."""
+        upper = min(max(int(numpy.searchsorted(axis, value)), 1), len(axis) - 1) if len(axis) > 1 else 0
+        if upper == 0:
+            return 0, 0, 0.0
+        lower = upper - 1
+        return lower, upper, (value - axis[lower]) / (axis[upper] - axis[lower])
+
+    def _column(self, length, vds, vsb, figure):
+        """A figure along VGS, linear in VDS and VSB between grid lines."""
         self._inside("VDS", vds, self.vds)
-        values = self.figures[self._length(length)][figure]
-        upper = min(int(numpy.searchsorted(self.vds, vds)), len(self.vds) - 1)
-        lower = max(upper - 1, 0)
-        if upper == lower:
-            return values[:, upper]
-        share = (vds - self.vds[lower]) / (self.vds[upper] - self.vds[lower])
-        return values[:, lower] * (1 - share) + values[:, upper] * share
+        self._inside("VSB", vsb, numpy.array(self.body))
+        length = self._length(length)
+        body_low, body_high, body_share = self._pair(numpy.array(self.body), vsb)
+        vds_low, vds_high, vds_share = self._pair(self.vds, vds)
+        # currents and conductances blend in their logarithm, since they move
+        # exponentially with a threshold shift in weak inversion
+        logarithmic = figure != "cgg"
+        column = 0
+        for body_index, body_weight in ((body_low, 1 - body_share), (body_high, body_share)):
+            values = self.figures[length, self.body[body_index]][figure]
+            if logarithmic:
+                values = numpy.log(numpy.maximum(values, 1e-30))
+            along = values[:, vds_low] * (1 - vds_share) + values[:, vds_high] * vds_share
+            column = column + body_weight * along
+        return numpy.exp(column) if logarithmic else column
 
     @staticmethod
     def _along(vgs, axis, column, logarithmic):
@@ -219,19 +245,17 @@ class Table:
         return float(numpy.interp(vgs, axis, column))
 
     # lookups
-    def at(self, length, vgs, vds, width=WIDTH_UM):
-        """Drain current, gm, gds and Cgg of a device of the given width."""
+    def at(self, length, vgs, vds, width=WIDTH_UM, vsb=0.0):
+        """Drain current, gm, gds, gmbs and Cgg of a device of the given width."""
         self._inside("VGS", vgs, self.vgs)
         scale = width / WIDTH_UM
-        result = {}
-        for figure in FIGURES:
-            column = self._column(length, vds, figure)
-            result[figure] = scale * self._along(vgs, self.vgs, column, figure != "cgg")
-        return result
+        return {figure: scale * self._along(vgs, self.vgs, self._column(length, vds, vsb, figure),
+                                            figure != "cgg")
+                for figure in FIGURES}
 
-    def vgs_for(self, length, density, vds):
+    def vgs_for(self, length, density, vds, vsb=0.0):
         """Gate-source voltage at a current density in A/um."""
-        column = self._column(length, vds, "id") / WIDTH_UM
+        column = self._column(length, vds, vsb, "id") / WIDTH_UM
         if not column[0] < density <= column[-1]:
             raise DesignError(f"{self.path}: current density {density:.4g} A/um lies outside the "
                               f"table's {column[0]:.3g} to {column[-1]:.3g} A/um at L = {length:g} um")
@@ -239,12 +263,12 @@ class Table:
             raise DesignError(f"{self.path}: drain current does not rise with VGS at L = {length:g} um")
         return float(numpy.interp(math.log(density), numpy.log(column), self.vgs))
 
-    def by_density(self, length, density, vds):
-        """gm/ID, gds/ID, Cgg/W and VGS at a current density in A/um."""
-        vgs = self.vgs_for(length, density, vds)
-        point = self.at(length, vgs, vds)
+    def by_density(self, length, density, vds, vsb=0.0):
+        """gm/ID, gds/ID, gmbs/gm, Cgg/W and VGS at a current density in A/um."""
+        vgs = self.vgs_for(length, density, vds, vsb)
+        point = self.at(length, vgs, vds, vsb=vsb)
         return dict(vgs=vgs, gm_id=point["gm"] / point["id"], gds_id=point["gds"] / point["id"],
-                    cgg_w=point["cgg"] / WIDTH_UM)
+                    gmbs_gm=point["gmbs"] / point["gm"], cgg_w=point["cgg"] / WIDTH_UM)
 
 
 def table(folder, device, corner):

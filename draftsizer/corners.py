@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# corners.py: corner table and the kit's model header
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from draftsizer import DesignError
+from draftsizer.machine import kit_root
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str
+    cap: str
+    temp: float
+    vdd: float
+
+
+# the three sign-off corners, then ss_cold for the headroom check
+CORNERS = {
+    "tt":      Corner("tt",      "tt", "nom",  "nom",  27,  1.80),
+    "ss_hot":  Corner("ss_hot",  "ss", "high", "high", 85,  1.62),
+    "ff_cold": Corner("ff_cold", "ff", "low",  "low",  -40, 1.98),
+    "ss_cold": Corner("ss_cold", "ss", "high", "high", -40, 1.62),
+}
+SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
+HEADROOM_CORNER = "ss_cold"
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise DesignError(f"unknown corner {name} (corners: {', '.join(CORNERS)})")
+    return CORNERS[name]
+
+
+def header(name):
+    """Model lines of a corner, composed as the kit's combined library does."""
+    point = corner(name)
+    combined = kit_root() / "libs.tech" / "combined"
+    rescap = {"nom": "typical"}.get(point.res, point.res)
+    capname = {"nom": "typical"}.get(point.cap, point.cap)
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for part in (f"parameters_fet_{point.process}", f"parameters_res_{point.res}",
+                 f"parameters_cap_{point.cap}", "models_global", "models_fet", "models_bjt",
+                 "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {combined}/continuous/{part}.spice")
+    lines += [f".include {combined}/corners/{point.process}.spice",
+              f".include {combined}/corners/{point.process}/specialized_cells.spice",
+              f".include {combined}/rescap/res_{rescap}__cap_{capname}.spice",
+              f".include {combined}/rescap/res_{rescap}__cap_{capname}__lin.spice",
+              f".temp {point.temp:g}"]
+    return lines
