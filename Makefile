@@ -7,7 +7,10 @@ VENV           = .venv
 PYTHON         = $(VENV)/bin/python
 TOOL           = $(PYTHON) -m draftsizer
 
-.PHONY: all machine layout netlist cells board study study-doc test signoff clean
+SIZED          = build/mso3/design.json
+TABLES         = build/gmid/tables.stamp
+
+.PHONY: all machine tables size layout netlist cells board study study-doc test signoff clean
 
 all: netlist layout
 
@@ -20,14 +23,26 @@ $(VENV)/requirements.stamp: requirements.txt
 machine: $(VENV)/requirements.stamp
 	@$(TOOL) machine
 
-netlist: machine
+# device tables, then the sizing that reads them
+$(TABLES): draftsizer/gmid.py draftsizer/corners.py | machine
+	$(TOOL) gmid --tables build/gmid
+	touch $@
+
+tables: $(TABLES)
+
+$(SIZED): $(TABLES) $(DESIGN) designs/mso3_wiring.toml draftsizer/ota.py draftsizer/sizing.py draftsizer/passives.py
+	$(TOOL) size --design $(DESIGN) --out $@
+
+size: machine $(SIZED)
+
+netlist: size
 	$(TOOL) netlist --design $(DESIGN) --cells build/cells
 
 layout: machine
 	$(TOOL) layout --design $(DESIGN) --gds build/gds
 
 # renew the committed schematics after a change of the design or generators
-cells: machine
+cells: size
 	$(TOOL) netlist --design $(DESIGN) --cells cells
 
 # the anchor paper's cases, and the non-ideal forms against the behavioural ring
@@ -40,7 +55,7 @@ study: machine
 study-doc: machine
 	$(TOOL) nonideal --tables doc/nonideal_tables.rst
 
-test: machine
+test: size
 	$(PYTHON) -m pytest -q tests
 	$(TOOL) board
 

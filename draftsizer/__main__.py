@@ -11,7 +11,8 @@ from draftsizer import design as design_file
 def netlist(arguments):
     from draftsizer.netlist import nominal, write_all
     design = design_file.load(arguments.design, arguments.kit)
-    for path in write_all(design, arguments.cells):
+    sized = design_file.load_sized(arguments.sized, arguments.design)
+    for path in write_all(design, arguments.cells, sized):
         print(f"wrote {path}")
     for name, value in nominal(design).items():
         print(f"{name} = {value:.4g}")
@@ -32,6 +33,12 @@ def gmid(arguments):
     from draftsizer.gmid import build
     seconds = build(arguments.tables, arguments.runs, arguments.jobs)
     print(f"gmid: all tables in {seconds:.1f} s")
+
+
+def size(arguments):
+    from draftsizer import sizing
+    sizing.run(arguments.design, arguments.kit, arguments.wiring, arguments.tables,
+               arguments.out, arguments.runs)
 
 
 def machine(arguments):
@@ -64,6 +71,7 @@ def main(argv=None):
 
     step = commands.add_parser("netlist", help="write the cell schematics")
     step.add_argument("--cells", default="cells")
+    step.add_argument("--sized", default="build/mso3/design.json")
     step.set_defaults(run=netlist)
 
     step = commands.add_parser("layout", help="write the cell layouts")
@@ -75,6 +83,13 @@ def main(argv=None):
     step.add_argument("--runs", default="build/gmid/runs")
     step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
     step.set_defaults(run=gmid)
+
+    step = commands.add_parser("size", help="size the OTA from the device tables")
+    step.add_argument("--wiring", default="designs/mso3_wiring.toml")
+    step.add_argument("--tables", default="build/gmid")
+    step.add_argument("--runs", default="build/mso3/runs")
+    step.add_argument("--out", default="build/mso3/design.json")
+    step.set_defaults(run=size)
 
     step = commands.add_parser("board", help="the anchor paper's cases against the equations")
     step.set_defaults(run=board)

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # design.py: design file reader and input checks
 # ---------------------------------------------------------------------------
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -105,3 +106,62 @@ def load(path, kit_name=None):
                               f"the string lie on the top row of heads")
 
     return Design(path=str(path), kit=kit, phases=phases, cap=cap, res=res)
+
+
+# ---------------------------------------------------------------------------
+# sizing targets
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Targets:
+    frequency_hz: float
+    amplitude_mvpp: float
+    vcm_fraction: float
+    ref_ua: float
+    z_wiring_f: float
+
+
+def load_targets(path, wiring):
+    path, wiring = Path(path), Path(wiring)
+    try:
+        data = tomllib.loads(path.read_text())
+        extra = tomllib.loads(wiring.read_text())
+    except FileNotFoundError as error:
+        raise DesignError(f"{error.filename}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path} or {wiring}: {error}") from None
+    for section in ("target", "ota"):
+        if not isinstance(data.get(section), dict):
+            raise DesignError(f"{path}: section [{section}] is missing")
+    where = f"{path} [target]"
+    frequency = _number(data["target"], "frequency_mhz", where)
+    amplitude = _number(data["target"], "amplitude_mvpp", where)
+    fraction = _number(data["target"], "vcm_fraction", where)
+    ref_ua = _number(data["ota"], "ref_ua", f"{path} [ota]")
+    z_pf = _number(extra, "z_pf", str(wiring))
+    if frequency <= 0:
+        raise DesignError(f"{where}: 'frequency_mhz' must be positive, not {frequency}")
+    if not 100 <= amplitude <= 300:
+        raise DesignError(f"{where}: 'amplitude_mvpp' {amplitude} lies outside 100 to 300 mVpp")
+    if not 0.3 <= fraction <= 0.7:
+        raise DesignError(f"{where}: 'vcm_fraction' {fraction} lies outside 0.3 to 0.7")
+    if ref_ua <= 0:
+        raise DesignError(f"{path} [ota]: 'ref_ua' must be positive, not {ref_ua}")
+    if z_pf < 0:
+        raise DesignError(f"{wiring}: 'z_pf' must not be negative, not {z_pf}")
+    return Targets(frequency * 1e6, amplitude, fraction, ref_ua, z_pf * 1e-12)
+
+
+def load_sized(path, design_path):
+    """The size step's record, which must come from the same design file."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no sized design (run python -m draftsizer size)") from None
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    if not isinstance(record, dict) or "ota" not in record or "design" not in record:
+        raise DesignError(f"{path}: no 'ota' or 'design' entry")
+    if Path(record["design"]) != Path(design_path):
+        raise DesignError(f"{path} was sized from {record['design']}, not {design_path}")
+    return record

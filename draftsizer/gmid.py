@@ -263,6 +263,23 @@ class Table:
             raise DesignError(f"{self.path}: drain current does not rise with VGS at L = {length:g} um")
         return float(numpy.interp(math.log(density), numpy.log(column), self.vgs))
 
+    def current_curve(self, length, vds, vsb=0.0):
+        """VGS grid and drain current a finger along it, for inverse lookups in bulk."""
+        return self.vgs, self._column(length, vds, vsb, "id")
+
+    def current_along_vds(self, length, vgs, vsb=0.0):
+        """Drain current of one finger at every VDS of the grid, at one VGS."""
+        self._inside("VGS", vgs, self.vgs)
+        self._inside("VSB", vsb, numpy.array(self.body))
+        length = self._length(length)
+        body_low, body_high, body_share = self._pair(numpy.array(self.body), vsb)
+        low, high, share = self._pair(self.vgs, vgs)
+        total = 0
+        for body_index, body_weight in ((body_low, 1 - body_share), (body_high, body_share)):
+            values = numpy.log(numpy.maximum(self.figures[length, self.body[body_index]]["id"], 1e-30))
+            total = total + body_weight * (values[low] * (1 - share) + values[high] * share)
+        return numpy.exp(total)
+
     def by_density(self, length, density, vds, vsb=0.0):
         """gm/ID, gds/ID, gmbs/gm, Cgg/W and VGS at a current density in A/um."""
         vgs = self.vgs_for(length, density, vds, vsb)

@@ -6,6 +6,7 @@ import tempfile
 from pathlib import Path
 
 from draftsizer.arrays import RESISTORS, cap_plan, check_cap_plan, check_res_plan, res_plan
+from draftsizer.gmid import WIDTH_UM as FINGER_UM
 from draftsizer.layout.xpoly import counts_of
 
 
@@ -58,7 +59,45 @@ def mso3_res(design):
     return "\n".join(lines) + "\n"
 
 
+OTA_PORTS = ("inp", "inn", "out", "ibias", "vdd", "vss")
+MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
+          "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
+
+
+def _fingers(name, count, drain, gate, source, body, device, length):
+    return [f"x{name}_{finger} {drain} {gate} {source} {body} {MODELS[device]} "
+            f"W={_number(FINGER_UM)} L={_number(length)} nf=1"
+            for finger in range(1, count + 1)]
+
+
+def mso3_ota(design, sized):
+    from draftsizer.ota import MIRROR, PAIR, TAIL
+    size = sized["ota"]["size"]
+    lines = header("mso3_ota", design)
+    lines.append(f".subckt mso3_ota {' '.join(OTA_PORTS)}")
+    lines += ["* input pair, inp on the diode side"]
+    lines += _fingers("m1", size["pair_fingers"], "d1", "inp", "s1", "vss", PAIR, size["pair_l"])
+    lines += _fingers("m2", size["pair_fingers"], "out", "inn", "s2", "vss", PAIR, size["pair_l"])
+    lines += ["* mirror"]
+    lines += _fingers("m3", size["mirror_fingers"], "d1", "d1", "vdd", "vdd", MIRROR, size["mirror_l"])
+    lines += _fingers("m4", size["mirror_fingers"], "out", "d1", "vdd", "vdd", MIRROR, size["mirror_l"])
+    lines += ["* split tail and its reference diode"]
+    lines += _fingers("m5", size["tail_fingers"], "s1", "ibias", "vss", "vss", TAIL, size["tail_l"])
+    lines += _fingers("m6", size["tail_fingers"], "s2", "ibias", "vss", "vss", TAIL, size["tail_l"])
+    lines += _fingers("m7", size["ref_fingers"], "ibias", "ibias", "vss", "vss", TAIL, size["tail_l"])
+    lines += ["* degeneration between the sources, one string of both sides"]
+    model = design.kit.xpoly(design.res.width_um)
+    count = 2 * size["degeneration_units"]
+    nodes = ["s1"] + [f"rd{unit}" for unit in range(1, count)] + ["s2"]
+    for unit in range(count):
+        lines.append(f"xrd{unit + 1} {nodes[unit]} {nodes[unit + 1]} vss {model} "
+                     f"l={_number(design.res.length_um)}")
+    lines.append(".ends mso3_ota")
+    return "\n".join(lines) + "\n"
+
+
 CELLS = {"mso3_cap": mso3_cap, "mso3_res": mso3_res}
+SIZED_CELLS = {"mso3_ota": mso3_ota}
 
 
 def nominal(design):
@@ -71,9 +110,10 @@ def nominal(design):
     return figures
 
 
-def write_all(design, folder):
+def write_all(design, folder, sized):
     """Write every schematic, or none when any of them fails."""
     texts = {name: make(design) for name, make in CELLS.items()}
+    texts.update({name: make(design, sized) for name, make in SIZED_CELLS.items()})
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

@@ -33,10 +33,15 @@ def with_params(deck, values):
 
 def run(deck, values, folder, output):
     """Run deck in its own folder with the values set; the path of its output file."""
+    return run_text(with_params(deck, values), Path(deck).name, folder, output)
+
+
+def run_text(text, name, folder, output):
+    """Run a deck given as text in its own folder; the path of its output file."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    target = folder / Path(deck).name
-    target.write_text(with_params(deck, values))
+    target = folder / name
+    target.write_text(text)
     for stale in (folder / output, folder / "ngspice.log"):
         stale.unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")

@@ -7,8 +7,8 @@ from dataclasses import dataclass, replace
 
 from draftsizer import DesignError
 
-SEARCH_STEPS = 80          # bisection steps, each halves the bracket
-SCAN_POINTS = 4000         # log grid of the phase scan
+SEARCH_STEPS = 56          # bisection steps, each halves the bracket
+SCAN_POINTS = 240          # log grid of the phase scan
 SCAN_DECADES = 3.0         # either side of the ideal frequency
 RATIO_LIMIT = 100.0        # largest R1/R2 the threshold search tries
 
