@@ -31,6 +31,8 @@ def layout(arguments):
 
 def gmid(arguments):
     from draftsizer.gmid import build
+    from draftsizer.kit import get_kit
+    get_kit(arguments.kit or "sky130A")
     seconds = build(arguments.tables, arguments.runs, arguments.jobs)
     print(f"gmid: all tables in {seconds:.1f} s")
 

@@ -226,19 +226,28 @@ def candidates(target):
 
 
 def size(target, units, tables):
-    """The size whose corner frequencies lie closest to the target, or the reason none fits."""
+    """The size whose corner frequencies lie closest to the target, or the reason none fits.
+
+    Each kind of refusal keeps the candidate that came nearest to passing, so
+    the message says how far the best attempt fell short.
+    """
     best, best_score, refusals = None, math.inf, {}
+
+    def refuse(kind, distance, message):
+        if kind not in refusals or distance < refusals[kind][0]:
+            refusals[kind] = (distance, message)
+
     corners = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
     for candidate in candidates(target):
         figures = [evaluate(candidate, corner, units[corner], tables, target) for corner in corners]
         typical = figures[0]
         if not GM_RS_LOW <= typical.gm_rs <= GM_RS_HIGH:
-            refusals.setdefault("gm_rs", f"gm Rs {typical.gm_rs:.2f} at tt lies outside "
-                                         f"{GM_RS_LOW:g} to {GM_RS_HIGH:g}")
+            refuse("gm Rs", max(GM_RS_LOW - typical.gm_rs, typical.gm_rs - GM_RS_HIGH),
+                   f"{typical.gm_rs:.3f} at tt, outside {GM_RS_LOW:g} to {GM_RS_HIGH:g}")
             continue
         corner, part, margin = worst_margin(figures)
         if margin < 0:
-            refusals.setdefault("headroom", f"{part} headroom {margin * 1000:.0f} mV at {corner}")
+            refuse("headroom", -margin, f"{part} short by {-margin * 1000:.0f} mV at {corner}")
             continue
         for item in figures:
             item.frequency = predict_frequency(item, target)
@@ -246,15 +255,17 @@ def size(target, units, tables):
         outside = [item for item in signoff
                    if not FREQUENCY_LOW <= item.frequency <= FREQUENCY_HIGH]
         if outside:
-            refusals.setdefault("frequency", f"{outside[0].frequency / 1e6:.3f} MHz at "
-                                             f"{outside[0].corner}")
+            distance = max(max(math.log(FREQUENCY_LOW / item.frequency),
+                               math.log(item.frequency / FREQUENCY_HIGH)) for item in outside)
+            refuse("frequency", distance, ", ".join(f"{item.frequency / 1e6:.3f} MHz at "
+                                                    f"{item.corner}" for item in outside))
             continue
         score = max(abs(math.log(item.frequency / target.frequency)) for item in signoff)
         if score < best_score - 1e-12:
             best, best_score = (candidate, figures), score
     if best is None:
-        reasons = "; ".join(f"{key}: {value}" for key, value in refusals.items())
-        raise DesignError(f"no OTA size fits ({reasons})")
+        reasons = "; ".join(f"{kind} {message}" for kind, (_, message) in refusals.items())
+        raise DesignError(f"no OTA size fits (nearest: {reasons})")
     return best
 
 

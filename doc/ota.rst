@@ -1,0 +1,217 @@
+====================================
+mso3_ota: degenerated OTA of a stage
+====================================
+
+1. Design
+=========
+
+mso3_ota is the transconductor of each stage. Its non-inverting input takes the stage input, and its inverting input and output both connect to z, where it charges the stage capacitor. The input pair is nfet_01v8_lvt with a split tail, so each source has its own tail device, and a string of res_xhigh_po units between the two sources degenerates the pair without carrying bias current. A pfet_01v8_lvt mirror on the inp side turns the difference current into the output current. Each OTA holds its own diode-connected reference device, so the bias block hands it a current rather than a gate voltage.
+
+With Rs the degeneration of one side and half the string, the small-signal transconductance and output conductance are
+
+.. code-block:: text
+
+   Gm   = gm / (1 + (gm + gmbs) Rs)
+   Gout = gds_mirror + gds_pair / (1 + (gm + gmbs) Rs)
+
+where gmbs enters because the sources move with the signal above a substrate at vss.
+
+The ports are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp
+     - input
+     - stage input, the previous stage's w
+   * - inn
+     - input
+     - inverting input, tied to out in the stage
+   * - out
+     - output
+     - output current into z
+   * - ibias
+     - input
+     - reference current into the bias diode, 1 uA nominal
+   * - vdd
+     - supply
+     - 1.8 V nominal
+   * - vss
+     - supply
+     - ground and substrate
+
+2. Sizing
+=========
+
+``python -m draftsizer gmid`` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt over VGS from 0 to 1.8 V in 10 mV steps, VDS from 0.05 to 1.8 V in 50 mV steps and L of 0.5, 1, 2 and 4 um, for one finger of 2 um, at tt, ss_hot, ff_cold and ss_cold (ss, -40 C, the headroom corner). nfet_01v8_lvt has a body axis of 0, 0.2 and 0.4 V, since the pair's sources sit about 0.35 V above the substrate. Each sweep is one ngspice run on one thread in its own folder, with the model lines composed as signoff composes them. The tables (build/gmid) are interpolated in the logarithm of current and conductance, and a query outside the grid is refused. One off-grid point (L 1 um, VGS 0.5125 V, VDS 0.625 V, VSB 0.1 V at tt) lies within 0.2 % in drain current and 0.8 % in gm of a direct operating point (tests/test_gmid.py). The 20 sweeps took 5.8 s with ``--jobs 2`` on two cores of the development machine, and a second run gave byte-identical tables.
+
+``python -m draftsizer size`` measures one resistor unit and one MiM unit of the design at each corner with ngspice, then tries every pair length (0.5, 1 and 2 um), pair width (2 to 16 fingers), tail current (2, 3 or 4 times the 1 uA reference) and degeneration (1 to 8 units a side). A size is kept only where gm Rs lies between 1 and 1.5 at tt, the headroom of architecture section 5.2 holds at every corner with the phase at its peak, and the predicted frequency lies within the frequency row at the three sign-off corners. Of those, the size whose corner frequencies lie closest to the 1 MHz target in ratio is chosen. The headroom check asks, at ss_cold and 1.62 V as well as at each sign-off corner, that the tail keeps its saturation voltage below the lowest source, that the pair stays saturated below the mirror diode, and that the output device stays saturated at the highest output. A device counts as saturated where its current reaches 95 % of the line through its currents at 0.6 V and 0.9 V, so channel-length modulation is not taken for triode.
+
+The large-signal transconductance is the fundamental of the output current over a sine across the inputs, per volt of its peak. The pair's current is solved from VGS(I + i) - VGS(I - i) + 2 Rs (1 + gmbs/gm) i = vd with VGS from the tables. At the regulated amplitude of 250 mVpp the inputs see sin(pi/3) of the phase peak, 108 mV. The predicted frequency comes from ``theory.predict`` with the large-signal Gm, the corner's C, the wiring estimate of 0.66 pF at z (designs/mso3_wiring.toml) and Gout, with an ideal buffer until the buffer is sized.
+
+The sizes chosen by ``python -m draftsizer size`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - L (um)
+     - Fingers of 2 um
+     - Current
+   * - pair, each side
+     - nfet_01v8_lvt
+     - 0.5
+     - 16
+     - 3 uA
+   * - mirror, each side
+     - pfet_01v8_lvt
+     - 2
+     - 6
+     - 3 uA
+   * - tail, each side
+     - nfet_01v8
+     - 2
+     - 6
+     - 3 uA
+   * - reference diode
+     - nfet_01v8
+     - 2
+     - 2
+     - 1 uA
+   * - degeneration
+     - res_xhigh_po 1.41 x 3.35 um
+     - --
+     - 8 units between the sources
+     - none at rest
+
+The tool's figures at each corner, from the same command, are given below. The frequency assumes an ideal buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gm (uS)
+     - Gm at 108 mV (uS)
+     - Rout (MOhm)
+     - gm Rs
+     - least headroom (mV)
+     - frequency (MHz)
+   * - tt
+     - 27.41
+     - 26.83
+     - 1.64
+     - 1.48
+     - 119 (tail)
+     - 0.976
+   * - ss_hot
+     - 23.57
+     - 23.26
+     - 1.80
+     - 1.44
+     - 57 (tail)
+     - 0.756
+   * - ff_cold
+     - 32.71
+     - 31.56
+     - 1.42
+     - 1.53
+     - 230 (tail)
+     - 1.295
+   * - ss_cold
+     - 26.54
+     - 25.87
+     - 1.58
+     - 2.06
+     - 19 (tail)
+     - 0.841
+
+3. Bench
+========
+
+benches/ota.sp holds the output at vcm = vdd/2 with a voltage source and drives the inputs differentially about vcm, with 1 uA into ibias. It prints the supply current without the reference, Gm from a 2 mV sweep, Rout from a 20 mV sweep at the output, and the large-signal Gm at 90 mV and 130 mV peak as the fundamental of the output current over a 10 kHz sine. The table below compares ``signoff sim signoff/mso3.toml ota --schematic`` with the tool's figures from ``python -m draftsizer size``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Tool
+     - Bench
+     - Tool error
+   * - tt
+     - Gm (uS)
+     - 27.41
+     - 27.12
+     - +1.1 %
+   * - tt
+     - Gm at 90 mV (uS)
+     - 27.02
+     - 26.71
+     - +1.2 %
+   * - tt
+     - Gm at 130 mV (uS)
+     - 26.54
+     - 26.23
+     - +1.2 %
+   * - tt
+     - Rout (MOhm)
+     - 1.64
+     - 1.66
+     - -0.9 %
+   * - ss_hot
+     - Gm (uS)
+     - 23.57
+     - 23.32
+     - +1.1 %
+   * - ss_hot
+     - Gm at 90 mV (uS)
+     - 23.38
+     - 23.05
+     - +1.4 %
+   * - ss_hot
+     - Gm at 130 mV (uS)
+     - 23.07
+     - 22.74
+     - +1.5 %
+   * - ss_hot
+     - Rout (MOhm)
+     - 1.80
+     - 1.80
+     - +0.1 %
+   * - ff_cold
+     - Gm (uS)
+     - 32.71
+     - 32.35
+     - +1.1 %
+   * - ff_cold
+     - Gm at 90 mV (uS)
+     - 31.88
+     - 31.68
+     - +0.6 %
+   * - ff_cold
+     - Gm at 130 mV (uS)
+     - 31.08
+     - 30.86
+     - +0.7 %
+   * - ff_cold
+     - Rout (MOhm)
+     - 1.42
+     - 1.46
+     - -2.5 %
+
+Every Gm of the tool lies within 1.5 % of the bench, inside the 5 % aim. The bench's supply current is 6.05 uA at tt, 5.97 uA at ss_hot and 6.11 uA at ff_cold. tests/test_ota.py repeats the tt Gm and Rout with a deck of its own, outside signoff.
+
+4. Findings
+===========
+
+The OTA needs 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget. At 2 uA a side the best size within gm Rs of 1 to 1.5 reaches only 0.63 MHz at ss_hot (a search over the same grid with the tail held at 2 uA), since gmbs adds about 17 % to the degeneration. Three OTAs then take 21 uA instead of 18 uA.
+
+The large-signal loss at the regulated amplitude is only 1 to 4 %, well below the 8 to 16 % of the design review (finding DR-7), because gm Rs near 1.5 and the body term linearise the pair.
+
+The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The measured unit is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.756 to 1.295 MHz over the three corners with an ideal buffer, inside the 0.7 to 1.3 MHz row with 8 % margin below and 0.4 % above. The buffer's lag will lower every corner, so the margin is taken up again when the buffer is sized.
+
+The z-node capacitance counts C and the wiring estimate only. The pair's and mirror's drain and gate capacitance at z and the buffer's input are not counted yet.

@@ -1,0 +1,169 @@
+# ---------------------------------------------------------------------------
+# test_ota.py: OTA sizing, its refusals and its schematic
+# ---------------------------------------------------------------------------
+import json
+import os
+import re
+import subprocess
+
+import numpy
+import pytest
+
+from conftest import CASES, ROOT, run_tool
+from draftsizer import DesignError, ota
+from draftsizer.design import load_sized
+
+SIZED = ROOT / "build" / "mso3" / "design.json"
+
+BENCH = """\
+* mso3_ota Gm and output resistance at tt, outside signoff
+{header}
+.include {cells}/mso3_ota.spice
+vdd vdd 0 1.8
+vcm cm 0 0.9
+vdm dm 0 0
+einp inp cm dm 0 0.5
+einn inn cm dm 0 -0.5
+vout out cm 0
+iref vdd ibias 1u
+xota inp inn out ibias vdd 0 mso3_ota
+.control
+set num_threads=1
+dc vdm -1m 1m 1m
+let gm_us = (i(vout)[2] - i(vout)[0]) / 2m * 1e6
+print gm_us
+dc vout -10m 10m 10m
+let rout_mohm = -20m / (i(vout)[2] - i(vout)[0]) / 1e6
+print rout_mohm
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return json.loads(SIZED.read_text())
+
+
+def figures(corner, margins):
+    return ota.CornerFigures(corner, 1.8, 0.9, 5e3, 7e-12, 1e-5, 2e-6, 1.2, 2e-5, 2e-5, 1e-6,
+                             0.5, 0.5, margins, {})
+
+
+def test_worst_headroom_in_both_orders():
+    low = figures("ss_cold", {"tail": 0.019, "pair": 0.4, "mirror": 0.43})
+    high = figures("tt", {"tail": 0.12, "pair": 0.61, "mirror": 0.52})
+    assert ota.worst_margin([low, high]) == ("ss_cold", "tail", 0.019)
+    assert ota.worst_margin([high, low]) == ("ss_cold", "tail", 0.019)
+
+
+def test_worst_part_in_both_orders():
+    first = figures("tt", {"tail": 0.3, "pair": 0.05, "mirror": 0.2})
+    second = figures("tt", {"tail": 0.05001, "pair": 0.3, "mirror": 0.2})
+    assert ota.worst_margin([first, second])[1:] == ("pair", 0.05)
+    assert ota.worst_margin([second, first])[1:] == ("pair", 0.05)
+
+
+def test_no_corners_refused():
+    with pytest.raises(DesignError, match="no corners"):
+        ota.worst_margin([])
+
+
+# large-signal pair against a linear device, where the answer is known
+def linear(gm):
+    return lambda current: numpy.asarray(current) / gm
+
+
+def test_describing_gm_of_a_linear_pair():
+    gm, resistance, tail = 60e-6, 20e3, 3e-6
+    expected = gm / (1 + gm * resistance)
+    assert ota.describing_gm(0.02, tail, resistance, linear(gm)) == pytest.approx(expected, rel=1e-6)
+
+
+def test_describing_gm_falls_when_the_tail_clips():
+    gm, resistance, tail = 60e-6, 20e3, 3e-6
+    small = ota.describing_gm(0.02, tail, resistance, linear(gm))
+    # 2 x 3 uA at 1/Gm = 36.7 kOhm clips past 0.22 V
+    assert ota.describing_gm(0.4, tail, resistance, linear(gm)) < 0.8 * small
+
+
+def test_pair_current_is_odd():
+    currents = ota.pair_currents([-0.05, 0.05], 3e-6, 20e3, linear(60e-6))
+    assert currents[0] == pytest.approx(-currents[1], rel=1e-9)
+
+
+# the size step
+def test_sized_design_keeps_its_window(sized):
+    typical = sized["ota"]["corners"]["tt"]
+    assert ota.GM_RS_LOW <= typical["gm_rs"] <= ota.GM_RS_HIGH
+    assert all(value >= 0 for corner in sized["ota"]["corners"].values()
+               for value in corner["margins_mv"].values())
+    assert all(0.7 <= sized["ota"]["corners"][corner]["frequency_mhz"] <= 1.3
+               for corner in ("tt", "ss_hot", "ff_cold"))
+
+
+def test_predicted_gm_against_own_simulation(sized, tmp_path):
+    from draftsizer.corners import header
+    deck = tmp_path / "ota.sp"
+    deck.write_text(BENCH.format(header="\n".join(header("tt")), cells=ROOT / "cells"))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:]
+    simulated = dict(re.findall(r"^(gm_us|rout_mohm) = (\S+)", result.stdout, re.M))
+    typical = sized["ota"]["corners"]["tt"]
+    assert typical["gm_small_us"] == pytest.approx(float(simulated["gm_us"]), rel=0.05)
+    assert typical["rout_mohm"] == pytest.approx(float(simulated["rout_mohm"]), rel=0.05)
+
+
+def test_no_headroom_refused(tmp_path):
+    result = run_tool("size", "--design", str(CASES / "ota_no_headroom.toml"),
+                      "--out", str(tmp_path / "design.json"), "--runs", str(tmp_path / "runs"))
+    assert result.returncode == 1
+    assert "no OTA size fits (nearest:" in result.stderr
+    assert "headroom tail short by" in result.stderr and "at ss_cold" in result.stderr
+    assert not (tmp_path / "design.json").exists()
+
+
+def test_amplitude_past_window_refused(tmp_path):
+    result = run_tool("size", "--design", str(CASES / "target_amplitude_high.toml"),
+                      "--out", str(tmp_path / "design.json"))
+    assert result.returncode == 1
+    assert "'amplitude_mvpp' 320 lies outside 100 to 300 mVpp" in result.stderr
+
+
+def test_size_with_nokit_refused(tmp_path):
+    result = run_tool("size", "--kit", "nokit", "--out", str(tmp_path / "design.json"))
+    assert result.returncode == 1
+    assert "unknown kit 'nokit'" in result.stderr
+
+
+# the schematic
+def test_schematic_follows_the_sizes(sized):
+    text = (ROOT / "cells" / "mso3_ota.spice").read_text()
+    size = sized["ota"]["size"]
+    counts = {name: len(re.findall(rf"^x{name}_\d+ ", text, re.M)) for name in
+              ("m1", "m2", "m3", "m4", "m5", "m6", "m7")}
+    assert counts == {"m1": size["pair_fingers"], "m2": size["pair_fingers"],
+                      "m3": size["mirror_fingers"], "m4": size["mirror_fingers"],
+                      "m5": size["tail_fingers"], "m6": size["tail_fingers"],
+                      "m7": size["ref_fingers"]}
+    assert len(re.findall(r"^xrd\d+ ", text, re.M)) == 2 * size["degeneration_units"]
+    assert " m=" not in text.lower()
+
+
+def test_sized_record_from_another_design_refused(tmp_path):
+    with pytest.raises(DesignError, match="was sized from designs/mso3.toml, not other.toml"):
+        load_sized(SIZED, "other.toml")
+    with pytest.raises(DesignError, match="no sized design"):
+        load_sized(tmp_path / "none.json", "designs/mso3.toml")
+
+
+def test_garbled_sized_record_refused():
+    with pytest.raises(DesignError, match=r"sized_garbled.json: Expecting value: line 3"):
+        load_sized(CASES / "sized_garbled.json", "designs/mso3.toml")
+
+
+def test_size_is_repeatable(tmp_path):
+    result = run_tool("size", "--out", str(tmp_path / "design.json"), "--runs", str(tmp_path / "runs"))
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "design.json").read_bytes() == SIZED.read_bytes()
