@@ -208,7 +208,7 @@ Every Gm of the tool lies within 1.5 % of the bench, inside the 5 % aim. The ben
 4. Findings
 ===========
 
-The OTA needs 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget. At 2 uA a side the best size within gm Rs of 1 to 1.5 reaches only 0.63 MHz at ss_hot (a search over the same grid with the tail held at 2 uA), since gmbs adds about 17 % to the degeneration. Three OTAs then take 21 uA instead of 18 uA.
+The OTA needs 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget. At 2 uA a side the best size within gm Rs of 1 to 1.5 reaches only 0.63 MHz at ss_hot (a one-off search over the same grid with the tail held at 2 uA, outside the flow), since gmbs adds about 17 % to the degeneration. Three OTAs then take 21 uA instead of 18 uA.
 
 The large-signal loss at the regulated amplitude is only 1 to 4 %, well below the 8 to 16 % of the design review (finding DR-7), because gm Rs near 1.5 and the body term linearise the pair.
 
