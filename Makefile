@@ -38,7 +38,7 @@ size: machine $(SIZED)
 netlist: size
 	$(TOOL) netlist --design $(DESIGN) --cells build/cells
 
-layout: machine
+layout: size
 	$(TOOL) layout --design $(DESIGN) --gds build/gds
 
 # renew the committed schematics after a change of the design or generators

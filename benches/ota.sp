@@ -2,7 +2,8 @@
 * ---------------------------------------------------------------------------
 * The output is held at vcm by vout, whose current is the OTA's. The inputs
 * are driven differentially about vcm. Large-signal Gm is the fundamental of
-* the output current over a 10 kHz sine, per volt of its peak.
+* the output current over a 10 kHz sine, per volt of its peak, and cout_ff
+* is the capacitance that the output adds to z.
 * ---------------------------------------------------------------------------
 .param iref = 1u
 .param amp  = 90m
@@ -12,7 +13,7 @@ vcm  cm  0  {vdd / 2}
 vdm  dm  0  dc 0 sin(0 {amp} 10k)
 einp inp cm dm 0 0.5
 einn inn cm dm 0 -0.5
-vout out cm 0
+vout out cm dc 0 ac 1
 iref vdd ibias {iref}
 
 xota inp inn out ibias vdd 0 mso3_ota
@@ -34,6 +35,11 @@ print gm_us
 dc vout -10m 10m 10m
 let rout_mohm = -20m / (i(vout)[2] - i(vout)[0]) / 1e6
 print rout_mohm
+
+* output capacitance at 1 MHz, inputs at vcm
+ac lin 1 1meg 1meg
+let cout_ff = -imag(i(vout)) / (2 * pi * 1e6) * 1e15
+print cout_ff
 
 * large-signal Gm at 90 mV and 130 mV peak, over the second period
 tran 0.1u 200u 0 0.1u

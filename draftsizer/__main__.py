@@ -19,10 +19,18 @@ def netlist(arguments):
 
 
 def layout(arguments):
-    from draftsizer.layout import mim, xpoly
+    from draftsizer.layout import mim, ota, xpoly
     from draftsizer.layout.shapes import write
     design = design_file.load(arguments.design, arguments.kit)
-    cells = [mim.build(design)[0], xpoly.build(design)[0]]
+    makers = {"mso3_cap": lambda: mim.build(design)[0], "mso3_res": lambda: xpoly.build(design)[0],
+              "mso3_ota": lambda: ota.build(design, design_file.load_sized(arguments.sized,
+                                                                           arguments.design))}
+    chosen = arguments.only.split(",") if arguments.only else list(makers)
+    unknown = [name for name in chosen if name not in makers]
+    if unknown:
+        raise DesignError(f"no layout generator for {', '.join(unknown)} "
+                          f"(cells: {', '.join(makers)})")
+    cells = [makers[name]() for name in chosen]
     for cell in cells:
         path = f"{arguments.gds}/{cell.name}.gds"
         write(cell, path)
@@ -78,6 +86,8 @@ def main(argv=None):
 
     step = commands.add_parser("layout", help="write the cell layouts")
     step.add_argument("--gds", default="build/gds")
+    step.add_argument("--sized", default="build/mso3/design.json")
+    step.add_argument("--only", default="", help="comma-separated cells, all by default")
     step.set_defaults(run=layout)
 
     step = commands.add_parser("gmid", help="device tables from kit sweeps")

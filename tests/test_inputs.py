@@ -51,7 +51,8 @@ def test_missing_design_fails(tmp_path):
 
 
 def test_segment_at_kit_minimum_builds(tmp_path):
-    result = run_tool("layout", "--design", str(CASES / "res_length_at_kit.toml"), "--gds", str(tmp_path))
+    result = run_tool("layout", "--design", str(CASES / "res_length_at_kit.toml"), "--gds", str(tmp_path),
+                      "--only", "mso3_res")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "mso3_res.gds").stat().st_size > 0
 

@@ -4,6 +4,8 @@
 
 # name          layer  datatype
 LAYERS = {
+    "nwell":    (64, 20),
+    "diff":     (65, 20),
     "tap":      (65, 44),
     "poly":     (66, 20),
     "polyres":  (66, 13),
@@ -27,8 +29,10 @@ LAYERS = {
     "met5.label": (72, 5),
     "urpm":     (79, 20),
     "capm":     (89, 44),
+    "nsdm":     (93, 44),
     "psdm":     (94, 20),
     "npc":      (95, 20),
+    "lvtn":     (125, 44),
 }
 
 # minimum rules used by the generators, in um
