@@ -205,7 +205,92 @@ benches/ota.sp holds the output at vcm = vdd/2 with a voltage source and drives 
 
 Every Gm of the tool lies within 1.5 % of the bench, inside the 5 % aim. The bench's supply current is 6.05 uA at tt, 5.97 uA at ss_hot and 6.11 uA at ff_cold. tests/test_ota.py repeats the tt Gm and Rout with a deck of its own, outside signoff.
 
-4. Findings
+4. Layout
+=========
+
+mso3_ota is drawn by draftsizer/layout/mos.py and draftsizer/layout/ota.py from the sizes in design.json. Every transistor is a row of two-finger units (source, gate, drain, gate, source) of 2 um fingers, whose gates join in a poly bar under the drain with one poly contact. Units of the same source share their source stripe. Each row has a dummy unit at both ends with every terminal on the row's rail and its own tap ring, a p-tap ring on vss for the nfet rows and an n-tap ring on vdd inside the nwell of the pfet row. lvt rows are covered by lvtn. Every source and drain stripe rises on met1 to a met2 track of its net above the row, every gate contact falls to a track below, and vertical met1 spines at the right join the tracks of each net from row to row. The ports are labelled on their spines.
+
+The rows, from the bottom, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Order of units
+   * - degeneration
+     - 8 res_xhigh_po units, 1.41 x 3.35 um
+     - one series string from s1 to s2, both ends on top, in its own p-tap ring
+   * - tail
+     - nfet_01v8, L 2 um
+     - dummy, m5, m7, m6, m5, m6, m5, m6, dummy (round robin, the reference among the tails)
+   * - pair
+     - nfet_01v8_lvt, L 0.5 um
+     - dummy, then m1 m2 m2 m1 four times, then dummy (common centroid)
+   * - mirror
+     - pfet_01v8_lvt, L 2 um
+     - dummy, m3, m4, m3, m4, m3, m4, dummy (interdigitated)
+
+``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, 66 devices and 6 ports matched, and 206 fF of wiring capacitance extracted. The cell measures 54 x 43 um (2334 um2 by signoff's figure).
+
+The extracted bench (``signoff sim signoff/mso3.toml ota``) is set beside the schematic bench below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Gm (uS)
+     - Gm at 90 mV (uS)
+     - Gm at 130 mV (uS)
+     - Rout (MOhm)
+     - Cout (fF)
+   * - tt
+     - schematic
+     - 27.12
+     - 26.71
+     - 26.23
+     - 1.657
+     - 12.8
+   * - tt
+     - extracted
+     - 27.12
+     - 26.71
+     - 26.23
+     - 1.657
+     - 57.1
+   * - ss_hot
+     - schematic
+     - 23.32
+     - 23.05
+     - 22.74
+     - 1.799
+     - 13.3
+   * - ss_hot
+     - extracted
+     - 23.32
+     - 23.05
+     - 22.74
+     - 1.799
+     - 58.7
+   * - ff_cold
+     - schematic
+     - 32.35
+     - 31.68
+     - 30.86
+     - 1.457
+     - 12.2
+   * - ff_cold
+     - extracted
+     - 32.35
+     - 31.68
+     - 30.86
+     - 1.457
+     - 55.6
+
+The extraction adds capacitance only (signoff's default "c"), so every figure measured at DC or 10 kHz is unchanged to the printed digits, and the extracted Gm lies within 5 % of the schematic's at every corner. The output capacitance rises from 13 fF to 57 fF because the extracted devices carry their drain junction areas and the output net its wiring, which the schematic does not hold. At 57 fF it is 0.8 % of C.
+
+5. Findings
 ===========
 
 The OTA needs 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget. At 2 uA a side the best size within gm Rs of 1 to 1.5 reaches only 0.63 MHz at ss_hot (a one-off search over the same grid with the tail held at 2 uA, outside the flow), since gmbs adds about 17 % to the degeneration. Three OTAs then take 21 uA instead of 18 uA.
@@ -214,4 +299,4 @@ The large-signal loss at the regulated amplitude is only 1 to 4 %, well below th
 
 The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The measured unit is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.756 to 1.295 MHz over the three corners with an ideal buffer, inside the 0.7 to 1.3 MHz row with 8 % margin below and 0.4 % above. The buffer's lag will lower every corner, so the margin is taken up again when the buffer is sized.
 
-The z-node capacitance counts C and the wiring estimate only. The pair's and mirror's drain and gate capacitance at z and the buffer's input are not counted yet.
+The z-node capacitance counts C and the wiring estimate only. The OTA's own 57 fF at its output (section 4) and the buffer's input are not counted yet.

@@ -1,6 +1,6 @@
 # draftsizer
 
-draftsizer sizes odd-phase sinusoidal oscillators built from VD-DIBA low-pass stages on the SKY130 PDK, after Electronically Tunable Voltage-Mode Multiphase Sinusoidal Oscillator with Low Output Impedance Nodes Employing VD-DIBAs (section 4). Its first block, mso3, is a three-phase 1 MHz oscillator at 1.8 V with an enable. Each stage is an OTA that charges a grounded MiM capacitor, followed by a unity differential buffer whose gain is set by R1 and R2, and three stages close the ring. The tool writes every cell's schematic and draws every layout with its own gdstk generators. So far the capacitor array mso3_cap and the resistor array mso3_res are drawn and clean in DRC, LVS and extraction. The theory module solves the paper's ring equations for any odd phase count and predicts the threshold and frequency with the non-ideal terms of its section 5, checked against a behavioural ngspice ring (doc/nonideal_study.rst). The OTA, mso3_ota, is sized from gm/ID tables that the tool sweeps from the kit's models, and its schematic meets its own bench (doc/ota.rst). The OTA layout, the buffer, the amplitude loop, the bias and the whole block follow.
+draftsizer sizes odd-phase sinusoidal oscillators built from VD-DIBA low-pass stages on the SKY130 PDK, after Electronically Tunable Voltage-Mode Multiphase Sinusoidal Oscillator with Low Output Impedance Nodes Employing VD-DIBAs (section 4). Its first block, mso3, is a three-phase 1 MHz oscillator at 1.8 V with an enable. Each stage is an OTA that charges a grounded MiM capacitor, followed by a unity differential buffer whose gain is set by R1 and R2, and three stages close the ring. The tool writes every cell's schematic and draws every layout with its own gdstk generators. So far the capacitor array mso3_cap and the resistor array mso3_res are drawn and clean in DRC, LVS and extraction. The theory module solves the paper's ring equations for any odd phase count and predicts the threshold and frequency with the non-ideal terms of its section 5, checked against a behavioural ngspice ring (doc/nonideal_study.rst). The OTA, mso3_ota, is sized from gm/ID tables that the tool sweeps from the kit's models, drawn by the project's MOS generator, clean in DRC, LVS and extraction, and meets its own bench before and after extraction (doc/ota.rst). The buffer, the amplitude loop, the bias and the whole block follow.
 
 ## Set-up
 
