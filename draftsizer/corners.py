@@ -34,13 +34,16 @@ def corner(name):
     return CORNERS[name]
 
 
-def header(name):
-    """Model lines of a corner, composed as the kit's combined library does."""
+def header(name, seed=None):
+    """Model lines of a corner, composed as the kit's combined library does.
+
+    With a seed, device mismatch is switched on and drawn from that seed.
+    """
     point = corner(name)
     combined = kit_root() / "libs.tech" / "combined"
     rescap = {"nom": "typical"}.get(point.res, point.res)
     capname = {"nom": "typical"}.get(point.cap, point.cap)
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+    lines = [f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1"]
     for part in (f"parameters_fet_{point.process}", f"parameters_res_{point.res}",
                  f"parameters_cap_{point.cap}", "models_global", "models_fet", "models_bjt",
@@ -51,4 +54,6 @@ def header(name):
               f".include {combined}/rescap/res_{rescap}__cap_{capname}.spice",
               f".include {combined}/rescap/res_{rescap}__cap_{capname}__lin.spice",
               f".temp {point.temp:g}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return lines

@@ -118,6 +118,7 @@ class Targets:
     vcm_fraction: float
     ref_ua: float
     z_wiring_f: float
+    ota_out_f: float
 
 
 def load_targets(path, wiring):
@@ -138,6 +139,7 @@ def load_targets(path, wiring):
     fraction = _number(data["target"], "vcm_fraction", where)
     ref_ua = _number(data["ota"], "ref_ua", f"{path} [ota]")
     z_pf = _number(extra, "z_pf", str(wiring))
+    ota_out_pf = _number(extra, "ota_out_pf", str(wiring))
     if frequency <= 0:
         raise DesignError(f"{where}: 'frequency_mhz' must be positive, not {frequency}")
     if not 100 <= amplitude <= 300:
@@ -148,7 +150,9 @@ def load_targets(path, wiring):
         raise DesignError(f"{path} [ota]: 'ref_ua' must be positive, not {ref_ua}")
     if z_pf < 0:
         raise DesignError(f"{wiring}: 'z_pf' must not be negative, not {z_pf}")
-    return Targets(frequency * 1e6, amplitude, fraction, ref_ua, z_pf * 1e-12)
+    if ota_out_pf < 0:
+        raise DesignError(f"{wiring}: 'ota_out_pf' must not be negative, not {ota_out_pf}")
+    return Targets(frequency * 1e6, amplitude, fraction, ref_ua, z_pf * 1e-12, ota_out_pf * 1e-12)
 
 
 def load_sized(path, design_path):

@@ -175,14 +175,20 @@ def evaluate(size, corner, units, tables, target):
         "mirror": point.vdd - (vcm + peak) - saturation_voltage(mirror, size.mirror_l,
                                                                 tail / mirror_width),
     }
-    return CornerFigures(corner, point.vdd, vcm, units.r_unit, units.c_unit * target.cap_units,
-                         gm, gmbs, gm_rs, gm_small, gm_large, g_out, vgs, vsg, margins, bench)
+    figures = CornerFigures(corner, point.vdd, vcm, units.r_unit, units.c_unit * target.cap_units,
+                            gm, gmbs, gm_rs, gm_small, gm_large, g_out, vgs, vsg, margins, bench)
+    figures.c_in = device["cgg"] / (1 + (gm + gmbs) * resistance)
+    return figures
 
 
-def predict_frequency(figures, target):
-    stage = theory.Stage(gm=figures.gm_large, c=figures.c_stage, c_z=target.z_parasitic,
-                         g_z=figures.g_out, r1=target.r1_units * figures.r_unit,
-                         r2=target.r2_units * figures.r_unit)
+def predict_frequency(figures, target, stage_of=None):
+    """Frequency with an ideal buffer, or with the stage that stage_of builds."""
+    if stage_of is None:
+        stage = theory.Stage(gm=figures.gm_large, c=figures.c_stage, c_z=target.z_parasitic,
+                             g_z=figures.g_out, r1=target.r1_units * figures.r_unit,
+                             r2=target.r2_units * figures.r_unit)
+    else:
+        stage = stage_of(figures)
     return theory.predict(stage, target.phases).frequency
 
 
@@ -225,7 +231,7 @@ def candidates(target):
                       degeneration_units=units, ref_ua=target.ref_ua)
 
 
-def size(target, units, tables):
+def size(target, units, tables, stage_of=None):
     """The size whose corner frequencies lie closest to the target, or the reason none fits.
 
     Each kind of refusal keeps the candidate that came nearest to passing, so
@@ -250,7 +256,7 @@ def size(target, units, tables):
             refuse("headroom", -margin, f"{part} short by {-margin * 1000:.0f} mV at {corner}")
             continue
         for item in figures:
-            item.frequency = predict_frequency(item, target)
+            item.frequency = predict_frequency(item, target, stage_of)
         signoff = figures[:len(SIGNOFF_CORNERS)]
         outside = [item for item in signoff
                    if not FREQUENCY_LOW <= item.frequency <= FREQUENCY_HIGH]
@@ -292,5 +298,6 @@ def as_dict(chosen, figures):
                                            vgs_pair=item.vgs_pair, vsg_mirror=item.vsg_mirror,
                                            margins_mv={key: 1000 * value
                                                        for key, value in item.margins.items()},
+                                           cin_ff=item.c_in * 1e15,
                                            frequency_mhz=item.frequency / 1e6)
                          for item in figures}))

@@ -2,12 +2,16 @@
 # sizing.py: the size step, from targets and tables to design.json
 # ---------------------------------------------------------------------------
 import json
+import math
 from pathlib import Path
 
-from draftsizer import ota, passives
+from draftsizer import DesignError, buffer, ota, passives
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS
+from draftsizer.gmid import WIDTH_UM
 from draftsizer.spice import run_all
+
+ROUNDS = 4                 # OTA and buffer sized in turn until the buffer stays put
 
 
 def target_of(design, targets):
@@ -17,6 +21,34 @@ def target_of(design, targets):
                       vcm_fraction=targets.vcm_fraction, cap_units=design.cap.units,
                       r1_units=res.r1a_units + res.r1b_units, r2_units=res.r2_units,
                       z_parasitic=targets.z_wiring_f, ref_ua=targets.ref_ua)
+
+
+def buffer_target_of(design, targets, ota_figures):
+    res = design.res
+    return buffer.BufferTarget(
+        phases=design.phases, amplitude_peak=targets.amplitude_mvpp / 2000,
+        vcm_fraction=targets.vcm_fraction, r1_units=res.r1a_units + res.r1b_units,
+        r2_units=res.r2_units, cap_units=design.cap.units, ref_ua=targets.ref_ua,
+        ota_out_f=targets.ota_out_f,
+        unit_sigma=buffer.XPOLY_MISMATCH / math.sqrt(res.width_um * res.length_um),
+        next_gate_f={item.corner: item.c_in for item in ota_figures})
+
+
+def mismatch_runner(tables, runs):
+    """Kit mismatch of a device size at a current, one ngspice run each, cached."""
+    cache = {}
+
+    def spread(device, length, fingers, current):
+        key = (device, length, fingers, round(current, 12))
+        if key not in cache:
+            table = tables[device, "tt"]
+            vgs = table.vgs_for(length, current / (fingers * WIDTH_UM), 0.5)
+            folder = Path(runs) / f"mismatch_{device}_l{length:g}_f{fingers}_{current * 1e6:g}ua"
+            model = "sky130_fd_pr__" + device
+            cache[key] = buffer.current_spread(model, length, fingers, vgs, folder)
+        return cache[key]
+
+    return spread
 
 
 def report(chosen, figures, target):
@@ -36,7 +68,31 @@ def report(chosen, figures, target):
                      f"{item.margins['mirror'] * 1000:10.0f} {item.frequency / 1e6:7.3f}")
     corner, part, margin = ota.worst_margin(figures)
     lines.append(f"ota: least headroom {margin * 1000:.0f} mV ({part}) at {corner}; frequency "
-                 f"with an ideal buffer")
+                 f"with the sized buffer")
+    return lines
+
+
+def buffer_report(chosen, figures):
+    lines = [f"buffer: pairs {ota.PAIR} L {chosen.pair_l:g} um, {chosen.pair_fingers} fingers; "
+             f"tails {chosen.tail_fingers} fingers at {chosen.tail_ua:g} uA a side; degeneration "
+             f"{chosen.degeneration_units} units a side; mirror {chosen.mirror_fingers}, output "
+             f"{chosen.output_fingers}, sink {chosen.sink_fingers} fingers; Cc {chosen.cc_side_um:g} "
+             f"um MiM",
+             f"buffer: {chosen.supply_ua:.1f} uA with the reference (output stage "
+             f"{chosen.output_ua:.1f} uA)",
+             f"{'corner':8s} {'gain':>7s} {'|H| 1MHz':>9s} {'lag deg':>8s} {'BW MHz':>7s} "
+             f"{'(R1/R2)th':>10s} {'f MHz':>7s} {'margin mV':>10s}"]
+    for item in figures:
+        one = item.response(1e6)
+        lag = -math.degrees(math.atan2(one.imag, one.real))
+        threshold = "--" if math.isnan(item.threshold) else f"{item.threshold:.3f}"
+        frequency = "--" if math.isnan(item.frequency) else f"{item.frequency / 1e6:.3f}"
+        lines.append(f"{item.corner:8s} {item.gain:7.4f} {abs(one):9.4f} {lag:8.2f} "
+                     f"{item.bandwidth / 1e6:7.1f} {threshold:>10s} {frequency:>7s} "
+                     f"{min(item.margins.values()) * 1000:10.0f}")
+    typical = figures[0]
+    lines.append(f"buffer: gain spread {typical.spread:.2f} % (one sigma) at the regulated "
+                 f"amplitude, offset {typical.offset * 1000:.2f} mV (one sigma), at tt")
     return lines
 
 
@@ -47,9 +103,33 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     measured = run_all([(passives.measure, (design, name, Path(runs) / f"units_{name}"))
                         for name in names])
     units = dict(zip(names, measured))
+    tables = ota.load_tables(tables_folder)
     target = target_of(design, targets)
-    chosen, figures = ota.size(target, units, ota.load_tables(tables_folder))
+    mismatch = mismatch_runner(tables, runs)
+
+    # OTA with an ideal buffer, then OTA and buffer in turn
+    chosen, figures = ota.size(target, units, tables)
+    previous = None
+    for _ in range(ROUNDS):
+        buffer_target = buffer_target_of(design, targets, figures)
+        ota_corners = {item.corner: item for item in figures}
+        sized_buffer, buffer_figures = buffer.size(buffer_target, units, tables, ota_corners,
+                                                   mismatch, targets.z_wiring_f)
+        if sized_buffer == previous:
+            break
+        previous = sized_buffer
+        by_corner = {item.corner: item for item in buffer_figures}
+
+        def stage_of(item):
+            return buffer.stage_of(by_corner[item.corner], item.gm_large, item.g_out,
+                                   item.c_stage, item.r_unit, buffer_target, targets.z_wiring_f)
+
+        chosen, figures = ota.size(target, units, tables, stage_of)
+    else:
+        raise DesignError(f"OTA and buffer sizes still move after {ROUNDS} rounds")
+
     print("\n".join(report(chosen, figures, target)))
+    print("\n".join(buffer_report(sized_buffer, buffer_figures)))
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -60,6 +140,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                   units={name: dict(r_unit_ohm=float(f"{value.r_unit:.6g}"),
                                     c_unit_ff=float(f"{value.c_unit * 1e15:.6g}"))
                          for name, value in units.items()},
-                  ota=ota.as_dict(chosen, figures))
+                  ota=ota.as_dict(chosen, figures),
+                  buffer=buffer.as_dict(sized_buffer, buffer_figures))
     out.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
     print(f"wrote {out}")

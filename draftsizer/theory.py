@@ -129,6 +129,7 @@ class Stage:
     beta_v: float = 1.0
     beta_z: float = 1.0
     f_buffer: float = math.inf     # buffer's own pole, Hz
+    buffer_a2: float = 0.0         # s^2 term of the buffer's denominator, s^2
 
     def checked(self):
         for name in ("gm", "c", "r1", "r2", "beta_v", "beta_z", "f_buffer"):
@@ -136,7 +137,7 @@ class Stage:
             if name == "f_buffer" and value == math.inf:
                 continue
             positive(name, value)
-        for name in ("g_z", "c_z", "g_v", "c_v"):
+        for name in ("g_z", "c_z", "g_v", "c_v", "buffer_a2"):
             not_negative(name, getattr(self, name))
         return self
 
@@ -148,12 +149,12 @@ def response(stage, s):
     """Stage transfer w/vin at complex frequency s (rad/s).
 
     Equation 27 extended with the transfer errors of equation 17 and a
-    one-pole buffer.
+    buffer of denominator 1 + s / (2 pi f_buffer) + s^2 buffer_a2.
     """
     z_gain = stage.gm / (stage.gm + stage.g_z + s * (stage.c + stage.c_z))
     g2 = 1 / stage.r2
     divider = g2 / (g2 + 1 / stage.r1 + stage.g_v + s * stage.c_v)
-    buffer = 1 + s / (2 * math.pi * stage.f_buffer)
+    buffer = 1 + s / (2 * math.pi * stage.f_buffer) + s * s * stage.buffer_a2
     return -stage.beta_z * z_gain / (buffer - stage.beta_v * divider)
 
 

@@ -1,0 +1,366 @@
+# ---------------------------------------------------------------------------
+# buffer.py: sizing of the differential difference buffer
+# ---------------------------------------------------------------------------
+import itertools
+import math
+import re
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy
+
+from draftsizer import DesignError, theory
+from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
+from draftsizer.gmid import WIDTH_UM
+from draftsizer.ota import (PAIR, MIRROR, TAIL, describing_gm, saturation_voltage, vgs_curve,
+                            _rounded)
+from draftsizer.spice import run_text
+
+THRESHOLD_LOW, THRESHOLD_HIGH = 0.80, 1.15
+FAULT_MARGIN = 0.10        # threshold above the swapped-count ratio
+SPREAD_LIMIT = 0.8         # gain spread, one sigma, percent
+CURRENT_LIMIT = 45.0       # uA a buffer
+LOAD_F = 0.1e-12           # the amux3 input on each phase
+WIRING_V_F = 20e-15        # wiring at v
+WIRING_W_F = 20e-15        # wiring at w
+MISMATCH_PAIRS = 40        # device pairs of the kit's own mismatch run
+XPOLY_MISMATCH = 4.64e-2   # sw_mm of res_xhigh_po, over sqrt(w l)
+
+# search grid, cheapest first
+PAIR_LENGTHS = (0.5, 1.0)
+PAIR_FINGERS = (4, 8, 12)
+TAIL_RATIOS = (3, 4, 5)    # tail current a side over the 1 uA reference
+DEGENERATION_UNITS = (1, 2, 3)
+TAIL_FINGERS_A_UA = (2, 4) # tail fingers for each uA
+OUTPUT_RATIOS = (1, 2)     # output stage current over 2 x tail
+CC_SIDES_UM = (8.0, 10.0, 12.0)
+MIRROR_LENGTH, TAIL_LENGTH = 1.0, 2.0
+MIRROR_FINGERS_A_UA = 1    # mirror fingers for each uA of its side
+
+
+@dataclass(frozen=True)
+class BufferSize:
+    pair_l: float
+    pair_fingers: int
+    tail_ratio: int
+    tail_fingers: int          # a side
+    degeneration_units: int    # a side
+    mirror_fingers: int
+    output_fingers: int
+    sink_fingers: int
+    ref_fingers: int
+    cc_side_um: float
+    ref_ua: float
+
+    @property
+    def tail_ua(self):
+        return self.tail_ratio * self.ref_ua
+
+    @property
+    def output_ua(self):
+        return 2 * self.tail_ua * self.output_fingers / self.mirror_fingers
+
+    @property
+    def supply_ua(self):
+        return 4 * self.tail_ua + self.output_ua + self.ref_ua
+
+
+@dataclass
+class BufferCorner:
+    corner: str
+    gm_pair: float
+    gm_small: float            # each degenerated pair
+    gain: float                # closed-loop DC gain of the buffer
+    a1: float                  # s term of the closed-loop denominator
+    a2: float                  # s^2 term
+    c_v: float
+    c_z: float                 # pair input at z
+    margins: dict
+    spread: float = math.nan   # percent at the regulated amplitude
+    offset: float = math.nan   # one sigma, V
+    threshold: float = math.nan
+    frequency: float = math.nan
+
+    @property
+    def bandwidth(self):
+        """-3 dB frequency of the closed-loop buffer, Hz."""
+        return bandwidth(self.a1, self.a2)
+
+    def response(self, frequency):
+        s = 2j * math.pi * frequency
+        return self.gain / (1 + s * self.a1 + s * s * self.a2)
+
+    @property
+    def f_buffer(self):
+        return 1 / (2 * math.pi * self.a1)
+
+
+def bandwidth(a1, a2):
+    low, high = 1.0, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        s = 2j * math.pi * middle
+        if abs(1 + s * a1 + s * s * a2) < math.sqrt(2):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+# ---------------------------------------------------------------------------
+# kit mismatch, from one ngspice run of many device pairs
+# ---------------------------------------------------------------------------
+def mismatch_deck(model, length, fingers, vgs, seed, pairs=MISMATCH_PAIRS):
+    lines = [f"* current mismatch of {model} L {length:g} um, {fingers} fingers",
+             *header("tt", seed), f"vg g 0 {vgs:.6f}"]
+    for pair in range(pairs):
+        for side in "ab":
+            lines.append(f"vd{pair}{side} d{pair}{side} 0 0.5")
+            for finger in range(fingers):
+                lines.append(f"xm{pair}{side}{finger} d{pair}{side} g 0 0 {model} "
+                             f"W={WIDTH_UM:g} L={length:g} nf=1")
+    lines += [".control", "set num_threads=1", "op"]
+    for pair in range(pairs):
+        lines.append(f"echo pair{pair} = $&i(vd{pair}a) $&i(vd{pair}b)")
+    lines += ["shell echo done > mismatch.done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def current_spread(model, length, fingers, vgs, folder, seed=11):
+    """One sigma of the current difference over the mean of two equal devices."""
+    run_text(mismatch_deck(model, length, fingers, vgs, seed), "mismatch.sp", folder,
+             "mismatch.done")
+    log = (Path(folder) / "ngspice.log").read_text()
+    pairs = re.findall(r"^pair\d+ = (\S+) (\S+)\s*$", log, re.M)
+    if len(pairs) != MISMATCH_PAIRS:
+        raise DesignError(f"{folder}/ngspice.log: {len(pairs)} device pairs printed, "
+                          f"expected {MISMATCH_PAIRS}")
+    ratios = [2 * (float(a) - float(b)) / (float(a) + float(b)) for a, b in pairs]
+    return float(numpy.std(ratios, ddof=1)) / math.sqrt(2)
+
+
+# ---------------------------------------------------------------------------
+# one size at one corner
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class BufferTarget:
+    phases: int
+    amplitude_peak: float
+    vcm_fraction: float
+    r1_units: int
+    r2_units: int
+    cap_units: int
+    ref_ua: float
+    ota_out_f: float           # the OTA's own capacitance at z
+    unit_sigma: float          # one resistor unit's mismatch, one sigma
+    next_gate_f: dict = field(default_factory=dict)    # the next OTA's input, by corner
+
+    @property
+    def swapped_ratio(self):
+        return self.r2_units / self.r1_units
+
+
+def evaluate(size, corner, r_unit, tables, target):
+    point = CORNERS[corner]
+    vcm = target.vcm_fraction * point.vdd
+    peak = target.amplitude_peak
+    pair, mirror, tail_table = (tables[device, corner] for device in (PAIR, MIRROR, TAIL))
+    tail = size.tail_ua * 1e-6
+    pair_width = size.pair_fingers * WIDTH_UM
+
+    vsb = 0.3
+    for _ in range(3):
+        vgs = pair.vgs_for(size.pair_l, tail / pair_width, 0.5, min(max(vsb, 0.0), 0.4))
+        vsb = vcm - vgs
+    vsb = min(max(vsb, 0.0), 0.4)
+    device = pair.at(size.pair_l, vgs, max(vgs, 0.05), pair_width, vsb)
+    gm, gmbs = device["gm"], device["gmbs"]
+    resistance = size.degeneration_units * r_unit
+    degenerate = 1 + (gm + gmbs) * resistance
+    gm_small = gm / degenerate
+
+    # first stage: both pairs' drains and the mirror at x
+    mirror_width = size.mirror_fingers * WIDTH_UM
+    vsg = mirror.vgs_for(MIRROR_LENGTH, 2 * tail / mirror_width, 0.5)
+    g_x = mirror.at(MIRROR_LENGTH, vsg, vsg, mirror_width)["gds"] + 2 * device["gds"] / degenerate
+    output_width = size.output_fingers * WIDTH_UM
+    out = mirror.at(MIRROR_LENGTH, vsg, point.vdd - vcm, output_width)
+    sink_width = size.sink_fingers * WIDTH_UM
+    sink_vgs = tail_table.vgs_for(TAIL_LENGTH, tail / (size.tail_fingers * WIDTH_UM), 0.6)
+    sink = tail_table.at(TAIL_LENGTH, sink_vgs, vcm, sink_width)
+    load = 1 / ((target.r1_units + target.r2_units) * r_unit)
+    g_w = out["gds"] + sink["gds"] + load
+
+    # two-stage response closed in unity feedback
+    cc = 2e-15 * (size.cc_side_um + 0.15) ** 2
+    c_x = out["cgg"] + 10e-15
+    c_w = LOAD_F + target.next_gate_f[corner] + WIRING_W_F
+    gain_one, gain_two = gm_small / g_x, out["gm"] / g_w
+    open_loop = gain_one * gain_two
+    p1 = 1 / ((c_x + cc * (1 + gain_two)) / g_x)
+    p2 = out["gm"] * cc / (c_x * c_w + cc * (c_x + c_w))
+    gain = open_loop / (1 + open_loop)
+    a1 = (1 / p1 + 1 / p2) / (1 + open_loop)
+    a2 = 1 / (p1 * p2 * (1 + open_loop))
+
+    # headroom with the phase at its peak
+    margins = {
+        "tail": (vcm - peak) - vgs - saturation_voltage(tail_table, TAIL_LENGTH,
+                                                        tail / (size.tail_fingers * WIDTH_UM)),
+        "pair": (point.vdd - vsg) - (vcm + peak - vgs)
+                - saturation_voltage(pair, size.pair_l, tail / pair_width),
+        "output": point.vdd - (vcm + peak)
+                  - saturation_voltage(mirror, MIRROR_LENGTH, size.output_ua * 1e-6 / output_width),
+        "sink": (vcm - peak) - saturation_voltage(tail_table, TAIL_LENGTH,
+                                                  tail / (size.tail_fingers * WIDTH_UM)),
+    }
+    c_gate = pair.at(size.pair_l, vgs, max(vgs, 0.05), pair_width, vsb)["cgg"]
+    figures = BufferCorner(corner, gm, gm_small, gain, a1, a2, c_gate / degenerate + WIRING_V_F,
+                           c_gate / degenerate, margins)
+    figures.vgs_pair, figures.vsb = vgs, vsb
+    figures.resistance = resistance
+    figures.gm_ratio = gm / (gm + gmbs)
+    return figures
+
+
+def gain_spread(size, figures, tables, target, tail_sigma):
+    """One sigma of the buffer gain at the regulated amplitude, percent.
+
+    The gain is the ratio of the two pairs' large-signal transconductance at the
+    same differential input, so a tail mismatch and a string mismatch enter
+    through their effect on that ratio, found by a small step of each.
+    """
+    pair = tables[PAIR, "tt"]
+    tail = size.tail_ua * 1e-6
+    curve = vgs_curve(pair, size.pair_l, size.pair_fingers, figures.vgs_pair, figures.vsb)
+    peak = target.amplitude_peak
+    effective = figures.resistance / figures.gm_ratio
+    nominal = describing_gm(peak, tail, effective, curve)
+    step = 0.01
+    by_tail = (describing_gm(peak, tail * (1 + step), effective, curve) / nominal - 1) / step
+    by_string = (describing_gm(peak, tail, effective * (1 + step), curve) / nominal - 1) / step
+    # each pair's tail current is the mean of its two tails, its string has 2 N units
+    pair_tail = tail_sigma / math.sqrt(2)
+    string = target.unit_sigma / math.sqrt(2 * size.degeneration_units)
+    ratio = math.sqrt(2) * math.hypot(by_tail * pair_tail, by_string * string)
+    return 100 * ratio
+
+
+def stage_of(buffer, gm_large, g_out, c_stage, r_unit, target, z_wiring):
+    """The theory module's stage with the OTA and this buffer."""
+    return theory.Stage(gm=gm_large, c=c_stage, c_z=z_wiring + target.ota_out_f + buffer.c_z,
+                        g_z=g_out,
+                        r1=target.r1_units * r_unit, r2=target.r2_units * r_unit,
+                        c_v=buffer.c_v, beta_v=buffer.gain, beta_z=buffer.gain,
+                        f_buffer=buffer.f_buffer, buffer_a2=buffer.a2)
+
+
+def candidates(target):
+    for (pair_l, fingers, ratio, units, per_ua, output, side) in itertools.product(
+            PAIR_LENGTHS, PAIR_FINGERS, TAIL_RATIOS, DEGENERATION_UNITS, TAIL_FINGERS_A_UA,
+            OUTPUT_RATIOS, CC_SIDES_UM):
+        mirror = MIRROR_FINGERS_A_UA * 2 * ratio
+        yield BufferSize(pair_l=pair_l, pair_fingers=fingers, tail_ratio=ratio,
+                         tail_fingers=per_ua * ratio, degeneration_units=units,
+                         mirror_fingers=mirror, output_fingers=mirror * output,
+                         sink_fingers=per_ua * 2 * ratio * output, ref_fingers=per_ua,
+                         cc_side_um=side, ref_ua=target.ref_ua)
+
+
+def worst(figures, key, pick=min):
+    """The corner whose figure is least (or greatest with pick=max)."""
+    if not figures:
+        raise DesignError("no corners to judge")
+    return pick(figures, key=key)
+
+
+def judge_threshold(threshold, swapped):
+    """None where the threshold sits in its window, else the reason."""
+    if threshold < THRESHOLD_LOW:
+        return f"threshold {threshold:.3f} lies below {THRESHOLD_LOW:g}"
+    if threshold > THRESHOLD_HIGH:
+        return f"threshold {threshold:.3f} lies above {THRESHOLD_HIGH:g}"
+    if threshold < swapped + FAULT_MARGIN:
+        return (f"threshold {threshold:.3f} lies within {FAULT_MARGIN:g} of the swapped "
+                f"ratio {swapped:.3f}")
+    return None
+
+
+def judge_current(supply_ua):
+    if supply_ua > CURRENT_LIMIT:
+        return f"{supply_ua:.1f} uA a buffer, more than {CURRENT_LIMIT:g} uA"
+    return None
+
+
+def size(target, units, tables, ota_corners, mismatch, z_wiring):
+    """The cheapest size that meets every window, or the reason none does."""
+    refusals = {}
+
+    def refuse(kind, distance, message):
+        if kind not in refusals or distance < refusals[kind][0]:
+            refusals[kind] = (distance, message)
+
+    corners = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
+    ordered = sorted(candidates(target), key=lambda item: (item.supply_ua, item.cc_side_um,
+                                                          item.pair_fingers))
+    for candidate in ordered:
+        reason = judge_current(candidate.supply_ua)
+        if reason:
+            refuse("current", candidate.supply_ua - CURRENT_LIMIT, reason)
+            continue
+        figures = [evaluate(candidate, corner, units[corner].r_unit, tables, target)
+                   for corner in corners]
+        least = worst(figures, lambda item: min(item.margins.values()))
+        margin = min(least.margins.values())
+        if margin < 0:
+            part = min(least.margins, key=least.margins.get)
+            refuse("headroom", -margin, f"{part} short by {-margin * 1000:.0f} mV at "
+                                        f"{least.corner}")
+            continue
+        bad = None
+        for item in figures[:len(SIGNOFF_CORNERS)]:
+            ota = ota_corners[item.corner]
+            stage = stage_of(item, ota.gm_large, ota.g_out, units[item.corner].c_unit * target.cap_units,
+                             units[item.corner].r_unit, target, z_wiring)
+            prediction = theory.predict(stage, target.phases)
+            item.threshold, item.frequency = prediction.threshold, prediction.frequency
+            why = judge_threshold(item.threshold, target.swapped_ratio)
+            if why:
+                bad = (abs(item.threshold - min(max(item.threshold, THRESHOLD_LOW),
+                                                THRESHOLD_HIGH)), f"{why} at {item.corner}")
+                break
+        if bad:
+            refuse("threshold", *bad)
+            continue
+        typical = figures[0]
+        tail_sigma = mismatch(TAIL, TAIL_LENGTH, candidate.tail_fingers, candidate.tail_ua * 1e-6)
+        spread = gain_spread(candidate, typical, tables, target, tail_sigma)
+        typical.spread = spread
+        if spread > SPREAD_LIMIT:
+            refuse("spread", spread - SPREAD_LIMIT, f"{spread:.2f} % at tt")
+            continue
+        pair_sigma = mismatch(PAIR, candidate.pair_l, candidate.pair_fingers,
+                              candidate.tail_ua * 1e-6)
+        typical.offset = math.sqrt(2) * pair_sigma / (typical.gm_pair / (candidate.tail_ua * 1e-6))
+        return candidate, figures
+    reasons = "; ".join(f"{kind} {message}" for kind, (_, message) in refusals.items())
+    raise DesignError(f"no buffer size fits (nearest: {reasons})")
+
+
+def as_dict(chosen, figures):
+    corners = {}
+    for item in figures:
+        one = item.response(1e6)
+        corners[item.corner] = dict(
+            gain=item.gain, gain_1mhz=abs(one), lag_1mhz_deg=-math.degrees(math.atan2(one.imag, one.real)),
+            bandwidth_mhz=item.bandwidth / 1e6, f_buffer_mhz=item.f_buffer / 1e6,
+            a2_s2=item.a2, c_v_ff=item.c_v * 1e15, c_z_ff=item.c_z * 1e15,
+            margins_mv={key: 1000 * value for key, value in item.margins.items()},
+            threshold=item.threshold, frequency_mhz=item.frequency / 1e6)
+        if not math.isnan(item.spread):
+            corners[item.corner]["spread_pct"] = item.spread
+            corners[item.corner]["offset_mv"] = item.offset * 1000
+    return _rounded(dict(size=asdict(chosen) | dict(tail_ua=chosen.tail_ua,
+                                                    output_ua=chosen.output_ua,
+                                                    supply_ua=chosen.supply_ua),
+                         corners=corners))
