@@ -220,6 +220,8 @@ def evaluate(size, corner, r_unit, tables, target):
     figures.vgs_pair, figures.vsb = vgs, vsb
     figures.resistance = resistance
     figures.gm_ratio = gm / (gm + gmbs)
+    figures.gm_out = out["gm"]
+    figures.r_unit = r_unit
     return figures
 
 
@@ -360,7 +362,12 @@ def as_dict(chosen, figures):
         if not math.isnan(item.spread):
             corners[item.corner]["spread_pct"] = item.spread
             corners[item.corner]["offset_mv"] = item.offset * 1000
+    # the nulling resistor sits near 1/gm of the output stage at tt, which moves
+    # the Miller zero far out
+    typical = figures[0]
+    nulling = max(1, round(1 / (typical.gm_out * typical.r_unit)))
     return _rounded(dict(size=asdict(chosen) | dict(tail_ua=chosen.tail_ua,
                                                     output_ua=chosen.output_ua,
-                                                    supply_ua=chosen.supply_ua),
+                                                    supply_ua=chosen.supply_ua,
+                                                    nulling_units=nulling),
                          corners=corners))

@@ -96,8 +96,52 @@ def mso3_ota(design, sized):
     return "\n".join(lines) + "\n"
 
 
+BUF_PORTS = ("v", "z", "vcm", "w", "ibias", "vdd", "vss")
+
+
+def _string(name, start, end, count, design):
+    model = design.kit.xpoly(design.res.width_um)
+    nodes = [start] + [f"{name}{unit}" for unit in range(1, count)] + [end]
+    return [f"x{name}{unit + 1} {nodes[unit]} {nodes[unit + 1]} vss {model} "
+            f"l={_number(design.res.length_um)}" for unit in range(count)]
+
+
+def mso3_buf(design, sized):
+    from draftsizer.buffer import MIRROR_LENGTH, TAIL_LENGTH
+    from draftsizer.ota import MIRROR, PAIR, TAIL
+    size = sized["buffer"]["size"]
+    pair, fingers = size["pair_l"], size["pair_fingers"]
+    lines = header("mso3_buf", design)
+    lines.append(f".subckt mso3_buf {' '.join(BUF_PORTS)}")
+    lines += ["* signal pair, v against z"]
+    lines += _fingers("m1a", fingers, "xa", "v", "s1a", "vss", PAIR, pair)
+    lines += _fingers("m1b", fingers, "xb", "z", "s1b", "vss", PAIR, pair)
+    lines += ["* feedback pair, w against vcm"]
+    lines += _fingers("m2a", fingers, "xb", "w", "s2a", "vss", PAIR, pair)
+    lines += _fingers("m2b", fingers, "xa", "vcm", "s2b", "vss", PAIR, pair)
+    lines += ["* split tails and the reference diode"]
+    for name, node in (("m5a", "s1a"), ("m5b", "s1b"), ("m6a", "s2a"), ("m6b", "s2b")):
+        lines += _fingers(name, size["tail_fingers"], node, "ibias", "vss", "vss", TAIL, TAIL_LENGTH)
+    lines += _fingers("m9", size["ref_fingers"], "ibias", "ibias", "vss", "vss", TAIL, TAIL_LENGTH)
+    lines += ["* degeneration strings, one a pair"]
+    lines += _string("rs1_", "s1a", "s1b", 2 * size["degeneration_units"], design)
+    lines += _string("rs2_", "s2a", "s2b", 2 * size["degeneration_units"], design)
+    lines += ["* mirror, diode on xb"]
+    lines += _fingers("m3", size["mirror_fingers"], "xb", "xb", "vdd", "vdd", MIRROR, MIRROR_LENGTH)
+    lines += _fingers("m4", size["mirror_fingers"], "xa", "xb", "vdd", "vdd", MIRROR, MIRROR_LENGTH)
+    lines += ["* class-A output stage"]
+    lines += _fingers("m7", size["output_fingers"], "w", "xa", "vdd", "vdd", MIRROR, MIRROR_LENGTH)
+    lines += _fingers("m8", size["sink_fingers"], "w", "ibias", "vss", "vss", TAIL, TAIL_LENGTH)
+    lines += ["* Miller compensation with its nulling resistor"]
+    lines += _string("rz_", "xa", "cm", size["nulling_units"], design)
+    side = _number(size["cc_side_um"])
+    lines.append(f"xcc cm w {design.kit.mim} w={side} l={side}")
+    lines.append(".ends mso3_buf")
+    return "\n".join(lines) + "\n"
+
+
 CELLS = {"mso3_cap": mso3_cap, "mso3_res": mso3_res}
-SIZED_CELLS = {"mso3_ota": mso3_ota}
+SIZED_CELLS = {"mso3_ota": mso3_ota, "mso3_buf": mso3_buf}
 
 
 def nominal(design):
