@@ -110,12 +110,12 @@ def bandwidth(a1, a2):
 # ---------------------------------------------------------------------------
 # kit mismatch, from one ngspice run of many device pairs
 # ---------------------------------------------------------------------------
-def mismatch_deck(model, length, fingers, vgs, seed, pairs=MISMATCH_PAIRS):
+def mismatch_deck(model, length, fingers, vgs, seed, pairs=MISMATCH_PAIRS, sign=1):
     lines = [f"* current mismatch of {model} L {length:g} um, {fingers} fingers",
-             *header("tt", seed), f"vg g 0 {vgs:.6f}"]
+             *header("tt", seed), f"vg g 0 {sign * vgs:.6f}"]
     for pair in range(pairs):
         for side in "ab":
-            lines.append(f"vd{pair}{side} d{pair}{side} 0 0.5")
+            lines.append(f"vd{pair}{side} d{pair}{side} 0 {sign * 0.5:g}")
             for finger in range(fingers):
                 lines.append(f"xm{pair}{side}{finger} d{pair}{side} g 0 0 {model} "
                              f"W={WIDTH_UM:g} L={length:g} nf=1")
@@ -126,9 +126,9 @@ def mismatch_deck(model, length, fingers, vgs, seed, pairs=MISMATCH_PAIRS):
     return "\n".join(lines) + "\n"
 
 
-def current_spread(model, length, fingers, vgs, folder, seed=11):
-    """One sigma of the current difference over the mean of two equal devices."""
-    run_text(mismatch_deck(model, length, fingers, vgs, seed), "mismatch.sp", folder,
+def current_spread(model, length, fingers, vgs, folder, seed=11, sign=1):
+    """One sigma of one device's current about the mean of two equal devices."""
+    run_text(mismatch_deck(model, length, fingers, vgs, seed, sign=sign), "mismatch.sp", folder,
              "mismatch.done")
     log = (Path(folder) / "ngspice.log").read_text()
     pairs = re.findall(r"^pair\d+ = (\S+) (\S+)\s*$", log, re.M)
@@ -341,9 +341,15 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
         if spread > SPREAD_LIMIT:
             refuse("spread", spread - SPREAD_LIMIT, f"{spread:.2f} % at tt")
             continue
-        pair_sigma = mismatch(PAIR, candidate.pair_l, candidate.pair_fingers,
-                              candidate.tail_ua * 1e-6)
-        typical.offset = math.sqrt(2) * pair_sigma / (typical.gm_pair / (candidate.tail_ua * 1e-6))
+        # offset: the four pair devices, the four tails through their strings, and the
+        # mirror's error current over the degenerated transconductance
+        tail = candidate.tail_ua * 1e-6
+        pair_sigma = mismatch(PAIR, candidate.pair_l, candidate.pair_fingers, tail)
+        mirror_sigma = mismatch(MIRROR, MIRROR_LENGTH, candidate.mirror_fingers, 2 * tail)
+        pairs = 2 * pair_sigma * tail / typical.gm_pair
+        tails = 2 * tail_sigma * tail * typical.resistance
+        mirror = math.sqrt(2) * mirror_sigma * 2 * tail / typical.gm_small
+        typical.offset = math.sqrt(pairs ** 2 + tails ** 2 + mirror ** 2)
         return candidate, figures
     reasons = "; ".join(f"{kind} {message}" for kind, (_, message) in refusals.items())
     raise DesignError(f"no buffer size fits (nearest: {reasons})")

@@ -8,7 +8,7 @@ from pathlib import Path
 from draftsizer import DesignError, buffer, ota, passives
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS
-from draftsizer.gmid import WIDTH_UM
+from draftsizer.gmid import DEVICES, WIDTH_UM
 from draftsizer.spice import run_all
 
 ROUNDS = 4                 # OTA and buffer sized in turn until the buffer stays put
@@ -44,8 +44,8 @@ def mismatch_runner(tables, runs):
             table = tables[device, "tt"]
             vgs = table.vgs_for(length, current / (fingers * WIDTH_UM), 0.5)
             folder = Path(runs) / f"mismatch_{device}_l{length:g}_f{fingers}_{current * 1e6:g}ua"
-            model = "sky130_fd_pr__" + device
-            cache[key] = buffer.current_spread(model, length, fingers, vgs, folder)
+            model, sign = DEVICES[device]
+            cache[key] = buffer.current_spread(model, length, fingers, vgs, folder, sign=sign)
         return cache[key]
 
     return spread
