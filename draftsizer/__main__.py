@@ -51,6 +51,15 @@ def size(arguments):
                arguments.out, arguments.runs)
 
 
+def ring(arguments):
+    from draftsizer import ring as ring_study
+    rows = ring_study.study(arguments.design, arguments.wiring, arguments.sized, arguments.tables,
+                            arguments.cells, arguments.runs, arguments.jobs)
+    ring_study.write(rows, arguments.csv, arguments.out)
+    print("\n".join(ring_study.report(rows)))
+    print(f"wrote {arguments.csv} and {arguments.out}")
+
+
 def machine(arguments):
     from draftsizer.machine import TOOLS, check, kit_root
     check()
@@ -112,6 +121,17 @@ def main(argv=None):
     step.add_argument("--tables", default="build/study/nonideal_tables.rst")
     step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
     step.set_defaults(run=nonideal)
+
+    step = commands.add_parser("ring", help="the transistor-level ring against the tool")
+    step.add_argument("--wiring", default="designs/mso3_wiring.toml")
+    step.add_argument("--sized", default="build/mso3/design.json")
+    step.add_argument("--tables", default="build/gmid")
+    step.add_argument("--cells", default="cells")
+    step.add_argument("--runs", default="build/ring/runs")
+    step.add_argument("--csv", default="build/ring/ring.csv")
+    step.add_argument("--out", default="build/ring/ring_tables.rst")
+    step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
+    step.set_defaults(run=ring)
 
     step = commands.add_parser("machine", help="check the kit and the tools")
     step.set_defaults(run=machine)

@@ -248,9 +248,9 @@ def gain_spread(size, figures, tables, target, tail_sigma):
     return 100 * ratio
 
 
-def stage_of(buffer, gm_large, g_out, c_stage, r_unit, target, z_wiring):
+def stage_of(buffer, gm_large, g_out, c_stage, r_unit, target, z_wiring, f_mirror=math.inf):
     """The theory module's stage with the OTA and this buffer."""
-    return theory.Stage(gm=gm_large, c=c_stage, c_z=z_wiring + target.ota_out_f + buffer.c_z,
+    return theory.Stage(gm=gm_large, c=c_stage, f_mirror=f_mirror, c_z=z_wiring + target.ota_out_f + buffer.c_z,
                         g_z=g_out,
                         r1=target.r1_units * r_unit, r2=target.r2_units * r_unit,
                         c_v=buffer.c_v, beta_v=buffer.gain, beta_z=buffer.gain,
@@ -323,7 +323,7 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
         for item in figures[:len(SIGNOFF_CORNERS)]:
             ota = ota_corners[item.corner]
             stage = stage_of(item, ota.gm_large, ota.g_out, units[item.corner].c_unit * target.cap_units,
-                             units[item.corner].r_unit, target, z_wiring)
+                             units[item.corner].r_unit, target, z_wiring, ota.f_mirror)
             prediction = theory.predict(stage, target.phases)
             item.threshold, item.frequency = prediction.threshold, prediction.frequency
             why = judge_threshold(item.threshold, target.swapped_ratio)

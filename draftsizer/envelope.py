@@ -69,15 +69,23 @@ def _extrema(time, signal):
     return numpy.array(times), numpy.array(values)
 
 
-def fit(time, signal, start):
+def fit(time, signal, start, below=math.inf, floor=0.0):
     """Frequency and growth rate from the extrema after start.
 
     The envelope is the half difference of successive extrema, so an offset
-    or a slow drift of the centre does not enter.
+    or a slow drift of the centre does not enter. With below, the fit stops at
+    the first half cycle whose swing reaches it, which keeps a growing ring in
+    its small-signal phase, and with floor it stops where a decaying ring
+    sinks into the solver's noise.
     """
     time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
     keep = time >= start
     times, values = _extrema(time[keep], signal[keep])
+    if len(values) > 1:
+        swing = 0.5 * numpy.abs(numpy.diff(values))
+        outside = numpy.nonzero((swing >= below) | (swing < floor))[0]
+        if len(outside):
+            times, values = times[:outside[0] + 1], values[:outside[0] + 1]
     if len(times) < 2 * LEAST_CYCLES + 1:
         raise DesignError(f"{len(times)} extrema after {start * 1e6:g} us, need "
                           f"{2 * LEAST_CYCLES + 1} for {LEAST_CYCLES} cycles")

@@ -159,6 +159,8 @@ def evaluate(size, corner, units, tables, target):
     mirror_width = size.mirror_fingers * WIDTH_UM
     vsg = mirror.vgs_for(size.mirror_l, tail / mirror_width, 0.5)
     g_mirror = mirror.at(size.mirror_l, vsg, point.vdd - vcm, mirror_width)["gds"]
+    diode = mirror.at(size.mirror_l, vsg, vsg, mirror_width)
+    f_mirror = diode["gm"] / (2 * math.pi * 2 * diode["cgg"])
     g_out = g_mirror + device["gds"] / (1 + (gm + gmbs) * resistance)
 
     # large-signal transconductance at the regulated amplitude
@@ -178,6 +180,7 @@ def evaluate(size, corner, units, tables, target):
     figures = CornerFigures(corner, point.vdd, vcm, units.r_unit, units.c_unit * target.cap_units,
                             gm, gmbs, gm_rs, gm_small, gm_large, g_out, vgs, vsg, margins, bench)
     figures.c_in = device["cgg"] / (1 + (gm + gmbs) * resistance)
+    figures.f_mirror = f_mirror
     return figures
 
 
@@ -186,7 +189,7 @@ def predict_frequency(figures, target, stage_of=None):
     if stage_of is None:
         stage = theory.Stage(gm=figures.gm_large, c=figures.c_stage, c_z=target.z_parasitic,
                              g_z=figures.g_out, r1=target.r1_units * figures.r_unit,
-                             r2=target.r2_units * figures.r_unit)
+                             r2=target.r2_units * figures.r_unit, f_mirror=figures.f_mirror)
     else:
         stage = stage_of(figures)
     return theory.predict(stage, target.phases).frequency
@@ -299,5 +302,6 @@ def as_dict(chosen, figures):
                                            margins_mv={key: 1000 * value
                                                        for key, value in item.margins.items()},
                                            cin_ff=item.c_in * 1e15,
+                                           f_mirror_mhz=item.f_mirror / 1e6,
                                            frequency_mhz=item.frequency / 1e6)
                          for item in figures}))

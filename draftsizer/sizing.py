@@ -122,7 +122,8 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
 
         def stage_of(item):
             return buffer.stage_of(by_corner[item.corner], item.gm_large, item.g_out,
-                                   item.c_stage, item.r_unit, buffer_target, targets.z_wiring_f)
+                                   item.c_stage, item.r_unit, buffer_target, targets.z_wiring_f,
+                                   item.f_mirror)
 
         chosen, figures = ota.size(target, units, tables, stage_of)
     else:

@@ -130,11 +130,12 @@ class Stage:
     beta_z: float = 1.0
     f_buffer: float = math.inf     # buffer's own pole, Hz
     buffer_a2: float = 0.0         # s^2 term of the buffer's denominator, s^2
+    f_mirror: float = math.inf     # pole of the OTA's mirror, Hz
 
     def checked(self):
-        for name in ("gm", "c", "r1", "r2", "beta_v", "beta_z", "f_buffer"):
+        for name in ("gm", "c", "r1", "r2", "beta_v", "beta_z", "f_buffer", "f_mirror"):
             value = getattr(self, name)
-            if name == "f_buffer" and value == math.inf:
+            if name in ("f_buffer", "f_mirror") and value == math.inf:
                 continue
             positive(name, value)
         for name in ("g_z", "c_z", "g_v", "c_v", "buffer_a2"):
@@ -148,10 +149,13 @@ class Stage:
 def response(stage, s):
     """Stage transfer w/vin at complex frequency s (rad/s).
 
-    Equation 27 extended with the transfer errors of equation 17 and a
-    buffer of denominator 1 + s / (2 pi f_buffer) + s^2 buffer_a2.
+    Equation 27 extended with the transfer errors of equation 17, a buffer of
+    denominator 1 + s / (2 pi f_buffer) + s^2 buffer_a2 and the pole of the
+    OTA's mirror.
     """
-    z_gain = stage.gm / (stage.gm + stage.g_z + s * (stage.c + stage.c_z))
+    # half the OTA's output current comes through its mirror
+    gm = stage.gm * (1 + 1 / (1 + s / (2 * math.pi * stage.f_mirror))) / 2
+    z_gain = gm / (gm + stage.g_z + s * (stage.c + stage.c_z))
     g2 = 1 / stage.r2
     divider = g2 / (g2 + 1 / stage.r1 + stage.g_v + s * stage.c_v)
     buffer = 1 + s / (2 * math.pi * stage.f_buffer) + s * s * stage.buffer_a2

@@ -1,0 +1,245 @@
+# ---------------------------------------------------------------------------
+# ring.py: the transistor-level ring against the tool's threshold and frequency
+# ---------------------------------------------------------------------------
+import csv
+import json
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy
+
+from draftsizer import DesignError, buffer, ota, theory
+from draftsizer import design as design_file
+from draftsizer.corners import CORNERS, SIGNOFF_CORNERS, header
+from draftsizer.envelope import fit, read_columns
+from draftsizer.passives import Units
+from draftsizer.sizing import buffer_target_of, target_of
+from draftsizer.spice import run_all, run_text, with_params
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "ring.sp"
+CELLS = ("mso3_ota", "mso3_buf", "mso3_cap")
+BRACKET = 0.04             # R1/R2 either side of the tool's threshold
+FINE = 0.01               # R1/R2 either side of the first estimate
+ABOVE = 1.10               # ratio of the amplitude run over the ring's threshold
+FIT_START = 2e-6           # after the kick's fast modes
+SMALL = 0.06               # V, end of the small-signal phase
+FLOOR = 0.5e-3             # V, where a decaying ring meets the solver's noise
+LAST = 10e-6               # window of the amplitude run
+THRESHOLD_AIM, FREQUENCY_AIM, LARGE_AIM = 0.02, 2.0, 5.0
+COMMAND = "python -m draftsizer ring"
+
+
+def deck_text(corner, values, cells):
+    """The bench with its values set, behind the corner's models and the schematics."""
+    point = CORNERS[corner]
+    body = with_params(DECK, values).splitlines()
+    lines = [body[0], *header(corner), f".param vdd={point.vdd:g}"]
+    lines += [f".include {Path(cells).resolve() / f'{name}.spice'}" for name in CELLS]
+    return "\n".join(lines + body[1:]) + "\n"
+
+
+def simulate(corner, values, cells, folder):
+    output = run_text(deck_text(corner, values, cells), "ring.sp", folder, "ring.out")
+    samples = read_columns(output, 2)
+    return samples[:, 0], samples[:, 1]
+
+
+def small_signal(corner, values, cells, folder):
+    time, signal = simulate(corner, values, cells, folder)
+    return fit(time, signal, FIT_START, below=SMALL, floor=FLOOR)
+
+
+def reached(corner, values, cells, folder):
+    """Frequency and peak amplitude over the last window of a long run."""
+    time, signal = simulate(corner, values, cells, folder)
+    keep = time >= time[-1] - LAST
+    time, signal = time[keep], signal[keep]
+    # rising crossings of the mean, since a clipped top may carry small ripples
+    centred = signal - numpy.mean(signal)
+    rising = numpy.nonzero((centred[:-1] < 0) & (centred[1:] >= 0))[0]
+    if len(rising) < 4:
+        raise DesignError(f"{folder}: {len(rising)} rising crossings in the last "
+                          f"{LAST * 1e6:g} us, need 4")
+    crossings = time[rising] - centred[rising] * (time[rising + 1] - time[rising]) / (
+        centred[rising + 1] - centred[rising])
+    period = numpy.polyfit(numpy.arange(len(crossings)), crossings, 1)[0]
+    return 1 / period, 0.5 * float(numpy.max(signal) - numpy.min(signal))
+
+
+# ---------------------------------------------------------------------------
+# the tool's side, from design.json and the tables
+# ---------------------------------------------------------------------------
+@dataclass
+class Tool:
+    threshold: float
+    frequency: float           # small-signal, at threshold
+    ratios: tuple = ()
+
+
+def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=0.0):
+    """Small-signal threshold and frequency at a corner, or the large-signal
+    frequency at a reached phase amplitude (peak, V).
+
+    The ring is built from schematics, which hold no wiring, so the wiring
+    estimate is left out unless wiring_f is given.
+    """
+    units = {name: Units(value["r_unit_ohm"], value["c_unit_ff"] * 1e-15)
+             for name, value in record["units"].items()}
+    ota_size = ota.OtaSize(**{key: value for key, value in record["ota"]["size"].items()
+                              if key not in ("tail_ua", "supply_ua")})
+    target = target_of(design, targets)
+    if amplitude is not None:
+        target = replace(target, amplitude_peak=amplitude)
+    ota_figures = ota.evaluate(ota_size, corner, units[corner], tables, target)
+    buffer_size = buffer.BufferSize(**{key: value for key, value in record["buffer"]["size"].items()
+                                       if key not in ("tail_ua", "output_ua", "supply_ua",
+                                                      "nulling_units")})
+    buffer_target = buffer_target_of(design, targets, [ota_figures])
+    buffer_target = replace(buffer_target, next_gate_f={corner: ota_figures.c_in})
+    buffer_figures = buffer.evaluate(buffer_size, corner, units[corner].r_unit, tables,
+                                     buffer_target)
+    gm = ota_figures.gm_large if amplitude is not None else ota_figures.gm_small
+    stage = buffer.stage_of(buffer_figures, gm, ota_figures.g_out, ota_figures.c_stage,
+                            units[corner].r_unit, buffer_target, wiring_f, ota_figures.f_mirror)
+    prediction = theory.predict(stage, design.phases)
+    return Tool(prediction.threshold, prediction.frequency), stage
+
+
+@dataclass
+class Row:
+    corner: str
+    tool: Tool
+    ring_threshold: float
+    ring_frequency: float
+    bracketed: bool
+    rates: tuple
+    ratio: float               # of the amplitude run
+    reached_frequency: float
+    amplitude: float           # peak, V
+    large_frequency: float     # the tool's at that amplitude
+    misses: list
+
+    @property
+    def small_error(self):
+        return 100 * (self.ring_frequency / self.tool.frequency - 1)
+
+    @property
+    def large_error(self):
+        return 100 * (self.reached_frequency / self.large_frequency - 1)
+
+
+def crossing(ratios, growths):
+    low, high = ratios
+    slow, fast = growths
+    if fast.rate == slow.rate:
+        raise DesignError(f"equal growth at R1/R2 = {low:.4g} and {high:.4g}")
+    share = -slow.rate / (fast.rate - slow.rate)
+    return (low + share * (high - low), slow.frequency + share * (fast.frequency - slow.frequency),
+            0 <= share <= 1)
+
+
+def judge(row):
+    row.misses = []
+    if not row.bracketed:
+        row.misses.append("the ring's threshold lies outside the two runs")
+    if abs(row.ring_threshold - row.tool.threshold) > THRESHOLD_AIM:
+        row.misses.append(f"threshold {row.ring_threshold - row.tool.threshold:+.3f} "
+                          f"(aim {THRESHOLD_AIM:g})")
+    if abs(row.small_error) > FREQUENCY_AIM:
+        row.misses.append(f"small-signal frequency {row.small_error:+.2f} % (aim {FREQUENCY_AIM:g} %)")
+    if abs(row.large_error) > LARGE_AIM:
+        row.misses.append(f"frequency at the reached amplitude {row.large_error:+.2f} % "
+                          f"(aim {LARGE_AIM:g} %)")
+    return row
+
+
+def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
+    design = design_file.load(design_path)
+    targets = design_file.load_targets(design_path, wiring)
+    record = design_file.load_sized(sized, design_path)
+    tables = ota.load_tables(tables_folder)
+    vcm_fraction = targets.vcm_fraction
+
+    tools, r2s, jobs = {}, {}, []
+    for corner in SIGNOFF_CORNERS:
+        tool, _ = tool_side(record, design, targets, tables, corner)
+        r2s[corner] = design.res.r2_units * record["units"][corner]["r_unit_ohm"]
+        tool.ratios = (tool.threshold - BRACKET, tool.threshold + BRACKET)
+        tools[corner] = tool
+        for side, ratio in zip(("low", "high"), tool.ratios):
+            values = dict(ratio=ratio, r2=r2s[corner], vcmfrac=vcm_fraction)
+            jobs.append((small_signal, (corner, values, cells, Path(runs) / f"{corner}_{side}")))
+    first = run_all(jobs, workers)
+
+    # a second, narrow pair of runs about the first estimate, and the amplitude run
+    estimates, jobs = {}, []
+    for index, corner in enumerate(SIGNOFF_CORNERS):
+        estimate, _, _ = crossing(tools[corner].ratios, first[2 * index:2 * index + 2])
+        estimates[corner] = (estimate - FINE, estimate + FINE)
+        for side, ratio in zip(("near_low", "near_high"), estimates[corner]):
+            values = dict(ratio=ratio, r2=r2s[corner], vcmfrac=vcm_fraction)
+            jobs.append((small_signal, (corner, values, cells, Path(runs) / f"{corner}_{side}")))
+        values = dict(ratio=ABOVE * estimate, r2=r2s[corner], vcmfrac=vcm_fraction)
+        jobs.append((reached, (corner, values, cells, Path(runs) / f"{corner}_above")))
+    second = run_all(jobs, workers)
+
+    rows = []
+    for index, corner in enumerate(SIGNOFF_CORNERS):
+        low, high, (frequency, amplitude) = second[3 * index:3 * index + 3]
+        tool = tools[corner]
+        threshold, small, bracketed = crossing(estimates[corner], (low, high))
+        large, _ = tool_side(record, design, targets, tables, corner, amplitude)
+        rows.append(judge(Row(corner, tool, threshold, small, bracketed,
+                              (low.percent_a_microsecond, high.percent_a_microsecond),
+                              ABOVE * threshold, frequency, amplitude, large.frequency, [])))
+    return rows
+
+
+def report(rows):
+    lines = []
+    for row in rows:
+        verdict = "miss: " + "; ".join(row.misses) if row.misses else "ok"
+        lines.append(f"{row.corner:8s} threshold tool {row.tool.threshold:.3f} ring "
+                     f"{row.ring_threshold:.3f}; small-signal tool {row.tool.frequency / 1e3:.1f} "
+                     f"kHz ring {row.ring_frequency / 1e3:.1f} kHz; at {row.amplitude * 2000:.0f} "
+                     f"mVpp tool {row.large_frequency / 1e3:.1f} kHz ring "
+                     f"{row.reached_frequency / 1e3:.1f} kHz; {verdict}")
+    return lines
+
+
+def write(rows, csv_path, tables_path):
+    csv_path, tables_path = Path(csv_path), Path(tables_path)
+    csv_path.parent.mkdir(parents=True, exist_ok=True)
+    with csv_path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "tool_ratio", "ring_ratio", "rate_low_pct_us", "rate_high_pct_us",
+                         "tool_khz", "ring_khz", "run_ratio", "amplitude_mvpp", "tool_large_khz",
+                         "ring_large_khz", "misses"])
+        for row in rows:
+            writer.writerow([row.corner, f"{row.tool.threshold:.4f}", f"{row.ring_threshold:.4f}",
+                             f"{row.rates[0]:.3f}", f"{row.rates[1]:.3f}",
+                             f"{row.tool.frequency / 1e3:.1f}", f"{row.ring_frequency / 1e3:.1f}",
+                             f"{row.ratio:.4f}", f"{row.amplitude * 2000:.0f}",
+                             f"{row.large_frequency / 1e3:.1f}", f"{row.reached_frequency / 1e3:.1f}",
+                             "; ".join(row.misses)])
+    lines = [".. " + "-" * 75, f".. ring_tables.rst: generated by {COMMAND}, not edited",
+             ".. " + "-" * 75, "",
+             f"The threshold and frequencies below come from ``{COMMAND}``.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - tool (R1/R2)th", "     - ring (R1/R2)th",
+             "     - growth at the two runs (%/us)", "     - tool small-signal (kHz)",
+             "     - ring small-signal (kHz)", "     - error (%)", "     - reached (mVpp)",
+             "     - tool at that amplitude (kHz)", "     - ring (kHz)", "     - error (%)"]
+    for row in rows:
+        lines += [f"   * - {row.corner}", f"     - {row.tool.threshold:.3f}",
+                  f"     - {row.ring_threshold:.3f}",
+                  f"     - {row.rates[0]:+.2f}, {row.rates[1]:+.2f}",
+                  f"     - {row.tool.frequency / 1e3:.1f}", f"     - {row.ring_frequency / 1e3:.1f}",
+                  f"     - {row.small_error:+.2f}", f"     - {row.amplitude * 2000:.0f}",
+                  f"     - {row.large_frequency / 1e3:.1f}", f"     - {row.reached_frequency / 1e3:.1f}",
+                  f"     - {row.large_error:+.2f}"]
+    lines.append("")
+    tables_path.parent.mkdir(parents=True, exist_ok=True)
+    tables_path.write_text("\n".join(lines))
