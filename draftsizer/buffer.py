@@ -130,12 +130,38 @@ def current_spread(model, length, fingers, vgs, folder, seed=11, sign=1):
     """One sigma of one device's current about the mean of two equal devices."""
     run_text(mismatch_deck(model, length, fingers, vgs, seed, sign=sign), "mismatch.sp", folder,
              "mismatch.done")
-    log = (Path(folder) / "ngspice.log").read_text()
-    pairs = re.findall(r"^pair\d+ = (\S+) (\S+)\s*$", log, re.M)
-    if len(pairs) != MISMATCH_PAIRS:
-        raise DesignError(f"{folder}/ngspice.log: {len(pairs)} device pairs printed, "
-                          f"expected {MISMATCH_PAIRS}")
-    ratios = [2 * (float(a) - float(b)) / (float(a) + float(b)) for a, b in pairs]
+    return spread_of(read_pairs(Path(folder) / "ngspice.log"))
+
+
+def read_pairs(path, count=MISMATCH_PAIRS):
+    """The two currents of every device pair printed by the mismatch run."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no mismatch log") from None
+    pairs = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith("pair"):
+            continue
+        match = re.match(r"^pair(\d+) = (\S+) (\S+)\s*$", line)
+        try:
+            if not match or int(match.group(1)) != len(pairs):
+                raise ValueError
+            currents = float(match.group(2)), float(match.group(3))
+        except ValueError:
+            raise DesignError(f"{path}:{number}: not a pair of currents in '{line.strip()}'") from None
+        if not all(math.isfinite(value) and value != 0 for value in currents):
+            raise DesignError(f"{path}:{number}: current zero or not finite")
+        pairs.append(currents)
+    if len(pairs) != count:
+        raise DesignError(f"{path}: {len(pairs)} device pairs printed, expected {count}")
+    return pairs
+
+
+def spread_of(pairs):
+    """One device's sigma about the pair mean, from the pairs' relative differences."""
+    ratios = [2 * (a - b) / (a + b) for a, b in pairs]
     return float(numpy.std(ratios, ddof=1)) / math.sqrt(2)
 
 
