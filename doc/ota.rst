@@ -50,9 +50,9 @@ The ports are given in the following table.
 
 ``python -m draftsizer size`` measures one resistor unit and one MiM unit of the design at each corner with ngspice, then tries every pair length (0.5, 1 and 2 um), pair width (2 to 16 fingers), tail current (2, 3 or 4 times the 1 uA reference) and degeneration (1 to 8 units a side). A size is kept only where gm Rs lies between 1 and 1.5 at tt, the headroom of architecture section 5.2 holds at every corner with the phase at its peak, and the predicted frequency lies within the frequency row at the three sign-off corners. Of those, the size whose corner frequencies lie closest to the 1 MHz target in ratio is chosen. The headroom check asks, at ss_cold and 1.62 V as well as at each sign-off corner, that the tail keeps its saturation voltage below the lowest source, that the pair stays saturated below the mirror diode, and that the output device stays saturated at the highest output. A device counts as saturated where its current reaches 95 % of the line through its currents at 0.6 V and 0.9 V, so channel-length modulation is not taken for triode.
 
-The large-signal transconductance is the fundamental of the output current over a sine across the inputs, per volt of its peak. The pair's current is solved from VGS(I + i) - VGS(I - i) + 2 Rs (1 + gmbs/gm) i = vd with VGS from the tables. At the regulated amplitude of 250 mVpp the inputs see sin(pi/3) of the phase peak, 108 mV. The predicted frequency comes from ``theory.predict`` with the large-signal Gm, the corner's C, the wiring estimate of 0.66 pF at z (designs/mso3_wiring.toml) and Gout, with an ideal buffer until the buffer is sized.
+The large-signal transconductance is the fundamental of the output current over a sine across the inputs, per volt of its peak. The pair's current is solved from VGS(I + i) - VGS(I - i) + 2 Rs (1 + gmbs/gm) i = vd with VGS from the tables. At the regulated amplitude of 250 mVpp the inputs see sin(pi/3) of the phase peak, 108 mV. The predicted frequency comes from ``theory.predict`` with the large-signal Gm, the corner's C, the wiring estimate of 0.66 pF at z and the OTA's own 57 fF (designs/mso3_wiring.toml), Gout, the mirror pole, and the sized buffer.
 
-The sizes chosen by ``python -m draftsizer size`` are listed below.
+The OTA is sized twice. The first pass assumes an ideal buffer, the buffer is then sized against that OTA (doc/buffer.rst), and the OTA is sized again with the buffer's gain, lag and input capacitance in the stage, until the buffer's size stays put. The frequency window then holds with the buffer in place. The sizes chosen by ``python -m draftsizer size`` are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -85,10 +85,10 @@ The sizes chosen by ``python -m draftsizer size`` are listed below.
    * - degeneration
      - res_xhigh_po 1.41 x 3.35 um
      - --
-     - 8 units between the sources
+     - 6 units between the sources
      - none at rest
 
-The tool's figures at each corner, from the same command, are given below. The frequency assumes an ideal buffer.
+The tool's figures at each corner, from the same command, are given below. The frequency is the large-signal prediction with the sized buffer, and the mirror pole enters the stage as the half of the output current that passes the mirror.
 
 .. list-table::
    :header-rows: 1
@@ -98,41 +98,46 @@ The tool's figures at each corner, from the same command, are given below. The f
      - Gm at 108 mV (uS)
      - Rout (MOhm)
      - gm Rs
+     - mirror pole (MHz)
      - least headroom (mV)
      - frequency (MHz)
    * - tt
-     - 27.41
-     - 26.83
-     - 1.64
-     - 1.48
+     - 32.53
+     - 31.35
+     - 1.47
+     - 1.11
+     - 27.7
      - 119 (tail)
-     - 0.976
+     - 0.957
    * - ss_hot
-     - 23.57
-     - 23.26
-     - 1.80
-     - 1.44
+     - 27.93
+     - 27.27
+     - 1.61
+     - 1.08
+     - 25.8
      - 57 (tail)
      - 0.756
    * - ff_cold
-     - 32.71
-     - 31.56
-     - 1.42
-     - 1.53
+     - 38.89
+     - 36.69
+     - 1.26
+     - 1.14
+     - 31.3
      - 230 (tail)
-     - 1.295
+     - 1.241
    * - ss_cold
-     - 26.54
-     - 25.87
-     - 1.58
-     - 2.06
+     - 32.21
+     - 30.94
+     - 1.41
+     - 1.55
+     - 37.4
      - 19 (tail)
-     - 0.841
+     - 0.863
 
 3. Bench
 ========
 
-benches/ota.sp holds the output at vcm = vdd/2 with a voltage source and drives the inputs differentially about vcm, with 1 uA into ibias. It prints the supply current without the reference, Gm from a 2 mV sweep, Rout from a 20 mV sweep at the output, and the large-signal Gm at 90 mV and 130 mV peak as the fundamental of the output current over a 10 kHz sine. The table below compares ``signoff sim signoff/mso3.toml ota --schematic`` with the tool's figures from ``python -m draftsizer size``.
+benches/ota.sp holds the output at vcm = vdd/2 with a voltage source and drives the inputs differentially about vcm, with 1 uA into ibias. It prints the supply current without the reference, Gm from a 2 mV sweep, Rout from a 20 mV sweep at the output, the output capacitance at 1 MHz, and the large-signal Gm at 90 mV and 130 mV peak as the fundamental of the output current over a 10 kHz sine. The table below compares ``signoff sim signoff/mso3.toml ota --schematic`` with the tool's figures from ``python -m draftsizer size``.
 
 .. list-table::
    :header-rows: 1
@@ -144,66 +149,66 @@ benches/ota.sp holds the output at vcm = vdd/2 with a voltage source and drives 
      - Tool error
    * - tt
      - Gm (uS)
-     - 27.41
-     - 27.12
-     - +1.1 %
+     - 32.53
+     - 32.07
+     - +1.4 %
    * - tt
      - Gm at 90 mV (uS)
-     - 27.02
-     - 26.71
-     - +1.2 %
+     - 31.74
+     - 31.26
+     - +1.5 %
    * - tt
      - Gm at 130 mV (uS)
-     - 26.54
-     - 26.23
-     - +1.2 %
+     - 30.79
+     - 30.33
+     - +1.5 %
    * - tt
      - Rout (MOhm)
-     - 1.64
-     - 1.66
-     - -0.9 %
+     - 1.47
+     - 1.48
+     - -1.1 %
    * - ss_hot
      - Gm (uS)
-     - 23.57
-     - 23.32
-     - +1.1 %
-   * - ss_hot
-     - Gm at 90 mV (uS)
-     - 23.38
-     - 23.05
+     - 27.93
+     - 27.55
      - +1.4 %
    * - ss_hot
+     - Gm at 90 mV (uS)
+     - 27.51
+     - 27.03
+     - +1.8 %
+   * - ss_hot
      - Gm at 130 mV (uS)
-     - 23.07
-     - 22.74
-     - +1.5 %
+     - 26.91
+     - 26.43
+     - +1.8 %
    * - ss_hot
      - Rout (MOhm)
-     - 1.80
-     - 1.80
-     - +0.1 %
+     - 1.61
+     - 1.61
+     - 0.0 %
    * - ff_cold
      - Gm (uS)
-     - 32.71
-     - 32.35
-     - +1.1 %
+     - 38.89
+     - 38.29
+     - +1.6 %
    * - ff_cold
      - Gm at 90 mV (uS)
-     - 31.88
-     - 31.68
-     - +0.6 %
+     - 37.33
+     - 36.96
+     - +1.0 %
    * - ff_cold
      - Gm at 130 mV (uS)
-     - 31.08
-     - 30.86
-     - +0.7 %
+     - 35.74
+     - 35.37
+     - +1.0 %
    * - ff_cold
      - Rout (MOhm)
-     - 1.42
-     - 1.46
-     - -2.5 %
+     - 1.26
+     - 1.30
+     - -2.8 %
 
-Every Gm of the tool lies within 1.5 % of the bench, inside the 5 % aim. The bench's supply current is 6.05 uA at tt, 5.97 uA at ss_hot and 6.11 uA at ff_cold. tests/test_ota.py repeats the tt Gm and Rout with a deck of its own, outside signoff.
+Every Gm of the tool lies within 1.8 % of the bench, inside the 5 % aim. The bench's supply current is 6.07 uA at tt, 5.99 uA at ss_hot and 6.14 uA at ff_cold. tests/test_ota.py repeats the tt Gm and Rout with a deck of its own, outside signoff.
 
 4. Layout
 =========
@@ -231,7 +236,7 @@ The rows, from the bottom, are given in the following table.
      - pfet_01v8_lvt, L 2 um
      - dummy, m3, m4, m3, m4, m3, m4, dummy (interdigitated)
 
-``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, 66 devices and 6 ports matched, and 206 fF of wiring capacitance extracted. The cell measures 54 x 43 um (2334 um2 by signoff's figure).
+``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, 64 devices and 6 ports matched after parallel fingers and series units are merged, and 204 fF of wiring capacitance extracted. The cell measures 54 x 43 um (2334 um2 by signoff's figure).
 
 The extracted bench (``signoff sim signoff/mso3.toml ota``) is set beside the schematic bench below.
 
@@ -247,56 +252,54 @@ The extracted bench (``signoff sim signoff/mso3.toml ota``) is set beside the sc
      - Cout (fF)
    * - tt
      - schematic
-     - 27.12
-     - 26.71
-     - 26.23
-     - 1.657
-     - 12.8
+     - 32.07
+     - 31.26
+     - 30.33
+     - 1.482
+     - 12.5
    * - tt
      - extracted
-     - 27.12
-     - 26.71
-     - 26.23
-     - 1.657
+     - 32.07
+     - 31.26
+     - 30.33
+     - 1.482
      - 57.1
    * - ss_hot
      - schematic
-     - 23.32
-     - 23.05
-     - 22.74
-     - 1.799
-     - 13.3
+     - 27.55
+     - 27.03
+     - 26.43
+     - 1.615
+     - 13.1
    * - ss_hot
      - extracted
-     - 23.32
-     - 23.05
-     - 22.74
-     - 1.799
-     - 58.7
+     - 27.55
+     - 27.03
+     - 26.43
+     - 1.615
+     - 58.6
    * - ff_cold
      - schematic
-     - 32.35
-     - 31.68
-     - 30.86
-     - 1.457
-     - 12.2
+     - 38.29
+     - 36.96
+     - 35.37
+     - 1.300
+     - 11.9
    * - ff_cold
      - extracted
-     - 32.35
-     - 31.68
-     - 30.86
-     - 1.457
-     - 55.6
+     - 38.29
+     - 36.96
+     - 35.37
+     - 1.300
+     - 55.5
 
-The extraction adds capacitance only (signoff's default "c"), so every figure measured at DC or 10 kHz is unchanged to the printed digits, and the extracted Gm lies within 5 % of the schematic's at every corner. The output capacitance rises from 13 fF to 57 fF because the extracted devices carry their drain junction areas and the output net its wiring, which the schematic does not hold. At 57 fF it is 0.8 % of C.
+The extraction adds capacitance only (signoff's default "c"), so every figure measured at DC or 10 kHz is unchanged to the printed digits, and the extracted Gm lies within 5 % of the schematic's at every corner. The output capacitance rises from 12 fF to 57 fF because the extracted devices carry their drain junction areas and the output net its wiring, which the schematic does not hold. The 57 fF is carried at z by the wiring file (ota_out_pf in designs/mso3_wiring.toml), 0.8 % of C.
 
 5. Findings
 ===========
 
-The OTA needs 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget. At 2 uA a side the best size within gm Rs of 1 to 1.5 reaches only 0.63 MHz at ss_hot (a one-off search over the same grid with the tail held at 2 uA, outside the flow), since gmbs adds about 17 % to the degeneration. Three OTAs then take 21 uA instead of 18 uA.
+The OTA needs 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget. At 2 uA a side the best size within gm Rs of 1 to 1.5 reaches only 0.63 MHz at ss_hot with an ideal buffer (a one-off search over the same grid with the tail held at 2 uA, outside the flow), since gmbs adds about 17 % to the degeneration. Three OTAs then take 21 uA instead of 18 uA. With the buffer's lag in the stage the sizing settles on gm Rs near 1.1, the low end of its window, so that ss_hot stays inside the frequency row.
 
-The large-signal loss at the regulated amplitude is only 1 to 4 %, well below the 8 to 16 % of the design review (finding DR-7), because gm Rs near 1.5 and the body term linearise the pair.
+The large-signal loss at the regulated amplitude is only 2 to 6 %, well below the 8 to 16 % of the design review (finding DR-7), because the degeneration and the body term linearise the pair.
 
-The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The measured unit is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.756 to 1.295 MHz over the three corners with an ideal buffer, inside the 0.7 to 1.3 MHz row with 8 % margin below and 0.4 % above. The buffer's lag will lower every corner, so the margin is taken up again when the buffer is sized.
-
-The z-node capacitance counts C and the wiring estimate only. The OTA's own 57 fF at its output (section 4) and the buffer's input are not counted yet.
+The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The measured unit is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.756 to 1.241 MHz over the three corners with the sized buffer, inside the 0.7 to 1.3 MHz row with 8 % margin below and 5 % above.

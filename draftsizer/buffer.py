@@ -389,8 +389,10 @@ def as_dict(chosen, figures):
             gain=item.gain, gain_1mhz=abs(one), lag_1mhz_deg=-math.degrees(math.atan2(one.imag, one.real)),
             bandwidth_mhz=item.bandwidth / 1e6, f_buffer_mhz=item.f_buffer / 1e6,
             a2_s2=item.a2, c_v_ff=item.c_v * 1e15, c_z_ff=item.c_z * 1e15,
-            margins_mv={key: 1000 * value for key, value in item.margins.items()},
-            threshold=item.threshold, frequency_mhz=item.frequency / 1e6)
+            margins_mv={key: 1000 * value for key, value in item.margins.items()})
+        if not math.isnan(item.threshold):
+            corners[item.corner].update(threshold=item.threshold,
+                                        frequency_mhz=item.frequency / 1e6)
         if not math.isnan(item.spread):
             corners[item.corner]["spread_pct"] = item.spread
             corners[item.corner]["offset_mv"] = item.offset * 1000
