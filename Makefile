@@ -10,7 +10,7 @@ TOOL           = $(PYTHON) -m draftsizer
 SIZED          = build/mso3/design.json
 TABLES         = build/gmid/tables.stamp
 
-.PHONY: all machine tables size layout netlist cells board study study-doc test signoff clean
+.PHONY: all machine tables size layout netlist cells board study study-doc ring-doc test signoff clean
 
 all: netlist layout
 
@@ -54,6 +54,10 @@ study: machine
 
 study-doc: machine
 	$(TOOL) nonideal --tables doc/nonideal_tables.rst
+
+# transistor-level ring study, a few minutes; not part of CI
+ring-doc: size
+	$(TOOL) ring --out doc/ring_tables.rst
 
 test: size
 	$(PYTHON) -m pytest -q tests

@@ -25,7 +25,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
      - The tool computes the threshold from the buffer lag, the buffer gain and the OTA output conductance, and holds it between 0.80 and 1.15 and 0.1 above the swapped ratio (after DR-18).
-     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and in tests/test_study.py (test_ring_follows_the_tool_threshold). The window check is part of the sizing, not built yet (build:draftsizer_sizing), and the fault entry needs the benches (fault:r1_below_r2).
+     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing holds the window at the three corners (tests/test_buffer.py), and the transistor ring of doc/buffer.rst, section 4, sets its threshold against the tool's, with the misses listed (miss:ring_threshold). The fault entry needs the block's benches (fault:r1_below_r2).
    * - DR-3
      - A decaying ring still reads a valid frequency, spacing and THD.
      - high
@@ -50,7 +50,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - The OTA's large-signal transconductance lowers the frequency by 8 to 16 %.
      - medium
      - The frequency is predicted from the large-signal transconductance at the regulated amplitude.
-     - Not built yet (build:draftsizer_gmid, build:draftsizer_sizing).
+     - The OTA sizing predicts the frequency from the large-signal Gm at the regulated amplitude, and the OTA bench's large-signal Gm at 90 mV and 130 mV lies within 1.8 % of it at the three corners (doc/ota.rst, section 3). The extracted osc bench at ss_hot needs the whole block (build:mso3).
    * - DR-8
      - Sizing that reads extraction output builds a different design in CI.
      - medium
@@ -70,17 +70,17 @@ The plan was reviewed once before design work started (Design review of the arch
      - The buffer's gain spread breaks amplitude matching.
      - medium
      - Tail mirrors sized for a gain spread of 0.8 % or less, checked by a 20-seed mismatch run.
-     - Not built yet (build:mso3_buf, mso3:spec:amplitude_mismatch*). The resistor strings that set the gain are placed mirror-symmetric with every string's centroid at the array centre (tests/test_res_array.py).
+     - The buffer sizing takes the tails' mismatch from a kit mismatch run and predicts 0.76 %, and the 20-sample mismatch run of benches/buf.sp gives 0.87 % at the regulated amplitude, a listed miss (miss:buffer_gain_spread_mc, doc/buffer.rst, section 3). The resistor strings that set the stage gain are placed mirror-symmetric with every string's centroid at the array centre (tests/test_res_array.py). amplitude_mismatch_mc needs the block (mso3:spec:amplitude_mismatch*).
    * - DR-12
      - The OTA numbers did not fit together.
      - medium
      - gm Rs between 1 and 1.5 and C about 7 pF a stage.
-     - C is 7.09 pF a stage in mso3_cap (tests/test_nominal.py against ngspice). The OTA is not built yet (build:mso3_ota).
+     - C is 7.09 pF a stage in mso3_cap (tests/test_nominal.py against ngspice). The OTA sizing keeps gm Rs between 1 and 1.5 (1.08 to 1.14 at the sign-off corners) and prints the predicted frequency at every corner (doc/ota.rst). The osc bench at the crossings needs the block (build:crossings).
    * - DR-13
      - The bench load and buffer current were inconsistent.
      - medium
      - 0.1 pF a phase and the buffer current from its own AC run.
-     - Not built yet (build:mso3_buf, mso3:spec:supply_current*).
+     - benches/buf.sp loads w with 0.1 pF beside R1 + R2 and the next OTA's input, and the buffer takes 17.9 uA at tt without its reference (doc/buffer.rst, section 3). The supply_current row needs the block (mso3:spec:supply_current*).
    * - DR-14
      - Bad targets gave plausible designs.
      - low
@@ -135,12 +135,12 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - Only the OTA output conductance lifts the threshold, so every buffer under 45 uA misses a lower edge of 1.02 and the sizing always refuses.
      - high
      - The threshold lies between 0.80 and 1.15 and 0.1 above the swapped ratio of 0.67, no loss is added to lift it, and the capacitance at v enters the threshold.
-     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5), and the review's exact roots of 1.044, 1.012, 0.982 and 0.932 are reproduced within 0.0005 (tests/test_theory.py, test_review_figures, and the study's review table). The window and the threshold at three corners against the transistor ring belong to the buffer sizing, not built yet (build:draftsizer_sizing, build:mso3_buf).
+     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5), and the review's exact roots of 1.044, 1.012, 0.982 and 0.932 are reproduced within 0.0005 (tests/test_theory.py, test_review_figures, and the study's review table). The buffer sizing holds the window with the fault margin at the three corners (tests/test_buffer.py), and the transistor ring's threshold at the three corners is set against the tool's in doc/buffer.rst, section 4 (miss:ring_threshold for tt and ss_hot).
    * - DR-19
      - The buffer pairs carry the whole phase amplitude, so weak-inversion pairs give buffer gains of 0.88 to 1.12 at 150 mV and -40 C.
      - high
      - Moderate inversion or degeneration for a linear range past the regulated peak, the headroom check with the gate-source voltage that range needs, and the gain spread from a mismatch run at the regulated amplitude.
-     - Not built yet (build:mso3_buf, mso3:spec:amplitude_mismatch*).
+     - The buffer's pairs are degenerated split-tail pairs, the headroom check runs with the phase at its peak at ss_cold and 1.62 V, and the gain spread is taken at the regulated amplitude, by the tool and by the 20-sample run of benches/buf.sp (doc/buffer.rst, miss:buffer_gain_spread_mc).
    * - DR-20
      - A constant-gm reference on res_xhigh_po runs hot, for totals of 231 to 304 uA against 250 uA.
      - high
@@ -150,7 +150,7 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - Near threshold the envelope moves by under 1 % a microsecond, so a kicked ring just below threshold still shows 186 mVpp after 50 us.
      - medium
      - The threshold comes from the sign and rate of the fitted envelope growth after a kick of 10 mV or less, interpolated between two bracketing ratios.
-     - The growth fit is ``draftsizer.envelope.fit``, checked on synthetic growing and decaying sines of known rate (tests/test_envelope.py) and used by the non-ideal study with a 10 mV kick. benches/ring.sp at transistor level belongs to the buffer work, not built yet (build:mso3_buf).
+     - The growth fit is ``draftsizer.envelope.fit``, checked on synthetic growing and decaying sines of known rate (tests/test_envelope.py, tests/test_buffer.py) and used with a 10 mV kick by the non-ideal study and by benches/ring.sp through ``python -m draftsizer ring`` (doc/buffer.rst, section 4).
    * - DR-22
      - The control nfet loses its gate drive at vcm, so at ss, -40 C and 1.62 V the smallest R1/R2 is 1.05 and the ring clips.
      - medium
