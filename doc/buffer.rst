@@ -53,7 +53,7 @@ The buffer's response comes from a two-pole model of the sized devices. The firs
 
 The gain spread is found from the kit's own mismatch. One ngspice run with mismatch switched on (seed 11) biases 40 pairs of the tail size at its gate voltage, and the spread of their current ratio gives one device's sigma. The gain's sensitivity to a tail current and to the string resistance is taken from the large-signal pair model at the regulated amplitude, and the string's sigma from the kit's res_xhigh_po coefficient of 4.64 % over the square root of w l for each unit. The offset adds the pair devices, the tails through their strings, and the mirror's error current over the degenerated Gm, each from the same kind of run.
 
-The sizes chosen are listed below.
+The pair type, vcm and the regulated amplitude are not searched. The tool checks the design file's vcm (half of vdd) and amplitude (250 mVpp) with nfet_01v8_lvt pairs, and a pfet_01v8_lvt pair is not tried, since at ss_cold and 1.62 V its 0.72 V source-gate voltage above a 0.94 V input peak leaves no room for a tail. The sizes chosen are listed below.
 
 .. list-table::
    :header-rows: 1
