@@ -83,7 +83,7 @@ def test_no_corners_refused():
 
 # the kit mismatch run's log
 def test_spread_by_hand():
-    pairs = buffer.read_pairs(CASES / "mismatch_full.log")
+    pairs = buffer.read_pairs(CASES / "mismatch_full.txt")
     # every pair differs by 1 % of 1 uA, so the spread is zero
     assert buffer.spread_of(pairs) == pytest.approx(0.0, abs=1e-12)
     alternating = [(1.0, 1.02), (1.02, 1.0)] * 20
@@ -93,13 +93,13 @@ def test_spread_by_hand():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("mismatch_short", "mismatch_short.log: 20 device pairs printed, expected 40"),
-    ("mismatch_garbled", "mismatch_garbled.log:3: not a pair of currents in 'pair1 = 1.0e-06 abc'"),
-    ("mismatch_missing", "mismatch_missing.log: no mismatch log"),
+    ("mismatch_short", "mismatch_short.txt: 20 device pairs printed, expected 40"),
+    ("mismatch_garbled", "mismatch_garbled.txt:3: not a pair of currents in 'pair1 = 1.0e-06 abc'"),
+    ("mismatch_missing", "mismatch_missing.txt: no mismatch log"),
 ])
 def test_garbled_or_missing_mismatch_log_fails(case, message):
     with pytest.raises(DesignError, match=re.escape(message)):
-        buffer.read_pairs(CASES / f"{case}.log")
+        buffer.read_pairs(CASES / f"{case}.txt")
 
 
 # envelope limits used by the ring study
