@@ -12,8 +12,8 @@ import numpy
 from draftsizer import DesignError, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM
-from draftsizer.ota import (PAIR, MIRROR, TAIL, describing_gm, saturation_voltage, vgs_curve,
-                            _rounded)
+from draftsizer.ota import (PAIR, MIRROR, TAIL, describing_gm, pair_bias, saturation_voltage,
+                            vgs_curve, _rounded)
 from draftsizer.spice import run_text
 
 THRESHOLD_LOW, THRESHOLD_HIGH = 0.80, 1.15
@@ -194,11 +194,7 @@ def evaluate(size, corner, r_unit, tables, target):
     tail = size.tail_ua * 1e-6
     pair_width = size.pair_fingers * WIDTH_UM
 
-    vsb = 0.3
-    for _ in range(3):
-        vgs = pair.vgs_for(size.pair_l, tail / pair_width, 0.5, min(max(vsb, 0.0), 0.4))
-        vsb = vcm - vgs
-    vsb = min(max(vsb, 0.0), 0.4)
+    vgs, vsb = pair_bias(pair, size.pair_l, tail / pair_width, vcm)
     device = pair.at(size.pair_l, vgs, max(vgs, 0.05), pair_width, vsb)
     gm, gmbs = device["gm"], device["gmbs"]
     resistance = size.degeneration_units * r_unit

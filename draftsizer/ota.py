@@ -130,6 +130,15 @@ def vgs_curve(device_table, length, fingers, vds, vsb):
     return lambda current: numpy.interp(numpy.log(numpy.maximum(current, 1e-30)), logs, voltages)
 
 
+def pair_bias(pair, length, density, vcm):
+    """VGS and VSB of a pair device whose gate sits at vcm, its source above the substrate."""
+    vsb = 0.3
+    for _ in range(3):
+        vgs = pair.vgs_for(length, density, 0.5, min(max(vsb, 0.0), 0.4))
+        vsb = vcm - vgs
+    return vgs, min(max(vsb, 0.0), 0.4)
+
+
 # ---------------------------------------------------------------------------
 # one size at one corner
 # ---------------------------------------------------------------------------
@@ -143,12 +152,7 @@ def evaluate(size, corner, units, tables, target):
     pair_width = size.pair_fingers * WIDTH_UM
     density = tail / pair_width
 
-    # pair bias, with its source above the substrate
-    vsb = 0.3
-    for _ in range(3):
-        vgs = pair.vgs_for(size.pair_l, density, 0.5, min(max(vsb, 0.0), 0.4))
-        vsb = vcm - vgs
-    vsb = min(max(vsb, 0.0), 0.4)
+    vgs, vsb = pair_bias(pair, size.pair_l, density, vcm)
     device = pair.at(size.pair_l, vgs, vgs, pair_width, vsb)
     gm, gmbs = device["gm"], device["gmbs"]
     resistance = size.degeneration_units * units.r_unit
