@@ -223,7 +223,7 @@ The mismatch run (``signoff sim signoff/mso3.toml buf --schematic --corner tt --
      - 10.0
      - 8.1
 
-The gain spread at the regulated amplitude is 0.87 % against the 0.8 % aim, a listed miss (miss:buffer_gain_spread_mc). The tool's 0.76 % leaves out the pair devices' own mismatch, and a 20-sample sigma carries about 16 % of uncertainty itself. The largest THD over the samples is 1.9 %, from the samples with the largest offset, which the mirror dominates.
+The gain spread at the regulated amplitude is 0.87 % against the 0.8 % aim, a listed miss (miss:buffer_gain_spread_mc). The tool's 0.76 % and the run's 0.87 % differ by less than the uncertainty of a 20-sample sigma (about 16 %), but the aim is not met. A sizing that aimed at 85 % of the limit found no size in its grid (nearest 0.76 %), so larger resistor units for the buffer's strings are the next step. The largest THD over the samples is 1.9 %, from the samples with the largest offset, which the mirror dominates.
 
 4. Ring
 =======
