@@ -381,11 +381,17 @@ def as_dict(chosen, figures):
     corners = {}
     for item in figures:
         one = item.response(1e6)
+        model = getattr(item, "model", None)
         corners[item.corner] = dict(
             gain=item.gain, gain_1mhz=abs(one), lag_1mhz_deg=-math.degrees(math.atan2(one.imag, one.real)),
             bandwidth_mhz=item.bandwidth / 1e6, f_buffer_mhz=item.f_buffer / 1e6,
             a2_s2=item.a2, c_v_ff=item.c_v * 1e15, c_z_ff=item.c_z * 1e15,
             margins_mv={key: 1000 * value for key, value in item.margins.items()})
+        if model:
+            corners[item.corner]["model"] = dict(
+                gain=model["gain"], f_buffer_mhz=1e-6 / (2 * math.pi * model["a1"]),
+                a2_s2=model["a2"], c_v_ff=model["c_v"] * 1e15,
+                lag_1mhz_deg=model["lag"], bandwidth_mhz=model["bandwidth"] / 1e6)
         if not math.isnan(item.threshold):
             corners[item.corner].update(threshold=item.threshold,
                                         frequency_mhz=item.frequency / 1e6)
@@ -401,3 +407,71 @@ def as_dict(chosen, figures):
                                                     supply_ua=chosen.supply_ua,
                                                     nulling_units=nulling),
                          corners=corners))
+
+
+# ---------------------------------------------------------------------------
+# small-signal run of the sized buffer
+# ---------------------------------------------------------------------------
+RUN_POINTS = (10.0, 1e6, 10e6)     # Hz: the DC gain, the s term, the s^2 term
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua):
+    from draftsizer.netlist import mso3_buf
+    point = CORNERS[corner]
+    lines = [f"* small-signal run of the sized mso3_buf at {corner}", *header(corner),
+             mso3_buf(design, record).replace(".ends", "\n.ends", 0),
+             f"vdd vdd 0 {point.vdd:g}", f"vcm cm 0 {vcm_fraction * point.vdd:g}",
+             "vv v cm dc 0 ac 1", "vz z cm dc 0", f"iref vdd ibias {ref_ua:g}u",
+             f"rl w cm {load_ohm:.6g}", f"cl w 0 {load_f:.6g}",
+             "xbuf v z cm w ibias vdd 0 mso3_buf", ".control", "set num_threads=1"]
+    for index, frequency in enumerate(RUN_POINTS):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"let hr{index} = real(v(w))", f"let hi{index} = imag(v(w))",
+                  f"let ci{index} = -imag(i(vv)) / (2 * pi * {frequency:g})",
+                  f"echo hr{index} = $&hr{index}", f"echo hi{index} = $&hi{index}",
+                  f"echo ci{index} = $&ci{index}"]
+    lines += ["shell echo done > buffer.done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_response(values):
+    """DC gain and the s and s^2 terms of the closed-loop denominator, and Cv."""
+    needed = [f"{name}{index}" for index in range(len(RUN_POINTS)) for name in ("hr", "hi", "ci")]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise DesignError(f"buffer run printed no {', '.join(missing)}")
+    gain = values["hr0"]
+    if not 0.5 < gain < 1.5:
+        raise DesignError(f"buffer run gives a DC gain of {gain:.4g}")
+    first = complex(values["hr1"], values["hi1"])
+    second = complex(values["hr2"], values["hi2"])
+    omega_one, omega_two = (2 * math.pi * frequency for frequency in RUN_POINTS[1:])
+    a1 = (gain / first - 1).imag / omega_one
+    a2 = -(gain / second - 1).real / omega_two ** 2
+    if a1 <= 0:
+        raise DesignError(f"buffer run gives no lag at {RUN_POINTS[1]:g} Hz")
+    return dict(gain=gain, a1=a1, a2=max(a2, 0.0), c_v=values["ci1"])
+
+
+def characterise(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua, folder):
+    run_text(characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua),
+             "buffer.sp", folder, "buffer.done")
+    log = (Path(folder) / "ngspice.log").read_text()
+    values = {}
+    for name, text in PRINTED.findall(log):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            continue
+    return fit_response(values)
+
+
+def take_run(item, measured):
+    """Replace the model's gain, lag and Cv of a corner by its small-signal run."""
+    one = item.response(1e6)
+    item.model = dict(gain=item.gain, a1=item.a1, a2=item.a2, c_v=item.c_v,
+                      lag=-math.degrees(math.atan2(one.imag, one.real)), bandwidth=item.bandwidth)
+    item.gain, item.a1, item.a2 = measured["gain"], measured["a1"], measured["a2"]
+    item.c_v = measured["c_v"] + WIRING_V_F
+    return item

@@ -81,6 +81,12 @@ def fit(time, signal, start, below=math.inf, floor=0.0):
     time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
     keep = time >= start
     times, values = _extrema(time[keep], signal[keep])
+    if len(values) > 1 and floor > 0:
+        # a flat start can leave a pair of extrema closer than the floor
+        swing = 0.5 * numpy.abs(numpy.diff(values))
+        first = numpy.nonzero(swing >= floor)[0]
+        if len(first):
+            times, values = times[first[0]:], values[first[0]:]
     if len(values) > 1:
         swing = 0.5 * numpy.abs(numpy.diff(values))
         outside = numpy.nonzero((swing >= below) | (swing < floor))[0]

@@ -100,6 +100,11 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
     buffer_target = replace(buffer_target, next_gate_f={corner: ota_figures.c_in})
     buffer_figures = buffer.evaluate(buffer_size, corner, units[corner].r_unit, tables,
                                      buffer_target)
+    # the sized buffer's own small-signal run, as the size step used it
+    run = record["buffer"]["corners"][corner]
+    buffer_figures.gain, buffer_figures.a2 = run["gain"], run["a2_s2"]
+    buffer_figures.a1 = 1e-6 / (2 * math.pi * run["f_buffer_mhz"])
+    buffer_figures.c_v = run["c_v_ff"] * 1e-15
     gm = ota_figures.gm_large if amplitude is not None else ota_figures.gm_small
     stage = buffer.stage_of(buffer_figures, gm, ota_figures.g_out, ota_figures.c_stage,
                             units[corner].r_unit, buffer_target, wiring_f, ota_figures.f_mirror)

@@ -5,9 +5,9 @@ import json
 import math
 from pathlib import Path
 
-from draftsizer import DesignError, buffer, ota, passives
+from draftsizer import DesignError, buffer, ota, passives, theory
 from draftsizer import design as design_file
-from draftsizer.corners import CORNERS
+from draftsizer.corners import CORNERS, SIGNOFF_CORNERS
 from draftsizer.gmid import DEVICES, WIDTH_UM
 from draftsizer.spice import run_all
 
@@ -128,6 +128,34 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
         chosen, figures = ota.size(target, units, tables, stage_of)
     else:
         raise DesignError(f"OTA and buffer sizes still move after {ROUNDS} rounds")
+
+    # the sized buffer's own small-signal run replaces the model in every prediction
+    record_buffer = buffer.as_dict(sized_buffer, buffer_figures)
+    load_ohm = {name: (target.r1_units + target.r2_units) * units[name].r_unit for name in names}
+    ota_corners = {item.corner: item for item in figures}
+    jobs = [(buffer.characterise,
+             (design, {"buffer": record_buffer}, item.corner, load_ohm[item.corner],
+              buffer.LOAD_F + ota_corners[item.corner].c_in + buffer.WIRING_W_F,
+              targets.vcm_fraction, targets.ref_ua, Path(runs) / f"buffer_{item.corner}"))
+            for item in buffer_figures]
+    for item, measured in zip(buffer_figures, run_all(jobs)):
+        buffer.take_run(item, measured)
+    by_corner = {item.corner: item for item in buffer_figures}
+    for item in figures:
+        stage = buffer.stage_of(by_corner[item.corner], item.gm_large, item.g_out, item.c_stage,
+                                item.r_unit, buffer_target, targets.z_wiring_f, item.f_mirror)
+        prediction = theory.predict(stage, target.phases)
+        item.frequency = prediction.frequency
+        if item.corner in SIGNOFF_CORNERS:
+            by_corner[item.corner].threshold = prediction.threshold
+            by_corner[item.corner].frequency = prediction.frequency
+            why = buffer.judge_threshold(prediction.threshold, buffer_target.swapped_ratio)
+            if why:
+                raise DesignError(f"the sized buffer's small-signal run puts the {why} at "
+                                  f"{item.corner}")
+            if not ota.FREQUENCY_LOW <= prediction.frequency <= ota.FREQUENCY_HIGH:
+                raise DesignError(f"the sized buffer's small-signal run puts the frequency at "
+                                  f"{prediction.frequency / 1e6:.3f} MHz at {item.corner}")
 
     print("\n".join(report(chosen, figures, target)))
     print("\n".join(buffer_report(sized_buffer, buffer_figures)))

@@ -11,7 +11,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from draftsizer import DesignError, buffer
-from draftsizer.envelope import fit
+from draftsizer.envelope import fit, read_columns
 
 SIZED = ROOT / "build" / "mso3" / "design.json"
 
@@ -146,3 +146,48 @@ def test_gain_against_own_simulation(sized, tmp_path):
     assert result.returncode == 0, result.stdout[-2000:]
     simulated = float(re.search(r"^gain_ss = (\S+)", result.stdout, re.M).group(1))
     assert sized["buffer"]["corners"]["tt"]["gain"] == pytest.approx(simulated, abs=0.002)
+
+
+# the sized buffer's own small-signal run
+def printed_values(gain, a1, a2, c_v):
+    values = {}
+    for index, frequency in enumerate(buffer.RUN_POINTS):
+        s = 2j * math.pi * frequency
+        response = gain / (1 + s * a1 + s * s * a2)
+        values.update({f"hr{index}": response.real, f"hi{index}": response.imag,
+                       f"ci{index}": c_v})
+    return values
+
+
+def test_response_fit_by_hand():
+    fitted = buffer.fit_response(printed_values(0.99, 5.7e-9, 3.0e-17, 35e-15))
+    assert fitted["gain"] == pytest.approx(0.99, rel=1e-4)
+    assert fitted["a1"] == pytest.approx(5.7e-9, rel=1e-3)
+    assert fitted["a2"] == pytest.approx(3.0e-17, rel=0.02)
+    assert fitted["c_v"] == pytest.approx(35e-15)
+
+
+def test_response_fit_refuses_a_missing_or_wrong_run():
+    values = printed_values(0.99, 5.7e-9, 3.0e-17, 35e-15)
+    del values["hi1"]
+    with pytest.raises(DesignError, match="buffer run printed no hi1"):
+        buffer.fit_response(values)
+    with pytest.raises(DesignError, match="DC gain of 0.02"):
+        buffer.fit_response(printed_values(0.02, 5.7e-9, 3.0e-17, 35e-15))
+    with pytest.raises(DesignError, match="no lag"):
+        buffer.fit_response(printed_values(0.99, -1e-9, 0.0, 35e-15))
+
+
+def test_size_step_uses_the_buffer_run(sized):
+    typical = sized["buffer"]["corners"]["tt"]
+    assert "model" in typical
+    assert typical["f_buffer_mhz"] != typical["model"]["f_buffer_mhz"]
+
+
+def test_fit_skips_a_flat_start():
+    # the first 12 us of a ring.sp run at ss_hot just below threshold, whose first
+    # two extrema after 2 us lie closer than the floor
+    samples = read_columns(CASES / "ring_flat_start.out", 2)
+    growth = fit(samples[:, 0], samples[:, 1], 2e-6, below=0.06, floor=0.5e-3)
+    assert -4 < growth.percent_a_microsecond < 0
+    assert growth.frequency == pytest.approx(0.79e6, rel=0.02)
