@@ -49,7 +49,7 @@ The ports are given in the following table.
 - the ring's threshold (R1/R2)_th lies between 0.80 and 1.15 and at least 0.1 above the swapped-count ratio of 0.667 at the three sign-off corners, and
 - the gain spread (one sigma) at the regulated amplitude is 0.8 % or less.
 
-The buffer's response comes from a two-pole model of the sized devices. The first stage has the degenerated Gm of each pair into the mirror's and the pairs' output conductance at xa, the second stage the output device's gm into its own and the sink's conductance and R1 + R2. The dominant pole is set by Cc with the Miller gain, the second by the output device's gm over the capacitance at w (the 0.1 pF amux3 input, the next OTA's input and 20 fF of wiring), and the nulling resistor of about 1/gm moves the zero out. The closed-loop denominator 1 + s a1 + s^2 a2 and the DC gain A0/(1 + A0) enter the theory module's stage as beta_v, beta_z and the buffer terms, together with the pair's gate capacitance at v and at z, so the threshold and the frequency of section 4 count the buffer in full. The OTA's mirror pole is added to the stage as well (doc/ota.rst).
+The search uses a two-pole model of the sized devices. The first stage has the degenerated Gm of each pair into the mirror's and the pairs' output conductance at xa, the second stage the output device's gm into its own and the sink's conductance and R1 + R2. The dominant pole is set by Cc with the Miller gain, the second by the output device's gm over the capacitance at w (the 0.1 pF amux3 input, the next OTA's input and 20 fF of wiring), and the nulling resistor of about 1/gm moves the zero out. Once a size is chosen, the tool runs the sized buffer's own small-signal AC run at every corner, with that load and R1 + R2, and fits the closed-loop response g0/(1 + s a1 + s^2 a2) to it at 10 Hz, 1 MHz and 10 MHz, with the capacitance at v from the same run. These replace the model in every prediction. g0, a1, a2 and the capacitance at v and z enter the theory module's stage as beta_v, beta_z and the buffer terms, together with the OTA's mirror pole (doc/ota.rst), so the threshold and the frequency count the buffer in full. The window of the threshold and the frequency row are checked again with the run's figures.
 
 The gain spread is found from the kit's own mismatch. One ngspice run with mismatch switched on (seed 11) biases 40 pairs of the tail size at its gate voltage, and the spread of their current ratio gives one device's sigma. The gain's sensitivity to a tail current and to the string resistance is taken from the large-signal pair model at the regulated amplitude, and the string's sigma from the kit's res_xhigh_po coefficient of 4.64 % over the square root of w l for each unit. The offset adds the pair devices, the tails through their strings, and the mirror's error current over the degenerated Gm, each from the same kind of run.
 
@@ -109,101 +109,108 @@ The buffer takes 19 uA with its reference, well inside the 45 uA of the plan's b
 3. Bench
 ========
 
-benches/buf.sp loads w with 100 kOhm to vcm (R1 + R2 at tt) and 150 fF, and drives v and z differentially about vcm with 1 uA into ibias. It prints the offset, the supply current without the reference, the small-signal gain from a 2 mV sweep, the gain and lag at 1 MHz and the -3 dB bandwidth from an AC run, and the gain and THD (harmonics 2 to 9) of a 125 mV peak sine at 100 kHz. The table below sets ``signoff sim signoff/mso3.toml buf --schematic`` beside the tool's figures from ``python -m draftsizer size``. The tool's gain at the regulated amplitude is its small-signal gain, since the pairs' compression cancels, and the tool does not predict THD.
+benches/buf.sp loads w with 100 kOhm to vcm (R1 + R2 at tt) and 150 fF, and drives v and z differentially about vcm with 1 uA into ibias. It prints the offset, the supply current without the reference, the small-signal gain from a 2 mV sweep, the gain and lag at 1 MHz and the -3 dB bandwidth from an AC run, and the gain and THD (harmonics 2 to 9) of a 125 mV peak sine at 100 kHz. The table below sets ``signoff sim signoff/mso3.toml buf --schematic`` beside the tool's figures from ``python -m draftsizer size``, both its two-pole model and its small-signal run (design.json, the model under each corner's "model"). The model's gain at the regulated amplitude is its small-signal gain, since the pairs' compression cancels, and the tool does not predict THD.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Figure
-     - Tool
+     - Model
+     - Run
      - Bench
    * - tt
      - gain, small signal
      - 0.9894
+     - 0.9899
      - 0.9897
    * - tt
      - gain at 125 mV
      - 0.9894
+     - --
      - 0.9888
-   * - tt
-     - gain at 1 MHz
-     - 0.9896
-     - 0.9903
    * - tt
      - lag at 1 MHz (deg)
      - 1.88
      - 2.06
+     - 2.06
    * - tt
      - bandwidth (MHz)
      - 42.0
+     - --
      - 45.7
    * - tt
      - THD at 125 mV (%)
      - --
+     - --
      - 0.32
    * - tt
      - supply without the reference (uA)
      - 18.0
+     - --
      - 17.9
    * - ss_hot
      - gain, small signal
      - 0.9894
+     - 0.9899
      - 0.9883
    * - ss_hot
      - gain at 125 mV
      - 0.9894
+     - --
      - 0.9876
-   * - ss_hot
-     - gain at 1 MHz
-     - 0.9896
-     - 0.9890
    * - ss_hot
      - lag at 1 MHz (deg)
      - 2.13
+     - 2.64
      - 2.70
    * - ss_hot
      - bandwidth (MHz)
      - 37.2
+     - --
      - 36.6
    * - ss_hot
      - THD at 125 mV (%)
+     - --
      - --
      - 0.32
    * - ss_hot
      - supply without the reference (uA)
      - 18.0
+     - --
      - 17.8
    * - ff_cold
      - gain, small signal
      - 0.9894
+     - 0.9900
      - 0.9913
    * - ff_cold
      - gain at 125 mV
      - 0.9894
+     - --
      - 0.9902
-   * - ff_cold
-     - gain at 1 MHz
-     - 0.9896
-     - 0.9918
    * - ff_cold
      - lag at 1 MHz (deg)
      - 1.60
+     - 1.56
      - 1.52
    * - ff_cold
      - bandwidth (MHz)
      - 49.2
+     - --
      - 57.8
    * - ff_cold
      - THD at 125 mV (%)
+     - --
      - --
      - 0.37
    * - ff_cold
      - supply without the reference (uA)
      - 18.0
+     - --
      - 17.9
 
-The gain lies within 0.2 % of the bench at every corner. The tool's lag lies up to 21 % below the bench's and its bandwidth up to 15 % below, the worst being the lag at ss_hot, where the two-pole model leaves out the mirror's pole and the pairs' drain capacitance inside the loop.
+The gain lies within 0.2 % of the bench at every corner. The model's lag lies up to 21 % below the bench's and its bandwidth up to 15 %, the worst being the lag at ss_hot, where the two-pole model leaves out the mirror's pole and the pairs' drain capacitance inside the loop. The run's lag lies within 0.06 degrees of the bench's, which is why the predictions use it. The run's bandwidth is not given, since its fit holds near 1 MHz only.
 
 The mismatch run (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``) gives the spread below, as the one-sigma figures that signoff prints over the 20 samples.
 
@@ -232,6 +239,6 @@ benches/ring.sp closes three stages from the schematics of mso3_ota, mso3_buf an
 
 .. include:: ring_tables.rst
 
-Every corner misses at least one aim, and the misses are listed in signoff/pending (miss:ring_threshold, miss:ring_small_frequency, miss:ring_large_frequency). The transistor ring lags more than the tool's stage: at tt and R1/R2 = 0.85 one stage alone lags 1.7 degrees more at 1.08 MHz in an AC run of its schematic, about 0.4 degrees of it in the OTA and the rest in the buffer within its stage. Each degree of extra lag moves the frequency down and, through tan(pi/n) of the OTA's pole, the needed gain down, so the ring's threshold lies 0.010 to 0.033 below the tool's and its frequency 2.3 to 4.3 % below. The ring's threshold still lies at least 0.1 above the swapped-count ratio of 0.667 at every corner (0.776 at ff_cold), so the R1-below-R2 fault stops it.
+The tool's threshold, with the buffer's own run in the stage, lies within 0.01 of the ring's at every corner, inside the 0.02 aim. The small-signal frequency lies 2.1 to 2.6 % below the tool's, just past the 2 % aim, and the misses are listed in signoff/pending (miss:ring_small_frequency, miss:ring_large_frequency). An AC run of one stage's schematic at tt and R1/R2 = 0.85 shows the OTA lagging about 0.4 degrees more at 1 MHz than the tool's model with its mirror pole, which the tool does not yet carry. Before the buffer's run replaced its two-pole model, the ring's threshold lay 0.021 and 0.033 below the tool's at tt and ss_hot, since the model's lag was up to 21 % short. The ring's threshold lies at least 0.1 above the swapped-count ratio of 0.667 at every corner (0.776 at ff_cold), so the R1-below-R2 fault stops it.
 
-Without the loop the ring grows until the buffers clip, to 470 to 640 mVpp, far past the regulated 250 mVpp (design review, finding DR-21). Its frequency there lies 7 to 10 % below the tool's large-signal figure, which counts the OTA's compression but not the buffer's clipping. This run only shows how the loop-less ring behaves, and the amplitude loop sets the real operating point.
+Without the loop the ring grows until the buffers clip, to 470 to 640 mVpp, far past the regulated 250 mVpp (design review, finding DR-21). Its frequency there lies 7.5 to 8.6 % below the tool's large-signal figure, which counts the OTA's compression but not the buffer's clipping. This run only shows how the loop-less ring behaves, and the amplitude loop sets the real operating point.

@@ -25,7 +25,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
      - The tool computes the threshold from the buffer lag, the buffer gain and the OTA output conductance, and holds it between 0.80 and 1.15 and 0.1 above the swapped ratio (after DR-18).
-     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing holds the window at the three corners (tests/test_buffer.py), and the transistor ring of doc/buffer.rst, section 4, sets its threshold against the tool's, with the misses listed (miss:ring_threshold). The fault entry needs the block's benches (fault:r1_below_r2).
+     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing holds the window at the three corners (tests/test_buffer.py), and the transistor ring of doc/buffer.rst, section 4, meets the tool's threshold within 0.01 at the three corners. The fault entry needs the block's benches (fault:r1_below_r2).
    * - DR-3
      - A decaying ring still reads a valid frequency, spacing and THD.
      - high
@@ -135,7 +135,7 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - Only the OTA output conductance lifts the threshold, so every buffer under 45 uA misses a lower edge of 1.02 and the sizing always refuses.
      - high
      - The threshold lies between 0.80 and 1.15 and 0.1 above the swapped ratio of 0.67, no loss is added to lift it, and the capacitance at v enters the threshold.
-     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5), and the review's exact roots of 1.044, 1.012, 0.982 and 0.932 are reproduced within 0.0005 (tests/test_theory.py, test_review_figures, and the study's review table). The buffer sizing holds the window with the fault margin at the three corners (tests/test_buffer.py), and the transistor ring's threshold at the three corners is set against the tool's in doc/buffer.rst, section 4 (miss:ring_threshold for tt and ss_hot).
+     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5), and the review's exact roots of 1.044, 1.012, 0.982 and 0.932 are reproduced within 0.0005 (tests/test_theory.py, test_review_figures, and the study's review table). The buffer sizing holds the window with the fault margin at the three corners (tests/test_buffer.py), and the transistor ring's threshold lies within 0.01 of the tool's at the three corners (doc/buffer.rst, section 4).
    * - DR-19
      - The buffer pairs carry the whole phase amplitude, so weak-inversion pairs give buffer gains of 0.88 to 1.12 at 150 mV and -40 C.
      - high

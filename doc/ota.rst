@@ -108,7 +108,7 @@ The tool's figures at each corner, from the same command, are given below. The f
      - 1.11
      - 27.7
      - 119 (tail)
-     - 0.957
+     - 0.948
    * - ss_hot
      - 27.93
      - 27.27
@@ -116,7 +116,7 @@ The tool's figures at each corner, from the same command, are given below. The f
      - 1.08
      - 25.8
      - 57 (tail)
-     - 0.756
+     - 0.740
    * - ff_cold
      - 38.89
      - 36.69
@@ -124,7 +124,7 @@ The tool's figures at each corner, from the same command, are given below. The f
      - 1.14
      - 31.3
      - 230 (tail)
-     - 1.241
+     - 1.244
    * - ss_cold
      - 32.21
      - 30.94
@@ -132,7 +132,7 @@ The tool's figures at each corner, from the same command, are given below. The f
      - 1.55
      - 37.4
      - 19 (tail)
-     - 0.863
+     - 0.843
 
 3. Bench
 ========
@@ -302,4 +302,4 @@ The OTA needs 3 uA a side, 7 uA with its reference, against the 6 uA of the plan
 
 The large-signal loss at the regulated amplitude is only 2 to 6 %, well below the 8 to 16 % of the design review (finding DR-7), because the degeneration and the body term linearise the pair.
 
-The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The measured unit is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.756 to 1.241 MHz over the three corners with the sized buffer, inside the 0.7 to 1.3 MHz row with 8 % margin below and 5 % above.
+The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The measured unit is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.740 to 1.244 MHz over the three corners with the sized buffer, inside the 0.7 to 1.3 MHz row with 6 % margin below and 4 % above.
