@@ -30,7 +30,7 @@ $(TABLES): draftsizer/gmid.py draftsizer/corners.py | machine
 
 tables: $(TABLES)
 
-$(SIZED): $(TABLES) $(DESIGN) designs/mso3_wiring.toml draftsizer/ota.py draftsizer/sizing.py draftsizer/passives.py
+$(SIZED): $(TABLES) $(DESIGN) designs/mso3_wiring.toml $(wildcard draftsizer/*.py)
 	$(TOOL) size --design $(DESIGN) --out $@
 
 size: machine $(SIZED)

@@ -69,6 +69,20 @@ def _extrema(time, signal):
     return numpy.array(times), numpy.array(values)
 
 
+def zero_growth(ratios, growths):
+    """Ratio of zero envelope growth and the frequency there, between two runs.
+
+    Linear in the growth rate; the third value says whether the ratio lies
+    between the two runs.
+    """
+    (low, high), (slow, fast) = ratios, growths
+    if fast.rate == slow.rate:
+        raise DesignError(f"equal growth at R1/R2 = {low:.4g} and {high:.4g}")
+    share = -slow.rate / (fast.rate - slow.rate)
+    return (low + share * (high - low), slow.frequency + share * (fast.frequency - slow.frequency),
+            0 <= share <= 1)
+
+
 def fit(time, signal, start, below=math.inf, floor=0.0):
     """Frequency and growth rate from the extrema after start.
 

@@ -2,7 +2,6 @@
 # gmid.py: device tables from kit sweeps, and their lookups
 # ---------------------------------------------------------------------------
 import math
-import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy
 
 from draftsizer import DesignError
 from draftsizer.corners import CORNERS, header
+from draftsizer.spice import run_text
 
 DEVICES = {
     "nfet_01v8":     ("sky130_fd_pr__nfet_01v8", 1),
@@ -62,23 +62,8 @@ def deck(device, corner, vsb):
 
 def sweep(device, corner, vsb, folder):
     """One device at one corner and body voltage: every length over the grid."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.sp").write_text(deck(device, corner, vsb))
-    (folder / "sweep.out").unlink(missing_ok=True)
     started = time.monotonic()
-    try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=600)
-    except FileNotFoundError:
-        raise DesignError("missing on PATH: ngspice") from None
-    except subprocess.TimeoutExpired:
-        raise DesignError(f"{folder}/sweep.sp: ngspice ran past 600 s") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "sweep.out").is_file():
-        raise DesignError(f"{folder}/sweep.sp: ngspice failed (see {folder}/ngspice.log)")
-
-    data = _read_sweep(folder / "sweep.out")
+    data = _read_sweep(run_text(deck(device, corner, vsb), "sweep.sp", folder, "sweep.out"))
     rows = []
     for vds_index, vds in enumerate(VDS):
         for vgs_index, vgs in enumerate(VGS):

@@ -2,7 +2,6 @@
 # ring.py: the transistor-level ring against the tool's threshold and frequency
 # ---------------------------------------------------------------------------
 import csv
-import json
 import math
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy
 from draftsizer import DesignError, buffer, ota, theory
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, SIGNOFF_CORNERS, header
-from draftsizer.envelope import fit, read_columns
+from draftsizer.envelope import fit, read_columns, zero_growth
 from draftsizer.passives import Units
 from draftsizer.sizing import buffer_target_of, target_of
 from draftsizer.spice import run_all, run_text, with_params
@@ -135,16 +134,6 @@ class Row:
         return 100 * (self.reached_frequency / self.large_frequency - 1)
 
 
-def crossing(ratios, growths):
-    low, high = ratios
-    slow, fast = growths
-    if fast.rate == slow.rate:
-        raise DesignError(f"equal growth at R1/R2 = {low:.4g} and {high:.4g}")
-    share = -slow.rate / (fast.rate - slow.rate)
-    return (low + share * (high - low), slow.frequency + share * (fast.frequency - slow.frequency),
-            0 <= share <= 1)
-
-
 def judge(row):
     row.misses = []
     if not row.bracketed:
@@ -181,7 +170,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
     # a second, narrow pair of runs about the first estimate, and the amplitude run
     estimates, jobs = {}, []
     for index, corner in enumerate(SIGNOFF_CORNERS):
-        estimate, _, _ = crossing(tools[corner].ratios, first[2 * index:2 * index + 2])
+        estimate, _, _ = zero_growth(tools[corner].ratios, first[2 * index:2 * index + 2])
         estimates[corner] = (estimate - FINE, estimate + FINE)
         for side, ratio in zip(("near_low", "near_high"), estimates[corner]):
             values = dict(ratio=ratio, r2=r2s[corner], vcmfrac=vcm_fraction)
@@ -194,7 +183,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
     for index, corner in enumerate(SIGNOFF_CORNERS):
         low, high, (frequency, amplitude) = second[3 * index:3 * index + 3]
         tool = tools[corner]
-        threshold, small, bracketed = crossing(estimates[corner], (low, high))
+        threshold, small, bracketed = zero_growth(estimates[corner], (low, high))
         large, _ = tool_side(record, design, targets, tables, corner, amplitude)
         rows.append(judge(Row(corner, tool, threshold, small, bracketed,
                               (low.percent_a_microsecond, high.percent_a_microsecond),

@@ -51,6 +51,17 @@ def mismatch_runner(tables, runs):
     return spread
 
 
+def stage_maker(buffer_figures, buffer_target, z_wiring):
+    """The theory stage of an OTA corner with the buffer of the same corner."""
+    by_corner = {item.corner: item for item in buffer_figures}
+
+    def stage_of(item):
+        return buffer.stage_of(by_corner[item.corner], item.gm_large, item.g_out, item.c_stage,
+                               item.r_unit, buffer_target, z_wiring, item.f_mirror)
+
+    return stage_of
+
+
 def report(chosen, figures, target):
     lines = [f"ota: pair {ota.PAIR} L {chosen.pair_l:g} um, {chosen.pair_fingers} fingers; "
              f"mirror {ota.MIRROR} L {chosen.mirror_l:g} um, {chosen.mirror_fingers} fingers; "
@@ -118,13 +129,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
         if sized_buffer == previous:
             break
         previous = sized_buffer
-        by_corner = {item.corner: item for item in buffer_figures}
-
-        def stage_of(item):
-            return buffer.stage_of(by_corner[item.corner], item.gm_large, item.g_out,
-                                   item.c_stage, item.r_unit, buffer_target, targets.z_wiring_f,
-                                   item.f_mirror)
-
+        stage_of = stage_maker(buffer_figures, buffer_target, targets.z_wiring_f)
         chosen, figures = ota.size(target, units, tables, stage_of)
     else:
         raise DesignError(f"OTA and buffer sizes still move after {ROUNDS} rounds")
@@ -141,10 +146,9 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     for item, measured in zip(buffer_figures, run_all(jobs)):
         buffer.take_run(item, measured)
     by_corner = {item.corner: item for item in buffer_figures}
+    stage_of = stage_maker(buffer_figures, buffer_target, targets.z_wiring_f)
     for item in figures:
-        stage = buffer.stage_of(by_corner[item.corner], item.gm_large, item.g_out, item.c_stage,
-                                item.r_unit, buffer_target, targets.z_wiring_f, item.f_mirror)
-        prediction = theory.predict(stage, target.phases)
+        prediction = theory.predict(stage_of(item), target.phases)
         item.frequency = prediction.frequency
         if item.corner in SIGNOFF_CORNERS:
             by_corner[item.corner].threshold = prediction.threshold

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from draftsizer import DesignError, theory
-from draftsizer.envelope import fit, read_columns
+from draftsizer.envelope import fit, read_columns, zero_growth
 from draftsizer.spice import run, run_all
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "ring_nonideal.sp"
@@ -121,16 +121,6 @@ class Row:
         return self.ring.threshold - self.tool.threshold
 
 
-def crossing(ratios, growths):
-    """Zero-growth ratio and the frequency there, interpolated between two runs."""
-    (low, high), (slow, fast) = ratios, growths
-    if fast.rate == slow.rate:
-        raise DesignError(f"equal growth at R1/R2 = {low:.4g} and {high:.4g}")
-    share = -slow.rate / (fast.rate - slow.rate)
-    return theory.Prediction(slow.frequency + share * (fast.frequency - slow.frequency),
-                             low + share * (high - low)), 0 <= share <= 1
-
-
 def judge(row):
     row.misses = []
     if not row.bracketed:
@@ -164,7 +154,8 @@ def study(runs, workers=None):
     for number, row in enumerate(rows):
         ratios = (row.tool.threshold - BRACKET, row.tool.threshold + BRACKET)
         pair = growths[2 * number:2 * number + 2]
-        row.ring, row.bracketed = crossing(ratios, pair)
+        threshold, frequency, row.bracketed = zero_growth(ratios, pair)
+        row.ring = theory.Prediction(frequency, threshold)
         row.rates = tuple(growth.percent_a_microsecond for growth in pair)
         judge(row)
     return rows

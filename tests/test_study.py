@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CASES
 from draftsizer import DesignError, study, theory
-from draftsizer.envelope import Growth
+from draftsizer.envelope import Growth, zero_growth
 from draftsizer.spice import with_params
 
 STAGE = replace(study.BASE, g_z=0.6e-6, c_z=0.9e-12, f_buffer=100e6)
@@ -36,21 +36,22 @@ def growth(rate, frequency=1e6):
 
 
 def test_crossing_interpolates():
-    point, bracketed = study.crossing((0.98, 1.02), (growth(-1e4, 1.00e6), growth(3e4, 1.04e6)))
-    assert point.threshold == pytest.approx(0.99)
-    assert point.frequency == pytest.approx(1.01e6)
+    ratio, frequency, bracketed = zero_growth((0.98, 1.02),
+                                              (growth(-1e4, 1.00e6), growth(3e4, 1.04e6)))
+    assert ratio == pytest.approx(0.99)
+    assert frequency == pytest.approx(1.01e6)
     assert bracketed
 
 
 def test_crossing_outside_the_runs_is_flagged():
-    point, bracketed = study.crossing((0.98, 1.02), (growth(1e4), growth(3e4)))
-    assert point.threshold == pytest.approx(0.96)
+    ratio, _, bracketed = zero_growth((0.98, 1.02), (growth(1e4), growth(3e4)))
+    assert ratio == pytest.approx(0.96)
     assert not bracketed
 
 
 def test_equal_growth_refused():
     with pytest.raises(DesignError, match="equal growth"):
-        study.crossing((0.98, 1.02), (growth(1e4), growth(1e4)))
+        zero_growth((0.98, 1.02), (growth(1e4), growth(1e4)))
 
 
 def row(frequency, threshold, bracketed=True):

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from draftsizer import DesignError
 from draftsizer.layout.layers import RULES
-from draftsizer.layout.shapes import cuts, rect, snap
+from draftsizer.layout.shapes import RING, cuts, rect, snap, tap_ring
 
 DEVICES = {
     "nfet_01v8":     dict(kind="n", lvt=False, min_l=0.15),
@@ -25,7 +25,6 @@ VIA1         = 0.15
 VIA1_END     = 0.085   # met1 or met2 past a via1 along the wire
 TRACK        = 0.30    # met2 track width
 TRACK_PITCH  = 0.60
-RING         = 0.41    # tap ring width
 RING_IN      = 0.60    # diffusion or poly to the ring's inner edge
 CHANNEL      = 0.50    # ring outer edge to its first track
 IMPLANT      = 0.125   # nsdm or psdm past its diffusion
@@ -144,7 +143,7 @@ def draw_row(cell, x0, y0, units, device, length, width, rail):
     # tap ring
     inner = (first - RING_IN, y0 + BAR[0] - RING_IN, last + RING_IN, y0 + width + POLY_OVER + RING_IN)
     outer = (inner[0] - RING, inner[1] - RING, inner[2] + RING, inner[3] + RING)
-    tap_ring(cell, outer, tap_implant)
+    tap_ring(cell, *outer, tap_implant)
     if info["kind"] == "p":
         rect(cell, "nwell", outer[0] - NWELL, outer[1] - NWELL, outer[2] + NWELL, outer[3] + NWELL)
     row.left, row.bottom, row.right, row.top = outer
@@ -168,27 +167,6 @@ def _gate_contact_at(cell, x, y0):
     rect(cell, "npc", x - half - 0.1, low - 0.1, x + half + 0.1, high + 0.1)
     rect(cell, "li", x - half, low - 0.08, x + half, high + 0.08)
     rect(cell, "mcon", x - half, low, x + half, high)
-
-
-def tap_ring(cell, outer, implant):
-    """Tap ring of tap and li, RING wide, with contacts all round."""
-    x0, y0, x1, y1 = outer
-    sides = ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
-             (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING))
-    for box in sides:
-        rect(cell, "tap", *box)
-        rect(cell, "li", *box)
-    rect(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + RING + IMPLANT)
-    rect(cell, implant, x0 - IMPLANT, y1 - RING - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    rect(cell, implant, x0 - IMPLANT, y0 - IMPLANT, x0 + RING + IMPLANT, y1 + IMPLANT)
-    rect(cell, implant, x1 - RING - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
-    inset = RULES["tap.licon"]
-    for bx0, by0, bx1, by1 in ((x0 + RING, y0, x1 - RING, y0 + RING),
-                               (x0 + RING, y1 - RING, x1 - RING, y1),
-                               (x0, y0 + RING, x0 + RING, y1 - RING),
-                               (x1 - RING, y0 + RING, x1, y1 - RING)):
-        cuts(cell, "licon", bx0 + inset, by0 + inset, bx1 - inset, by1 - inset,
-             RULES["licon"], RULES["licon.space"])
 
 
 # ---------------------------------------------------------------------------

@@ -6,7 +6,7 @@ import gdstk
 from draftsizer.gmid import WIDTH_UM
 from draftsizer.layout import mos
 from draftsizer.layout.layers import RULES
-from draftsizer.layout.shapes import cuts, label, rect
+from draftsizer.layout.shapes import cuts, label, rect, tap_ring
 from draftsizer.layout.xpoly import segment
 from draftsizer.ota import MIRROR, PAIR, TAIL
 
@@ -82,7 +82,7 @@ def degeneration(cell, design, count, y0):
         rect(cell, layer, left - grow, y0 - grow, right + grow, y0 + 2 * half + grow)
     outer = (left - RES_RING - mos.RING, y0 - RES_RING - mos.RING,
              right + RES_RING + mos.RING, y0 + 2 * half + RES_RING + mos.RING)
-    mos.tap_ring(cell, outer, "psdm")
+    tap_ring(cell, *outer, "psdm")
     ends = {"s1": xs[0], "s2": xs[-1]}
     return ends, centre_y + length / 2 + 0.2, outer
 

@@ -65,16 +65,19 @@ def write(cell, path):
             os.unlink(temporary)
 
 
-def ring(cell, x0, y0, x1, y1):
-    """Substrate tap ring, RING wide, outer edge on the given box."""
-    sides = ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
-             (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1))
-    for layer in ("tap", "li", "met1"):
-        for box in sides:
-            rect(cell, layer, *box)
+def _ring_sides(x0, y0, x1, y1):
+    """The four sides of a ring, RING wide, corners held by the top and bottom."""
+    return ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+            (x0, y0 + RING, x0 + RING, y1 - RING), (x1 - RING, y0 + RING, x1, y1 - RING))
+
+
+def tap_ring(cell, x0, y0, x1, y1, implant="psdm"):
+    """Tap ring of tap and li, RING wide, outer edge on the given box, contacted all round."""
     grow = RULES["psdm.tap"]
-    for bx0, by0, bx1, by1 in sides:
-        rect(cell, "psdm", bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)
+    for bx0, by0, bx1, by1 in _ring_sides(x0, y0, x1, y1):
+        rect(cell, "tap", bx0, by0, bx1, by1)
+        rect(cell, "li", bx0, by0, bx1, by1)
+        rect(cell, implant, bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)
     inset = RULES["tap.licon"]
     for bx0, by0, bx1, by1 in ((x0 + RING, y0, x1 - RING, y0 + RING),
                                (x0 + RING, y1 - RING, x1 - RING, y1),
@@ -82,5 +85,18 @@ def ring(cell, x0, y0, x1, y1):
                                (x1 - RING, y0 + RING, x1, y1 - RING)):
         cuts(cell, "licon", bx0 + inset, by0 + inset, bx1 - inset, by1 - inset,
              RULES["licon"], RULES["licon.space"])
+
+
+def ring(cell, x0, y0, x1, y1):
+    """Substrate tap ring strapped in met1 all round, outer edge on the given box."""
+    tap_ring(cell, x0, y0, x1, y1)
+    # full-height sides, so that each met1 side overlaps its neighbours
+    for box in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+                (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
+        rect(cell, "met1", *box)
+    for bx0, by0, bx1, by1 in ((x0 + RING, y0, x1 - RING, y0 + RING),
+                               (x0 + RING, y1 - RING, x1 - RING, y1),
+                               (x0, y0 + RING, x0 + RING, y1 - RING),
+                               (x1 - RING, y0 + RING, x1, y1 - RING)):
         cuts(cell, "mcon", bx0 + 0.12, by0 + 0.12, bx1 - 0.12, by1 - 0.12,
              RULES["mcon"], RULES["mcon.space"])
