@@ -179,6 +179,7 @@ class BufferTarget:
     ref_ua: float
     ota_out_f: float           # the OTA's own capacitance at z
     unit_sigma: float          # one resistor unit's mismatch, one sigma
+    kit: object = None         # for the MiM's capacitance
     next_gate_f: dict = field(default_factory=dict)    # the next OTA's input, by corner
 
     @property
@@ -214,7 +215,7 @@ def evaluate(size, corner, r_unit, tables, target):
     g_w = out["gds"] + sink["gds"] + load
 
     # two-stage response closed in unity feedback
-    cc = 2e-15 * (size.cc_side_um + 0.15) ** 2
+    cc = target.kit.mim_ff(size.cc_side_um, size.cc_side_um) * 1e-15
     c_x = out["cgg"] + 10e-15
     c_w = LOAD_F + target.next_gate_f[corner] + WIRING_W_F
     gain_one, gain_two = gm_small / g_x, out["gm"] / g_w
@@ -236,7 +237,7 @@ def evaluate(size, corner, r_unit, tables, target):
         "sink": (vcm - peak) - saturation_voltage(tail_table, TAIL_LENGTH,
                                                   tail / (size.tail_fingers * WIDTH_UM)),
     }
-    c_gate = pair.at(size.pair_l, vgs, max(vgs, 0.05), pair_width, vsb)["cgg"]
+    c_gate = device["cgg"]
     figures = BufferCorner(corner, gm, gm_small, gain, a1, a2, c_gate / degenerate + WIRING_V_F,
                            c_gate / degenerate, margins)
     figures.vgs_pair, figures.vsb = vgs, vsb

@@ -30,7 +30,7 @@ def buffer_target_of(design, targets, ota_figures):
         vcm_fraction=targets.vcm_fraction, r1_units=res.r1a_units + res.r1b_units,
         r2_units=res.r2_units, cap_units=design.cap.units, ref_ua=targets.ref_ua,
         ota_out_f=targets.ota_out_f,
-        unit_sigma=buffer.XPOLY_MISMATCH / math.sqrt(res.width_um * res.length_um),
+        unit_sigma=buffer.XPOLY_MISMATCH / math.sqrt(res.width_um * res.length_um), kit=design.kit,
         next_gate_f={item.corner: item.c_in for item in ota_figures})
 
 
