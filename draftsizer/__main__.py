@@ -52,12 +52,17 @@ def size(arguments):
 
 
 def ring(arguments):
+    from draftsizer import pending
     from draftsizer import ring as ring_study
+    # pending list ahead of the runs, to avoid learning of a broken list minutes later
+    listed = pending.keys()
     rows = ring_study.study(arguments.design, arguments.wiring, arguments.sized, arguments.tables,
                             arguments.cells, arguments.runs, arguments.jobs)
     ring_study.write(rows, arguments.csv, arguments.out)
-    print("\n".join(ring_study.report(rows)))
+    lines, ok = ring_study.report(rows, listed)
+    print("\n".join(lines))
     print(f"wrote {arguments.csv} and {arguments.out}")
+    return 0 if ok else 1
 
 
 def machine(arguments):

@@ -26,8 +26,16 @@ FIT_START = 2e-6           # after the kick's fast modes
 SMALL = 0.06               # V, end of the small-signal phase
 FLOOR = 0.5e-3             # V, where a decaying ring meets the solver's noise
 LAST = 10e-6               # window of the amplitude run
-THRESHOLD_AIM, FREQUENCY_AIM, LARGE_AIM = 0.02, 2.0, 5.0
+LEAST_CROSSINGS = 4        # rising crossings in that window
+THRESHOLD_AIM = 0.02       # R1/R2
+FREQUENCY_AIM = 2.0        # percent, small-signal
+LARGE_AIM = 5.0            # percent, at the reached amplitude
 COMMAND = "python -m draftsizer ring"
+
+# pending rows that may stand for a miss
+THRESHOLD_ROW = "miss:ring_threshold"
+SMALL_ROW = "miss:ring_small_frequency"
+LARGE_ROW = "miss:ring_large_frequency"
 
 
 def deck_text(corner, values, cells):
@@ -50,21 +58,30 @@ def small_signal(corner, values, cells, folder):
     return fit(time, signal, FIT_START, below=SMALL, floor=FLOOR)
 
 
+def crossing_frequency(time, signal):
+    """Frequency from the rising crossings of the mean."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    # crossings rather than peaks, since a clipped top may carry small ripples
+    centred = signal - numpy.mean(signal)
+    rising = numpy.nonzero((centred[:-1] < 0) & (centred[1:] >= 0))[0]
+    if len(rising) < LEAST_CROSSINGS:
+        raise DesignError(f"{len(rising)} rising crossings, need {LEAST_CROSSINGS}")
+    crossings = time[rising] - centred[rising] * (time[rising + 1] - time[rising]) / (
+        centred[rising + 1] - centred[rising])
+    period = numpy.polyfit(numpy.arange(len(crossings)), crossings, 1)[0]
+    return float(1 / period)
+
+
 def reached(corner, values, cells, folder):
     """Frequency and peak amplitude over the last window of a long run."""
     time, signal = simulate(corner, values, cells, folder)
     keep = time >= time[-1] - LAST
     time, signal = time[keep], signal[keep]
-    # rising crossings of the mean, since a clipped top may carry small ripples
-    centred = signal - numpy.mean(signal)
-    rising = numpy.nonzero((centred[:-1] < 0) & (centred[1:] >= 0))[0]
-    if len(rising) < 4:
-        raise DesignError(f"{folder}: {len(rising)} rising crossings in the last "
-                          f"{LAST * 1e6:g} us, need 4")
-    crossings = time[rising] - centred[rising] * (time[rising + 1] - time[rising]) / (
-        centred[rising + 1] - centred[rising])
-    period = numpy.polyfit(numpy.arange(len(crossings)), crossings, 1)[0]
-    return 1 / period, 0.5 * float(numpy.max(signal) - numpy.min(signal))
+    try:
+        frequency = crossing_frequency(time, signal)
+    except DesignError as error:
+        raise DesignError(f"{folder}: {error} in the last {LAST * 1e6:g} us") from None
+    return frequency, 0.5 * float(numpy.max(signal) - numpy.min(signal))
 
 
 # ---------------------------------------------------------------------------
@@ -111,6 +128,12 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
     return Tool(prediction.threshold, prediction.frequency), stage
 
 
+@dataclass(frozen=True)
+class Miss:
+    key: str                   # pending row, None where no row may stand for it
+    text: str
+
+
 @dataclass
 class Row:
     corner: str
@@ -137,15 +160,17 @@ class Row:
 def judge(row):
     row.misses = []
     if not row.bracketed:
-        row.misses.append("the ring's threshold lies outside the two runs")
-    if abs(row.ring_threshold - row.tool.threshold) > THRESHOLD_AIM:
-        row.misses.append(f"threshold {row.ring_threshold - row.tool.threshold:+.3f} "
-                          f"(aim {THRESHOLD_AIM:g})")
+        row.misses.append(Miss(None, "the ring's threshold lies outside the two runs"))
+    difference = row.ring_threshold - row.tool.threshold
+    if abs(difference) > THRESHOLD_AIM:
+        row.misses.append(Miss(THRESHOLD_ROW, f"threshold {difference:+.3f} "
+                                              f"(aim {THRESHOLD_AIM:g})"))
     if abs(row.small_error) > FREQUENCY_AIM:
-        row.misses.append(f"small-signal frequency {row.small_error:+.2f} % (aim {FREQUENCY_AIM:g} %)")
+        row.misses.append(Miss(SMALL_ROW, f"small-signal frequency {row.small_error:+.2f} % "
+                                          f"(aim {FREQUENCY_AIM:g} %)"))
     if abs(row.large_error) > LARGE_AIM:
-        row.misses.append(f"frequency at the reached amplitude {row.large_error:+.2f} % "
-                          f"(aim {LARGE_AIM:g} %)")
+        row.misses.append(Miss(LARGE_ROW, f"frequency at the reached amplitude "
+                                          f"{row.large_error:+.2f} % (aim {LARGE_AIM:g} %)"))
     return row
 
 
@@ -191,16 +216,37 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
     return rows
 
 
-def report(rows):
-    lines = []
+def report(rows, listed):
+    """Printed lines, and whether every miss is on the pending list."""
+    if not rows:
+        raise DesignError("no ring rows to judge")
+    lines, failed, held = [], [], []
     for row in rows:
-        verdict = "miss: " + "; ".join(row.misses) if row.misses else "ok"
+        notes = []
+        for miss in row.misses:
+            if miss.key in listed:
+                notes.append(f"listed miss under {miss.key}: {miss.text}")
+                held.append(miss.key)
+            else:
+                notes.append(f"miss: {miss.text}")
+                failed.append(row.corner)
+        verdict = "; ".join(notes) if notes else "ok"
         lines.append(f"{row.corner:8s} threshold tool {row.tool.threshold:.3f} ring "
                      f"{row.ring_threshold:.3f}; small-signal tool {row.tool.frequency / 1e3:.1f} "
                      f"kHz ring {row.ring_frequency / 1e3:.1f} kHz; at {row.amplitude * 2000:.0f} "
                      f"mVpp tool {row.large_frequency / 1e3:.1f} kHz ring "
                      f"{row.reached_frequency / 1e3:.1f} kHz; {verdict}")
-    return lines
+
+    corners = list(dict.fromkeys(failed))
+    if corners:
+        lines.append(f"ring study failed at {', '.join(corners)} with misses not on the "
+                     f"pending list")
+    elif held:
+        lines.append(f"ring study agrees but for listed misses "
+                     f"({', '.join(dict.fromkeys(held))})")
+    else:
+        lines.append(f"ring study agrees at {len(rows)} corners")
+    return lines, not corners
 
 
 def write(rows, csv_path, tables_path):
@@ -217,7 +263,7 @@ def write(rows, csv_path, tables_path):
                              f"{row.tool.frequency / 1e3:.1f}", f"{row.ring_frequency / 1e3:.1f}",
                              f"{row.ratio:.4f}", f"{row.amplitude * 2000:.0f}",
                              f"{row.large_frequency / 1e3:.1f}", f"{row.reached_frequency / 1e3:.1f}",
-                             "; ".join(row.misses)])
+                             "; ".join(miss.text for miss in row.misses)])
     lines = [".. " + "-" * 75, f".. ring_tables.rst: generated by {COMMAND}, not edited",
              ".. " + "-" * 75, "",
              f"The threshold and frequencies below come from ``{COMMAND}``.", "",

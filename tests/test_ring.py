@@ -1,0 +1,142 @@
+# ---------------------------------------------------------------------------
+# test_ring.py: the ring study's aims, pending rows and crossings
+# ---------------------------------------------------------------------------
+import math
+
+import numpy
+import pytest
+
+from conftest import CASES
+from draftsizer import DesignError, pending, ring
+from draftsizer.__main__ import main
+
+TOOL_THRESHOLD = 0.85
+TOOL_FREQUENCY = 1e6
+EVERY_ROW = {ring.THRESHOLD_ROW, ring.SMALL_ROW, ring.LARGE_ROW}
+
+
+def row(corner="tt", threshold=TOOL_THRESHOLD, small=TOOL_FREQUENCY, large=TOOL_FREQUENCY,
+        bracketed=True):
+    tool = ring.Tool(TOOL_THRESHOLD, TOOL_FREQUENCY)
+    return ring.judge(ring.Row(corner, tool, threshold, small, bracketed, (-1.0, 1.0),
+                               ring.ABOVE * threshold, large, 0.25, TOOL_FREQUENCY, []))
+
+
+def keys(result):
+    return [miss.key for miss in result.misses]
+
+
+# ---------------------------------------------------------------------------
+# aims
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("offset, misses", [
+    (0.0199, []), (-0.0199, []), (0.0201, [ring.THRESHOLD_ROW]), (-0.0201, [ring.THRESHOLD_ROW]),
+])
+def test_threshold_aim(offset, misses):
+    assert keys(row(threshold=TOOL_THRESHOLD + offset)) == misses
+
+
+@pytest.mark.parametrize("factor, misses", [
+    (1.0199, []), (0.9801, []), (1.0201, [ring.SMALL_ROW]), (0.9799, [ring.SMALL_ROW]),
+])
+def test_small_signal_frequency_aim(factor, misses):
+    assert keys(row(small=factor * TOOL_FREQUENCY)) == misses
+
+
+@pytest.mark.parametrize("factor, misses", [
+    (1.0499, []), (0.9501, []), (1.0501, [ring.LARGE_ROW]), (0.9499, [ring.LARGE_ROW]),
+])
+def test_reached_amplitude_frequency_aim(factor, misses):
+    assert keys(row(large=factor * TOOL_FREQUENCY)) == misses
+
+
+# ---------------------------------------------------------------------------
+# verdict against the pending list
+# ---------------------------------------------------------------------------
+def test_unlisted_threshold_miss_fails():
+    lines, ok = ring.report([row(threshold=TOOL_THRESHOLD + 0.1)],
+                            pending.keys(CASES / "ring_pending_frequency.txt"))
+    assert not ok
+    assert "miss: threshold +0.100 (aim 0.02)" in lines[0]
+    assert lines[-1].startswith("ring study failed at tt")
+
+
+def test_listed_miss_is_printed_and_passes():
+    lines, ok = ring.report([row(threshold=TOOL_THRESHOLD + 0.1)],
+                            pending.keys(CASES / "ring_pending_threshold.txt"))
+    assert ok
+    assert "listed miss under miss:ring_threshold: threshold +0.100" in lines[0]
+    assert lines[-1] == "ring study agrees but for listed misses (miss:ring_threshold)"
+
+
+def test_unbracketed_fails_with_every_row_listed():
+    result = row(bracketed=False)
+    assert keys(result) == [None]
+    lines, ok = ring.report([result], EVERY_ROW)
+    assert not ok
+    assert "miss: the ring's threshold lies outside the two runs" in lines[0]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_both_corners_named(reverse):
+    rows = [row("tt", threshold=TOOL_THRESHOLD + 0.1), row("ss_hot", small=1.03 * TOOL_FREQUENCY)]
+    lines, ok = ring.report(rows[::-1] if reverse else rows, set())
+    assert not ok
+    assert "tt" in lines[-1] and "ss_hot" in lines[-1]
+
+
+def test_no_rows_refused():
+    with pytest.raises(DesignError, match="no ring rows"):
+        ring.report([], EVERY_ROW)
+
+
+@pytest.mark.parametrize("listed, code", [
+    ("ring_pending_frequency.txt", 1), ("ring_pending_threshold.txt", 0),
+])
+def test_exit_code(monkeypatch, capsys, listed, code):
+    monkeypatch.setattr(pending, "PENDING", CASES / listed)
+    monkeypatch.setattr(ring, "study", lambda *arguments: [row(threshold=TOOL_THRESHOLD + 0.1)])
+    monkeypatch.setattr(ring, "write", lambda *arguments: None)
+    assert main(["ring"]) == code
+    assert "threshold +0.100" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------------------
+# pending list
+# ---------------------------------------------------------------------------
+def test_pending_keys():
+    listed = pending.keys(CASES / "ring_pending_frequency.txt")
+    assert listed == {ring.SMALL_ROW, ring.LARGE_ROW}
+
+
+def test_project_pending_list_reads():
+    assert pending.keys()
+
+
+def test_missing_pending_list_refused(tmp_path):
+    with pytest.raises(DesignError, match="nowhere.txt: no such pending list"):
+        pending.keys(tmp_path / "nowhere.txt")
+
+
+def test_garbled_pending_line_refused():
+    message = "ring_pending_garbled.txt:2: not a pending key in 'ring threshold"
+    with pytest.raises(DesignError, match=message):
+        pending.keys(CASES / "ring_pending_garbled.txt")
+
+
+# ---------------------------------------------------------------------------
+# rising crossings
+# ---------------------------------------------------------------------------
+def cycles(count, frequency=1.1e6):
+    time = numpy.linspace(0, count / frequency, 2000 * count + 1)
+    return time, 0.9 - 0.2 * numpy.cos(2 * math.pi * frequency * time)
+
+
+def test_least_crossings_accepted():
+    assert ring.crossing_frequency(*cycles(ring.LEAST_CROSSINGS)) == pytest.approx(1.1e6, rel=1e-6)
+
+
+def test_one_crossing_fewer_refused():
+    fewer = ring.LEAST_CROSSINGS - 1
+    with pytest.raises(DesignError, match=f"{fewer} rising crossings, need {ring.LEAST_CROSSINGS}"):
+        ring.crossing_frequency(*cycles(fewer))
