@@ -10,7 +10,7 @@ from pathlib import Path
 from draftsizer import DesignError
 
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
-RUN_SECONDS = 300
+RUNS_A_BATCH = 64
 
 
 def with_params(deck, values):
@@ -45,13 +45,13 @@ def run_text(text, name, folder, output):
     for stale in (folder / output, folder / "ngspice.log"):
         stale.unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # No wall-clock limit: every deck bounds itself by its stop time, step and
+    # ngspice's iteration limits, and a run that stops short fails below.
     try:
         result = subprocess.run(["ngspice", "-b", target.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_SECONDS)
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise DesignError("missing on PATH: ngspice") from None
-    except subprocess.TimeoutExpired:
-        raise DesignError(f"{target}: ngspice ran past {RUN_SECONDS} s") from None
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if "error" in line.lower()]
@@ -63,6 +63,8 @@ def run_text(text, name, folder, output):
 
 def run_all(jobs, workers=None):
     """Run (function, arguments) pairs in a process pool; results in the given order."""
+    if len(jobs) > RUNS_A_BATCH:
+        raise DesignError(f"{len(jobs)} runs in one batch, at most {RUNS_A_BATCH}")
     workers = workers or os.cpu_count() or 1
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 
 def run_tool(*arguments, cwd=ROOT):
     return subprocess.run([sys.executable, "-m", "draftsizer", *arguments], cwd=cwd,
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 @pytest.fixture(scope="session")

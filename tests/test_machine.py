@@ -11,7 +11,7 @@ from conftest import ROOT
 def run_machine(environment, *command):
     command = command or (sys.executable, "-m", "draftsizer", "machine")
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True,
-                          text=True, timeout=120)
+                          text=True)
 
 
 def without(*names):

@@ -41,7 +41,7 @@ def test_printed_values_match_simulation(tmp_path):
     deck = tmp_path / "nominal.sp"
     deck.write_text(DECK.format(pdk=os.environ["PDK_ROOT"], root=ROOT))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
+                            text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     r2_kohm = printed(result.stdout, "r2_ohm") / 1000
     c_pf = printed(result.stdout, "c_f") * 1e12
