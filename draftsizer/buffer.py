@@ -12,8 +12,9 @@ import numpy
 from draftsizer import DesignError, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM
-from draftsizer.ota import (PAIR, MIRROR, TAIL, describing_gm, pair_bias, saturation_voltage,
-                            vgs_curve, _rounded)
+from draftsizer.ota import (HEADROOM_LEAST, PAIR, MIRROR, TAIL, describing_gm, input_capacitance,
+                            judge_headroom, model_saturation, NoRoom, pair_bias, saturation_voltage,
+                            source_voltage, vgs_curve, _rounded)
 from draftsizer.spice import run_text
 
 THRESHOLD_LOW, THRESHOLD_HIGH = 0.80, 1.15
@@ -195,7 +196,7 @@ def evaluate(size, corner, r_unit, tables, target):
     tail = size.tail_ua * 1e-6
     pair_width = size.pair_fingers * WIDTH_UM
 
-    vgs, vsb = pair_bias(pair, size.pair_l, tail / pair_width, vcm)
+    vgs, vsb = pair_bias(pair, size.pair_l, tail / pair_width, vcm, corner)
     device = pair.at(size.pair_l, vgs, max(vgs, 0.05), pair_width, vsb)
     gm, gmbs = device["gm"], device["gmbs"]
     resistance = size.degeneration_units * r_unit
@@ -205,7 +206,8 @@ def evaluate(size, corner, r_unit, tables, target):
     # first stage: both pairs' drains and the mirror at x
     mirror_width = size.mirror_fingers * WIDTH_UM
     vsg = mirror.vgs_for(MIRROR_LENGTH, 2 * tail / mirror_width, 0.5)
-    g_x = mirror.at(MIRROR_LENGTH, vsg, vsg, mirror_width)["gds"] + 2 * device["gds"] / degenerate
+    diode = mirror.at(MIRROR_LENGTH, vsg, vsg, mirror_width)
+    g_x = diode["gds"] + 2 * device["gds"] / degenerate
     output_width = size.output_fingers * WIDTH_UM
     out = mirror.at(MIRROR_LENGTH, vsg, point.vdd - vcm, output_width)
     sink_width = size.sink_fingers * WIDTH_UM
@@ -226,20 +228,29 @@ def evaluate(size, corner, r_unit, tables, target):
     a1 = (1 / p1 + 1 / p2) / (1 + open_loop)
     a2 = 1 / (p1 * p2 * (1 + open_loop))
 
-    # headroom with the phase at its peak
+    # headroom with the inputs at the phase's trough and at its peak
+    density = tail / pair_width
+    lowest = source_voltage(pair, size.pair_l, density, vcm - peak, corner)
+    highest = source_voltage(pair, size.pair_l, density, vcm + peak, corner)
+    tail_density = tail / (size.tail_fingers * WIDTH_UM)
+    output_density = size.output_ua * 1e-6 / output_width
+    room = {"tail": lowest, "pair": (point.vdd - vsg) - highest,
+            "output": point.vdd - (vcm + peak), "sink": vcm - peak}
     margins = {
-        "tail": (vcm - peak) - vgs - saturation_voltage(tail_table, TAIL_LENGTH,
-                                                        tail / (size.tail_fingers * WIDTH_UM)),
-        "pair": (point.vdd - vsg) - (vcm + peak - vgs)
-                - saturation_voltage(pair, size.pair_l, tail / pair_width),
-        "output": point.vdd - (vcm + peak)
-                  - saturation_voltage(mirror, MIRROR_LENGTH, size.output_ua * 1e-6 / output_width),
-        "sink": (vcm - peak) - saturation_voltage(tail_table, TAIL_LENGTH,
-                                                  tail / (size.tail_fingers * WIDTH_UM)),
+        "tail": room["tail"] - saturation_voltage(tail_table, TAIL_LENGTH, tail_density),
+        "pair": room["pair"] - saturation_voltage(pair, size.pair_l, density),
+        "output": room["output"] - saturation_voltage(mirror, MIRROR_LENGTH, output_density),
+        "sink": room["sink"] - saturation_voltage(tail_table, TAIL_LENGTH, tail_density),
     }
-    c_gate = device["cgg"]
-    figures = BufferCorner(corner, gm, gm_small, gain, a1, a2, c_gate / degenerate + WIRING_V_F,
-                           c_gate / degenerate, margins)
+    vdsat_margins = {
+        "tail": room["tail"] - model_saturation(tail_table, TAIL_LENGTH, tail_density),
+        "pair": room["pair"] - model_saturation(pair, size.pair_l, density, highest),
+        "output": room["output"] - model_saturation(mirror, MIRROR_LENGTH, output_density),
+        "sink": room["sink"] - model_saturation(tail_table, TAIL_LENGTH, tail_density),
+    }
+    c_gate = input_capacitance(device, resistance, diode["gm"])
+    figures = BufferCorner(corner, gm, gm_small, gain, a1, a2, c_gate + WIRING_V_F, c_gate, margins)
+    figures.vdsat_margins = vdsat_margins
     figures.vgs_pair, figures.vsb = vgs, vsb
     figures.resistance = resistance
     figures.gm_ratio = gm / (gm + gmbs)
@@ -311,6 +322,12 @@ def judge_threshold(threshold, swapped):
     return None
 
 
+def judge_spread(spread):
+    if spread > SPREAD_LIMIT:
+        return f"{spread:.3f} % at tt, more than {SPREAD_LIMIT:g} %"
+    return None
+
+
 def judge_current(supply_ua):
     if supply_ua > CURRENT_LIMIT:
         return f"{supply_ua:.1f} uA a buffer, more than {CURRENT_LIMIT:g} uA"
@@ -333,14 +350,19 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
         if reason:
             refuse("current", candidate.supply_ua - CURRENT_LIMIT, reason)
             continue
-        figures = [evaluate(candidate, corner, units[corner].r_unit, tables, target)
-                   for corner in corners]
+        try:
+            figures = [evaluate(candidate, corner, units[corner].r_unit, tables, target)
+                       for corner in corners]
+        except NoRoom as error:
+            refuse("headroom", error.shortfall(tables[TAIL, error.corner], TAIL_LENGTH,
+                                               candidate.tail_ua * 1e-6
+                                               / (candidate.tail_fingers * WIDTH_UM)), str(error))
+            continue
         least = worst(figures, lambda item: min(item.margins.values()))
-        margin = min(least.margins.values())
-        if margin < 0:
-            part = min(least.margins, key=least.margins.get)
-            refuse("headroom", -margin, f"{part} short by {-margin * 1000:.0f} mV at "
-                                        f"{least.corner}")
+        part = min(least.margins, key=least.margins.get)
+        reason = judge_headroom(least.corner, part, least.margins[part])
+        if reason:
+            refuse("headroom", HEADROOM_LEAST - least.margins[part], reason)
             continue
         bad = None
         for item in figures[:len(SIGNOFF_CORNERS)]:
@@ -361,8 +383,9 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
         tail_sigma = mismatch(TAIL, TAIL_LENGTH, candidate.tail_fingers, candidate.tail_ua * 1e-6)
         spread = gain_spread(candidate, typical, tables, target, tail_sigma)
         typical.spread = spread
-        if spread > SPREAD_LIMIT:
-            refuse("spread", spread - SPREAD_LIMIT, f"{spread:.2f} % at tt")
+        reason = judge_spread(spread)
+        if reason:
+            refuse("spread", spread - SPREAD_LIMIT, reason)
             continue
         # offset: the four pair devices, the four tails through their strings, and the
         # mirror's error current over the degenerated transconductance
@@ -387,7 +410,8 @@ def as_dict(chosen, figures):
             gain=item.gain, gain_1mhz=abs(one), lag_1mhz_deg=-math.degrees(math.atan2(one.imag, one.real)),
             bandwidth_mhz=item.bandwidth / 1e6, f_buffer_mhz=item.f_buffer / 1e6,
             a2_s2=item.a2, c_v_ff=item.c_v * 1e15, c_z_ff=item.c_z * 1e15,
-            margins_mv={key: 1000 * value for key, value in item.margins.items()})
+            margins_mv={key: 1000 * value for key, value in item.margins.items()},
+            vdsat_margins_mv={key: 1000 * value for key, value in item.vdsat_margins.items()})
         if model:
             corners[item.corner]["model"] = dict(
                 gain=model["gain"], f_buffer_mhz=1e-6 / (2 * math.pi * model["a1"]),

@@ -19,9 +19,10 @@ DEVICES = {
 }
 
 # the pair's source rides above the substrate, so its device gets a body axis
+# that reaches past the highest source of any vcm the sizing may choose
 BODY_V = {
     "nfet_01v8":     (0.0,),
-    "nfet_01v8_lvt": (0.0, 0.2, 0.4),
+    "nfet_01v8_lvt": (0.0, 0.2, 0.4, 0.6, 0.8),
     "pfet_01v8_lvt": (0.0,),
 }
 
@@ -29,8 +30,14 @@ LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 WIDTH_UM = 2.0             # one finger; every device is drawn from such fingers
 VGS_STEP, VGS_TOP = 0.01, 1.8
 VDS_STEP, VDS_LOW, VDS_TOP = 0.05, 0.05, 1.8
-FIGURES = ("id", "gm", "gds", "gmbs", "cgg")
+FIGURES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vdsat")
+CAPACITANCES = ("cgg", "cgs", "cgd")
+LINEAR = CAPACITANCES + ("vdsat",)    # interpolated as they stand, not in their logarithm
 COLUMNS = ("l_um", "vsb", "vgs", "vds") + FIGURES
+
+# BSIM4's operating-point capacitances leave out the gate overlaps, about a
+# third of a weak-inversion gate, so the sweep saves them and adds them in
+SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vdsat")
 
 
 def grid(step, low, top):
@@ -52,7 +59,7 @@ def deck(device, corner, vsb):
     saves = []
     for index, length in enumerate(LENGTHS_UM, start=1):
         lines.append(f"XM{index} d g 0 b {model} W={WIDTH_UM} L={length} nf=1")
-        saves += [f"@m.xm{index}.m{model}[{figure}]" for figure in FIGURES]
+        saves += [f"@m.xm{index}.m{model}[{figure}]" for figure in SAVED]
     sweep = (f"dc vg 0 {sign * VGS_TOP} {sign * VGS_STEP} "
              f"vd {sign * VDS_LOW} {sign * VDS_TOP} {sign * VDS_STEP}")
     lines += [".save " + " ".join(saves), ".control", "set num_threads=1", sweep,
@@ -69,14 +76,23 @@ def sweep(device, corner, vsb, folder):
         for vgs_index, vgs in enumerate(VGS):
             line = data[vds_index * len(VGS) + vgs_index]
             for index, length in enumerate(LENGTHS_UM):
-                values = line[1 + index * len(FIGURES):1 + (index + 1) * len(FIGURES)]
-                rows.append((length, vsb, vgs, vds, *[abs(value) for value in values]))
+                values = line[1 + index * len(SAVED):1 + (index + 1) * len(SAVED)]
+                rows.append((length, vsb, vgs, vds, *with_overlaps(dict(zip(SAVED, values)))))
     return rows, time.monotonic() - started
+
+
+def with_overlaps(saved):
+    """Table figures of one point: magnitudes, with the overlaps in the gate capacitances."""
+    figures = {name: abs(saved[name]) for name in ("id", "gm", "gds", "gmbs", "vdsat")}
+    figures["cgg"] = abs(saved["cgg"]) + saved["cgso"] + saved["cgdo"] + saved["cgbo"]
+    figures["cgs"] = abs(saved["cgs"]) + saved["cgso"]
+    figures["cgd"] = abs(saved["cgd"]) + saved["cgdo"]
+    return [figures[name] for name in FIGURES]
 
 
 def _read_sweep(path):
     """wrdata of a nested dc sweep: the inner source, then every saved figure."""
-    expected = 1 + len(LENGTHS_UM) * len(FIGURES)
+    expected = 1 + len(LENGTHS_UM) * len(SAVED)
     lines = []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         fields = line.split()
@@ -213,7 +229,7 @@ class Table:
         vds_low, vds_high, vds_share = self._pair(self.vds, vds)
         # currents and conductances blend in their logarithm, since they move
         # exponentially with a threshold shift in weak inversion
-        logarithmic = figure != "cgg"
+        logarithmic = figure not in LINEAR
         column = 0
         for body_index, body_weight in ((body_low, 1 - body_share), (body_high, body_share)):
             values = self.figures[length, self.body[body_index]][figure]
@@ -231,11 +247,12 @@ class Table:
 
     # lookups
     def at(self, length, vgs, vds, width=WIDTH_UM, vsb=0.0):
-        """Drain current, gm, gds, gmbs and Cgg of a device of the given width."""
+        """Every figure of a device of the given width; VDSAT does not scale with it."""
         self._inside("VGS", vgs, self.vgs)
         scale = width / WIDTH_UM
-        return {figure: scale * self._along(vgs, self.vgs, self._column(length, vds, vsb, figure),
-                                            figure != "cgg")
+        return {figure: (1 if figure == "vdsat" else scale)
+                * self._along(vgs, self.vgs, self._column(length, vds, vsb, figure),
+                              figure not in LINEAR)
                 for figure in FIGURES}
 
     def vgs_for(self, length, density, vds, vsb=0.0):

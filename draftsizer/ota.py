@@ -14,9 +14,14 @@ from draftsizer.gmid import WIDTH_UM, table
 PAIR, MIRROR, TAIL = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"
 GM_RS_LOW, GM_RS_HIGH = 1.0, 1.5
 FREQUENCY_LOW, FREQUENCY_HIGH = 0.7e6, 1.3e6
+HEADROOM_LEAST = 0.0       # V of VDS above the saturation voltage
 SATURATED = 0.95           # share of the saturated line that counts as saturated
+LINE_FROM, LINE_TO = 0.6, 0.9   # V of VDS, the saturated line
+KNEE_TOP = 0.45            # V, highest saturation voltage that the line can judge
 FOURIER_POINTS = 64        # samples a period of the describing function
 SOLVE_STEPS = 60           # bisection steps of the pair's large-signal current
+BIAS_STEPS = 20            # fixed-point steps of the pair's source voltage
+BIAS_TOLERANCE = 1e-5      # V
 BENCH_PEAKS = (0.09, 0.13) # the OTA bench's large-signal inputs, V
 
 # search grid, tried in this order so that the first best is kept
@@ -77,24 +82,42 @@ class CornerFigures:
 # device pieces
 # ---------------------------------------------------------------------------
 def saturation_voltage(device_table, length, density):
-    """Smallest VDS on the grid at which the current reaches SATURATED of its saturated line."""
+    """VDS at which the current reaches SATURATED of its saturated line.
+
+    Linear between the two grid points that bracket that share.
+    """
     key = (str(device_table.path), length, round(density, 15))
     if key not in _SATURATION:
-        # the saturated line through 0.6 V and 0.9 V carries the channel-length
+        # the saturated line through LINE_FROM and LINE_TO carries the channel-length
         # modulation, so a long-channel slope is not taken for triode
-        vgs = device_table.vgs_for(length, density, 0.6)
+        vgs = device_table.vgs_for(length, density, LINE_FROM)
         currents = device_table.current_along_vds(length, vgs)
-        at_low, at_high = numpy.interp([0.6, 0.9], device_table.vds, currents)
-        line = at_low + (at_high - at_low) * (device_table.vds - 0.6) / 0.3
-        reached = numpy.nonzero(currents >= SATURATED * line)[0]
-        if not len(reached):
-            raise DesignError(f"{device_table.path}: no VDS on the grid saturates "
-                              f"L = {length:g} um")
-        _SATURATION[key] = float(device_table.vds[reached[0]])
+        at_low, at_high = numpy.interp([LINE_FROM, LINE_TO], device_table.vds, currents)
+        line = at_low + (at_high - at_low) * (device_table.vds - LINE_FROM) / (LINE_TO - LINE_FROM)
+        share = currents / line
+        upper = int(numpy.argmax(share >= SATURATED))
+        where = f"{device_table.path}: L = {length:g} um at {density:.4g} A/um"
+        if upper == 0:
+            raise DesignError(f"{where} saturates below the table's lowest VDS of "
+                              f"{device_table.vds[0]:g} V")
+        lower = upper - 1
+        fraction = (SATURATED - share[lower]) / (share[upper] - share[lower])
+        knee = float(device_table.vds[lower]
+                     + fraction * (device_table.vds[upper] - device_table.vds[lower]))
+        if knee > KNEE_TOP:
+            raise DesignError(f"{where} saturates only at {knee:.3f} V, above the "
+                              f"{KNEE_TOP:g} V that a line from {LINE_FROM:g} V can judge")
+        _SATURATION[key] = knee
     return _SATURATION[key]
 
 
 _SATURATION = {}
+
+
+def model_saturation(device_table, length, density, vsb=0.0):
+    """The model's own VDSAT at a current density, read at VDS = LINE_FROM."""
+    vgs = device_table.vgs_for(length, density, LINE_FROM, vsb)
+    return device_table.at(length, vgs, LINE_FROM, vsb=vsb)["vdsat"]
 
 
 def pair_currents(inputs, tail, resistance, vgs_of):
@@ -130,13 +153,59 @@ def vgs_curve(device_table, length, fingers, vds, vsb):
     return lambda current: numpy.interp(numpy.log(numpy.maximum(current, 1e-30)), logs, voltages)
 
 
-def pair_bias(pair, length, density, vcm):
-    """VGS and VSB of a pair device whose gate sits at vcm, its source above the substrate."""
-    vsb = 0.3
-    for _ in range(3):
-        vgs = pair.vgs_for(length, density, 0.5, min(max(vsb, 0.0), 0.4))
+def input_capacitance(device, resistance, g_drain):
+    """Gate capacitance of one device of a split-tail pair, the other gate held.
+
+    The driven source follows the gate through the string of 2 resistance, so
+    Cgs sees only the share of the input left across it, Cgd carries the
+    Miller gain to a drain of conductance g_drain, and Cgb sees the whole input.
+    """
+    gm, gmbs = device["gm"], device["gmbs"]
+    degeneration = 1 + (gm + gmbs) * resistance
+    across = (1 + gmbs * (1 / (gm + gmbs) + 2 * resistance)) / (2 * degeneration)
+    drain_gain = gm / (2 * degeneration * g_drain)
+    cgb = device["cgg"] - device["cgs"] - device["cgd"]
+    return device["cgs"] * across + cgb + device["cgd"] * (1 + drain_gain)
+
+
+class NoRoom(DesignError):
+    """The pair's source would sit below the substrate, so no tail fits under it."""
+
+    def __init__(self, source, gate, corner):
+        super().__init__(f"pair source at {source * 1000:.0f} mV with its gate at {gate:.3f} V "
+                         f"at {corner}, below vss")
+        self.source, self.corner = source, corner
+
+    def shortfall(self, tail_table, length, density):
+        """How far the tail falls short at least, for ranking the refusal."""
+        return HEADROOM_LEAST - (self.source - saturation_voltage(tail_table, length, density))
+
+
+def pair_bias(pair, length, density, vcm, corner=""):
+    """VGS and VSB of a pair device whose gate sits at vcm, its source above the substrate.
+
+    The body term moves VGS by a fifth of a change in VSB, so the fixed point
+    settles within a few steps; a VSB outside the table is refused, not clamped.
+    """
+    vsb = 0.0
+    for _ in range(BIAS_STEPS):
+        vgs = pair.vgs_for(length, density, 0.5, vsb)
+        if vcm - vgs < 0:
+            raise NoRoom(vcm - vgs, vcm, corner)
+        settled = abs((vcm - vgs) - vsb) < BIAS_TOLERANCE
         vsb = vcm - vgs
-    return vgs, min(max(vsb, 0.0), 0.4)
+        if settled:
+            return vgs, vsb
+    raise DesignError(f"{pair.path}: the pair's source does not settle within {BIAS_STEPS} "
+                      f"steps at vcm = {vcm:.3f} V (last VSB {vsb:.4f} V)")
+
+
+def source_voltage(pair, length, density, gate, corner=""):
+    """The pair's source with its gate at gate; below the substrate, as it stands at VSB = 0."""
+    try:
+        return gate - pair_bias(pair, length, density, gate, corner)[0]
+    except NoRoom as error:
+        return error.source
 
 
 # ---------------------------------------------------------------------------
@@ -152,7 +221,7 @@ def evaluate(size, corner, units, tables, target):
     pair_width = size.pair_fingers * WIDTH_UM
     density = tail / pair_width
 
-    vgs, vsb = pair_bias(pair, size.pair_l, density, vcm)
+    vgs, vsb = pair_bias(pair, size.pair_l, density, vcm, corner)
     device = pair.at(size.pair_l, vgs, vgs, pair_width, vsb)
     gm, gmbs = device["gm"], device["gmbs"]
     resistance = size.degeneration_units * units.r_unit
@@ -162,10 +231,10 @@ def evaluate(size, corner, units, tables, target):
     # mirror and output conductance
     mirror_width = size.mirror_fingers * WIDTH_UM
     vsg = mirror.vgs_for(size.mirror_l, tail / mirror_width, 0.5)
-    g_mirror = mirror.at(size.mirror_l, vsg, point.vdd - vcm, mirror_width)["gds"]
+    output = mirror.at(size.mirror_l, vsg, point.vdd - vcm, mirror_width)
     diode = mirror.at(size.mirror_l, vsg, vsg, mirror_width)
-    f_mirror = diode["gm"] / (2 * math.pi * 2 * diode["cgg"])
-    g_out = g_mirror + device["gds"] / (1 + (gm + gmbs) * resistance)
+    f_mirror = diode["gm"] / (2 * math.pi * (diode["cgg"] + output["cgg"] + device["cgd"]))
+    g_out = output["gds"] + device["gds"] / (1 + (gm + gmbs) * resistance)
 
     # large-signal transconductance at the regulated amplitude
     vgs_of = vgs_curve(pair, size.pair_l, size.pair_fingers, vgs, vsb)
@@ -173,17 +242,25 @@ def evaluate(size, corner, units, tables, target):
     gm_large = describing_gm(target.input_peak, tail, effective, vgs_of)
     bench = {peak: describing_gm(peak, tail, effective, vgs_of) for peak in BENCH_PEAKS}
 
-    # headroom with the phase at its peak
+    # headroom with both inputs at the phase's trough and at its peak
     tail_width = size.tail_fingers * WIDTH_UM
+    lowest = source_voltage(pair, size.pair_l, density, vcm - peak, corner)
+    highest = source_voltage(pair, size.pair_l, density, vcm + peak, corner)
+    room = {"tail": lowest, "pair": (point.vdd - vsg) - highest, "mirror": point.vdd - (vcm + peak)}
     margins = {
-        "tail": (vcm - peak) - vgs - saturation_voltage(tail_table, size.tail_l, tail / tail_width),
-        "pair": (point.vdd - vsg) - (vcm + peak - vgs) - saturation_voltage(pair, size.pair_l, density),
-        "mirror": point.vdd - (vcm + peak) - saturation_voltage(mirror, size.mirror_l,
-                                                                tail / mirror_width),
+        "tail": room["tail"] - saturation_voltage(tail_table, size.tail_l, tail / tail_width),
+        "pair": room["pair"] - saturation_voltage(pair, size.pair_l, density),
+        "mirror": room["mirror"] - saturation_voltage(mirror, size.mirror_l, tail / mirror_width),
+    }
+    vdsat_margins = {
+        "tail": room["tail"] - model_saturation(tail_table, size.tail_l, tail / tail_width),
+        "pair": room["pair"] - model_saturation(pair, size.pair_l, density, highest),
+        "mirror": room["mirror"] - model_saturation(mirror, size.mirror_l, tail / mirror_width),
     }
     figures = CornerFigures(corner, point.vdd, vcm, units.r_unit, units.c_unit * target.cap_units,
                             gm, gmbs, gm_rs, gm_small, gm_large, g_out, vgs, vsg, margins, bench)
-    figures.c_in = device["cgg"] / (1 + (gm + gmbs) * resistance)
+    figures.c_in = input_capacitance(device, resistance, diode["gm"])
+    figures.vdsat_margins = vdsat_margins
     figures.f_mirror = f_mirror
     return figures
 
@@ -197,6 +274,28 @@ def predict_frequency(figures, target, stage_of=None):
     else:
         stage = stage_of(figures)
     return theory.predict(stage, target.phases).frequency
+
+
+# ---------------------------------------------------------------------------
+# windows of the sizing, each a reason or None
+# ---------------------------------------------------------------------------
+def judge_gm_rs(gm_rs):
+    if not GM_RS_LOW <= gm_rs <= GM_RS_HIGH:
+        return f"{gm_rs:.3f} at tt, outside {GM_RS_LOW:g} to {GM_RS_HIGH:g}"
+    return None
+
+
+def judge_frequency(frequency, corner):
+    if not FREQUENCY_LOW <= frequency <= FREQUENCY_HIGH:
+        return (f"{frequency / 1e6:.4f} MHz at {corner}, outside {FREQUENCY_LOW / 1e6:g} to "
+                f"{FREQUENCY_HIGH / 1e6:g} MHz")
+    return None
+
+
+def judge_headroom(corner, part, margin):
+    if margin < HEADROOM_LEAST:
+        return (f"{part} short by {(HEADROOM_LEAST - margin) * 1000:.1f} mV at {corner}")
+    return None
 
 
 def worst_margin(figures):
@@ -252,26 +351,33 @@ def size(target, units, tables, stage_of=None):
 
     corners = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
     for candidate in candidates(target):
-        figures = [evaluate(candidate, corner, units[corner], tables, target) for corner in corners]
+        try:
+            figures = [evaluate(candidate, corner, units[corner], tables, target)
+                       for corner in corners]
+        except NoRoom as error:
+            refuse("headroom", error.shortfall(tables[TAIL, error.corner], candidate.tail_l,
+                                               candidate.tail_ua * 1e-6
+                                               / (candidate.tail_fingers * WIDTH_UM)), str(error))
+            continue
         typical = figures[0]
-        if not GM_RS_LOW <= typical.gm_rs <= GM_RS_HIGH:
-            refuse("gm Rs", max(GM_RS_LOW - typical.gm_rs, typical.gm_rs - GM_RS_HIGH),
-                   f"{typical.gm_rs:.3f} at tt, outside {GM_RS_LOW:g} to {GM_RS_HIGH:g}")
+        reason = judge_gm_rs(typical.gm_rs)
+        if reason:
+            refuse("gm Rs", max(GM_RS_LOW - typical.gm_rs, typical.gm_rs - GM_RS_HIGH), reason)
             continue
         corner, part, margin = worst_margin(figures)
-        if margin < 0:
-            refuse("headroom", -margin, f"{part} short by {-margin * 1000:.0f} mV at {corner}")
+        reason = judge_headroom(corner, part, margin)
+        if reason:
+            refuse("headroom", HEADROOM_LEAST - margin, reason)
             continue
         for item in figures:
             item.frequency = predict_frequency(item, target, stage_of)
         signoff = figures[:len(SIGNOFF_CORNERS)]
-        outside = [item for item in signoff
-                   if not FREQUENCY_LOW <= item.frequency <= FREQUENCY_HIGH]
+        outside = [item for item in signoff if judge_frequency(item.frequency, item.corner)]
         if outside:
             distance = max(max(math.log(FREQUENCY_LOW / item.frequency),
                                math.log(item.frequency / FREQUENCY_HIGH)) for item in outside)
-            refuse("frequency", distance, ", ".join(f"{item.frequency / 1e6:.3f} MHz at "
-                                                    f"{item.corner}" for item in outside))
+            refuse("frequency", distance, "; ".join(judge_frequency(item.frequency, item.corner)
+                                                    for item in outside))
             continue
         score = max(abs(math.log(item.frequency / target.frequency)) for item in signoff)
         if score < best_score - 1e-12:
@@ -305,6 +411,8 @@ def as_dict(chosen, figures):
                                            vgs_pair=item.vgs_pair, vsg_mirror=item.vsg_mirror,
                                            margins_mv={key: 1000 * value
                                                        for key, value in item.margins.items()},
+                                           vdsat_margins_mv={key: 1000 * value for key, value
+                                                             in item.vdsat_margins.items()},
                                            cin_ff=item.c_in * 1e15,
                                            f_mirror_mhz=item.f_mirror / 1e6,
                                            frequency_mhz=item.frequency / 1e6)

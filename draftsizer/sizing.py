@@ -12,6 +12,7 @@ from draftsizer.gmid import DEVICES, WIDTH_UM
 from draftsizer.spice import run_all
 
 ROUNDS = 4                 # OTA and buffer sized in turn until the buffer stays put
+MISMATCH_RUNS = 48         # distinct device sizes whose mismatch is simulated
 
 
 def target_of(design, targets):
@@ -41,6 +42,8 @@ def mismatch_runner(tables, runs):
     def spread(device, length, fingers, current):
         key = (device, length, fingers, round(current, 12))
         if key not in cache:
+            if len(cache) >= MISMATCH_RUNS:
+                raise DesignError(f"more than {MISMATCH_RUNS} mismatch runs in one sizing")
             table = tables[device, "tt"]
             vgs = table.vgs_for(length, current / (fingers * WIDTH_UM), 0.5)
             folder = Path(runs) / f"mismatch_{device}_l{length:g}_f{fingers}_{current * 1e6:g}ua"
@@ -80,7 +83,16 @@ def report(chosen, figures, target):
     corner, part, margin = ota.worst_margin(figures)
     lines.append(f"ota: least headroom {margin * 1000:.0f} mV ({part}) at {corner}; frequency "
                  f"with the sized buffer")
+    lines.append(least_vdsat("ota", figures))
     return lines
+
+
+def least_vdsat(cell, figures):
+    """The least VDS - VDSAT by the model's own VDSAT, beside the binding test."""
+    worst = min(figures, key=lambda item: min(item.vdsat_margins.values()))
+    part = min(worst.vdsat_margins, key=worst.vdsat_margins.get)
+    return (f"{cell}: least VDS - VDSAT {worst.vdsat_margins[part] * 1000:.0f} mV ({part}) at "
+            f"{worst.corner}")
 
 
 def buffer_report(chosen, figures):
@@ -92,7 +104,7 @@ def buffer_report(chosen, figures):
              f"buffer: {chosen.supply_ua:.1f} uA with the reference (output stage "
              f"{chosen.output_ua:.1f} uA)",
              f"{'corner':8s} {'gain':>7s} {'|H| 1MHz':>9s} {'lag deg':>8s} {'BW MHz':>7s} "
-             f"{'(R1/R2)th':>10s} {'f MHz':>7s} {'margin mV':>10s}"]
+             f"{'(R1/R2)th':>10s} {'f MHz':>7s} {'margin mV':>10s}  part"]
     for item in figures:
         one = item.response(1e6)
         lag = -math.degrees(math.atan2(one.imag, one.real))
@@ -100,7 +112,9 @@ def buffer_report(chosen, figures):
         frequency = "--" if math.isnan(item.frequency) else f"{item.frequency / 1e6:.3f}"
         lines.append(f"{item.corner:8s} {item.gain:7.4f} {abs(one):9.4f} {lag:8.2f} "
                      f"{item.bandwidth / 1e6:7.1f} {threshold:>10s} {frequency:>7s} "
-                     f"{min(item.margins.values()) * 1000:10.0f}")
+                     f"{min(item.margins.values()) * 1000:10.0f}  "
+                     f"{min(item.margins, key=item.margins.get)}")
+    lines.append(least_vdsat("buffer", figures))
     typical = figures[0]
     lines.append(f"buffer: gain spread {typical.spread:.2f} % (one sigma) at the regulated "
                  f"amplitude, offset {typical.offset * 1000:.2f} mV (one sigma), at tt")
@@ -157,9 +171,9 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
             if why:
                 raise DesignError(f"the sized buffer's small-signal run puts the {why} at "
                                   f"{item.corner}")
-            if not ota.FREQUENCY_LOW <= prediction.frequency <= ota.FREQUENCY_HIGH:
-                raise DesignError(f"the sized buffer's small-signal run puts the frequency at "
-                                  f"{prediction.frequency / 1e6:.3f} MHz at {item.corner}")
+            why = ota.judge_frequency(prediction.frequency, item.corner)
+            if why:
+                raise DesignError(f"the sized buffer's small-signal run puts the frequency at {why}")
 
     print("\n".join(report(chosen, figures, target)))
     print("\n".join(buffer_report(sized_buffer, buffer_figures)))

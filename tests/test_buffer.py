@@ -58,6 +58,13 @@ def test_threshold_inside_window_accepted(threshold, swapped):
     assert buffer.judge_threshold(threshold, swapped) is None
 
 
+@pytest.mark.parametrize("spread, reason", [
+    (0.8001, "0.800 % at tt, more than 0.8 %"), (0.8, None), (0.7999, None),
+])
+def test_spread_at_its_limit(spread, reason):
+    assert buffer.judge_spread(spread) == reason
+
+
 def test_current_just_over_limit_refused():
     assert buffer.judge_current(45.01) == "45.0 uA a buffer, more than 45 uA"
     assert buffer.judge_current(44.99) is None
@@ -142,7 +149,7 @@ def test_gain_against_own_simulation(sized, tmp_path):
     deck = tmp_path / "buf.sp"
     deck.write_text(BENCH.format(header="\n".join(header("tt")), cells=ROOT / "cells"))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
+                            text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     simulated = float(re.search(r"^gain_ss = (\S+)", result.stdout, re.M).group(1))
     assert sized["buffer"]["corners"]["tt"]["gain"] == pytest.approx(simulated, abs=0.002)

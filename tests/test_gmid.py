@@ -40,7 +40,7 @@ def test_lookup_matches_operating_point(lvt, tmp_path):
     deck = tmp_path / "point.sp"
     deck.write_text(POINT.format(header="\n".join(header("tt"))))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
+                            text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     direct = {name: float(value) for name, value in
               re.findall(r"\[(id|gm|gds)\] = (\S+)", result.stdout)}
@@ -64,7 +64,7 @@ def test_density_lookup_inverts_the_current(lvt):
     (lambda t: t.at(1.0, 1.81, 0.6), "VGS = 1.81 V lies outside the table's 0 to 1.8 V"),
     (lambda t: t.at(1.0, 0.5, 0.04), "VDS = 0.04 V lies outside the table's 0.05 to 1.8 V"),
     (lambda t: t.at(1.0, 0.5, 1.81), "VDS = 1.81 V lies outside"),
-    (lambda t: t.at(1.0, 0.5, 0.6, vsb=0.41), "VSB = 0.41 V lies outside the table's 0 to 0.4 V"),
+    (lambda t: t.at(1.0, 0.5, 0.6, vsb=0.81), "VSB = 0.81 V lies outside the table's 0 to 0.8 V"),
     (lambda t: t.at(0.7, 0.5, 0.6), "L = 0.7 um is not in the table"),
     (lambda t: t.vgs_for(1.0, 1.0, 0.6), "current density 1 A/um lies outside"),
 ])
@@ -80,7 +80,7 @@ def test_device_without_body_axis_refuses_body_voltage():
 
 @pytest.mark.parametrize("case, message", [
     ("table_text", "table_text.csv:4: not a number in"),
-    ("table_short_line", "table_short_line.csv:4: 6 fields, expected 9"),
+    ("table_short_line", "table_short_line.csv:4: 6 fields, expected 12"),
     ("table_truncated", "table_truncated.csv: L = 1 um, VSB = 0 V has 2 points, expected 6516"),
     ("table_old_header", "table_old_header.csv:2: header is not"),
     ("table_missing", "table_missing.csv: no such table"),

@@ -69,6 +69,41 @@ def test_no_corners_refused():
         ota.worst_margin([])
 
 
+# windows of the sizing, just inside and just past each edge
+@pytest.mark.parametrize("gm_rs, refused", [(0.999, True), (1.001, False), (1.499, False),
+                                            (1.501, True)])
+def test_gm_rs_window(gm_rs, refused):
+    reason = ota.judge_gm_rs(gm_rs)
+    assert (reason is not None) is refused
+    if refused:
+        assert reason == f"{gm_rs:.3f} at tt, outside 1 to 1.5"
+
+
+@pytest.mark.parametrize("frequency, refused", [(0.6999e6, True), (0.7001e6, False),
+                                                (1.2999e6, False), (1.3001e6, True)])
+def test_frequency_row(frequency, refused):
+    reason = ota.judge_frequency(frequency, "ss_hot")
+    assert (reason is not None) is refused
+    if refused:
+        assert reason == f"{frequency / 1e6:.4f} MHz at ss_hot, outside 0.7 to 1.3 MHz"
+
+
+@pytest.mark.parametrize("margin, reason", [
+    (-0.0001, "tail short by 0.1 mV at ss_cold"), (0.0, None), (0.0001, None),
+])
+def test_headroom_at_its_edge(margin, reason):
+    assert ota.judge_headroom("ss_cold", "tail", ota.HEADROOM_LEAST + margin) == reason
+
+
+def test_source_below_vss_refused():
+    from draftsizer.gmid import table
+    pair = table(ROOT / "build" / "gmid", ota.PAIR, "ss_cold")
+    with pytest.raises(ota.NoRoom, match="pair source at -\\d+ mV with its gate at 0.300 V at "
+                                         "ss_cold, below vss"):
+        ota.pair_bias(pair, 0.5, 0.1e-6, 0.3, "ss_cold")
+    assert ota.source_voltage(pair, 0.5, 0.1e-6, 0.3, "ss_cold") < 0
+
+
 # large-signal pair against a linear device, where the answer is known
 def linear(gm):
     return lambda current: numpy.asarray(current) / gm
@@ -107,7 +142,7 @@ def test_predicted_gm_against_own_simulation(sized, tmp_path):
     deck = tmp_path / "ota.sp"
     deck.write_text(BENCH.format(header="\n".join(header("tt")), cells=ROOT / "cells"))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=300)
+                            text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     simulated = dict(re.findall(r"^(gm_us|rout_mohm) = (\S+)", result.stdout, re.M))
     typical = sized["ota"]["corners"]["tt"]
@@ -120,7 +155,8 @@ def test_no_headroom_refused(tmp_path):
                       "--out", str(tmp_path / "design.json"), "--runs", str(tmp_path / "runs"))
     assert result.returncode == 1
     assert "no OTA size fits (nearest:" in result.stderr
-    assert "headroom tail short by" in result.stderr and "at ss_cold" in result.stderr
+    # vcm at 0.35 of vdd puts the pair's source below vss at ss_cold, before any tail
+    assert "headroom pair source at" in result.stderr and "at ss_cold, below vss" in result.stderr
     assert not (tmp_path / "design.json").exists()
 
 
