@@ -60,9 +60,13 @@ def test_segment_at_kit_minimum_builds(tmp_path):
 def test_two_builds_are_identical(built, tmp_path):
     for step in (("netlist", "--cells", str(tmp_path)), ("layout", "--gds", str(tmp_path))):
         assert run_tool(*step).returncode == 0
-    names = ["mso3_cap.gds", "mso3_res.gds", "mso3_cap.spice", "mso3_res.spice"]
+    names = sorted(path.name for path in built.iterdir())
+    assert names == sorted(path.name for path in tmp_path.iterdir())
+    expected = {f"{cell}.{kind}" for cell in ("mso3_cap", "mso3_res", "mso3_ota")
+                for kind in ("gds", "spice")} | {"mso3_buf.spice"}
+    assert expected <= set(names)
     match, mismatch, errors = filecmp.cmpfiles(built, tmp_path, names, shallow=False)
-    assert sorted(match) == sorted(names), (mismatch, errors)
+    assert sorted(match) == names, (mismatch, errors)
 
 
 def test_tracks_that_do_not_fit_fail(tmp_path):
