@@ -25,7 +25,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
      - The tool computes the threshold from the buffer lag, the buffer gain and the OTA output conductance, and holds it between 0.80 and 1.15 and 0.1 above the swapped ratio (after DR-18).
-     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing holds the window at the three corners (tests/test_buffer.py), and the transistor ring of doc/buffer.rst, section 4, meets the tool's threshold within 0.01 at the three corners. The fault entry needs the block's benches (fault:r1_below_r2).
+     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and 0.05 either side of one threshold in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing refuses a threshold outside the window at any sign-off corner, and tests/test_buffer.py checks both edges of the window. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.01 of the tool's at the three corners (doc/buffer.rst, section 4). The fault entry needs the block's benches (fault:r1_below_r2).
    * - DR-3
      - A decaying ring still reads a valid frequency, spacing and THD.
      - high
@@ -50,12 +50,12 @@ The plan was reviewed once before design work started (Design review of the arch
      - The OTA's large-signal transconductance lowers the frequency by 8 to 16 %.
      - medium
      - The frequency is predicted from the large-signal transconductance at the regulated amplitude.
-     - The OTA sizing predicts the frequency from the large-signal Gm at the regulated amplitude, and the OTA bench's large-signal Gm at 90 mV and 130 mV lies within 1.8 % of it at the three corners (doc/ota.rst, section 3). The extracted osc bench at ss_hot needs the whole block (build:mso3).
+     - The OTA sizing predicts the frequency from the large-signal Gm at the regulated amplitude. The tool's large-signal Gm at 90 mV and 130 mV lies within 1.8 % of the OTA bench (``signoff sim signoff/mso3.toml ota --schematic``) at the three corners (doc/ota.rst, section 3). The extracted osc bench at ss_hot needs the whole block (build:mso3).
    * - DR-8
      - Sizing that reads extraction output builds a different design in CI.
      - medium
      - The wiring estimate runs as a step of its own (``draftsizer wiring``) after a layout change, and its file is committed, so the flow has no loop.
-     - The committed schematics are held equal to the rebuilt ones by signoff's rebuilt check, and two builds give identical GDS and schematics (tests/test_inputs.py). The wiring step is not built yet (build:mso3).
+     - The committed schematics are held equal to the rebuilt ones by signoff's rebuilt check. Two builds give identical GDS and schematics for every generated file (tests/test_inputs.py, test_two_builds_are_identical), which covers the mso3_cap, mso3_res and mso3_ota GDS and the mso3_cap, mso3_res, mso3_ota and mso3_buf schematics. The sizing reads the committed wiring file (designs/mso3_wiring.toml), and the wiring step that writes it is not built yet (build:mso3).
    * - DR-9
      - The power-down bench could not see floating bias lines.
      - medium
@@ -70,22 +70,22 @@ The plan was reviewed once before design work started (Design review of the arch
      - The buffer's gain spread breaks amplitude matching.
      - medium
      - Tail mirrors sized for a gain spread of 0.8 % or less, checked by a 20-seed mismatch run.
-     - The buffer sizing takes the tails' mismatch from a kit mismatch run and predicts 0.76 %, and the 20-sample mismatch run of benches/buf.sp gives 0.87 % at the regulated amplitude, a listed miss (miss:buffer_gain_spread_mc, doc/buffer.rst, section 3). The resistor strings that set the stage gain are placed mirror-symmetric with every string's centroid at the array centre (tests/test_res_array.py). amplitude_mismatch_mc needs the block (mso3:spec:amplitude_mismatch*).
+     - The buffer sizing takes the tails' mismatch from a kit mismatch run and refuses a predicted gain spread above 0.8 %, and tests/test_buffer.py checks that limit's edge. The 20-sample mismatch run of benches/buf.sp (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``) is a listed miss (miss:buffer_gain_spread_mc, doc/buffer.rst, section 3). The netlist and layout steps refuse a resistor string whose centroid lies more than half a pitch from the array centre (tests/test_res_array.py). amplitude_mismatch_mc needs the block (mso3:spec:amplitude_mismatch*).
    * - DR-12
      - The OTA numbers did not fit together.
      - medium
      - gm Rs between 1 and 1.5 and C about 7 pF a stage.
-     - C is 7.09 pF a stage in mso3_cap (tests/test_nominal.py against ngspice). The OTA sizing keeps gm Rs between 1 and 1.5 (1.08 to 1.14 at the sign-off corners) and prints the predicted frequency at every corner (doc/ota.rst). The osc bench at the crossings needs the block (build:crossings).
+     - C is 7.09 pF a stage in mso3_cap as ``python -m draftsizer netlist`` prints it, within 1 % of ngspice (tests/test_nominal.py). The OTA sizing keeps gm Rs between 1 and 1.5 at tt (tests/test_ota.py), and ``python -m draftsizer size`` prints gm Rs and the predicted frequency at every corner (doc/ota.rst, section 2). The osc bench at the crossings needs the block (build:crossings).
    * - DR-13
      - The bench load and buffer current were inconsistent.
      - medium
      - 0.1 pF a phase and the buffer current from its own AC run.
-     - benches/buf.sp loads w with 0.1 pF beside R1 + R2 and the next OTA's input, and the buffer takes 17.9 uA at tt without its reference (doc/buffer.rst, section 3). The supply_current row needs the block (mso3:spec:supply_current*).
+     - benches/buf.sp loads w with 0.1 pF beside R1 + R2 and the next OTA's input, and prints the buffer's supply current without its reference (doc/buffer.rst, section 3). The buffer sizing refuses a buffer above 45 uA (tests/test_buffer.py). The supply_current row needs the block (mso3:spec:supply_current*).
    * - DR-14
      - Bad targets gave plausible designs.
      - low
      - Even or too small phase counts and unreachable targets are refused, and the searches are capped.
-     - The theory module refuses n = 0, 1, 2 and 4 and a gm, C or resistance that is not positive and finite, and its threshold search runs a fixed number of steps and refuses a gain it cannot reach (tests/test_theory.py). The design file refuses even and small phase counts (tests/test_inputs.py). An unreachable frequency target belongs to the sizing, not built yet (build:draftsizer_sizing).
+     - The theory module refuses n = 0, 1, 2 and 4 and a gm, C or resistance that is not positive and finite, and its threshold search runs a fixed number of steps and refuses a gain it cannot reach (tests/test_theory.py). The design file refuses an even phase count (tests/test_inputs.py, case phases_even). The OTA sizing refuses a predicted frequency outside the 0.7 to 1.3 MHz row and a design without headroom (tests/test_ota.py). Sizing the passives from the frequency target is not built yet (build:draftsizer_sizing).
 
 2. Findings of the second review
 ================================
@@ -115,7 +115,7 @@ Three further findings came from a second reading of the plan and the specificat
      - bias_span counts 10 uA as good although the supply current then exceeds its limit. The budget of 180 uA for mirrored parts at 5 uA doubles to 360 uA, which with 20 uA for vcm gives about 380 uA against 250 uA.
      - medium
      - bias_span counts a bias only where the supply_current and startup rows hold as well as phase, mismatch, THD and amplitude. Only the OTA tails follow ibias, and the buffers, detector and vcm run from a self-biased reference in mso3_bias. With everything mirrored from ibias the span is at most 2.
-     - Not built yet (miss:bias_span_supply_current).
+     - Not built yet (mso3:spec:bias_tuning).
 
 3. Findings of the buffer plan review
 =====================================
@@ -135,12 +135,12 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - Only the OTA output conductance lifts the threshold, so every buffer under 45 uA misses a lower edge of 1.02 and the sizing always refuses.
      - high
      - The threshold lies between 0.80 and 1.15 and 0.1 above the swapped ratio of 0.67, no loss is added to lift it, and the capacitance at v enters the threshold.
-     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5), and the review's exact roots of 1.044, 1.012, 0.982 and 0.932 are reproduced within 0.0005 (tests/test_theory.py, test_review_figures, and the study's review table). The buffer sizing holds the window with the fault margin at the three corners (tests/test_buffer.py), and the transistor ring's threshold lies within 0.01 of the tool's at the three corners (doc/buffer.rst, section 4).
+     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5). The review's exact roots of 1.012, 0.982 and 0.932 are reproduced within 0.0005 in tests/test_theory.py (test_review_figures), and all four with 1.044 by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3.9). The buffer sizing refuses a threshold outside the window or within 0.1 of the swapped ratio at any sign-off corner, and tests/test_buffer.py checks the edges of both. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.01 of the tool's at the three corners (doc/buffer.rst, section 4).
    * - DR-19
      - The buffer pairs carry the whole phase amplitude, so weak-inversion pairs give buffer gains of 0.88 to 1.12 at 150 mV and -40 C.
      - high
      - Moderate inversion or degeneration for a linear range past the regulated peak, the headroom check with the gate-source voltage that range needs, and the gain spread from a mismatch run at the regulated amplitude.
-     - The buffer's pairs are degenerated split-tail pairs, the headroom check runs with the phase at its peak at ss_cold and 1.62 V, and the gain spread is taken at the regulated amplitude, by the tool and by the 20-sample run of benches/buf.sp (doc/buffer.rst, miss:buffer_gain_spread_mc).
+     - The buffer's pairs are degenerated split-tail pairs, the headroom check runs with the phase at its peak at ss_cold and 1.62 V, and the gain spread is taken at the regulated amplitude, by the tool and by the 20-sample run of benches/buf.sp (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``, doc/buffer.rst, section 3, miss:buffer_gain_spread_mc).
    * - DR-20
      - A constant-gm reference on res_xhigh_po runs hot, for totals of 231 to 304 uA against 250 uA.
      - high
@@ -171,6 +171,6 @@ The review recomputed some figures of the plan (Design review of the architectur
    * - 523.76 kHz for 1.9 mS and 1 nF, 1.2649 MHz for 91.77 uS and 20 pF, 1.2543 MHz for 91 uS
      - ``python -m draftsizer board``, against a hand calculation in tests/test_board.py.
    * - 604.8 kHz with tan and sec swapped
-     - The tan_sec_swap fault copy printed 604.79 kHz in ``signoff run --only faults``.
+     - The tan_sec_swap fault copy printed 604.79 kHz in ``signoff run signoff/mso3.toml --only faults``.
    * - Equation 18 as printed disagrees with equation 17
      - doc/nonideal_study.rst, section 4.

@@ -7,7 +7,7 @@ mso3 passive arrays: mso3_cap, mso3_res
 
 mso3_cap holds the three stage capacitors C1 to C3 in one array of sky130_fd_pr__cap_mim_m3_1 units. The bottom plates share one metal3 plate on vss, and each top plate is tied by via4 to a metal5 track of its stage that runs over its row. The tracks of each row end on three metal4 collectors beside the array, which carry the ports. A ring of dummy units on vss surrounds the active units, and a substrate tap ring on vss surrounds the cell.
 
-The active units are assigned point-symmetric about the array centre, in diagonal stripes, so every stage's centroid lies on the centre. The order of the three tracks over a row rotates from row to row, so every pair of stages runs side by side about equally often. The default arrangement is given below.
+The active units are assigned point-symmetric about the array centre, in diagonal stripes, so every stage's centroid lies on the centre. The order of the three tracks over a row rotates from row to row, so every pair of stages runs side by side about equally often. The default arrangement, drawn by ``python -m draftsizer layout`` from designs/mso3.toml, is given below.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ The active units are assigned point-symmetric about the array centre, in diagona
 2. Resistor array
 =================
 
-mso3_res holds R2, R1a and R1b of all three stages in one row of sky130_fd_pr__res_xhigh_po_1p41 segments of 3.35 um, with two dummy segments on vss at each end. Each resistor is a series string whose joints alternate between the upper and the lower heads, and its two ends lie on the upper heads. Joints and ports run on metal2 tracks above and below the row, and the port tracks reach past the substrate tap ring on the left side.
+mso3_res holds R2, R1a and R1b of all three stages in one row of sky130_fd_pr__res_xhigh_po_1p41 segments of 3.35 um (designs/mso3.toml), with two dummy segments on vss at each end. Each resistor is a series string whose joints alternate between the upper and the lower heads, and its two ends lie on the upper heads. Joints and ports run on metal2 tracks above and below the row, and the port tracks reach past the substrate tap ring on the left side.
 
 The left half of the row spreads the three kinds of resistor evenly, with the three stages side by side in each slot, and the right half mirrors it. Every string's centroid therefore lies on the array centre. The ports are given below.
 
@@ -84,30 +84,9 @@ The wiring capacitance of mso3_cap from ``signoff run signoff/mso3.toml`` (Magic
    * - z1 to z2, z1 to z3, z2 to z3
      - 220, 227, 221 fF
 
-The coupling of about 3 % of C between each pair of stages is not yet folded into the sizing, which is not built yet.
+The coupling between each pair of stages is about 3 % of C. ``python -m draftsizer size`` counts it as 0.66 pF at each z (designs/mso3_wiring.toml), three times the 220 fF of a pair, as it loads a balanced ring.
 
 5. Other sizes
 ==============
 
-The generators take the unit size, the segment width and length and the unit counts from the design file. Besides the default, the sizes below were built and run through ``signoff run signoff/mso3.toml --only drc,lvs,pex`` once, outside CI, and passed all three checks.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stages
-     - MiM unit and count a stage
-     - Segment width and length
-   * - 3
-     - 12 um, 24
-     - 0.69 um, 1.6 um
-   * - 3
-     - 10 um, 34
-     - 2.85 um, 6.9 um
-   * - 3
-     - 20 um, 8
-     - 5.73 um, 14 um
-   * - 5
-     - 16 um, 24
-     - 1.41 um, 3.35 um
-
-Five stages need a MiM unit of at least 14.6 um, because the five metal5 tracks of a row run over its units, and the generator refuses a smaller one.
+The generators take the unit size, the segment width and length and the unit counts from the design file. A segment at the kit's minimum length of 0.5 um builds (tests/test_inputs.py, case res_length_at_kit). Five metal5 tracks take 14.4 um over a unit, so the generator refuses five stages on the default 12 um unit (tests/test_inputs.py, case cap_tracks_do_not_fit).

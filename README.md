@@ -8,7 +8,7 @@ Two commands, run from the root of a fresh clone, do all the work:
 
 ```
 make          # virtual environment, device tables, sizing, schematics and layouts into build/
-make test     # virtual environment if missing, then pytest and the board check
+make test     # virtual environment, device tables and sizing when out of date, then pytest and the board check
 ```
 
 Both need python3 with its venv module, make, and the package index for the packages in requirements.txt. The first command makes .venv and renews it whenever requirements.txt changes. Both stop with one line naming what is missing when PDK_ROOT does not hold the sky130A kit or when ngspice, magic, netgen, klayout or signoff is not on PATH. On Debian, `apt-get install python3-venv make` gives the system part, and .ci/run does that before the two commands.
