@@ -120,6 +120,8 @@ def test_pair_body_past_the_old_axis_at_ff_cold(sized, tables, tmp_path):
         f"L={size['pair_l']:g} nf=1", ".control", "set num_threads=1", "op",
         "print -i(vd)", ".endc", ".end"])
     # within 1 mV of VGS (2.5 % of a weak-inversion current); a VSB held at 0.4 V is 50 % off
+    print(f"ff_cold: VSB {vsb:.3f} V, current {values['-i(vd)'] / WIDTH_UM / density - 1:+.2%} "
+          f"from the tool's")
     assert values["-i(vd)"] / WIDTH_UM == pytest.approx(density, rel=0.025)
     clamped = pair.at(size["pair_l"], vgs, vcm - 0.4, vsb=0.4)["id"] / WIDTH_UM
     assert abs(clamped / density - 1) > 0.2
@@ -199,7 +201,9 @@ def headroom(sized, tables, tmp_path_factory):
 
 
 def test_tool_vds_against_the_operating_point(headroom):
-    for name, _, tool_vds, vds, _ in headroom:
+    for name, margin, tool_vds, vds, vdsat in headroom:
+        print(f"{name}: VDS tool {tool_vds * 1000:.0f} mV ngspice {vds * 1000:.0f} mV; "
+              f"VDS - VDSAT tool {margin * 1000:.0f} mV ngspice {(vds - vdsat) * 1000:.0f} mV")
         assert tool_vds == pytest.approx(vds, abs=VOLTAGE_AIM), name
 
 
@@ -254,6 +258,8 @@ def test_mirror_pole_and_input_capacitance(sized, corner, tmp_path):
     fast = complex(values["rr2"], values["ri2"])
     pole = (1j * frequencies[2] / (slow / fast - 1)).real
     tool = sized["ota"]["corners"][corner]
+    print(f"{corner}: mirror pole tool {tool['f_mirror_mhz']:.1f} MHz ngspice {pole / 1e6:.1f} MHz; "
+          f"input capacitance tool {tool['cin_ff']:.1f} fF ngspice {values['cin1'] * 1e15:.1f} fF")
     assert tool["f_mirror_mhz"] * 1e6 == pytest.approx(pole, rel=FIGURE_AIM)
     assert tool["cin_ff"] * 1e-15 == pytest.approx(values["cin1"], rel=FIGURE_AIM)
 
