@@ -10,7 +10,12 @@ TOOL           = $(PYTHON) -m draftsizer
 SIZED          = build/mso3/design.json
 TABLES         = build/gmid/tables.stamp
 
-.PHONY: all machine tables size layout netlist cells board study study-doc ring-doc test signoff clean
+RING           = build/ring/ring_tables.rst
+
+# a step that fails leaves no half-made file for the next make to trust
+.DELETE_ON_ERROR:
+
+.PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc test signoff clean
 
 all: netlist layout
 
@@ -55,15 +60,20 @@ study: machine
 study-doc: machine
 	$(TOOL) nonideal --tables doc/nonideal_tables.rst
 
-# transistor-level ring study, a few minutes; not part of CI
-ring-doc: size
-	$(TOOL) ring --out doc/ring_tables.rst
+# transistor-level ring study on the committed schematics, a few minutes
+$(RING): $(SIZED) $(wildcard cells/*.spice) benches/ring.sp signoff/pending $(wildcard draftsizer/*.py)
+	$(TOOL) ring --out $@
+
+ring: machine $(RING)
+
+ring-doc: ring
+	cp $(RING) doc/ring_tables.rst
 
 test: size
 	$(PYTHON) -m pytest -q tests
 	$(TOOL) board
 
-signoff: all study
+signoff: all study ring
 	signoff run signoff/mso3.toml
 
 clean:

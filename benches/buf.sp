@@ -3,6 +3,8 @@
 * The output drives the stage load: R1 + R2 to vcm, the next OTA's gate
 * (taken as 50 fF) and the 0.1 pF amux3 input. v and z are driven
 * differentially about vcm. The regulated amplitude is 125 mV peak.
+* vcm_fraction is the size step's, from cells/mso3_operating.spice, which
+* signoff includes with the models.
 * ---------------------------------------------------------------------------
 .param iref  = 1u
 .param rload = 100k
@@ -10,7 +12,7 @@
 .param fsig  = 100k
 
 vdd  vdd 0  {vdd}
-vcm  cm  0  {vdd / 2}
+vcm  cm  0  {vdd * vcm_fraction}
 vdm  dm  0  dc 0 ac 1 sin(0 {amp} {fsig})
 ev   v   cm dm 0 0.5
 ez   z   cm dm 0 -0.5

@@ -4,12 +4,14 @@
 * are driven differentially about vcm. Large-signal Gm is the fundamental of
 * the output current over a 10 kHz sine, per volt of its peak, and cout_ff
 * is the capacitance that the output adds to z.
+* vcm_fraction is the size step's, from cells/mso3_operating.spice, which
+* signoff includes with the models.
 * ---------------------------------------------------------------------------
 .param iref = 1u
 .param amp  = 90m
 
 vdd  vdd 0  {vdd}
-vcm  cm  0  {vdd / 2}
+vcm  cm  0  {vdd * vcm_fraction}
 vdm  dm  0  dc 0 sin(0 {amp} 10k)
 einp inp cm dm 0 0.5
 einn inn cm dm 0 -0.5

@@ -168,3 +168,8 @@ def check_res_plan(plan, phases, counts):
     if plan[0].stage or plan[-1].stage:
         raise DesignError("the resistor array has no dummy at one end")
     return len(active)
+
+
+def counts_of(design):
+    res = design.res
+    return {"r2": res.r2_units, "r1a": res.r1a_units, "r1b": res.r1b_units}

@@ -12,9 +12,9 @@ import numpy
 from draftsizer import DesignError, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM
-from draftsizer.ota import (HEADROOM_LEAST, PAIR, MIRROR, TAIL, describing_gm, input_capacitance,
-                            judge_headroom, model_saturation, NoRoom, pair_bias, saturation_voltage,
-                            source_voltage, vgs_curve, _rounded)
+from draftsizer.ota import (HEADROOM_AIM, PAIR, MIRROR, TAIL, describing_gm, drawn, input_capacitance,
+                            judge_headroom, millivolts, model_saturation, NoRoom, pair_bias,
+                            saturation_voltage, source_voltage, vgs_curve, _rounded)
 from draftsizer.spice import run_text
 
 THRESHOLD_LOW, THRESHOLD_HIGH = 0.80, 1.15
@@ -76,11 +76,16 @@ class BufferCorner:
     a2: float                  # s^2 term
     c_v: float
     c_z: float                 # pair input at z
-    margins: dict
+    headroom: dict             # by peak ("regulated", "startup") and test, V
     spread: float = math.nan   # percent at the regulated amplitude
     offset: float = math.nan   # one sigma, V
     threshold: float = math.nan
     frequency: float = math.nan
+
+    @property
+    def margins(self):
+        """The binding margins: the saturation test at the start-up peak."""
+        return self.headroom["startup"]
 
     @property
     def bandwidth(self):
@@ -182,6 +187,8 @@ class BufferTarget:
     unit_sigma: float          # one resistor unit's mismatch, one sigma
     kit: object = None         # for the MiM's capacitance
     next_gate_f: dict = field(default_factory=dict)    # the next OTA's input, by corner
+    startup_peak: float = math.nan                     # V, the largest start-up peak
+    least_headroom: float = HEADROOM_AIM
 
     @property
     def swapped_ratio(self):
@@ -191,7 +198,6 @@ class BufferTarget:
 def evaluate(size, corner, r_unit, tables, target):
     point = CORNERS[corner]
     vcm = target.vcm_fraction * point.vdd
-    peak = target.amplitude_peak
     pair, mirror, tail_table = (tables[device, corner] for device in (PAIR, MIRROR, TAIL))
     tail = size.tail_ua * 1e-6
     pair_width = size.pair_fingers * WIDTH_UM
@@ -230,27 +236,26 @@ def evaluate(size, corner, r_unit, tables, target):
 
     # headroom with the inputs at the phase's trough and at its peak
     density = tail / pair_width
-    lowest = source_voltage(pair, size.pair_l, density, vcm - peak, corner)
-    highest = source_voltage(pair, size.pair_l, density, vcm + peak, corner)
     tail_density = tail / (size.tail_fingers * WIDTH_UM)
     output_density = size.output_ua * 1e-6 / output_width
-    room = {"tail": lowest, "pair": (point.vdd - vsg) - highest,
-            "output": point.vdd - (vcm + peak), "sink": vcm - peak}
-    margins = {
-        "tail": room["tail"] - saturation_voltage(tail_table, TAIL_LENGTH, tail_density),
-        "pair": room["pair"] - saturation_voltage(pair, size.pair_l, density),
-        "output": room["output"] - saturation_voltage(mirror, MIRROR_LENGTH, output_density),
-        "sink": room["sink"] - saturation_voltage(tail_table, TAIL_LENGTH, tail_density),
-    }
-    vdsat_margins = {
-        "tail": room["tail"] - model_saturation(tail_table, TAIL_LENGTH, tail_density),
-        "pair": room["pair"] - model_saturation(pair, size.pair_l, density, highest),
-        "output": room["output"] - model_saturation(mirror, MIRROR_LENGTH, output_density),
-        "sink": room["sink"] - model_saturation(tail_table, TAIL_LENGTH, tail_density),
-    }
+    saturated = {"tail": saturation_voltage(tail_table, TAIL_LENGTH, tail_density),
+                 "pair": saturation_voltage(pair, size.pair_l, density),
+                 "output": saturation_voltage(mirror, MIRROR_LENGTH, output_density),
+                 "sink": saturation_voltage(tail_table, TAIL_LENGTH, tail_density)}
+    headroom = {}
+    for name, peak in (("regulated", target.amplitude_peak), ("startup", target.startup_peak)):
+        highest = source_voltage(pair, size.pair_l, density, vcm + peak, corner)
+        room = {"tail": source_voltage(pair, size.pair_l, density, vcm - peak, corner),
+                "pair": (point.vdd - vsg) - highest,
+                "output": point.vdd - (vcm + peak), "sink": vcm - peak}
+        headroom[name] = {part: room[part] - saturated[part] for part in room}
+        headroom[f"{name}_vdsat"] = {
+            "tail": room["tail"] - model_saturation(tail_table, TAIL_LENGTH, tail_density),
+            "pair": room["pair"] - model_saturation(pair, size.pair_l, density, highest),
+            "output": room["output"] - model_saturation(mirror, MIRROR_LENGTH, output_density),
+            "sink": room["sink"] - model_saturation(tail_table, TAIL_LENGTH, tail_density)}
     c_gate = input_capacitance(device, resistance, diode["gm"])
-    figures = BufferCorner(corner, gm, gm_small, gain, a1, a2, c_gate + WIRING_V_F, c_gate, margins)
-    figures.vdsat_margins = vdsat_margins
+    figures = BufferCorner(corner, gm, gm_small, gain, a1, a2, c_gate + WIRING_V_F, c_gate, headroom)
     figures.vgs_pair, figures.vsb = vgs, vsb
     figures.resistance = resistance
     figures.gm_ratio = gm / (gm + gmbs)
@@ -313,12 +318,11 @@ def worst(figures, key, pick=min):
 def judge_threshold(threshold, swapped):
     """None where the threshold sits in its window, else the reason."""
     if threshold < THRESHOLD_LOW:
-        return f"threshold {threshold:.3f} lies below {THRESHOLD_LOW:g}"
+        return f"{threshold:.3f} lies below {THRESHOLD_LOW:g}"
     if threshold > THRESHOLD_HIGH:
-        return f"threshold {threshold:.3f} lies above {THRESHOLD_HIGH:g}"
+        return f"{threshold:.3f} lies above {THRESHOLD_HIGH:g}"
     if threshold < swapped + FAULT_MARGIN:
-        return (f"threshold {threshold:.3f} lies within {FAULT_MARGIN:g} of the swapped "
-                f"ratio {swapped:.3f}")
+        return f"{threshold:.3f} lies within {FAULT_MARGIN:g} of the swapped ratio {swapped:.3f}"
     return None
 
 
@@ -356,13 +360,14 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
         except NoRoom as error:
             refuse("headroom", error.shortfall(tables[TAIL, error.corner], TAIL_LENGTH,
                                                candidate.tail_ua * 1e-6
-                                               / (candidate.tail_fingers * WIDTH_UM)), str(error))
+                                               / (candidate.tail_fingers * WIDTH_UM),
+                                               target.least_headroom), str(error))
             continue
         least = worst(figures, lambda item: min(item.margins.values()))
         part = min(least.margins, key=least.margins.get)
-        reason = judge_headroom(least.corner, part, least.margins[part])
+        reason = judge_headroom(least.corner, part, least.margins[part], target.least_headroom)
         if reason:
-            refuse("headroom", HEADROOM_LEAST - least.margins[part], reason)
+            refuse("headroom", target.least_headroom - least.margins[part], reason)
             continue
         bad = None
         for item in figures[:len(SIGNOFF_CORNERS)]:
@@ -380,7 +385,12 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
             refuse("threshold", *bad)
             continue
         typical = figures[0]
-        tail_sigma = mismatch(TAIL, TAIL_LENGTH, candidate.tail_fingers, candidate.tail_ua * 1e-6)
+        # the offset's runs go with the spread's, since they take no longer side by side
+        tail = candidate.tail_ua * 1e-6
+        mismatch.prefetch([(TAIL, TAIL_LENGTH, candidate.tail_fingers, tail),
+                           (PAIR, candidate.pair_l, candidate.pair_fingers, tail),
+                           (MIRROR, MIRROR_LENGTH, candidate.mirror_fingers, 2 * tail)])
+        tail_sigma = mismatch(TAIL, TAIL_LENGTH, candidate.tail_fingers, tail)
         spread = gain_spread(candidate, typical, tables, target, tail_sigma)
         typical.spread = spread
         reason = judge_spread(spread)
@@ -389,7 +399,6 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
             continue
         # offset: the four pair devices, the four tails through their strings, and the
         # mirror's error current over the degenerated transconductance
-        tail = candidate.tail_ua * 1e-6
         pair_sigma = mismatch(PAIR, candidate.pair_l, candidate.pair_fingers, tail)
         mirror_sigma = mismatch(MIRROR, MIRROR_LENGTH, candidate.mirror_fingers, 2 * tail)
         pairs = 2 * pair_sigma * tail / typical.gm_pair
@@ -410,8 +419,7 @@ def as_dict(chosen, figures):
             gain=item.gain, gain_1mhz=abs(one), lag_1mhz_deg=-math.degrees(math.atan2(one.imag, one.real)),
             bandwidth_mhz=item.bandwidth / 1e6, f_buffer_mhz=item.f_buffer / 1e6,
             a2_s2=item.a2, c_v_ff=item.c_v * 1e15, c_z_ff=item.c_z * 1e15,
-            margins_mv={key: 1000 * value for key, value in item.margins.items()},
-            vdsat_margins_mv={key: 1000 * value for key, value in item.vdsat_margins.items()})
+            headroom_mv=millivolts(item.headroom))
         if model:
             corners[item.corner]["model"] = dict(
                 gain=model["gain"], f_buffer_mhz=1e-6 / (2 * math.pi * model["a1"]),
@@ -431,6 +439,9 @@ def as_dict(chosen, figures):
                                                     output_ua=chosen.output_ua,
                                                     supply_ua=chosen.supply_ua,
                                                     nulling_units=nulling),
+                         drawn=drawn({"pair": PAIR, "mirror": MIRROR, "tail": TAIL},
+                                     {"pair": chosen.pair_l, "mirror": MIRROR_LENGTH,
+                                      "tail": TAIL_LENGTH}),
                          corners=corners))
 
 

@@ -111,11 +111,16 @@ def load(path, kit_name=None):
 # ---------------------------------------------------------------------------
 # sizing targets
 # ---------------------------------------------------------------------------
+VCM_LOWEST, VCM_HIGHEST = 0.3, 0.7    # vcm over vdd that any design may ask for
+
+
 @dataclass(frozen=True)
 class Targets:
     frequency_hz: float
     amplitude_mvpp: float
-    vcm_fraction: float
+    vcm_low: float             # vcm over vdd, the range the size step tries
+    vcm_high: float
+    startup_mvpp: float        # the largest start-up swing that the headroom must hold
     ref_ua: float
     z_wiring_f: float
     ota_out_f: float
@@ -136,7 +141,9 @@ def load_targets(path, wiring):
     where = f"{path} [target]"
     frequency = _number(data["target"], "frequency_mhz", where)
     amplitude = _number(data["target"], "amplitude_mvpp", where)
-    fraction = _number(data["target"], "vcm_fraction", where)
+    vcm_low = _number(data["target"], "vcm_low", where)
+    vcm_high = _number(data["target"], "vcm_high", where)
+    startup = _number(data["target"], "startup_mvpp", where)
     ref_ua = _number(data["ota"], "ref_ua", f"{path} [ota]")
     z_pf = _number(extra, "z_pf", str(wiring))
     ota_out_pf = _number(extra, "ota_out_pf", str(wiring))
@@ -144,15 +151,23 @@ def load_targets(path, wiring):
         raise DesignError(f"{where}: 'frequency_mhz' must be positive, not {frequency}")
     if not 100 <= amplitude <= 300:
         raise DesignError(f"{where}: 'amplitude_mvpp' {amplitude} lies outside 100 to 300 mVpp")
-    if not 0.3 <= fraction <= 0.7:
-        raise DesignError(f"{where}: 'vcm_fraction' {fraction} lies outside 0.3 to 0.7")
+    for key, fraction in (("vcm_low", vcm_low), ("vcm_high", vcm_high)):
+        if not VCM_LOWEST <= fraction <= VCM_HIGHEST:
+            raise DesignError(f"{where}: '{key}' {fraction} lies outside {VCM_LOWEST:g} to "
+                              f"{VCM_HIGHEST:g}")
+    if vcm_low > vcm_high:
+        raise DesignError(f"{where}: 'vcm_low' {vcm_low} lies above 'vcm_high' {vcm_high}")
+    if not amplitude <= startup <= 2 * amplitude:
+        raise DesignError(f"{where}: 'startup_mvpp' {startup} lies outside {amplitude:g} to "
+                          f"{2 * amplitude:g} mVpp, the regulated swing and twice it")
     if ref_ua <= 0:
         raise DesignError(f"{path} [ota]: 'ref_ua' must be positive, not {ref_ua}")
     if z_pf < 0:
         raise DesignError(f"{wiring}: 'z_pf' must not be negative, not {z_pf}")
     if ota_out_pf < 0:
         raise DesignError(f"{wiring}: 'ota_out_pf' must not be negative, not {ota_out_pf}")
-    return Targets(frequency * 1e6, amplitude, fraction, ref_ua, z_pf * 1e-12, ota_out_pf * 1e-12)
+    return Targets(frequency * 1e6, amplitude, vcm_low, vcm_high, startup, ref_ua, z_pf * 1e-12,
+                   ota_out_pf * 1e-12)
 
 
 def load_sized(path, design_path):

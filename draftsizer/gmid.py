@@ -29,7 +29,8 @@ BODY_V = {
 LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
 WIDTH_UM = 2.0             # one finger; every device is drawn from such fingers
 VGS_STEP, VGS_TOP = 0.01, 1.8
-VDS_STEP, VDS_LOW, VDS_TOP = 0.05, 0.05, 1.8
+# VDS in two sweeps: fine below the saturation knees, where the headroom test reads
+VDS_SWEEPS = ((0.01, 0.30, 0.01), (0.35, 1.80, 0.05))   # low, top, step
 FIGURES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vdsat")
 CAPACITANCES = ("cgg", "cgs", "cgd")
 LINEAR = CAPACITANCES + ("vdsat",)    # interpolated as they stand, not in their logarithm
@@ -46,7 +47,8 @@ def grid(step, low, top):
 
 
 VGS = grid(VGS_STEP, 0.0, VGS_TOP)
-VDS = grid(VDS_STEP, VDS_LOW, VDS_TOP)
+VDS_PARTS = tuple(grid(step, low, top) for low, top, step in VDS_SWEEPS)
+VDS = sum(VDS_PARTS, ())
 
 
 # ---------------------------------------------------------------------------
@@ -60,17 +62,22 @@ def deck(device, corner, vsb):
     for index, length in enumerate(LENGTHS_UM, start=1):
         lines.append(f"XM{index} d g 0 b {model} W={WIDTH_UM} L={length} nf=1")
         saves += [f"@m.xm{index}.m{model}[{figure}]" for figure in SAVED]
-    sweep = (f"dc vg 0 {sign * VGS_TOP} {sign * VGS_STEP} "
-             f"vd {sign * VDS_LOW} {sign * VDS_TOP} {sign * VDS_STEP}")
-    lines += [".save " + " ".join(saves), ".control", "set num_threads=1", sweep,
-              "set wr_singlescale", "wrdata sweep.out " + " ".join(saves), ".endc", ".end"]
+    lines += [".save " + " ".join(saves), ".control", "set num_threads=1", "set wr_singlescale"]
+    for index, (low, top, step) in enumerate(VDS_SWEEPS):
+        lines += [f"dc vg 0 {sign * VGS_TOP} {sign * VGS_STEP} vd {sign * low} {sign * top} "
+                  f"{sign * step}", f"wrdata sweep{index}.out " + " ".join(saves)]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def sweep(device, corner, vsb, folder):
     """One device at one corner and body voltage: every length over the grid."""
     started = time.monotonic()
-    data = _read_sweep(run_text(deck(device, corner, vsb), "sweep.sp", folder, "sweep.out"))
+    last = f"sweep{len(VDS_SWEEPS) - 1}.out"
+    output = run_text(deck(device, corner, vsb), "sweep.sp", folder, last)
+    data = []
+    for index, part in enumerate(VDS_PARTS):
+        data += _read_sweep(output.parent / f"sweep{index}.out", len(part))
     rows = []
     for vds_index, vds in enumerate(VDS):
         for vgs_index, vgs in enumerate(VGS):
@@ -90,7 +97,7 @@ def with_overlaps(saved):
     return [figures[name] for name in FIGURES]
 
 
-def _read_sweep(path):
+def _read_sweep(path, vds_points):
     """wrdata of a nested dc sweep: the inner source, then every saved figure."""
     expected = 1 + len(LENGTHS_UM) * len(SAVED)
     lines = []
@@ -105,8 +112,8 @@ def _read_sweep(path):
         if not all(math.isfinite(value) for value in values):
             raise DesignError(f"{path}:{number}: value not finite")
         lines.append(values)
-    if len(lines) != len(VGS) * len(VDS):
-        raise DesignError(f"{path}: {len(lines)} points, expected {len(VGS) * len(VDS)}")
+    if len(lines) != len(VGS) * vds_points:
+        raise DesignError(f"{path}: {len(lines)} points, expected {len(VGS) * vds_points}")
     return lines
 
 
@@ -161,22 +168,7 @@ class Table:
             raise DesignError(f"{self.path}: no such table (run python -m draftsizer gmid)") from None
         if len(lines) < 2 or not lines[0].startswith("#") or lines[1] != ",".join(COLUMNS):
             raise DesignError(f"{self.path}:2: header is not '{','.join(COLUMNS)}'")
-        rows = []
-        for number, line in enumerate(lines[2:], start=3):
-            fields = line.split(",")
-            if len(fields) != len(COLUMNS):
-                raise DesignError(f"{self.path}:{number}: {len(fields)} fields, "
-                                  f"expected {len(COLUMNS)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise DesignError(f"{self.path}:{number}: not a number in '{line}'") from None
-            if not all(math.isfinite(value) for value in values):
-                raise DesignError(f"{self.path}:{number}: value not finite in '{line}'")
-            rows.append(values)
-        if not rows:
-            raise DesignError(f"{self.path}: no points")
-        data = numpy.array(rows)
+        data = self._parsed(lines)
 
         self.vgs = numpy.array(VGS)
         self.vds = numpy.array(VDS)
@@ -195,8 +187,35 @@ class Table:
                         and numpy.allclose(block[:, 3].reshape(shape)[0], self.vds)):
                     raise DesignError(f"{self.path}: L = {length:g} um, VSB = {vsb:g} V is not "
                                       "on the sweep grid")
-                self.figures[length, vsb] = {name: block[:, 4 + index].reshape(shape)
-                                             for index, name in enumerate(FIGURES)}
+                self.figures[length, vsb] = {
+                    name: (block[:, 4 + index].reshape(shape) if name in LINEAR
+                           else numpy.log(numpy.maximum(block[:, 4 + index].reshape(shape), 1e-30)))
+                    for index, name in enumerate(FIGURES)}
+
+    def _parsed(self, lines):
+        """The table's rows as an array; a bad line fails with its number."""
+        try:
+            data = numpy.loadtxt(lines[2:], delimiter=",", ndmin=2)
+            if data.shape[1] == len(COLUMNS) and numpy.all(numpy.isfinite(data)) and len(data):
+                return data
+        except ValueError:
+            pass
+        rows = []
+        for number, line in enumerate(lines[2:], start=3):
+            fields = line.split(",")
+            if len(fields) != len(COLUMNS):
+                raise DesignError(f"{self.path}:{number}: {len(fields)} fields, "
+                                  f"expected {len(COLUMNS)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise DesignError(f"{self.path}:{number}: not a number in '{line}'") from None
+            if not all(math.isfinite(value) for value in values):
+                raise DesignError(f"{self.path}:{number}: value not finite in '{line}'")
+            rows.append(values)
+        if not rows:
+            raise DesignError(f"{self.path}: no points")
+        return numpy.array(rows)
 
     # grid checks
     def _length(self, length):
@@ -220,54 +239,76 @@ class Table:
         lower = upper - 1
         return lower, upper, (value - axis[lower]) / (axis[upper] - axis[lower])
 
-    def _column(self, length, vds, vsb, figure):
-        """A figure along VGS, linear in VDS and VSB between grid lines."""
+    def _stored(self, length, vds, vsb, figure):
+        """A figure along VGS as stored, its logarithm for currents and conductances.
+
+        Linear in VDS and VSB between grid lines; currents and conductances blend
+        in their logarithm, since they move exponentially with a threshold shift
+        in weak inversion.
+        """
         self._inside("VDS", vds, self.vds)
         self._inside("VSB", vsb, numpy.array(self.body))
         length = self._length(length)
         body_low, body_high, body_share = self._pair(numpy.array(self.body), vsb)
         vds_low, vds_high, vds_share = self._pair(self.vds, vds)
-        # currents and conductances blend in their logarithm, since they move
-        # exponentially with a threshold shift in weak inversion
-        logarithmic = figure not in LINEAR
         column = 0
         for body_index, body_weight in ((body_low, 1 - body_share), (body_high, body_share)):
             values = self.figures[length, self.body[body_index]][figure]
-            if logarithmic:
-                values = numpy.log(numpy.maximum(values, 1e-30))
             along = values[:, vds_low] * (1 - vds_share) + values[:, vds_high] * vds_share
             column = column + body_weight * along
-        return numpy.exp(column) if logarithmic else column
-
-    @staticmethod
-    def _along(vgs, axis, column, logarithmic):
-        if logarithmic:
-            return float(numpy.exp(numpy.interp(vgs, axis, numpy.log(numpy.maximum(column, 1e-30)))))
-        return float(numpy.interp(vgs, axis, column))
+        return column
 
     # lookups
     def at(self, length, vgs, vds, width=WIDTH_UM, vsb=0.0):
-        """Every figure of a device of the given width; VDSAT does not scale with it."""
+        """Every figure of a device of the given width; VDSAT does not scale with it.
+
+        Trilinear in VGS, VDS and VSB between grid points, in the logarithm for
+        currents and conductances.
+        """
         self._inside("VGS", vgs, self.vgs)
+        self._inside("VDS", vds, self.vds)
+        self._inside("VSB", vsb, numpy.array(self.body))
+        length = self._length(length)
+        points = []
+        for body_index, body_weight in zip(self._pair(numpy.array(self.body), vsb)[:2],
+                                           self._shares(numpy.array(self.body), vsb)):
+            for vgs_index, vgs_weight in zip(self._pair(self.vgs, vgs)[:2], self._shares(self.vgs, vgs)):
+                for vds_index, vds_weight in zip(self._pair(self.vds, vds)[:2],
+                                                 self._shares(self.vds, vds)):
+                    weight = body_weight * vgs_weight * vds_weight
+                    if weight:
+                        points.append((self.figures[length, self.body[body_index]], vgs_index,
+                                       vds_index, weight))
         scale = width / WIDTH_UM
-        return {figure: (1 if figure == "vdsat" else scale)
-                * self._along(vgs, self.vgs, self._column(length, vds, vsb, figure),
-                              figure not in LINEAR)
-                for figure in FIGURES}
+        found = {}
+        for figure in FIGURES:
+            value = sum(weight * block[figure][vgs_index, vds_index]
+                        for block, vgs_index, vds_index, weight in points)
+            found[figure] = float(value if figure in LINEAR else math.exp(value))
+            if figure != "vdsat":
+                found[figure] *= scale
+        return found
+
+    @classmethod
+    def _shares(cls, axis, value):
+        """Weights of the lower and upper grid neighbours."""
+        share = cls._pair(axis, value)[2]
+        return 1 - share, share
 
     def vgs_for(self, length, density, vds, vsb=0.0):
         """Gate-source voltage at a current density in A/um."""
-        column = self._column(length, vds, vsb, "id") / WIDTH_UM
-        if not column[0] < density <= column[-1]:
+        logs = self._stored(length, vds, vsb, "id") - math.log(WIDTH_UM)
+        if not logs[0] < math.log(density) <= logs[-1]:
             raise DesignError(f"{self.path}: current density {density:.4g} A/um lies outside the "
-                              f"table's {column[0]:.3g} to {column[-1]:.3g} A/um at L = {length:g} um")
-        if numpy.any(numpy.diff(column) <= 0):
+                              f"table's {math.exp(logs[0]):.3g} to {math.exp(logs[-1]):.3g} A/um "
+                              f"at L = {length:g} um")
+        if numpy.any(numpy.diff(logs) <= 0):
             raise DesignError(f"{self.path}: drain current does not rise with VGS at L = {length:g} um")
-        return float(numpy.interp(math.log(density), numpy.log(column), self.vgs))
+        return float(numpy.interp(math.log(density), logs, self.vgs))
 
     def current_curve(self, length, vds, vsb=0.0):
         """VGS grid and drain current a finger along it, for inverse lookups in bulk."""
-        return self.vgs, self._column(length, vds, vsb, "id")
+        return self.vgs, numpy.exp(self._stored(length, vds, vsb, "id"))
 
     def current_along_vds(self, length, vgs, vsb=0.0):
         """Drain current of one finger at every VDS of the grid, at one VGS."""
@@ -278,7 +319,7 @@ class Table:
         low, high, share = self._pair(self.vgs, vgs)
         total = 0
         for body_index, body_weight in ((body_low, 1 - body_share), (body_high, body_share)):
-            values = numpy.log(numpy.maximum(self.figures[length, self.body[body_index]]["id"], 1e-30))
+            values = self.figures[length, self.body[body_index]]["id"]
             total = total + body_weight * (values[low] * (1 - share) + values[high] * share)
         return numpy.exp(total)
 

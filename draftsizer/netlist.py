@@ -5,9 +5,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from draftsizer.arrays import RESISTORS, cap_plan, check_cap_plan, check_res_plan, res_plan
-from draftsizer.gmid import WIDTH_UM as FINGER_UM
-from draftsizer.layout.xpoly import counts_of
+from draftsizer.arrays import RESISTORS, cap_plan, check_cap_plan, check_res_plan, counts_of, res_plan
 
 
 def _number(value):
@@ -64,27 +62,34 @@ MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "nfet_01v8_lvt": "sky130_fd_pr
           "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt"}
 
 
-def _fingers(name, count, drain, gate, source, body, device, length):
-    return [f"x{name}_{finger} {drain} {gate} {source} {body} {MODELS[device]} "
-            f"W={_number(FINGER_UM)} L={_number(length)} nf=1"
-            for finger in range(1, count + 1)]
+def _finger_writer(record):
+    """Writer of one device's fingers, from the cell's drawn record in design.json."""
+    drawn = record["drawn"]
+
+    def fingers(name, count, drain, gate, source, body, role):
+        model, length = MODELS[drawn["devices"][role]], _number(drawn["lengths_um"][role])
+        return [f"x{name}_{finger} {drain} {gate} {source} {body} {model} "
+                f"W={_number(drawn['finger_um'])} L={length} nf=1"
+                for finger in range(1, count + 1)]
+
+    return fingers
 
 
 def mso3_ota(design, sized):
-    from draftsizer.ota import MIRROR, PAIR, TAIL
     size = sized["ota"]["size"]
+    write = _finger_writer(sized["ota"])
     lines = header("mso3_ota", design)
     lines.append(f".subckt mso3_ota {' '.join(OTA_PORTS)}")
     lines += ["* input pair, inp on the diode side"]
-    lines += _fingers("m1", size["pair_fingers"], "d1", "inp", "s1", "vss", PAIR, size["pair_l"])
-    lines += _fingers("m2", size["pair_fingers"], "out", "inn", "s2", "vss", PAIR, size["pair_l"])
+    lines += write("m1", size["pair_fingers"], "d1", "inp", "s1", "vss", "pair")
+    lines += write("m2", size["pair_fingers"], "out", "inn", "s2", "vss", "pair")
     lines += ["* mirror"]
-    lines += _fingers("m3", size["mirror_fingers"], "d1", "d1", "vdd", "vdd", MIRROR, size["mirror_l"])
-    lines += _fingers("m4", size["mirror_fingers"], "out", "d1", "vdd", "vdd", MIRROR, size["mirror_l"])
+    lines += write("m3", size["mirror_fingers"], "d1", "d1", "vdd", "vdd", "mirror")
+    lines += write("m4", size["mirror_fingers"], "out", "d1", "vdd", "vdd", "mirror")
     lines += ["* split tail and its reference diode"]
-    lines += _fingers("m5", size["tail_fingers"], "s1", "ibias", "vss", "vss", TAIL, size["tail_l"])
-    lines += _fingers("m6", size["tail_fingers"], "s2", "ibias", "vss", "vss", TAIL, size["tail_l"])
-    lines += _fingers("m7", size["ref_fingers"], "ibias", "ibias", "vss", "vss", TAIL, size["tail_l"])
+    lines += write("m5", size["tail_fingers"], "s1", "ibias", "vss", "vss", "tail")
+    lines += write("m6", size["tail_fingers"], "s2", "ibias", "vss", "vss", "tail")
+    lines += write("m7", size["ref_fingers"], "ibias", "ibias", "vss", "vss", "tail")
     lines += ["* degeneration between the sources, one string of both sides"]
     model = design.kit.xpoly(design.res.width_um)
     count = 2 * size["degeneration_units"]
@@ -107,31 +112,30 @@ def _string(name, start, end, count, design):
 
 
 def mso3_buf(design, sized):
-    from draftsizer.buffer import MIRROR_LENGTH, TAIL_LENGTH
-    from draftsizer.ota import MIRROR, PAIR, TAIL
     size = sized["buffer"]["size"]
-    pair, fingers = size["pair_l"], size["pair_fingers"]
+    write = _finger_writer(sized["buffer"])
+    fingers = size["pair_fingers"]
     lines = header("mso3_buf", design)
     lines.append(f".subckt mso3_buf {' '.join(BUF_PORTS)}")
     lines += ["* signal pair, v against z"]
-    lines += _fingers("m1a", fingers, "xa", "v", "s1a", "vss", PAIR, pair)
-    lines += _fingers("m1b", fingers, "xb", "z", "s1b", "vss", PAIR, pair)
+    lines += write("m1a", fingers, "xa", "v", "s1a", "vss", "pair")
+    lines += write("m1b", fingers, "xb", "z", "s1b", "vss", "pair")
     lines += ["* feedback pair, w against vcm"]
-    lines += _fingers("m2a", fingers, "xb", "w", "s2a", "vss", PAIR, pair)
-    lines += _fingers("m2b", fingers, "xa", "vcm", "s2b", "vss", PAIR, pair)
+    lines += write("m2a", fingers, "xb", "w", "s2a", "vss", "pair")
+    lines += write("m2b", fingers, "xa", "vcm", "s2b", "vss", "pair")
     lines += ["* split tails and the reference diode"]
     for name, node in (("m5a", "s1a"), ("m5b", "s1b"), ("m6a", "s2a"), ("m6b", "s2b")):
-        lines += _fingers(name, size["tail_fingers"], node, "ibias", "vss", "vss", TAIL, TAIL_LENGTH)
-    lines += _fingers("m9", size["ref_fingers"], "ibias", "ibias", "vss", "vss", TAIL, TAIL_LENGTH)
+        lines += write(name, size["tail_fingers"], node, "ibias", "vss", "vss", "tail")
+    lines += write("m9", size["ref_fingers"], "ibias", "ibias", "vss", "vss", "tail")
     lines += ["* degeneration strings, one a pair"]
     lines += _string("rs1_", "s1a", "s1b", 2 * size["degeneration_units"], design)
     lines += _string("rs2_", "s2a", "s2b", 2 * size["degeneration_units"], design)
     lines += ["* mirror, diode on xb"]
-    lines += _fingers("m3", size["mirror_fingers"], "xb", "xb", "vdd", "vdd", MIRROR, MIRROR_LENGTH)
-    lines += _fingers("m4", size["mirror_fingers"], "xa", "xb", "vdd", "vdd", MIRROR, MIRROR_LENGTH)
+    lines += write("m3", size["mirror_fingers"], "xb", "xb", "vdd", "vdd", "mirror")
+    lines += write("m4", size["mirror_fingers"], "xa", "xb", "vdd", "vdd", "mirror")
     lines += ["* class-A output stage"]
-    lines += _fingers("m7", size["output_fingers"], "w", "xa", "vdd", "vdd", MIRROR, MIRROR_LENGTH)
-    lines += _fingers("m8", size["sink_fingers"], "w", "ibias", "vss", "vss", TAIL, TAIL_LENGTH)
+    lines += write("m7", size["output_fingers"], "w", "xa", "vdd", "vdd", "mirror")
+    lines += write("m8", size["sink_fingers"], "w", "ibias", "vss", "vss", "tail")
     lines += ["* Miller compensation with its nulling resistor"]
     lines += _string("rz_", "xa", "cm", size["nulling_units"], design)
     side = _number(size["cc_side_um"])
@@ -140,8 +144,15 @@ def mso3_buf(design, sized):
     return "\n".join(lines) + "\n"
 
 
+def mso3_operating(design, sized):
+    """The operating point that every bench reads, as parameters."""
+    lines = header("mso3_operating", design)
+    lines.append(f".param vcm_fraction = {sized['target']['vcm_fraction']:g}")
+    return "\n".join(lines) + "\n"
+
+
 CELLS = {"mso3_cap": mso3_cap, "mso3_res": mso3_res}
-SIZED_CELLS = {"mso3_ota": mso3_ota, "mso3_buf": mso3_buf}
+SIZED_CELLS = {"mso3_ota": mso3_ota, "mso3_buf": mso3_buf, "mso3_operating": mso3_operating}
 
 
 def nominal(design):

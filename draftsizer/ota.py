@@ -1,20 +1,25 @@
 # ---------------------------------------------------------------------------
 # ota.py: sizing of the degenerated OTA from the device tables
 # ---------------------------------------------------------------------------
+import copy
 import itertools
 import math
+import re
 from dataclasses import asdict, dataclass
+from pathlib import Path
 
 import numpy
 
 from draftsizer import DesignError, theory
-from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS
+from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM, table
+from draftsizer.spice import run_text
 
 PAIR, MIRROR, TAIL = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"
 GM_RS_LOW, GM_RS_HIGH = 1.0, 1.5
 FREQUENCY_LOW, FREQUENCY_HIGH = 0.7e6, 1.3e6
-HEADROOM_LEAST = 0.0       # V of VDS above the saturation voltage
+HEADROOM_AIM = 0.050       # V of VDS above the saturation voltage, at every peak
+HEADROOM_FLOOR = 0.0       # the least kept where no vcm reaches the aim
 SATURATED = 0.95           # share of the saturated line that counts as saturated
 LINE_FROM, LINE_TO = 0.6, 0.9   # V of VDS, the saturated line
 KNEE_TOP = 0.45            # V, highest saturation voltage that the line can judge
@@ -69,9 +74,14 @@ class CornerFigures:
     g_out: float
     vgs_pair: float
     vsg_mirror: float
-    margins: dict
+    headroom: dict                 # by peak ("regulated", "startup") and test, V
     bench_large: dict              # large-signal Gm at the bench's peaks
     frequency: float = math.nan    # with an ideal buffer
+
+    @property
+    def margins(self):
+        """The binding margins: the saturation test at the start-up peak."""
+        return self.headroom["startup"]
 
     @property
     def least_margin(self):
@@ -176,9 +186,9 @@ class NoRoom(DesignError):
                          f"at {corner}, below vss")
         self.source, self.corner = source, corner
 
-    def shortfall(self, tail_table, length, density):
+    def shortfall(self, tail_table, length, density, least):
         """How far the tail falls short at least, for ranking the refusal."""
-        return HEADROOM_LEAST - (self.source - saturation_voltage(tail_table, length, density))
+        return least - (self.source - saturation_voltage(tail_table, length, density))
 
 
 def pair_bias(pair, length, density, vcm, corner=""):
@@ -187,17 +197,28 @@ def pair_bias(pair, length, density, vcm, corner=""):
     The body term moves VGS by a fifth of a change in VSB, so the fixed point
     settles within a few steps; a VSB outside the table is refused, not clamped.
     """
+    key = (str(pair.path), length, round(density, 15), round(vcm, 9))
+    if key in _BIAS:
+        vgs, vsb = _BIAS[key]
+        if vsb < 0:
+            raise NoRoom(vsb, vcm, corner)
+        return vgs, vsb
     vsb = 0.0
     for _ in range(BIAS_STEPS):
         vgs = pair.vgs_for(length, density, 0.5, vsb)
         if vcm - vgs < 0:
+            _BIAS[key] = (vgs, vcm - vgs)
             raise NoRoom(vcm - vgs, vcm, corner)
         settled = abs((vcm - vgs) - vsb) < BIAS_TOLERANCE
         vsb = vcm - vgs
         if settled:
+            _BIAS[key] = (vgs, vsb)
             return vgs, vsb
     raise DesignError(f"{pair.path}: the pair's source does not settle within {BIAS_STEPS} "
                       f"steps at vcm = {vcm:.3f} V (last VSB {vsb:.4f} V)")
+
+
+_BIAS = {}
 
 
 def source_voltage(pair, length, density, gate, corner=""):
@@ -211,10 +232,11 @@ def source_voltage(pair, length, density, gate, corner=""):
 # ---------------------------------------------------------------------------
 # one size at one corner
 # ---------------------------------------------------------------------------
-def evaluate(size, corner, units, tables, target):
+def evaluate(size, corner, units, tables, target, large=True):
+    """Figures of one size at one corner; with large=False the large-signal Gm is left
+    for large_signal, since a size that fails its headroom needs none."""
     point = CORNERS[corner]
     vcm = target.vcm_fraction * point.vdd
-    peak = target.amplitude_peak
     pair, mirror, tail_table = (tables[device, corner] for device in (PAIR, MIRROR, TAIL))
 
     tail = size.tail_ua * 1e-6
@@ -236,32 +258,54 @@ def evaluate(size, corner, units, tables, target):
     f_mirror = diode["gm"] / (2 * math.pi * (diode["cgg"] + output["cgg"] + device["cgd"]))
     g_out = output["gds"] + device["gds"] / (1 + (gm + gmbs) * resistance)
 
-    # large-signal transconductance at the regulated amplitude
-    vgs_of = vgs_curve(pair, size.pair_l, size.pair_fingers, vgs, vsb)
-    effective = resistance * (1 + gmbs / gm)
-    gm_large = describing_gm(target.input_peak, tail, effective, vgs_of)
-    bench = {peak: describing_gm(peak, tail, effective, vgs_of) for peak in BENCH_PEAKS}
-
     # headroom with both inputs at the phase's trough and at its peak
-    tail_width = size.tail_fingers * WIDTH_UM
-    lowest = source_voltage(pair, size.pair_l, density, vcm - peak, corner)
-    highest = source_voltage(pair, size.pair_l, density, vcm + peak, corner)
-    room = {"tail": lowest, "pair": (point.vdd - vsg) - highest, "mirror": point.vdd - (vcm + peak)}
-    margins = {
-        "tail": room["tail"] - saturation_voltage(tail_table, size.tail_l, tail / tail_width),
-        "pair": room["pair"] - saturation_voltage(pair, size.pair_l, density),
-        "mirror": room["mirror"] - saturation_voltage(mirror, size.mirror_l, tail / mirror_width),
-    }
-    vdsat_margins = {
-        "tail": room["tail"] - model_saturation(tail_table, size.tail_l, tail / tail_width),
-        "pair": room["pair"] - model_saturation(pair, size.pair_l, density, highest),
-        "mirror": room["mirror"] - model_saturation(mirror, size.mirror_l, tail / mirror_width),
-    }
+    tail_density = tail / (size.tail_fingers * WIDTH_UM)
+    mirror_density = tail / mirror_width
+    saturated = {"tail": saturation_voltage(tail_table, size.tail_l, tail_density),
+                 "pair": saturation_voltage(pair, size.pair_l, density),
+                 "mirror": saturation_voltage(mirror, size.mirror_l, mirror_density)}
+    headroom = {}
+    for name, peak in (("regulated", target.amplitude_peak), ("startup", target.startup_peak)):
+        highest = source_voltage(pair, size.pair_l, density, vcm + peak, corner)
+        room = {"tail": source_voltage(pair, size.pair_l, density, vcm - peak, corner),
+                "pair": (point.vdd - vsg) - highest, "mirror": point.vdd - (vcm + peak)}
+        headroom[name] = {part: room[part] - saturated[part] for part in room}
+        headroom[f"{name}_vdsat"] = {
+            "tail": room["tail"] - model_saturation(tail_table, size.tail_l, tail_density),
+            "pair": room["pair"] - model_saturation(pair, size.pair_l, density, highest),
+            "mirror": room["mirror"] - model_saturation(mirror, size.mirror_l, mirror_density)}
+
     figures = CornerFigures(corner, point.vdd, vcm, units.r_unit, units.c_unit * target.cap_units,
-                            gm, gmbs, gm_rs, gm_small, gm_large, g_out, vgs, vsg, margins, bench)
+                            gm, gmbs, gm_rs, gm_small, math.nan, g_out, vgs, vsg, headroom, {})
     figures.c_in = input_capacitance(device, resistance, diode["gm"])
-    figures.vdsat_margins = vdsat_margins
     figures.f_mirror = f_mirror
+    figures.large_inputs = (tail, resistance * (1 + gmbs / gm),
+                            vgs_curve(pair, size.pair_l, size.pair_fingers, vgs, vsb))
+    if large:
+        large_signal(figures, target)
+    return figures
+
+
+def screened(size, corner, units, tables, target):
+    """evaluate with large=False, kept for the next round of the same search.
+
+    Each call gets its own copy, since the rounds that follow change the figures.
+    """
+    key = (size, corner, units, id(tables), target)
+    if key not in _SCREENED:
+        _SCREENED[key] = evaluate(size, corner, units, tables, target, large=False)
+    return copy.copy(_SCREENED[key])
+
+
+_SCREENED = {}
+
+
+def large_signal(figures, target):
+    """The large-signal Gm at the regulated amplitude and at the bench's peaks."""
+    tail, effective, vgs_of = figures.large_inputs
+    figures.gm_large = describing_gm(target.input_peak, tail, effective, vgs_of)
+    figures.bench_large = {peak: describing_gm(peak, tail, effective, vgs_of)
+                           for peak in BENCH_PEAKS}
     return figures
 
 
@@ -292,9 +336,9 @@ def judge_frequency(frequency, corner):
     return None
 
 
-def judge_headroom(corner, part, margin):
-    if margin < HEADROOM_LEAST:
-        return (f"{part} short by {(HEADROOM_LEAST - margin) * 1000:.1f} mV at {corner}")
+def judge_headroom(corner, part, margin, least=HEADROOM_AIM):
+    if margin < least:
+        return f"{part} {margin * 1000:.1f} mV at {corner}, short of {least * 1000:g} mV"
     return None
 
 
@@ -321,6 +365,8 @@ class Target:
     r2_units: int
     z_parasitic: float             # F beside C at z
     ref_ua: float
+    startup_peak: float = math.nan # V, the largest start-up peak of a phase
+    least_headroom: float = HEADROOM_AIM
 
     @property
     def input_peak(self):
@@ -352,12 +398,13 @@ def size(target, units, tables, stage_of=None):
     corners = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
     for candidate in candidates(target):
         try:
-            figures = [evaluate(candidate, corner, units[corner], tables, target)
+            figures = [screened(candidate, corner, units[corner], tables, target)
                        for corner in corners]
         except NoRoom as error:
             refuse("headroom", error.shortfall(tables[TAIL, error.corner], candidate.tail_l,
                                                candidate.tail_ua * 1e-6
-                                               / (candidate.tail_fingers * WIDTH_UM)), str(error))
+                                               / (candidate.tail_fingers * WIDTH_UM),
+                                               target.least_headroom), str(error))
             continue
         typical = figures[0]
         reason = judge_gm_rs(typical.gm_rs)
@@ -365,10 +412,12 @@ def size(target, units, tables, stage_of=None):
             refuse("gm Rs", max(GM_RS_LOW - typical.gm_rs, typical.gm_rs - GM_RS_HIGH), reason)
             continue
         corner, part, margin = worst_margin(figures)
-        reason = judge_headroom(corner, part, margin)
+        reason = judge_headroom(corner, part, margin, target.least_headroom)
         if reason:
-            refuse("headroom", HEADROOM_LEAST - margin, reason)
+            refuse("headroom", target.least_headroom - margin, reason)
             continue
+        for item in figures:
+            large_signal(item, target)
         for item in figures:
             item.frequency = predict_frequency(item, target, stage_of)
         signoff = figures[:len(SIGNOFF_CORNERS)]
@@ -401,19 +450,116 @@ def _rounded(value):
     return value
 
 
+def drawn(devices, lengths):
+    """What the schematic and layout steps need beyond the counts: devices, lengths, finger."""
+    return dict(finger_um=WIDTH_UM, devices=devices, lengths_um=lengths)
+
+
 def as_dict(chosen, figures):
     return _rounded(dict(size=asdict(chosen) | dict(tail_ua=chosen.tail_ua, supply_ua=chosen.supply_ua),
+                drawn=drawn({"pair": PAIR, "mirror": MIRROR, "tail": TAIL},
+                            {"pair": chosen.pair_l, "mirror": chosen.mirror_l,
+                             "tail": chosen.tail_l}),
                 corners={item.corner: dict(gm_small_us=item.gm_small * 1e6,
                                            gm_large_us=item.gm_large * 1e6,
                                            **{f"gmls{round(peak * 1000)}_us": value * 1e6
                                               for peak, value in item.bench_large.items()},
                                            rout_mohm=1e-6 / item.g_out, gm_rs=item.gm_rs,
                                            vgs_pair=item.vgs_pair, vsg_mirror=item.vsg_mirror,
-                                           margins_mv={key: 1000 * value
-                                                       for key, value in item.margins.items()},
-                                           vdsat_margins_mv={key: 1000 * value for key, value
-                                                             in item.vdsat_margins.items()},
+                                           headroom_mv=millivolts(item.headroom),
                                            cin_ff=item.c_in * 1e15,
                                            f_mirror_mhz=item.f_mirror / 1e6,
-                                           frequency_mhz=item.frequency / 1e6)
+                                           frequency_mhz=item.frequency / 1e6,
+                                           **model_of(item))
                          for item in figures}))
+
+
+def millivolts(headroom):
+    return {peak: {part: 1000 * value for part, value in parts.items()}
+            for peak, parts in headroom.items()}
+
+
+def model_of(item):
+    """The model's own figures where the run has replaced them."""
+    model = getattr(item, "model", None)
+    if not model:
+        return {}
+    return dict(model=dict(gm_small_us=model["gm"] * 1e6, f_mirror_mhz=model["f_mirror"] / 1e6,
+                           cin_ff=model["c_in"] * 1e15))
+
+
+# ---------------------------------------------------------------------------
+# small-signal run of the sized OTA
+# ---------------------------------------------------------------------------
+RUN_POINTS = (10.0, 1e6)   # Hz: the DC transconductance, and the lag near the ring
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+
+def characterise_deck(design, record, corner, vcm_fraction, ref_ua):
+    from draftsizer.netlist import mso3_ota
+    point = CORNERS[corner]
+    lines = [f"* small-signal run of the sized mso3_ota at {corner}", *header(corner),
+             mso3_ota(design, record), f"vdd vdd 0 {point.vdd:g}",
+             f"vcm cm 0 {vcm_fraction * point.vdd:g}", "vinp inp cm dc 0 ac 1", "vinn inn cm dc 0",
+             "vout out cm dc 0", f"iref vdd ibias {ref_ua:g}u",
+             "xota inp inn out ibias vdd 0 mso3_ota", ".control", "set num_threads=1"]
+    for index, frequency in enumerate(RUN_POINTS):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"let gr{index} = real(i(vout))", f"let gi{index} = imag(i(vout))",
+                  f"let ci{index} = -imag(i(vinp)) / (2 * pi * {frequency:g})",
+                  f"echo gr{index} = $&gr{index}", f"echo gi{index} = $&gi{index}",
+                  f"echo ci{index} = $&ci{index}"]
+    lines += ["shell echo done > ota.done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_run(values):
+    """Transconductance, the mirror pole that gives the run's lag, and the input capacitance.
+
+    The stage takes half the output current through a one-pole mirror, whose
+    lag is atan(u / 2) - atan(u) at u = f / pole; solved for u from the lag at
+    the second point, the pole carries every lag of the OTA near the ring's
+    frequency, the pair's sources included.
+    """
+    needed = [f"{name}{index}" for index in range(len(RUN_POINTS)) for name in ("gr", "gi", "ci")]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise DesignError(f"OTA run printed no {', '.join(missing)}")
+    slow = complex(values["gr0"], values["gi0"])
+    fast = complex(values["gr1"], values["gi1"])
+    gm = abs(slow)
+    if not 1e-7 < gm < 1e-2:
+        raise DesignError(f"OTA run gives a transconductance of {gm:.4g} S")
+    lag = math.atan2((fast / slow).imag, (fast / slow).real)
+    if lag >= 0:
+        raise DesignError(f"OTA run gives no lag at {RUN_POINTS[1]:g} Hz")
+    slope = math.tan(lag)
+    if 2 * slope * slope > 0.25:
+        raise DesignError(f"OTA run lags {-math.degrees(lag):.1f} degrees at {RUN_POINTS[1]:g} Hz, "
+                          "more than a one-pole mirror can give")
+    u = (-0.5 + math.sqrt(0.25 - 2 * slope * slope)) / slope
+    return dict(gm=gm, f_mirror=RUN_POINTS[1] / u, c_in=values["ci1"], lag=-math.degrees(lag))
+
+
+def characterise(design, record, corner, vcm_fraction, ref_ua, folder):
+    run_text(characterise_deck(design, record, corner, vcm_fraction, ref_ua), "ota.sp", folder,
+             "ota.done")
+    log = (Path(folder) / "ngspice.log").read_text()
+    values = {}
+    for name, text in PRINTED.findall(log):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            continue
+    return fit_run(values)
+
+
+def take_run(item, measured):
+    """Replace the model's Gm, mirror pole and input capacitance of a corner by its run.
+
+    The large-signal Gm keeps the model's compression over the run's small-signal Gm.
+    """
+    item.model = dict(gm=item.gm_small, f_mirror=item.f_mirror, c_in=item.c_in)
+    item.gm_large *= measured["gm"] / item.gm_small
+    item.gm_small, item.f_mirror, item.c_in = measured["gm"], measured["f_mirror"], measured["c_in"]
+    return item

@@ -10,7 +10,7 @@ import numpy
 
 from draftsizer import DesignError, buffer, ota, theory
 from draftsizer import design as design_file
-from draftsizer.corners import CORNERS, SIGNOFF_CORNERS, header
+from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.envelope import fit, read_columns, zero_growth
 from draftsizer.passives import Units
 from draftsizer.sizing import buffer_target_of, target_of
@@ -31,9 +31,20 @@ THRESHOLD_AIM = 0.02       # R1/R2
 FREQUENCY_AIM = 2.0        # percent, small-signal
 LARGE_AIM = 5.0            # percent, at the reached amplitude
 COMMAND = "python -m draftsizer ring"
+POINTS = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
+
+# large start: a loop-less ring just below its threshold, started far past any
+# start-up peak, must not stay in a clipped mode
+LARGE_KICK = 0.30          # V of imbalance at z1
+BELOW = 0.02               # R1/R2 under the ring's own threshold
+SETTLE_BY = 30e-6          # s, after which the swing must stay under the limit
+SWING_LIMIT = 0.25         # V peak to peak, the regulated swing
+HISTORY = (2e-6, 5e-6, 10e-6, 20e-6, 30e-6)   # ends of the 2 us windows printed
+WINDOW = 2e-6
 
 # pending rows that may stand for a miss
 THRESHOLD_ROW = "miss:ring_threshold"
+LARGE_START_ROW = "miss:ring_large_start"
 SMALL_ROW = "miss:ring_small_frequency"
 LARGE_ROW = "miss:ring_large_frequency"
 
@@ -84,6 +95,26 @@ def reached(corner, values, cells, folder):
     return frequency, 0.5 * float(numpy.max(signal) - numpy.min(signal))
 
 
+def swing_history(time, signal):
+    """Peak-to-peak swing in the windows of HISTORY, and from SETTLE_BY to the end."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    if time[-1] < SETTLE_BY + WINDOW:
+        raise DesignError(f"the run ends at {time[-1] * 1e6:g} us, before "
+                          f"{(SETTLE_BY + WINDOW) * 1e6:g} us")
+
+    def swing(start, stop):
+        keep = (time >= start) & (time <= stop)
+        if keep.sum() < 2:
+            raise DesignError(f"no samples from {start * 1e6:g} to {stop * 1e6:g} us")
+        return float(numpy.max(signal[keep]) - numpy.min(signal[keep]))
+
+    return [(end, swing(end - WINDOW, end)) for end in HISTORY], swing(SETTLE_BY, time[-1])
+
+
+def large_start(corner, values, cells, folder):
+    return swing_history(*simulate(corner, values, cells, folder))
+
+
 # ---------------------------------------------------------------------------
 # the tool's side, from design.json and the tables
 # ---------------------------------------------------------------------------
@@ -105,14 +136,19 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
              for name, value in record["units"].items()}
     ota_size = ota.OtaSize(**{key: value for key, value in record["ota"]["size"].items()
                               if key not in ("tail_ua", "supply_ua")})
-    target = target_of(design, targets)
+    fraction = record["target"]["vcm_fraction"]
+    target = target_of(design, targets, fraction)
     if amplitude is not None:
         target = replace(target, amplitude_peak=amplitude)
     ota_figures = ota.evaluate(ota_size, corner, units[corner], tables, target)
+    # the sized OTA's own small-signal run, as the size step used it
+    run = record["ota"]["corners"][corner]
+    ota.take_run(ota_figures, dict(gm=run["gm_small_us"] * 1e-6, f_mirror=run["f_mirror_mhz"] * 1e6,
+                                   c_in=run["cin_ff"] * 1e-15))
     buffer_size = buffer.BufferSize(**{key: value for key, value in record["buffer"]["size"].items()
                                        if key not in ("tail_ua", "output_ua", "supply_ua",
                                                       "nulling_units")})
-    buffer_target = buffer_target_of(design, targets, [ota_figures])
+    buffer_target = buffer_target_of(design, targets, [ota_figures], fraction)
     buffer_target = replace(buffer_target, next_gate_f={corner: ota_figures.c_in})
     buffer_figures = buffer.evaluate(buffer_size, corner, units[corner].r_unit, tables,
                                      buffer_target)
@@ -147,6 +183,9 @@ class Row:
     amplitude: float           # peak, V
     large_frequency: float     # the tool's at that amplitude
     misses: list
+    start_ratio: float = math.nan      # of the large-start run
+    history: tuple = ()                # (window end, swing), V peak to peak
+    settled_swing: float = math.nan    # from SETTLE_BY to the end
 
     @property
     def small_error(self):
@@ -171,6 +210,11 @@ def judge(row):
     if abs(row.large_error) > LARGE_AIM:
         row.misses.append(Miss(LARGE_ROW, f"frequency at the reached amplitude "
                                           f"{row.large_error:+.2f} % (aim {LARGE_AIM:g} %)"))
+    if not row.settled_swing < SWING_LIMIT:
+        row.misses.append(Miss(LARGE_START_ROW, f"large start still swings "
+                                                f"{row.settled_swing * 1000:.0f} mVpp after "
+                                                f"{SETTLE_BY * 1e6:g} us (limit "
+                                                f"{SWING_LIMIT * 1000:g} mVpp)"))
     return row
 
 
@@ -179,40 +223,55 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
     targets = design_file.load_targets(design_path, wiring)
     record = design_file.load_sized(sized, design_path)
     tables = ota.load_tables(tables_folder)
-    vcm_fraction = targets.vcm_fraction
+    vcm_fraction = record["target"]["vcm_fraction"]
+
+    def values(corner, ratio, kick=None):
+        found = dict(ratio=ratio, r2=r2s[corner], vcmfrac=vcm_fraction)
+        if kick is not None:
+            found["kick"] = kick
+        return found
 
     tools, r2s, jobs = {}, {}, []
-    for corner in SIGNOFF_CORNERS:
+    for corner in POINTS:
         tool, _ = tool_side(record, design, targets, tables, corner)
         r2s[corner] = design.res.r2_units * record["units"][corner]["r_unit_ohm"]
         tool.ratios = (tool.threshold - BRACKET, tool.threshold + BRACKET)
         tools[corner] = tool
         for side, ratio in zip(("low", "high"), tool.ratios):
-            values = dict(ratio=ratio, r2=r2s[corner], vcmfrac=vcm_fraction)
-            jobs.append((small_signal, (corner, values, cells, Path(runs) / f"{corner}_{side}")))
+            jobs.append((small_signal, (corner, values(corner, ratio), cells,
+                                        Path(runs) / f"{corner}_{side}")))
     first = run_all(jobs, workers)
 
     # a second, narrow pair of runs about the first estimate, and the amplitude run
     estimates, jobs = {}, []
-    for index, corner in enumerate(SIGNOFF_CORNERS):
+    for index, corner in enumerate(POINTS):
         estimate, _, _ = zero_growth(tools[corner].ratios, first[2 * index:2 * index + 2])
         estimates[corner] = (estimate - FINE, estimate + FINE)
         for side, ratio in zip(("near_low", "near_high"), estimates[corner]):
-            values = dict(ratio=ratio, r2=r2s[corner], vcmfrac=vcm_fraction)
-            jobs.append((small_signal, (corner, values, cells, Path(runs) / f"{corner}_{side}")))
-        values = dict(ratio=ABOVE * estimate, r2=r2s[corner], vcmfrac=vcm_fraction)
-        jobs.append((reached, (corner, values, cells, Path(runs) / f"{corner}_above")))
+            jobs.append((small_signal, (corner, values(corner, ratio), cells,
+                                        Path(runs) / f"{corner}_{side}")))
+        jobs.append((reached, (corner, values(corner, ABOVE * estimate), cells,
+                               Path(runs) / f"{corner}_above")))
     second = run_all(jobs, workers)
 
-    rows = []
-    for index, corner in enumerate(SIGNOFF_CORNERS):
+    # the large start, just under the ring's own threshold
+    found, jobs = {}, []
+    for index, corner in enumerate(POINTS):
         low, high, (frequency, amplitude) = second[3 * index:3 * index + 3]
-        tool = tools[corner]
         threshold, small, bracketed = zero_growth(estimates[corner], (low, high))
+        found[corner] = (low, high, frequency, amplitude, threshold, small, bracketed)
+        jobs.append((large_start, (corner, values(corner, threshold - BELOW, LARGE_KICK), cells,
+                                   Path(runs) / f"{corner}_large_start")))
+    third = run_all(jobs, workers)
+
+    rows = []
+    for corner, (history, settled) in zip(POINTS, third):
+        low, high, frequency, amplitude, threshold, small, bracketed = found[corner]
         large, _ = tool_side(record, design, targets, tables, corner, amplitude)
-        rows.append(judge(Row(corner, tool, threshold, small, bracketed,
+        rows.append(judge(Row(corner, tools[corner], threshold, small, bracketed,
                               (low.percent_a_microsecond, high.percent_a_microsecond),
-                              ABOVE * threshold, frequency, amplitude, large.frequency, [])))
+                              ABOVE * threshold, frequency, amplitude, large.frequency, [],
+                              threshold - BELOW, tuple(history), settled)))
     return rows
 
 
@@ -235,7 +294,8 @@ def report(rows, listed):
                      f"{row.ring_threshold:.3f}; small-signal tool {row.tool.frequency / 1e3:.1f} "
                      f"kHz ring {row.ring_frequency / 1e3:.1f} kHz; at {row.amplitude * 2000:.0f} "
                      f"mVpp tool {row.large_frequency / 1e3:.1f} kHz ring "
-                     f"{row.reached_frequency / 1e3:.1f} kHz; {verdict}")
+                     f"{row.reached_frequency / 1e3:.1f} kHz; large start "
+                     f"{row.settled_swing * 1000:.0f} mVpp after {SETTLE_BY * 1e6:g} us; {verdict}")
 
     corners = list(dict.fromkeys(failed))
     if corners:
@@ -256,13 +316,14 @@ def write(rows, csv_path, tables_path):
         writer = csv.writer(handle)
         writer.writerow(["corner", "tool_ratio", "ring_ratio", "rate_low_pct_us", "rate_high_pct_us",
                          "tool_khz", "ring_khz", "run_ratio", "amplitude_mvpp", "tool_large_khz",
-                         "ring_large_khz", "misses"])
+                         "ring_large_khz", "start_ratio", "settled_mvpp", "misses"])
         for row in rows:
             writer.writerow([row.corner, f"{row.tool.threshold:.4f}", f"{row.ring_threshold:.4f}",
                              f"{row.rates[0]:.3f}", f"{row.rates[1]:.3f}",
                              f"{row.tool.frequency / 1e3:.1f}", f"{row.ring_frequency / 1e3:.1f}",
                              f"{row.ratio:.4f}", f"{row.amplitude * 2000:.0f}",
                              f"{row.large_frequency / 1e3:.1f}", f"{row.reached_frequency / 1e3:.1f}",
+                             f"{row.start_ratio:.4f}", f"{row.settled_swing * 1000:.0f}",
                              "; ".join(miss.text for miss in row.misses)])
     lines = [".. " + "-" * 75, f".. ring_tables.rst: generated by {COMMAND}, not edited",
              ".. " + "-" * 75, "",
@@ -280,6 +341,18 @@ def write(rows, csv_path, tables_path):
                   f"     - {row.small_error:+.2f}", f"     - {row.amplitude * 2000:.0f}",
                   f"     - {row.large_frequency / 1e3:.1f}", f"     - {row.reached_frequency / 1e3:.1f}",
                   f"     - {row.large_error:+.2f}"]
+    lines += ["", f"The large-start runs below begin with z1 {LARGE_KICK * 1000:g} mV above vcm, at "
+                  f"R1/R2 {BELOW:g} under the ring's own threshold, and give the peak-to-peak "
+                  f"swing of w1 over {WINDOW * 1e6:g} us windows ending at the times named, and "
+                  f"from {SETTLE_BY * 1e6:g} us to the end of the run.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Corner", "     - R1/R2"]
+    lines += [f"     - {end * 1e6:g} us (mVpp)" for end in HISTORY]
+    lines += [f"     - after {SETTLE_BY * 1e6:g} us (mVpp)"]
+    for row in rows:
+        lines += [f"   * - {row.corner}", f"     - {row.start_ratio:.3f}"]
+        lines += [f"     - {swing * 1000:.0f}" for _, swing in row.history]
+        lines += [f"     - {row.settled_swing * 1000:.0f}"]
     lines.append("")
     tables_path.parent.mkdir(parents=True, exist_ok=True)
     tables_path.write_text("\n".join(lines))

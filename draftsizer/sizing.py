@@ -12,46 +12,68 @@ from draftsizer.gmid import DEVICES, WIDTH_UM
 from draftsizer.spice import run_all
 
 ROUNDS = 4                 # OTA and buffer sized in turn until the buffer stays put
+VCM_STEP = 0.01            # of vdd, between the vcm levels tried
 MISMATCH_RUNS = 48         # distinct device sizes whose mismatch is simulated
 
 
-def target_of(design, targets):
+def target_of(design, targets, fraction, least=ota.HEADROOM_AIM):
     res = design.res
     return ota.Target(phases=design.phases, frequency=targets.frequency_hz,
                       amplitude_peak=targets.amplitude_mvpp / 2000,
-                      vcm_fraction=targets.vcm_fraction, cap_units=design.cap.units,
+                      vcm_fraction=fraction, cap_units=design.cap.units,
                       r1_units=res.r1a_units + res.r1b_units, r2_units=res.r2_units,
-                      z_parasitic=targets.z_wiring_f, ref_ua=targets.ref_ua)
+                      z_parasitic=targets.z_wiring_f, ref_ua=targets.ref_ua,
+                      startup_peak=targets.startup_mvpp / 2000, least_headroom=least)
 
 
-def buffer_target_of(design, targets, ota_figures):
+def buffer_target_of(design, targets, ota_figures, fraction, least=ota.HEADROOM_AIM):
     res = design.res
     return buffer.BufferTarget(
         phases=design.phases, amplitude_peak=targets.amplitude_mvpp / 2000,
-        vcm_fraction=targets.vcm_fraction, r1_units=res.r1a_units + res.r1b_units,
+        vcm_fraction=fraction, r1_units=res.r1a_units + res.r1b_units,
         r2_units=res.r2_units, cap_units=design.cap.units, ref_ua=targets.ref_ua,
         ota_out_f=targets.ota_out_f,
         unit_sigma=buffer.XPOLY_MISMATCH / math.sqrt(res.width_um * res.length_um), kit=design.kit,
-        next_gate_f={item.corner: item.c_in for item in ota_figures})
+        next_gate_f={item.corner: item.c_in for item in ota_figures},
+        startup_peak=targets.startup_mvpp / 2000, least_headroom=least)
 
 
-def mismatch_runner(tables, runs):
+def vcm_grid(targets):
+    """vcm over vdd from the lowest the design allows up, in VCM_STEP."""
+    count = round((targets.vcm_high - targets.vcm_low) / VCM_STEP)
+    return [round(targets.vcm_low + index * VCM_STEP, 4) for index in range(count + 1)]
+
+
+class MismatchRuns:
     """Kit mismatch of a device size at a current, one ngspice run each, cached."""
-    cache = {}
 
-    def spread(device, length, fingers, current):
-        key = (device, length, fingers, round(current, 12))
-        if key not in cache:
-            if len(cache) >= MISMATCH_RUNS:
-                raise DesignError(f"more than {MISMATCH_RUNS} mismatch runs in one sizing")
-            table = tables[device, "tt"]
-            vgs = table.vgs_for(length, current / (fingers * WIDTH_UM), 0.5)
-            folder = Path(runs) / f"mismatch_{device}_l{length:g}_f{fingers}_{current * 1e6:g}ua"
-            model, sign = DEVICES[device]
-            cache[key] = buffer.current_spread(model, length, fingers, vgs, folder, sign=sign)
-        return cache[key]
+    def __init__(self, tables, runs):
+        self.tables, self.runs, self.cache = tables, Path(runs), {}
 
-    return spread
+    def _job(self, device, length, fingers, current):
+        table = self.tables[device, "tt"]
+        vgs = table.vgs_for(length, current / (fingers * WIDTH_UM), 0.5)
+        folder = self.runs / f"mismatch_{device}_l{length:g}_f{fingers}_{current * 1e6:g}ua"
+        model, sign = DEVICES[device]
+        return buffer.current_spread, (model, length, fingers, vgs, folder, 11, sign)
+
+    def prefetch(self, requests):
+        """Run every request not yet cached, side by side."""
+        missing = []
+        for device, length, fingers, current in requests:
+            key = (device, length, fingers, round(current, 12))
+            if key not in self.cache and key not in missing:
+                missing.append(key)
+        if not missing:
+            return
+        if len(self.cache) + len(missing) > MISMATCH_RUNS:
+            raise DesignError(f"more than {MISMATCH_RUNS} mismatch runs in one sizing")
+        for key, spread in zip(missing, run_all([self._job(*key) for key in missing])):
+            self.cache[key] = spread
+
+    def __call__(self, device, length, fingers, current):
+        self.prefetch([(device, length, fingers, current)])
+        return self.cache[device, length, fingers, round(current, 12)]
 
 
 def stage_maker(buffer_figures, buffer_target, z_wiring):
@@ -80,19 +102,9 @@ def report(chosen, figures, target):
                      f"{1e-6 / item.g_out:10.2f} {item.gm_rs:6.2f} "
                      f"{item.margins['tail'] * 1000:8.0f} {item.margins['pair'] * 1000:8.0f} "
                      f"{item.margins['mirror'] * 1000:10.0f} {item.frequency / 1e6:7.3f}")
-    corner, part, margin = ota.worst_margin(figures)
-    lines.append(f"ota: least headroom {margin * 1000:.0f} mV ({part}) at {corner}; frequency "
-                 f"with the sized buffer")
-    lines.append(least_vdsat("ota", figures))
+    lines.append("ota: margins at the start-up peak; Gm and frequency from the OTA's own run "
+                 "with the sized buffer")
     return lines
-
-
-def least_vdsat(cell, figures):
-    """The least VDS - VDSAT by the model's own VDSAT, beside the binding test."""
-    worst = min(figures, key=lambda item: min(item.vdsat_margins.values()))
-    part = min(worst.vdsat_margins, key=worst.vdsat_margins.get)
-    return (f"{cell}: least VDS - VDSAT {worst.vdsat_margins[part] * 1000:.0f} mV ({part}) at "
-            f"{worst.corner}")
 
 
 def buffer_report(chosen, figures):
@@ -104,39 +116,65 @@ def buffer_report(chosen, figures):
              f"buffer: {chosen.supply_ua:.1f} uA with the reference (output stage "
              f"{chosen.output_ua:.1f} uA)",
              f"{'corner':8s} {'gain':>7s} {'|H| 1MHz':>9s} {'lag deg':>8s} {'BW MHz':>7s} "
-             f"{'(R1/R2)th':>10s} {'f MHz':>7s} {'margin mV':>10s}  part"]
+             f"{'(R1/R2)th':>10s} {'f MHz':>7s}"]
     for item in figures:
         one = item.response(1e6)
         lag = -math.degrees(math.atan2(one.imag, one.real))
         threshold = "--" if math.isnan(item.threshold) else f"{item.threshold:.3f}"
         frequency = "--" if math.isnan(item.frequency) else f"{item.frequency / 1e6:.3f}"
         lines.append(f"{item.corner:8s} {item.gain:7.4f} {abs(one):9.4f} {lag:8.2f} "
-                     f"{item.bandwidth / 1e6:7.1f} {threshold:>10s} {frequency:>7s} "
-                     f"{min(item.margins.values()) * 1000:10.0f}  "
-                     f"{min(item.margins, key=item.margins.get)}")
-    lines.append(least_vdsat("buffer", figures))
+                     f"{item.bandwidth / 1e6:7.1f} {threshold:>10s} {frequency:>7s}")
     typical = figures[0]
     lines.append(f"buffer: gain spread {typical.spread:.2f} % (one sigma) at the regulated "
                  f"amplitude, offset {typical.offset * 1000:.2f} mV (one sigma), at tt")
     return lines
 
 
-def run(design_path, kit_name, wiring, tables_folder, out, runs):
-    design = design_file.load(design_path, kit_name)
-    targets = design_file.load_targets(design_path, wiring)
-    names = list(CORNERS)
-    measured = run_all([(passives.measure, (design, name, Path(runs) / f"units_{name}"))
-                        for name in names])
-    units = dict(zip(names, measured))
-    tables = ota.load_tables(tables_folder)
-    target = target_of(design, targets)
-    mismatch = mismatch_runner(tables, runs)
+def least_headroom(cells, corner, peak):
+    """The least margin of a corner and peak over the cells: (margin, cell, device)."""
+    found = []
+    for cell, figures in cells.items():
+        for item in figures:
+            if item.corner == corner:
+                part = min(item.headroom[peak], key=item.headroom[peak].get)
+                found.append((item.headroom[peak][part], cell, part))
+    if not found:
+        raise DesignError(f"no figures at {corner} to judge for headroom")
+    return min(found)
 
-    # OTA with an ideal buffer, then OTA and buffer in turn
+
+def headroom_report(cells, targets, fraction):
+    """The least headroom at each point and swing, by both tests."""
+    lines = [f"headroom at vcm = {fraction:.2f} of vdd ({ota.HEADROOM_AIM * 1000:g} mV aimed for; "
+             f"the saturation test binds, VDS - VDSAT beside it)",
+             f"{'corner':8s} {'swing':>12s} {'least mV':>9s}  {'device':14s} {'VDS-VDSAT mV':>13s}"]
+    for corner in CORNERS:
+        for peak, swing in (("regulated", targets.amplitude_mvpp), ("startup", targets.startup_mvpp)):
+            margin, cell, part = least_headroom(cells, corner, peak)
+            vdsat, vdsat_cell, vdsat_part = least_headroom(cells, corner, f"{peak}_vdsat")
+            lines.append(f"{corner:8s} {swing:8.0f} mVpp {margin * 1000:9.0f}  "
+                         f"{cell + ' ' + part:14s} {vdsat * 1000:13.0f}")
+    return lines
+
+
+def size_at(fraction, least, design, targets, units, tables, mismatch, runs):
+    """OTA and buffer at one vcm, with their own small-signal runs; refuses with the reason."""
+    target = target_of(design, targets, fraction, least)
+    folder = Path(runs) / f"vcm{fraction:.2f}"
+
+    def measure_ota(chosen, figures):
+        jobs = [(ota.characterise, (design, {"ota": ota.as_dict(chosen, figures)}, item.corner,
+                                    fraction, targets.ref_ua, folder / f"ota_{item.corner}"))
+                for item in figures]
+        for item, measured in zip(figures, run_all(jobs)):
+            ota.take_run(item, measured)
+
+    # OTA with an ideal buffer, then OTA and buffer in turn, each OTA with its own run
     chosen, figures = ota.size(target, units, tables)
     previous = None
     for _ in range(ROUNDS):
-        buffer_target = buffer_target_of(design, targets, figures)
+        measure_ota(chosen, figures)
+        buffer_target = buffer_target_of(design, targets, figures, fraction, least)
         ota_corners = {item.corner: item for item in figures}
         sized_buffer, buffer_figures = buffer.size(buffer_target, units, tables, ota_corners,
                                                    mismatch, targets.z_wiring_f)
@@ -148,14 +186,14 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     else:
         raise DesignError(f"OTA and buffer sizes still move after {ROUNDS} rounds")
 
-    # the sized buffer's own small-signal run replaces the model in every prediction
+    # the buffer's own small-signal run replaces its model in every prediction
     record_buffer = buffer.as_dict(sized_buffer, buffer_figures)
-    load_ohm = {name: (target.r1_units + target.r2_units) * units[name].r_unit for name in names}
     ota_corners = {item.corner: item for item in figures}
     jobs = [(buffer.characterise,
-             (design, {"buffer": record_buffer}, item.corner, load_ohm[item.corner],
+             (design, {"buffer": record_buffer}, item.corner,
+              (target.r1_units + target.r2_units) * units[item.corner].r_unit,
               buffer.LOAD_F + ota_corners[item.corner].c_in + buffer.WIRING_W_F,
-              targets.vcm_fraction, targets.ref_ua, Path(runs) / f"buffer_{item.corner}"))
+              fraction, targets.ref_ua, folder / f"buffer_{item.corner}"))
             for item in buffer_figures]
     for item, measured in zip(buffer_figures, run_all(jobs)):
         buffer.take_run(item, measured)
@@ -169,21 +207,76 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
             by_corner[item.corner].frequency = prediction.frequency
             why = buffer.judge_threshold(prediction.threshold, buffer_target.swapped_ratio)
             if why:
-                raise DesignError(f"the sized buffer's small-signal run puts the {why} at "
-                                  f"{item.corner}")
+                raise DesignError(f"with the sized cells' small-signal runs the threshold {why} "
+                                  f"at {item.corner}")
             why = ota.judge_frequency(prediction.frequency, item.corner)
             if why:
-                raise DesignError(f"the sized buffer's small-signal run puts the frequency at {why}")
+                raise DesignError(f"with the sized cells' small-signal runs the frequency is {why}")
+    cells = {"ota": figures, "buffer": buffer_figures}
+    least_found = min(least_headroom(cells, corner, "startup")[0] for corner in CORNERS)
+    return dict(fraction=fraction, target=target, chosen=chosen, figures=figures,
+                buffer=sized_buffer, buffer_figures=buffer_figures, cells=cells,
+                least=least_found)
 
+
+def run(design_path, kit_name, wiring, tables_folder, out, runs):
+    design = design_file.load(design_path, kit_name)
+    targets = design_file.load_targets(design_path, wiring)
+    names = list(CORNERS)
+    measured = run_all([(passives.measure, (design, name, Path(runs) / f"units_{name}"))
+                        for name in names])
+    units = dict(zip(names, measured))
+    tables = ota.load_tables(tables_folder)
+    mismatch = MismatchRuns(tables, runs)
+    grid = vcm_grid(targets)
+
+    # the lowest vcm that gives every device its headroom, since the control
+    # device of the amplitude loop wants vcm low
+    sized, refusals = None, []
+    for fraction in grid:
+        try:
+            sized = size_at(fraction, ota.HEADROOM_AIM, design, targets, units, tables, mismatch,
+                            runs)
+            break
+        except DesignError as error:
+            refusals.append(f"vcm {fraction:.2f}: {error}")
+    shortfall = None
+    if sized is None:
+        # none reaches the aim: keep the vcm whose least headroom comes nearest
+        for fraction in grid:
+            try:
+                attempt = size_at(fraction, ota.HEADROOM_FLOOR, design, targets, units, tables,
+                                  mismatch, runs)
+            except DesignError as error:
+                refusals.append(f"vcm {fraction:.2f} at the floor: {error}")
+                continue
+            if sized is None or attempt["least"] > sized["least"]:
+                sized = attempt
+        if sized is None:
+            raise DesignError("no vcm gives a size: " + "; ".join(refusals))
+        shortfall = ota.HEADROOM_AIM - sized["least"]
+
+    chosen, figures, target = sized["chosen"], sized["figures"], sized["target"]
+    sized_buffer, buffer_figures = sized["buffer"], sized["buffer_figures"]
     print("\n".join(report(chosen, figures, target)))
     print("\n".join(buffer_report(sized_buffer, buffer_figures)))
+    print("\n".join(headroom_report(sized["cells"], targets, sized["fraction"])))
+    for line in refusals:
+        print(f"headroom: {line}")
+    if shortfall is not None:
+        print(f"headroom: no vcm from {grid[0]:.2f} to {grid[-1]:.2f} of vdd reaches "
+              f"{ota.HEADROOM_AIM * 1000:g} mV; kept vcm = {sized['fraction']:.2f}, short by "
+              f"{shortfall * 1000:.0f} mV")
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     record = dict(design=str(design_path), wiring=str(wiring),
                   target=dict(frequency_mhz=targets.frequency_hz / 1e6,
                               amplitude_mvpp=targets.amplitude_mvpp,
-                              vcm_fraction=targets.vcm_fraction),
+                              startup_mvpp=targets.startup_mvpp,
+                              vcm_fraction=sized["fraction"],
+                              headroom_aim_mv=ota.HEADROOM_AIM * 1000,
+                              least_headroom_mv=float(f"{sized['least'] * 1000:.4g}")),
                   units={name: dict(r_unit_ohm=float(f"{value.r_unit:.6g}"),
                                     c_unit_ff=float(f"{value.c_unit * 1e15:.6g}"))
                          for name, value in units.items()},

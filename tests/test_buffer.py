@@ -20,7 +20,7 @@ BENCH = """\
 {header}
 .include {cells}/mso3_buf.spice
 vdd vdd 0 1.8
-vcm cm 0 0.9
+vcm cm 0 {vcm}
 vdm dm 0 0
 ev v cm dm 0 0.5
 ez z cm dm 0 -0.5
@@ -45,8 +45,8 @@ def sized():
 
 # windows of the sizing
 @pytest.mark.parametrize("threshold, swapped, message", [
-    (0.7999, 0.667, "threshold 0.800 lies below 0.8"),
-    (1.1501, 0.667, "threshold 1.150 lies above 1.15"),
+    (0.7999, 0.667, "0.800 lies below 0.8"),
+    (1.1501, 0.667, "1.150 lies above 1.15"),
     (0.8100, 0.7101, "lies within 0.1 of the swapped ratio 0.710"),
 ])
 def test_threshold_outside_window_refused(threshold, swapped, message):
@@ -147,7 +147,8 @@ def test_supply_within_limit(sized):
 def test_gain_against_own_simulation(sized, tmp_path):
     from draftsizer.corners import header
     deck = tmp_path / "buf.sp"
-    deck.write_text(BENCH.format(header="\n".join(header("tt")), cells=ROOT / "cells"))
+    deck.write_text(BENCH.format(header="\n".join(header("tt")), cells=ROOT / "cells",
+                                 vcm=1.8 * sized["target"]["vcm_fraction"]))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout[-2000:]

@@ -16,16 +16,16 @@ TABLES = ROOT / "build" / "gmid"
 POINT = """\
 * one operating point off the table grid
 {header}
-vd d 0 0.625
-vg g 0 0.5125
-vb b 0 -0.1
-XM1 d g 0 b sky130_fd_pr__nfet_01v8_lvt W=2 L=1 nf=1
+vd d 0 {vds}
+vg g 0 {vgs}
+vb b 0 {body}
+XM1 d g 0 b sky130_fd_pr__{device} W=2 L={length} nf=1
 .control
 set num_threads=1
 op
-print @m.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
-print @m.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-print @m.xm1.msky130_fd_pr__nfet_01v8_lvt[gds]
+print @m.xm1.msky130_fd_pr__{device}[id]
+print @m.xm1.msky130_fd_pr__{device}[gm]
+print @m.xm1.msky130_fd_pr__{device}[gds]
 .endc
 .end
 """
@@ -36,17 +36,25 @@ def lvt():
     return table(TABLES, "nfet_01v8_lvt", "tt")
 
 
-def test_lookup_matches_operating_point(lvt, tmp_path):
+# the second point is the worst of the design review's random draw (DR-27), in the
+# triode region where the headroom test reads the tables
+@pytest.mark.parametrize("device, corner, length, vgs, vds, vsb, limits", [
+    ("nfet_01v8_lvt", "tt", 1.0, 0.5125, 0.625, 0.1, (0.01, 0.01, 0.01)),
+    ("nfet_01v8", "ss_hot", 0.5, 0.5755, 0.0860, 0.0, (0.01, 0.01, 0.03)),
+])
+def test_lookup_matches_operating_point(device, corner, length, vgs, vds, vsb, limits, tmp_path):
     deck = tmp_path / "point.sp"
-    deck.write_text(POINT.format(header="\n".join(header("tt"))))
+    deck.write_text(POINT.format(header="\n".join(header(corner)), device=device, length=length,
+                                 vgs=vgs, vds=vds, body=-vsb))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     direct = {name: float(value) for name, value in
               re.findall(r"\[(id|gm|gds)\] = (\S+)", result.stdout)}
-    looked = lvt.at(1.0, 0.5125, 0.625, vsb=0.1)
-    for name in ("id", "gm", "gds"):
-        assert looked[name] == pytest.approx(direct[name], rel=0.01), name
+    looked = table(TABLES, device, corner).at(length, vgs, vds, vsb=vsb)
+    for name, limit in zip(("id", "gm", "gds"), limits):
+        print(f"{device} {corner} {name}: table {looked[name]:.5g}, ngspice {direct[name]:.5g}")
+        assert looked[name] == pytest.approx(direct[name], rel=limit), name
 
 
 def test_width_scales_the_lookup(lvt):
@@ -62,7 +70,7 @@ def test_density_lookup_inverts_the_current(lvt):
 
 @pytest.mark.parametrize("call, message", [
     (lambda t: t.at(1.0, 1.81, 0.6), "VGS = 1.81 V lies outside the table's 0 to 1.8 V"),
-    (lambda t: t.at(1.0, 0.5, 0.04), "VDS = 0.04 V lies outside the table's 0.05 to 1.8 V"),
+    (lambda t: t.at(1.0, 0.5, 0.009), "VDS = 0.009 V lies outside the table's 0.01 to 1.8 V"),
     (lambda t: t.at(1.0, 0.5, 1.81), "VDS = 1.81 V lies outside"),
     (lambda t: t.at(1.0, 0.5, 0.6, vsb=0.81), "VSB = 0.81 V lies outside the table's 0 to 0.8 V"),
     (lambda t: t.at(0.7, 0.5, 0.6), "L = 0.7 um is not in the table"),
@@ -81,7 +89,7 @@ def test_device_without_body_axis_refuses_body_voltage():
 @pytest.mark.parametrize("case, message", [
     ("table_text", "table_text.csv:4: not a number in"),
     ("table_short_line", "table_short_line.csv:4: 6 fields, expected 12"),
-    ("table_truncated", "table_truncated.csv: L = 1 um, VSB = 0 V has 2 points, expected 6516"),
+    ("table_truncated", "table_truncated.csv: L = 1 um, VSB = 0 V has 2 points, expected 10860"),
     ("table_old_header", "table_old_header.csv:2: header is not"),
     ("table_missing", "table_missing.csv: no such table"),
 ])

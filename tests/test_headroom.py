@@ -50,7 +50,7 @@ K, LAMBDA = 20e-6, 0.1     # A/V^2 a finger, 1/V
 
 
 def overdrive(vgs):
-    return 0.01 + 0.5 * vgs
+    return 0.005 + 0.5 * vgs
 
 
 def square_law(vgs, vds):
@@ -73,25 +73,25 @@ def density_at(vgs):
 
 def test_saturation_voltage_by_hand(synthetic):
     # 2x - x^2 = 0.95 gives the knee at (1 - sqrt(0.05)) of the overdrive
-    vgs = 0.58
+    vgs = 0.59
     expected = (1 - math.sqrt(1 - ota.SATURATED)) * overdrive(vgs)
     assert expected == pytest.approx(0.2329, abs=1e-4)
     assert ota.saturation_voltage(synthetic, 1.0, density_at(vgs)) == pytest.approx(expected,
-                                                                                     abs=0.005)
+                                                                                     abs=0.002)
 
 
-@pytest.mark.parametrize("vgs, refused", [(0.10, True), (0.12, False)])
+@pytest.mark.parametrize("vgs, refused", [(0.01, True), (0.02, False)])
 def test_knee_below_the_lowest_vds(synthetic, vgs, refused):
-    # the knee lies at 0.7764 of the overdrive: 0.047 V for 0.06 V, below the
-    # grid's 0.05 V, and 0.054 V for 0.07 V, inside it
+    # the knee lies at 0.7764 of the overdrive: 7.8 mV for 10 mV, below the
+    # grid's 10 mV, and 11.6 mV for 15 mV, inside it
     if refused:
-        with pytest.raises(DesignError, match="saturates below the table's lowest VDS of 0.05 V"):
+        with pytest.raises(DesignError, match="saturates below the table's lowest VDS of 0.01 V"):
             ota.saturation_voltage(synthetic, 1.0, density_at(vgs))
     else:
-        assert 0.05 < ota.saturation_voltage(synthetic, 1.0, density_at(vgs)) < 0.10
+        assert 0.01 < ota.saturation_voltage(synthetic, 1.0, density_at(vgs)) < 0.02
 
 
-@pytest.mark.parametrize("vgs, refused", [(1.12, False), (1.16, True)])
+@pytest.mark.parametrize("vgs, refused", [(1.13, False), (1.17, True)])
 def test_knee_above_what_the_line_judges(synthetic, vgs, refused):
     # overdrive 0.57 V puts the knee at 0.443 V, inside 0.45 V, and 0.59 V at 0.458 V
     if refused:
@@ -108,7 +108,7 @@ def test_pair_body_past_the_old_axis_at_ff_cold(sized, tables, tmp_path):
     size = sized["ota"]["size"]
     pair = tables[ota.PAIR, "ff_cold"]
     density = size["tail_ua"] * 1e-6 / (size["pair_fingers"] * WIDTH_UM)
-    vcm = 0.5 * CORNERS["ff_cold"].vdd
+    vcm = sized["target"]["vcm_fraction"] * CORNERS["ff_cold"].vdd
     vgs, vsb = ota.pair_bias(pair, size["pair_l"], density, vcm)
     assert 0.4 < vsb < pair.body[-1]
     assert vgs + vsb == pytest.approx(vcm, abs=1e-4)
@@ -143,10 +143,10 @@ def test_body_axis_reaches_past_the_sizing():
 # ---------------------------------------------------------------------------
 # headroom at ss_cold with the inputs at the phase's trough and peak
 # ---------------------------------------------------------------------------
-def operating_points(cell, folder):
+def operating_points(cell, folder, fraction):
     point = CORNERS[ota.HEADROOM_CORNER]
-    vcm = 0.5 * point.vdd
-    peak = 0.125
+    vcm = fraction * point.vdd
+    peak = 0.125                # the regulated 250 mVpp
     found = {}
     for level, gate in (("trough", vcm - peak), ("peak", vcm + peak)):
         if cell == "ota":
@@ -190,12 +190,12 @@ def headroom(sized, tables, tmp_path_factory):
     folder = tmp_path_factory.mktemp("headroom")
     rows = []
     for cell, record in (("ota", "ota"), ("buf", "buffer")):
-        simulated = operating_points(cell, folder)
-        corner = sized[record]["corners"][ota.HEADROOM_CORNER]
+        simulated = operating_points(cell, folder, sized["target"]["vcm_fraction"])
+        headroom = sized[record]["corners"][ota.HEADROOM_CORNER]["headroom_mv"]
         for part in ("tail", "pair"):
-            margin = corner["margins_mv"][part] / 1000
+            margin = headroom["regulated"][part] / 1000
             vds, vdsat = simulated[part]
-            rows.append((f"{record} {part}", corner["vdsat_margins_mv"][part] / 1000,
+            rows.append((f"{record} {part}", headroom["regulated_vdsat"][part] / 1000,
                          margin + tool_saturation(sized, tables, record, part), vds, vdsat))
     return rows
 
@@ -215,9 +215,10 @@ def test_margins_against_vds_less_vdsat(headroom):
 def test_binding_test_is_the_stricter(headroom, sized):
     # the current-based saturation test sits above the model's VDSAT in weak inversion
     for record in ("ota", "buffer"):
-        corner = sized[record]["corners"][ota.HEADROOM_CORNER]
-        for part, margin in corner["margins_mv"].items():
-            assert margin <= corner["vdsat_margins_mv"][part], (record, part)
+        headroom = sized[record]["corners"][ota.HEADROOM_CORNER]["headroom_mv"]
+        for peak in ("regulated", "startup"):
+            for part, margin in headroom[peak].items():
+                assert margin <= headroom[f"{peak}_vdsat"][part], (record, peak, part)
 
 
 # ---------------------------------------------------------------------------
@@ -240,7 +241,8 @@ def test_mirror_pole_and_input_capacitance(sized, corner, tmp_path):
     frequencies = (1e3, 1e6, 10e6)
     lines = [f"* mso3_ota small-signal figures at {corner}", *header(corner),
              f".include {probed_ota(tmp_path)}", f"vdd vdd 0 {point.vdd:g}",
-             f"vcm cm 0 {0.5 * point.vdd:g}", "vinp inp cm dc 0 ac 1", "vinn inn cm dc 0",
+             f"vcm cm 0 {sized['target']['vcm_fraction'] * point.vdd:g}", "vinp inp cm dc 0 ac 1",
+             "vinn inn cm dc 0",
              "vout out cm dc 0", "iref vdd ibias 1u", "xota inp inn out ibias vdd 0 mso3_ota",
              ".control", "set num_threads=1"]
     for index, frequency in enumerate(frequencies):

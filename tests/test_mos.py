@@ -19,8 +19,8 @@ SIZED = ROOT / "build" / "mso3" / "design.json"
 
 
 @pytest.fixture(scope="module")
-def size():
-    return json.loads(SIZED.read_text())["ota"]["size"]
+def record():
+    return json.loads(SIZED.read_text())["ota"]
 
 
 @pytest.mark.parametrize("device, length, width, fingers, message", [
@@ -69,27 +69,27 @@ def schematic_fingers():
     return Counter(re.findall(r"^x(m\d)_\d+ ", text, re.M))
 
 
-def test_rows_hold_the_schematic_fingers(size):
+def test_rows_hold_the_schematic_fingers(record):
     drawn = Counter()
-    for _, _, units, _ in rows_of(size):
+    for _, _, units, _ in rows_of(record):
         assert units[0].device == units[-1].device == "dummy"
         for unit in units[1:-1]:
             drawn[unit.device] += 2
     assert drawn == schematic_fingers()
 
 
-def test_pair_is_common_centroid(size):
-    pair = [unit.device for unit in rows_of(size)[1][2][1:-1]]
-    assert pair == ["m1", "m2", "m2", "m1"] * (size["pair_fingers"] // 4)
+def test_pair_is_common_centroid(record):
+    pair = [unit.device for unit in rows_of(record)[1][2][1:-1]]
+    assert pair == ["m1", "m2", "m2", "m1"] * (record["size"]["pair_fingers"] // 4)
 
 
-def test_dummies_sit_on_their_rail(size):
-    for _, _, units, rail in rows_of(size):
+def test_dummies_sit_on_their_rail(record):
+    for _, _, units, rail in rows_of(record):
         for unit in (units[0], units[-1]):
             assert (unit.source, unit.drain, unit.gate) == (rail, rail, rail)
 
 
-def test_drawn_gates_match_the_rows(built, size):
+def test_drawn_gates_match_the_rows(built, record):
     cell = gdstk.read_gds(str(built / "mso3_ota.gds")).top_level()[0]
     diffusion = boxes(cell, "diff")
     widths = Counter()
@@ -97,6 +97,6 @@ def test_drawn_gates_match_the_rows(built, size):
         if any(y0 < d[1] and y1 > d[3] and d[0] <= x0 and x1 <= d[2] for d in diffusion):
             widths[round(x1 - x0, 3)] += 1
     expected = Counter()
-    for _, length, units, _ in rows_of(size):
+    for _, length, units, _ in rows_of(record):
         expected[round(length, 3)] += 2 * len(units)
     assert widths == expected

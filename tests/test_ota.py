@@ -2,6 +2,7 @@
 # test_ota.py: OTA sizing, its refusals and its schematic
 # ---------------------------------------------------------------------------
 import json
+import math
 import os
 import re
 import subprocess
@@ -20,7 +21,7 @@ BENCH = """\
 {header}
 .include {cells}/mso3_ota.spice
 vdd vdd 0 1.8
-vcm cm 0 0.9
+vcm cm 0 {vcm}
 vdm dm 0 0
 einp inp cm dm 0 0.5
 einn inn cm dm 0 -0.5
@@ -89,10 +90,52 @@ def test_frequency_row(frequency, refused):
 
 
 @pytest.mark.parametrize("margin, reason", [
-    (-0.0001, "tail short by 0.1 mV at ss_cold"), (0.0, None), (0.0001, None),
+    (0.0499, "tail 49.9 mV at ss_cold, short of 50 mV"), (0.05, None), (0.0501, None),
 ])
 def test_headroom_at_its_edge(margin, reason):
-    assert ota.judge_headroom("ss_cold", "tail", ota.HEADROOM_LEAST + margin) == reason
+    assert ota.judge_headroom("ss_cold", "tail", margin) == reason
+
+
+def test_headroom_floor_where_the_aim_cannot_be_had():
+    assert ota.judge_headroom("ss_cold", "tail", -0.0001, ota.HEADROOM_FLOOR) == (
+        "tail -0.1 mV at ss_cold, short of 0 mV")
+    assert ota.judge_headroom("ss_cold", "tail", 0.0001, ota.HEADROOM_FLOOR) is None
+
+
+# the OTA's own small-signal run
+def run_values(gm, pole, c_in):
+    """What the run prints for an OTA whose mirror carries half the current through a pole."""
+    values = {}
+    for index, frequency in enumerate(ota.RUN_POINTS):
+        s = 1j * frequency / pole
+        current = gm * (1 + 1 / (1 + s)) / 2
+        values.update({f"gr{index}": current.real, f"gi{index}": current.imag, f"ci{index}": c_in})
+    return values
+
+
+def test_run_fit_by_hand():
+    # at 1 MHz a 25 MHz pole lags atan(0.02) - atan(0.04) = -1.146 degrees
+    fitted = ota.fit_run(run_values(32e-6, 25e6, 41e-15))
+    assert fitted["gm"] == pytest.approx(32e-6, rel=1e-4)
+    assert fitted["f_mirror"] == pytest.approx(25e6, rel=2e-3)
+    assert fitted["lag"] == pytest.approx(1.146, abs=0.002)
+    assert fitted["c_in"] == pytest.approx(41e-15)
+
+
+def test_run_fit_refuses_a_missing_or_wrong_run():
+    values = run_values(32e-6, 25e6, 41e-15)
+    del values["gi1"]
+    with pytest.raises(DesignError, match="OTA run printed no gi1"):
+        ota.fit_run(values)
+    with pytest.raises(DesignError, match="transconductance of 1e-09 S"):
+        ota.fit_run(run_values(1e-9, 25e6, 41e-15))
+    with pytest.raises(DesignError, match="no lag"):
+        ota.fit_run(run_values(32e-6, -25e6, 41e-15))
+    # the half-and-half form lags at most 19.47 degrees, at f = sqrt(2) pole
+    values = run_values(32e-6, 25e6, 41e-15)
+    values.update(gr1=32e-6 * math.cos(math.radians(20)), gi1=-32e-6 * math.sin(math.radians(20)))
+    with pytest.raises(DesignError, match="lags 20.0 degrees at 1e\\+06 Hz, more than a one-pole"):
+        ota.fit_run(values)
 
 
 def test_source_below_vss_refused():
@@ -131,16 +174,19 @@ def test_pair_current_is_odd():
 def test_sized_design_keeps_its_window(sized):
     typical = sized["ota"]["corners"]["tt"]
     assert ota.GM_RS_LOW <= typical["gm_rs"] <= ota.GM_RS_HIGH
-    assert all(value >= 0 for corner in sized["ota"]["corners"].values()
-               for value in corner["margins_mv"].values())
     assert all(0.7 <= sized["ota"]["corners"][corner]["frequency_mhz"] <= 1.3
                for corner in ("tt", "ss_hot", "ff_cold"))
+    least = min(value for cell in ("ota", "buffer") for corner in sized[cell]["corners"].values()
+                for value in corner["headroom_mv"]["startup"].values())
+    assert least == pytest.approx(sized["target"]["least_headroom_mv"], abs=0.01)
+    assert least >= 1000 * ota.HEADROOM_AIM
 
 
 def test_predicted_gm_against_own_simulation(sized, tmp_path):
     from draftsizer.corners import header
     deck = tmp_path / "ota.sp"
-    deck.write_text(BENCH.format(header="\n".join(header("tt")), cells=ROOT / "cells"))
+    deck.write_text(BENCH.format(header="\n".join(header("tt")), cells=ROOT / "cells",
+                                 vcm=1.8 * sized["target"]["vcm_fraction"]))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout[-2000:]

@@ -12,14 +12,15 @@ from draftsizer.__main__ import main
 
 TOOL_THRESHOLD = 0.85
 TOOL_FREQUENCY = 1e6
-EVERY_ROW = {ring.THRESHOLD_ROW, ring.SMALL_ROW, ring.LARGE_ROW}
+EVERY_ROW = {ring.THRESHOLD_ROW, ring.SMALL_ROW, ring.LARGE_ROW, ring.LARGE_START_ROW}
 
 
 def row(corner="tt", threshold=TOOL_THRESHOLD, small=TOOL_FREQUENCY, large=TOOL_FREQUENCY,
-        bracketed=True):
+        bracketed=True, settled=0.1):
     tool = ring.Tool(TOOL_THRESHOLD, TOOL_FREQUENCY)
     return ring.judge(ring.Row(corner, tool, threshold, small, bracketed, (-1.0, 1.0),
-                               ring.ABOVE * threshold, large, 0.25, TOOL_FREQUENCY, []))
+                               ring.ABOVE * threshold, large, 0.25, TOOL_FREQUENCY, [],
+                               threshold - ring.BELOW, (), settled))
 
 
 def keys(result):
@@ -48,6 +49,13 @@ def test_small_signal_frequency_aim(factor, misses):
 ])
 def test_reached_amplitude_frequency_aim(factor, misses):
     assert keys(row(large=factor * TOOL_FREQUENCY)) == misses
+
+
+@pytest.mark.parametrize("settled, misses", [
+    (0.2499, []), (0.2501, [ring.LARGE_START_ROW]), (math.nan, [ring.LARGE_START_ROW]),
+])
+def test_large_start_limit(settled, misses):
+    assert keys(row(settled=settled)) == misses
 
 
 # ---------------------------------------------------------------------------
@@ -140,3 +148,35 @@ def test_one_crossing_fewer_refused():
     fewer = ring.LEAST_CROSSINGS - 1
     with pytest.raises(DesignError, match=f"{fewer} rising crossings, need {ring.LEAST_CROSSINGS}"):
         ring.crossing_frequency(*cycles(fewer))
+
+
+# ---------------------------------------------------------------------------
+# swing of the large start
+# ---------------------------------------------------------------------------
+def decaying(end=40e-6, rate=2e5, swing=0.6):
+    time = numpy.arange(0, end, 5e-9)
+    return time, 0.9 + 0.5 * swing * numpy.exp(-rate * time) * numpy.sin(2 * math.pi * 1e6 * time)
+
+
+def test_swing_history_by_hand():
+    time, signal = decaying()
+    history, settled = ring.swing_history(time, signal)
+    assert [end for end, _ in history] == list(ring.HISTORY)
+    # a window from t0 holds its first peak at t0 + 0.25 us and trough at t0 + 0.75 us
+    def expected(start):
+        return 0.3 * (math.exp(-2e5 * (start + 0.25e-6)) + math.exp(-2e5 * (start + 0.75e-6)))
+
+    for end, swing in history:
+        assert swing == pytest.approx(expected(end - ring.WINDOW), rel=0.01)
+    assert settled == pytest.approx(expected(ring.SETTLE_BY), rel=0.01)
+
+
+def test_swing_that_grows_is_caught():
+    time, signal = decaying(rate=-1e4, swing=0.2)
+    _, settled = ring.swing_history(time, signal)
+    assert settled > ring.SWING_LIMIT
+
+
+def test_run_too_short_refused():
+    with pytest.raises(DesignError, match="the run ends at 31 us, before 32 us"):
+        ring.swing_history(*decaying(end=31.001e-6))

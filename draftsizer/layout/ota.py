@@ -3,12 +3,10 @@
 # ---------------------------------------------------------------------------
 import gdstk
 
-from draftsizer.gmid import WIDTH_UM
 from draftsizer.layout import mos
 from draftsizer.layout.layers import RULES
 from draftsizer.layout.shapes import cuts, label, rect, tap_ring
 from draftsizer.layout.xpoly import segment
-from draftsizer.ota import MIRROR, PAIR, TAIL
 
 ROW_SPACE    = 1.0     # last track of one row to the first of the next
 SPINE        = 0.40    # vertical met1 width
@@ -20,8 +18,9 @@ PORTS        = ("inp", "inn", "out", "ibias", "vdd", "vss")
 SPINES       = ("vss", "ibias", "s1", "s2", "inp", "inn", "d1", "out", "vdd")
 
 
-def rows_of(size):
+def rows_of(record):
     """Unit order and nets of each row, dummies at both ends."""
+    size, devices, lengths = record["size"], record["drawn"]["devices"], record["drawn"]["lengths_um"]
     def row(counts, nets, rail):
         order = mos.interleave(counts)
         dummy = mos.Unit("dummy", rail, rail, rail)
@@ -35,8 +34,9 @@ def rows_of(size):
                {"m1": ("s1", "d1", "inp"), "m2": ("s2", "out", "inn")}, "vss")
     mirror = row({"m3": size["mirror_fingers"] // 2, "m4": size["mirror_fingers"] // 2},
                  {"m3": ("vdd", "d1", "d1"), "m4": ("vdd", "out", "d1")}, "vdd")
-    return [(TAIL, size["tail_l"], tail, "vss"), (PAIR, size["pair_l"], pair, "vss"),
-            (MIRROR, size["mirror_l"], mirror, "vdd")]
+    return [(devices[role], lengths[role], units, rail)
+            for role, units, rail in (("tail", tail, "vss"), ("pair", pair, "vss"),
+                                      ("mirror", mirror, "vdd"))]
 
 
 def _ordered(nets):
@@ -90,7 +90,7 @@ def degeneration(cell, design, count, y0):
 def build(design, sized, name="mso3_ota"):
     size = sized["ota"]["size"]
     cell = gdstk.Cell(name)
-    width = WIDTH_UM
+    width = sized["ota"]["drawn"]["finger_um"]
 
     # degeneration string at the bottom, its tracks above it
     ends, head_y, ring = degeneration(cell, design, 2 * size["degeneration_units"], 0.0)
@@ -101,7 +101,7 @@ def build(design, sized, name="mso3_ota"):
     level = max(above.values()) + mos.TRACK / 2 + ROW_SPACE
 
     rows = []
-    for device, length, units, rail in rows_of(size):
+    for device, length, units, rail in rows_of(sized["ota"]):
         gates = _ordered(unit.gate for unit in units)
         stripes = _ordered([unit.source for unit in units] + [unit.drain for unit in units])
         # the ring's outer bottom lies 0.61 + RING_IN + RING below the diffusion

@@ -5,7 +5,7 @@ import math
 
 import gdstk
 
-from draftsizer.arrays import check_res_plan, res_plan
+from draftsizer.arrays import check_res_plan, counts_of, res_plan
 from draftsizer.layout.layers import RULES
 from draftsizer.layout.shapes import RING, cuts, label, rect, ring
 
@@ -16,11 +16,6 @@ TRACK_SPACE  = 0.3
 TRACK_START  = 0.8     # first track beyond the poly end
 RING_SPACE   = 1.2     # last track to the tap ring
 PORT_REACH   = 2.0     # port tracks beyond the ring
-
-
-def counts_of(design):
-    res = design.res
-    return {"r2": res.r2_units, "r1a": res.r1a_units, "r1b": res.r1b_units}
 
 
 def segment(width, length, name):

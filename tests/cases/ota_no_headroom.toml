@@ -22,7 +22,9 @@ dummies   = 2       # at each end
 [target]
 frequency_mhz  = 1.0
 amplitude_mvpp = 250      # regulated phase amplitude
-vcm_fraction   = 0.35     # vcm over vdd
+startup_mvpp   = 300
+vcm_low        = 0.35
+vcm_high       = 0.35
 
 # degenerated OTA, sized by draftsizer size
 [ota]

@@ -22,7 +22,9 @@ dummies   = 2       # at each end
 [target]
 frequency_mhz  = 1.0
 amplitude_mvpp = 320      # regulated phase amplitude
-vcm_fraction   = 0.5      # vcm over vdd
+startup_mvpp   = 300
+vcm_low        = 0.5
+vcm_high       = 0.5
 
 # degenerated OTA, sized by draftsizer size
 [ota]
