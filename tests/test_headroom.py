@@ -259,7 +259,8 @@ def test_mirror_pole_and_input_capacitance(sized, corner, tmp_path):
     slow = complex(values["rr0"], values["ri0"])
     fast = complex(values["rr2"], values["ri2"])
     pole = (1j * frequencies[2] / (slow / fast - 1)).real
-    tool = sized["ota"]["corners"][corner]
+    # the model's own figures, which the size step's search reads
+    tool = sized["ota"]["corners"][corner]["model"]
     print(f"{corner}: mirror pole tool {tool['f_mirror_mhz']:.1f} MHz ngspice {pole / 1e6:.1f} MHz; "
           f"input capacitance tool {tool['cin_ff']:.1f} fF ngspice {values['cin1'] * 1e15:.1f} fF")
     assert tool["f_mirror_mhz"] * 1e6 == pytest.approx(pole, rel=FIGURE_AIM)

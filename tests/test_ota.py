@@ -48,7 +48,7 @@ def sized():
 
 def figures(corner, margins):
     return ota.CornerFigures(corner, 1.8, 0.9, 5e3, 7e-12, 1e-5, 2e-6, 1.2, 2e-5, 2e-5, 1e-6,
-                             0.5, 0.5, margins, {})
+                             0.5, 0.5, {"startup": margins}, {})
 
 
 def test_worst_headroom_in_both_orders():
