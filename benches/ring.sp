@@ -2,13 +2,16 @@
 * ---------------------------------------------------------------------------
 * mso3_ota, mso3_buf and mso3_cap from their schematics. R1 and R2 are bench
 * resistors, so that the ratio can be swept: a study bench, not a block.
-* z1 starts kick above vcm, and the run ends at tstop.
+* z1 starts kick above vcm, and the run ends at tstop, which .csparam hands to
+* the control block.
 * ---------------------------------------------------------------------------
 .param ratio   = 1.0
 .param r2      = 40k
 .param kick    = 10m
 .param iref    = 1u
 .param vcmfrac = 0.5
+.param tstop   = 40u
+.csparam tstop = {tstop}
 
 vdd vdd 0 {vdd}
 vcm cm  0 {vdd * vcmfrac}
@@ -42,7 +45,7 @@ ib3 vdd ib3 {iref}
 
 .control
 set num_threads=1
-tran 5n 40u 0 5n
+tran 5n $&tstop 0 5n
 linearize v(w1)
 set wr_singlescale
 wrdata ring.out v(w1)

@@ -24,6 +24,7 @@ FINE = 0.01               # R1/R2 either side of the first estimate
 ABOVE = 1.10               # ratio of the amplitude run over the ring's threshold
 FIT_START = 2e-6           # after the kick's fast modes
 SMALL = 0.06               # V, end of the small-signal phase
+SMALL_STOP = 20e-6         # s, the length of a small-signal run
 FLOOR = 0.5e-3             # V, where a decaying ring meets the solver's noise
 LAST = 10e-6               # window of the amplitude run
 LEAST_CROSSINGS = 4        # rising crossings in that window
@@ -138,9 +139,11 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
                               if key not in ("tail_ua", "supply_ua")})
     fraction = record["target"]["vcm_fraction"]
     target = target_of(design, targets, fraction)
-    if amplitude is not None:
-        target = replace(target, amplitude_peak=amplitude)
     ota_figures = ota.evaluate(ota_size, corner, units[corner], tables, target)
+    if amplitude is not None:
+        tail, effective, vgs_of = ota_figures.large_inputs
+        ota_figures.gm_large = ota.describing_gm(amplitude * math.sin(math.pi / design.phases),
+                                                 tail, effective, vgs_of)
     # the sized OTA's own small-signal run, as the size step used it
     run = record["ota"]["corners"][corner]
     ota.take_run(ota_figures, dict(gm=run["gm_small_us"] * 1e-6, f_mirror=run["f_mirror_mhz"] * 1e6,
@@ -225,10 +228,12 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
     tables = ota.load_tables(tables_folder)
     vcm_fraction = record["target"]["vcm_fraction"]
 
-    def values(corner, ratio, kick=None):
+    def values(corner, ratio, kick=None, stop=None):
         found = dict(ratio=ratio, r2=r2s[corner], vcmfrac=vcm_fraction)
         if kick is not None:
             found["kick"] = kick
+        if stop is not None:
+            found["tstop"] = stop
         return found
 
     tools, r2s, jobs = {}, {}, []
@@ -238,7 +243,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
         tool.ratios = (tool.threshold - BRACKET, tool.threshold + BRACKET)
         tools[corner] = tool
         for side, ratio in zip(("low", "high"), tool.ratios):
-            jobs.append((small_signal, (corner, values(corner, ratio), cells,
+            jobs.append((small_signal, (corner, values(corner, ratio, stop=SMALL_STOP), cells,
                                         Path(runs) / f"{corner}_{side}")))
     first = run_all(jobs, workers)
 
@@ -248,7 +253,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
         estimate, _, _ = zero_growth(tools[corner].ratios, first[2 * index:2 * index + 2])
         estimates[corner] = (estimate - FINE, estimate + FINE)
         for side, ratio in zip(("near_low", "near_high"), estimates[corner]):
-            jobs.append((small_signal, (corner, values(corner, ratio), cells,
+            jobs.append((small_signal, (corner, values(corner, ratio, stop=SMALL_STOP), cells,
                                         Path(runs) / f"{corner}_{side}")))
         jobs.append((reached, (corner, values(corner, ABOVE * estimate), cells,
                                Path(runs) / f"{corner}_above")))

@@ -151,7 +151,7 @@ def headroom_report(cells, targets, fraction):
     for corner in CORNERS:
         for peak, swing in (("regulated", targets.amplitude_mvpp), ("startup", targets.startup_mvpp)):
             margin, cell, part = least_headroom(cells, corner, peak)
-            vdsat, vdsat_cell, vdsat_part = least_headroom(cells, corner, f"{peak}_vdsat")
+            vdsat = least_headroom(cells, corner, f"{peak}_vdsat")[0]
             lines.append(f"{corner:8s} {swing:8.0f} mVpp {margin * 1000:9.0f}  "
                          f"{cell + ' ' + part:14s} {vdsat * 1000:13.0f}")
     return lines
