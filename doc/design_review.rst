@@ -25,7 +25,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
      - The tool computes the threshold from the buffer lag, the buffer gain and the OTA output conductance, and holds it between 0.80 and 1.15 and 0.1 above the swapped ratio (after DR-18).
-     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and 0.05 either side of one threshold in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing refuses a threshold outside the window at any sign-off corner, and tests/test_buffer.py checks both edges of the window. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.01 of the tool's at the three corners (doc/buffer.rst, section 4). The fault entry needs the block's benches (fault:r1_below_r2).
+     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and 0.05 either side of one threshold in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing refuses a threshold outside the window at any sign-off corner, and tests/test_buffer.py checks both edges of the window. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.006 of the tool's at the four points tt, ss_hot, ff_cold and ss_cold (doc/buffer.rst, section 4). The fault entry needs the block's benches (fault:r1_below_r2).
    * - DR-3
      - A decaying ring still reads a valid frequency, spacing and THD.
      - high
@@ -135,7 +135,7 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - Only the OTA output conductance lifts the threshold, so every buffer under 45 uA misses a lower edge of 1.02 and the sizing always refuses.
      - high
      - The threshold lies between 0.80 and 1.15 and 0.1 above the swapped ratio of 0.67, no loss is added to lift it, and the capacitance at v enters the threshold.
-     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5). The review's exact roots of 1.012, 0.982 and 0.932 are reproduced within 0.0005 in tests/test_theory.py (test_review_figures), and all four with 1.044 by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3.9). The buffer sizing refuses a threshold outside the window or within 0.1 of the swapped ratio at any sign-off corner, and tests/test_buffer.py checks the edges of both. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.01 of the tool's at the three corners (doc/buffer.rst, section 4).
+     - The capacitance at v is a term of ``theory.predict`` (doc/nonideal_study.rst, section 3.5). The review's exact roots of 1.012, 0.982 and 0.932 are reproduced within 0.0005 in tests/test_theory.py (test_review_figures), and all four with 1.044 by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3.9). The buffer sizing refuses a threshold outside the window or within 0.1 of the swapped ratio at any sign-off corner, and tests/test_buffer.py checks the edges of both. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.006 of the tool's at the four points tt, ss_hot, ff_cold and ss_cold (doc/buffer.rst, section 4).
    * - DR-19
      - The buffer pairs carry the whole phase amplitude, so weak-inversion pairs give buffer gains of 0.88 to 1.12 at 150 mV and -40 C.
      - high
@@ -157,7 +157,47 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - nfet_01v8_lvt control devices, an integrator output within 0.1 V of vdd, and the smallest-gain check at that crossing.
      - Not built yet (build:mso3_agc).
 
-4. Figures found sound
+4. Findings of the review of the sized OTA and buffer
+=====================================================
+
+Five findings came from a review of the sized OTA and buffer in a stand-in ring (Design review of the architecture, section 1.3). They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 7 27 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - The control device cannot pull the gain down to the threshold at ss_hot and at ss, -40 C, 1.62 V, so the ring runs at 454 and 679 mVpp.
+     - high
+     - The tool picks the R1a and R1b counts and a control device without body effect, with 100 mV of vc to spare, checked with the resistors at their simulated and silicon values.
+     - Not built yet (build:mso3_agc). The size step keeps the lowest vcm that gives every device its headroom, since the control device wants vcm low.
+   * - DR-24
+     - At ss, -40 C, 1.62 V with vcm at vdd/2 a loop-less ring started from 300 mV settles into a clipped mode of about 630 mVpp below its small-signal threshold.
+     - high
+     - vcm chosen with headroom at the largest start-up swing, and the ring bench started from a large imbalance.
+     - ``python -m draftsizer size`` tries vcm from 0.50 to 0.62 of vdd and keeps the lowest that gives every device of the OTA and the buffer 50 mV of headroom at the 300 mVpp start-up swing at the four points, and prints the least headroom, its device and the swing at each. ``python -m draftsizer ring`` starts the ring with z1 300 mV above vcm at 0.02 under its own threshold at the four points and fails when the swing after 30 us is 250 mVpp or more (doc/ring_tables.rst). tests/test_operating.py holds the vcm range at its edges, tests/test_ota.py the 50 mV headroom at its edge and tests/test_ring.py the swing limit at its edge.
+   * - DR-25
+     - The tool ran 2.1 to 2.9 % fast against the transistor ring, which leaves a thin margin at ss_hot.
+     - medium
+     - The OTA's own small-signal run in the stage, as the buffer's.
+     - The size step runs the sized OTA in AC at every corner and takes its transconductance, input capacitance and a mirror pole that carries the OTA's whole lag at 1 MHz into the stage (tests/test_ota.py checks the fit by hand). The ring study judges the small-signal frequency against 2 % at the four points (doc/ring_tables.rst). The extracted loop bench at ss_hot needs the block (build:mso3).
+   * - DR-26
+     - ngspice keeps res_xhigh_po flat with temperature, so the corners see no resistor slope and silicon will.
+     - medium
+     - The ring, the loop and the range check rerun with every res_xhigh_po at its silicon value.
+     - Not built yet (build:mso3_agc, build:mso3_bias).
+   * - DR-27
+     - The device tables misstate the current by up to 6 % below 0.15 V of VDS, where the headroom test reads them.
+     - low
+     - A VDS step of 10 mV below 0.3 V, and the review's worst point as a test case.
+     - ``python -m draftsizer gmid`` sweeps VDS in 10 mV steps from 0.01 to 0.3 V and in 50 mV steps above. tests/test_gmid.py holds the review's worst point (nfet_01v8, ss_hot, L 0.5 um, VGS 0.5755 V, VDS 0.086 V) against a direct operating point within 1 % in ID and gm and 3 % in gds.
+
+5. Figures found sound
 ======================
 
 The review recomputed some figures of the plan (Design review of the architecture, section 2). Those that the tool now makes are checked as given below.

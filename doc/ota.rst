@@ -46,21 +46,117 @@ The ports are given in the following table.
 2. Sizing
 =========
 
-``python -m draftsizer gmid`` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt over VGS from 0 to 1.8 V in 10 mV steps, VDS from 0.05 to 1.8 V in 50 mV steps and L of 0.5, 1, 2 and 4 um, for one finger of 2 um, at tt, ss_hot, ff_cold and ss_cold (ss, -40 C, the headroom corner). nfet_01v8_lvt has a body axis from 0 to 0.8 V in 0.2 V steps, which reaches past the pair's source at every corner. Each sweep is one ngspice run on one thread in its own folder, with the model lines composed as signoff composes them. The tables (build/gmid) hold the drain current, gm, gds, gmbs, Cgg, Cgs, Cgd and the model's VDSAT at every point. BSIM4's operating-point capacitances leave out the gate overlaps, so the sweep saves the overlap capacitances and adds them to Cgg, Cgs and Cgd before the table is written. Currents and conductances are interpolated in their logarithm, the capacitances and VDSAT linearly. A query outside the grid is refused. That includes a body voltage outside 0 to 0.8 V, which is not clamped to the axis. At one off-grid point (L 1 um, VGS 0.5125 V, VDS 0.625 V, VSB 0.1 V at tt) tests/test_gmid.py holds the drain current, gm and gds of the tables within 1 % of a direct operating point.
+2.1 Device tables
+-----------------
 
-``python -m draftsizer size`` measures one resistor unit and one MiM unit of the design at each corner with ngspice, then tries every pair length (0.5, 1 and 2 um), pair width (2 to 16 fingers), tail current (2, 3 or 4 times the 1 uA reference) and degeneration (1 to 8 units a side). A size is kept only where gm Rs lies between 1 and 1.5 at tt, the headroom of architecture section 5.2 holds at every corner with the phase at its trough and at its peak, and the predicted frequency lies within the frequency row at the three sign-off corners. Of those, the size whose corner frequencies lie closest to the 1 MHz target in ratio is chosen.
+``python -m draftsizer gmid`` sweeps nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt over VGS from 0 to 1.8 V in 10 mV steps and L of 0.5, 1, 2 and 4 um, for one finger of 2 um, at tt, ss_hot, ff_cold and ss_cold (ss, -40 C, 1.62 V, the headroom corner). VDS is swept in 10 mV steps from 0.01 to 0.30 V and in 50 mV steps from 0.35 to 1.8 V, as two DC sweeps in each deck, so the saturation knees that the headroom test reads lie on the fine grid. nfet_01v8_lvt has a body axis from 0 to 0.8 V in 0.2 V steps, which reaches past the pair's source at every corner. Each sweep is one ngspice run on one thread in its own folder, with the model lines composed as signoff composes them. The tables (build/gmid) hold the drain current, gm, gds, gmbs, Cgg, Cgs, Cgd and the model's VDSAT at every point. BSIM4's operating-point capacitances leave out the gate overlaps, so the sweep saves the overlap capacitances and adds them to Cgg, Cgs and Cgd before the table is written. Currents and conductances are interpolated in their logarithm, the capacitances and VDSAT linearly. A query outside the grid is refused. That includes a body voltage outside 0 to 0.8 V, which is not clamped to the axis.
 
-The pair's source voltage is solved by iteration, each step reading VGS from the table at the body voltage of the step before, until it moves by less than 10 uV. A source below vss refuses the size. The headroom check runs at ss_cold and 1.62 V as well as at each sign-off corner. It asks that the tail keeps its saturation voltage below the pair's source with both inputs at the phase's trough, that the pair stays saturated below the mirror diode with both inputs at the peak, and that the output device stays saturated at the highest output. The source at the trough and at the peak is solved from the pair's VGS at that gate voltage, not taken from the quiescent VGS. A device counts as saturated where its current reaches 95 % of the line through its currents at 0.6 V and 0.9 V, so channel-length modulation is not taken for triode. That VDS is interpolated between the two grid points that bracket 95 %. Beside this binding margin the tool prints the least VDS - VDSAT by the model's own VDSAT.
+tests/test_gmid.py holds the tables against a direct operating point at two off-grid points. At the first (nfet_01v8_lvt, tt, L 1 um, VGS 0.5125 V, VDS 0.625 V, VSB 0.1 V) the drain current, gm and gds must lie within 1 %. The second is the worst point of the design review's random draw (nfet_01v8, ss_hot, L 0.5 um, VGS 0.5755 V, VDS 0.086 V, Design review of the architecture, section 1.3, finding DR-27), in triode where the headroom test reads the tables. There the current and gm must lie within 1 % and gds within 3 %, and the figures that ``pytest -s tests/test_gmid.py`` prints put the tables -0.12 % in ID, -0.18 % in gm and +0.48 % in gds from ngspice.
+
+2.2 Operating point and headroom
+--------------------------------
+
+vcm is chosen by the size step. The design file gives a range of 0.50 to 0.62 of vdd (vcm_low and vcm_high) and the largest start-up swing of 300 mVpp (startup_mvpp). ``python -m draftsizer size`` sizes the OTA and the buffer at vcm from the low end of the range in steps of 0.01 of vdd. It keeps the lowest vcm at which both cells meet every window of their search with every device keeping 50 mV of headroom at tt, ss_hot, ff_cold and ss_cold, both at the regulated 250 mVpp and at the 300 mVpp start-up swing. The lowest is kept because the control device of the amplitude loop wants vcm low (Design review of the architecture, section 1.3, finding DR-23). Where no vcm in the range reaches 50 mV, the step keeps the vcm whose least headroom comes nearest with every device still saturated, and prints the shortfall. The chosen vcm is written to design.json and, as vcm_fraction, to cells/mso3_operating.spice, which signoff includes with the models, so benches/ota.sp and benches/buf.sp bias vcm at vdd times vcm_fraction. The ring study hands the same fraction to benches/ring.sp.
+
+The headroom is taken with both inputs at the phase's trough and at its peak. The tail must keep its saturation voltage below the pair's source with the inputs at the trough, the pair must stay saturated below the mirror diode with the inputs at the peak, and the output device must stay saturated at the highest output. In the buffer the sink must also stay saturated at the lowest output. The source at the trough and at the peak is solved from the pair's VGS at that gate voltage, not taken from the quiescent VGS. A device counts as saturated where its current reaches 95 % of the line through its currents at 0.6 V and 0.9 V, so channel-length modulation is not taken for triode. That VDS is interpolated between the two points of the 10 mV grid that bracket 95 %. Beside this binding margin the tool records the VDS - VDSAT left by the model's own VDSAT. The start-up swing is the larger, so it binds.
+
+``python -m draftsizer size`` chose vcm = 0.53 of vdd. The lower levels were refused for the reasons it prints, given below with the nearest attempt of each kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vcm (of vdd)
+     - Refused for
+     - Nearest attempts
+   * - 0.50
+     - no OTA size fits
+     - gm Rs 0.997 at tt, outside 1 to 1.5, and tail headroom 43.4 mV at ss_cold
+   * - 0.51
+     - no OTA size fits
+     - gm Rs 0.999 at tt, tail headroom 48.5 mV at ss_cold, and frequency 0.553 MHz at ss_hot, outside 0.7 to 1.3 MHz
+   * - 0.52
+     - no buffer size fits
+     - tail headroom 49.7 mV at ss_cold, gain spread 0.802 % at tt (aim 0.8 %), and threshold 0.799 at ff_cold, below 0.80
+
+The least headroom of both cells at vcm = 0.53 of vdd, as the same command prints it, is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing (mVpp)
+     - Least headroom (mV)
+     - Device
+     - VDS - VDSAT (mV)
+   * - tt
+     - 250
+     - 205
+     - buffer tail
+     - 235
+   * - tt
+     - 300
+     - 184
+     - buffer tail
+     - 214
+   * - ss_hot
+     - 250
+     - 125
+     - buffer tail
+     - 153
+   * - ss_hot
+     - 300
+     - 104
+     - buffer tail
+     - 132
+   * - ff_cold
+     - 250
+     - 278
+     - buffer tail
+     - 311
+   * - ff_cold
+     - 300
+     - 256
+     - buffer tail
+     - 289
+   * - ss_cold
+     - 250
+     - 72
+     - buffer tail
+     - 104
+   * - ss_cold
+     - 300
+     - 50
+     - buffer tail
+     - 83
+
+The buffer's tails bind at every point. The least headroom is 50 mV (least_headroom_mv 50.25 in design.json), at ss_cold with the start-up swing.
+
+2.3 Search
+----------
+
+``python -m draftsizer size`` measures one resistor unit and one MiM unit of the design at each corner with ngspice, then tries every pair length (0.5, 1 and 2 um), pair width (2 to 16 fingers), tail current (2, 3 or 4 times the 1 uA reference) and degeneration (1 to 8 units a side). A size is kept only where gm Rs lies between 1 and 1.5 at tt, every device keeps 50 mV of headroom at the four points and both swings, and the predicted frequency lies within the 0.7 to 1.3 MHz row at the three sign-off corners. Of those, the size whose corner frequencies lie closest to the 1 MHz target in ratio is chosen.
+
+The pair's source voltage is solved by iteration, each step reading VGS from the table at the body voltage of the step before, until it moves by less than 10 uV. A source below vss refuses the size.
 
 The large-signal transconductance is the fundamental of the output current over a sine across the inputs, per volt of its peak. The pair's current is solved from VGS(I + i) - VGS(I - i) + 2 Rs (1 + gmbs/gm) i = vd with VGS from the tables. At the regulated amplitude of 250 mVpp the inputs see sin(pi/3) of the phase peak, 108 mV. The predicted frequency comes from ``theory.predict`` with the large-signal Gm, the corner's C, the wiring estimate of 0.66 pF at z and the OTA's own 57 fF (designs/mso3_wiring.toml), Gout, the mirror pole, and the sized buffer.
 
-The mirror pole is the diode's gm over 2 pi times the gate capacitance of both mirror devices and the pair's Cgd. The input capacitance loads the previous stage's buffer at w. It is taken for one pair device with the other gate held, as the sum of three parts:
+The model's mirror pole is the diode's gm over 2 pi times the gate capacitance of both mirror devices and the pair's Cgd. The input capacitance loads the previous stage's buffer at w. It is taken for one pair device with the other gate held, as the sum of three parts:
 
 - Cgs times the share of the input left across it, since the driven source follows the gate through the string,
 - Cgb, which sees the whole input, and
 - Cgd with the Miller gain from the gate to the drain.
 
-The OTA is sized twice. The first pass assumes an ideal buffer, the buffer is then sized against that OTA (doc/buffer.rst), and the OTA is sized again with the buffer's gain, lag and input capacitance in the stage, until the buffer's size stays put. The frequency window then holds with the buffer in place. The sizes chosen by ``python -m draftsizer size`` are listed below.
+2.4 The OTA's own run
+---------------------
+
+The search reads the tables only. The chosen size is then simulated by ngspice at every corner, in each round of the OTA and buffer iteration. The run holds the sized schematic at vcm with its output tied there by a zero-volt source, drives inp in AC and reads the output and input currents at 10 Hz and 1 MHz. The transconductance is the output current at 10 Hz, and the input capacitance is the input current's imaginary part at 1 MHz. The stage passes half of the output current through a one-pole mirror, so the run's whole lag at 1 MHz, the pair's source nodes included, is put into the mirror pole that gives the same lag in that form. These three figures replace the model's in every prediction, and the large-signal Gm keeps the model's compression over the run's small-signal Gm. design.json keeps the model's figures under each corner's "model". tests/test_ota.py checks the fit against a case worked by hand (a 25 MHz pole lags 1.146 degrees at 1 MHz) and that it refuses a run with a figure missing, a transconductance out of range, no lag, or more lag than the form can give.
+
+The OTA is sized twice. The first pass assumes an ideal buffer, the buffer is then sized against that OTA (doc/buffer.rst), and the OTA is sized again with the buffer's gain, lag and input capacitance in the stage, until the buffer's size stays put. The frequency window then holds with the buffer in place.
+
+2.5 Sized OTA
+-------------
+
+The sizes chosen by ``python -m draftsizer size`` are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -96,63 +192,101 @@ The OTA is sized twice. The first pass assumes an ideal buffer, the buffer is th
      - 6 units between the sources
      - none at rest
 
-The tool's figures at each corner, from the same command (build/mso3/design.json), are given below. The frequency is the large-signal prediction with the sized buffer, and the mirror pole enters the stage as the half of the output current that passes the mirror. The least headroom is the binding margin of the 95 % test, and the least VDS - VDSAT is the model's own figure at the same points.
+The tool's figures at each corner, from the same command (build/mso3/design.json), are given below. Gm is the OTA run's, with the model's beside it, and Gm at 108 mV is the run's Gm with the model's compression. The least headroom is the OTA's own binding margin at the 300 mVpp start-up swing, and the least VDS - VDSAT is the model's figure at the same device. The frequency is the large-signal prediction with the sized buffer and both cells' runs in the stage.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gm (uS)
+     - Gm, run (uS)
+     - Gm, model (uS)
      - Gm at 108 mV (uS)
      - Rout (MOhm)
      - gm Rs
-     - mirror pole (MHz)
-     - Cin (fF)
      - least headroom (mV)
      - least VDS - VDSAT (mV)
      - frequency (MHz)
    * - tt
-     - 32.58
-     - 31.35
+     - 32.22
+     - 32.70
+     - 30.98
      - 1.46
-     - 1.11
-     - 26.4
-     - 41.0
-     - 179 (tail)
-     - 212 (tail)
-     - 0.964
+     - 1.12
+     - 207 (tail)
+     - 237 (tail)
+     - 0.932
    * - ss_hot
-     - 27.96
-     - 27.27
-     - 1.61
-     - 1.08
-     - 24.6
-     - 40.3
-     - 101 (tail)
-     - 137 (tail)
-     - 0.753
+     - 27.66
+     - 28.07
+     - 26.95
+     - 1.60
+     - 1.09
+     - 129 (tail)
+     - 157 (tail)
+     - 0.729
    * - ff_cold
-     - 39.03
-     - 36.77
+     - 38.49
+     - 39.18
+     - 36.22
      - 1.27
      - 1.15
-     - 29.8
-     - 42.0
-     - 243 (tail)
-     - 281 (tail)
-     - 1.267
+     - 278 (tail)
+     - 311 (tail)
+     - 1.222
    * - ss_cold
-     - 32.14
-     - 30.94
-     - 1.41
+     - 31.01
+     - 32.25
+     - 29.82
+     - 1.40
      - 1.54
-     - 35.5
-     - 39.3
-     - 39 (tail)
-     - 77 (tail)
-     - 0.860
+     - 64 (tail)
+     - 97 (tail)
+     - 0.812
 
-tests/test_headroom.py holds these figures against ngspice. Its saturation voltage on a square-law table lies within 5 mV of the hand calculation. At ff_cold the pair's source settles at a body voltage of 0.45 V, past the 0.4 V end of the earlier axis, and a device biased there in ngspice carries the tool's current within 2.5 %. At ss_cold the test sets both inputs of mso3_ota and mso3_buf at the phase's trough for the tails and at its peak for the pairs. It asks that the tool's VDS and VDS - VDSAT of each tail and pair lie within 20 mV of the operating point. ``pytest -s tests/test_headroom.py`` prints the operating points of its decks beside the tool's figures, as given in the following table.
+The model's Gm lies 1.5 to 4.0 % above the run's. The mirror pole and the input capacitance are set out in the following table, by the model, by the fit to the OTA run, and, at the sign-off corners, by an AC probe of the mirror alone in tests/test_headroom.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mirror pole, model (MHz)
+     - mirror pole, mirror probe (MHz)
+     - mirror pole, OTA run fit (MHz)
+     - Cin, model (fF)
+     - Cin, probe (fF)
+     - Cin, OTA run (fF)
+   * - tt
+     - 26.4
+     - 27.4
+     - 21.2
+     - 40.8
+     - 40.9
+     - 40.9
+   * - ss_hot
+     - 24.6
+     - 25.4
+     - 19.5
+     - 40.1
+     - 40.4
+     - 40.4
+   * - ff_cold
+     - 29.8
+     - 31.2
+     - 24.1
+     - 41.8
+     - 41.8
+     - 41.8
+   * - ss_cold
+     - 35.5
+     - --
+     - 26.4
+     - 39.0
+     - --
+     - 40.3
+
+The probe runs the OTA schematic in AC with zero-volt probes in the m1 and m4 drains, finds the mirror pole from the mirror's current gain at 1 kHz and 10 MHz and reads the input capacitance at 1 MHz, and the model must lie within 10 % of both. ``pytest -s tests/test_headroom.py`` prints its figures. The model's mirror pole lies 3 to 5 % below the probe, and its input capacitance within 1 %. The pole fitted to the OTA run lies 19 to 26 % below the model's, since it carries the OTA's whole lag, the pair's sources included, where the model and the probe hold the mirror alone.
+
+tests/test_headroom.py also checks the headroom figures against ngspice. It holds the saturation voltage of a square-law table within 2 mV of the hand calculation and asks that a knee below the grid's lowest VDS of 0.01 V or above the 0.45 V that the line can judge be refused. At ff_cold the pair's source sits 0.50 V above vss, past the 0.4 V end of the earlier body axis, and a device biased there in ngspice carries 1.95 % more than the tool's current, inside the 2.5 % allowed. At ss_cold the test sets both inputs of mso3_ota and mso3_buf at the trough of the regulated swing for the tails and at its peak for the pairs, and asks that the tool's VDS and VDS - VDSAT of each tail and pair lie within 20 mV of the operating point. ``pytest -s tests/test_headroom.py`` prints the figures given in the following table, at vcm = 0.53 of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -167,135 +301,109 @@ tests/test_headroom.py holds these figures against ngspice. Its saturation volta
    * - mso3_ota
      - tail
      - trough
-     - 136
-     - 141
-     - 77
-     - 82
+     - 178
+     - 182
+     - 118
+     - 123
    * - mso3_ota
      - pair
      - peak
-     - 506
-     - 510
+     - 463
      - 468
-     - 472
+     - 426
+     - 430
    * - mso3_buf
      - tail
      - trough
-     - 98
-     - 106
-     - 39
-     - 46
+     - 164
+     - 169
+     - 104
+     - 110
    * - mso3_buf
      - pair
      - peak
-     - 551
-     - 552
-     - 495
-     - 497
+     - 485
+     - 486
+     - 438
+     - 439
 
-The same test runs the OTA schematic in AC at tt, ss_hot and ff_cold, with zero-volt probes in the m1 and m4 drains. The mirror pole is found from the mirror's current gain at 1 kHz and 10 MHz, and the input capacitance is read at 1 MHz. Both must lie within 10 % of the tool. The figures of its runs are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - mirror pole, tool (MHz)
-     - mirror pole, AC run (MHz)
-     - Cin, tool (fF)
-     - Cin, AC run (fF)
-   * - tt
-     - 26.4
-     - 27.4
-     - 41.0
-     - 41.1
-   * - ss_hot
-     - 24.6
-     - 25.4
-     - 40.3
-     - 40.6
-   * - ff_cold
-     - 29.8
-     - 31.1
-     - 42.0
-     - 42.0
-
-The tool's mirror pole lies 3 to 4 % below the AC run, so the stage model carries slightly more mirror lag than the schematic.
+The tool's VDS lies 1 to 5 mV below the operating point and its VDS - VDSAT 1 to 6 mV below, so the tool errs on the safe side.
 
 3. Bench
 ========
 
-benches/ota.sp holds the output at vcm = vdd/2 with a voltage source and drives the inputs differentially about vcm, with 1 uA into ibias. It prints the supply current without the reference, Gm from a 2 mV sweep, Rout from a 20 mV sweep at the output, the output capacitance at 1 MHz, and the large-signal Gm at 90 mV and 130 mV peak as the fundamental of the output current over a 10 kHz sine. The table below compares ``signoff sim signoff/mso3.toml ota --schematic`` with the tool's figures from ``python -m draftsizer size``.
+benches/ota.sp holds the output at vcm with a voltage source and drives the inputs differentially about vcm, with 1 uA into ibias. vcm is vdd times vcm_fraction, 0.53, from cells/mso3_operating.spice. The bench prints the supply current without the reference, Gm from a 2 mV sweep, Rout from a 20 mV sweep at the output, the output capacitance at 1 MHz, and the large-signal Gm at 90 mV and 130 mV peak as the fundamental of the output current over a 10 kHz sine. The table below sets ``signoff sim signoff/mso3.toml ota --schematic --corner C`` at each corner beside the tool's figures from ``python -m draftsizer size``, its model and the OTA's own run. The large-signal Gm at the bench's peaks and Rout come from the model only.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Figure
-     - Tool
+     - Model
+     - Run
      - Bench
-     - Tool error
    * - tt
      - Gm (uS)
-     - 32.58
-     - 32.07
-     - +1.6 %
+     - 32.70
+     - 32.22
+     - 32.20
    * - tt
      - Gm at 90 mV (uS)
-     - 31.74
-     - 31.26
-     - +1.5 %
+     - 31.82
+     - --
+     - 31.39
    * - tt
      - Gm at 130 mV (uS)
-     - 30.79
-     - 30.33
-     - +1.5 %
+     - 30.87
+     - --
+     - 30.46
    * - tt
      - Rout (MOhm)
      - 1.46
+     - --
      - 1.48
-     - -1.2 %
    * - ss_hot
      - Gm (uS)
-     - 27.96
-     - 27.55
-     - +1.5 %
+     - 28.07
+     - 27.66
+     - 27.66
    * - ss_hot
      - Gm at 90 mV (uS)
-     - 27.51
-     - 27.03
-     - +1.8 %
+     - 27.60
+     - --
+     - 27.13
    * - ss_hot
      - Gm at 130 mV (uS)
-     - 26.91
-     - 26.43
-     - +1.8 %
+     - 26.99
+     - --
+     - 26.53
    * - ss_hot
      - Rout (MOhm)
-     - 1.61
-     - 1.61
-     - -0.1 %
+     - 1.60
+     - --
+     - 1.60
    * - ff_cold
      - Gm (uS)
-     - 39.03
-     - 38.29
-     - +1.9 %
+     - 39.18
+     - 38.49
+     - 38.44
    * - ff_cold
      - Gm at 90 mV (uS)
-     - 37.42
-     - 36.96
-     - +1.2 %
+     - 37.51
+     - --
+     - 37.12
    * - ff_cold
      - Gm at 130 mV (uS)
-     - 35.81
-     - 35.37
-     - +1.3 %
+     - 35.89
+     - --
+     - 35.53
    * - ff_cold
      - Rout (MOhm)
      - 1.27
+     - --
      - 1.30
-     - -2.5 %
 
-Every Gm of the tool lies within 1.9 % of the bench and every Rout within 2.5 %, inside the 5 % aim. The bench's supply current is 6.07 uA at tt, 5.99 uA at ss_hot and 6.14 uA at ff_cold. tests/test_ota.py repeats the tt Gm and Rout with a deck of its own, outside signoff, and holds the tool within 5 % of both.
+The run's Gm lies within 0.12 % of the bench at every corner, since both simulate the same schematic at the same bias. The model's Gm lies 1.5 to 1.9 % above the bench, its Gm at 90 mV and 130 mV 1.0 to 1.7 % above, and its Rout 0.1 to 2.4 % below, inside the 5 % aim. The bench's supply current is 6.07 uA at tt, 5.99 uA at ss_hot and 6.14 uA at ff_cold, and its output capacitance is 12.4 fF, 13.0 fF and 11.9 fF in the same order. tests/test_ota.py repeats the tt Gm and Rout with a deck of its own at the chosen vcm, outside signoff, and holds the tool within 5 % of both.
 
 4. Layout
 =========
@@ -325,7 +433,7 @@ The rows, from the bottom, are given in the following table.
 
 ``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, 64 devices and 6 ports matched after parallel fingers and series units are merged, and 204 fF of wiring capacitance extracted. The cell measures 54 x 43 um (2334 um2 by signoff's figure).
 
-The extracted bench (``signoff sim signoff/mso3.toml ota``) is set beside the schematic bench below.
+The extracted bench (``signoff sim signoff/mso3.toml ota``) is set beside the schematic bench below. Both were run at vcm = vdd/2, before the size step chose vcm, on the same cell, whose sizes and layout have not changed since. They are not renewed here, so their schematic figures differ from those of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -385,8 +493,10 @@ The extraction adds capacitance only (signoff's default "c"), so every figure me
 5. Findings
 ===========
 
-The OTA takes 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget, so three OTAs take 21 uA instead of 18 uA. For the chosen size the corner farthest from the 1 MHz target in ratio is ss_hot, and its gm Rs of 1.11 at tt lies near the low end of the window.
+The OTA takes 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget, so three OTAs take 21 uA instead of 18 uA. The corner farthest from the 1 MHz target in ratio is ss_hot, at 0.729 MHz. gm Rs at tt is 1.12, near the low end of its window, and at vcm = 0.50 and 0.51 of vdd the nearest OTA fell just short of it (0.997 and 0.999).
 
-The large-signal Gm at the regulated amplitude lies 2.5 to 5.8 % below the small-signal Gm over the four corners of ``python -m draftsizer size``. This is well below the 8 to 16 % by which Design review of the architecture, section 1 (finding DR-7), expects the large-signal transconductance to lower the frequency, because the degeneration linearises the pair.
+The large-signal Gm at the regulated amplitude lies 2.6 to 5.9 % below the small-signal Gm over the four corners of ``python -m draftsizer size``. This is well below the 8 to 16 % by which Design review of the architecture, section 1 (finding DR-7), expects the large-signal transconductance to lower the frequency, because the degeneration linearises the pair.
 
-The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The unit that ``python -m draftsizer size`` measures is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.753 to 1.267 MHz over the three sign-off corners with the sized buffer, inside the 0.7 to 1.3 MHz row. The low end lies 7.5 % above the row's lower edge and the high end 2.6 % below its upper edge.
+The pole fitted to the OTA's own run carries the lag at the pair's sources that the model's mirror pole leaves out. With it in the stage, the transistor ring's small-signal frequency lies within 0.5 % of the tool's at the four points (doc/buffer.rst, section 4).
+
+The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The unit that ``python -m draftsizer size`` measures is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.729 to 1.222 MHz over the three sign-off corners with the sized buffer, inside the 0.7 to 1.3 MHz row. The low end lies 4.1 % above the row's lower edge and the high end 6.0 % below its upper edge.
