@@ -185,7 +185,7 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - The tool ran 2.1 to 2.9 % fast against the transistor ring, which leaves a thin margin at ss_hot.
      - medium
      - The OTA's own small-signal run in the stage, as the buffer's.
-     - The size step runs the sized OTA in AC at every corner and takes its transconductance, input capacitance and a mirror pole that carries the OTA's whole lag at 1 MHz into the stage (tests/test_ota.py checks the fit by hand). The ring study judges the small-signal frequency against 2 % at the four points (doc/ring_tables.rst). The extracted loop bench at ss_hot needs the block (build:mso3).
+     - The size step runs the sized OTA in AC at every corner and takes its transconductance, input capacitance and a mirror pole that carries the OTA's whole lag at 1 MHz into the stage (tests/test_ota.py holds the fit to a closed-form case). The ring study judges the small-signal frequency against 2 % at the four points (doc/ring_tables.rst). The extracted loop bench at ss_hot needs the block (build:mso3).
    * - DR-26
      - ngspice keeps res_xhigh_po flat with temperature, so the corners see no resistor slope and silicon will.
      - medium

@@ -149,7 +149,7 @@ The model's mirror pole is the diode's gm over 2 pi times the gate capacitance o
 2.4 The OTA's own run
 ---------------------
 
-The search reads the tables only. The chosen size is then simulated by ngspice at every corner, in each round of the OTA and buffer iteration. The run holds the sized schematic at vcm with its output tied there by a zero-volt source, drives inp in AC and reads the output and input currents at 10 Hz and 1 MHz. The transconductance is the output current at 10 Hz, and the input capacitance is the input current's imaginary part at 1 MHz. The stage passes half of the output current through a one-pole mirror, so the run's whole lag at 1 MHz, the pair's source nodes included, is put into the mirror pole that gives the same lag in that form. These three figures replace the model's in every prediction, and the large-signal Gm keeps the model's compression over the run's small-signal Gm. design.json keeps the model's figures under each corner's "model". tests/test_ota.py checks the fit against a case worked by hand (a 25 MHz pole lags 1.146 degrees at 1 MHz) and that it refuses a run with a figure missing, a transconductance out of range, no lag, or more lag than the form can give.
+The search reads the tables only. The chosen size is then simulated by ngspice at every corner, in each round of the OTA and buffer iteration. The run holds the sized schematic at vcm with its output tied there by a zero-volt source, drives inp in AC and reads the output and input currents at 10 Hz and 1 MHz. The transconductance is the output current at 10 Hz, and the input capacitance is the input current's imaginary part at 1 MHz. The stage passes half of the output current through a one-pole mirror, so the run's whole lag at 1 MHz, the pair's source nodes included, is put into the mirror pole that gives the same lag in that form. These three figures replace the model's in every prediction, and the large-signal Gm keeps the model's compression over the run's small-signal Gm. design.json keeps the model's figures under each corner's "model". tests/test_ota.py checks the fit against the closed form (a 25 MHz pole lags 1.146 degrees at 1 MHz) and that it refuses a run with a figure missing, a transconductance out of range, no lag, or more lag than the form can give.
 
 The OTA is sized twice. The first pass assumes an ideal buffer, the buffer is then sized against that OTA (doc/buffer.rst), and the OTA is sized again with the buffer's gain, lag and input capacitance in the stage, until the buffer's size stays put. The frequency window then holds with the buffer in place.
 

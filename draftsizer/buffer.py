@@ -15,7 +15,7 @@ from draftsizer.gmid import WIDTH_UM
 from draftsizer.ota import (HEADROOM_AIM, PAIR, MIRROR, TAIL, describing_gm, drawn, input_capacitance,
                             judge_headroom, millivolts, model_saturation, NoRoom, pair_bias,
                             saturation_voltage, source_voltage, vgs_curve, _rounded)
-from draftsizer.spice import run_text
+from draftsizer.spice import ac_points, printed, run_text
 
 THRESHOLD_LOW, THRESHOLD_HIGH = 0.80, 1.15
 FAULT_MARGIN = 0.10        # threshold above the swapped-count ratio
@@ -449,7 +449,6 @@ def as_dict(chosen, figures):
 # small-signal run of the sized buffer
 # ---------------------------------------------------------------------------
 RUN_POINTS = (10.0, 1e6, 10e6)     # Hz: the DC gain, the s term, the s^2 term
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 def characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua):
@@ -461,12 +460,7 @@ def characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, re
              "vv v cm dc 0 ac 1", "vz z cm dc 0", f"iref vdd ibias {ref_ua:g}u",
              f"rl w cm {load_ohm:.6g}", f"cl w 0 {load_f:.6g}",
              "xbuf v z cm w ibias vdd 0 mso3_buf", ".control", "set num_threads=1"]
-    for index, frequency in enumerate(RUN_POINTS):
-        lines += [f"ac lin 1 {frequency:g} {frequency:g}",
-                  f"let hr{index} = real(v(w))", f"let hi{index} = imag(v(w))",
-                  f"let ci{index} = -imag(i(vv)) / (2 * pi * {frequency:g})",
-                  f"echo hr{index} = $&hr{index}", f"echo hi{index} = $&hi{index}",
-                  f"echo ci{index} = $&ci{index}"]
+    lines += ac_points(RUN_POINTS, "v(w)", "vv", "h")
     lines += ["shell echo done > buffer.done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -493,14 +487,7 @@ def fit_response(values):
 def characterise(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua, folder):
     run_text(characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua),
              "buffer.sp", folder, "buffer.done")
-    log = (Path(folder) / "ngspice.log").read_text()
-    values = {}
-    for name, text in PRINTED.findall(log):
-        try:
-            values[name] = float(text)
-        except ValueError:
-            continue
-    return fit_response(values)
+    return fit_response(printed(folder))
 
 
 def take_run(item, measured):

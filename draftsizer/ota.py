@@ -4,16 +4,14 @@
 import copy
 import itertools
 import math
-import re
 from dataclasses import asdict, dataclass
-from pathlib import Path
 
 import numpy
 
 from draftsizer import DesignError, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM, table
-from draftsizer.spice import run_text
+from draftsizer.spice import ac_points, printed, run_text
 
 PAIR, MIRROR, TAIL = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"
 GM_RS_LOW, GM_RS_HIGH = 1.0, 1.5
@@ -492,7 +490,6 @@ def model_of(item):
 # small-signal run of the sized OTA
 # ---------------------------------------------------------------------------
 RUN_POINTS = (10.0, 1e6)   # Hz: the DC transconductance, and the lag near the ring
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 def characterise_deck(design, record, corner, vcm_fraction, ref_ua):
@@ -503,12 +500,7 @@ def characterise_deck(design, record, corner, vcm_fraction, ref_ua):
              f"vcm cm 0 {vcm_fraction * point.vdd:g}", "vinp inp cm dc 0 ac 1", "vinn inn cm dc 0",
              "vout out cm dc 0", f"iref vdd ibias {ref_ua:g}u",
              "xota inp inn out ibias vdd 0 mso3_ota", ".control", "set num_threads=1"]
-    for index, frequency in enumerate(RUN_POINTS):
-        lines += [f"ac lin 1 {frequency:g} {frequency:g}",
-                  f"let gr{index} = real(i(vout))", f"let gi{index} = imag(i(vout))",
-                  f"let ci{index} = -imag(i(vinp)) / (2 * pi * {frequency:g})",
-                  f"echo gr{index} = $&gr{index}", f"echo gi{index} = $&gi{index}",
-                  f"echo ci{index} = $&ci{index}"]
+    lines += ac_points(RUN_POINTS, "i(vout)", "vinp", "g")
     lines += ["shell echo done > ota.done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -544,14 +536,7 @@ def fit_run(values):
 def characterise(design, record, corner, vcm_fraction, ref_ua, folder):
     run_text(characterise_deck(design, record, corner, vcm_fraction, ref_ua), "ota.sp", folder,
              "ota.done")
-    log = (Path(folder) / "ngspice.log").read_text()
-    values = {}
-    for name, text in PRINTED.findall(log):
-        try:
-            values[name] = float(text)
-        except ValueError:
-            continue
-    return fit_run(values)
+    return fit_run(printed(folder))
 
 
 def take_run(item, measured):

@@ -10,6 +10,7 @@ from pathlib import Path
 from draftsizer import DesignError
 
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 RUNS_A_BATCH = 64
 
 
@@ -69,3 +70,29 @@ def run_all(jobs, workers=None):
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
+
+
+def ac_points(frequencies, response, source, prefix):
+    """Control lines of one-point AC runs: the response as {prefix}r and {prefix}i, and
+    the capacitance that the source drives as ci, each numbered by its frequency."""
+    lines = []
+    for index, frequency in enumerate(frequencies):
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}",
+                  f"let {prefix}r{index} = real({response})",
+                  f"let {prefix}i{index} = imag({response})",
+                  f"let ci{index} = -imag(i({source})) / (2 * pi * {frequency:g})",
+                  f"echo {prefix}r{index} = $&{prefix}r{index}",
+                  f"echo {prefix}i{index} = $&{prefix}i{index}",
+                  f"echo ci{index} = $&ci{index}"]
+    return lines
+
+
+def printed(folder):
+    """The numbers that a run in folder printed as 'name = value'."""
+    values = {}
+    for name, text in PRINTED.findall((Path(folder) / "ngspice.log").read_text()):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            continue
+    return values
