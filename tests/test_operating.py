@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_operating.py: vcm range, start-up swing and the least headroom
 # ---------------------------------------------------------------------------
+import json
 import re
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_tool
 from draftsizer import DesignError, sizing
 from draftsizer.design import load_targets
 
@@ -55,3 +56,15 @@ def test_least_headroom_in_both_orders(reverse):
 def test_least_headroom_of_a_missing_corner_refused():
     with pytest.raises(DesignError, match="no figures at ff_cold"):
         sizing.least_headroom({"ota": [Figures("tt", {"tail": 0.2})]}, "ff_cold", "startup")
+
+
+def test_shortfall_kept_where_no_vcm_reaches_the_aim(tmp_path):
+    # at vdd/2 the buffer's tail keeps only a few mV at ss_cold at the start-up swing
+    result = run_tool("size", "--design", str(CASES / "vcm_fixed_low.toml"),
+                      "--out", str(tmp_path / "design.json"), "--runs", str(tmp_path / "runs"))
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^headroom: no vcm from 0.50 to 0.50 of vdd reaches 50 mV; kept vcm = 0.50, "
+                     r"short by \d+ mV$", result.stdout, re.M)
+    record = json.loads((tmp_path / "design.json").read_text())
+    assert record["target"]["vcm_fraction"] == 0.5
+    assert 0 <= record["target"]["least_headroom_mv"] < 50
