@@ -73,6 +73,8 @@ def deck(device, corner, vsb):
 def sweep(device, corner, vsb, folder):
     """One device at one corner and body voltage: every length over the grid."""
     started = time.monotonic()
+    for index in range(len(VDS_SWEEPS)):
+        (Path(folder) / f"sweep{index}.out").unlink(missing_ok=True)
     last = f"sweep{len(VDS_SWEEPS) - 1}.out"
     output = run_text(deck(device, corner, vsb), "sweep.sp", folder, last)
     data = []

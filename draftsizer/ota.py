@@ -289,7 +289,7 @@ def screened(size, corner, units, tables, target):
 
     Each call gets its own copy, since the rounds that follow change the figures.
     """
-    key = (size, corner, units, id(tables), target)
+    key = (size, corner, units, tuple(sorted(str(item.path) for item in tables.values())), target)
     if key not in _SCREENED:
         _SCREENED[key] = evaluate(size, corner, units, tables, target, large=False)
     return copy.copy(_SCREENED[key])
