@@ -74,7 +74,8 @@ def test_rows_hold_the_schematic_fingers(record):
     for _, _, units, _ in rows_of(record):
         assert units[0].device == units[-1].device == "dummy"
         for unit in units[1:-1]:
-            drawn[unit.device] += 2
+            if unit.device != "dummy":
+                drawn[unit.device] += 2
     assert drawn == schematic_fingers()
 
 

@@ -72,11 +72,14 @@ def check_device(device, length, width, fingers=2):
         raise DesignError(f"{device}: {fingers} fingers cannot be drawn as two-finger units")
 
 
+SEARCH_NODES = 200_000         # placements tried for one tolerance of the centroid search
+TOLERANCES   = (0.0, 0.25, 0.5, 1.0, 2.0)    # centroid off the centre, in units
+
+
 def interleave(counts):
     """Order of units for matched devices: ABBA for two even counts, else round robin."""
+    _check_counts(counts)
     names = list(counts)
-    if any(count <= 0 for count in counts.values()):
-        raise DesignError(f"unit counts must be positive: {counts}")
     if len(names) == 2 and counts[names[0]] == counts[names[1]] and counts[names[0]] % 2 == 0:
         a, b = names
         return [a, b, b, a] * (counts[a] // 2)
@@ -88,6 +91,99 @@ def interleave(counts):
                 order.append(name)
                 left[name] -= 1
     return order
+
+
+def _check_counts(counts):
+    if not counts:
+        raise DesignError("no devices to arrange")
+    for name, count in counts.items():
+        if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
+            raise DesignError(f"unit counts must be positive whole numbers: {counts}")
+
+
+def centroid_offsets(order):
+    """Each device's centroid less the row's centre, in units; None marks a filler."""
+    centre = (len(order) - 1) / 2
+    places = {}
+    for index, name in enumerate(order):
+        if name is not None:
+            places.setdefault(name, []).append(index - centre)
+    return {name: sum(found) / len(found) for name, found in places.items()}
+
+
+def common_centroid(counts):
+    """Unit order that puts every device's centroid at the row's centre, or as near as the counts allow.
+
+    Even counts are mirrored about the centre, the first half in round robin.
+    Odd counts are placed by a bounded search. Where the total is even and a
+    count is odd, no order can centre that device, so one filler unit (None)
+    takes the middle and the row draws it as a dummy.
+    """
+    _check_counts(counts)
+    names = list(counts)
+    if all(count % 2 == 0 for count in counts.values()):
+        if len(names) == 2 and counts[names[0]] == counts[names[1]]:
+            return interleave(counts)
+        half = interleave({name: count // 2 for name, count in counts.items()})
+        return half + half[::-1]
+    total = sum(counts.values())
+    filler = total % 2 == 0
+    slots = total + filler
+    for tolerance in TOLERANCES:
+        order = _search(counts, slots, filler, tolerance)
+        if order:
+            return order
+    raise DesignError(f"no arrangement of {counts} within {TOLERANCES[-1]} units of the centre")
+
+
+def _search(counts, slots, filler, tolerance):
+    """Depth-first placement, left to right, pruned by the centroid each device can still reach."""
+    names = list(counts)
+    centre = (slots - 1) / 2
+    middle = (slots - 1) // 2 if filler else None
+    left = dict(counts)
+    sums = dict.fromkeys(names, 0.0)
+    order = [None] * slots
+    nodes = 0
+
+    def reachable(position):
+        free = [index - centre for index in range(position, slots) if index != middle]
+        for name in names:
+            room = tolerance * counts[name] + 1e-9
+            need = -sums[name]
+            count = left[name]
+            if count == 0:
+                if abs(need) > room:
+                    return False
+            elif need + room < sum(free[:count]) or need - room > sum(free[-count:]):
+                return False
+        return True
+
+    def visit(position, previous):
+        nonlocal nodes
+        nodes += 1
+        if nodes > SEARCH_NODES:
+            return False
+        if position == slots:
+            return True
+        if position == middle:
+            return visit(position + 1, None)
+        if not reachable(position):
+            return False
+        ranked = sorted((name for name in names if left[name]),
+                        key=lambda name: (name == previous, -left[name], names.index(name)))
+        for name in ranked:
+            order[position] = name
+            left[name] -= 1
+            sums[name] += position - centre
+            if visit(position + 1, name):
+                return True
+            left[name] += 1
+            sums[name] -= position - centre
+        order[position] = None
+        return False
+
+    return list(order) if visit(0, None) else None
 
 
 def draw_row(cell, x0, y0, units, device, length, width, rail):

@@ -1,0 +1,202 @@
+# ---------------------------------------------------------------------------
+# stack.py: rows stacked bottom up, met2 tracks and met1 spines
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass, field
+
+import gdstk
+
+from draftsizer import DesignError
+from draftsizer.layout import mos
+from draftsizer.layout.layers import RULES
+from draftsizer.layout.shapes import cuts, label, rect, tap_ring
+from draftsizer.layout.xpoly import segment
+
+ROW_SPACE    = 1.0     # last track of one row to the first of the next
+SPINE        = 0.40    # vertical met1 width
+SPINE_PITCH  = 1.0
+SPINE_START  = 1.2     # widest row to the first spine
+RES_SPACE    = 1.0     # poly to poly in a resistor row
+RES_RING     = 1.5     # resistor poly to its tap ring
+DUMMY_STRAP  = 0.50    # met1 joining both heads of a dummy segment
+
+
+@dataclass
+class Block:
+    """A drawn row with its tap ring and the met2 tracks on either side."""
+    outline: mos.Row
+    above: dict                    # net: track centre
+    below: dict
+    units: list = field(default_factory=list)    # (x centre, device) of a MOS row
+
+    @property
+    def tracks(self):
+        return [self.above, self.below]
+
+    @property
+    def top(self):
+        return max([self.outline.top] + [y + mos.TRACK / 2 for y in self.above.values()])
+
+
+def ordered(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def ring_riser(cell, outline, track_y):
+    """Join the ring's top side to the rail track above, at both top corners."""
+    for x in (outline.left + mos.RING / 2, outline.right - mos.RING / 2):
+        low = outline.top - mos.RING
+        cuts(cell, "mcon", x - 0.1, low + 0.05, x + 0.1, outline.top - 0.05,
+             RULES["mcon"], RULES["mcon.space"])
+        mos.riser(cell, x, low, track_y + mos.VIA1 / 2 + mos.VIA1_END)
+        mos.via1(cell, x, track_y)
+
+
+def next_level(block):
+    return block.top + ROW_SPACE
+
+
+# ---------------------------------------------------------------------------
+# MOS row
+# ---------------------------------------------------------------------------
+def mos_row(cell, units, device, length, width, rail, level):
+    """A MOS row whose lowest gate track sits at level, with its risers drawn."""
+    gates = ordered(unit.gate for unit in units)
+    stripes = ordered([unit.source for unit in units] + [unit.drain for unit in units])
+    ring_drop = -mos.BAR[0] + mos.RING_IN + mos.RING
+    first_gate = level + mos.TRACK / 2 + (len(gates) - 1) * mos.TRACK_PITCH
+    y0 = first_gate + mos.CHANNEL + ring_drop
+    row = mos.draw_row(cell, 0.0, y0, units, device, length, width, rail)
+    below = mos.track_heights(row.bottom, gates, -1)
+    above = mos.track_heights(row.top, stripes, 1)
+
+    for x, net in row.columns:
+        mos.riser(cell, x, y0 + mos.CONTACT_EDGE - 0.06, above[net] + mos.VIA1 / 2 + mos.VIA1_END)
+        mos.via1(cell, x, above[net])
+    for x, net in row.gates:
+        mos.riser(cell, x, y0 + mos.POLY_CUT[1] + 0.06, below[net] - mos.VIA1 / 2 - mos.VIA1_END)
+        mos.via1(cell, x, below[net])
+    ring_riser(cell, row, above[rail])
+    return Block(row, above, below, list(row.units))
+
+
+def dummy_row(units, rail):
+    """Units with a dummy at each end and a filler (None) drawn as a dummy."""
+    dummy = mos.Unit("dummy", rail, rail, rail)
+    return [dummy] + [unit or dummy for unit in units] + [dummy]
+
+
+# ---------------------------------------------------------------------------
+# resistor row
+# ---------------------------------------------------------------------------
+def string_row(cell, width, length, strings, level, name, dummies=1):
+    """Series strings of res_xhigh_po segments side by side, a dummy segment at each end.
+
+    strings holds (start, end, count) for each string. Links alternate bottom
+    and top, so a string of even count has both ends on top and one of odd
+    count ends at the bottom, on a track below the row.
+    """
+    if dummies < 1:
+        raise DesignError(f"a resistor row needs a dummy segment at each end, not {dummies}")
+    for start, end, count in strings:
+        if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
+            raise DesignError(f"string {start} to {end}: segment count must be a positive "
+                              f"whole number, not {count!r}")
+    unit = segment(width, length, f"{name}_segment")
+    pitch = width + RES_SPACE
+    head = RULES["xpoly.head"]
+    half = length / 2 + head
+    low_ends = ordered(end for _, end, count in strings if count % 2)
+    ring_low = level + (mos.CHANNEL + len(low_ends) * mos.TRACK_PITCH if low_ends else 0.0)
+    y0 = ring_low + mos.RING + RES_RING
+    centre_y = y0 + half
+
+    plan = [None] * dummies
+    for start, end, count in strings:
+        plan += [(start, end, index, count) for index in range(count)]
+    plan += [None] * dummies
+    xs = [width / 2 + index * pitch for index in range(len(plan))]
+    for x in xs:
+        cell.add(gdstk.Reference(unit, (x, centre_y)))
+
+    top_y, bottom_y = centre_y + length / 2 + 0.2, centre_y - length / 2 - 0.2
+    heads = []                      # (x, y, net, side)
+    for index, (x, item) in enumerate(zip(xs, plan)):
+        if item is None:
+            rect(cell, "met1", x - DUMMY_STRAP / 2, centre_y - half + 0.1,
+                 x + DUMMY_STRAP / 2, centre_y + half - 0.1)
+            heads.append((x, top_y, "vss", 1))
+            continue
+        start, end, position, count = item
+        if position == 0:
+            heads.append((x, top_y, start, 1))
+        if position == count - 1:
+            heads.append((x, top_y if count % 2 == 0 else bottom_y, end, 1 if count % 2 == 0 else -1))
+        if position < count - 1:
+            on_top = position % 2 == 1
+            y_low = centre_y + (length / 2 if on_top else -half) + 0.03
+            y_high = centre_y + (half if on_top else -length / 2) - 0.03
+            rect(cell, "met1", x, y_low, xs[index + 1], y_high)
+
+    left, right = xs[0] - width / 2, xs[-1] + width / 2
+    for layer, grow in (("urpm", RULES["urpm.poly"]), ("npc", RULES["npc.poly"]),
+                        ("psdm", RULES["psdm.poly"])):
+        rect(cell, layer, left - grow, y0 - grow, right + grow, y0 + 2 * half + grow)
+    outline = mos.Row(left=left - RES_RING - mos.RING, bottom=ring_low,
+                      right=right + RES_RING + mos.RING, top=y0 + 2 * half + RES_RING + mos.RING)
+    tap_ring(cell, outline.left, outline.bottom, outline.right, outline.top, "psdm")
+
+    above = mos.track_heights(outline.top, ordered([net for _, _, net, side in heads if side > 0]
+                                                  + ["vss"]), 1)
+    below = mos.track_heights(outline.bottom, low_ends, -1)
+    for x, y, net, side in heads:
+        track = above[net] if side > 0 else below[net]
+        mos.riser(cell, x, y, track + side * (mos.VIA1 / 2 + mos.VIA1_END))
+        mos.via1(cell, x, track)
+    ring_riser(cell, outline, above["vss"])
+    return Block(outline, above, below)
+
+
+# ---------------------------------------------------------------------------
+# spines
+# ---------------------------------------------------------------------------
+def spines(cell, blocks, order, ports, reach=None):
+    """met1 spines right of every block, one a net, each with a via1 on each of its tracks.
+
+    Port spines run up to the top and carry the port's label; reach lifts a
+    spine's top to a given height, for a device placed above the rows.
+    """
+    reach = reach or {}
+    nets = {net for block in blocks for track in block.tracks for net in track}
+    missing = sorted(nets - set(order))
+    if missing:
+        raise DesignError(f"no spine for {', '.join(missing)}")
+    widest = max(block.outline.right for block in blocks)
+    spine_x = {net: widest + SPINE_START + index * SPINE_PITCH for index, net in enumerate(order)}
+    right_end = {net: x + SPINE / 2 + mos.VIA1_END for net, x in spine_x.items()}
+
+    for block in blocks:
+        for track in block.tracks:
+            for net, y in track.items():
+                rect(cell, "met2", block.outline.left, y - mos.TRACK / 2, right_end[net],
+                     y + mos.TRACK / 2)
+
+    high = max(block.top for block in blocks) + mos.TRACK
+    for net, x in spine_x.items():
+        heights = [track[net] for block in blocks for track in block.tracks if net in track]
+        if not heights and net not in reach:
+            raise DesignError(f"spine {net} meets no track")
+        bottom = min(heights) - mos.VIA1 / 2 - mos.VIA1_END if heights else high
+        top = max(heights) + mos.VIA1 / 2 + mos.VIA1_END if heights else high
+        if net in ports:
+            top = max(top, high)
+        top = max(top, reach.get(net, top))
+        rect(cell, "met1", x - SPINE / 2, bottom, x + SPINE / 2, top)
+        for y in heights:
+            mos.via1(cell, x, y)
+        if net in ports:
+            label(cell, "met1", net, x, high - 0.3)
+    return spine_x, high
