@@ -19,12 +19,15 @@ def netlist(arguments):
 
 
 def layout(arguments):
-    from draftsizer.layout import mim, ota, xpoly
+    from draftsizer.layout import buf, mim, ota, xpoly
     from draftsizer.layout.shapes import write
     design = design_file.load(arguments.design, arguments.kit)
+    def sized():
+        return design_file.load_sized(arguments.sized, arguments.design)
+
     makers = {"mso3_cap": lambda: mim.build(design)[0], "mso3_res": lambda: xpoly.build(design)[0],
-              "mso3_ota": lambda: ota.build(design, design_file.load_sized(arguments.sized,
-                                                                           arguments.design))}
+              "mso3_ota": lambda: ota.build(design, sized()),
+              "mso3_buf": lambda: buf.build(design, sized())}
     chosen = arguments.only.split(",") if arguments.only else list(makers)
     unknown = [name for name in chosen if name not in makers]
     if unknown:

@@ -95,13 +95,14 @@ def dummy_row(units, rail):
 def string_row(cell, width, length, strings, level, name, dummies=1):
     """Series strings of res_xhigh_po segments side by side, a dummy segment at each end.
 
-    strings holds (start, end, count) for each string. Links alternate bottom
+    strings holds (start, end, count) for each string, or None for a dummy
+    segment between two strings. Links alternate bottom
     and top, so a string of even count has both ends on top and one of odd
     count ends at the bottom, on a track below the row.
     """
     if dummies < 1:
         raise DesignError(f"a resistor row needs a dummy segment at each end, not {dummies}")
-    for start, end, count in strings:
+    for start, end, count in filter(None, strings):
         if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
             raise DesignError(f"string {start} to {end}: segment count must be a positive "
                               f"whole number, not {count!r}")
@@ -109,13 +110,17 @@ def string_row(cell, width, length, strings, level, name, dummies=1):
     pitch = width + RES_SPACE
     head = RULES["xpoly.head"]
     half = length / 2 + head
-    low_ends = ordered(end for _, end, count in strings if count % 2)
+    low_ends = ordered(end for _, end, count in filter(None, strings) if count % 2)
     ring_low = level + (mos.CHANNEL + len(low_ends) * mos.TRACK_PITCH if low_ends else 0.0)
     y0 = ring_low + mos.RING + RES_RING
     centre_y = y0 + half
 
     plan = [None] * dummies
-    for start, end, count in strings:
+    for item in strings:
+        if item is None:
+            plan.append(None)
+            continue
+        start, end, count = item
         plan += [(start, end, index, count) for index in range(count)]
     plan += [None] * dummies
     xs = [width / 2 + index * pitch for index in range(len(plan))]

@@ -1,0 +1,133 @@
+# ---------------------------------------------------------------------------
+# buf.py: the mso3_buf cell, four MOS rows, strings and Cc
+# ---------------------------------------------------------------------------
+import math
+
+import gdstk
+
+from draftsizer import DesignError
+from draftsizer.layout import mim, mos, stack
+from draftsizer.layout.layers import RULES
+from draftsizer.layout.shapes import rect
+
+PORTS  = ("v", "z", "vcm", "w", "ibias", "vdd", "vss")
+SPINES = ("vss", "ibias", "s1a", "s1b", "s2a", "s2b", "v", "z", "vcm", "xb", "xa", "vdd", "w", "cm")
+CC_SIDE_UM = (2.0, 30.0)   # the kit's cap_mim_m3_1 side
+
+PAD         = 0.60     # met2 and met3 landing of a via stack
+CC_RISE     = 1.0      # port labels to the via stacks under Cc
+CC_CLEAR    = 1.75     # via stack to the capm edge, past the 1.34 um rule to other met3
+PLATE_GROW  = 0.30     # bottom plate met3 beyond capm
+
+FINGERS = {
+    "pair":   ("pair_fingers",),
+    "tail":   ("tail_fingers", "ref_fingers", "sink_fingers"),
+    "mirror": ("mirror_fingers", "output_fingers"),
+}
+
+
+def check_size(record):
+    """Refuse a buffer size that the generators cannot draw."""
+    size, drawn = record["size"], record["drawn"]
+    for role, keys in FINGERS.items():
+        for key in keys:
+            mos.check_device(drawn["devices"][role], drawn["lengths_um"][role], drawn["finger_um"],
+                             size[key])
+    for key in ("degeneration_units", "nulling_units"):
+        count = size[key]
+        if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
+            raise DesignError(f"mso3_buf: {key} must be a positive whole number, not {count!r}")
+    side = size["cc_side_um"]
+    low, high = CC_SIDE_UM
+    if not isinstance(side, (int, float)) or not math.isfinite(side) or not low <= side <= high:
+        raise DesignError(f"mso3_buf: Cc side {side!r} um lies outside the kit's "
+                          f"cap_mim_m3_1 range of {low:g} to {high:g} um")
+
+
+def rows_of(record):
+    """Unit order and nets of each MOS row, bottom up, with its device, length and rail."""
+    check_size(record)
+    size, devices, lengths = record["size"], record["drawn"]["devices"], record["drawn"]["lengths_um"]
+
+    def row(counts, nets, rail):
+        return stack.dummy_row([name and mos.Unit(name, *nets[name])
+                                for name in mos.common_centroid(counts)], rail)
+
+    tail_units = size["tail_fingers"] // 2
+    tail = row({"m5a": tail_units, "m6a": tail_units, "m5b": tail_units, "m6b": tail_units,
+                "m9": size["ref_fingers"] // 2},
+               {"m5a": ("vss", "s1a", "ibias"), "m5b": ("vss", "s1b", "ibias"),
+                "m6a": ("vss", "s2a", "ibias"), "m6b": ("vss", "s2b", "ibias"),
+                "m9": ("vss", "ibias", "ibias")}, "vss")
+    sink = row({"m8": size["sink_fingers"] // 2}, {"m8": ("vss", "w", "ibias")}, "vss")
+    pair_units = size["pair_fingers"] // 2
+    pair = row({"m1a": pair_units, "m2a": pair_units, "m1b": pair_units, "m2b": pair_units},
+               {"m1a": ("s1a", "xa", "v"), "m1b": ("s1b", "xb", "z"),
+                "m2a": ("s2a", "xb", "w"), "m2b": ("s2b", "xa", "vcm")}, "vss")
+    upper = row({"m3": size["mirror_fingers"] // 2, "m4": size["mirror_fingers"] // 2,
+                 "m7": size["output_fingers"] // 2},
+                {"m3": ("vdd", "xb", "xb"), "m4": ("vdd", "xa", "xb"), "m7": ("vdd", "w", "xa")},
+                "vdd")
+    return [(devices[role], lengths[role], units, rail)
+            for role, units, rail in (("tail", tail, "vss"), ("tail", sink, "vss"),
+                                      ("pair", pair, "vss"), ("mirror", upper, "vdd"))]
+
+
+def strings_of(record):
+    """The two degeneration strings alike, a dummy between them and the nulling resistor."""
+    size = record["size"]
+    count = 2 * size["degeneration_units"]
+    return [("s1a", "s1b", count), ("s2a", "s2b", count), None, ("xa", "cm", size["nulling_units"])]
+
+
+def _stack_up(cell, x, y, top_metal):
+    """via1 and via2 at (x, y) from a met1 spine up to met3, with met2 and met3 landings."""
+    half = PAD / 2
+    mos.via1(cell, x, y)
+    rect(cell, "met2", x - half, y - half, x + half, y + half)
+    via = RULES["via2"] / 2
+    rect(cell, "via2", x - via, y - via, x + via, y + via)
+    if top_metal:
+        rect(cell, "met3", x - half, y - half, x + half, y + half)
+
+
+def miller_cap(cell, side, x_w, x_cm, y_stack, name):
+    """Cc above the spines: bottom plate on w, capm and its met4 on cm."""
+    bottom = y_stack + CC_CLEAR
+    left = x_w - 1.0
+    cell.add(gdstk.Reference(mim.unit(side, f"{name}_cc"), (left, bottom)))
+
+    # bottom plate with a tab down to the w stack
+    rect(cell, "met3", left - PLATE_GROW, bottom - PLATE_GROW, left + side + PLATE_GROW,
+         bottom + side + PLATE_GROW)
+    rect(cell, "met3", x_w - PAD / 2, y_stack - PAD / 2, x_w + PAD / 2, bottom)
+    _stack_up(cell, x_w, y_stack, False)
+
+    # top plate: met3 island, via3 and a met4 strip up onto the plate
+    _stack_up(cell, x_cm, y_stack, True)
+    via = RULES["via3"] / 2
+    rect(cell, "via3", x_cm - via, y_stack - via, x_cm + via, y_stack + via)
+    rect(cell, "met4", x_cm - PAD / 2, y_stack - PAD / 2, x_cm + PAD / 2, bottom + 1.0)
+
+
+def build(design, sized, name="mso3_buf"):
+    record = sized["buffer"]
+    rows = rows_of(record)
+    width = record["drawn"]["finger_um"]
+    cell = gdstk.Cell(name)
+
+    # strings at the bottom, the MOS rows above them
+    blocks = [stack.string_row(cell, design.res.width_um, design.res.length_um,
+                               strings_of(record), 0.0, f"{name}_rd")]
+    for device, length, units, rail in rows:
+        blocks.append(stack.mos_row(cell, units, device, length, width, rail,
+                                    stack.next_level(blocks[-1])))
+
+    # Cc over the last two spines, whose tops carry the via stacks
+    high = max(block.top for block in blocks) + mos.TRACK
+    y_stack = high + CC_RISE
+    spine_x, _ = stack.spines(cell, blocks, SPINES, PORTS,
+                              reach={"w": y_stack + mos.VIA1 / 2 + mos.VIA1_END,
+                                     "cm": y_stack + mos.VIA1 / 2 + mos.VIA1_END})
+    miller_cap(cell, record["size"]["cc_side_um"], spine_x["w"], spine_x["cm"], y_stack, name)
+    return cell
