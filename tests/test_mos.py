@@ -101,3 +101,42 @@ def test_drawn_gates_match_the_rows(built, record):
     for _, length, units, _ in rows_of(record):
         expected[round(length, 3)] += 2 * len(units)
     assert widths == expected
+
+
+@pytest.mark.parametrize("counts", [
+    {"m5": 3, "m7": 1, "m6": 3},
+    {"m5a": 3, "m6a": 3, "m5b": 3, "m6b": 3, "m9": 1},
+    {"m1a": 4, "m2a": 4, "m1b": 4, "m2b": 4},
+    {"m3": 3, "m4": 3, "m7": 3},
+    {"a": 2, "b": 6},
+    {"b": 6, "a": 2},
+])
+def test_common_centroid_exact(counts):
+    order = mos.common_centroid(counts)
+    assert Counter(order) == Counter(counts)
+    assert all(offset == 0 for offset in mos.centroid_offsets(order).values())
+
+
+def test_odd_counts_of_even_total_take_a_filler():
+    order = mos.common_centroid({"m3": 3, "m4": 3})
+    assert len(order) == 7 and order[3] is None
+    assert all(offset == 0 for offset in mos.centroid_offsets(order).values())
+
+
+def test_two_single_units_sit_one_unit_off_centre():
+    order = mos.common_centroid({"a": 1, "b": 1})
+    assert mos.centroid_offsets(order) == {"a": -1.0, "b": 1.0}
+
+
+@pytest.mark.parametrize("counts", [{}, {"a": 0, "b": 2}, {"a": 2.0}, {"a": True}])
+def test_common_centroid_refuses_bad_counts(counts):
+    with pytest.raises(DesignError):
+        mos.common_centroid(counts)
+
+
+def test_ota_tails_and_mirror_centred(record):
+    for _, _, units, _ in rows_of(record):
+        order = [unit.device for unit in units[1:-1]]
+        for offset in mos.centroid_offsets([name if name != "dummy" else None
+                                            for name in order]).values():
+            assert offset == 0

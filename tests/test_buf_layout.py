@@ -1,0 +1,138 @@
+# ---------------------------------------------------------------------------
+# test_buf_layout.py: mso3_buf rows, centroids, refusals and repeat builds
+# ---------------------------------------------------------------------------
+import copy
+import json
+import re
+from collections import Counter
+
+import gdstk
+import pytest
+
+from conftest import ROOT, run_tool
+from draftsizer import DesignError
+from draftsizer.layout import buf, mos
+from draftsizer.layout.shapes import write
+
+SIZED = ROOT / "build" / "mso3" / "design.json"
+PAIR = ("m1a", "m1b", "m2a", "m2b")
+TAILS = ("m5a", "m5b", "m6a", "m6b")
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return json.loads(SIZED.read_text())
+
+
+@pytest.fixture(scope="module")
+def record(sized):
+    return sized["buffer"]
+
+
+def drawn_centres(units, device, length, width):
+    """x of every unit's drain, as the row generator draws it."""
+    row = mos.draw_row(gdstk.Cell("scratch"), 0.0, 0.0, units, device, length, width, "vss")
+    return row.units
+
+
+def centroid_error(record, row_index, names):
+    """Each device's centroid less the centre of the row's units, over one unit's pitch."""
+    device, length, units, _ = buf.rows_of(record)[row_index]
+    centres = drawn_centres(units, device, length, record["drawn"]["finger_um"])
+    inner = centres[1:-1]
+    middle = (inner[0][0] + inner[-1][0]) / 2
+    pitch = (inner[-1][0] - inner[0][0]) / (len(inner) - 1)
+    errors = {}
+    for name in names:
+        xs = [x for x, unit in inner if unit == name]
+        errors[name] = (sum(xs) / len(xs) - middle) / pitch
+    return errors
+
+
+def test_pair_devices_share_one_centroid(record):
+    errors = centroid_error(record, 2, PAIR)
+    assert all(abs(error) <= 1.0 for error in errors.values()), errors
+
+
+def test_pairs_interleave(record):
+    names = [unit.device for unit in buf.rows_of(record)[2][2][1:-1]]
+    signal = [name in ("m1a", "m1b") for name in names]
+    assert not any(a == b == c for a, b, c in zip(signal, signal[1:], signal[2:])), names
+    half = len(names) // 2
+    for name in PAIR:
+        assert name in names[:half] and name in names[half:], names
+
+
+def test_tails_share_one_centroid(record):
+    errors = centroid_error(record, 0, TAILS + ("m9",))
+    assert all(abs(error) <= 1.0 for error in errors.values()), errors
+
+
+def test_mirror_centred(record):
+    errors = centroid_error(record, 3, ("m3", "m4"))
+    assert all(abs(error) <= 1.0 for error in errors.values()), errors
+
+
+def test_rows_hold_the_schematic_fingers(record):
+    drawn = Counter()
+    for _, _, units, rail in buf.rows_of(record):
+        assert units[0].device == units[-1].device == "dummy"
+        for unit in units:
+            if unit.device == "dummy":
+                assert (unit.source, unit.drain, unit.gate) == (rail, rail, rail)
+            else:
+                drawn[unit.device] += 2
+    text = (ROOT / "cells" / "mso3_buf.spice").read_text()
+    assert drawn == Counter(re.findall(r"^x(m\d[ab]?)_\d+ ", text, re.M))
+
+
+def test_strings_match_the_schematic(record):
+    text = (ROOT / "cells" / "mso3_buf.spice").read_text()
+    units = Counter(re.findall(r"^x(rs1|rs2|rz)_\d+ ", text, re.M))
+    drawn = {f"{start}-{end}": count for start, end, count in filter(None, buf.strings_of(record))}
+    assert drawn == {"s1a-s1b": units["rs1"], "s2a-s2b": units["rs2"], "xa-cm": units["rz"]}
+
+
+def test_two_builds_identical(design, sized, tmp_path):
+    paths = [tmp_path / f"{index}.gds" for index in range(2)]
+    for path in paths:
+        write(buf.build(design, sized), path)
+    assert paths[0].read_bytes() == paths[1].read_bytes()
+
+
+def test_built_cell_has_every_port_label(built):
+    cell = gdstk.read_gds(str(built / "mso3_buf.gds")).top_level()[0]
+    assert {label.text for label in cell.labels} == set(buf.PORTS)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("pair_fingers", 0, "finger count must be a positive whole number, not 0"),
+    ("sink_fingers", 7, "7 fingers cannot be drawn as two-finger units"),
+    ("degeneration_units", 0, "degeneration_units must be a positive whole number, not 0"),
+    ("cc_side_um", 1.99, "Cc side 1.99 um lies outside the kit's cap_mim_m3_1 range of 2 to 30 um"),
+    ("cc_side_um", 30.01, "Cc side 30.01 um lies outside"),
+    ("cc_side_um", "8", "Cc side '8' um lies outside"),
+])
+def test_undrawable_size_refused(record, key, value, message):
+    bad = copy.deepcopy(record)
+    bad["size"][key] = value
+    with pytest.raises(DesignError, match=re.escape(message)):
+        buf.rows_of(bad)
+
+
+@pytest.mark.parametrize("side", [2.0, 30.0])
+def test_cc_side_at_the_kit_limits_accepted(record, side):
+    good = copy.deepcopy(record)
+    good["size"]["cc_side_um"] = side
+    buf.check_size(good)
+
+
+def test_layout_step_refuses_a_zero_finger_count(tmp_path):
+    sized = json.loads(SIZED.read_text())
+    sized["buffer"]["size"]["tail_fingers"] = 0
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(sized))
+    result = run_tool("layout", "--sized", str(path), "--only", "mso3_buf", "--gds", str(tmp_path))
+    assert result.returncode != 0
+    assert "finger count must be a positive whole number, not 0" in result.stderr
+    assert not (tmp_path / "mso3_buf.gds").exists()
