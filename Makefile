@@ -11,11 +11,12 @@ SIZED          = build/mso3/design.json
 TABLES         = build/gmid/tables.stamp
 
 RING           = build/ring/ring_tables.rst
+EXTRACTED      = build/ring_extracted
 
 # a step that fails leaves no half-made file for the next make to trust
 .DELETE_ON_ERROR:
 
-.PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc test signoff clean
+.PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted test signoff clean
 
 all: netlist layout
 
@@ -68,6 +69,15 @@ ring: machine $(RING)
 
 ring-doc: ring
 	cp $(RING) doc/ring_tables.rst
+
+# the ring at tt with the extracted mso3_ota and mso3_buf, for the buffer's datasheet
+ring-extracted: all
+	signoff run signoff/mso3.toml --only pex
+	mkdir -p $(EXTRACTED)/cells
+	cp build/signoff/mso3/netlists/mso3_ota.spice build/signoff/mso3/netlists/mso3_buf.spice $(EXTRACTED)/cells/
+	cp cells/mso3_cap.spice $(EXTRACTED)/cells/
+	$(TOOL) ring --points tt --cells $(EXTRACTED)/cells --runs $(EXTRACTED)/runs \
+		--csv $(EXTRACTED)/ring.csv --out $(EXTRACTED)/ring_tables.rst
 
 test: size
 	$(PYTHON) -m pytest -q tests

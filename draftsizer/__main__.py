@@ -60,7 +60,9 @@ def ring(arguments):
     # pending list ahead of the runs, to avoid learning of a broken list minutes later
     listed = pending.keys()
     rows = ring_study.study(arguments.design, arguments.wiring, arguments.sized, arguments.tables,
-                            arguments.cells, arguments.runs, arguments.jobs)
+                            arguments.cells, arguments.runs, arguments.jobs,
+                            tuple(arguments.points.split(",")) if arguments.points
+                            else ring_study.POINTS)
     ring_study.write(rows, arguments.csv, arguments.out)
     lines, ok = ring_study.report(rows, listed)
     print("\n".join(lines))
@@ -138,6 +140,7 @@ def main(argv=None):
     step.add_argument("--runs", default="build/ring/runs")
     step.add_argument("--csv", default="build/ring/ring.csv")
     step.add_argument("--out", default="build/ring/ring_tables.rst")
+    step.add_argument("--points", default="", help="comma-separated corners, all four by default")
     step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
     step.set_defaults(run=ring)
 

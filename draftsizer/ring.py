@@ -221,7 +221,7 @@ def judge(row):
     return row
 
 
-def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
+def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, points=POINTS):
     design = design_file.load(design_path)
     targets = design_file.load_targets(design_path, wiring)
     record = design_file.load_sized(sized, design_path)
@@ -236,8 +236,11 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
             found["tstop"] = stop
         return found
 
+    unknown = [corner for corner in points if corner not in POINTS]
+    if unknown or not points:
+        raise DesignError(f"ring points must be among {', '.join(POINTS)}, not {', '.join(points)}")
     tools, r2s, jobs = {}, {}, []
-    for corner in POINTS:
+    for corner in points:
         tool, _ = tool_side(record, design, targets, tables, corner)
         r2s[corner] = design.res.r2_units * record["units"][corner]["r_unit_ohm"]
         tool.ratios = (tool.threshold - BRACKET, tool.threshold + BRACKET)
@@ -249,7 +252,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
 
     # a second, narrow pair of runs about the first estimate, and the amplitude run
     estimates, jobs = {}, []
-    for index, corner in enumerate(POINTS):
+    for index, corner in enumerate(points):
         estimate, _, _ = zero_growth(tools[corner].ratios, first[2 * index:2 * index + 2])
         estimates[corner] = (estimate - FINE, estimate + FINE)
         for side, ratio in zip(("near_low", "near_high"), estimates[corner]):
@@ -261,7 +264,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
 
     # the large start, just under the ring's own threshold
     found, jobs = {}, []
-    for index, corner in enumerate(POINTS):
+    for index, corner in enumerate(points):
         low, high, (frequency, amplitude) = second[3 * index:3 * index + 3]
         threshold, small, bracketed = zero_growth(estimates[corner], (low, high))
         found[corner] = (low, high, frequency, amplitude, threshold, small, bracketed)
@@ -270,7 +273,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None):
     third = run_all(jobs, workers)
 
     rows = []
-    for corner, (history, settled) in zip(POINTS, third):
+    for corner, (history, settled) in zip(points, third):
         low, high, frequency, amplitude, threshold, small, bracketed = found[corner]
         large, _ = tool_side(record, design, targets, tables, corner, amplitude)
         rows.append(judge(Row(corner, tools[corner], threshold, small, bracketed,

@@ -27,10 +27,19 @@ class Block:
     above: dict                    # net: track centre
     below: dict
     units: list = field(default_factory=list)    # (x centre, device) of a MOS row
+    reach: dict = field(default_factory=dict)    # (side, net): leftmost riser on that track
 
     @property
     def tracks(self):
         return [self.above, self.below]
+
+    def meet(self, side, net, x):
+        key = (side, net)
+        self.reach[key] = min(x, self.reach.get(key, x))
+
+    def start(self, side, net):
+        """Left end of a track, just past its leftmost riser."""
+        return self.reach[side, net] - mos.VIA1 / 2 - mos.VIA1_END
 
     @property
     def top(self):
@@ -46,13 +55,14 @@ def ordered(nets):
 
 
 def ring_riser(cell, outline, track_y):
-    """Join the ring's top side to the rail track above, at both top corners."""
+    """Join the ring's top side to the rail track above, at both top corners; the left one's x."""
     for x in (outline.left + mos.RING / 2, outline.right - mos.RING / 2):
         low = outline.top - mos.RING
         cuts(cell, "mcon", x - 0.1, low + 0.05, x + 0.1, outline.top - 0.05,
              RULES["mcon"], RULES["mcon.space"])
         mos.riser(cell, x, low, track_y + mos.VIA1 / 2 + mos.VIA1_END)
         mos.via1(cell, x, track_y)
+    return outline.left + mos.RING / 2
 
 
 def next_level(block):
@@ -73,14 +83,17 @@ def mos_row(cell, units, device, length, width, rail, level):
     below = mos.track_heights(row.bottom, gates, -1)
     above = mos.track_heights(row.top, stripes, 1)
 
+    block = Block(row, above, below, list(row.units))
     for x, net in row.columns:
         mos.riser(cell, x, y0 + mos.CONTACT_EDGE - 0.06, above[net] + mos.VIA1 / 2 + mos.VIA1_END)
         mos.via1(cell, x, above[net])
+        block.meet(1, net, x)
     for x, net in row.gates:
         mos.riser(cell, x, y0 + mos.POLY_CUT[1] + 0.06, below[net] - mos.VIA1 / 2 - mos.VIA1_END)
         mos.via1(cell, x, below[net])
-    ring_riser(cell, row, above[rail])
-    return Block(row, above, below, list(row.units))
+        block.meet(-1, net, x)
+    block.meet(1, rail, ring_riser(cell, row, above[rail]))
+    return block
 
 
 def dummy_row(units, rail):
@@ -157,12 +170,14 @@ def string_row(cell, width, length, strings, level, name, dummies=1):
     above = mos.track_heights(outline.top, ordered([net for _, _, net, side in heads if side > 0]
                                                   + ["vss"]), 1)
     below = mos.track_heights(outline.bottom, low_ends, -1)
+    block = Block(outline, above, below)
     for x, y, net, side in heads:
         track = above[net] if side > 0 else below[net]
         mos.riser(cell, x, y, track + side * (mos.VIA1 / 2 + mos.VIA1_END))
         mos.via1(cell, x, track)
-    ring_riser(cell, outline, above["vss"])
-    return Block(outline, above, below)
+        block.meet(side, net, x)
+    block.meet(1, "vss", ring_riser(cell, outline, above["vss"]))
+    return block
 
 
 # ---------------------------------------------------------------------------
@@ -184,9 +199,9 @@ def spines(cell, blocks, order, ports, reach=None):
     right_end = {net: x + SPINE / 2 + mos.VIA1_END for net, x in spine_x.items()}
 
     for block in blocks:
-        for track in block.tracks:
+        for side, track in ((1, block.above), (-1, block.below)):
             for net, y in track.items():
-                rect(cell, "met2", block.outline.left, y - mos.TRACK / 2, right_end[net],
+                rect(cell, "met2", block.start(side, net), y - mos.TRACK / 2, right_end[net],
                      y + mos.TRACK / 2)
 
     high = max(block.top for block in blocks) + mos.TRACK
