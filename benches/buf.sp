@@ -22,6 +22,10 @@ cl   w   0  150f
 
 xbuf v z cm w ibias vdd 0 mso3_buf
 
+* The output starts at vcm. Without it one extracted mismatch sample left plain
+* Newton for gmin stepping, where a res_xhigh_po body overflowed.
+.nodeset v(w)={vdd * vcm_fraction}
+
 .control
 set num_threads=1
 
