@@ -408,9 +408,9 @@ The run's Gm lies within 0.12 % of the bench at every corner, since both simulat
 4. Layout
 =========
 
-mso3_ota is drawn by draftsizer/layout/mos.py and draftsizer/layout/ota.py from the sizes in design.json. Every transistor is a row of two-finger units (source, gate, drain, gate, source) of 2 um fingers, whose gates join in a poly bar under the drain with one poly contact. Units of the same source share their source stripe. Each row has a dummy unit at both ends with every terminal on the row's rail and its own tap ring, a p-tap ring on vss for the nfet rows and an n-tap ring on vdd inside the nwell of the pfet row. lvt rows are covered by lvtn. Every source and drain stripe rises on met1 to a met2 track of its net above the row, every gate contact falls to a track below, and vertical met1 spines at the right join the tracks of each net from row to row. The ports are labelled on their spines.
+mso3_ota is drawn by draftsizer/layout/mos.py, stack.py and ota.py from the sizes in design.json. Every transistor is a row of two-finger units (source, gate, drain, gate, source) of 2 um fingers, whose gates join in a poly bar under the drain with one poly contact. Units of the same source share their source stripe. Each row has a dummy unit at both ends with every terminal on the row's rail and its own tap ring, a p-tap ring on vss for the nfet rows and an n-tap ring on vdd inside the nwell of the pfet row. lvt rows are covered by lvtn. Every source and drain stripe rises on met1 to a met2 track of its net above the row, every gate contact falls to a track below, and vertical met1 spines at the right join the tracks of each net from row to row. Each track starts at its leftmost riser. The ports are labelled on their spines.
 
-The rows, from the bottom, are given in the following table.
+The units of matched devices are ordered so that every device's centroid falls on the centre of its row (mos.common_centroid). Even counts are mirrored about the centre. Odd counts are placed by a bounded search, and where the total is even and a count odd, a dummy unit takes the middle, since no order could centre both devices otherwise. The rows, from the bottom, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -420,20 +420,20 @@ The rows, from the bottom, are given in the following table.
      - Order of units
    * - degeneration
      - 6 res_xhigh_po units (3 a side), 1.41 x 3.35 um
-     - one series string from s1 to s2, both ends on top, in its own p-tap ring
+     - dummy segment, one series string from s1 to s2 with both ends on top, dummy segment, in its own p-tap ring
    * - tail
      - nfet_01v8, L 2 um
-     - dummy, m5, m7, m6, m5, m6, m5, m6, dummy (round robin, the reference among the tails)
+     - dummy, m5, m6, m6, m7, m5, m5, m6, dummy (m5, m6 and the reference m7 centred)
    * - pair
      - nfet_01v8_lvt, L 0.5 um
-     - dummy, then m1 m2 m2 m1 four times, then dummy (common centroid)
+     - dummy, then m1 m2 m2 m1 four times, then dummy
    * - mirror
      - pfet_01v8_lvt, L 2 um
-     - dummy, m3, m4, m3, m4, m3, m4, dummy (interdigitated)
+     - dummy, m3, m4, m4, dummy, m3, m3, m4, dummy (both centred)
 
-``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, 64 devices and 6 ports matched after parallel fingers and series units are merged, and 204 fF of wiring capacitance extracted. The cell measures 54 x 43 um (2334 um2 by signoff's figure).
+``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, and 14 devices and 9 nets matched after parallel fingers and series units are merged. The extraction holds 191 fF of wiring capacitance in all. The cell measures 54 x 43 um (2342 um2 by signoff's figure).
 
-The extracted bench (``signoff sim signoff/mso3.toml ota``) is set beside the schematic bench below. Both were run at vcm = vdd/2, before the size step chose vcm, on the same cell, whose sizes and layout have not changed since. They are not renewed here, so their schematic figures differ from those of section 3.
+The extracted bench (``signoff sim signoff/mso3.toml ota --corner C``) is set beside the schematic bench (the same with ``--schematic``) below, both at the size step's vcm of 0.53 of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -447,48 +447,48 @@ The extracted bench (``signoff sim signoff/mso3.toml ota``) is set beside the sc
      - Cout (fF)
    * - tt
      - schematic
-     - 32.07
-     - 31.26
-     - 30.33
-     - 1.482
-     - 12.5
+     - 32.20
+     - 31.39
+     - 30.46
+     - 1.476
+     - 12.4
    * - tt
      - extracted
-     - 32.07
-     - 31.26
-     - 30.33
-     - 1.482
-     - 57.1
+     - 32.20
+     - 31.39
+     - 30.46
+     - 1.476
+     - 52.4
    * - ss_hot
      - schematic
-     - 27.55
-     - 27.03
-     - 26.43
-     - 1.615
-     - 13.1
+     - 27.66
+     - 27.13
+     - 26.53
+     - 1.603
+     - 13.0
    * - ss_hot
      - extracted
-     - 27.55
-     - 27.03
-     - 26.43
-     - 1.615
-     - 58.6
+     - 27.66
+     - 27.13
+     - 26.53
+     - 1.603
+     - 53.9
    * - ff_cold
      - schematic
-     - 38.29
-     - 36.96
-     - 35.37
-     - 1.300
+     - 38.44
+     - 37.12
+     - 35.53
+     - 1.296
      - 11.9
    * - ff_cold
      - extracted
-     - 38.29
-     - 36.96
-     - 35.37
-     - 1.300
-     - 55.5
+     - 38.44
+     - 37.12
+     - 35.53
+     - 1.296
+     - 50.9
 
-The extraction adds capacitance only (signoff's default "c"), so every figure measured at DC or 10 kHz is unchanged to the printed digits, and the extracted Gm lies within 5 % of the schematic's at every corner. The output capacitance rises from 12 fF to 57 fF because the extracted devices carry their drain junction areas and the output net its wiring, which the schematic does not hold. The 57 fF is carried at z by the wiring file (ota_out_pf in designs/mso3_wiring.toml), 0.8 % of C.
+The extraction adds capacitance only (signoff's default "c"), so every figure measured at DC or 10 kHz is unchanged to the printed digits. The output capacitance rises from 12 fF to 51 to 54 fF because the extracted devices carry their drain junction areas and the output net its wiring, which the schematic does not hold. The wiring file carries 57 fF at z for it (ota_out_pf in designs/mso3_wiring.toml), 0.8 % of C.
 
 5. Findings
 ===========

@@ -222,6 +222,9 @@ def judge(row):
 
 
 def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, points=POINTS):
+    unknown = [corner for corner in points if corner not in POINTS]
+    if unknown or not points:
+        raise DesignError(f"ring points must be among {', '.join(POINTS)}, not {', '.join(points)}")
     design = design_file.load(design_path)
     targets = design_file.load_targets(design_path, wiring)
     record = design_file.load_sized(sized, design_path)
@@ -236,9 +239,6 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
             found["tstop"] = stop
         return found
 
-    unknown = [corner for corner in points if corner not in POINTS]
-    if unknown or not points:
-        raise DesignError(f"ring points must be among {', '.join(POINTS)}, not {', '.join(points)}")
     tools, r2s, jobs = {}, {}, []
     for corner in points:
         tool, _ = tool_side(record, design, targets, tables, corner)

@@ -180,3 +180,12 @@ def test_swing_that_grows_is_caught():
 def test_run_too_short_refused():
     with pytest.raises(DesignError, match="the run ends at 31 us, before 32 us"):
         ring.swing_history(*decaying(end=31.001e-6))
+
+
+@pytest.mark.parametrize("points", [("nokit_cold",), ("tt", "ss_warm"), ()])
+def test_unknown_ring_point_refused(points, tmp_path):
+    from conftest import ROOT
+    with pytest.raises(DesignError, match="ring points must be among"):
+        ring.study(ROOT / "designs" / "mso3.toml", ROOT / "designs" / "mso3_wiring.toml",
+                   ROOT / "build" / "mso3" / "design.json", ROOT / "build" / "gmid", ROOT / "cells",
+                   tmp_path, points=points)
