@@ -89,7 +89,7 @@ def test_rows_hold_the_schematic_fingers(record):
 def test_strings_match_the_schematic(record):
     text = (ROOT / "cells" / "mso3_buf.spice").read_text()
     units = Counter(re.findall(r"^x(rs1|rs2|rz)_\d+ ", text, re.M))
-    drawn = {f"{start}-{end}": count for start, end, count in filter(None, buf.strings_of(record))}
+    drawn = {f"{start}-{end}": count for start, end, count in buf.strings_of(record)[0]}
     assert drawn == {"s1a-s1b": units["rs1"], "s2a-s2b": units["rs2"], "xa-cm": units["rz"]}
 
 
@@ -136,3 +136,24 @@ def test_layout_step_refuses_a_zero_finger_count(tmp_path):
     assert result.returncode != 0
     assert "finger count must be a positive whole number, not 0" in result.stderr
     assert not (tmp_path / "mso3_buf.gds").exists()
+
+
+def test_strings_share_one_centroid(record):
+    _, order = buf.strings_of(record)
+    slots = {owner: [index for index, item in enumerate(order) if item == owner] for owner in (0, 1)}
+    assert sum(slots[0]) / len(slots[0]) == sum(slots[1]) / len(slots[1])
+
+
+def test_string_order_with_a_wrong_count_refused(design):
+    from draftsizer.layout import stack
+    with pytest.raises(DesignError, match="5 segments placed for 6"):
+        stack.string_row(gdstk.Cell("scratch"), design.res.width_um, design.res.length_um,
+                         [("a", "b", 6)], 0.0, "scratch", [0] * 5)
+
+
+def test_string_row_without_a_free_hop_level_refused(design):
+    from draftsizer.layout import stack
+    strings = [(f"s{index}", f"e{index}", 3) for index in range(4)]
+    with pytest.raises(DesignError, match="no free hop level"):
+        stack.string_row(gdstk.Cell("scratch"), design.res.width_um, design.res.length_um,
+                         strings, 0.0, "scratch", [0, 1, 2, 3] * 3)

@@ -74,10 +74,16 @@ def rows_of(record):
 
 
 def strings_of(record):
-    """The two degeneration strings alike, a dummy between them and the nulling resistor."""
+    """The two degeneration strings and the nulling resistor, and the order of their segments.
+
+    The two strings set the gain between them, so their segments are
+    interleaved about one centroid; the nulling resistor follows a dummy.
+    """
     size = record["size"]
     count = 2 * size["degeneration_units"]
-    return [("s1a", "s1b", count), ("s2a", "s2b", count), None, ("xa", "cm", size["nulling_units"])]
+    strings = [("s1a", "s1b", count), ("s2a", "s2b", count), ("xa", "cm", size["nulling_units"])]
+    order = mos.common_centroid({0: count, 1: count}) + [None] + [2] * size["nulling_units"]
+    return strings, order
 
 
 def _stack_up(cell, x, y, top_metal):
@@ -117,8 +123,9 @@ def build(design, sized, name="mso3_buf"):
     cell = gdstk.Cell(name)
 
     # strings at the bottom, the MOS rows above them
-    blocks = [stack.string_row(cell, design.res.width_um, design.res.length_um,
-                               strings_of(record), 0.0, f"{name}_rd")]
+    strings, order = strings_of(record)
+    blocks = [stack.string_row(cell, design.res.width_um, design.res.length_um, strings, 0.0,
+                               f"{name}_rd", order)]
     for device, length, units, rail in rows:
         blocks.append(stack.mos_row(cell, units, device, length, width, rail,
                                     stack.next_level(blocks[-1])))

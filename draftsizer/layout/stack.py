@@ -105,59 +105,71 @@ def dummy_row(units, rail):
 # ---------------------------------------------------------------------------
 # resistor row
 # ---------------------------------------------------------------------------
-def string_row(cell, width, length, strings, level, name, dummies=1):
-    """Series strings of res_xhigh_po segments side by side, a dummy segment at each end.
+HOP_LEVELS = (0.45, 1.05, 1.65)   # met2 hops in a head, from the body's end
 
-    strings holds (start, end, count) for each string, or None for a dummy
-    segment between two strings. Links alternate bottom
-    and top, so a string of even count has both ends on top and one of odd
-    count ends at the bottom, on a track below the row.
+
+def string_row(cell, width, length, strings, level, name, order=None, dummies=1):
+    """Series strings of res_xhigh_po segments in one row, a dummy segment at each end.
+
+    strings holds (start, end, count) for each string. order lists, left to
+    right, the index of the string that owns each segment, or None for a
+    dummy; by default the strings lie side by side. Each string runs through
+    its segments from left to right. Links alternate bottom and top, so a
+    string of even count has both ends on top and one of odd count ends at the
+    bottom, on a track below the row. Neighbours are linked in met1, others by
+    a met2 hop across the heads between them.
     """
     if dummies < 1:
         raise DesignError(f"a resistor row needs a dummy segment at each end, not {dummies}")
-    for start, end, count in filter(None, strings):
+    for start, end, count in strings:
         if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
             raise DesignError(f"string {start} to {end}: segment count must be a positive "
                               f"whole number, not {count!r}")
+    if order is None:
+        order = [index for index, (_, _, count) in enumerate(strings) for _ in range(count)]
+    for index, (start, end, count) in enumerate(strings):
+        if order.count(index) != count:
+            raise DesignError(f"string {start} to {end}: {order.count(index)} segments placed "
+                              f"for {count}")
     unit = segment(width, length, f"{name}_segment")
     pitch = width + RES_SPACE
     head = RULES["xpoly.head"]
     half = length / 2 + head
-    low_ends = ordered(end for _, end, count in filter(None, strings) if count % 2)
+    low_ends = ordered(end for _, end, count in strings if count % 2)
     ring_low = level + (mos.CHANNEL + len(low_ends) * mos.TRACK_PITCH if low_ends else 0.0)
     y0 = ring_low + mos.RING + RES_RING
     centre_y = y0 + half
 
-    plan = [None] * dummies
-    for item in strings:
-        if item is None:
-            plan.append(None)
-            continue
-        start, end, count = item
-        plan += [(start, end, index, count) for index in range(count)]
-    plan += [None] * dummies
+    plan = [None] * dummies + list(order) + [None] * dummies
     xs = [width / 2 + index * pitch for index in range(len(plan))]
     for x in xs:
         cell.add(gdstk.Reference(unit, (x, centre_y)))
 
     top_y, bottom_y = centre_y + length / 2 + 0.2, centre_y - length / 2 - 0.2
     heads = []                      # (x, y, net, side)
-    for index, (x, item) in enumerate(zip(xs, plan)):
-        if item is None:
+    for x, owner in zip(xs, plan):
+        if owner is None:
             rect(cell, "met1", x - DUMMY_STRAP / 2, centre_y - half + 0.1,
                  x + DUMMY_STRAP / 2, centre_y + half - 0.1)
             heads.append((x, top_y, "vss", 1))
-            continue
-        start, end, position, count = item
-        if position == 0:
-            heads.append((x, top_y, start, 1))
-        if position == count - 1:
-            heads.append((x, top_y if count % 2 == 0 else bottom_y, end, 1 if count % 2 == 0 else -1))
-        if position < count - 1:
-            on_top = position % 2 == 1
-            y_low = centre_y + (length / 2 if on_top else -half) + 0.03
-            y_high = centre_y + (half if on_top else -length / 2) - 0.03
-            rect(cell, "met1", x, y_low, xs[index + 1], y_high)
+
+    hops = {1: [], -1: []}          # (x0, x1) taken on each level, a side
+    for index, (start, end, count) in enumerate(strings):
+        places = [slot for slot, owner in enumerate(plan) if owner == index]
+        heads.append((xs[places[0]], top_y, start, 1))
+        if count % 2:
+            heads.append((xs[places[-1]], bottom_y, end, -1))
+        else:
+            heads.append((xs[places[-1]], top_y, end, 1))
+        for position in range(count - 1):
+            here, there = places[position], places[position + 1]
+            side = 1 if position % 2 else -1
+            if there == here + 1:
+                y_low = centre_y + (length / 2 if side > 0 else -half) + 0.03
+                y_high = centre_y + (half if side > 0 else -length / 2) - 0.03
+                rect(cell, "met1", xs[here], y_low, xs[there], y_high)
+            else:
+                _hop(cell, xs[here], xs[there], centre_y + side * length / 2, side, hops[side])
 
     left, right = xs[0] - width / 2, xs[-1] + width / 2
     for layer, grow in (("urpm", RULES["urpm.poly"]), ("npc", RULES["npc.poly"]),
@@ -220,3 +232,19 @@ def spines(cell, blocks, order, ports, reach=None):
         if net in ports:
             label(cell, "met1", net, x, high - 0.3)
     return spine_x, high
+
+
+def _hop(cell, x0, x1, body_end, side, taken):
+    """A met2 link between two heads on one side, on the first free level."""
+    for level, offset in enumerate(HOP_LEVELS):
+        clash = any(lev == level and x0 - 1.0 < b and a < x1 + 1.0 for lev, a, b in taken)
+        if not clash:
+            break
+    else:
+        raise DesignError(f"no free hop level between x = {x0:.2f} and {x1:.2f} um")
+    taken.append((level, x0, x1))
+    y = body_end + side * offset
+    reach = mos.VIA1 / 2 + mos.VIA1_END
+    rect(cell, "met2", x0 - reach, y - mos.TRACK / 2, x1 + reach, y + mos.TRACK / 2)
+    for x in (x0, x1):
+        mos.via1(cell, x, y)
