@@ -20,22 +20,27 @@ from draftsizer.spice import ac_points, printed, run_text
 THRESHOLD_LOW, THRESHOLD_HIGH = 0.80, 1.15
 FAULT_MARGIN = 0.10        # threshold above the swapped-count ratio
 SPREAD_LIMIT = 0.8         # gain spread, one sigma, percent
+# The model's aim sits under the limit, because the model leaves out the pairs
+# and the mirror (about 0.2 % together) and a 20-sample run reads within about
+# 16 % of the true spread.
+SPREAD_AIM = 0.65
 CURRENT_LIMIT = 45.0       # uA a buffer
 LOAD_F = 0.1e-12           # the amux3 input on each phase
 WIRING_V_F = 20e-15        # wiring at v
 WIRING_W_F = 20e-15        # wiring at w
 MISMATCH_PAIRS = 40        # device pairs of the kit's own mismatch run
 XPOLY_MISMATCH = 4.64e-2   # sw_mm of res_xhigh_po, over sqrt(w l)
+TAIL_VTH_MISMATCH = 3.356e-3   # sw_mm_vth0 of nfet_01v8, V um
 
 # search grid, cheapest first
 PAIR_LENGTHS = (0.5, 1.0)
 PAIR_FINGERS = (4, 8, 12)
 TAIL_RATIOS = (3, 4, 5)    # tail current a side over the 1 uA reference
-DEGENERATION_UNITS = (1, 2, 3)
-TAIL_FINGERS_A_UA = (2, 4) # tail fingers for each uA
+DEGENERATION_UNITS = (3, 4, 6)
+TAIL_FINGERS_A_UA = (2, 4, 6, 8)   # tail fingers for each uA
 OUTPUT_RATIOS = (1, 2)     # output stage current over 2 x tail
 CC_SIDES_UM = (8.0, 10.0, 12.0)
-MIRROR_LENGTH, TAIL_LENGTH = 1.0, 2.0
+MIRROR_LENGTH, TAIL_LENGTH = 1.0, 4.0
 MIRROR_FINGERS_A_UA = 1    # mirror fingers for each uA of its side
 
 
@@ -132,6 +137,23 @@ def mismatch_deck(model, length, fingers, vgs, seed, pairs=MISMATCH_PAIRS, sign=
     return "\n".join(lines) + "\n"
 
 
+def tail_spread(tables, size):
+    """One sigma of a tail's current, from the kit's threshold mismatch and gm/Id.
+
+    The kit's nfet_01v8 draws only a threshold shift, scaled by its finger
+    width and length as the subcircuit's delvto line gives, so this holds to
+    first order. A run of 40 device pairs read a third low here.
+    """
+    table = tables[TAIL, "tt"]
+    width = size.tail_fingers * WIDTH_UM
+    device = table.at(TAIL_LENGTH, table.vgs_for(TAIL_LENGTH, size.tail_ua * 1e-6 / width, 0.5), 0.5,
+                      width)
+    shape = ((0.008 * 8 / TAIL_LENGTH + 0.992) * (0.035 * 7 / WIDTH_UM + 0.965)
+             * (0.001 * 56 / (WIDTH_UM * TAIL_LENGTH) + 0.999))
+    threshold = TAIL_VTH_MISMATCH * shape / math.sqrt(TAIL_LENGTH * width)
+    return device["gm"] / device["id"] * threshold
+
+
 def current_spread(model, length, fingers, vgs, folder, seed=11, sign=1):
     """One sigma of one device's current about the mean of two equal devices."""
     run_text(mismatch_deck(model, length, fingers, vgs, seed, sign=sign), "mismatch.sp", folder,
@@ -195,7 +217,9 @@ class BufferTarget:
         return self.r2_units / self.r1_units
 
 
-def evaluate(size, corner, r_unit, tables, target):
+def evaluate(size, corner, r_unit, tables, target, r_string=None):
+    """Figures of one size at one corner; r_unit loads w as R1 + R2, r_string degenerates."""
+    r_string = r_unit if r_string is None else r_string
     point = CORNERS[corner]
     vcm = target.vcm_fraction * point.vdd
     pair, mirror, tail_table = (tables[device, corner] for device in (PAIR, MIRROR, TAIL))
@@ -205,7 +229,7 @@ def evaluate(size, corner, r_unit, tables, target):
     vgs, vsb = pair_bias(pair, size.pair_l, tail / pair_width, vcm, corner)
     device = pair.at(size.pair_l, vgs, max(vgs, 0.05), pair_width, vsb)
     gm, gmbs = device["gm"], device["gmbs"]
-    resistance = size.degeneration_units * r_unit
+    resistance = size.degeneration_units * r_string
     degenerate = 1 + (gm + gmbs) * resistance
     gm_small = gm / degenerate
 
@@ -260,7 +284,7 @@ def evaluate(size, corner, r_unit, tables, target):
     figures.resistance = resistance
     figures.gm_ratio = gm / (gm + gmbs)
     figures.gm_out = out["gm"]
-    figures.r_unit = r_unit
+    figures.r_unit = r_string
     return figures
 
 
@@ -327,8 +351,8 @@ def judge_threshold(threshold, swapped):
 
 
 def judge_spread(spread):
-    if spread > SPREAD_LIMIT:
-        return f"{spread:.3f} % at tt, more than {SPREAD_LIMIT:g} %"
+    if spread > SPREAD_AIM:
+        return f"{spread:.3f} % at tt, more than the {SPREAD_AIM:g} % aim (limit {SPREAD_LIMIT:g} %)"
     return None
 
 
@@ -347,15 +371,17 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
             refusals[kind] = (distance, message)
 
     corners = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
-    ordered = sorted(candidates(target), key=lambda item: (item.supply_ua, item.cc_side_um,
-                                                          item.pair_fingers))
+    ordered = sorted(candidates(target), key=lambda item: (item.supply_ua, item.tail_fingers,
+                                                          item.degeneration_units,
+                                                          item.cc_side_um, item.pair_fingers))
     for candidate in ordered:
         reason = judge_current(candidate.supply_ua)
         if reason:
             refuse("current", candidate.supply_ua - CURRENT_LIMIT, reason)
             continue
         try:
-            figures = [evaluate(candidate, corner, units[corner].r_unit, tables, target)
+            figures = [evaluate(candidate, corner, units[corner].r_unit, tables, target,
+                                units[corner].r_string)
                        for corner in corners]
         except NoRoom as error:
             refuse("headroom", error.shortfall(tables[TAIL, error.corner], TAIL_LENGTH,
@@ -385,17 +411,16 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
             refuse("threshold", *bad)
             continue
         typical = figures[0]
-        # the offset's runs go with the spread's, since they take no longer side by side
+        # the offset's pair and mirror runs, side by side
         tail = candidate.tail_ua * 1e-6
-        mismatch.prefetch([(TAIL, TAIL_LENGTH, candidate.tail_fingers, tail),
-                           (PAIR, candidate.pair_l, candidate.pair_fingers, tail),
+        mismatch.prefetch([(PAIR, candidate.pair_l, candidate.pair_fingers, tail),
                            (MIRROR, MIRROR_LENGTH, candidate.mirror_fingers, 2 * tail)])
-        tail_sigma = mismatch(TAIL, TAIL_LENGTH, candidate.tail_fingers, tail)
+        tail_sigma = tail_spread(tables, candidate)
         spread = gain_spread(candidate, typical, tables, target, tail_sigma)
         typical.spread = spread
         reason = judge_spread(spread)
         if reason:
-            refuse("spread", spread - SPREAD_LIMIT, reason)
+            refuse("spread", spread - SPREAD_AIM, reason)
             continue
         # offset: the four pair devices, the four tails through their strings, and the
         # mirror's error current over the degenerated transconductance

@@ -30,12 +30,19 @@ class ResArray:
 
 
 @dataclass(frozen=True)
+class ResUnit:
+    width_um: float
+    length_um: float
+
+
+@dataclass(frozen=True)
 class Design:
     path: str
     kit: object
     phases: int
     cap: CapArray
     res: ResArray
+    strings: ResUnit               # the buffer's degeneration and nulling segments
 
 
 def _number(table, key, where):
@@ -105,7 +112,20 @@ def load(path, kit_name=None):
             raise DesignError(f"{where}: '{key}' must be even, so that both ends of "
                               f"the string lie on the top row of heads")
 
-    return Design(path=str(path), kit=kit, phases=phases, cap=cap, res=res)
+    # the buffer's strings take the array's segment unless [buffer] names their own
+    strings = ResUnit(res.width_um, res.length_um)
+    if "buffer" in data:
+        where = f"{path} [buffer]"
+        if not isinstance(data["buffer"], dict):
+            raise DesignError(f"{where}: must be a section")
+        strings = ResUnit(width_um=_number(data["buffer"], "string_width_um", where),
+                          length_um=_number(data["buffer"], "string_length_um", where))
+        kit.xpoly(strings.width_um)
+        if strings.length_um < kit.xpoly_min_length_um:
+            raise DesignError(f"{where}: string_length_um {strings.length_um} is below the "
+                              f"{kit.name} res_xhigh_po minimum of {kit.xpoly_min_length_um} um")
+
+    return Design(path=str(path), kit=kit, phases=phases, cap=cap, res=res, strings=strings)
 
 
 # ---------------------------------------------------------------------------

@@ -91,12 +91,7 @@ def mso3_ota(design, sized):
     lines += write("m6", size["tail_fingers"], "s2", "ibias", "vss", "vss", "tail")
     lines += write("m7", size["ref_fingers"], "ibias", "ibias", "vss", "vss", "tail")
     lines += ["* degeneration between the sources, one string of both sides"]
-    model = design.kit.xpoly(design.res.width_um)
-    count = 2 * size["degeneration_units"]
-    nodes = ["s1"] + [f"rd{unit}" for unit in range(1, count)] + ["s2"]
-    for unit in range(count):
-        lines.append(f"xrd{unit + 1} {nodes[unit]} {nodes[unit + 1]} vss {model} "
-                     f"l={_number(design.res.length_um)}")
+    lines += _string("rd", "s1", "s2", 2 * size["degeneration_units"], design)
     lines.append(".ends mso3_ota")
     return "\n".join(lines) + "\n"
 
@@ -104,11 +99,12 @@ def mso3_ota(design, sized):
 BUF_PORTS = ("v", "z", "vcm", "w", "ibias", "vdd", "vss")
 
 
-def _string(name, start, end, count, design):
-    model = design.kit.xpoly(design.res.width_um)
-    nodes = [start] + [f"{name}{unit}" for unit in range(1, count)] + [end]
-    return [f"x{name}{unit + 1} {nodes[unit]} {nodes[unit + 1]} vss {model} "
-            f"l={_number(design.res.length_um)}" for unit in range(count)]
+def _string(name, start, end, count, design, unit=None):
+    unit = unit or design.res
+    model = design.kit.xpoly(unit.width_um)
+    nodes = [start] + [f"{name}{index}" for index in range(1, count)] + [end]
+    return [f"x{name}{index + 1} {nodes[index]} {nodes[index + 1]} vss {model} "
+            f"l={_number(unit.length_um)}" for index in range(count)]
 
 
 def mso3_buf(design, sized):
@@ -128,8 +124,8 @@ def mso3_buf(design, sized):
         lines += write(name, size["tail_fingers"], node, "ibias", "vss", "vss", "tail")
     lines += write("m9", size["ref_fingers"], "ibias", "ibias", "vss", "vss", "tail")
     lines += ["* degeneration strings, one a pair"]
-    lines += _string("rs1_", "s1a", "s1b", 2 * size["degeneration_units"], design)
-    lines += _string("rs2_", "s2a", "s2b", 2 * size["degeneration_units"], design)
+    lines += _string("rs1_", "s1a", "s1b", 2 * size["degeneration_units"], design, design.strings)
+    lines += _string("rs2_", "s2a", "s2b", 2 * size["degeneration_units"], design, design.strings)
     lines += ["* mirror, diode on xb"]
     lines += write("m3", size["mirror_fingers"], "xb", "xb", "vdd", "vdd", "mirror")
     lines += write("m4", size["mirror_fingers"], "xa", "xb", "vdd", "vdd", "mirror")
@@ -137,7 +133,7 @@ def mso3_buf(design, sized):
     lines += write("m7", size["output_fingers"], "w", "xa", "vdd", "vdd", "mirror")
     lines += write("m8", size["sink_fingers"], "w", "ibias", "vss", "vss", "tail")
     lines += ["* Miller compensation with its nulling resistor"]
-    lines += _string("rz_", "xa", "cm", size["nulling_units"], design)
+    lines += _string("rz_", "xa", "cm", size["nulling_units"], design, design.strings)
     side = _number(size["cc_side_um"])
     lines.append(f"xcc cm w {design.kit.mim} w={side} l={side}")
     lines.append(".ends mso3_buf")

@@ -133,7 +133,7 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
     The ring is built from schematics, which hold no wiring, so the wiring
     estimate is left out unless wiring_f is given.
     """
-    units = {name: Units(value["r_unit_ohm"], value["c_unit_ff"] * 1e-15)
+    units = {name: Units(value["r_unit_ohm"], value["c_unit_ff"] * 1e-15, value["r_string_ohm"])
              for name, value in record["units"].items()}
     ota_size = ota.OtaSize(**{key: value for key, value in record["ota"]["size"].items()
                               if key not in ("tail_ua", "supply_ua")})
@@ -154,7 +154,7 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
     buffer_target = buffer_target_of(design, targets, [ota_figures], fraction)
     buffer_target = replace(buffer_target, next_gate_f={corner: ota_figures.c_in})
     buffer_figures = buffer.evaluate(buffer_size, corner, units[corner].r_unit, tables,
-                                     buffer_target)
+                                     buffer_target, units[corner].r_string)
     # the sized buffer's own small-signal run, as the size step used it
     run = record["buffer"]["corners"][corner]
     buffer_figures.gain, buffer_figures.a2 = run["gain"], run["a2_s2"]

@@ -33,7 +33,8 @@ def buffer_target_of(design, targets, ota_figures, fraction, least=ota.HEADROOM_
         vcm_fraction=fraction, r1_units=res.r1a_units + res.r1b_units,
         r2_units=res.r2_units, cap_units=design.cap.units, ref_ua=targets.ref_ua,
         ota_out_f=targets.ota_out_f,
-        unit_sigma=buffer.XPOLY_MISMATCH / math.sqrt(res.width_um * res.length_um), kit=design.kit,
+        unit_sigma=buffer.XPOLY_MISMATCH / math.sqrt(design.strings.width_um
+                                                     * design.strings.length_um), kit=design.kit,
         next_gate_f={item.corner: item.c_in for item in ota_figures},
         startup_peak=targets.startup_mvpp / 2000, least_headroom=least)
 
@@ -278,6 +279,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                               headroom_aim_mv=ota.HEADROOM_AIM * 1000,
                               least_headroom_mv=float(f"{sized['least'] * 1000:.4g}")),
                   units={name: dict(r_unit_ohm=float(f"{value.r_unit:.6g}"),
+                                    r_string_ohm=float(f"{value.r_string:.6g}"),
                                     c_unit_ff=float(f"{value.c_unit * 1e15:.6g}"))
                          for name, value in units.items()},
                   ota=ota.as_dict(chosen, figures),

@@ -11,7 +11,7 @@ import pytest
 
 from conftest import ROOT, run_tool
 from draftsizer import DesignError
-from draftsizer.layout import buf, mos
+from draftsizer.layout import buf, mos, stack
 from draftsizer.layout.shapes import write
 
 SIZED = ROOT / "build" / "mso3" / "design.json"
@@ -29,53 +29,71 @@ def record(sized):
     return sized["buffer"]
 
 
-def drawn_centres(units, device, length, width):
-    """x of every unit's drain, as the row generator draws it."""
-    row = mos.draw_row(gdstk.Cell("scratch"), 0.0, 0.0, units, device, length, width, "vss")
-    return row.units
+@pytest.fixture(scope="module")
+def placed(design, sized):
+    """(group, row index in the group, x, device) of every drawn unit but the dummies."""
+    _, blocks = buf.draw(design, sized)
+    found, seen = [], Counter()
+    for (group, *_), block in zip(buf.rows_of(sized["buffer"]), blocks[1:]):
+        for x, device in block.units:
+            if device != "dummy":
+                found.append((group, seen[group], x, device))
+        seen[group] += 1
+    return found, seen
 
 
-def centroid_error(record, row_index, names):
-    """Each device's centroid less the centre of the row's units, over one unit's pitch."""
-    device, length, units, _ = buf.rows_of(record)[row_index]
-    centres = drawn_centres(units, device, length, record["drawn"]["finger_um"])
-    inner = centres[1:-1]
-    middle = (inner[0][0] + inner[-1][0]) / 2
-    pitch = (inner[-1][0] - inner[0][0]) / (len(inner) - 1)
+def centroid_errors(placed, group, record):
+    """Each device's centroid less the group's centre: x over one unit's pitch, y in rows."""
+    found, rows = placed
+    units = [(row, x, device) for name, row, x, device in found if name == group]
+    length = record["drawn"]["lengths_um"]["pair" if group == "pair" else
+                                           "mirror" if group == "mirror" else "tail"]
+    pitch = 3 * mos.SD + 2 * length
+    xs = [x for _, x, _ in units]
+    middle = (min(xs) + max(xs)) / 2
     errors = {}
-    for name in names:
-        xs = [x for x, unit in inner if unit == name]
-        errors[name] = (sum(xs) / len(xs) - middle) / pitch
+    for device in sorted({device for _, _, device in units}):
+        mine = [(row, x) for row, x, name in units if name == device]
+        errors[device] = ((sum(x for _, x in mine) / len(mine) - middle) / pitch,
+                          sum(row for row, _ in mine) / len(mine) - (rows[group] - 1) / 2)
     return errors
 
 
-def test_pair_devices_share_one_centroid(record):
-    errors = centroid_error(record, 2, PAIR)
-    assert all(abs(error) <= 1.0 for error in errors.values()), errors
+@pytest.mark.parametrize("group, names", [("pair", PAIR), ("tail", TAILS + ("m9",)),
+                                          ("mirror", ("m3", "m4"))])
+def test_matched_devices_share_one_centroid(placed, record, group, names):
+    errors = centroid_errors(placed, group, record)
+    for name in names:
+        dx, dy = errors[name]
+        assert abs(dx) <= 1.0 and abs(dy) <= 1.0, errors
 
 
 def test_pairs_interleave(record):
-    names = [unit.device for unit in buf.rows_of(record)[2][2][1:-1]]
-    signal = [name in ("m1a", "m1b") for name in names]
-    assert not any(a == b == c for a, b, c in zip(signal, signal[1:], signal[2:])), names
-    half = len(names) // 2
-    for name in PAIR:
-        assert name in names[:half] and name in names[half:], names
+    pair = [units for group, _, _, units, _ in buf.rows_of(record) if group == "pair"]
+    for units in pair:
+        names = [unit.device for unit in units[1:-1] if unit.device != "dummy"]
+        signal = [name in ("m1a", "m1b") for name in names]
+        assert not any(a == b == c for a, b, c in zip(signal, signal[1:], signal[2:])), names
+        half = len(names) // 2
+        for name in PAIR:
+            assert name in names[:half] and name in names[half:], names
 
 
-def test_tails_share_one_centroid(record):
-    errors = centroid_error(record, 0, TAILS + ("m9",))
-    assert all(abs(error) <= 1.0 for error in errors.values()), errors
+def test_rows_fold_within_the_aim(record):
+    for group, _, length, units, _ in buf.rows_of(record):
+        assert mos.row_width(units, length) <= stack.ROW_AIM, group
 
 
-def test_mirror_centred(record):
-    errors = centroid_error(record, 3, ("m3", "m4"))
-    assert all(abs(error) <= 1.0 for error in errors.values()), errors
+def test_row_width_matches_the_drawn_row(record):
+    for _, device, length, units, rail in buf.rows_of(record):
+        row = mos.draw_row(gdstk.Cell("scratch"), 0.0, 0.0, units, device, length,
+                           record["drawn"]["finger_um"], rail)
+        assert row.right - row.left == pytest.approx(mos.row_width(units, length), abs=1e-6)
 
 
 def test_rows_hold_the_schematic_fingers(record):
     drawn = Counter()
-    for _, _, units, rail in buf.rows_of(record):
+    for _, _, _, units, rail in buf.rows_of(record):
         assert units[0].device == units[-1].device == "dummy"
         for unit in units:
             if unit.device == "dummy":

@@ -59,9 +59,10 @@ def test_threshold_inside_window_accepted(threshold, swapped):
 
 
 @pytest.mark.parametrize("spread, reason", [
-    (0.8001, "0.800 % at tt, more than 0.8 %"), (0.8, None), (0.7999, None),
+    (0.6501, "0.650 % at tt, more than the 0.65 % aim (limit 0.8 %)"), (0.65, None),
+    (0.6499, None),
 ])
-def test_spread_at_its_limit(spread, reason):
+def test_spread_at_its_aim(spread, reason):
     assert buffer.judge_spread(spread) == reason
 
 

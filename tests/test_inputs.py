@@ -22,6 +22,9 @@ REFUSED = {
     "cap_units_text":       "'units' must be a number, not '24'",
     "res_section_missing":  "section [res] is missing",
     "phases_even":          "'phases' must be odd, not 4",
+    "string_width_not_in_kit": "no res_xhigh_po of width 2.0 um",
+    "string_length_below_kit": "string_length_um 0.495 is below the sky130A res_xhigh_po minimum",
+    "string_length_missing":   "[buffer]: 'string_length_um' is missing",
 }
 
 

@@ -140,3 +140,18 @@ def test_ota_tails_and_mirror_centred(record):
         for offset in mos.centroid_offsets([name if name != "dummy" else None
                                             for name in order]).values():
             assert offset == 0
+
+
+@pytest.mark.parametrize("counts, rows, expected", [
+    ({"a": 6, "m": 2}, 3, [{"a": 2, "m": 1}, {"a": 2}, {"a": 2, "m": 1}]),
+    ({"a": 7}, 3, [{"a": 2}, {"a": 3}, {"a": 2}]),
+    ({"a": 5}, 2, [{"a": 3}, {"a": 2}]),
+])
+def test_split_rows_keeps_the_middle(counts, rows, expected):
+    assert mos.split_rows(counts, rows) == expected
+
+
+@pytest.mark.parametrize("counts, rows", [({"a": 1}, 2), ({"a": 2}, 0), ({"a": 2}, 1.0)])
+def test_split_rows_refused(counts, rows):
+    with pytest.raises(DesignError):
+        mos.split_rows(counts, rows)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# buf.py: the mso3_buf cell, four MOS rows, strings and Cc
+# buf.py: the mso3_buf cell, MOS rows, strings and Cc
 # ---------------------------------------------------------------------------
 import math
 
@@ -45,32 +45,30 @@ def check_size(record):
 
 
 def rows_of(record):
-    """Unit order and nets of each MOS row, bottom up, with its device, length and rail."""
+    """Each drawn MOS row, bottom up: its group, device, length, units and rail."""
     check_size(record)
     size, devices, lengths = record["size"], record["drawn"]["devices"], record["drawn"]["lengths_um"]
-
-    def row(counts, nets, rail):
-        return stack.dummy_row([name and mos.Unit(name, *nets[name])
-                                for name in mos.common_centroid(counts)], rail)
-
     tail_units = size["tail_fingers"] // 2
-    tail = row({"m5a": tail_units, "m6a": tail_units, "m5b": tail_units, "m6b": tail_units,
-                "m9": size["ref_fingers"] // 2},
-               {"m5a": ("vss", "s1a", "ibias"), "m5b": ("vss", "s1b", "ibias"),
-                "m6a": ("vss", "s2a", "ibias"), "m6b": ("vss", "s2b", "ibias"),
-                "m9": ("vss", "ibias", "ibias")}, "vss")
-    sink = row({"m8": size["sink_fingers"] // 2}, {"m8": ("vss", "w", "ibias")}, "vss")
     pair_units = size["pair_fingers"] // 2
-    pair = row({"m1a": pair_units, "m2a": pair_units, "m1b": pair_units, "m2b": pair_units},
-               {"m1a": ("s1a", "xa", "v"), "m1b": ("s1b", "xb", "z"),
-                "m2a": ("s2a", "xb", "w"), "m2b": ("s2b", "xa", "vcm")}, "vss")
-    upper = row({"m3": size["mirror_fingers"] // 2, "m4": size["mirror_fingers"] // 2,
-                 "m7": size["output_fingers"] // 2},
-                {"m3": ("vdd", "xb", "xb"), "m4": ("vdd", "xa", "xb"), "m7": ("vdd", "w", "xa")},
-                "vdd")
-    return [(devices[role], lengths[role], units, rail)
-            for role, units, rail in (("tail", tail, "vss"), ("tail", sink, "vss"),
-                                      ("pair", pair, "vss"), ("mirror", upper, "vdd"))]
+    groups = [
+        ("tail", "tail", {"m5a": tail_units, "m6a": tail_units, "m5b": tail_units,
+                          "m6b": tail_units, "m9": size["ref_fingers"] // 2},
+         {"m5a": ("vss", "s1a", "ibias"), "m5b": ("vss", "s1b", "ibias"),
+          "m6a": ("vss", "s2a", "ibias"), "m6b": ("vss", "s2b", "ibias"),
+          "m9": ("vss", "ibias", "ibias")}, "vss"),
+        ("sink", "tail", {"m8": size["sink_fingers"] // 2}, {"m8": ("vss", "w", "ibias")}, "vss"),
+        ("pair", "pair", {"m1a": pair_units, "m2a": pair_units, "m1b": pair_units, "m2b": pair_units},
+         {"m1a": ("s1a", "xa", "v"), "m1b": ("s1b", "xb", "z"),
+          "m2a": ("s2a", "xb", "w"), "m2b": ("s2b", "xa", "vcm")}, "vss"),
+        ("mirror", "mirror", {"m3": size["mirror_fingers"] // 2, "m4": size["mirror_fingers"] // 2,
+                              "m7": size["output_fingers"] // 2},
+         {"m3": ("vdd", "xb", "xb"), "m4": ("vdd", "xa", "xb"), "m7": ("vdd", "w", "xa")}, "vdd"),
+    ]
+    rows = []
+    for group, role, counts, nets, rail in groups:
+        for units in stack.folded(counts, nets, rail, lengths[role]):
+            rows.append((group, devices[role], lengths[role], units, rail))
+    return rows
 
 
 def strings_of(record):
@@ -117,6 +115,11 @@ def miller_cap(cell, side, x_w, x_cm, y_stack, name):
 
 
 def build(design, sized, name="mso3_buf"):
+    return draw(design, sized, name)[0]
+
+
+def draw(design, sized, name="mso3_buf"):
+    """The cell and its blocks: the string row, then the MOS rows in the order of rows_of."""
     record = sized["buffer"]
     rows = rows_of(record)
     width = record["drawn"]["finger_um"]
@@ -124,11 +127,13 @@ def build(design, sized, name="mso3_buf"):
 
     # strings at the bottom, the MOS rows above them
     strings, order = strings_of(record)
-    blocks = [stack.string_row(cell, design.res.width_um, design.res.length_um, strings, 0.0,
-                               f"{name}_rd", order)]
-    for device, length, units, rail in rows:
+    blocks = [stack.string_row(cell, design.strings.width_um, design.strings.length_um,
+                               strings, 0.0, f"{name}_rd", order)]
+    widest = max(mos.row_width(units, length) for _, _, length, units, _ in rows)
+    for _, device, length, units, rail in rows:
         blocks.append(stack.mos_row(cell, units, device, length, width, rail,
-                                    stack.next_level(blocks[-1])))
+                                    stack.next_level(blocks[-1]),
+                                    (widest - mos.row_width(units, length)) / 2))
 
     # Cc over the last two spines, whose tops carry the via stacks
     high = max(block.top for block in blocks) + mos.TRACK
@@ -137,4 +142,4 @@ def build(design, sized, name="mso3_buf"):
                               reach={"w": y_stack + mos.VIA1 / 2 + mos.VIA1_END,
                                      "cm": y_stack + mos.VIA1 / 2 + mos.VIA1_END})
     miller_cap(cell, record["size"]["cc_side_um"], spine_x["w"], spine_x["cm"], y_stack, name)
-    return cell
+    return cell, blocks

@@ -101,6 +101,39 @@ def _check_counts(counts):
             raise DesignError(f"unit counts must be positive whole numbers: {counts}")
 
 
+def split_rows(counts, rows):
+    """Each device's units spread over rows, the remainder placed symmetric about the middle row."""
+    _check_counts(counts)
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise DesignError(f"rows must be a positive whole number, not {rows!r}")
+    split = [dict() for _ in range(rows)]
+    for name, count in counts.items():
+        base, extra = divmod(count, rows)
+        order = []
+        if extra % 2 and rows % 2:
+            order.append(rows // 2)
+        for offset in range(rows // 2):
+            order += [offset, rows - 1 - offset]
+        if extra % 2 and not rows % 2:
+            order.append(rows // 2)
+        chosen = set(order[:extra])
+        for index in range(rows):
+            units = base + (index in chosen)
+            if units:
+                split[index][name] = units
+    if any(not row for row in split):
+        raise DesignError(f"{counts} cannot fill {rows} rows")
+    return split
+
+
+def row_width(units, length):
+    """Outer width of a drawn row of units, tap ring included."""
+    width = len(units) * (3 * SD + 2 * length)
+    for before, after in zip(units, units[1:]):
+        width += GAP if before.source != after.source else -SD
+    return width + 2 * (RING_IN + RING)
+
+
 def centroid_offsets(order):
     """Each device's centroid less the row's centre, in units; None marks a filler."""
     centre = (len(order) - 1) / 2

@@ -72,14 +72,14 @@ def next_level(block):
 # ---------------------------------------------------------------------------
 # MOS row
 # ---------------------------------------------------------------------------
-def mos_row(cell, units, device, length, width, rail, level):
+def mos_row(cell, units, device, length, width, rail, level, x0=0.0):
     """A MOS row whose lowest gate track sits at level, with its risers drawn."""
     gates = ordered(unit.gate for unit in units)
     stripes = ordered([unit.source for unit in units] + [unit.drain for unit in units])
     ring_drop = -mos.BAR[0] + mos.RING_IN + mos.RING
     first_gate = level + mos.TRACK / 2 + (len(gates) - 1) * mos.TRACK_PITCH
     y0 = first_gate + mos.CHANNEL + ring_drop
-    row = mos.draw_row(cell, 0.0, y0, units, device, length, width, rail)
+    row = mos.draw_row(cell, x0 + mos.RING_IN + mos.RING, y0, units, device, length, width, rail)
     below = mos.track_heights(row.bottom, gates, -1)
     above = mos.track_heights(row.top, stripes, 1)
 
@@ -94,6 +94,34 @@ def mos_row(cell, units, device, length, width, rail, level):
         block.meet(-1, net, x)
     block.meet(1, rail, ring_riser(cell, row, above[rail]))
     return block
+
+
+ROW_AIM = 100.0        # widest row a matched group may take before it folds
+MOST_ROWS = 6
+
+
+def folded(counts, nets, rail, length):
+    """A matched group as rows of dummy-ended units, each row common-centroid.
+
+    Every device gets the same share of units in each row, so its centroid
+    across the rows lies on the middle row, and each row is centred in x
+    when drawn. The group takes the fewest rows whose widest lies within
+    ROW_AIM, or else the rows that give the narrowest.
+    """
+    best = None
+    for rows in range(1, MOST_ROWS + 1):
+        try:
+            split = mos.split_rows(counts, rows)
+        except DesignError:
+            break
+        drawn = [dummy_row([name and mos.Unit(name, *nets[name])
+                            for name in mos.common_centroid(share)], rail) for share in split]
+        widest = max(mos.row_width(units, length) for units in drawn)
+        if best is None or widest < best[0] - 1e-9:
+            best = (widest, drawn)
+        if widest <= ROW_AIM:
+            break
+    return best[1]
 
 
 def dummy_row(units, rail):

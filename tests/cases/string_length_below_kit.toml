@@ -1,0 +1,19 @@
+# test case: buffer strings just under the kit's shortest res_xhigh_po
+kit    = "sky130A"
+phases = 3
+
+[cap]
+unit_um = 12.0
+units   = 24
+
+[res]
+width_um  = 1.41
+length_um = 3.35
+r2_units  = 8
+r1a_units = 6
+r1b_units = 6
+dummies   = 2
+
+[buffer]
+string_width_um  = 2.85
+string_length_um = 0.495

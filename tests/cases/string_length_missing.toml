@@ -1,0 +1,18 @@
+# test case: buffer section without the strings' length
+kit    = "sky130A"
+phases = 3
+
+[cap]
+unit_um = 12.0
+units   = 24
+
+[res]
+width_um  = 1.41
+length_um = 3.35
+r2_units  = 8
+r1a_units = 6
+r1b_units = 6
+dummies   = 2
+
+[buffer]
+string_width_um  = 2.85
