@@ -42,16 +42,16 @@ The ports are given in the following table.
 2. Sizing
 =========
 
-``python -m draftsizer size`` tries pair lengths of 0.5 and 1 um, 4, 8 or 12 fingers of 2 um, tails of 3 to 5 uA a side in 2 or 4 fingers a microampere, 1 to 3 degeneration units a side, an output stage at one or two times the mirror's current and a Cc of 8, 10 or 12 um square, cheapest first. A size is kept only where
+``python -m draftsizer size`` tries pair lengths of 0.5 and 1 um, 4, 8 or 12 fingers of 2 um, tails of 3 to 5 uA a side in 2, 4, 6 or 8 fingers of 2 x 4 um a microampere, 3, 4 or 6 degeneration units a side, an output stage at one or two times the mirror's current and a Cc of 8, 10 or 12 um square. Candidates are taken in order of supply current, then tail fingers, degeneration units, Cc and pair fingers. The degeneration strings and the nulling resistor use the buffer's own res_xhigh_po segment of 2.85 x 6.9 um ([buffer] in designs/mso3.toml), four times the area of the array's 1.41 x 3.35 um segment for about the same resistance (4986 Ohm against 4997 Ohm at tt). A size is kept only where
 
 - the buffer's current, reference included, is 45 uA or less,
 - the tails, the pairs, the output device and the sink keep 50 mV of headroom at tt, ss_hot, ff_cold and ss_cold (ss, -40 C, 1.62 V), with the inputs at the trough and peak of both the regulated 250 mVpp and the 300 mVpp start-up swing, by the same test as the OTA's (doc/ota.rst, section 2.2),
 - the ring's threshold (R1/R2)_th lies between 0.80 and 1.15 and at least 0.1 above the swapped-count ratio of 0.667 at the three sign-off corners, and
-- the gain spread (one sigma) at the regulated amplitude is 0.8 % or less.
+- the model's gain spread (one sigma) at the regulated amplitude is 0.65 % or less, an aim under the 0.8 % limit that leaves room for the pairs and the mirror, which the model leaves out, and for the uncertainty of a 20-sample run.
 
 The search uses a two-pole model of the sized devices. The first stage has the degenerated Gm of each pair into the mirror's and the pairs' output conductance at xa, the second stage the output device's gm into its own and the sink's conductance and R1 + R2. The dominant pole is set by Cc with the Miller gain, the second by the output device's gm over the capacitance at w (the 0.1 pF amux3 input, the next OTA's input and 20 fF of wiring), and the nulling resistor of about 1/gm moves the zero out. The next OTA's input capacitance comes from the OTA's own run (doc/ota.rst, section 2.4). Once a size is chosen, the tool runs the sized buffer's own small-signal AC run at every corner, with that load and R1 + R2, and fits the closed-loop response g0/(1 + s a1 + s^2 a2) to it at 10 Hz, 1 MHz and 10 MHz, with the capacitance at v from the same run. These replace the model in every prediction. g0, a1, a2 and the capacitance at v and z enter the theory module's stage as beta_v, beta_z and the buffer terms, together with the OTA's Gm, input capacitance and mirror pole from its own run, so the threshold and the frequency count the buffer in full. The window of the threshold and the frequency row are checked again with the run's figures.
 
-The gain spread is found from the kit's own mismatch. One ngspice run with mismatch switched on (seed 11) biases 40 pairs of the tail size at its gate voltage, and the spread of their current ratio gives one device's sigma. The gain's sensitivity to a tail current and to the string resistance is taken from the large-signal pair model at the regulated amplitude, and the string's sigma from the kit's res_xhigh_po coefficient of 4.64 % over the square root of w l for each unit. The spread counts these two terms only. The offset adds the pair devices, the tails through their strings, and the mirror's error current over the degenerated Gm, each from the same kind of run.
+The gain spread is found from the kit's own mismatch terms. The kit's nfet_01v8 draws only a threshold shift, 3.356 mV um over the square root of l w for each finger, scaled by the finger's width and length as its subcircuit's delvto line gives, so a tail's current spread is that threshold sigma times the tail's gm/ID from the tables. The gain's sensitivity to a tail current and to the string resistance is taken from the large-signal pair model at the regulated amplitude, and the string's sigma from the kit's res_xhigh_po coefficient of 4.64 % over the square root of w l for each segment. The spread counts these two terms only. The offset adds the pair devices and the mirror, each from one ngspice run with mismatch switched on (seed 11) that biases 40 pairs of the device at its gate voltage, and the tails through their strings.
 
 The pair type and the regulated amplitude are not searched, and vcm is chosen by the size step for both cells (doc/ota.rst, section 2.2). The pairs are nfet_01v8_lvt. A pfet_01v8_lvt pair is not tried, since at ss_cold and 1.62 V the input's start-up peak of 1.01 V (0.86 V of vcm and 150 mV) leaves only 0.61 V to vdd for its source-gate voltage and its tail. The sizes chosen are listed below.
 
@@ -66,20 +66,20 @@ The pair type and the regulated amplitude are not searched, and vcm is chosen by
    * - each of the four pair devices
      - nfet_01v8_lvt
      - 1
-     - 8
+     - 12
      - 3 uA
    * - each of the four tails
      - nfet_01v8
-     - 2
-     - 6
+     - 4
+     - 12
      - 3 uA
    * - reference diode
      - nfet_01v8
-     - 2
-     - 2
+     - 4
+     - 4
      - 1 uA
    * - degeneration, each pair
-     - res_xhigh_po 1.41 x 3.35 um
+     - res_xhigh_po 2.85 x 6.9 um
      - --
      - 3 units a side, 6 between the sources
      - none at rest
@@ -95,21 +95,21 @@ The pair type and the regulated amplitude are not searched, and vcm is chosen by
      - 6 uA
    * - sink
      - nfet_01v8
-     - 2
-     - 12
+     - 4
+     - 24
      - 6 uA
    * - Cc and nulling resistor
-     - cap_mim_m3_1, res_xhigh_po
+     - cap_mim_m3_1, res_xhigh_po 2.85 x 6.9 um
      - --
      - 8 x 8 um, 3 units
      - --
 
-``python -m draftsizer size`` gives the buffer 19.0 uA with its reference, 6.0 uA of it in the output stage, well inside the 45 uA of the plan's budget. By the 95 % test its least headroom is 50 mV, at the tails at ss_cold with the 300 mVpp start-up swing, where the model's own VDS - VDSAT leaves 83 mV. With the regulated swing the same tails keep 72 mV (104 mV by VDS - VDSAT). These tails bind the headroom of both cells at every point, and so they set vcm (doc/ota.rst, section 2.2). With both cells' runs in the stage the tool's threshold (R1/R2)_th is 0.817 at tt, 0.828 at ss_hot and 0.807 at ff_cold. tests/test_headroom.py checks the tool's VDS and VDS - VDSAT of the tails and pairs against ngspice at ss_cold (doc/ota.rst, section 2.5).
+``python -m draftsizer size`` gives the buffer 19.0 uA with its reference, 6.0 uA of it in the output stage, well inside the 45 uA of the plan's budget. At vcm = 0.52 of vdd the buffer's least headroom by the 95 % test is 55 mV, at the tails at ss_cold with the 300 mVpp start-up swing, and 76 mV with the regulated swing. The OTA's tails bind both cells at ss_cold (doc/ota.rst, section 2.2). With both cells' runs in the stage the tool's threshold (R1/R2)_th is 0.814 at tt, 0.826 at ss_hot and 0.804 at ff_cold, and its gain spread at tt is 0.46 % with an offset of 9.6 mV (one sigma). tests/test_headroom.py checks the tool's VDS and VDS - VDSAT of the tails and pairs against ngspice at ss_cold (doc/ota.rst, section 2.5).
 
 3. Bench
 ========
 
-benches/buf.sp loads w with 100 kOhm to vcm (R1 + R2 at tt) and 150 fF, and drives v and z differentially about vcm with 1 uA into ibias. vcm is vdd times vcm_fraction, 0.53, from cells/mso3_operating.spice. It prints the offset, the supply current without the reference, the small-signal gain from a 2 mV sweep, the gain and lag at 1 MHz and the -3 dB bandwidth from an AC run, and the gain and THD (harmonics 2 to 9) of a 125 mV peak sine at 100 kHz. The table below sets ``signoff sim signoff/mso3.toml buf --schematic --corner C`` at each corner beside the tool's figures from ``python -m draftsizer size``, both its two-pole model (under each corner's "model" in design.json) and its small-signal run (the corner's own figures). The model's gain at the regulated amplitude is its small-signal gain, since the pairs' compression cancels, and the tool does not predict THD. The supply of the model column is the sum of the sized bias currents.
+benches/buf.sp loads w with 100 kOhm to vcm (R1 + R2 at tt) and 150 fF, and drives v and z differentially about vcm with 1 uA into ibias. vcm is vdd times vcm_fraction, 0.52, from cells/mso3_operating.spice. It prints the offset, the supply current without the reference, the small-signal gain from a 2 mV sweep, the gain and lag at 1 MHz and the -3 dB bandwidth from an AC run, and the gain and THD (harmonics 2 to 9) of a 125 mV peak sine at 100 kHz. The table below sets ``signoff sim signoff/mso3.toml buf --schematic --corner C`` at each corner beside the tool's figures from ``python -m draftsizer size``, both its two-pole model (under each corner's "model" in design.json) and its small-signal run (the corner's own figures). The model's gain at the regulated amplitude is its small-signal gain, since the pairs' compression cancels, and the tool does not predict THD. The supply of the model column is the sum of the sized bias currents.
 
 .. list-table::
    :header-rows: 1
@@ -121,29 +121,29 @@ benches/buf.sp loads w with 100 kOhm to vcm (R1 + R2 at tt) and 150 fF, and driv
      - Bench
    * - tt
      - gain, small signal
-     - 0.9893
+     - 0.9895
      - 0.9898
      - 0.9897
    * - tt
      - gain at 125 mV
-     - 0.9893
+     - 0.9895
      - --
      - 0.9888
    * - tt
      - lag at 1 MHz (deg)
-     - 1.87
+     - 1.83
      - 2.05
      - 2.05
    * - tt
      - bandwidth (MHz)
-     - 41.5
-     - 35.7
-     - 45.9
+     - 42.2
+     - 34.5
+     - 44.0
    * - tt
      - THD at 125 mV (%)
      - --
      - --
-     - 0.31
+     - 0.24
    * - tt
      - supply without the reference (uA)
      - 18.0
@@ -151,29 +151,29 @@ benches/buf.sp loads w with 100 kOhm to vcm (R1 + R2 at tt) and 150 fF, and driv
      - 18.0
    * - ss_hot
      - gain, small signal
-     - 0.9894
+     - 0.9895
      - 0.9898
      - 0.9883
    * - ss_hot
      - gain at 125 mV
-     - 0.9894
+     - 0.9895
      - --
      - 0.9875
    * - ss_hot
      - lag at 1 MHz (deg)
-     - 2.13
+     - 2.09
      - 2.63
      - 2.69
    * - ss_hot
      - bandwidth (MHz)
-     - 36.7
-     - 29.2
-     - 36.8
+     - 37.3
+     - 28.4
+     - 35.9
    * - ss_hot
      - THD at 125 mV (%)
      - --
      - --
-     - 0.30
+     - 0.24
    * - ss_hot
      - supply without the reference (uA)
      - 18.0
@@ -181,38 +181,41 @@ benches/buf.sp loads w with 100 kOhm to vcm (R1 + R2 at tt) and 150 fF, and driv
      - 17.9
    * - ff_cold
      - gain, small signal
-     - 0.9895
-     - 0.9900
-     - 0.9912
+     - 0.9896
+     - 0.9901
+     - 0.9913
    * - ff_cold
      - gain at 125 mV
-     - 0.9895
+     - 0.9896
      - --
-     - 0.9902
+     - 0.9903
    * - ff_cold
      - lag at 1 MHz (deg)
-     - 1.60
-     - 1.55
-     - 1.51
+     - 1.56
+     - 1.54
+     - 1.50
    * - ff_cold
      - bandwidth (MHz)
-     - 48.5
-     - 45.0
-     - 58.2
+     - 49.4
+     - 43.2
+     - 55.1
    * - ff_cold
      - THD at 125 mV (%)
      - --
      - --
-     - 0.36
+     - 0.26
    * - ff_cold
      - supply without the reference (uA)
      - 18.0
      - --
      - 18.1
 
-The small-signal gain of the model and of the run lies within 0.2 % of the bench at every corner, and so does the bench's gain at 125 mV against the model's. The model's lag lies 9 % below the bench's at tt, 21 % below at ss_hot and 5 % above at ff_cold. Its bandwidth lies 9 % below the bench's at tt and 17 % below at ff_cold, and matches it at ss_hot. The two-pole model holds no pole at the mirror's diode (xb) and no drain capacitance of the pairs, which is the likely cause of its short lag at tt and ss_hot. The run's lag lies within 0.06 degrees of the bench's at every corner, which is why the predictions use it. The run's bandwidth comes from a fit matched at 10 MHz and below, well short of the -3 dB point, and lies 20 to 23 % below the bench's.
+The small-signal gain of the model and of the run lies within 0.2 % of the bench at every corner, and so does the bench's gain at 125 mV against the model's. The model's lag lies 10 % below the bench's at tt, 22 % below at ss_hot and 4 % above at ff_cold. Its bandwidth lies 4 % below the bench's at tt, 10 % below at ff_cold and 4 % above at ss_hot. The two-pole model holds no pole at the mirror's diode (xb) and no drain capacitance of the pairs, which is the likely cause of its short lag at tt and ss_hot. The run's lag lies within 0.06 degrees of the bench's at every corner, which is why the predictions use it. The run's bandwidth comes from a fit matched at 10 MHz and below, well short of the -3 dB point, and lies 21 to 22 % below the bench's.
 
-The mismatch run (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``) gives the spread below. Signoff prints one sigma over the 20 samples, 0.00866 for gain_amp and 0.00761 for gain_ss, which over a mean gain near 0.99 is a spread of 0.87 % and 0.77 %. The tool's figures come from ``python -m draftsizer size``.
+3.1 Gain spread
+---------------
+
+The mismatch run (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``) gives the spread below, with the same run over 100 samples beside it. Signoff prints one sigma over the samples, 0.00587 for gain_amp and 0.00460 for gain_ss over 20 samples, and 0.00569 and 0.00492 over 100, which over a mean gain near 0.99 is the spread given. The tool's figures come from ``python -m draftsizer size``.
 
 .. list-table::
    :header-rows: 1
@@ -220,20 +223,101 @@ The mismatch run (``signoff sim signoff/mso3.toml buf --schematic --corner tt --
    * - Figure
      - Tool
      - 20 samples
+     - 100 samples
    * - gain spread at 125 mV (%)
-     - 0.76
-     - 0.87
+     - 0.46
+     - 0.59
+     - 0.57
    * - gain spread, small signal (%)
      - --
-     - 0.77
+     - 0.46
+     - 0.50
    * - offset (mV)
-     - 9.94
-     - 8.06
+     - 9.63
+     - 8.91
+     - 8.93
    * - largest THD at 125 mV (%)
      - --
-     - 1.90
+     - 1.60
+     - 2.07
 
-The gain spread at the regulated amplitude is 0.87 % against the 0.8 % aim, a listed miss (miss:buffer_gain_spread_mc), while the small-signal spread of 0.77 % meets it. The tool's 0.76 % lies 13 % below the run, inside the uncertainty of a 20-sample sigma (about 16 %), but its spread model counts the tails and the strings only and leaves a margin of only 0.04 % to the aim. The run's offset sigma lies 19 % below the tool's.
+The gain spread at the regulated amplitude is 0.59 % over 20 samples and 0.57 % over 100, inside the 0.8 % limit with a margin of more than the uncertainty of a 20-sample sigma (about 16 %). The tool's 0.46 % lies 20 % below the 100-sample run, because its model leaves out the pairs and the mirror. The 0.65 % aim of the model covers that gap. The offset sigma of the run lies 7 % below the tool's.
+
+The spread was found by runs of the same bench in which one group of devices was made free of mismatch, with copies of the kit's models whose mismatch terms were set to zero, so that every other device kept its own draw on each seed. They are given in the following table for the buffer as it was sized before this change (8 pair fingers of L 1 um, tails of 6 fingers of L 2 um, 3 segments of 1.41 x 3.35 um a side).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Samples
+     - spread at 125 mV (%)
+     - spread, small signal (%)
+   * - all
+     - 20
+     - 0.87
+     - 0.77
+   * - all
+     - 100
+     - 0.99
+     - 0.85
+   * - tails only
+     - 100
+     - 0.79
+     - 0.60
+   * - strings only
+     - 100
+     - 0.59
+     - 0.62
+   * - all but tails and strings
+     - 20
+     - 0.21
+     - 0.11
+   * - pairs only
+     - 20
+     - 0.03
+     - 0.03
+   * - mirror only
+     - 20
+     - 0.14
+     - 0.07
+
+The tails and the strings set almost all of the spread, the tails the larger part at 125 mV. The tool's tail term had come from a 40-pair run at seed 11, which read one tail's sigma as 1.02 %, where the kit's threshold term with gm/ID gives 1.52 % and runs of 200 pairs gave 1.46 to 1.61 %. With the tail term corrected the model reads 0.94 % for that buffer, against 0.99 % over 100 samples. Five attempts at the limit were made, each a change of the size step, and each measured by the 20-sample run at tt. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change of the size step
+     - Size chosen
+     - spread at 125 mV (%)
+     - spread, small signal (%)
+   * - 1
+     - tail term from the kit's threshold mismatch, 0.65 % aim, 1 to 8 degeneration units a side
+     - none: at every vcm the nearest buffer kept a spread of 0.68 % or a threshold of 0.799 at ff_cold, below the 0.80 window
+     - --
+     - --
+   * - 2
+     - as 1, tails of L 4 um in 2 to 8 fingers a microampere, 1 to 3 units
+     - tails of 24 fingers, 1 unit a side
+     - 1.21 (16 of 20 runs)
+     - 0.73 (15 runs)
+   * - 3
+     - as 2, 3, 4 or 6 units a side
+     - tails of 24 fingers, 3 units a side
+     - 0.76 (19 of 20 runs)
+     - 0.67
+   * - 4
+     - strings of 2.85 x 6.9 um segments, the tail term of the 40-pair run
+     - pairs of L 0.5 um, 2 units a side, tails of 12 fingers of L 2 um
+     - 1.23
+     - 0.86
+   * - 5
+     - 3 and 4 together, candidates ordered by tail fingers after current
+     - pairs of 12 fingers of L 1 um, tails of 12 fingers of L 4 um, 3 units a side
+     - 0.59
+     - 0.46
+
+Attempts 2 and 3 lost runs to an ngspice error in the operating point of some samples, which benches/buf.sp now avoids by setting the output's starting point at vcm. Attempt 4 shows the old tail term letting a cheaper buffer through. Attempt 5 is the design. It keeps the supply at 19.0 uA, and its tails and sink at L 4 um take most of the cell's area (section 5).
 
 4. Ring
 =======
@@ -242,12 +326,170 @@ benches/ring.sp closes three stages from the schematics of mso3_ota, mso3_buf an
 
 .. include:: ring_tables.rst
 
-The tool's threshold, with both cells' runs in the stage, lies within 0.006 of the ring's at every point, inside the 0.02 aim. The ring's threshold lies at least 0.1 above the swapped-count ratio of 0.667 at every point, so a ring with the counts swapped lies below its threshold. The planted fault itself needs the block's benches (fault:r1_below_r2).
+The tool's threshold, with both cells' runs in the stage, lies within 0.005 of the ring's at every point, inside the 0.02 aim. The ring's threshold lies at least 0.1 above the swapped-count ratio of 0.667 at every point, so a ring with the counts swapped lies below its threshold. The planted fault itself needs the block's benches (fault:r1_below_r2).
 
-The small-signal frequency lies 0.16 to 0.46 % below the tool's, inside the 2 % aim at every point, so signoff/pending lists no miss for it. The OTA's own run carries the lag at the pair's sources into the stage through its fitted mirror pole (doc/ota.rst, section 2.4), where the model's pole held the mirror alone.
+The small-signal frequency lies 0.30 to 0.66 % below the tool's, inside the 2 % aim at every point, so signoff/pending lists no miss for it. The OTA's own run carries the lag at the pair's sources into the stage through its fitted mirror pole (doc/ota.rst, section 2.4), where the model's pole held the mirror alone.
 
-Without the loop the ring grows to 472 to 668 mVpp, far past the regulated 250 mVpp (Design review of the architecture, section 1, finding DR-1). Its frequency there lies 5.1 to 5.9 % below the tool's large-signal figure at tt, ss_hot and ff_cold, and 25.4 % below at ss_cold, where the ring reaches its largest swing of 668 mVpp. Against the 5 % aim the misses at all four points are listed (miss:ring_large_frequency). The tool's figure counts the OTA's compression at the reached amplitude but not the buffers' clipping. This run only shows how the loop-less ring behaves, and the amplitude loop sets the real operating point.
+Without the loop the ring grows to 454 to 607 mVpp, far past the regulated 250 mVpp (Design review of the architecture, section 1, finding DR-1). Its frequency there lies 4.8 % below the tool's large-signal figure at tt and 4.6 % below at ff_cold, inside the 5 % aim, and 5.1 % below at ss_hot and 9.6 % below at ss_cold, whose misses are listed (miss:ring_large_frequency). The tool's figure counts the OTA's compression at the reached amplitude but not the buffers' clipping. This run only shows how the loop-less ring behaves, and the amplitude loop sets the real operating point.
 
-From the large start the swing falls to 77 mVpp at tt, 131 mVpp at ss_hot, 36 mVpp at ff_cold and 178 mVpp at ss_cold after 30 us, under 250 mVpp at every point. With vcm at 0.53 of vdd no point holds the clipped mode that the review found at vdd/2 (Design review of the architecture, section 1.3, finding DR-24).
+From the large start the swing falls to 74 mVpp at tt, 125 mVpp at ss_hot, 34 mVpp at ff_cold and 122 mVpp at ss_cold after 30 us, under 250 mVpp at every point. With vcm at 0.52 of vdd no point holds the clipped mode that the review found at vdd/2 (Design review of the architecture, section 1.3, finding DR-24).
 
 ``python -m draftsizer ring`` exits non-zero on a miss that signoff/pending does not list, and every miss above is listed there.
+
+5. Layout
+=========
+
+mso3_buf is drawn by draftsizer/layout/buf.py with the row, string and spine generators of mso3_ota (doc/ota.rst, section 4) and the MiM unit of mso3_cap. Each MOS row is a row of two-finger units with a dummy unit at both ends and its own tap ring, every source and drain rises to a met2 track above its row and every gate falls to one below, and met1 spines at the right join each net from row to row. The ports are labelled on their spines in the cell's top.
+
+The units of a matched group are placed common-centroid. Where one row of a group would be wider than 100 um, the group is folded into the fewest rows that fit, each device takes the same share of units in every row (any remainder in the middle row or in rows placed symmetrically about it), and each row is centred on the cell's axis, so that every device's centroid falls on the group's centre in both directions. The rows, from the bottom, are given in the following table, with the order of units in each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Order of units
+   * - strings
+     - res_xhigh_po 2.85 x 6.9 um
+     - dummy, rs1 and rs2 interleaved as A B B A three times, dummy, rz (3 segments), dummy
+   * - tail, first and third
+     - nfet_01v8, L 4 um
+     - dummy, m5a m6a m5b m6b, m9, m6b m5b m6a m5a, dummy
+   * - tail, second
+     - nfet_01v8, L 4 um
+     - dummy, m5a m6a m5b m6b m6b m5b m6a m5a, dummy
+   * - sink, two rows
+     - nfet_01v8, L 4 um
+     - dummy, six units of m8, dummy
+   * - pair
+     - nfet_01v8_lvt, L 1 um
+     - dummy, m1a m2a m1b m2b three times, then the same mirrored, dummy
+   * - mirror and output
+     - pfet_01v8_lvt, L 1 um
+     - dummy, m3 m4 m7 m4 m7 m3 m7 m3 m4, dummy
+
+The gain is the ratio of the two pairs' transconductance, so the four pair devices share one arrangement in which a unit of the signal pair (m1a, m1b) and one of the feedback pair (m2a, m2b) alternate, except at the centre. The four tails and the reference share one arrangement over three rows. The two degeneration strings are interleaved segment by segment about one centroid, so that a gradient across the row moves both alike. Each string runs through its segments from left to right, with neighbours linked in met1 at their heads and the others by met2 hops across the heads between them. Cc is an 8 x 8 um cap_mim_m3_1 above the spines of w and cm, with its met3 bottom plate on w and its capm and met4 on cm, each reached from its spine by a via1 and via2 stack.
+
+``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, and 24 devices and 14 nets matched after parallel fingers and series segments are merged. The cell measures 120 x 103 um (12293 um2 by signoff's figure), most of it in the tails and the sink at L 4 um. tests/test_buf_layout.py holds each matched device's centroid within one unit of its group's centre in x and within one row in y, the strings' centroids equal, the drawn fingers and segments equal to the schematic's, every port labelled, two builds byte-identical, and refuses a zero or odd finger count, no degeneration segment, and a Cc side outside the kit's 2 to 30 um.
+
+6. Extracted buffer
+===================
+
+The extracted bench (``signoff sim signoff/mso3.toml buf --corner C``) is set beside the schematic bench (the same with ``--schematic``) below. The extraction adds capacitance only (signoff's default "c").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Schematic
+     - Extracted
+   * - tt
+     - gain, small signal
+     - 0.98971
+     - 0.98971
+   * - tt
+     - gain at 125 mV
+     - 0.98878
+     - 0.98880
+   * - tt
+     - lag at 1 MHz (deg)
+     - 2.05
+     - 2.47
+   * - tt
+     - bandwidth (MHz)
+     - 44.0
+     - 30.3
+   * - tt
+     - THD at 125 mV (%)
+     - 0.24
+     - 0.24
+   * - tt
+     - offset (mV)
+     - 0.06
+     - 0.06
+   * - tt
+     - supply without the reference (uA)
+     - 18.0
+     - 18.0
+   * - ss_hot
+     - gain, small signal
+     - 0.98832
+     - 0.98832
+   * - ss_hot
+     - gain at 125 mV
+     - 0.98748
+     - 0.98750
+   * - ss_hot
+     - lag at 1 MHz (deg)
+     - 2.69
+     - 3.21
+   * - ss_hot
+     - bandwidth (MHz)
+     - 35.9
+     - 25.6
+   * - ss_hot
+     - THD at 125 mV (%)
+     - 0.24
+     - 0.24
+   * - ss_hot
+     - offset (mV)
+     - 0.02
+     - 0.02
+   * - ss_hot
+     - supply without the reference (uA)
+     - 17.9
+     - 17.9
+   * - ff_cold
+     - gain, small signal
+     - 0.99133
+     - 0.99135
+   * - ff_cold
+     - gain at 125 mV
+     - 0.99026
+     - 0.99028
+   * - ff_cold
+     - lag at 1 MHz (deg)
+     - 1.50
+     - 1.84
+   * - ff_cold
+     - bandwidth (MHz)
+     - 55.1
+     - 37.1
+   * - ff_cold
+     - THD at 125 mV (%)
+     - 0.26
+     - 0.26
+   * - ff_cold
+     - offset (mV)
+     - 0.07
+     - 0.07
+   * - ff_cold
+     - supply without the reference (uA)
+     - 18.1
+     - 18.1
+
+The gains, THD, offset and supply agree to the printed digits, since they are read at DC or at 100 kHz. The lag at 1 MHz rises by 19 to 23 % and the bandwidth falls by 29 to 33 % at the three corners. The extraction holds 708 fF of capacitance, most of it to vss and ibias, with 80 fF on xa, 67 fF on xb and 86 fF on w. A second run of the extracted tt netlist without its 138 capacitors gives a lag of 2.06 degrees and a bandwidth of 42.8 MHz, within 1 % and 3 % of the schematic. With only the capacitors on xa taken out it gives 2.17 degrees and 36.8 MHz, with those on w 2.26 degrees and 34.6 MHz, with those on xb 2.41 degrees and 34.2 MHz, and with those on the four source nodes no change. The wiring at the Miller node xa and at the output w therefore sets most of the change. The tool's buffer run is made on the schematic, so its lag at 1 MHz lies 0.3 to 0.6 degrees short of the drawn buffer's.
+
+The mismatch run on the extracted cell (``signoff sim signoff/mso3.toml buf --corner tt --samples 20``) is set beside the schematic's in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, 20 samples
+     - Extracted, 20 samples
+   * - gain spread at 125 mV (%)
+     - 0.59
+     - 0.63
+   * - gain spread, small signal (%)
+     - 0.46
+     - 0.57
+   * - offset (mV)
+     - 8.91
+     - 9.21
+   * - largest THD at 125 mV (%)
+     - 1.60
+     - 2.51
+
+The extracted cell meets the 0.8 % limit at the regulated amplitude. Its nominal gains equal the schematic's, so the extraction moves no gain. The extracted netlist lists its devices in another order and holds the dummies, so each seed draws other values for each device, and the two 20-sample figures differ by the spread of two independent estimates (about 23 % one sigma for the ratio). The largest THD is the largest of 20 samples and moves with the draw in the same way.

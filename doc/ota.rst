@@ -60,7 +60,7 @@ vcm is chosen by the size step. The design file gives a range of 0.50 to 0.62 of
 
 The headroom is taken with both inputs at the phase's trough and at its peak. The tail must keep its saturation voltage below the pair's source with the inputs at the trough, the pair must stay saturated below the mirror diode with the inputs at the peak, and the output device must stay saturated at the highest output. In the buffer the sink must also stay saturated at the lowest output. The source at the trough and at the peak is solved from the pair's VGS at that gate voltage, not taken from the quiescent VGS. A device counts as saturated where its current reaches 95 % of the line through its currents at 0.6 V and 0.9 V, so channel-length modulation is not taken for triode. That VDS is interpolated between the two points of the 10 mV grid that bracket 95 %. Beside this binding margin the tool records the VDS - VDSAT left by the model's own VDSAT. The start-up swing is the larger, so it binds.
 
-``python -m draftsizer size`` chose vcm = 0.53 of vdd. The lower levels were refused for the reasons it prints, given below with the nearest attempt of each kind.
+``python -m draftsizer size`` chose vcm = 0.52 of vdd. The lower levels were refused for the reasons it prints, given below with the nearest attempt of each kind.
 
 .. list-table::
    :header-rows: 1
@@ -74,11 +74,8 @@ The headroom is taken with both inputs at the phase's trough and at its peak. Th
    * - 0.51
      - no OTA size fits
      - gm Rs 0.999 at tt, tail headroom 48.5 mV at ss_cold, and frequency 0.553 MHz at ss_hot, outside 0.7 to 1.3 MHz
-   * - 0.52
-     - no buffer size fits
-     - tail headroom 49.7 mV at ss_cold, gain spread 0.802 % at tt (aim 0.8 %), and threshold 0.799 at ff_cold, below 0.80
 
-The least headroom of both cells at vcm = 0.53 of vdd, as the same command prints it, is given in the following table.
+The least headroom of both cells at vcm = 0.52 of vdd, as the same command prints it, is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -90,46 +87,46 @@ The least headroom of both cells at vcm = 0.53 of vdd, as the same command print
      - VDS - VDSAT (mV)
    * - tt
      - 250
-     - 205
+     - 210
      - buffer tail
-     - 235
+     - 233
    * - tt
      - 300
-     - 184
+     - 188
      - buffer tail
-     - 214
+     - 211
    * - ss_hot
      - 250
-     - 125
+     - 133
      - buffer tail
      - 153
    * - ss_hot
      - 300
-     - 104
+     - 112
      - buffer tail
      - 132
    * - ff_cold
      - 250
-     - 278
+     - 279
      - buffer tail
-     - 311
+     - 306
    * - ff_cold
      - 300
-     - 256
+     - 258
      - buffer tail
-     - 289
+     - 284
    * - ss_cold
      - 250
      - 72
-     - buffer tail
-     - 104
+     - OTA tail
+     - 102
    * - ss_cold
      - 300
      - 50
-     - buffer tail
-     - 83
+     - OTA tail
+     - 81
 
-The buffer's tails bind at every point. The least headroom is 50 mV (least_headroom_mv 50.25 in design.json), at ss_cold with the start-up swing.
+The buffer's tails bind at tt, ss_hot and ff_cold, and the OTA's tails at ss_cold. The least headroom is 50 mV (least_headroom_mv 50.43 in design.json), at the OTA's tails at ss_cold with the start-up swing. Since the buffer's tails were lengthened to 4 um at four fingers a microampere for the gain spread (doc/buffer.rst, section 3), vcm = 0.52 leaves them room, and 0.52 is no longer refused.
 
 2.3 Search
 ----------
@@ -207,41 +204,41 @@ The tool's figures at each corner, from the same command (build/mso3/design.json
      - least VDS - VDSAT (mV)
      - frequency (MHz)
    * - tt
-     - 32.22
-     - 32.70
-     - 30.98
+     - 32.18
+     - 32.67
+     - 30.95
      - 1.46
      - 1.12
-     - 207 (tail)
-     - 237 (tail)
-     - 0.932
+     - 191 (tail)
+     - 222 (tail)
+     - 0.928
    * - ss_hot
-     - 27.66
-     - 28.07
-     - 26.95
-     - 1.60
+     - 27.63
+     - 28.04
+     - 26.92
+     - 1.61
      - 1.09
-     - 129 (tail)
-     - 157 (tail)
-     - 0.729
+     - 115 (tail)
+     - 143 (tail)
+     - 0.725
    * - ff_cold
-     - 38.49
-     - 39.18
-     - 36.22
+     - 38.44
+     - 39.12
+     - 36.19
      - 1.27
      - 1.15
-     - 278 (tail)
-     - 311 (tail)
-     - 1.222
+     - 261 (tail)
+     - 294 (tail)
+     - 1.216
    * - ss_cold
-     - 31.01
-     - 32.25
-     - 29.82
-     - 1.40
+     - 30.98
+     - 32.21
+     - 29.80
+     - 1.41
      - 1.54
-     - 64 (tail)
-     - 97 (tail)
-     - 0.812
+     - 50 (tail)
+     - 83 (tail)
+     - 0.809
 
 The model's Gm lies 1.5 to 4.0 % above the run's. The mirror pole and the input capacitance are set out in the following table, by the model, by the fit to the OTA run, and, at the sign-off corners, by an AC probe of the mirror alone in tests/test_headroom.py.
 
@@ -260,33 +257,33 @@ The model's Gm lies 1.5 to 4.0 % above the run's. The mirror pole and the input 
      - 27.4
      - 21.2
      - 40.8
-     - 40.9
-     - 40.9
+     - 41.0
+     - 41.0
    * - ss_hot
      - 24.6
      - 25.4
      - 19.5
-     - 40.1
-     - 40.4
-     - 40.4
+     - 40.2
+     - 40.5
+     - 40.5
    * - ff_cold
      - 29.8
-     - 31.2
-     - 24.1
-     - 41.8
-     - 41.8
-     - 41.8
+     - 31.1
+     - 24.0
+     - 41.9
+     - 41.9
+     - 41.9
    * - ss_cold
      - 35.5
      - --
      - 26.4
-     - 39.0
+     - 39.1
      - --
      - 40.3
 
 The probe runs the OTA schematic in AC with zero-volt probes in the m1 and m4 drains, finds the mirror pole from the mirror's current gain at 1 kHz and 10 MHz and reads the input capacitance at 1 MHz, and the model must lie within 10 % of both. ``pytest -s tests/test_headroom.py`` prints its figures. The model's mirror pole lies 3 to 5 % below the probe, and its input capacitance within 1 %. The pole fitted to the OTA run lies 19 to 26 % below the model's, since it carries the OTA's whole lag, the pair's sources included, where the model and the probe hold the mirror alone.
 
-tests/test_headroom.py also checks the headroom figures against ngspice. It holds the saturation voltage of a square-law table within 2 mV of the hand calculation and asks that a knee below the grid's lowest VDS of 0.01 V or above the 0.45 V that the line can judge be refused. At ff_cold the pair's source sits 0.50 V above vss, past the 0.4 V end of the earlier body axis, and a device biased there in ngspice carries 1.95 % more than the tool's current, inside the 2.5 % allowed. At ss_cold the test sets both inputs of mso3_ota and mso3_buf at the trough of the regulated swing for the tails and at its peak for the pairs, and asks that the tool's VDS and VDS - VDSAT of each tail and pair lie within 20 mV of the operating point. ``pytest -s tests/test_headroom.py`` prints the figures given in the following table, at vcm = 0.53 of vdd.
+tests/test_headroom.py also checks the headroom figures against ngspice. It holds the saturation voltage of a square-law table within 2 mV of the hand calculation and asks that a knee below the grid's lowest VDS of 0.01 V or above the 0.45 V that the line can judge be refused. At ff_cold the pair's source sits 0.48 V above vss, past the 0.4 V end of the earlier body axis, and a device biased there in ngspice carries 1.89 % more than the tool's current, inside the 2.5 % allowed. At ss_cold the test sets both inputs of mso3_ota and mso3_buf at the trough of the regulated swing for the tails and at its peak for the pairs, and asks that the tool's VDS and VDS - VDSAT of each tail and pair lie within 20 mV of the operating point. ``pytest -s tests/test_headroom.py`` prints the figures given in the following table, at vcm = 0.52 of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -301,38 +298,38 @@ tests/test_headroom.py also checks the headroom figures against ngspice. It hold
    * - mso3_ota
      - tail
      - trough
-     - 178
-     - 182
-     - 118
-     - 123
+     - 164
+     - 168
+     - 105
+     - 109
    * - mso3_ota
      - pair
      - peak
-     - 463
-     - 468
-     - 426
-     - 430
+     - 477
+     - 482
+     - 440
+     - 444
    * - mso3_buf
      - tail
      - trough
-     - 164
-     - 169
-     - 104
-     - 110
+     - 163
+     - 168
+     - 102
+     - 107
    * - mso3_buf
      - pair
      - peak
-     - 485
      - 486
-     - 438
-     - 439
+     - 488
+     - 442
+     - 444
 
-The tool's VDS lies 1 to 5 mV below the operating point and its VDS - VDSAT 1 to 6 mV below, so the tool errs on the safe side.
+The tool's VDS lies 2 to 5 mV below the operating point and its VDS - VDSAT 2 to 5 mV below, so the tool errs on the safe side.
 
 3. Bench
 ========
 
-benches/ota.sp holds the output at vcm with a voltage source and drives the inputs differentially about vcm, with 1 uA into ibias. vcm is vdd times vcm_fraction, 0.53, from cells/mso3_operating.spice. The bench prints the supply current without the reference, Gm from a 2 mV sweep, Rout from a 20 mV sweep at the output, the output capacitance at 1 MHz, and the large-signal Gm at 90 mV and 130 mV peak as the fundamental of the output current over a 10 kHz sine. The table below sets ``signoff sim signoff/mso3.toml ota --schematic --corner C`` at each corner beside the tool's figures from ``python -m draftsizer size``, its model and the OTA's own run. The large-signal Gm at the bench's peaks and Rout come from the model only.
+benches/ota.sp holds the output at vcm with a voltage source and drives the inputs differentially about vcm, with 1 uA into ibias. vcm is vdd times vcm_fraction, 0.52, from cells/mso3_operating.spice. The bench prints the supply current without the reference, Gm from a 2 mV sweep, Rout from a 20 mV sweep at the output, the output capacitance at 1 MHz, and the large-signal Gm at 90 mV and 130 mV peak as the fundamental of the output current over a 10 kHz sine. The table below sets ``signoff sim signoff/mso3.toml ota --schematic --corner C`` at each corner beside the tool's figures from ``python -m draftsizer size``, its model and the OTA's own run. The large-signal Gm at the bench's peaks and Rout come from the model only.
 
 .. list-table::
    :header-rows: 1
@@ -344,19 +341,19 @@ benches/ota.sp holds the output at vcm with a voltage source and drives the inpu
      - Bench
    * - tt
      - Gm (uS)
-     - 32.70
-     - 32.22
-     - 32.20
+     - 32.67
+     - 32.18
+     - 32.16
    * - tt
      - Gm at 90 mV (uS)
-     - 31.82
+     - 31.79
      - --
-     - 31.39
+     - 31.35
    * - tt
      - Gm at 130 mV (uS)
-     - 30.87
+     - 30.84
      - --
-     - 30.46
+     - 30.42
    * - tt
      - Rout (MOhm)
      - 1.46
@@ -364,46 +361,46 @@ benches/ota.sp holds the output at vcm with a voltage source and drives the inpu
      - 1.48
    * - ss_hot
      - Gm (uS)
-     - 28.07
-     - 27.66
-     - 27.66
+     - 28.04
+     - 27.63
+     - 27.62
    * - ss_hot
      - Gm at 90 mV (uS)
-     - 27.60
+     - 27.57
      - --
-     - 27.13
+     - 27.10
    * - ss_hot
      - Gm at 130 mV (uS)
-     - 26.99
+     - 26.96
      - --
-     - 26.53
+     - 26.50
    * - ss_hot
      - Rout (MOhm)
-     - 1.60
+     - 1.61
      - --
-     - 1.60
+     - 1.61
    * - ff_cold
      - Gm (uS)
-     - 39.18
-     - 38.49
+     - 39.12
      - 38.44
+     - 38.39
    * - ff_cold
      - Gm at 90 mV (uS)
-     - 37.51
+     - 37.48
      - --
-     - 37.12
+     - 37.07
    * - ff_cold
      - Gm at 130 mV (uS)
-     - 35.89
+     - 35.86
      - --
-     - 35.53
+     - 35.48
    * - ff_cold
      - Rout (MOhm)
      - 1.27
      - --
      - 1.30
 
-The run's Gm lies within 0.12 % of the bench at every corner, since both simulate the same schematic at the same bias. The model's Gm lies 1.5 to 1.9 % above the bench, its Gm at 90 mV and 130 mV 1.0 to 1.7 % above, and its Rout 0.1 to 2.4 % below, inside the 5 % aim. The bench's supply current is 6.07 uA at tt, 5.99 uA at ss_hot and 6.14 uA at ff_cold, and its output capacitance is 12.4 fF, 13.0 fF and 11.9 fF in the same order. tests/test_ota.py repeats the tt Gm and Rout with a deck of its own at the chosen vcm, outside signoff, and holds the tool within 5 % of both.
+The run's Gm lies within 0.13 % of the bench at every corner, since both simulate the same schematic at the same bias. The model's Gm lies 1.5 to 1.9 % above the bench, its Gm at 90 mV and 130 mV 1.1 to 1.7 % above, and its Rout 0.1 to 2.4 % below, inside the 5 % aim. The bench's supply current is 6.07 uA at tt, 5.99 uA at ss_hot and 6.14 uA at ff_cold, and its output capacitance is 12.5 fF, 13.0 fF and 11.9 fF in the same order. tests/test_ota.py repeats the tt Gm and Rout with a deck of its own at the chosen vcm, outside signoff, and holds the tool within 5 % of both.
 
 4. Layout
 =========
@@ -431,9 +428,9 @@ The units of matched devices are ordered so that every device's centroid falls o
      - pfet_01v8_lvt, L 2 um
      - dummy, m3, m4, m4, dummy, m3, m3, m4, dummy (both centred)
 
-``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, and 14 devices and 9 nets matched after parallel fingers and series units are merged. The extraction holds 191 fF of wiring capacitance in all. The cell measures 54 x 43 um (2342 um2 by signoff's figure).
+``signoff run signoff/mso3.toml`` passes drc, lvs and pex on the cell: no violation in either deck, and 14 devices and 9 nets matched after parallel fingers and series units are merged. The extraction holds 191 fF of wiring capacitance in all. The cell measures 55 x 43 um (2386 um2 by signoff's figure).
 
-The extracted bench (``signoff sim signoff/mso3.toml ota --corner C``) is set beside the schematic bench (the same with ``--schematic``) below, both at the size step's vcm of 0.53 of vdd.
+The extracted bench (``signoff sim signoff/mso3.toml ota --corner C``) is set beside the schematic bench (the same with ``--schematic``) below, both at the size step's vcm of 0.52 of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -447,48 +444,48 @@ The extracted bench (``signoff sim signoff/mso3.toml ota --corner C``) is set be
      - Cout (fF)
    * - tt
      - schematic
-     - 32.20
-     - 31.39
-     - 30.46
-     - 1.476
-     - 12.4
+     - 32.16
+     - 31.35
+     - 30.42
+     - 1.478
+     - 12.5
    * - tt
      - extracted
-     - 32.20
-     - 31.39
-     - 30.46
-     - 1.476
+     - 32.16
+     - 31.35
+     - 30.42
+     - 1.478
      - 52.4
    * - ss_hot
      - schematic
-     - 27.66
-     - 27.13
-     - 26.53
-     - 1.603
+     - 27.62
+     - 27.10
+     - 26.50
+     - 1.608
      - 13.0
    * - ss_hot
      - extracted
-     - 27.66
-     - 27.13
-     - 26.53
-     - 1.603
-     - 53.9
+     - 27.62
+     - 27.10
+     - 26.50
+     - 1.608
+     - 54.0
    * - ff_cold
      - schematic
-     - 38.44
-     - 37.12
-     - 35.53
-     - 1.296
+     - 38.39
+     - 37.07
+     - 35.48
+     - 1.297
      - 11.9
    * - ff_cold
      - extracted
-     - 38.44
-     - 37.12
-     - 35.53
-     - 1.296
+     - 38.39
+     - 37.07
+     - 35.48
+     - 1.297
      - 50.9
 
-The extraction adds capacitance only (signoff's default "c"), so every figure measured at DC or 10 kHz is unchanged to the printed digits. The output capacitance rises from 12 fF to 51 to 54 fF because the extracted devices carry their drain junction areas and the output net its wiring, which the schematic does not hold. The wiring file carries 57 fF at z for it (ota_out_pf in designs/mso3_wiring.toml), 0.8 % of C.
+The extraction adds capacitance only (signoff's default "c"), so every figure measured at DC or 10 kHz is unchanged to the printed digits. The output capacitance rises from 12 to 13 fF to 51 to 54 fF because the extracted devices carry their drain junction areas and the output net its wiring, which the schematic does not hold. The wiring file carries 57 fF at z for it (ota_out_pf in designs/mso3_wiring.toml), 0.8 % of C.
 
 5. Findings
 ===========

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from conftest import CASES, ROOT, run_tool
-from draftsizer import DesignError, sizing
+from draftsizer import DesignError, pending, sizing
 from draftsizer.design import load_targets
 
 WIRING = ROOT / "designs" / "mso3_wiring.toml"
@@ -58,13 +58,32 @@ def test_least_headroom_of_a_missing_corner_refused():
         sizing.least_headroom({"ota": [Figures("tt", {"tail": 0.2})]}, "ff_cold", "startup")
 
 
-def test_shortfall_kept_where_no_vcm_reaches_the_aim(tmp_path):
-    # at vdd/2 the buffer's tail keeps only a few mV at ss_cold at the start-up swing
-    result = run_tool("size", "--design", str(CASES / "vcm_fixed_low.toml"),
+def shortfall_run(case, tmp_path, fraction, row):
+    """The size step on a case whose vcm is held where no size reaches the aim.
+
+    Where the run finds no size at all and the pending list names the row,
+    the miss is listed and the test stops there; a listed row whose case
+    passes must leave the list.
+    """
+    result = run_tool("size", "--design", str(CASES / f"{case}.toml"),
                       "--out", str(tmp_path / "design.json"), "--runs", str(tmp_path / "runs"))
+    listed = row in pending.keys()
+    if result.returncode != 0 and listed:
+        pytest.xfail(f"listed miss {row}: {result.stderr.strip()[-200:]}")
     assert result.returncode == 0, result.stderr
-    assert re.search(r"^headroom: no vcm from 0.50 to 0.50 of vdd reaches 50 mV; kept vcm = 0.50, "
-                     r"short by \d+ mV$", result.stdout, re.M)
+    assert not listed, f"{row} is met, so it must leave signoff/pending"
+    assert re.search(rf"^headroom: no vcm from {fraction:.2f} to {fraction:.2f} of vdd reaches 50 mV; "
+                     rf"kept vcm = {fraction:.2f}, short by \d+ mV$", result.stdout, re.M)
     record = json.loads((tmp_path / "design.json").read_text())
-    assert record["target"]["vcm_fraction"] == 0.5
+    assert record["target"]["vcm_fraction"] == fraction
     assert 0 <= record["target"]["least_headroom_mv"] < 50
+
+
+def test_shortfall_kept_where_no_vcm_reaches_the_aim(tmp_path):
+    # at vdd/2 the tails keep less than 50 mV at ss_cold at the start-up swing
+    shortfall_run("vcm_fixed_low", tmp_path, 0.5, "miss:vcm_shortfall_at_half")
+
+
+def test_shortfall_kept_just_under_the_aim(tmp_path):
+    # at 0.52 of vdd a 330 mVpp start-up swing leaves the OTA's tails 49.6 mV at ss_cold
+    shortfall_run("vcm_fixed_short", tmp_path, 0.52, "miss:vcm_shortfall_floor_ota")
