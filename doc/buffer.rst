@@ -493,3 +493,42 @@ The mismatch run on the extracted cell (``signoff sim signoff/mso3.toml buf --co
      - 2.51
 
 The extracted cell meets the 0.8 % limit at the regulated amplitude. Its nominal gains equal the schematic's, so the extraction moves no gain. The extracted netlist lists its devices in another order and holds the dummies, so each seed draws other values for each device, and the two 20-sample figures differ by the spread of two independent estimates (about 23 % one sigma for the ratio). The largest THD is the largest of 20 samples and moves with the draw in the same way.
+
+The ring study of section 4 was run at tt with the extracted mso3_ota and mso3_buf in place of their schematics (``make ring-extracted``), and once with the extracted buffer alone (``python -m draftsizer ring --points tt`` with a cells folder holding the extracted buffer and the schematic OTA and capacitor array). Both are set beside the schematic ring in the following table. The tool's figures come from the schematics' runs and hold no wiring of the cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring at tt
+     - (R1/R2)th
+     - small-signal (kHz)
+     - reached (mVpp)
+     - frequency there (kHz)
+     - large start after 30 us (mVpp)
+   * - tool
+     - 0.790
+     - 1035.1
+     - --
+     - --
+     - --
+   * - schematic cells
+     - 0.792
+     - 1029.2
+     - 527
+     - 829.7
+     - 74
+   * - extracted buffer
+     - 0.759
+     - 996.3
+     - 532
+     - 807.0
+     - 75
+   * - extracted OTA and buffer
+     - 0.754
+     - 987.3
+     - 532
+     - 797.7
+     - 76
+
+With both cells extracted the threshold falls by 0.038 and the small-signal frequency by 4.1 %, past the 0.02 and 2 % aims that the study holds the tool to on schematics. The extracted buffer alone accounts for 0.033 and 3.2 % of it. Its extra lag of 0.43 degrees a stage at 1 MHz, from the wiring at xa and w, turns each stage's phase, so the ring runs slower and needs a smaller R1/R2 to start. The OTA's own wiring, 40 fF at its output beside C, gives the rest. The tool's prediction of 0.725 MHz at ss_hot, 3.6 % inside the 0.7 MHz end of the frequency row, would fall to about 0.70 MHz with the same shift, so the block's frequency must be checked on the extracted ring, and the size step should take the cells' extracted capacitance into its runs.
+

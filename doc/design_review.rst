@@ -70,7 +70,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - The buffer's gain spread breaks amplitude matching.
      - medium
      - Tail mirrors sized for a gain spread of 0.8 % or less, checked by a 20-seed mismatch run.
-     - The buffer sizing takes the tails' mismatch from a kit mismatch run and refuses a predicted gain spread above 0.8 %, and tests/test_buffer.py checks that limit's edge. The 20-sample mismatch run of benches/buf.sp (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``) is a listed miss (miss:buffer_gain_spread_mc, doc/buffer.rst, section 3). The netlist and layout steps refuse a resistor string whose centroid lies more than half a pitch from the array centre (tests/test_res_array.py). amplitude_mismatch_mc needs the block (mso3:spec:amplitude_mismatch*).
+     - The buffer sizing takes the tails' mismatch from the kit's threshold term with gm/ID and the strings' from its res_xhigh_po term, and refuses a predicted gain spread above a 0.65 % aim under the 0.8 % limit, and tests/test_buffer.py checks that aim's edge. The 20-sample mismatch run of benches/buf.sp (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``) gives 0.59 % at 125 mV, 0.57 % over 100 samples and 0.63 % on the extracted cell (doc/buffer.rst, sections 3.1 and 6). The netlist and layout steps refuse a resistor string whose centroid lies more than half a pitch from the array centre (tests/test_res_array.py), and the buffer's pairs, tails and strings are drawn common-centroid (tests/test_buf_layout.py). amplitude_mismatch_mc needs the block (mso3:spec:amplitude_mismatch*).
    * - DR-12
      - The OTA numbers did not fit together.
      - medium
@@ -140,7 +140,7 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - The buffer pairs carry the whole phase amplitude, so weak-inversion pairs give buffer gains of 0.88 to 1.12 at 150 mV and -40 C.
      - high
      - Moderate inversion or degeneration for a linear range past the regulated peak, the headroom check with the gate-source voltage that range needs, and the gain spread from a mismatch run at the regulated amplitude.
-     - The buffer's pairs are degenerated split-tail pairs, the headroom check runs with the phase at its peak at ss_cold and 1.62 V, and the gain spread is taken at the regulated amplitude, by the tool and by the 20-sample run of benches/buf.sp (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``, doc/buffer.rst, section 3, miss:buffer_gain_spread_mc).
+     - The buffer's pairs are degenerated split-tail pairs, the headroom check runs with the phase at its peak at ss_cold and 1.62 V, and the gain spread is taken at the regulated amplitude, by the tool and by the 20-sample run of benches/buf.sp (``signoff sim signoff/mso3.toml buf --schematic --corner tt --samples 20``, doc/buffer.rst, section 3.1), which meets the 0.8 % limit at 0.59 %.
    * - DR-20
      - A constant-gm reference on res_xhigh_po runs hot, for totals of 231 to 304 uA against 250 uA.
      - high
