@@ -490,10 +490,10 @@ The extraction adds capacitance only (signoff's default "c"), so every figure me
 5. Findings
 ===========
 
-The OTA takes 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget, so three OTAs take 21 uA instead of 18 uA. The corner farthest from the 1 MHz target in ratio is ss_hot, at 0.729 MHz. gm Rs at tt is 1.12, near the low end of its window, and at vcm = 0.50 and 0.51 of vdd the nearest OTA fell just short of it (0.997 and 0.999).
+The OTA takes 3 uA a side, 7 uA with its reference, against the 6 uA of the plan's budget, so three OTAs take 21 uA instead of 18 uA. The corner farthest from the 1 MHz target in ratio is ss_hot, at 0.725 MHz. gm Rs at tt is 1.12, near the low end of its window, and at vcm = 0.50 and 0.51 of vdd the nearest OTA fell just short of it (0.997 and 0.999).
 
 The large-signal Gm at the regulated amplitude lies 2.6 to 5.9 % below the small-signal Gm over the four corners of ``python -m draftsizer size``. This is well below the 8 to 16 % by which Design review of the architecture, section 1 (finding DR-7), expects the large-signal transconductance to lower the frequency, because the degeneration linearises the pair.
 
 The pole fitted to the OTA's own run carries the lag at the pair's sources that the model's mirror pole leaves out. With it in the stage, the transistor ring's small-signal frequency lies within 0.5 % of the tool's at the four points (doc/buffer.rst, section 4).
 
-The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The unit that ``python -m draftsizer size`` measures is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.729 to 1.222 MHz over the three sign-off corners with the sized buffer, inside the 0.7 to 1.3 MHz row. The low end lies 4.1 % above the row's lower edge and the high end 6.0 % below its upper edge.
+The kit's res_xhigh_po carries its temperature coefficient on an expression resistor, which ngspice does not scale with temperature. The unit that ``python -m draftsizer size`` measures is 5732 Ohm at ss_hot and 5739 Ohm at ss_cold, so the resistor does not cancel the gm slope as architecture section 5.3 expects. The predicted frequency spans 0.725 to 1.216 MHz over the three sign-off corners with the sized buffer, inside the 0.7 to 1.3 MHz row. The low end lies 3.6 % above the row's lower edge and the high end 6.5 % below its upper edge. The drawn cells' wiring lowers the ring's frequency by about 4 % at tt (doc/buffer.rst, section 6), which this margin does not cover at ss_hot.

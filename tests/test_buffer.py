@@ -200,3 +200,21 @@ def test_fit_skips_a_flat_start():
     growth = fit(samples[:, 0], samples[:, 1], 2e-6, below=0.06, floor=0.5e-3)
     assert -4 < growth.percent_a_microsecond < 0
     assert growth.frequency == pytest.approx(0.79e6, rel=0.02)
+
+
+def test_tail_spread_by_hand(sized):
+    from draftsizer import ota
+    tables = ota.load_tables(ROOT / "build" / "gmid")
+    size = buffer.BufferSize(**{key: value for key, value in sized["buffer"]["size"].items()
+                                if key not in ("tail_ua", "output_ua", "supply_ua", "nulling_units")})
+    table = tables[buffer.TAIL, "tt"]
+    width = size.tail_fingers * 2.0
+    vgs = table.vgs_for(4.0, size.tail_ua * 1e-6 / width, 0.5)
+    device = table.at(4.0, vgs, 0.5, width)
+    # the kit's nfet_01v8 delvto terms for a finger of 2 x 4 um: 1.008, 1.0875 and 1.006
+    threshold = 3.356e-3 * 1.008 * 1.0875 * 1.006 / math.sqrt(4.0 * width)
+    expected = device["gm"] / device["id"] * threshold
+    assert buffer.TAIL_LENGTH == 4.0
+    assert buffer.tail_spread(tables, size) == pytest.approx(expected, rel=1e-3)
+    # a 24 um wide tail of L 4 um near 3 uA: gm/ID of 10 to 25 per volt, 0.4 to 1 % a tail
+    assert 0.004 < expected < 0.010
