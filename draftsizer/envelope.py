@@ -24,15 +24,27 @@ class Growth:
         return 100 * math.expm1(self.rate * 1e-6)
 
 
-def read_columns(path, columns):
-    """Rows of a wrdata file: time then the named columns, every line checked."""
+def read_columns(path, columns, names=None):
+    """Rows of a wrdata file: time then the named columns, every line checked.
+
+    With names, the first line must hold exactly those vector names, as
+    wrdata writes them with wr_vecnames set.
+    """
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise DesignError(f"{path}: no such waveform file") from None
+    lines = text.splitlines()
+    start = 1
+    if names is not None and lines:
+        found = [field.lower() for field in lines[0].split()]
+        if found != [name.lower() for name in names]:
+            raise DesignError(f"{path}:1: columns '{' '.join(found)}', expected "
+                              f"'{' '.join(names)}'")
+        lines, start = lines[1:], 2
     rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
+    for number, line in enumerate(lines, start=start):
         fields = line.split()
         if len(fields) != columns:
             raise DesignError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
@@ -48,6 +60,15 @@ def read_columns(path, columns):
     if not rows:
         raise DesignError(f"{path}: no samples")
     return numpy.array(rows)
+
+
+def rising_crossings(time, signal, level):
+    """Times at which signal rises through level, interpolated between samples."""
+    time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
+    centred = signal - level
+    rising = numpy.nonzero((centred[:-1] < 0) & (centred[1:] >= 0))[0]
+    return time[rising] - centred[rising] * (time[rising + 1] - time[rising]) / (
+        centred[rising + 1] - centred[rising])
 
 
 def _extrema(time, signal):

@@ -11,7 +11,7 @@ import numpy
 from draftsizer import DesignError, buffer, ota, theory
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
-from draftsizer.envelope import fit, read_columns, zero_growth
+from draftsizer.envelope import fit, read_columns, rising_crossings, zero_growth
 from draftsizer.passives import Units
 from draftsizer.sizing import buffer_target_of, target_of
 from draftsizer.spice import run_all, run_text, with_params
@@ -74,12 +74,9 @@ def crossing_frequency(time, signal):
     """Frequency from the rising crossings of the mean."""
     time, signal = numpy.asarray(time, float), numpy.asarray(signal, float)
     # crossings rather than peaks, since a clipped top may carry small ripples
-    centred = signal - numpy.mean(signal)
-    rising = numpy.nonzero((centred[:-1] < 0) & (centred[1:] >= 0))[0]
-    if len(rising) < LEAST_CROSSINGS:
-        raise DesignError(f"{len(rising)} rising crossings, need {LEAST_CROSSINGS}")
-    crossings = time[rising] - centred[rising] * (time[rising + 1] - time[rising]) / (
-        centred[rising + 1] - centred[rising])
+    crossings = rising_crossings(time, signal, numpy.mean(signal))
+    if len(crossings) < LEAST_CROSSINGS:
+        raise DesignError(f"{len(crossings)} rising crossings, need {LEAST_CROSSINGS}")
     period = numpy.polyfit(numpy.arange(len(crossings)), crossings, 1)[0]
     return float(1 / period)
 
