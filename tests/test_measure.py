@@ -241,20 +241,20 @@ def cut_last_line(path):
     path.write_text("\n".join(text) + "\n")
 
 
-def garble(path):
+def replace_field(path, line, column, value):
     text = path.read_text().splitlines()
-    fields = text[99].split()
-    fields[5] = "9.3e-0l"
-    text[99] = " ".join(fields)
+    fields = text[line].split()
+    fields[column] = value
+    text[line] = " ".join(fields)
     path.write_text("\n".join(text) + "\n")
+
+
+def garble(path):
+    replace_field(path, 99, 5, "9.3e-0l")
 
 
 def shift_time(path):
-    text = path.read_text().splitlines()
-    fields = text[199].split()
-    fields[6] = "1.0e-3"
-    text[199] = " ".join(fields)
-    path.write_text("\n".join(text) + "\n")
+    replace_field(path, 199, 6, "1.0e-3")
 
 
 @pytest.mark.parametrize("damage, message", [
