@@ -175,7 +175,7 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - The control device cannot pull the gain down to the threshold at ss_hot and at ss, -40 C, 1.62 V, so the ring runs at 454 and 679 mVpp.
      - high
      - The tool picks the R1a and R1b counts and a control device without body effect, with 100 mV of vc to spare, checked with the resistors at their simulated and silicon values.
-     - Not built yet (build:mso3_agc). The size step keeps the lowest vcm that gives every device its headroom, since the control device wants vcm low.
+     - ``python -m draftsizer size`` picks the R1a and R1b counts and the control device (a body-tied nfet_01v8_lvt in its own deep n-well or a native nfet_03v3_nvt, the less area that holds) and prints, at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V with simulated and silicon resistors, the largest gain over the threshold gain, the smallest R1/R2 with vc at vdd - 0.1 V in sigmas of a 40-stage mismatch run, the vc spare and the swapped ratio; it exits non-zero where none holds (mso3 datasheet, section 2). tests/test_control.py holds each limit just inside and just past, unequal thresholds in both orders, and the tool's R1/R2 against the mso3_res schematic with the mso3_agc devices at the four points with both resistor values, within 0.01. loop.sp at the crossing needs the loop (build:mso3_agc).
    * - DR-24
      - At ss, -40 C, 1.62 V with vcm at vdd/2 a loop-less ring started from 300 mV settles into a clipped mode of about 630 mVpp below its small-signal threshold.
      - high
@@ -190,14 +190,54 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - ngspice keeps res_xhigh_po flat with temperature, so the corners see no resistor slope and silicon will.
      - medium
      - The ring, the loop and the range check rerun with every res_xhigh_po at its silicon value.
-     - Not built yet (build:mso3_agc, build:mso3_bias).
+     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). The ring and the loop with silicon resistors need the loop and the bias block (build:mso3_agc, build:mso3_bias).
    * - DR-27
      - The device tables misstate the current by up to 6 % below 0.15 V of VDS, where the headroom test reads them.
      - low
      - A VDS step of 10 mV below 0.3 V, and the review's worst point as a test case.
      - ``python -m draftsizer gmid`` sweeps VDS in 10 mV steps from 0.01 to 0.3 V and in 50 mV steps above. tests/test_gmid.py holds the review's worst point (nfet_01v8, ss_hot, L 0.5 um, VGS 0.5755 V, VDS 0.086 V) against a direct operating point within 1 % in ID and gm and 3 % in gds.
 
-5. Figures found sound
+5. Findings of the review of the loop, bias and block plan
+==========================================================
+
+Five findings came from a review of the plan for the amplitude loop, the bias, the enable and the whole block (Design review of the architecture, section 1.4). They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 7 27 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-28
+     - An integrator in front of the ring's own integrating envelope settles in 52 us and swings from 39 to 644 mVpp.
+     - high
+     - A resistor in series with the integrating capacitor and a ripple capacitor across both, sized from the envelope slope, the control device's slope and the detector's gain.
+     - Not built yet (build:mso3_agc). The size step prints the control device's slope of R1/R2 against vc where the ratio meets the threshold, at the four points with both resistor values (mso3 datasheet, section 2).
+   * - DR-29
+     - An n-well resistor extracts as one net and spreads by 27 %.
+     - high
+     - res_generic_nd in the reference, with the current budgeted over resistor corners and temperature.
+     - Not built yet (build:mso3_bias).
+   * - DR-30
+     - A rail-wide preset with vc at vss peaks at 837 to 1267 mVpp.
+     - high
+     - A preset of about 50 mV from a tap and vc precharged to a replica control device's turn-on.
+     - Not built yet (build:mso3_agc).
+   * - DR-31
+     - lvt pfets leak 51 nA in power-down with their drains pulled low.
+     - medium
+     - Standard-Vt pfet headers, no lvt device in the enable logic, and the leakage summed before layout.
+     - Not built yet (build:mso3_bias, mso3:spec:powerdown_current).
+   * - DR-32
+     - Planted in the sizing, the R1-below-R2 swap meets the size step's own checks and the copy fails to build; a swap of R2 with R1a or R1b alone leaves a ratio that the loop regulates.
+     - medium
+     - The patch swaps R2 with R1a + R1b in the writer of design.json after every check.
+     - tests/faults/r1_below_r2.patch does so, keeping R1a's share of the new R1 and even counts. tests/test_control.py (test_swapped_counts_build) applies it to a copy of the project, runs the size, netlist and layout steps there, and reads R2 of 12 units against R1a + R1b of 8 in its design.json and its mso3_res schematic. The size step refuses a choice whose swapped ratio lies less than 0.1 under the threshold at any point (test_swapped_ratio_just_inside_01_of_the_threshold_refused). The fault entry, caught by spec:swing, needs osc.sp (fault:r1_below_r2).
+
+6. Figures found sound
 ======================
 
 The review recomputed some figures of the plan (Design review of the architecture, section 2). Those that the tool now makes are checked as given below.

@@ -28,7 +28,7 @@ The active units are assigned point-symmetric about the array centre, in diagona
 2. Resistor array
 =================
 
-mso3_res holds R2, R1a and R1b of all three stages in one row of sky130_fd_pr__res_xhigh_po_1p41 segments of 3.35 um (designs/mso3.toml), with two dummy segments on vss at each end. Each resistor is a series string whose joints alternate between the upper and the lower heads, and its two ends lie on the upper heads. Joints and ports run on metal2 tracks above and below the row, and the port tracks reach past the substrate tap ring on the left side.
+mso3_res holds R2, R1a and R1b of all three stages in one row of sky130_fd_pr__res_xhigh_po_1p41 segments of 3.35 um (designs/mso3.toml), with two dummy segments on vss at each end. The design file gives R2 and the sum of R1a and R1b, and the size step splits that sum for the control device's range (mso3 datasheet, section 2), so the counts reach the schematic and the layout through design.json. Each resistor is a series string whose joints alternate between the upper and the lower heads, and its two ends lie on the upper heads. Joints and ports run on metal2 tracks above and below the row, and the port tracks reach past the substrate tap ring on the left side.
 
 The left half of the row spreads the three kinds of resistor evenly, with the three stages side by side in each slot, and the right half mirrors it. Every string's centroid therefore lies on the array centre. The ports are given below.
 

@@ -14,7 +14,7 @@ def netlist(arguments):
     sized = design_file.load_sized(arguments.sized, arguments.design)
     for path in write_all(design, arguments.cells, sized):
         print(f"wrote {path}")
-    for name, value in nominal(design).items():
+    for name, value in nominal(design, sized).items():
         print(f"{name} = {value:.4g}")
 
 
@@ -25,7 +25,8 @@ def layout(arguments):
     def sized():
         return design_file.load_sized(arguments.sized, arguments.design)
 
-    makers = {"mso3_cap": lambda: mim.build(design)[0], "mso3_res": lambda: xpoly.build(design)[0],
+    makers = {"mso3_cap": lambda: mim.build(design)[0],
+              "mso3_res": lambda: xpoly.build(design, sized())[0],
               "mso3_ota": lambda: ota.build(design, sized()),
               "mso3_buf": lambda: buf.build(design, sized())}
     chosen = arguments.only.split(",") if arguments.only else list(makers)

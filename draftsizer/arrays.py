@@ -170,6 +170,11 @@ def check_res_plan(plan, phases, counts):
     return len(active)
 
 
-def counts_of(design):
-    res = design.res
-    return {"r2": res.r2_units, "r1a": res.r1a_units, "r1b": res.r1b_units}
+def counts_of(sized):
+    """Unit counts of every resistor from the size step's record."""
+    try:
+        res = sized["res"]
+        return {kind: res[f"{kind}_units"] for kind in RESISTORS}
+    except (KeyError, TypeError):
+        raise DesignError("the sized design has no 'res' entry with r2, r1a and r1b units "
+                          "(run python -m draftsizer size)") from None

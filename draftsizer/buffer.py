@@ -476,10 +476,12 @@ def as_dict(chosen, figures):
 RUN_POINTS = (10.0, 1e6, 10e6)     # Hz: the DC gain, the s term, the s^2 term
 
 
-def characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua):
+def characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua,
+                      silicon=False):
     from draftsizer.netlist import mso3_buf
     point = CORNERS[corner]
-    lines = [f"* small-signal run of the sized mso3_buf at {corner}", *header(corner),
+    lines = [f"* small-signal run of the sized mso3_buf at {corner}",
+             *header(corner, silicon=silicon),
              mso3_buf(design, record).replace(".ends", "\n.ends", 0),
              f"vdd vdd 0 {point.vdd:g}", f"vcm cm 0 {vcm_fraction * point.vdd:g}",
              "vv v cm dc 0 ac 1", "vz z cm dc 0", f"iref vdd ibias {ref_ua:g}u",
@@ -509,9 +511,10 @@ def fit_response(values):
     return dict(gain=gain, a1=a1, a2=max(a2, 0.0), c_v=values["ci1"])
 
 
-def characterise(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua, folder):
-    run_text(characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua),
-             "buffer.sp", folder, "buffer.done")
+def characterise(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua, folder,
+                 silicon=False):
+    run_text(characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua,
+                               silicon), "buffer.sp", folder, "buffer.done")
     return fit_response(printed(folder))
 
 

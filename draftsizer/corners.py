@@ -4,7 +4,8 @@
 from dataclasses import dataclass
 
 from draftsizer import DesignError
-from draftsizer.machine import kit_root
+from draftsizer.kit import get_kit
+from draftsizer.machine import KIT, kit_root
 
 
 @dataclass(frozen=True)
@@ -34,10 +35,28 @@ def corner(name):
     return CORNERS[name]
 
 
-def header(name, seed=None):
+RESISTOR_CASES = ("simulated", "silicon")
+
+
+def silicon_lines(name):
+    """res_xhigh_po at its silicon value: the corner's body sheet with the model's
+    temperature coefficients applied, which ngspice drops on the expression body.
+
+    ngspice fixes a parameter that holds a GAUSS term when it reads it, and a
+    later plain .param does not replace it, so the line keeps the kit's form.
+    """
+    point = corner(name)
+    sheet = get_kit(KIT).xpoly_silicon_sheet(point.res, point.temp)
+    return [f".param sw_sky130_fd_pr__res_xhigh_po_rs = {{{sheet:.6f}}} "
+            f"+ process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)"]
+
+
+def header(name, seed=None, silicon=False):
     """Model lines of a corner, composed as the kit's combined library does.
 
-    With a seed, device mismatch is switched on and drawn from that seed.
+    With a seed, device mismatch is switched on and drawn from that seed. With
+    silicon, every res_xhigh_po takes its silicon value at the corner's
+    temperature.
     """
     point = corner(name)
     combined = kit_root() / "libs.tech" / "combined"
@@ -54,6 +73,8 @@ def header(name, seed=None):
               f".include {combined}/rescap/res_{rescap}__cap_{capname}.spice",
               f".include {combined}/rescap/res_{rescap}__cap_{capname}__lin.spice",
               f".temp {point.temp:g}"]
+    if silicon:
+        lines += silicon_lines(name)
     if seed is not None:
         lines.append(f".option seed={seed}")
     return lines

@@ -24,8 +24,7 @@ class ResArray:
     width_um: float
     length_um: float
     r2_units: int
-    r1a_units: int
-    r1b_units: int
+    r1_units: int              # R1a + R1b, split by the size step
     dummies: int
 
 
@@ -97,17 +96,20 @@ def load(path, kit_name=None):
     res = ResArray(width_um=_number(data["res"], "width_um", where),
                    length_um=_number(data["res"], "length_um", where),
                    r2_units=_count(data["res"], "r2_units", where),
-                   r1a_units=_count(data["res"], "r1a_units", where),
-                   r1b_units=_count(data["res"], "r1b_units", where),
+                   r1_units=_count(data["res"], "r1_units", where, least=4),
                    dummies=_count(data["res"], "dummies", where))
+    for key in ("r1a_units", "r1b_units"):
+        if key in data["res"]:
+            raise DesignError(f"{where}: '{key}' is chosen by the size step; give 'r1_units', "
+                              f"their sum")
     kit.xpoly(res.width_um)
     if res.length_um < kit.xpoly_min_length_um:
         raise DesignError(f"{where}: length_um {res.length_um} is below the {kit.name} "
                           f"res_xhigh_po minimum of {kit.xpoly_min_length_um} um")
-    stage = res.r2_units + res.r1a_units + res.r1b_units
+    stage = res.r2_units + res.r1_units
     if stage > MAX_UNITS_A_STAGE:
         raise DesignError(f"{where}: {stage} units a stage, at most {MAX_UNITS_A_STAGE}")
-    for key in ("r2_units", "r1a_units", "r1b_units"):
+    for key in ("r2_units", "r1_units"):
         if getattr(res, key) % 2:
             raise DesignError(f"{where}: '{key}' must be even, so that both ends of "
                               f"the string lie on the top row of heads")

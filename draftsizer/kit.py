@@ -20,6 +20,11 @@ class Kit:
     xpoly_head_ohm_um: float
     xpoly_length_trim_um: float
     xpoly_width_trim_um: float
+    xpoly_sheet_by_corner: dict    # body sheet of each resistor corner, Ohm
+    xpoly_tc1: float               # body coefficients, tc1 + tc1_per_ohm x sheet
+    xpoly_tc1_per_ohm: float
+    xpoly_tc2: float
+    xpoly_tnom: float
 
     def xpoly(self, width_um):
         if width_um not in self.xpoly_widths:
@@ -39,6 +44,13 @@ class Kit:
         body = self.xpoly_sheet_ohm * (length_um - self.xpoly_length_trim_um) / weff
         return 2 * head + body
 
+    def xpoly_silicon_sheet(self, res_corner, temp):
+        """Body sheet at a temperature, with the coefficients that ngspice drops."""
+        sheet = self.xpoly_sheet_by_corner[res_corner]
+        step = temp - self.xpoly_tnom
+        tc1 = self.xpoly_tc1 + self.xpoly_tc1_per_ohm * sheet
+        return sheet * (1 + tc1 * step + self.xpoly_tc2 * step * step)
+
 
 # ---------------------------------------------------------------------------
 # Kit table
@@ -57,6 +69,11 @@ KITS = {
         xpoly_head_ohm_um    = 188.2,
         xpoly_length_trim_um = 0.0592,
         xpoly_width_trim_um  = 0.056,
+        xpoly_sheet_by_corner = {"nom": 2000.0, "high": 2300.0, "low": 1700.0},
+        xpoly_tc1            = -1.47e-3,
+        xpoly_tc1_per_ohm    = -5e-7,
+        xpoly_tc2            = 2.7e-6,
+        xpoly_tnom           = 25.0,
     ),
 }
 

@@ -5,7 +5,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from draftsizer.arrays import RESISTORS, cap_plan, check_cap_plan, check_res_plan, counts_of, res_plan
+from draftsizer.arrays import cap_plan, check_cap_plan, check_res_plan, counts_of, res_plan
 
 
 def _number(value):
@@ -41,8 +41,8 @@ def mso3_cap(design):
     return "\n".join(lines) + "\n"
 
 
-def mso3_res(design):
-    counts = counts_of(design)
+def mso3_res(design, sized):
+    counts = counts_of(sized)
     plan = res_plan(design.phases, counts, design.res.dummies)
     check_res_plan(plan, design.phases, counts)
     model = design.kit.xpoly(design.res.width_um)
@@ -140,6 +140,25 @@ def mso3_buf(design, sized):
     return "\n".join(lines) + "\n"
 
 
+def mso3_agc(design, sized):
+    """The amplitude loop's cell; so far its three control devices across R1b."""
+    record = sized["control"]
+    body = {"source": "vcm", "vss": "vss"}[record["body"]]
+    lines = header("mso3_agc", design)
+    lines.append(f".subckt mso3_agc {' '.join(agc_ports(design.phases))}")
+    lines.append("* control devices, drain on the R1a-R1b joint, source at vcm")
+    for stage in range(1, design.phases + 1):
+        lines += [f"xmc{stage}_{finger} m{stage} vc vcm {body} {record['model']} "
+                  f"W={_number(record['finger_um'])} L={_number(record['length_um'])} nf=1"
+                  for finger in range(1, record["fingers"] + 1)]
+    lines.append(".ends mso3_agc")
+    return "\n".join(lines) + "\n"
+
+
+def agc_ports(phases):
+    return [f"m{stage}" for stage in range(1, phases + 1)] + ["vc", "vcm", "vss"]
+
+
 def mso3_operating(design, sized):
     """The operating point that every bench reads, as parameters."""
     lines = header("mso3_operating", design)
@@ -147,17 +166,18 @@ def mso3_operating(design, sized):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"mso3_cap": mso3_cap, "mso3_res": mso3_res}
-SIZED_CELLS = {"mso3_ota": mso3_ota, "mso3_buf": mso3_buf, "mso3_operating": mso3_operating}
+CELLS = {"mso3_cap": mso3_cap}
+SIZED_CELLS = {"mso3_res": mso3_res, "mso3_ota": mso3_ota, "mso3_buf": mso3_buf,
+               "mso3_agc": mso3_agc, "mso3_operating": mso3_operating}
 
 
-def nominal(design):
+def nominal(design, sized):
     """Typical C a stage and resistance of each string, from the kit's model equations."""
     kit, res = design.kit, design.res
     unit_ohm = kit.xpoly_ohm(res.width_um, res.length_um)
     figures = {"c_stage_pf": design.cap.units * kit.mim_ff(design.cap.unit_um, design.cap.unit_um) / 1000}
-    for kind in RESISTORS:
-        figures[f"{kind}_kohm"] = getattr(res, f"{kind}_units") * unit_ohm / 1000
+    for kind, count in counts_of(sized).items():
+        figures[f"{kind}_kohm"] = count * unit_ohm / 1000
     return figures
 
 

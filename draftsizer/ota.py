@@ -492,10 +492,11 @@ def model_of(item):
 RUN_POINTS = (10.0, 1e6)   # Hz: the DC transconductance, and the lag near the ring
 
 
-def characterise_deck(design, record, corner, vcm_fraction, ref_ua):
+def characterise_deck(design, record, corner, vcm_fraction, ref_ua, silicon=False):
     from draftsizer.netlist import mso3_ota
     point = CORNERS[corner]
-    lines = [f"* small-signal run of the sized mso3_ota at {corner}", *header(corner),
+    lines = [f"* small-signal run of the sized mso3_ota at {corner}",
+             *header(corner, silicon=silicon),
              mso3_ota(design, record), f"vdd vdd 0 {point.vdd:g}",
              f"vcm cm 0 {vcm_fraction * point.vdd:g}", "vinp inp cm dc 0 ac 1", "vinn inn cm dc 0",
              "vout out cm dc 0", f"iref vdd ibias {ref_ua:g}u",
@@ -533,9 +534,9 @@ def fit_run(values):
     return dict(gm=gm, f_mirror=RUN_POINTS[1] / u, c_in=values["ci1"], lag=-math.degrees(lag))
 
 
-def characterise(design, record, corner, vcm_fraction, ref_ua, folder):
-    run_text(characterise_deck(design, record, corner, vcm_fraction, ref_ua), "ota.sp", folder,
-             "ota.done")
+def characterise(design, record, corner, vcm_fraction, ref_ua, folder, silicon=False):
+    run_text(characterise_deck(design, record, corner, vcm_fraction, ref_ua, silicon), "ota.sp",
+             folder, "ota.done")
     return fit_run(printed(folder))
 
 

@@ -19,10 +19,10 @@ class Units:
     r_string: float = float("nan")    # one segment of the buffer's strings, Ohm
 
 
-def deck(design, corner):
+def deck(design, corner, silicon=False):
     size = f"{design.cap.unit_um:g}"
     return "\n".join([
-        f"* passive units of {design.path} at {corner}", *header(corner),
+        f"* passive units of {design.path} at {corner}", *header(corner, silicon=silicon),
         f"xr a 0 0 {design.kit.xpoly(design.res.width_um)} l={design.res.length_um:g}",
         "va a 0 dc 0.1",
         f"xs b 0 0 {design.kit.xpoly(design.strings.width_um)} l={design.strings.length_um:g}",
@@ -35,8 +35,8 @@ def deck(design, corner):
         "shell echo done > units.done", ".endc", ".end"]) + "\n"
 
 
-def measure(design, corner, folder):
-    run_text(deck(design, corner), "units.sp", folder, "units.done")
+def measure(design, corner, folder, silicon=False):
+    run_text(deck(design, corner, silicon), "units.sp", folder, "units.done")
     log = (Path(folder) / "ngspice.log").read_text()
     found = dict(PRINTED.findall(log))
     if set(found) != {"r_ohm", "c_f", "rs_ohm"}:

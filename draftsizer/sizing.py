@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
 # sizing.py: the size step, from targets and tables to design.json
 # ---------------------------------------------------------------------------
+import copy
 import json
 import math
 from pathlib import Path
 
-from draftsizer import DesignError, buffer, ota, passives, theory
+from draftsizer import DesignError, buffer, control, ota, passives, theory
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, SIGNOFF_CORNERS
 from draftsizer.gmid import DEVICES, WIDTH_UM
@@ -21,7 +22,7 @@ def target_of(design, targets, fraction, least=ota.HEADROOM_AIM):
     return ota.Target(phases=design.phases, frequency=targets.frequency_hz,
                       amplitude_peak=targets.amplitude_mvpp / 2000,
                       vcm_fraction=fraction, cap_units=design.cap.units,
-                      r1_units=res.r1a_units + res.r1b_units, r2_units=res.r2_units,
+                      r1_units=res.r1_units, r2_units=res.r2_units,
                       z_parasitic=targets.z_wiring_f, ref_ua=targets.ref_ua,
                       startup_peak=targets.startup_mvpp / 2000, least_headroom=least)
 
@@ -30,7 +31,7 @@ def buffer_target_of(design, targets, ota_figures, fraction, least=ota.HEADROOM_
     res = design.res
     return buffer.BufferTarget(
         phases=design.phases, amplitude_peak=targets.amplitude_mvpp / 2000,
-        vcm_fraction=fraction, r1_units=res.r1a_units + res.r1b_units,
+        vcm_fraction=fraction, r1_units=res.r1_units,
         r2_units=res.r2_units, cap_units=design.cap.units, ref_ua=targets.ref_ua,
         ota_out_f=targets.ota_out_f,
         unit_sigma=buffer.XPOLY_MISMATCH / math.sqrt(design.strings.width_um
@@ -200,8 +201,10 @@ def size_at(fraction, least, design, targets, units, tables, mismatch, runs):
         buffer.take_run(item, measured)
     by_corner = {item.corner: item for item in buffer_figures}
     stage_of = stage_maker(buffer_figures, buffer_target, targets.z_wiring_f)
+    predictions = {}
     for item in figures:
         prediction = theory.predict(stage_of(item), target.phases)
+        predictions[item.corner] = prediction
         item.frequency = prediction.frequency
         if item.corner in SIGNOFF_CORNERS:
             by_corner[item.corner].threshold = prediction.threshold
@@ -217,7 +220,65 @@ def size_at(fraction, least, design, targets, units, tables, mismatch, runs):
     least_found = min(least_headroom(cells, corner, "startup")[0] for corner in CORNERS)
     return dict(fraction=fraction, target=target, chosen=chosen, figures=figures,
                 buffer=sized_buffer, buffer_figures=buffer_figures, cells=cells,
-                least=least_found)
+                least=least_found, buffer_target=buffer_target, predictions=predictions)
+
+
+def silicon_predictions(design, targets, sized, units, runs):
+    """Threshold and frequency at every corner with each res_xhigh_po at its silicon value.
+
+    The sized OTA and buffer are run again with the silicon resistors, and their
+    runs replace the simulated ones in the stage, as in the size step itself.
+    """
+    fraction, target = sized["fraction"], sized["target"]
+    folder = Path(runs) / f"vcm{fraction:.2f}"
+    ota_record = {"ota": ota.as_dict(sized["chosen"], sized["figures"])}
+    buffer_record = {"buffer": buffer.as_dict(sized["buffer"], sized["buffer_figures"])}
+    ota_corners = {item.corner: item for item in sized["figures"]}
+    buffer_corners = {item.corner: item for item in sized["buffer_figures"]}
+    names = list(CORNERS)
+    jobs = [(ota.characterise, (design, ota_record, name, fraction, targets.ref_ua,
+                                folder / f"ota_{name}_silicon", True)) for name in names]
+    jobs += [(buffer.characterise,
+              (design, buffer_record, name, (target.r1_units + target.r2_units) * units[name].r_unit,
+               buffer.LOAD_F + ota_corners[name].c_in + buffer.WIRING_W_F, fraction,
+               targets.ref_ua, folder / f"buffer_{name}_silicon", True)) for name in names]
+    measured = run_all(jobs)
+    predictions = {}
+    for index, name in enumerate(names):
+        stage_ota = copy.deepcopy(ota_corners[name])
+        ota.take_run(stage_ota, measured[index])
+        stage_ota.r_unit = units[name].r_unit
+        stage_buffer = buffer.take_run(copy.deepcopy(buffer_corners[name]),
+                                       measured[len(names) + index])
+        stage = buffer.stage_of(stage_buffer, stage_ota.gm_large, stage_ota.g_out,
+                                stage_ota.c_stage, stage_ota.r_unit, sized["buffer_target"],
+                                targets.z_wiring_f, stage_ota.f_mirror)
+        predictions[name] = theory.predict(stage, target.phases)
+    return predictions
+
+
+def control_range(design, targets, sized, units, silicon_units, runs):
+    """R1a, R1b and the control device from the thresholds with both resistor values."""
+    silicon = silicon_predictions(design, targets, sized, silicon_units, runs)
+    thresholds, r_units = {}, {}
+    for name in CORNERS:
+        thresholds[name, "simulated"] = sized["predictions"][name].threshold
+        thresholds[name, "silicon"] = silicon[name].threshold
+        r_units[name, "simulated"] = units[name].r_unit
+        r_units[name, "silicon"] = silicon_units[name].r_unit
+    choice, points = control.size(design, thresholds, r_units, sized["fraction"], runs)
+    return silicon, choice, points
+
+
+def silicon_report(sized, silicon):
+    lines = [f"{'corner':8s} {'(R1/R2)th':>10s} {'silicon':>8s} {'f MHz':>7s} {'silicon':>8s}"]
+    for name in CORNERS:
+        simulated = sized["predictions"][name]
+        lines.append(f"{name:8s} {simulated.threshold:10.4f} {silicon[name].threshold:8.4f} "
+                     f"{simulated.frequency / 1e6:7.3f} {silicon[name].frequency / 1e6:8.3f}")
+    lines.append("silicon: every res_xhigh_po at the model's temperature coefficients, which "
+                 "ngspice drops")
+    return lines
 
 
 def run(design_path, kit_name, wiring, tables_folder, out, runs):
@@ -225,8 +286,11 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     targets = design_file.load_targets(design_path, wiring)
     names = list(CORNERS)
     measured = run_all([(passives.measure, (design, name, Path(runs) / f"units_{name}"))
-                        for name in names])
+                        for name in names]
+                       + [(passives.measure, (design, name, Path(runs) / f"units_{name}_silicon",
+                                              True)) for name in names])
     units = dict(zip(names, measured))
+    silicon_units = dict(zip(names, measured[len(names):]))
     tables = ota.load_tables(tables_folder)
     mismatch = MismatchRuns(tables, runs)
     grid = vcm_grid(targets)
@@ -257,6 +321,8 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
             raise DesignError("no vcm gives a size: " + "; ".join(refusals))
         shortfall = ota.HEADROOM_AIM - sized["least"]
 
+    silicon, choice, points = control_range(design, targets, sized, units, silicon_units, runs)
+
     chosen, figures, target = sized["chosen"], sized["figures"], sized["target"]
     sized_buffer, buffer_figures = sized["buffer"], sized["buffer_figures"]
     print("\n".join(report(chosen, figures, target)))
@@ -268,6 +334,11 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
         print(f"headroom: no vcm from {grid[0]:.2f} to {grid[-1]:.2f} of vdd reaches "
               f"{ota.HEADROOM_AIM * 1000:g} mV; kept vcm = {sized['fraction']:.2f}, short by "
               f"{shortfall * 1000:.0f} mV")
+    print("\n".join(silicon_report(sized, silicon)))
+    print("\n".join(control.report(choice, points, design.res.r2_units)))
+
+    res = dict(r2_units=design.res.r2_units, r1a_units=choice.r1a_units,
+               r1b_units=choice.r1b_units)
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -282,7 +353,12 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                                     r_string_ohm=float(f"{value.r_string:.6g}"),
                                     c_unit_ff=float(f"{value.c_unit * 1e15:.6g}"))
                          for name, value in units.items()},
+                  silicon={name: dict(threshold=float(f"{value.threshold:.6g}"),
+                                      frequency_mhz=float(f"{value.frequency / 1e6:.6g}"),
+                                      r_unit_ohm=float(f"{silicon_units[name].r_unit:.6g}"))
+                           for name, value in silicon.items()},
                   ota=ota.as_dict(chosen, figures),
-                  buffer=buffer.as_dict(sized_buffer, buffer_figures))
+                  buffer=buffer.as_dict(sized_buffer, buffer_figures),
+                  res=res, control=control.as_dict(choice, points))
     out.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
     print(f"wrote {out}")

@@ -17,6 +17,9 @@ REFUSED = {
     "res_length_below_kit": "length_um 0.495 is below the sky130A res_xhigh_po minimum of 0.5 um",
     "res_width_not_in_kit": "no res_xhigh_po of width 1.0 um",
     "res_units_over_stage": "22 units a stage, at most 20",
+    "res_split_given":      "'r1a_units' is chosen by the size step",
+    "res_r1_odd":           "'r1_units' must be even",
+    "res_r1_short":         "'r1_units' must be at least 4, not 2",
     "nokit":                "unknown kit 'nokit'",
     "garbled":              "garbled.toml: Invalid value (at line 3",
     "cap_units_text":       "'units' must be a number, not '24'",
@@ -54,7 +57,9 @@ def test_missing_design_fails(tmp_path):
 
 
 def test_segment_at_kit_minimum_builds(tmp_path):
-    result = run_tool("layout", "--design", str(CASES / "res_length_at_kit.toml"), "--gds", str(tmp_path),
+    # the split of R1 comes from a sized record of the same design
+    result = run_tool("layout", "--design", "tests/cases/res_length_at_kit.toml",
+                      "--sized", "tests/cases/res_length_at_kit.json", "--gds", str(tmp_path),
                       "--only", "mso3_res")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "mso3_res.gds").stat().st_size > 0

@@ -1,16 +1,19 @@
 # ---------------------------------------------------------------------------
 # test_res_array.py: resistor array placement, drawing and schematic
 # ---------------------------------------------------------------------------
+import json
 import re
 
 import pytest
 
 from conftest import ROOT
 from draftsizer import DesignError
-from draftsizer.arrays import Segment, check_res_plan, res_plan
+from draftsizer.arrays import Segment, check_res_plan, counts_of, res_plan
 from gdsnets import Nets, boxes
 
-COUNTS = {"r2": 8, "r1a": 6, "r1b": 6}
+SIZED = ROOT / "build" / "mso3" / "design.json"
+COUNTS = {kind: json.loads(SIZED.read_text())["res"][f"{kind}_units"]
+          for kind in ("r2", "r1a", "r1b")}
 
 
 def drawn_heads(path):
@@ -97,3 +100,9 @@ def test_missing_end_dummy_fails():
     plan = res_plan(3, COUNTS, 1)
     with pytest.raises(DesignError, match="dummy"):
         check_res_plan(plan[1:], 3, COUNTS)
+
+
+@pytest.mark.parametrize("record", [{}, {"res": {"r2_units": 8, "r1a_units": 6}}, {"res": "8 6 6"}])
+def test_sized_record_without_counts_refused(record):
+    with pytest.raises(DesignError, match="no 'res' entry"):
+        counts_of(record)

@@ -60,10 +60,10 @@ def assign_tracks(spans):
     return tracks, len(ends)
 
 
-def build(design, name="mso3_res"):
+def build(design, sized, name="mso3_res"):
     phases = design.phases
     width, length = design.res.width_um, design.res.length_um
-    counts = counts_of(design)
+    counts = counts_of(sized)
     plan = res_plan(phases, counts, design.res.dummies)
     check_res_plan(plan, phases, counts)
     cell = gdstk.Cell(name)

@@ -10,6 +10,5 @@ units   = 24
 width_um  = 1.41
 length_um = 3.35
 r2_units  = 8
-r1a_units = 6
-r1b_units = 6
+r1_units  = 12
 dummies   = 2

@@ -14,8 +14,7 @@ units   = 24        # a stage, about 7.1 pF
 width_um  = 1.41
 length_um = 3.35    # about 5 kOhm a unit
 r2_units  = 8
-r1a_units = 6
-r1b_units = 6
+r1_units  = 12
 dummies   = 2       # at each end
 
 # ring targets of the sizing

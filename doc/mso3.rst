@@ -1,0 +1,185 @@
+================
+mso3 datasheet
+================
+
+1. Design
+=========
+
+mso3 is a three-phase oscillator of three VD-DIBA low-pass stages at 1 MHz on SKY130 at 1.8 V. Each stage's gain k = 1 + R1/R2 is set by a res_xhigh_po string, and its amplitude is held by a loop that shunts part of R1. R1 is split into R1a from v to m and R1b from m to vcm, and a control device across R1b in every stage takes one control voltage vc from the loop's integrator. With vc at vss the device is off and the gain is at its largest, so the ring starts fast. As vc rises the device pulls R1/R2 down until the ring sits at its threshold (R1/R2)th.
+
+The loop's detector, integrator, bias and enable are not built yet. This datasheet gives the parts that the size step fixes before them: the R1a and R1b counts and the control device (section 2), and the resistor values that silicon will have and ngspice does not apply (section 3).
+
+2. Control range
+================
+
+The size step (``python -m draftsizer size``, run by ``make``) picks the control device and the R1a and R1b counts of the design's R1 (12 units, with R2 of 8 units from designs/mso3.toml). It keeps the choice of least area that holds four conditions at tt, ss_hot, ff_cold and ss, -40 C, 1.62 V (ss_cold), each with every res_xhigh_po at its simulated and at its silicon value (section 3):
+
+- the largest gain, 1 + (R1a + R1b)/R2 with vc at vss, exceeds the threshold gain 1 + (R1/R2)th by at least 10 %;
+- the smallest R1/R2, with vc at vdd - 0.1 V where the integrator ends, lies more than three sigma of its stage-to-stage spread under the threshold;
+- vc meets the threshold at least 100 mV under that limit;
+- the ratio with R2 and R1a + R1b swapped lies at least 0.1 under the threshold.
+
+Where several choices have the same area, the largest R1a is kept, since the device then carries less of R1 at the operating point and its mismatch moves the ratio least. Where no choice holds, the step exits non-zero with the reasons of the nearest one.
+
+The candidates are the native nfet_03v3_nvt with its body at vss, drawn as fingers of L 0.5 or 0.9 um (the kit models it for L of 0.5 to 0.908 um only), and nfet_01v8_lvt with its body tied to its source in its own isolated p-well, at L 0.5 or 1 um, each in 2 to 16 fingers of W 2 um. The area counts the device row, its tap ring and its share of the well rules: the lvt device pays for its deep n-well, its n-well ring and half the 6.3 um deep n-well spacing, the native device only for its thick-oxide diffusion's spacing to the tap. The threshold at each point is the size step's prediction from the sized OTA's and buffer's own small-signal runs (doc/buffer.rst). The device's conductance comes from a DC sweep of vc of one finger with its source at vcm, and R1/R2 from that conductance with the unit resistance of the point. The spread is the standard deviation of R1/R2 over 40 stages of one mismatch run (seed 16) with vc at its limit, device and resistor segments both drawn.
+
+The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body at vss, 24 um2 a stage, and R1a of 6 and R1b of 6 units. The least lvt choice that holds at nominal values takes 177 um2 (two fingers of L 0.5 um with R1a of 2 units). The figures of the choice are given in the following table, from ``make`` on designs/mso3.toml at vcm = 0.52 of vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Resistors
+     - (R1/R2)th
+     - Largest gain over threshold (%)
+     - Smallest R1/R2
+     - Sigma
+     - Sigmas under threshold
+     - vc at threshold (V)
+     - vc spare (mV)
+     - Slope at threshold (1/V)
+   * - tt
+     - simulated
+     - 0.8145
+     - 37.8
+     - 0.7665
+     - 0.0097
+     - 5.0
+     - 1.025
+     - 675
+     - -0.455
+   * - tt
+     - silicon
+     - 0.8142
+     - 37.8
+     - 0.7666
+     - 0.0097
+     - 4.9
+     - 1.026
+     - 674
+     - -0.450
+   * - ss_hot
+     - simulated
+     - 0.8258
+     - 36.9
+     - 0.7709
+     - 0.0097
+     - 5.6
+     - 0.915
+     - 605
+     - -0.487
+   * - ss_hot
+     - silicon
+     - 0.8199
+     - 37.4
+     - 0.7743
+     - 0.0097
+     - 4.7
+     - 0.954
+     - 566
+     - -0.352
+   * - ff_cold
+     - simulated
+     - 0.8042
+     - 38.6
+     - 0.7620
+     - 0.0097
+     - 4.3
+     - 1.131
+     - 749
+     - -0.468
+   * - ff_cold
+     - silicon
+     - 0.8115
+     - 38.0
+     - 0.7604
+     - 0.0098
+     - 5.2
+     - 1.104
+     - 776
+     - -0.681
+   * - ss_cold
+     - simulated
+     - 0.8324
+     - 36.4
+     - 0.7629
+     - 0.0097
+     - 7.2
+     - 0.971
+     - 549
+     - -1.045
+   * - ss_cold
+     - silicon
+     - 0.8399
+     - 35.9
+     - 0.7610
+     - 0.0097
+     - 8.1
+     - 0.954
+     - 566
+     - -1.314
+
+The swapped ratio is 8/12 = 0.667 at every point, 0.137 or more under the threshold. The binding condition is the smallest ratio, 4.3 sigma under the threshold at ff_cold with simulated resistors. R1a alone gives 0.75, so with three sigma of spread this choice serves no threshold under about 0.79. The drawn cells lowered the transistor ring's threshold from 0.792 to 0.754 at tt after extraction (doc/buffer.rst, section 6), and the thresholds above do not count that wiring yet. Once the wiring estimate folds it in, the step must move to a smaller R1a. At the thresholds above, R1a of 4 units also holds with two fingers of the same device before its mismatch run, which was not run for that split.
+
+The tool's R1/R2 was compared with an ngspice run of the committed mso3_res schematic with the mso3_agc devices across R1b, with vc at vss, at the tool's vc at threshold and at the limit, at the four points with both resistor values (tests/test_control.py, test_range_against_the_schematics). The largest difference was 0.0003 in R1/R2 against the 0.01 allowed, and all three stages read alike.
+
+The mso3_res generator was also run outside CI with the splits (R1a, R1b) = (4, 8), (2, 10), (8, 4) and (10, 2) written into design.json by hand, and ``signoff run signoff/mso3.toml --only drc,lvs,pex`` passed for mso3_res with each, as it does with (6, 6) in CI. The series count between every pair of ports was the same in the schematic and in the extracted netlist for every split.
+
+The control devices sit in mso3_agc, whose schematic so far holds them alone, with the ports below. Its layout follows with the detector and the integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - m1, m2, m3
+     - the R1a and R1b joint of each stage, the devices' drains
+   * - vc
+     - the control voltage, the devices' gates
+   * - vcm
+     - the common R1b end, the devices' sources
+   * - vss
+     - ground, the native devices' body
+
+3. Resistors in silicon
+=======================
+
+ngspice drops the kit's temperature coefficients on the body of res_xhigh_po, which is an expression resistor, so every corner sees it at its 25 C value. Its silicon value at a corner is the corner's body sheet (2000, 2300 and 1700 Ohm for typical, high and low) scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 times the sheet and tc2 = 2.7e-6 from the kit's model. The heads keep the coefficients that ngspice already applies. A deck asks for it through ``draftsizer.corners.header(..., silicon=True)``, which sets the kit's sheet parameter. The silicon unit of 1.41 x 3.35 um reads 4973, 4907, 4918 and 6754 Ohm at tt, ss_hot, ff_cold and ss_cold, against 4997, 5732, 4247 and 5739 Ohm simulated, within 0.1 Ohm of a hand calculation (tests/test_control.py, test_silicon_unit_by_hand).
+
+The size step runs the sized OTA and buffer again with the silicon resistors and prints the threshold and the small-signal frequency both ways. The figures are given in the following table, from the same ``make``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - (R1/R2)th simulated
+     - (R1/R2)th silicon
+     - Frequency simulated (MHz)
+     - Frequency silicon (MHz)
+   * - tt
+     - 0.8145
+     - 0.8142
+     - 0.928
+     - 0.930
+   * - ss_hot
+     - 0.8258
+     - 0.8199
+     - 0.725
+     - 0.783
+   * - ff_cold
+     - 0.8042
+     - 0.8115
+     - 1.216
+     - 1.125
+   * - ss_cold
+     - 0.8324
+     - 0.8399
+     - 0.809
+     - 0.734
+
+In silicon the OTA's degeneration falls with temperature, which cancels part of the transconductance's own slope, so the spread narrows at the sign-off corners. At ss_cold it moves the other way, and the predicted frequency falls to 0.734 MHz, 4.9 % above the 0.7 MHz limit before any wiring.
+
+4. Ring figures
+===============
+
+``python -m draftsizer.measure`` reads a ring bench's waveforms and prints the figures of the specification. Its cases and its comparison with ngspice's meas and fourier on one ring at tt are given in draftsizer.measure: figures of the ring benches, sections 1 and 2.

@@ -1,0 +1,14 @@
+# test case: an odd R1 count, which cannot split into two even strings
+kit    = "sky130A"
+phases = 3
+
+[cap]
+unit_um = 12.0
+units   = 24
+
+[res]
+width_um  = 1.41
+length_um = 3.35
+r2_units  = 8
+r1_units  = 11
+dummies   = 2

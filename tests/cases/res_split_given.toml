@@ -1,0 +1,15 @@
+# test case: a design that gives R1a and R1b itself
+kit    = "sky130A"
+phases = 3
+
+[cap]
+unit_um = 12.0
+units   = 24
+
+[res]
+width_um  = 1.41
+length_um = 3.35
+r2_units  = 8
+r1_units  = 12
+r1a_units = 6
+dummies   = 2

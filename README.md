@@ -1,6 +1,6 @@
 # draftsizer
 
-draftsizer sizes odd-phase sinusoidal oscillators built from VD-DIBA low-pass stages on the SKY130 PDK, after Electronically Tunable Voltage-Mode Multiphase Sinusoidal Oscillator with Low Output Impedance Nodes Employing VD-DIBAs (section 4). Its first block, mso3, is a three-phase 1 MHz oscillator at 1.8 V with an enable. Each stage is an OTA that charges a grounded MiM capacitor, followed by a unity differential buffer whose gain is set by R1 and R2, and three stages close the ring. The tool writes every cell's schematic and draws every layout with its own gdstk generators. So far the capacitor array mso3_cap and the resistor array mso3_res are drawn and clean in DRC, LVS and extraction. The theory module solves the paper's ring equations for any odd phase count and predicts the threshold and frequency with the non-ideal terms of its section 5, checked against a behavioural ngspice ring (doc/nonideal_study.rst). The OTA, mso3_ota, is sized from gm/ID tables that the tool sweeps from the kit's models, drawn by the project's MOS generator, clean in DRC, LVS and extraction, and meets its own bench before and after extraction (doc/ota.rst). The buffer, mso3_buf, is sized by the same tables and the kit's own mismatch, in turn with the OTA, and a transistor-level ring of both sets the tool's threshold and frequency against simulation (doc/buffer.rst). The buffer's layout, the amplitude loop, the bias and the whole block follow.
+draftsizer sizes odd-phase sinusoidal oscillators built from VD-DIBA low-pass stages on the SKY130 PDK, after Electronically Tunable Voltage-Mode Multiphase Sinusoidal Oscillator with Low Output Impedance Nodes Employing VD-DIBAs (section 4). Its first block, mso3, is a three-phase 1 MHz oscillator at 1.8 V with an enable. Each stage is an OTA that charges a grounded MiM capacitor, followed by a unity differential buffer whose gain is set by R1 and R2, and three stages close the ring. The tool writes every cell's schematic and draws every layout with its own gdstk generators. So far the capacitor array mso3_cap and the resistor array mso3_res are drawn and clean in DRC, LVS and extraction. The theory module solves the paper's ring equations for any odd phase count and predicts the threshold and frequency with the non-ideal terms of its section 5, checked against a behavioural ngspice ring (doc/nonideal_study.rst). The OTA, mso3_ota, is sized from gm/ID tables that the tool sweeps from the kit's models, drawn by the project's MOS generator, clean in DRC, LVS and extraction, and meets its own bench before and after extraction (doc/ota.rst). The buffer, mso3_buf, is sized by the same tables and the kit's own mismatch, in turn with the OTA, and a transistor-level ring of both sets the tool's threshold and frequency against simulation (doc/buffer.rst). The buffer is drawn and clean too. For the amplitude loop, the size step splits R1 into R1a and R1b and picks the control device across R1b, with the range checked at four points both with ngspice's resistor values and with the values that silicon will have, whose temperature coefficient ngspice drops on res_xhigh_po (doc/mso3.rst). The loop's detector and integrator, the bias and the whole block follow.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make test     # virtual environment, device tables and sizing when out of date, 
 
 Both need python3 with its venv module, make, and the package index for the packages in requirements.txt. The first command makes .venv and renews it whenever requirements.txt changes. Both stop with one line naming what is missing when PDK_ROOT does not hold the sky130A kit or when ngspice, magic, netgen, klayout or signoff is not on PATH. On Debian, `apt-get install python3-venv make` gives the system part, and .ci/run does that before the two commands.
 
-The package runs as `python -m draftsizer` from the root and is never installed, so a patched copy of the project runs its own code. `make` runs `python -m draftsizer gmid` (device tables in build/gmid), `size` (build/mso3/design.json), `netlist` and `layout` in turn. The size step chooses vcm with the OTA and buffer sizes, and the netlist step writes it into cells/mso3_operating.spice, which every bench reads. `signoff sim signoff/mso3.toml ota --schematic` and `signoff sim signoff/mso3.toml buf --schematic` run the OTA and buffer benches. `make ring` runs the transistor-level ring study into build/ring (several minutes on eight cores, and part of CI), which fails on a miss that signoff/pending does not list, and `make ring-doc` copies its tables to doc/ring_tables.rst. `make ring-extracted` runs the same study at tt on the extracted mso3_ota and mso3_buf into build/ring_extracted, for the buffer's datasheet, and prints its misses without failing. `python -m draftsizer board` checks the paper's own board and simulation cases against the ideal equations and exits non-zero on a miss. `make study` runs the non-ideal study into build/study, and `make study-doc` renews its committed tables in doc/nonideal_tables.rst. `make cells` renews the committed schematics in cells/ after a change of the design file or the generators, and `make signoff` builds and runs every sign-off configuration.
+The package runs as `python -m draftsizer` from the root and is never installed, so a patched copy of the project runs its own code. `make` runs `python -m draftsizer gmid` (device tables in build/gmid), `size` (build/mso3/design.json), `netlist` and `layout` in turn. The size step chooses vcm with the OTA and buffer sizes, and the netlist step writes it into cells/mso3_operating.spice, which every bench reads. It also picks the R1a and R1b counts and the control device, which reach mso3_res and mso3_agc through design.json, and it prints the ring's threshold and frequency with every res_xhigh_po at its silicon value beside the simulated ones. `signoff sim signoff/mso3.toml ota --schematic` and `signoff sim signoff/mso3.toml buf --schematic` run the OTA and buffer benches. `make ring` runs the transistor-level ring study into build/ring (several minutes on eight cores, and part of CI), which fails on a miss that signoff/pending does not list, and `make ring-doc` copies its tables to doc/ring_tables.rst. `make ring-extracted` runs the same study at tt on the extracted mso3_ota and mso3_buf into build/ring_extracted, for the buffer's datasheet, and prints its misses without failing. `python -m draftsizer board` checks the paper's own board and simulation cases against the ideal equations and exits non-zero on a miss. `make study` runs the non-ideal study into build/study, and `make study-doc` renews its committed tables in doc/nonideal_tables.rst. `make cells` renews the committed schematics in cells/ after a change of the design file or the generators, and `make signoff` builds and runs every sign-off configuration.
 
 ## Sign-off
 
