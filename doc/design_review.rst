@@ -30,7 +30,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - A decaying ring still reads a valid frequency, spacing and THD.
      - high
      - Below 20 mVpp a phase counts as stopped, and the swing row catches it.
-     - The decaying ring at R1/R2 = 0.909 is a pytest case of the behavioural ring (tests/test_study.py, test_decaying_ring_below_the_ideal_threshold). draftsizer.measure and its stopped-phase rule are not built yet (mso3:spec:swing*, fault:r1_below_r2).
+     - The decaying ring at R1/R2 = 0.909 is a pytest case of the behavioural ring (tests/test_study.py, test_decaying_ring_below_the_ideal_threshold). draftsizer.measure prints only amp_mvpp for a phase under 20 mVpp and gives a decaying ring no settling time (tests/test_measure.py, test_stopped_phase_gives_swing_alone and test_changing_ring_is_given_no_settle). The swing row and the fault entry need osc.sp (mso3:spec:swing*, fault:r1_below_r2).
    * - DR-4
      - A patch planted in a copy never reaches an installed tool.
      - high
@@ -45,7 +45,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - The phase sequence runs opposite to the pin numbers, so a correct ring reads 240 degrees.
      - medium
      - phase_deg is the lead of p(i+1) over p(i).
-     - ``theory.phase_step`` gives the lead of 120 degrees a stage (tests/test_theory.py). draftsizer.measure and its tests in both orders are not built yet (mso3:spec:phase_spacing*).
+     - ``theory.phase_step`` gives the lead of 120 degrees a stage (tests/test_theory.py). draftsizer.measure reads the lead of p(i+1) over p(i), and tests/test_measure.py holds unequal spacings in both orders and a ring in the reverse sequence reading 240 (test_reverse_sequence_reads_240). The row itself needs osc.sp (mso3:spec:phase_spacing*).
    * - DR-7
      - The OTA's large-signal transconductance lowers the frequency by 8 to 16 %.
      - medium

@@ -28,4 +28,4 @@ tests/compare_measure.py runs benches/ring.sp at tt with R1/R2 = 0.87, vcm at 0.
      - 4.939, 4.939, 4.939
      - 4.938, 4.938, 4.939
 
-Both agree within 0.2 % in frequency, 0.3 degree in phase and 0.1 percentage point in THD. The run also gives amp_mvpp of 526.1 a phase and idd_ua of 77.37. settle_us and idd_ua were not compared with ngspice. No bench of the block writes this file yet, since osc.sp and loop.sp follow with the amplitude loop.
+Both agree within 0.2 % in frequency, 0.3 degree in phase and 0.1 percentage point in THD, the tolerances at which the script marks a miss and exits non-zero. The run also gives amp_mvpp of 526.1 a phase and idd_ua of 77.37. settle_us and idd_ua were not compared with ngspice. No bench of the block writes this file yet, since osc.sp and loop.sp follow with the amplitude loop.

@@ -23,7 +23,7 @@ Where several choices have the same area, the largest R1a is kept, since the dev
 
 The candidates are the native nfet_03v3_nvt with its body at vss, drawn as fingers of L 0.5 or 0.9 um (the kit models it for L of 0.5 to 0.908 um only), and nfet_01v8_lvt with its body tied to its source in its own isolated p-well, at L 0.5 or 1 um, each in 2 to 16 fingers of W 2 um. The area counts the device row, its tap ring and its share of the well rules: the lvt device pays for its deep n-well, its n-well ring and half the 6.3 um deep n-well spacing, the native device only for its thick-oxide diffusion's spacing to the tap. The threshold at each point is the size step's prediction from the sized OTA's and buffer's own small-signal runs (doc/buffer.rst). The device's conductance comes from a DC sweep of vc of one finger with its source at vcm, and R1/R2 from that conductance with the unit resistance of the point. The spread is the standard deviation of R1/R2 over 40 stages of one mismatch run (seed 16) with vc at its limit, device and resistor segments both drawn.
 
-The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body at vss, 24 um2 a stage, and R1a of 6 and R1b of 6 units. The least lvt choice that holds at nominal values takes 177 um2 (two fingers of L 0.5 um with R1a of 2 units). The figures of the choice are given in the following table, from ``make`` on designs/mso3.toml at vcm = 0.52 of vdd.
+The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body at vss, 22 um2 a stage, and R1a of 6 and R1b of 6 units. The least lvt choice that holds at nominal values takes 172 um2 (two fingers of L 0.5 um with R1a of 2 units). The figures of the choice are given in the following table, from ``make`` on designs/mso3.toml at vcm = 0.52 of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -178,6 +178,29 @@ The size step runs the sized OTA and buffer again with the silicon resistors and
      - 0.734
 
 In silicon the OTA's degeneration falls with temperature, which cancels part of the transconductance's own slope, so the spread narrows at the sign-off corners. At ss_cold it moves the other way, and the predicted frequency falls to 0.734 MHz, 4.9 % above the 0.7 MHz limit before any wiring.
+
+The silicon prediction was compared once with the transistor-level ring at ss_hot, outside CI: ``python -m draftsizer ring --points ss_hot`` on a copy of the project whose ring decks asked for the silicon resistors, beside the same run on an unchanged copy. The ring study's tool column counts no wiring and takes the small-signal transconductance, so the ring was compared with the tool's small-signal figures computed from the size step's own silicon OTA and buffer runs on that basis. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ss_hot
+     - Tool (R1/R2)th
+     - Ring (R1/R2)th
+     - Tool small-signal (kHz)
+     - Ring small-signal (kHz)
+   * - simulated resistors
+     - 0.806
+     - 0.810
+     - 793.4
+     - 789.5
+   * - silicon resistors
+     - 0.798
+     - 0.802
+     - 855.2
+     - 853.7
+
+The silicon resistors move the ring's threshold by -0.008 and its frequency by +8.1 %, and the tool's by -0.008 and +7.8 %. The ring's own R1 and R2 are bench resistors at the simulated unit value in both runs.
 
 4. Ring figures
 ===============

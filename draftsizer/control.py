@@ -34,7 +34,7 @@ DEVICES = {
 FINGER_UM = 2.0
 FINGERS = (2, 4, 6, 8, 12, 16)     # two-finger units that share their drain
 SD_UM = 0.30                       # source or drain stripe between gates
-RING_UM = 0.60 + 0.50              # gate to the tap ring's outer edge
+RING_UM = 0.60 + 0.41              # diffusion to the tap ring, and the ring
 
 GAIN_MARGIN = 1.10        # largest stage gain over the threshold gain
 SWAP_MARGIN = 0.10        # R1/R2 of the swapped counts under the threshold

@@ -20,6 +20,9 @@ CORNER = "tt"
 RATIO = 0.87               # about 1.1 times the ring's threshold at tt
 STOP = 40e-6
 WINDOW = 14e-6             # s before the end, for ngspice's crossings
+FREQUENCY_TOLERANCE = 0.2  # percent
+PHASE_TOLERANCE = 0.3      # degrees
+THD_TOLERANCE = 0.1        # percentage points
 
 # ngspice finds the last ten cycles' mean, crossings and period, then runs
 # fourier over the last period at the frequency it measured
@@ -64,6 +67,17 @@ def deck(cells):
     return body + CONTROL.format(stop=f"{STOP:g}", start=f"{STOP - WINDOW:g}")
 
 
+def judged(figures, period, leads, distortion):
+    """(figure, measure's value, ngspice's value, agrees) for every compared figure."""
+    rows = [("freq_mhz", figures.freq_mhz, 1e-6 / period,
+             abs(figures.freq_mhz * period * 1e6 - 1) * 100 <= FREQUENCY_TOLERANCE)]
+    rows += [("phase_deg", ours, theirs, abs(ours - theirs) <= PHASE_TOLERANCE)
+             for ours, theirs in zip(figures.phase_deg, leads)]
+    rows += [("thd_pct", ours, theirs, abs(ours - theirs) <= THD_TOLERANCE)
+             for ours, theirs in zip(figures.thd_pct, distortion)]
+    return rows
+
+
 def main():
     os.chdir(ROOT)
     parser = argparse.ArgumentParser(description="Run benches/ring.sp at tt and compare "
@@ -91,14 +105,18 @@ def main():
     crossings = [found[f"cross{index}"] for index in (1, 2, 3)]
     leads = [360 * ((crossings[index] - crossings[(index + 1) % 3]) / period % 1)
              for index in range(3)]
+    rows = judged(figures, period, leads, [distortion[name] for name in ("v(w1)", "v(w2)", "v(w3)")])
     print(f"{'figure':12s} {'measure':>10s} {'ngspice':>10s}")
-    print(f"{'freq_mhz':12s} {figures.freq_mhz:10.5f} {1e-6 / period:10.5f}")
-    for index in range(3):
-        print(f"{'phase_deg':12s} {figures.phase_deg[index]:10.2f} {leads[index]:10.2f}")
-    for index, name in enumerate(("v(w1)", "v(w2)", "v(w3)")):
-        print(f"{'thd_pct':12s} {figures.thd_pct[index]:10.3f} {distortion[name]:10.3f}")
+    for name, ours, theirs, agrees in rows:
+        print(f"{name:12s} {ours:10.5f} {theirs:10.5f}{'' if agrees else '  miss'}")
     for note in figures.notes:
         print(f"measure: {note}")
+    if not all(agrees for *_, agrees in rows):
+        print(f"compare_measure: a figure differs by more than {FREQUENCY_TOLERANCE:g} % in "
+              f"frequency, {PHASE_TOLERANCE:g} degree in phase or {THD_TOLERANCE:g} point in THD",
+              file=sys.stderr)
+        return 1
+    print("compare_measure: every figure agrees")
     return 0
 
 

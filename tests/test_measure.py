@@ -282,3 +282,29 @@ def test_columns_in_another_order_refused(tmp_path, capsys):
     assert ("osc.out:1: columns 'time v(en) time v(w1) time v(w3) time v(w2) time i(vdd)', "
             "expected 'time v(en) time v(w1) time v(w2) time v(w3) time i(vdd)'"
             in capsys.readouterr().err)
+
+
+# ---------------------------------------------------------------------------
+# the tolerances of the comparison with ngspice
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("field, change, agrees", [
+    ("frequency", 0.00199, True), ("frequency", 0.00201, False),
+    ("frequency", -0.00199, True), ("frequency", -0.00201, False),
+    ("phase", 0.299, True), ("phase", 0.301, False), ("phase", -0.301, False),
+    ("thd", 0.099, True), ("thd", 0.101, False), ("thd", -0.101, False),
+])
+def test_comparison_tolerances(field, change, agrees):
+    from compare_measure import judged
+    from draftsizer.measure import Figures
+    figures = Figures(amp_mvpp=[250.0] * 3, freq_mhz=1.0, phase_deg=[120.0, 120.0, 120.0],
+                      thd_pct=[1.0, 1.0, 1.0])
+    period, leads, distortion = 1e-6, [120.0, 120.0, 120.0], [1.0, 1.0, 1.0]
+    if field == "frequency":
+        period = 1e-6 * (1 + change)
+    elif field == "phase":
+        leads = [120.0, 120.0 + change, 120.0]
+    else:
+        distortion = [1.0, 1.0, 1.0 + change]
+    rows = judged(figures, period, leads, distortion)
+    assert len(rows) == 7
+    assert all(row[3] for row in rows) == agrees
