@@ -16,7 +16,8 @@ EXTRACTED      = build/ring_extracted
 # a step that fails leaves no half-made file for the next make to trust
 .DELETE_ON_ERROR:
 
-.PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted test signoff clean
+.PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted \
+        ring-extracted-doc test signoff clean
 
 all: netlist layout
 
@@ -70,15 +71,18 @@ ring: machine $(RING)
 ring-doc: ring
 	cp $(RING) doc/ring_tables.rst
 
-# the ring at tt with the extracted mso3_ota and mso3_buf, for the buffer's datasheet
+# the ring at the four points on the extracted mso3_ota, mso3_buf and mso3_cap;
+# out of CI, since the extracted block's own runs take CI's time
 ring-extracted: all
 	signoff run signoff/mso3.toml --only pex
 	mkdir -p $(EXTRACTED)/cells
-	cp build/signoff/mso3/netlists/mso3_ota.spice build/signoff/mso3/netlists/mso3_buf.spice $(EXTRACTED)/cells/
-	cp cells/mso3_cap.spice $(EXTRACTED)/cells/
-	# the tool's figures hold no wiring of the cells, so its misses are printed, not judged
-	-$(TOOL) ring --points tt --cells $(EXTRACTED)/cells --runs $(EXTRACTED)/runs \
-		--csv $(EXTRACTED)/ring.csv --out $(EXTRACTED)/ring_tables.rst
+	cp $(addprefix build/signoff/mso3/netlists/,mso3_ota.spice mso3_buf.spice mso3_cap.spice) \
+		$(EXTRACTED)/cells/
+	$(TOOL) ring --extracted --cells $(EXTRACTED)/cells --runs $(EXTRACTED)/runs \
+		--csv $(EXTRACTED)/ring.csv --out $(EXTRACTED)/ring_extracted.rst
+
+ring-extracted-doc: ring-extracted
+	cp $(EXTRACTED)/ring_extracted.rst doc/ring_extracted.rst
 
 test: size
 	$(PYTHON) -m pytest -q tests

@@ -494,7 +494,7 @@ The mismatch run on the extracted cell (``signoff sim signoff/mso3.toml buf --co
 
 The extracted cell meets the 0.8 % limit at the regulated amplitude. Its nominal gains equal the schematic's, so the extraction moves no gain. The extracted netlist lists its devices in another order and holds the dummies, so each seed draws other values for each device, and the two 20-sample figures differ by the spread of two independent estimates (about 23 % one sigma for the ratio). The largest THD is the largest of 20 samples and moves with the draw in the same way.
 
-The ring study of section 4 was run at tt with the extracted mso3_ota and mso3_buf in place of their schematics (``make ring-extracted``), and once with the extracted buffer alone (``python -m draftsizer ring --points tt`` with a cells folder holding the extracted buffer and the schematic OTA and capacitor array). Both are set beside the schematic ring in the following table. The tool's figures come from the schematics' runs and hold no wiring of the cells.
+The ring study of section 4 was run at tt with the extracted mso3_ota and mso3_buf in place of their schematics and the schematic capacitor array (``make ring-extracted`` before it took the extracted array and the four points), and once with the extracted buffer alone (``python -m draftsizer ring --points tt`` with a cells folder holding the extracted buffer and the schematic OTA and capacitor array). Both are set beside the schematic ring in the following table. The tool's figures come from the schematics' runs and hold no wiring of the cells.
 
 .. list-table::
    :header-rows: 1

@@ -119,7 +119,9 @@ The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body
      - 566
      - -1.314
 
-The swapped ratio is 8/12 = 0.667 at every point, 0.137 or more under the threshold. The binding condition is the smallest ratio, 4.3 sigma under the threshold at ff_cold with simulated resistors. R1a alone gives 0.75, so with three sigma of spread this choice serves no threshold under about 0.79. The drawn cells lowered the transistor ring's threshold from 0.792 to 0.754 at tt after extraction (doc/buffer.rst, section 6), and the thresholds above do not count that wiring yet. Once the wiring estimate folds it in, the step must move to a smaller R1a. At the thresholds above, R1a of 4 units also holds with two fingers of the same device before its mismatch run, which was not run for that split.
+The swapped ratio is 8/12 = 0.667 at every point, 0.137 or more under the threshold. The binding condition is the smallest ratio, 4.3 sigma under the threshold at ff_cold with simulated resistors. R1a alone gives 0.75, so with three sigma of spread this choice serves no threshold under about 0.79. The thresholds above count the wiring file's z-node estimate and none of the drawn cells' other wiring. The ring on the extracted mso3_ota, mso3_buf and mso3_cap (``make ring-extracted``, tables in doc/ring_extracted.rst) reads thresholds of 0.783, 0.801, 0.763 and 0.811 at the four points, and at ff_cold the choice's smallest ratio of 0.762 lies only 0.001 under 0.763. This is listed as miss:control_range_extracted. Once the size step counts the extracted wiring, it must move to a smaller R1a. At the thresholds above, R1a of 4 units also holds with two fingers of the same device before its mismatch run, which was not run for that split.
+
+With vc at its limit the device is far below R1b, so the spread is that of the strings. The kit's mismatch of the segments' bodies and heads gives 0.0085 at tt by hand, against 0.0097 from the run, whose 40 stages fix the sigma to about 11 % (tests/test_control.py, test_spread_against_the_kit_mismatch_by_hand).
 
 The tool's R1/R2 was compared with an ngspice run of the committed mso3_res schematic with the mso3_agc devices across R1b, with vc at vss, at the tool's vc at threshold and at the limit, at the four points with both resistor values (tests/test_control.py, test_range_against_the_schematics). The largest difference was 0.0003 in R1/R2 against the 0.01 allowed, and all three stages read alike.
 

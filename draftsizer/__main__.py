@@ -63,9 +63,11 @@ def ring(arguments):
     rows = ring_study.study(arguments.design, arguments.wiring, arguments.sized, arguments.tables,
                             arguments.cells, arguments.runs, arguments.jobs,
                             tuple(arguments.points.split(",")) if arguments.points
-                            else ring_study.POINTS)
-    ring_study.write(rows, arguments.csv, arguments.out)
-    lines, ok = ring_study.report(rows, listed)
+                            else ring_study.POINTS, arguments.extracted)
+    note = (" The cells are the extracted mso3_ota, mso3_buf and mso3_cap, and the tool counts "
+            "the wiring file's z-node wiring." if arguments.extracted else "")
+    ring_study.write(rows, arguments.csv, arguments.out, note)
+    lines, ok = ring_study.report(rows, listed, "_extracted" if arguments.extracted else "")
     print("\n".join(lines))
     print(f"wrote {arguments.csv} and {arguments.out}")
     return 0 if ok else 1
@@ -142,6 +144,9 @@ def main(argv=None):
     step.add_argument("--csv", default="build/ring/ring.csv")
     step.add_argument("--out", default="build/ring/ring_tables.rst")
     step.add_argument("--points", default="", help="comma-separated corners, all four by default")
+    step.add_argument("--extracted", action="store_true",
+                      help="the cells are extracted: the tool counts the wiring file's z wiring, "
+                           "and misses are listed with the suffix _extracted")
     step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
     step.set_defaults(run=ring)
 

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 import csv
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy
@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ring.sp"
 CELLS = ("mso3_ota", "mso3_buf", "mso3_cap")
 BRACKET = 0.04             # R1/R2 either side of the tool's threshold
+WIDE = 0.08                # the same, once more, where the first pair fails or does not bracket
 FINE = 0.01               # R1/R2 either side of the first estimate
 ABOVE = 1.10               # ratio of the amplitude run over the ring's threshold
 FIT_START = 2e-6           # after the kick's fast modes
@@ -113,6 +114,33 @@ def large_start(corner, values, cells, folder):
     return swing_history(*simulate(corner, values, cells, folder))
 
 
+@dataclass(frozen=True)
+class Failed:
+    text: str
+
+
+def attempt(function, corner, values, cells, folder):
+    """A run's result, or a Failed that names its corner, run and folder."""
+    try:
+        return function(corner, values, cells, folder)
+    except DesignError as error:
+        return Failed(f"{corner}, run {Path(folder).name} in {folder}: {error}")
+
+
+def brackets(pair, ratios):
+    """Whether two small-signal runs both fitted and lie either side of zero growth."""
+    if any(isinstance(item, Failed) for item in pair):
+        return False
+    try:
+        return zero_growth(ratios, pair)[2]
+    except DesignError:
+        return False
+
+
+def failure(pair):
+    return next((item.text for item in pair if isinstance(item, Failed)), None)
+
+
 # ---------------------------------------------------------------------------
 # the tool's side, from design.json and the tables
 # ---------------------------------------------------------------------------
@@ -186,6 +214,7 @@ class Row:
     start_ratio: float = math.nan      # of the large-start run
     history: tuple = ()                # (window end, swing), V peak to peak
     settled_swing: float = math.nan    # from SETTLE_BY to the end
+    failed: list = field(default_factory=list)    # Miss of every run that gave no figure
 
     @property
     def small_error(self):
@@ -197,20 +226,22 @@ class Row:
 
 
 def judge(row):
-    row.misses = []
-    if not row.bracketed:
-        row.misses.append(Miss(None, "the ring's threshold lies outside the two runs"))
-    difference = row.ring_threshold - row.tool.threshold
-    if abs(difference) > THRESHOLD_AIM:
-        row.misses.append(Miss(THRESHOLD_ROW, f"threshold {difference:+.3f} "
-                                              f"(aim {THRESHOLD_AIM:g})"))
-    if abs(row.small_error) > FREQUENCY_AIM:
-        row.misses.append(Miss(SMALL_ROW, f"small-signal frequency {row.small_error:+.2f} % "
-                                          f"(aim {FREQUENCY_AIM:g} %)"))
-    if abs(row.large_error) > LARGE_AIM:
+    row.misses = list(row.failed)
+    unmeasured = {miss.key for miss in row.failed}
+    if THRESHOLD_ROW not in unmeasured:
+        if not row.bracketed:
+            row.misses.append(Miss(None, "the ring's threshold lies outside the two runs"))
+        difference = row.ring_threshold - row.tool.threshold
+        if abs(difference) > THRESHOLD_AIM:
+            row.misses.append(Miss(THRESHOLD_ROW, f"threshold {difference:+.3f} "
+                                                  f"(aim {THRESHOLD_AIM:g})"))
+        if abs(row.small_error) > FREQUENCY_AIM:
+            row.misses.append(Miss(SMALL_ROW, f"small-signal frequency {row.small_error:+.2f} % "
+                                              f"(aim {FREQUENCY_AIM:g} %)"))
+    if LARGE_ROW not in unmeasured and abs(row.large_error) > LARGE_AIM:
         row.misses.append(Miss(LARGE_ROW, f"frequency at the reached amplitude "
                                           f"{row.large_error:+.2f} % (aim {LARGE_AIM:g} %)"))
-    if not row.settled_swing < SWING_LIMIT:
+    if LARGE_START_ROW not in unmeasured and not row.settled_swing < SWING_LIMIT:
         row.misses.append(Miss(LARGE_START_ROW, f"large start still swings "
                                                 f"{row.settled_swing * 1000:.0f} mVpp after "
                                                 f"{SETTLE_BY * 1e6:g} us (limit "
@@ -218,7 +249,10 @@ def judge(row):
     return row
 
 
-def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, points=POINTS):
+def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, points=POINTS,
+          extracted=False):
+    """The ring against the tool at each point; with extracted cells the tool counts the
+    wiring file's z-node wiring, as the size step does."""
     unknown = [corner for corner in points if corner not in POINTS]
     if unknown or not points:
         raise DesignError(f"ring points must be among {', '.join(POINTS)}, not {', '.join(points)}")
@@ -236,71 +270,134 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
             found["tstop"] = stop
         return found
 
+    wiring_f = targets.z_wiring_f + targets.ota_out_f if extracted else 0.0
     tools, r2s, jobs = {}, {}, []
     for corner in points:
-        tool, _ = tool_side(record, design, targets, tables, corner)
+        tool, _ = tool_side(record, design, targets, tables, corner, wiring_f=wiring_f)
         r2s[corner] = design.res.r2_units * record["units"][corner]["r_unit_ohm"]
         tool.ratios = (tool.threshold - BRACKET, tool.threshold + BRACKET)
         tools[corner] = tool
         for side, ratio in zip(("low", "high"), tool.ratios):
-            jobs.append((small_signal, (corner, values(corner, ratio, stop=SMALL_STOP), cells,
-                                        Path(runs) / f"{corner}_{side}")))
+            jobs.append((attempt, (small_signal, corner, values(corner, ratio, stop=SMALL_STOP),
+                                   cells, Path(runs) / f"{corner}_{side}")))
     first = run_all(jobs, workers)
+    pairs = {corner: first[2 * index:2 * index + 2] for index, corner in enumerate(points)}
+
+    # a pair that failed or does not bracket its threshold runs once more, wider
+    again, jobs = [corner for corner in points if not brackets(pairs[corner], tools[corner].ratios)], []
+    for corner in again:
+        tools[corner].ratios = (tools[corner].threshold - WIDE, tools[corner].threshold + WIDE)
+        for side, ratio in zip(("wide_low", "wide_high"), tools[corner].ratios):
+            jobs.append((attempt, (small_signal, corner, values(corner, ratio, stop=SMALL_STOP),
+                                   cells, Path(runs) / f"{corner}_{side}")))
+    retried = run_all(jobs, workers) if jobs else []
+    for index, corner in enumerate(again):
+        pairs[corner] = retried[2 * index:2 * index + 2]
 
     # a second, narrow pair of runs about the first estimate, and the amplitude run
-    estimates, jobs = {}, []
-    for index, corner in enumerate(points):
-        estimate, _, _ = zero_growth(tools[corner].ratios, first[2 * index:2 * index + 2])
+    estimates, failed, jobs, placed = {}, {corner: [] for corner in points}, [], []
+    for corner in points:
+        text = failure(pairs[corner])
+        if text:
+            failed[corner].append(Miss(THRESHOLD_ROW, f"no threshold: {text}"))
+            continue
+        estimate, _, _ = zero_growth(tools[corner].ratios, pairs[corner])
         estimates[corner] = (estimate - FINE, estimate + FINE)
         for side, ratio in zip(("near_low", "near_high"), estimates[corner]):
-            jobs.append((small_signal, (corner, values(corner, ratio, stop=SMALL_STOP), cells,
-                                        Path(runs) / f"{corner}_{side}")))
-        jobs.append((reached, (corner, values(corner, ABOVE * estimate), cells,
+            jobs.append((attempt, (small_signal, corner, values(corner, ratio, stop=SMALL_STOP),
+                                   cells, Path(runs) / f"{corner}_{side}")))
+        jobs.append((attempt, (reached, corner, values(corner, ABOVE * estimate), cells,
                                Path(runs) / f"{corner}_above")))
-    second = run_all(jobs, workers)
+        placed.append(corner)
+    results = run_all(jobs, workers) if jobs else []
+    second = {corner: results[3 * index:3 * index + 3] for index, corner in enumerate(placed)}
 
     # the large start, just under the ring's own threshold
-    found, jobs = {}, []
-    for index, corner in enumerate(points):
-        low, high, (frequency, amplitude) = second[3 * index:3 * index + 3]
-        threshold, small, bracketed = zero_growth(estimates[corner], (low, high))
+    found, jobs, started = {}, [], []
+    for corner in points:
+        threshold = small = amplitude = frequency = math.nan
+        low = high = None
+        bracketed = False
+        if corner in second:
+            low, high, above = second[corner]
+            text = failure((low, high))
+            if text:
+                failed[corner].append(Miss(THRESHOLD_ROW, f"no threshold: {text}"))
+                low = high = None
+            else:
+                try:
+                    threshold, small, bracketed = zero_growth(estimates[corner], (low, high))
+                except DesignError as error:
+                    failed[corner].append(Miss(THRESHOLD_ROW, f"no threshold at {corner}: {error}"))
+            if isinstance(above, Failed):
+                failed[corner].append(Miss(LARGE_ROW, f"no reached amplitude: {above.text}"))
+            else:
+                frequency, amplitude = above
+        else:
+            failed[corner].append(Miss(LARGE_ROW, "no reached amplitude without a threshold"))
         found[corner] = (low, high, frequency, amplitude, threshold, small, bracketed)
-        jobs.append((large_start, (corner, values(corner, threshold - BELOW, LARGE_KICK), cells,
-                                   Path(runs) / f"{corner}_large_start")))
-    third = run_all(jobs, workers)
+        if math.isfinite(threshold):
+            jobs.append((attempt, (large_start, corner, values(corner, threshold - BELOW, LARGE_KICK),
+                                   cells, Path(runs) / f"{corner}_large_start")))
+            started.append(corner)
+        else:
+            failed[corner].append(Miss(LARGE_START_ROW, "no large start without a threshold"))
+    third = dict(zip(started, run_all(jobs, workers))) if started else {}
 
     rows = []
-    for corner, (history, settled) in zip(points, third):
+    for corner in points:
         low, high, frequency, amplitude, threshold, small, bracketed = found[corner]
-        large, _ = tool_side(record, design, targets, tables, corner, amplitude)
-        rows.append(judge(Row(corner, tools[corner], threshold, small, bracketed,
-                              (low.percent_a_microsecond, high.percent_a_microsecond),
-                              ABOVE * threshold, frequency, amplitude, large.frequency, [],
-                              threshold - BELOW, tuple(history), settled)))
+        history, settled = (), math.nan
+        if isinstance(third.get(corner), Failed):
+            failed[corner].append(Miss(LARGE_START_ROW, f"no large start: {third[corner].text}"))
+        elif corner in third:
+            history, settled = third[corner]
+        large = math.nan
+        if math.isfinite(amplitude):
+            large = tool_side(record, design, targets, tables, corner, amplitude,
+                              wiring_f)[0].frequency
+        rates = tuple(item.percent_a_microsecond if item is not None else math.nan
+                      for item in (low, high))
+        rows.append(judge(Row(corner, tools[corner], threshold, small, bracketed, rates,
+                              ABOVE * threshold, frequency, amplitude, large, [],
+                              threshold - BELOW, tuple(history), settled, failed[corner])))
     return rows
 
 
-def report(rows, listed):
-    """Printed lines, and whether every miss is on the pending list."""
+def shown(value, spec):
+    """A figure as printed, or -- where its run gave none."""
+    return format(value, spec) if math.isfinite(value) else "--"
+
+
+def report(rows, listed, suffix=""):
+    """Printed lines, and whether every miss is on the pending list.
+
+    A study on other cells names its misses with a suffix, so that the rows
+    listed for it hold nothing of the schematic study.
+    """
     if not rows:
         raise DesignError("no ring rows to judge")
     lines, failed, held = [], [], []
     for row in rows:
         notes = []
         for miss in row.misses:
-            if miss.key in listed:
-                notes.append(f"listed miss under {miss.key}: {miss.text}")
-                held.append(miss.key)
+            key = miss.key and miss.key + suffix
+            if key in listed:
+                notes.append(f"listed miss under {key}: {miss.text}")
+                held.append(key)
             else:
                 notes.append(f"miss: {miss.text}")
                 failed.append(row.corner)
         verdict = "; ".join(notes) if notes else "ok"
-        lines.append(f"{row.corner:8s} threshold tool {row.tool.threshold:.3f} ring "
-                     f"{row.ring_threshold:.3f}; small-signal tool {row.tool.frequency / 1e3:.1f} "
-                     f"kHz ring {row.ring_frequency / 1e3:.1f} kHz; at {row.amplitude * 2000:.0f} "
-                     f"mVpp tool {row.large_frequency / 1e3:.1f} kHz ring "
-                     f"{row.reached_frequency / 1e3:.1f} kHz; large start "
-                     f"{row.settled_swing * 1000:.0f} mVpp after {SETTLE_BY * 1e6:g} us; {verdict}")
+        lines.append(f"{row.corner:8s} threshold tool {shown(row.tool.threshold, '.3f')} ring "
+                     f"{shown(row.ring_threshold, '.3f')}; small-signal tool "
+                     f"{shown(row.tool.frequency / 1e3, '.1f')} kHz ring "
+                     f"{shown(row.ring_frequency / 1e3, '.1f')} kHz; at "
+                     f"{shown(row.amplitude * 2000, '.0f')} mVpp tool "
+                     f"{shown(row.large_frequency / 1e3, '.1f')} kHz ring "
+                     f"{shown(row.reached_frequency / 1e3, '.1f')} kHz; large start "
+                     f"{shown(row.settled_swing * 1000, '.0f')} mVpp after {SETTLE_BY * 1e6:g} us; "
+                     f"{verdict}")
 
     corners = list(dict.fromkeys(failed))
     if corners:
@@ -314,7 +411,7 @@ def report(rows, listed):
     return lines, not corners
 
 
-def write(rows, csv_path, tables_path):
+def write(rows, csv_path, tables_path, note=""):
     csv_path, tables_path = Path(csv_path), Path(tables_path)
     csv_path.parent.mkdir(parents=True, exist_ok=True)
     with csv_path.open("w", newline="") as handle:
@@ -323,29 +420,34 @@ def write(rows, csv_path, tables_path):
                          "tool_khz", "ring_khz", "run_ratio", "amplitude_mvpp", "tool_large_khz",
                          "ring_large_khz", "start_ratio", "settled_mvpp", "misses"])
         for row in rows:
-            writer.writerow([row.corner, f"{row.tool.threshold:.4f}", f"{row.ring_threshold:.4f}",
-                             f"{row.rates[0]:.3f}", f"{row.rates[1]:.3f}",
-                             f"{row.tool.frequency / 1e3:.1f}", f"{row.ring_frequency / 1e3:.1f}",
-                             f"{row.ratio:.4f}", f"{row.amplitude * 2000:.0f}",
-                             f"{row.large_frequency / 1e3:.1f}", f"{row.reached_frequency / 1e3:.1f}",
-                             f"{row.start_ratio:.4f}", f"{row.settled_swing * 1000:.0f}",
+            writer.writerow([row.corner, shown(row.tool.threshold, ".4f"),
+                             shown(row.ring_threshold, ".4f"), shown(row.rates[0], ".3f"),
+                             shown(row.rates[1], ".3f"), shown(row.tool.frequency / 1e3, ".1f"),
+                             shown(row.ring_frequency / 1e3, ".1f"), shown(row.ratio, ".4f"),
+                             shown(row.amplitude * 2000, ".0f"),
+                             shown(row.large_frequency / 1e3, ".1f"),
+                             shown(row.reached_frequency / 1e3, ".1f"),
+                             shown(row.start_ratio, ".4f"), shown(row.settled_swing * 1000, ".0f"),
                              "; ".join(miss.text for miss in row.misses)])
-    lines = [".. " + "-" * 75, f".. ring_tables.rst: generated by {COMMAND}, not edited",
+    lines = [".. " + "-" * 75, f".. {tables_path.name}: generated by {COMMAND}, not edited",
              ".. " + "-" * 75, "",
-             f"The threshold and frequencies below come from ``{COMMAND}``.", "",
+             f"The threshold and frequencies below come from ``{COMMAND}``.{note}", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - tool (R1/R2)th", "     - ring (R1/R2)th",
              "     - growth at the two runs (%/us)", "     - tool small-signal (kHz)",
              "     - ring small-signal (kHz)", "     - error (%)", "     - reached (mVpp)",
              "     - tool at that amplitude (kHz)", "     - ring (kHz)", "     - error (%)"]
     for row in rows:
-        lines += [f"   * - {row.corner}", f"     - {row.tool.threshold:.3f}",
-                  f"     - {row.ring_threshold:.3f}",
-                  f"     - {row.rates[0]:+.2f}, {row.rates[1]:+.2f}",
-                  f"     - {row.tool.frequency / 1e3:.1f}", f"     - {row.ring_frequency / 1e3:.1f}",
-                  f"     - {row.small_error:+.2f}", f"     - {row.amplitude * 2000:.0f}",
-                  f"     - {row.large_frequency / 1e3:.1f}", f"     - {row.reached_frequency / 1e3:.1f}",
-                  f"     - {row.large_error:+.2f}"]
+        lines += [f"   * - {row.corner}", f"     - {shown(row.tool.threshold, '.3f')}",
+                  f"     - {shown(row.ring_threshold, '.3f')}",
+                  f"     - {shown(row.rates[0], '+.2f')}, {shown(row.rates[1], '+.2f')}",
+                  f"     - {shown(row.tool.frequency / 1e3, '.1f')}",
+                  f"     - {shown(row.ring_frequency / 1e3, '.1f')}",
+                  f"     - {shown(row.small_error, '+.2f')}",
+                  f"     - {shown(row.amplitude * 2000, '.0f')}",
+                  f"     - {shown(row.large_frequency / 1e3, '.1f')}",
+                  f"     - {shown(row.reached_frequency / 1e3, '.1f')}",
+                  f"     - {shown(row.large_error, '+.2f')}"]
     lines += ["", f"The large-start runs below begin with z1 {LARGE_KICK * 1000:g} mV above vcm, at "
                   f"R1/R2 {BELOW:g} under the ring's own threshold, and give the peak-to-peak "
                   f"swing of w1 over {WINDOW * 1e6:g} us windows ending at the times named, and "
@@ -355,9 +457,10 @@ def write(rows, csv_path, tables_path):
     lines += [f"     - {end * 1e6:g} us (mVpp)" for end in HISTORY]
     lines += [f"     - after {SETTLE_BY * 1e6:g} us (mVpp)"]
     for row in rows:
-        lines += [f"   * - {row.corner}", f"     - {row.start_ratio:.3f}"]
-        lines += [f"     - {swing * 1000:.0f}" for _, swing in row.history]
-        lines += [f"     - {row.settled_swing * 1000:.0f}"]
+        lines += [f"   * - {row.corner}", f"     - {shown(row.start_ratio, '.3f')}"]
+        swings = [swing for _, swing in row.history] or [math.nan] * len(HISTORY)
+        lines += [f"     - {shown(swing * 1000, '.0f')}" for swing in swings]
+        lines += [f"     - {shown(row.settled_swing * 1000, '.0f')}"]
     lines.append("")
     tables_path.parent.mkdir(parents=True, exist_ok=True)
     tables_path.write_text("\n".join(lines))

@@ -341,3 +341,17 @@ def test_no_choice_exits_with_the_reason(sized, tmp_path):
     units = {(corner, case): sized["units"][corner]["r_unit_ohm"] for corner, case in keys}
     with pytest.raises(DesignError, match="no control device reaches the range .*swapped R1/R2"):
         control.size(design, thresholds, units, sized["target"]["vcm_fraction"], tmp_path)
+
+
+def test_spread_against_the_kit_mismatch_by_hand(sized):
+    # At vc's limit the device is far below R1b, so the spread is the strings':
+    # each 1.41 x 3.35 um segment's body (97.3 % of it) varies by 4.64e-2 / sqrt(w l)
+    # and its two heads, drawn together, by 6.3e-2 / sqrt(w). Forty stages give
+    # the sigma to about 11 %.
+    segment = math.hypot(0.973 * 4.64e-2 / math.sqrt(1.41 * 3.35), 0.027 * 6.3e-2 / math.sqrt(1.41))
+    res, figures = sized["res"], sized["control"]["points"]["tt_simulated"]
+    r2 = segment / math.sqrt(res["r2_units"])
+    r1 = segment / math.sqrt(res["r1a_units"]) * res["r1a_units"] / (figures["smallest"] * res["r2_units"])
+    by_hand = figures["smallest"] * math.hypot(r1, r2)
+    print(f"R1/R2 spread at tt: run {figures['sigma']:.5f}, by hand {by_hand:.5f}")
+    assert figures["sigma"] == pytest.approx(by_hand, rel=0.3)

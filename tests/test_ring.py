@@ -9,6 +9,7 @@ import pytest
 from conftest import CASES
 from draftsizer import DesignError, pending, ring
 from draftsizer.__main__ import main
+from draftsizer.envelope import Growth
 
 TOOL_THRESHOLD = 0.85
 TOOL_FREQUENCY = 1e6
@@ -107,6 +108,75 @@ def test_exit_code(monkeypatch, capsys, listed, code):
     monkeypatch.setattr(ring, "write", lambda *arguments: None)
     assert main(["ring"]) == code
     assert "threshold +0.100" in capsys.readouterr().out
+
+
+def test_extracted_misses_take_their_own_rows():
+    result = row(threshold=TOOL_THRESHOLD + 0.1)
+    lines, ok = ring.report([result], {ring.THRESHOLD_ROW})
+    assert ok
+    lines, ok = ring.report([result], {ring.THRESHOLD_ROW}, "_extracted")
+    assert not ok
+    lines, ok = ring.report([result], {ring.THRESHOLD_ROW + "_extracted"}, "_extracted")
+    assert ok
+    assert "listed miss under miss:ring_threshold_extracted" in lines[0]
+
+
+# ---------------------------------------------------------------------------
+# runs that give no figure
+# ---------------------------------------------------------------------------
+def refusing(corner, values, cells, folder):
+    raise DesignError("8 extrema after 2 us, need 9 for 4 cycles")
+
+
+def test_failed_run_names_corner_run_and_folder(tmp_path):
+    folder = tmp_path / "ss_hot_low"
+    result = ring.attempt(refusing, "ss_hot", {}, "cells", folder)
+    assert isinstance(result, ring.Failed)
+    assert result.text == (f"ss_hot, run ss_hot_low in {folder}: 8 extrema after 2 us, "
+                           f"need 9 for 4 cycles")
+    assert ring.attempt(lambda *arguments: 42, "tt", {}, "cells", folder) == 42
+
+
+def growth(rate):
+    return Growth(frequency=1e6, rate=rate, cycles=8, amplitude=0.01)
+
+
+@pytest.mark.parametrize("pair, bracketed", [
+    ((growth(-1e4), growth(1e4)), True), ((growth(1e4), growth(-1e4)), True),
+    ((growth(1e4), growth(2e4)), False), ((growth(-2e4), growth(-1e4)), False),
+    ((growth(1e4), growth(1e4)), False),
+    ((ring.Failed("x"), growth(1e4)), False), ((growth(-1e4), ring.Failed("x")), False),
+])
+def test_bracket_retried_where_it_fails_or_misses(pair, bracketed):
+    assert ring.brackets(pair, (0.80, 0.88)) == bracketed
+
+
+def unmeasured():
+    tool = ring.Tool(TOOL_THRESHOLD, TOOL_FREQUENCY)
+    failed = [ring.Miss(ring.THRESHOLD_ROW, "no threshold: tt, run tt_wide_low in runs: short"),
+              ring.Miss(ring.LARGE_ROW, "no reached amplitude without a threshold"),
+              ring.Miss(ring.LARGE_START_ROW, "no large start without a threshold")]
+    return ring.judge(ring.Row("tt", tool, math.nan, math.nan, False, (math.nan, math.nan),
+                               math.nan, math.nan, math.nan, math.nan, [], failed=failed))
+
+
+def test_run_without_figures_is_a_miss_not_a_crash(tmp_path):
+    result = unmeasured()
+    assert keys(result) == [ring.THRESHOLD_ROW, ring.LARGE_ROW, ring.LARGE_START_ROW]
+    lines, ok = ring.report([result], EVERY_ROW)
+    assert ok
+    assert "ring --" in lines[0] and "no threshold: tt, run tt_wide_low" in lines[0]
+    lines, ok = ring.report([result], set())
+    assert not ok
+
+    # the tables keep their columns with -- where a figure is missing
+    ring.write([result, row("ss_hot")], tmp_path / "ring.csv", tmp_path / "ring.rst")
+    text = (tmp_path / "ring.rst").read_text()
+    for table in text.split(".. list-table::")[1:]:
+        body = table.split("\n\n")[1]
+        widths = {entry.count("\n     - ") for entry in body.split("   * - ")[1:]}
+        assert len(widths) == 1, widths
+    assert "     - --" in text
 
 
 # ---------------------------------------------------------------------------
