@@ -237,7 +237,47 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - The patch swaps R2 with R1a + R1b in the writer of design.json after every check.
      - tests/faults/r1_below_r2.patch does so, keeping R1a's share of the new R1 and even counts. tests/test_control.py (test_swapped_counts_build) applies it to a copy of the project, runs the size, netlist and layout steps there, and reads R2 of 12 units against R1a + R1b of 8 in its design.json and its mso3_res schematic. The size step refuses a choice whose swapped ratio lies less than 0.1 under the threshold at any point (test_swapped_ratio_just_inside_01_of_the_threshold_refused). The fault entry, caught by spec:swing, needs osc.sp (fault:r1_below_r2).
 
-6. Figures found sound
+6. Findings of the review of the wiring, the cell layouts and the whole block
+=============================================================================
+
+Five findings came from a review of the planned wiring step, the layouts of mso3_agc and mso3_bias and the whole block (Design review of the architecture, section 1.5). They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 7 27 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-33
+     - With the extracted wiring folded in, the sized buffer's threshold falls under the 0.80 edge at every corner and the size step stops.
+     - high
+     - The buffer re-sized with the extracted capacitance in its model and its own run, the margins to 0.80 and 0.767 printed, and a shortfall listed without moving either edge.
+     - ``make ring-extracted`` (out of CI) runs the ring on the extracted mso3_ota, mso3_buf and mso3_cap at the four points and reads thresholds of 0.783, 0.801, 0.763 and 0.811, 0.015 to 0.029 under the tool's (doc/ring_extracted.rst), listed as miss:ring_threshold_extracted and, for the control range, miss:control_range_extracted. The wiring step and the re-sized buffer are not built yet.
+   * - DR-34
+     - The wiring file can describe a layout that is never built, and nothing compares it with the layout that CI builds.
+     - high
+     - The file records the design choices it was extracted from, ``make wiring`` repeats until they stop changing, and CI rebuilds the file and fails on a difference.
+     - Not built yet: designs/mso3_wiring.toml still holds the starting estimate.
+   * - DR-35
+     - Most of the wiring at v, w and the control node lies outside the three cells first read.
+     - medium
+     - The wiring step reads each net from the highest extracted cell that exists, mso3_res included.
+     - Not built yet. The extracted ring's small-signal frequency lies 6.5 to 8.6 % under the tool's with the wiring file's estimate (miss:ring_small_frequency_extracted).
+   * - DR-36
+     - CI's time once every row runs extracted.
+     - medium
+     - ring-extracted out of CI, the MiM fault in the array generator, the device-voltage check on signoff's waveforms, slow runs made faster in the design.
+     - ``make ring-extracted`` stays out of CI's targets. The rest needs the block (build:mso3).
+   * - DR-37
+     - An extraction output as a test fixture.
+     - low
+     - A small netlist in the extractor's format, written here, with values computed by hand in the test.
+     - No extraction output is committed. The wiring step and its test netlist are not built yet.
+
+7. Figures found sound
 ======================
 
 The review recomputed some figures of the plan (Design review of the architecture, section 2). Those that the tool now makes are checked as given below.

@@ -213,7 +213,8 @@ def mismatch_deck(choice, corner, case, vcm, r2_units, width, length, kit):
     lines = [f"* R1/R2 spread of {choice.fingers} x {choice.device} L {choice.length:g} um across "
              f"R1b at {corner}, {case} resistors",
              *header(corner, MISMATCH_SEED, silicon=case == "silicon"),
-             f"vcm cm 0 {vcm:.6f}", f"vw w cm {STAGE_DRIVE:g}", f"vc g 0 {point.vdd - VC_REACH:.6f}"]
+             f"vcm cm 0 {vcm:.6f}", f"vw w cm {STAGE_DRIVE:g}",
+             f"vc g 0 {point.vdd - VC_REACH:.6f}"]
     body = "cm" if model.body == "source" else "0"
     for stage in range(MISMATCH_STAGES):
         for name, start, end, count in (("r2", "w", f"v{stage}", r2_units),
@@ -251,7 +252,8 @@ def read_stages(path, count=MISMATCH_STAGES):
                 raise ValueError
             v, w, vcm = (float(match.group(index)) for index in (2, 3, 4))
         except ValueError:
-            raise DesignError(f"{path}:{number}: not a stage's voltages in '{line.strip()}'") from None
+            raise DesignError(f"{path}:{number}: not a stage's voltages in "
+                              f"'{line.strip()}'") from None
         if not all(math.isfinite(value) for value in (v, w, vcm)) or not vcm < v < w:
             raise DesignError(f"{path}:{number}: v does not lie between vcm and w")
         ratios.append((v - vcm) / (w - v))
@@ -377,7 +379,8 @@ def report(choice, points, r2_units):
     lines.append(f"control: least vc spare {1000 * worst.vc_margin:.0f} mV at {worst.corner} with "
                  f"{worst.case} resistors; gain over the threshold gain and vc spare aimed at "
                  f"{100 * (GAIN_MARGIN - 1):g} % and {1000 * VC_MARGIN:g} mV, smallest R1/R2 more "
-                 f"than {SIGMAS:g} sigma under the threshold, swapped R1/R2 {SWAP_MARGIN:g} under it")
+                 f"than {SIGMAS:g} sigma under the threshold, swapped R1/R2 {SWAP_MARGIN:g} "
+                 f"under it")
     return lines
 
 

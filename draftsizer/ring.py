@@ -284,7 +284,8 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
     pairs = {corner: first[2 * index:2 * index + 2] for index, corner in enumerate(points)}
 
     # a pair that failed or does not bracket its threshold runs once more, wider
-    again, jobs = [corner for corner in points if not brackets(pairs[corner], tools[corner].ratios)], []
+    again = [corner for corner in points if not brackets(pairs[corner], tools[corner].ratios)]
+    jobs = []
     for corner in again:
         tools[corner].ratios = (tools[corner].threshold - WIDE, tools[corner].threshold + WIDE)
         for side, ratio in zip(("wide_low", "wide_high"), tools[corner].ratios):
@@ -337,8 +338,9 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
             failed[corner].append(Miss(LARGE_ROW, "no reached amplitude without a threshold"))
         found[corner] = (low, high, frequency, amplitude, threshold, small, bracketed)
         if math.isfinite(threshold):
-            jobs.append((attempt, (large_start, corner, values(corner, threshold - BELOW, LARGE_KICK),
-                                   cells, Path(runs) / f"{corner}_large_start")))
+            start = values(corner, threshold - BELOW, LARGE_KICK)
+            jobs.append((attempt, (large_start, corner, start, cells,
+                                   Path(runs) / f"{corner}_large_start")))
             started.append(corner)
         else:
             failed[corner].append(Miss(LARGE_START_ROW, "no large start without a threshold"))

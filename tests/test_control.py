@@ -123,10 +123,9 @@ def test_each_point_judged_at_its_own_threshold(order):
         item = by_corner[corner]
         assert item.threshold == threshold
         # the curve at the crossing gives the threshold back
-        assert control.at(sweeps["nfet_03v3_nvt", corner].vc,
-                          control.ratio_curve(1e-6 * numpy.exp(8 * (sweeps["nfet_03v3_nvt", corner].vc - 0.9)),
-                                              2, 30e3, 30e3, 40e3),
-                          item.vc_threshold) == pytest.approx(threshold, abs=1e-3)
+        vc = sweeps["nfet_03v3_nvt", corner].vc
+        curve = control.ratio_curve(1e-6 * numpy.exp(8 * (vc - 0.9)), 2, 30e3, 30e3, 40e3)
+        assert control.at(vc, curve, item.vc_threshold) == pytest.approx(threshold, abs=1e-3)
     # the higher threshold is met at the lower vc, so it keeps more of vc spare
     low, high = sorted(found, key=lambda item: item.threshold)
     assert high.vc_margin > low.vc_margin
@@ -285,7 +284,8 @@ def test_swapped_counts_build(tmp_path, sized):
         assert result.returncode == 0, result.stdout + result.stderr
 
     # the original design keeps R1 above R2, the copy has them swapped
-    original, swapped = sized["res"], json.loads((copy / "build/mso3/design.json").read_text())["res"]
+    original = sized["res"]
+    swapped = json.loads((copy / "build" / "mso3" / "design.json").read_text())["res"]
     assert original["r1a_units"] + original["r1b_units"] > original["r2_units"]
     assert swapped["r2_units"] == original["r1a_units"] + original["r1b_units"]
     assert swapped["r1a_units"] + swapped["r1b_units"] == original["r2_units"]
@@ -316,8 +316,9 @@ def test_silicon_unit_by_hand(sized, corner):
 
 def test_silicon_unit_falls_when_hot():
     record = json.loads(SIZED.read_text())
-    assert record["silicon"]["ss_hot"]["r_unit_ohm"] < 0.9 * record["units"]["ss_hot"]["r_unit_ohm"]
-    assert record["silicon"]["ss_cold"]["r_unit_ohm"] > 1.1 * record["units"]["ss_cold"]["r_unit_ohm"]
+    units, silicon = record["units"], record["silicon"]
+    assert silicon["ss_hot"]["r_unit_ohm"] < 0.9 * units["ss_hot"]["r_unit_ohm"]
+    assert silicon["ss_cold"]["r_unit_ohm"] > 1.1 * units["ss_cold"]["r_unit_ohm"]
 
 
 def test_agc_schematic_follows_the_choice(sized):
@@ -351,7 +352,8 @@ def test_spread_against_the_kit_mismatch_by_hand(sized):
     segment = math.hypot(0.973 * 4.64e-2 / math.sqrt(1.41 * 3.35), 0.027 * 6.3e-2 / math.sqrt(1.41))
     res, figures = sized["res"], sized["control"]["points"]["tt_simulated"]
     r2 = segment / math.sqrt(res["r2_units"])
-    r1 = segment / math.sqrt(res["r1a_units"]) * res["r1a_units"] / (figures["smallest"] * res["r2_units"])
+    share = res["r1a_units"] / (figures["smallest"] * res["r2_units"])
+    r1 = segment / math.sqrt(res["r1a_units"]) * share
     by_hand = figures["smallest"] * math.hypot(r1, r2)
     print(f"R1/R2 spread at tt: run {figures['sigma']:.5f}, by hand {by_hand:.5f}")
     assert figures["sigma"] == pytest.approx(by_hand, rel=0.3)
