@@ -260,12 +260,12 @@ Five findings came from a review of the planned wiring step, the layouts of mso3
      - The wiring file can describe a layout that is never built, and nothing compares it with the layout that CI builds.
      - high
      - The file records the design choices it was extracted from, ``make wiring`` repeats until they stop changing, and CI rebuilds the file and fails on a difference.
-     - Not built yet: designs/mso3_wiring.toml still holds the starting estimate.
+     - ``python -m draftsizer wiring`` records the design choices that the extracted cells were drawn from (tests/test_wiring.py). The loop of ``make wiring``, the comparison in CI and the size step's check are not built yet, and designs/mso3_wiring.toml still holds the starting estimate.
    * - DR-35
      - Most of the wiring at v, w and the control node lies outside the three cells first read.
      - medium
      - The wiring step reads each net from the highest extracted cell that exists, mso3_res included.
-     - Not built yet. The extracted ring's small-signal frequency lies 6.5 to 8.6 % under the tool's with the wiring file's estimate (miss:ring_small_frequency_extracted).
+     - ``python -m draftsizer wiring`` reads v, w and the control node from mso3_res beside mso3_buf and mso3_ota (mso3 datasheet, section 4); reading them from mso3_agc, mso3_core and mso3 waits for their layouts. The size step does not read the result yet, and the extracted ring's small-signal frequency lies 6.5 to 8.6 % under the tool's with the starting estimate (miss:ring_small_frequency_extracted).
    * - DR-36
      - CI's time once every row runs extracted.
      - medium
@@ -275,7 +275,7 @@ Five findings came from a review of the planned wiring step, the layouts of mso3
      - An extraction output as a test fixture.
      - low
      - A small netlist in the extractor's format, written here, with values computed by hand in the test.
-     - No extraction output is committed. The wiring step and its test netlist are not built yet.
+     - No extraction output is committed. tests/cases/wiring holds four small netlists written here in the extractor's format, and tests/test_wiring.py computes their values by hand.
 
 7. Figures found sound
 ======================

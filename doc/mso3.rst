@@ -204,7 +204,45 @@ The silicon prediction was compared once with the transistor-level ring at ss_ho
 
 The silicon resistors move the ring's threshold by -0.008 and its frequency by +8.1 %, and the tool's by -0.008 and +7.8 %. The ring's own R1 and R2 are bench resistors at the simulated unit value in both runs.
 
-4. Ring figures
+4. Wiring of the drawn cells
+============================
+
+``python -m draftsizer wiring`` reads signoff's extracted netlists of mso3_cap, mso3_res, mso3_ota and mso3_buf and writes the capacitance that the extraction adds at each stage node, with the cell and net that each part came from, the cells' inner nodes, and the design choices that the cells were drawn from. A coupling between two nets of one node, such as the OTA's output and its inverting input, is no load. Every other extracted capacitor is counted to ground, except the couplings between the z nodes of mso3_cap, which load a node of a balanced ring by 1.5 times each coupling (3 Cc a node for equal pairs). A missing cell, a net not found or a line that the reader does not take stops the step with the file and line, and nothing is written.
+
+The step writes build/wiring/mso3_wiring.toml for now. The size step still reads the committed designs/mso3_wiring.toml, which holds the starting estimate of 0.66 pF at z and 0.057 pF of the OTA's own output, because the extracted values move the threshold and the frequency enough that the buffer must be sized again and the frequency centred with them. The extracted values are given in the following table, from ``signoff run signoff/mso3.toml --only pex`` (run by ``make ring-extracted``) and the wiring step on the default design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Stage 1 (fF)
+     - Stage 2 (fF)
+     - Stage 3 (fF)
+     - Parts
+   * - z
+     - 1144.3
+     - 1127.0
+     - 1145.7
+     - mso3_cap about 400 to ground and 660 to 670 to the other phases, mso3_ota 41.5, mso3_buf 30.5
+   * - v
+     - 62.4
+     - 62.6
+     - 62.0
+     - mso3_res 31.7 to 32.4, mso3_buf 30.2
+   * - w
+     - 108.8
+     - 109.2
+     - 108.9
+     - mso3_buf 85.5, the next mso3_ota's input 19.4, mso3_res 4.0 to 4.4
+   * - m
+     - 24.5
+     - 30.9
+     - 30.6
+     - mso3_res
+
+The buffer's inner node xa takes 79.8 fF and the OTA's mirror node d1 47.4 fF. The z wiring is 1.10 pF beside C against the 0.72 pF that the size step counts, and the extracted ring runs 6.5 to 8.6 % under the tool's small-signal frequency (section 2). tests/test_wiring.py holds the step against values computed by hand from small netlists in the extractor's format, and each refusal.
+
+5. Ring figures
 ===============
 
 ``python -m draftsizer.measure`` reads a ring bench's waveforms and prints the figures of the specification. Its cases and its comparison with ngspice's meas and fourier on one ring at tt are given in draftsizer.measure: figures of the ring benches, sections 1 and 2.

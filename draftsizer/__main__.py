@@ -73,6 +73,18 @@ def ring(arguments):
     return 0 if ok else 1
 
 
+def wiring(arguments):
+    from draftsizer import wiring as wiring_step
+    design = design_file.load(arguments.design, arguments.kit)
+    sized = design_file.load_sized(arguments.sized, arguments.design)
+    stages, inner = wiring_step.write(design, sized, arguments.netlists, arguments.out)
+    for index, parts in enumerate(stages, start=1):
+        totals = ", ".join(f"{node} {sum(value for *_, value in items) / 1e-15:.1f} fF"
+                           for node, items in parts.items())
+        print(f"stage {index}: {totals}")
+    print(f"wrote {arguments.out}")
+
+
 def machine(arguments):
     from draftsizer.machine import TOOLS, check, kit_root
     check()
@@ -149,6 +161,12 @@ def main(argv=None):
                            "and misses are listed with the suffix _extracted")
     step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
     step.set_defaults(run=ring)
+
+    step = commands.add_parser("wiring", help="stage-node wiring from the extracted cells")
+    step.add_argument("--netlists", default="build/signoff/mso3/netlists")
+    step.add_argument("--sized", default="build/mso3/design.json")
+    step.add_argument("--out", default="build/wiring/mso3_wiring.toml")
+    step.set_defaults(run=wiring)
 
     step = commands.add_parser("machine", help="check the kit and the tools")
     step.set_defaults(run=machine)
