@@ -141,6 +141,12 @@ def failure(pair):
     return next((item.text for item in pair if isinstance(item, Failed)), None)
 
 
+def unfound(text):
+    """The misses of a point whose threshold runs gave no figure."""
+    return [Miss(THRESHOLD_ROW, f"no threshold: {text}"),
+            Miss(SMALL_ROW, "no small-signal frequency without a threshold")]
+
+
 # ---------------------------------------------------------------------------
 # the tool's side, from design.json and the tables
 # ---------------------------------------------------------------------------
@@ -300,7 +306,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
     for corner in points:
         text = failure(pairs[corner])
         if text:
-            failed[corner].append(Miss(THRESHOLD_ROW, f"no threshold: {text}"))
+            failed[corner] += unfound(text)
             continue
         estimate, _, _ = zero_growth(tools[corner].ratios, pairs[corner])
         estimates[corner] = (estimate - FINE, estimate + FINE)
@@ -323,13 +329,13 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
             low, high, above = second[corner]
             text = failure((low, high))
             if text:
-                failed[corner].append(Miss(THRESHOLD_ROW, f"no threshold: {text}"))
+                failed[corner] += unfound(text)
                 low = high = None
             else:
                 try:
                     threshold, small, bracketed = zero_growth(estimates[corner], (low, high))
                 except DesignError as error:
-                    failed[corner].append(Miss(THRESHOLD_ROW, f"no threshold at {corner}: {error}"))
+                    failed[corner] += unfound(f"{corner}: {error}")
             if isinstance(above, Failed):
                 failed[corner].append(Miss(LARGE_ROW, f"no reached amplitude: {above.text}"))
             else:

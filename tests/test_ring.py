@@ -153,7 +153,7 @@ def test_bracket_retried_where_it_fails_or_misses(pair, bracketed):
 
 def unmeasured():
     tool = ring.Tool(TOOL_THRESHOLD, TOOL_FREQUENCY)
-    failed = [ring.Miss(ring.THRESHOLD_ROW, "no threshold: tt, run tt_wide_low in runs: short"),
+    failed = ring.unfound("tt, run tt_wide_low in runs: short") + [
               ring.Miss(ring.LARGE_ROW, "no reached amplitude without a threshold"),
               ring.Miss(ring.LARGE_START_ROW, "no large start without a threshold")]
     return ring.judge(ring.Row("tt", tool, math.nan, math.nan, False, (math.nan, math.nan),
@@ -162,7 +162,8 @@ def unmeasured():
 
 def test_run_without_figures_is_a_miss_not_a_crash(tmp_path):
     result = unmeasured()
-    assert keys(result) == [ring.THRESHOLD_ROW, ring.LARGE_ROW, ring.LARGE_START_ROW]
+    assert keys(result) == [ring.THRESHOLD_ROW, ring.SMALL_ROW, ring.LARGE_ROW,
+                            ring.LARGE_START_ROW]
     lines, ok = ring.report([result], EVERY_ROW)
     assert ok
     assert "ring --" in lines[0] and "no threshold: tt, run tt_wide_low" in lines[0]
