@@ -125,7 +125,7 @@ With vc at its limit the device is far below R1b, so the spread is that of the s
 
 The tool's R1/R2 was compared with an ngspice run of the committed mso3_res schematic with the mso3_agc devices across R1b, with vc at vss, at the tool's vc at threshold and at the limit, at the four points with both resistor values (tests/test_control.py, test_range_against_the_schematics). The largest difference was 0.0003 in R1/R2 against the 0.01 allowed, and all three stages read alike.
 
-The mso3_res generator was also run outside CI with the splits (R1a, R1b) = (4, 8), (2, 10), (8, 4) and (10, 2) written into design.json by hand, and ``signoff run signoff/mso3.toml --only drc,lvs,pex`` passed for mso3_res with each, as it does with (6, 6) in CI. The series count between every pair of ports was the same in the schematic and in the extracted netlist for every split.
+The mso3_res generator was also run outside CI with the splits (R1a, R1b) = (4, 8), (2, 10), (8, 4) and (10, 2) set in the design.json of a copy of the project in place of the size step's choice, and ``signoff run signoff/mso3.toml --only drc,lvs,pex`` passed for mso3_res with each, as it does with (6, 6) in CI. The series count between every pair of ports was the same in the schematic and in the extracted netlist for every split.
 
 The control devices sit in mso3_agc, whose schematic so far holds them alone, with the ports below. Its layout follows with the detector and the integrator.
 
