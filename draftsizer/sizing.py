@@ -240,7 +240,8 @@ def silicon_predictions(design, targets, sized, units, runs):
                                 folder / f"ota_{name}_silicon", True)) for name in names]
     jobs += [(buffer.characterise,
               (design, buffer_record, name,
-               (target.r1_units + target.r2_units) * units[name].r_unit, buffer.LOAD_F + ota_corners[name].c_in + buffer.WIRING_W_F, fraction,
+               (target.r1_units + target.r2_units) * units[name].r_unit,
+               buffer.LOAD_F + ota_corners[name].c_in + buffer.WIRING_W_F, fraction,
                targets.ref_ua, folder / f"buffer_{name}_silicon", True)) for name in names]
     measured = run_all(jobs)
     predictions = {}
