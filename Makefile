@@ -12,12 +12,13 @@ TABLES         = build/gmid/tables.stamp
 
 RING           = build/ring/ring_tables.rst
 EXTRACTED      = build/ring_extracted
+SILICON        = build/ring_silicon
 
 # a step that fails leaves no half-made file for the next make to trust
 .DELETE_ON_ERROR:
 
 .PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted \
-        ring-extracted-doc test signoff clean
+        ring-extracted-doc ring-silicon ring-silicon-doc test signoff clean
 
 all: netlist layout
 
@@ -83,6 +84,14 @@ ring-extracted: all
 
 ring-extracted-doc: ring-extracted
 	cp $(EXTRACTED)/ring_extracted.rst doc/ring_extracted.rst
+
+# the same study with every res_xhigh_po at its silicon value, out of CI
+ring-silicon: all
+	$(TOOL) ring --silicon --runs $(SILICON)/runs --csv $(SILICON)/ring.csv \
+		--out $(SILICON)/ring_silicon.rst
+
+ring-silicon-doc: ring-silicon
+	cp $(SILICON)/ring_silicon.rst doc/ring_silicon.rst
 
 test: size
 	$(PYTHON) -m pytest -q tests

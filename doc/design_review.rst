@@ -190,7 +190,7 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - ngspice keeps res_xhigh_po flat with temperature, so the corners see no resistor slope and silicon will.
      - medium
      - The ring, the loop and the range check rerun with every res_xhigh_po at its silicon value.
-     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). The ring and the loop with silicon resistors need the loop and the bias block (build:mso3_agc, build:mso3_bias).
+     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). ``make ring-silicon`` (out of CI) runs the loop-less ring at the four points with silicon resistors, within 0.005 of the tool's threshold and 0.7 % of its small-signal frequency (doc/ring_silicon.rst). The loop with silicon resistors needs the loop and the bias block (build:mso3_agc, build:mso3_bias).
    * - DR-27
      - The device tables misstate the current by up to 6 % below 0.15 V of VDS, where the headroom test reads them.
      - low

@@ -50,14 +50,14 @@ The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body
      - -0.455
    * - tt
      - silicon
-     - 0.8142
+     - 0.8144
      - 37.8
      - 0.7666
      - 0.0097
      - 4.9
-     - 1.026
-     - 674
-     - -0.450
+     - 1.025
+     - 675
+     - -0.452
    * - ss_hot
      - simulated
      - 0.8258
@@ -70,14 +70,14 @@ The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body
      - -0.487
    * - ss_hot
      - silicon
-     - 0.8199
-     - 37.4
+     - 0.8234
+     - 37.1
      - 0.7743
      - 0.0097
-     - 4.7
-     - 0.954
-     - 566
-     - -0.352
+     - 5.0
+     - 0.944
+     - 576
+     - -0.391
    * - ff_cold
      - simulated
      - 0.8042
@@ -90,14 +90,14 @@ The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body
      - -0.468
    * - ff_cold
      - silicon
-     - 0.8115
-     - 38.0
+     - 0.8067
+     - 38.4
      - 0.7604
      - 0.0098
-     - 5.2
-     - 1.104
-     - 776
-     - -0.681
+     - 4.7
+     - 1.112
+     - 768
+     - -0.589
    * - ss_cold
      - simulated
      - 0.8324
@@ -110,14 +110,14 @@ The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body
      - -1.045
    * - ss_cold
      - silicon
-     - 0.8399
-     - 35.9
+     - 0.8355
+     - 36.2
      - 0.7610
      - 0.0097
-     - 8.1
-     - 0.954
-     - 566
-     - -1.314
+     - 7.7
+     - 0.957
+     - 563
+     - -1.221
 
 The swapped ratio is 8/12 = 0.667 at every point, 0.137 or more under the threshold. The binding condition is the smallest ratio, 4.3 sigma under the threshold at ff_cold with simulated resistors. R1a alone gives 0.75, so with three sigma of spread this choice serves no threshold under about 0.79. The thresholds above count the wiring file's z-node estimate and none of the drawn cells' other wiring. The ring on the extracted mso3_ota, mso3_buf and mso3_cap (``make ring-extracted``, tables in doc/ring_extracted.rst) reads thresholds of 0.783, 0.801, 0.763 and 0.811 at the four points, and at ff_cold the choice's smallest ratio of 0.762 lies only 0.001 under 0.763. This is listed as miss:control_range_extracted. Once the size step counts the extracted wiring, it must move to a smaller R1a. At the thresholds above, R1a of 4 units also holds with two fingers of the same device before its mismatch run, which was not run for that split.
 
@@ -160,49 +160,59 @@ The size step runs the sized OTA and buffer again with the silicon resistors and
      - Frequency silicon (MHz)
    * - tt
      - 0.8145
-     - 0.8142
+     - 0.8144
      - 0.928
      - 0.930
    * - ss_hot
      - 0.8258
-     - 0.8199
+     - 0.8234
      - 0.725
-     - 0.783
+     - 0.778
    * - ff_cold
      - 0.8042
-     - 0.8115
+     - 0.8067
      - 1.216
-     - 1.125
+     - 1.136
    * - ss_cold
      - 0.8324
-     - 0.8399
+     - 0.8355
      - 0.809
-     - 0.734
+     - 0.739
 
-In silicon the OTA's degeneration falls with temperature, which cancels part of the transconductance's own slope, so the spread narrows at the sign-off corners. At ss_cold it moves the other way, and the predicted frequency falls to 0.734 MHz, 4.9 % above the 0.7 MHz limit before any wiring.
+In silicon the OTA's degeneration falls with temperature, which cancels part of the transconductance's own slope, so the spread narrows at the sign-off corners. At ss_cold it moves the other way, and the predicted frequency falls to 0.739 MHz, 5.6 % above the 0.7 MHz limit before any wiring.
 
-The silicon prediction was compared once with the transistor-level ring at ss_hot, outside CI: ``python -m draftsizer ring --points ss_hot`` on a copy of the project whose ring decks asked for the silicon resistors, beside the same run on an unchanged copy. The ring study's tool column counts no wiring and takes the small-signal transconductance, so the ring was compared with the tool's small-signal figures computed from the size step's own silicon OTA and buffer runs on that basis. The figures are given in the following table.
+The silicon predictions were compared with the transistor-level ring at the four points, outside CI: ``make ring-silicon`` runs the ring study with every res_xhigh_po of the cells and the bench's R1 and R2 at their silicon values, against the tool's small-signal figures from the size step's silicon runs of the OTA and the buffer (tables in doc/ring_silicon.rst). The ring's threshold lies within 0.005 of the tool's and its small-signal frequency within 0.7 % at every point. The figures are given in the following table beside the same study with simulated resistors (doc/ring_tables.rst, from CI).
 
 .. list-table::
    :header-rows: 1
 
+   * - Point
+     - Tool (R1/R2)th simulated / silicon
+     - Ring (R1/R2)th simulated / silicon
+     - Tool small-signal (kHz) simulated / silicon
+     - Ring small-signal (kHz) simulated / silicon
+   * - tt
+     - 0.790 / 0.790
+     - 0.792 / 0.792
+     - 1035.1 / 1037.7
+     - 1029.2 / 1031.7
    * - ss_hot
-     - Tool (R1/R2)th
-     - Ring (R1/R2)th
-     - Tool small-signal (kHz)
-     - Ring small-signal (kHz)
-   * - simulated resistors
-     - 0.806
-     - 0.810
-     - 793.4
-     - 789.5
-   * - silicon resistors
-     - 0.798
-     - 0.802
-     - 855.2
-     - 853.7
+     - 0.806 / 0.802
+     - 0.810 / 0.806
+     - 793.4 / 857.0
+     - 789.5 / 851.6
+   * - ff_cold
+     - 0.772 / 0.778
+     - 0.773 / 0.779
+     - 1393.8 / 1288.9
+     - 1384.6 / 1282.2
+   * - ss_cold
+     - 0.811 / 0.816
+     - 0.816 / 0.821
+     - 895.5 / 811.5
+     - 892.8 / 810.0
 
-The silicon resistors move the ring's threshold by -0.008 and its frequency by +8.1 %, and the tool's by -0.008 and +7.8 %. The ring's own R1 and R2 are bench resistors at the simulated unit value in both runs.
+The ring study's tool column counts no wiring and takes the small-signal transconductance, so its figures lie under the size step's, which count the wiring estimate and the transconductance at the regulated amplitude. The silicon resistors move the ring's frequency by +7.9 % at ss_hot and -9.3 % at ss_cold, and the tool's by +8.0 % and -9.4 %. The frequency at the amplitude that the loop-less ring reaches misses its 5 % aim at ss_cold with silicon resistors (-15.2 %), listed as miss:ring_large_frequency_silicon.
 
 4. Wiring of the drawn cells
 ============================

@@ -63,11 +63,15 @@ def ring(arguments):
     rows = ring_study.study(arguments.design, arguments.wiring, arguments.sized, arguments.tables,
                             arguments.cells, arguments.runs, arguments.jobs,
                             tuple(arguments.points.split(",")) if arguments.points
-                            else ring_study.POINTS, arguments.extracted)
+                            else ring_study.POINTS, arguments.extracted, arguments.silicon)
     note = (" The cells are the extracted mso3_ota, mso3_buf and mso3_cap, and the tool counts "
             "the wiring file's z-node wiring." if arguments.extracted else "")
+    if arguments.silicon:
+        note += (" Every res_xhigh_po and the bench's R1 and R2 take their silicon values, in "
+                 "the ring and in the tool.")
+    suffix = "_extracted" * arguments.extracted + "_silicon" * arguments.silicon
     ring_study.write(rows, arguments.csv, arguments.out, note)
-    lines, ok = ring_study.report(rows, listed, "_extracted" if arguments.extracted else "")
+    lines, ok = ring_study.report(rows, listed, suffix)
     print("\n".join(lines))
     print(f"wrote {arguments.csv} and {arguments.out}")
     return 0 if ok else 1
@@ -159,6 +163,9 @@ def main(argv=None):
     step.add_argument("--extracted", action="store_true",
                       help="the cells are extracted: the tool counts the wiring file's z wiring, "
                            "and misses are listed with the suffix _extracted")
+    step.add_argument("--silicon", action="store_true",
+                      help="every res_xhigh_po at its silicon value, in the ring and the tool; "
+                           "misses are listed with the suffix _silicon")
     step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
     step.set_defaults(run=ring)
 

@@ -51,23 +51,23 @@ SMALL_ROW = "miss:ring_small_frequency"
 LARGE_ROW = "miss:ring_large_frequency"
 
 
-def deck_text(corner, values, cells):
+def deck_text(corner, values, cells, silicon=False):
     """The bench with its values set, behind the corner's models and the schematics."""
     point = CORNERS[corner]
     body = with_params(DECK, values).splitlines()
-    lines = [body[0], *header(corner), f".param vdd={point.vdd:g}"]
+    lines = [body[0], *header(corner, silicon=silicon), f".param vdd={point.vdd:g}"]
     lines += [f".include {Path(cells).resolve() / f'{name}.spice'}" for name in CELLS]
     return "\n".join(lines + body[1:]) + "\n"
 
 
-def simulate(corner, values, cells, folder):
-    output = run_text(deck_text(corner, values, cells), "ring.sp", folder, "ring.out")
+def simulate(corner, values, cells, folder, silicon=False):
+    output = run_text(deck_text(corner, values, cells, silicon), "ring.sp", folder, "ring.out")
     samples = read_columns(output, 2)
     return samples[:, 0], samples[:, 1]
 
 
-def small_signal(corner, values, cells, folder):
-    time, signal = simulate(corner, values, cells, folder)
+def small_signal(corner, values, cells, folder, silicon=False):
+    time, signal = simulate(corner, values, cells, folder, silicon)
     return fit(time, signal, FIT_START, below=SMALL, floor=FLOOR)
 
 
@@ -82,9 +82,9 @@ def crossing_frequency(time, signal):
     return float(1 / period)
 
 
-def reached(corner, values, cells, folder):
+def reached(corner, values, cells, folder, silicon=False):
     """Frequency and peak amplitude over the last window of a long run."""
-    time, signal = simulate(corner, values, cells, folder)
+    time, signal = simulate(corner, values, cells, folder, silicon)
     keep = time >= time[-1] - LAST
     time, signal = time[keep], signal[keep]
     try:
@@ -110,8 +110,8 @@ def swing_history(time, signal):
     return [(end, swing(end - WINDOW, end)) for end in HISTORY], swing(SETTLE_BY, time[-1])
 
 
-def large_start(corner, values, cells, folder):
-    return swing_history(*simulate(corner, values, cells, folder))
+def large_start(corner, values, cells, folder, silicon=False):
+    return swing_history(*simulate(corner, values, cells, folder, silicon))
 
 
 @dataclass(frozen=True)
@@ -119,10 +119,10 @@ class Failed:
     text: str
 
 
-def attempt(function, corner, values, cells, folder):
+def attempt(function, corner, values, cells, folder, silicon=False):
     """A run's result, or a Failed that names its corner, run and folder."""
     try:
-        return function(corner, values, cells, folder)
+        return function(corner, values, cells, folder, silicon)
     except DesignError as error:
         return Failed(f"{corner}, run {Path(folder).name} in {folder}: {error}")
 
@@ -157,15 +157,23 @@ class Tool:
     ratios: tuple = ()
 
 
-def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=0.0):
+def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=0.0,
+              silicon=False):
     """Small-signal threshold and frequency at a corner, or the large-signal
     frequency at a reached phase amplitude (peak, V).
 
     The ring is built from schematics, which hold no wiring, so the wiring
-    estimate is left out unless wiring_f is given.
+    estimate is left out unless wiring_f is given. With silicon, the resistor
+    units and the OTA's and buffer's own runs are the size step's silicon ones.
     """
     units = {name: Units(value["r_unit_ohm"], value["c_unit_ff"] * 1e-15, value["r_string_ohm"])
              for name, value in record["units"].items()}
+    runs = {"ota": record["ota"]["corners"][corner], "buffer": record["buffer"]["corners"][corner]}
+    if silicon:
+        measured = record["silicon"][corner]
+        units[corner] = Units(measured["r_unit_ohm"], units[corner].c_unit,
+                              measured["r_string_ohm"])
+        runs = {"ota": measured["ota"], "buffer": measured["buffer"]}
     ota_size = ota.OtaSize(**{key: value for key, value in record["ota"]["size"].items()
                               if key not in ("tail_ua", "supply_ua")})
     fraction = record["target"]["vcm_fraction"]
@@ -176,7 +184,7 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
         ota_figures.gm_large = ota.describing_gm(amplitude * math.sin(math.pi / design.phases),
                                                  tail, effective, vgs_of)
     # the sized OTA's own small-signal run, as the size step used it
-    run = record["ota"]["corners"][corner]
+    run = runs["ota"]
     ota.take_run(ota_figures, dict(gm=run["gm_small_us"] * 1e-6, f_mirror=run["f_mirror_mhz"] * 1e6,
                                    c_in=run["cin_ff"] * 1e-15))
     buffer_size = buffer.BufferSize(**{key: value for key, value in record["buffer"]["size"].items()
@@ -187,7 +195,7 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
     buffer_figures = buffer.evaluate(buffer_size, corner, units[corner].r_unit, tables,
                                      buffer_target, units[corner].r_string)
     # the sized buffer's own small-signal run, as the size step used it
-    run = record["buffer"]["corners"][corner]
+    run = runs["buffer"]
     buffer_figures.gain, buffer_figures.a2 = run["gain"], run["a2_s2"]
     buffer_figures.a1 = 1e-6 / (2 * math.pi * run["f_buffer_mhz"])
     buffer_figures.c_v = run["c_v_ff"] * 1e-15
@@ -256,9 +264,10 @@ def judge(row):
 
 
 def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, points=POINTS,
-          extracted=False):
+          extracted=False, silicon=False):
     """The ring against the tool at each point; with extracted cells the tool counts the
-    wiring file's z-node wiring, as the size step does."""
+    wiring file's z-node wiring, as the size step does, and with silicon every
+    res_xhigh_po takes its silicon value on both sides."""
     unknown = [corner for corner in points if corner not in POINTS]
     if unknown or not points:
         raise DesignError(f"ring points must be among {', '.join(POINTS)}, not {', '.join(points)}")
@@ -279,13 +288,15 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
     wiring_f = targets.z_wiring_f + targets.ota_out_f if extracted else 0.0
     tools, r2s, jobs = {}, {}, []
     for corner in points:
-        tool, _ = tool_side(record, design, targets, tables, corner, wiring_f=wiring_f)
-        r2s[corner] = design.res.r2_units * record["units"][corner]["r_unit_ohm"]
+        tool, _ = tool_side(record, design, targets, tables, corner, wiring_f=wiring_f,
+                            silicon=silicon)
+        unit = record["silicon" if silicon else "units"][corner]["r_unit_ohm"]
+        r2s[corner] = design.res.r2_units * unit
         tool.ratios = (tool.threshold - BRACKET, tool.threshold + BRACKET)
         tools[corner] = tool
         for side, ratio in zip(("low", "high"), tool.ratios):
             jobs.append((attempt, (small_signal, corner, values(corner, ratio, stop=SMALL_STOP),
-                                   cells, Path(runs) / f"{corner}_{side}")))
+                                   cells, Path(runs) / f"{corner}_{side}", silicon)))
     first = run_all(jobs, workers)
     pairs = {corner: first[2 * index:2 * index + 2] for index, corner in enumerate(points)}
 
@@ -296,7 +307,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
         tools[corner].ratios = (tools[corner].threshold - WIDE, tools[corner].threshold + WIDE)
         for side, ratio in zip(("wide_low", "wide_high"), tools[corner].ratios):
             jobs.append((attempt, (small_signal, corner, values(corner, ratio, stop=SMALL_STOP),
-                                   cells, Path(runs) / f"{corner}_{side}")))
+                                   cells, Path(runs) / f"{corner}_{side}", silicon)))
     retried = run_all(jobs, workers) if jobs else []
     for index, corner in enumerate(again):
         pairs[corner] = retried[2 * index:2 * index + 2]
@@ -312,9 +323,9 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
         estimates[corner] = (estimate - FINE, estimate + FINE)
         for side, ratio in zip(("near_low", "near_high"), estimates[corner]):
             jobs.append((attempt, (small_signal, corner, values(corner, ratio, stop=SMALL_STOP),
-                                   cells, Path(runs) / f"{corner}_{side}")))
+                                   cells, Path(runs) / f"{corner}_{side}", silicon)))
         jobs.append((attempt, (reached, corner, values(corner, ABOVE * estimate), cells,
-                               Path(runs) / f"{corner}_above")))
+                               Path(runs) / f"{corner}_above", silicon)))
         placed.append(corner)
     results = run_all(jobs, workers) if jobs else []
     second = {corner: results[3 * index:3 * index + 3] for index, corner in enumerate(placed)}
@@ -346,7 +357,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
         if math.isfinite(threshold):
             start = values(corner, threshold - BELOW, LARGE_KICK)
             jobs.append((attempt, (large_start, corner, start, cells,
-                                   Path(runs) / f"{corner}_large_start")))
+                                   Path(runs) / f"{corner}_large_start", silicon)))
             started.append(corner)
         else:
             failed[corner].append(Miss(LARGE_START_ROW, "no large start without a threshold"))
@@ -363,7 +374,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
         large = math.nan
         if math.isfinite(amplitude):
             large = tool_side(record, design, targets, tables, corner, amplitude,
-                              wiring_f)[0].frequency
+                              wiring_f, silicon)[0].frequency
         rates = tuple(item.percent_a_microsecond if item is not None else math.nan
                       for item in (low, high))
         rows.append(judge(Row(corner, tools[corner], threshold, small, bracketed, rates,

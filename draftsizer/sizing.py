@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
 # sizing.py: the size step, from targets and tables to design.json
 # ---------------------------------------------------------------------------
-import copy
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 from draftsizer import DesignError, buffer, control, ota, passives, theory
@@ -223,18 +223,18 @@ def size_at(fraction, least, design, targets, units, tables, mismatch, runs):
                 least=least_found, buffer_target=buffer_target, predictions=predictions)
 
 
-def silicon_predictions(design, targets, sized, units, runs):
+def silicon_predictions(design, targets, sized, units, tables, runs):
     """Threshold and frequency at every corner with each res_xhigh_po at its silicon value.
 
-    The sized OTA and buffer are run again with the silicon resistors, and their
-    runs replace the simulated ones in the stage, as in the size step itself.
+    The sized OTA and buffer are evaluated and run again with the silicon
+    resistors, and their runs replace the models in the stage, as in the size
+    step itself.
     """
     fraction, target = sized["fraction"], sized["target"]
     folder = Path(runs) / f"vcm{fraction:.2f}"
     ota_record = {"ota": ota.as_dict(sized["chosen"], sized["figures"])}
     buffer_record = {"buffer": buffer.as_dict(sized["buffer"], sized["buffer_figures"])}
     ota_corners = {item.corner: item for item in sized["figures"]}
-    buffer_corners = {item.corner: item for item in sized["buffer_figures"]}
     names = list(CORNERS)
     jobs = [(ota.characterise, (design, ota_record, name, fraction, targets.ref_ua,
                                 folder / f"ota_{name}_silicon", True)) for name in names]
@@ -244,23 +244,30 @@ def silicon_predictions(design, targets, sized, units, runs):
                buffer.LOAD_F + ota_corners[name].c_in + buffer.WIRING_W_F, fraction,
                targets.ref_ua, folder / f"buffer_{name}_silicon", True)) for name in names]
     measured = run_all(jobs)
-    predictions = {}
+    predictions, runs = {}, {}
     for index, name in enumerate(names):
-        stage_ota = copy.deepcopy(ota_corners[name])
-        ota.take_run(stage_ota, measured[index])
-        stage_ota.r_unit = units[name].r_unit
-        stage_buffer = buffer.take_run(copy.deepcopy(buffer_corners[name]),
+        stage_ota = ota.take_run(ota.evaluate(sized["chosen"], name, units[name], tables, target),
+                                 measured[index])
+        buffer_target = replace(sized["buffer_target"], next_gate_f={name: stage_ota.c_in})
+        stage_buffer = buffer.take_run(buffer.evaluate(sized["buffer"], name, units[name].r_unit,
+                                                       tables, buffer_target,
+                                                       units[name].r_string),
                                        measured[len(names) + index])
         stage = buffer.stage_of(stage_buffer, stage_ota.gm_large, stage_ota.g_out,
-                                stage_ota.c_stage, stage_ota.r_unit, sized["buffer_target"],
+                                stage_ota.c_stage, stage_ota.r_unit, buffer_target,
                                 targets.z_wiring_f, stage_ota.f_mirror)
         predictions[name] = theory.predict(stage, target.phases)
-    return predictions
+        runs[name] = dict(
+            ota=dict(gm_small_us=stage_ota.gm_small * 1e6, f_mirror_mhz=stage_ota.f_mirror / 1e6,
+                     cin_ff=stage_ota.c_in * 1e15),
+            buffer=dict(gain=stage_buffer.gain, f_buffer_mhz=stage_buffer.f_buffer / 1e6,
+                        a2_s2=stage_buffer.a2, c_v_ff=stage_buffer.c_v * 1e15))
+    return predictions, runs
 
 
-def control_range(design, targets, sized, units, silicon_units, runs):
+def control_range(design, targets, sized, units, silicon_units, tables, runs):
     """R1a, R1b and the control device from the thresholds with both resistor values."""
-    silicon = silicon_predictions(design, targets, sized, silicon_units, runs)
+    silicon, measured = silicon_predictions(design, targets, sized, silicon_units, tables, runs)
     thresholds, r_units = {}, {}
     for name in CORNERS:
         thresholds[name, "simulated"] = sized["predictions"][name].threshold
@@ -268,7 +275,7 @@ def control_range(design, targets, sized, units, silicon_units, runs):
         r_units[name, "simulated"] = units[name].r_unit
         r_units[name, "silicon"] = silicon_units[name].r_unit
     choice, points = control.size(design, thresholds, r_units, sized["fraction"], runs)
-    return silicon, choice, points
+    return silicon, measured, choice, points
 
 
 def silicon_report(sized, silicon):
@@ -322,7 +329,8 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
             raise DesignError("no vcm gives a size: " + "; ".join(refusals))
         shortfall = ota.HEADROOM_AIM - sized["least"]
 
-    silicon, choice, points = control_range(design, targets, sized, units, silicon_units, runs)
+    silicon, measured, choice, points = control_range(design, targets, sized, units,
+                                                      silicon_units, tables, runs)
 
     chosen, figures, target = sized["chosen"], sized["figures"], sized["target"]
     sized_buffer, buffer_figures = sized["buffer"], sized["buffer_figures"]
@@ -356,7 +364,11 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                          for name, value in units.items()},
                   silicon={name: dict(threshold=float(f"{value.threshold:.6g}"),
                                       frequency_mhz=float(f"{value.frequency / 1e6:.6g}"),
-                                      r_unit_ohm=float(f"{silicon_units[name].r_unit:.6g}"))
+                                      r_unit_ohm=float(f"{silicon_units[name].r_unit:.6g}"),
+                                      r_string_ohm=float(f"{silicon_units[name].r_string:.6g}"),
+                                      **{cell: {key: float(f"{figure:.6g}")
+                                                for key, figure in figures.items()}
+                                         for cell, figures in measured[name].items()})
                            for name, value in silicon.items()},
                   ota=ota.as_dict(chosen, figures),
                   buffer=buffer.as_dict(sized_buffer, buffer_figures),

@@ -357,3 +357,20 @@ def test_spread_against_the_kit_mismatch_by_hand(sized):
     by_hand = figures["smallest"] * math.hypot(r1, r2)
     print(f"R1/R2 spread at tt: run {figures['sigma']:.5f}, by hand {by_hand:.5f}")
     assert figures["sigma"] == pytest.approx(by_hand, rel=0.3)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_silicon_predictions_rebuilt_from_the_record(sized, corner):
+    # the ring study's tool side, at the regulated amplitude with the wiring estimate,
+    # rebuilds the size step's silicon figures from design.json alone
+    from draftsizer import design as design_file
+    from draftsizer import ota, ring
+    path = ROOT / "designs" / "mso3.toml"
+    targets = design_file.load_targets(path, ROOT / "designs" / "mso3_wiring.toml")
+    tables = ota.load_tables(ROOT / "build" / "gmid")
+    peak = targets.amplitude_mvpp / 2000
+    tool, _ = ring.tool_side(sized, design_file.load(path), targets, tables, corner, peak,
+                             targets.z_wiring_f, silicon=True)
+    assert tool.threshold == pytest.approx(sized["silicon"][corner]["threshold"], abs=1e-4)
+    assert tool.frequency / 1e6 == pytest.approx(sized["silicon"][corner]["frequency_mhz"],
+                                                 rel=1e-4)

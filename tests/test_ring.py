@@ -124,7 +124,7 @@ def test_extracted_misses_take_their_own_rows():
 # ---------------------------------------------------------------------------
 # runs that give no figure
 # ---------------------------------------------------------------------------
-def refusing(corner, values, cells, folder):
+def refusing(corner, values, cells, folder, silicon=False):
     raise DesignError("8 extrema after 2 us, need 9 for 4 cycles")
 
 
