@@ -67,8 +67,8 @@ def read(path, cell):
             except ValueError:
                 raise DesignError(f"{path}:{number}: not a capacitor in '{line.strip()}'") from None
             if not math.isfinite(value) or value < 0:
-                raise DesignError(f"{path}:{number}: capacitance {fields[3]} is not a finite, "
-                                  f"positive value")
+                raise DesignError(f"{path}:{number}: capacitance {fields[3]} is negative or "
+                                  f"not finite")
             capacitors.append((fields[1], fields[2], value, number))
         elif head[0] not in "xrm":
             raise DesignError(f"{path}:{number}: an element the reader does not know in "
@@ -88,18 +88,22 @@ def added(netlist, nets, cell):
                if (first in nets) != (second in nets))
 
 
+def couplings(netlist, node, others, cell):
+    """The sum of a node's couplings to the other phases' nodes."""
+    missing = [net for net in (node, *others) if net not in netlist.nets()]
+    if missing:
+        raise DesignError(f"{netlist.path}: net {', '.join(missing)} of {cell} not found")
+    return sum(value for first, second, value, _ in netlist.capacitors
+               if {first, second} & {node} and {first, second} & set(others))
+
+
 def coupled(netlist, node, others, cell):
     """The in-phase load of couplings to the other phases of a balanced ring.
 
     Against a phase 120 degrees away a coupling Cc draws Cc (1 - cos 120)
     = 1.5 Cc in phase, so equal couplings to both others load a node as 3 Cc.
     """
-    missing = [net for net in (node, *others) if net not in netlist.nets()]
-    if missing:
-        raise DesignError(f"{netlist.path}: net {', '.join(missing)} of {cell} not found")
-    pairs = [value for first, second, value, _ in netlist.capacitors
-             if {first, second} & {node} and {first, second} & set(others)]
-    return 1.5 * sum(pairs)
+    return 1.5 * couplings(netlist, node, others, cell)
 
 
 def stage_nodes(folder, phases):
@@ -114,13 +118,11 @@ def stage_nodes(folder, phases):
     stages = []
     for stage in range(1, phases + 1):
         zs = [f"z{other}" for other in range(1, phases + 1) if other != stage]
-        z_ground = added(cap, (f"z{stage}",), "mso3_cap") - sum(
-            value for first, second, value, _ in cap.capacitors
-            if {first, second} & {f"z{stage}"} and {first, second} & set(zs))
+        between = couplings(cap, f"z{stage}", zs, "mso3_cap")
         parts = {
-            "z": [("mso3_cap", f"z{stage} to ground", z_ground),
-                  ("mso3_cap", f"z{stage} to the other phases",
-                   coupled(cap, f"z{stage}", zs, "mso3_cap")),
+            "z": [("mso3_cap", f"z{stage} to ground",
+                   added(cap, (f"z{stage}",), "mso3_cap") - between),
+                  ("mso3_cap", f"z{stage} to the other phases", 1.5 * between),
                   ("mso3_ota", "out and inn", ota_z), ("mso3_buf", "z", buf_nodes["z"])],
             "v": [("mso3_res", f"v{stage}", added(res, (f"v{stage}",), "mso3_res")),
                   ("mso3_buf", "v", buf_nodes["v"])],
