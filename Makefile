@@ -18,7 +18,7 @@ SILICON        = build/ring_silicon
 .DELETE_ON_ERROR:
 
 .PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted \
-        ring-extracted-doc ring-silicon ring-silicon-doc test signoff clean
+        ring-extracted-doc ring-silicon ring-silicon-doc wiring test signoff clean
 
 all: netlist layout
 
@@ -84,6 +84,30 @@ ring-extracted: all
 
 ring-extracted-doc: ring-extracted
 	cp $(EXTRACTED)/ring_extracted.rst doc/ring_extracted.rst
+
+# renew designs/mso3_wiring.toml from the extraction, out of CI. Each new file
+# moves the size step's inputs, so the loop sizes, draws and extracts again until
+# the file's design choices repeat, and gives up after four passes.
+wiring:
+	@set -e; \
+	for pass in 1 2 3 4; do \
+		echo "wiring: pass $$pass"; \
+		$(MAKE) all; \
+		signoff run signoff/mso3.toml --only pex; \
+		$(TOOL) wiring --out build/wiring/mso3_wiring.toml; \
+		if $(TOOL) wiring --out build/wiring/mso3_wiring.toml --compare designs/mso3_wiring.toml \
+				--choices-only; then \
+			cp build/wiring/mso3_wiring.toml designs/mso3_wiring.toml; \
+			exit 0; \
+		fi; \
+		cp designs/mso3_wiring.toml build/wiring/mso3_wiring_before.toml; \
+		cp build/wiring/mso3_wiring.toml designs/mso3_wiring.toml; \
+	done; \
+	sed -n '/^\[choices\]/,/^$$/p' build/wiring/mso3_wiring_before.toml > build/wiring/choices_before.toml; \
+	sed -n '/^\[choices\]/,/^$$/p' build/wiring/mso3_wiring.toml > build/wiring/choices_after.toml; \
+	echo "wiring: the design choices still change after 4 passes (last two passes below)"; \
+	diff build/wiring/choices_before.toml build/wiring/choices_after.toml || true; \
+	exit 1
 
 # the same study with every res_xhigh_po at its silicon value, out of CI
 ring-silicon: all

@@ -252,6 +252,8 @@ The step writes build/wiring/mso3_wiring.toml for now. The size step still reads
 
 The buffer's inner node xa takes 79.8 fF and the OTA's mirror node d1 47.4 fF. The z wiring is 1.10 pF beside C against the 0.72 pF that the size step counts, and the extracted ring runs 6.5 to 8.6 % under the tool's small-signal frequency (section 2). With the written file in place of the committed one (``python -m draftsizer size --wiring build/wiring/mso3_wiring.toml``, run once outside CI), which gives the size step the extracted z wiring and nothing yet of v, w and the inner nodes, the step finds no size: at vcm 0.52 of vdd the frequency at ss_hot falls to 0.696 MHz, under the 0.7 MHz limit, and from 0.53 to 0.55 no buffer keeps its threshold above 0.80 at tt (0.799). C and the buffer must be sized again with the extracted wiring before the file can replace the estimate. tests/test_wiring.py holds the step against values computed by hand from small netlists in the extractor's format, and each refusal.
 
+``make wiring`` renews designs/mso3_wiring.toml by sizing, drawing and extracting the block again until the design choices recorded in the file stop changing, and it fails if they still change after four passes. CI writes the file from its own extraction and compares it with the committed one, which must hold the same design choices and every capacitance within 1 % or 0.5 fF, whichever is larger. The extraction is deterministic for a given layout and the file rounds its values to 0.01 fF, while a 1 % change of the z wiring (about 1.1 pF beside about 7 pF of C) moves the predicted frequency by about 0.15 %, far inside the 2 % aim. The tolerance therefore fails only a layout that changed without the file being renewed.
+
 5. Ring figures
 ===============
 

@@ -25,7 +25,7 @@ def layout(arguments):
     def sized():
         return design_file.load_sized(arguments.sized, arguments.design)
 
-    makers = {"mso3_cap": lambda: mim.build(design)[0],
+    makers = {"mso3_cap": lambda: mim.build(design, sized())[0],
               "mso3_res": lambda: xpoly.build(design, sized())[0],
               "mso3_ota": lambda: ota.build(design, sized()),
               "mso3_buf": lambda: buf.build(design, sized())}
@@ -65,7 +65,7 @@ def ring(arguments):
                             tuple(arguments.points.split(",")) if arguments.points
                             else ring_study.POINTS, arguments.extracted, arguments.silicon)
     note = (" The cells are the extracted mso3_ota, mso3_buf and mso3_cap, and the tool counts "
-            "the wiring file's z-node wiring." if arguments.extracted else "")
+            "the wiring file's capacitances at every node." if arguments.extracted else "")
     if arguments.silicon:
         note += (" Every res_xhigh_po and the bench's R1 and R2 take their silicon values, in "
                  "the ring and in the tool.")
@@ -79,6 +79,25 @@ def ring(arguments):
 
 def wiring(arguments):
     from draftsizer import wiring as wiring_step
+    if arguments.compare:
+        result = wiring_step.comparison(
+            arguments.compare, arguments.out,
+            1.0 if arguments.tolerance_pct is None else arguments.tolerance_pct,
+            0.5 if arguments.floor_ff is None else arguments.floor_ff, arguments.choices_only)
+        for difference in result.differences:
+            print(f"draftsizer: wiring: {difference}", file=sys.stderr)
+        if result.differences:
+            return 1
+        if arguments.choices_only:
+            print(f"wiring: {result.count} choices of {arguments.out} equal to {arguments.compare}")
+        else:
+            at = f" at {result.largest_key}" if result.largest_ff > 0 else ""
+            print(f"wiring: {result.count} values of {arguments.out} compared with "
+                  f"{arguments.compare}, the largest difference {result.largest_ff:.2f} fF{at}")
+        return 0
+    if arguments.choices_only or arguments.tolerance_pct is not None \
+            or arguments.floor_ff is not None:
+        raise DesignError("--choices-only, --tolerance-pct and --floor-ff need --compare")
     design = design_file.load(arguments.design, arguments.kit)
     sized = design_file.load_sized(arguments.sized, arguments.design)
     stages, inner = wiring_step.write(design, sized, arguments.netlists, arguments.out)
@@ -161,7 +180,7 @@ def main(argv=None):
     step.add_argument("--out", default="build/ring/ring_tables.rst")
     step.add_argument("--points", default="", help="comma-separated corners, all four by default")
     step.add_argument("--extracted", action="store_true",
-                      help="the cells are extracted: the tool counts the wiring file's z wiring, "
+                      help="the cells are extracted: the tool counts the wiring file's wiring, "
                            "and misses are listed with the suffix _extracted")
     step.add_argument("--silicon", action="store_true",
                       help="every res_xhigh_po at its silicon value, in the ring and the tool; "
@@ -173,6 +192,14 @@ def main(argv=None):
     step.add_argument("--netlists", default="build/signoff/mso3/netlists")
     step.add_argument("--sized", default="build/mso3/design.json")
     step.add_argument("--out", default="build/wiring/mso3_wiring.toml")
+    step.add_argument("--compare", default=None, metavar="COMMITTED",
+                      help="compare the file at --out with COMMITTED, extracting nothing")
+    step.add_argument("--tolerance-pct", type=float, default=None,
+                      help="capacitance tolerance in %% of the committed value, 1.0 by default")
+    step.add_argument("--floor-ff", type=float, default=None,
+                      help="smallest capacitance tolerance in fF, 0.5 by default")
+    step.add_argument("--choices-only", action="store_true",
+                      help="compare the [choices] tables alone")
     step.set_defaults(run=wiring)
 
     step = commands.add_parser("machine", help="check the kit and the tools")

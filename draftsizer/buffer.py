@@ -15,10 +15,11 @@ from draftsizer.gmid import WIDTH_UM
 from draftsizer.ota import (HEADROOM_AIM, PAIR, MIRROR, TAIL, describing_gm, drawn, input_capacitance,
                             judge_headroom, millivolts, model_saturation, NoRoom, pair_bias,
                             saturation_voltage, source_voltage, vgs_curve, _rounded)
-from draftsizer.spice import ac_points, printed, run_text
+from draftsizer.spice import ac_points, printed, run_text, wired
 
 THRESHOLD_LOW, THRESHOLD_HIGH = 0.80, 1.15
 FAULT_MARGIN = 0.10        # threshold above the swapped-count ratio
+THRESHOLD_AIM = 0.01       # aimed above the higher of the two low edges
 SPREAD_LIMIT = 0.8         # gain spread, one sigma, percent
 # The model's aim sits under the limit, because the model leaves out the pairs
 # and the mirror (about 0.2 % together) and a 20-sample run reads within about
@@ -26,8 +27,7 @@ SPREAD_LIMIT = 0.8         # gain spread, one sigma, percent
 SPREAD_AIM = 0.65
 CURRENT_LIMIT = 45.0       # uA a buffer
 LOAD_F = 0.1e-12           # the amux3 input on each phase
-WIRING_V_F = 20e-15        # wiring at v
-WIRING_W_F = 20e-15        # wiring at w
+X_GATE_F = 10e-15          # beside the output stage's gate at x
 MISMATCH_PAIRS = 40        # device pairs of the kit's own mismatch run
 XPOLY_MISMATCH = 4.64e-2   # sw_mm of res_xhigh_po, over sqrt(w l)
 TAIL_VTH_MISMATCH = 3.356e-3   # sw_mm_vth0 of nfet_01v8, V um
@@ -211,6 +211,9 @@ class BufferTarget:
     next_gate_f: dict = field(default_factory=dict)    # the next OTA's input, by corner
     startup_peak: float = math.nan                     # V, the largest start-up peak
     least_headroom: float = HEADROOM_AIM
+    wiring_v_f: float = 0.0                            # the drawn cells' wiring at v and w
+    wiring_w_f: float = 0.0
+    inner_wiring: tuple = ()                           # (net, F) inside the drawn buffer
 
     @property
     def swapped_ratio(self):
@@ -248,8 +251,8 @@ def evaluate(size, corner, r_unit, tables, target, r_string=None):
 
     # two-stage response closed in unity feedback
     cc = target.kit.mim_ff(size.cc_side_um, size.cc_side_um) * 1e-15
-    c_x = out["cgg"] + 10e-15
-    c_w = LOAD_F + target.next_gate_f[corner] + WIRING_W_F
+    c_x = out["cgg"] + X_GATE_F + dict(target.inner_wiring).get("xa", 0.0)
+    c_w = LOAD_F + target.next_gate_f[corner] + target.wiring_w_f
     gain_one, gain_two = gm_small / g_x, out["gm"] / g_w
     open_loop = gain_one * gain_two
     p1 = 1 / ((c_x + cc * (1 + gain_two)) / g_x)
@@ -279,7 +282,8 @@ def evaluate(size, corner, r_unit, tables, target, r_string=None):
             "output": room["output"] - model_saturation(mirror, MIRROR_LENGTH, output_density),
             "sink": room["sink"] - model_saturation(tail_table, TAIL_LENGTH, tail_density)}
     c_gate = input_capacitance(device, resistance, diode["gm"])
-    figures = BufferCorner(corner, gm, gm_small, gain, a1, a2, c_gate + WIRING_V_F, c_gate, headroom)
+    figures = BufferCorner(corner, gm, gm_small, gain, a1, a2, c_gate + target.wiring_v_f, c_gate,
+                           headroom)
     figures.vgs_pair, figures.vsb = vgs, vsb
     figures.resistance = resistance
     figures.gm_ratio = gm / (gm + gmbs)
@@ -362,8 +366,21 @@ def judge_current(supply_ua):
     return None
 
 
-def size(target, units, tables, ota_corners, mismatch, z_wiring):
-    """The cheapest size that meets every window, or the reason none does."""
+def recorded_size(size):
+    """The fields of a size that the wiring file records."""
+    return (size.pair_l, size.pair_fingers, size.tail_fingers, size.degeneration_units,
+            size.output_fingers, size.cc_side_um)
+
+
+def size(target, units, tables, ota_corners, mismatch, z_wiring, prefer=None):
+    """The cheapest size that meets every window, or the reason none does.
+
+    The threshold is aimed THRESHOLD_AIM above its low edge, because the
+    chosen buffer's own wiring moves it once drawn; the cheapest size that
+    meets only the edge is kept where none reaches the aim. prefer, a size's
+    recorded fields, is tried first and kept at the edge, so that a size that
+    the drawn cells were extracted from stays while it meets every window.
+    """
     refusals = {}
 
     def refuse(kind, distance, message):
@@ -371,9 +388,12 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
             refusals[kind] = (distance, message)
 
     corners = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
-    ordered = sorted(candidates(target), key=lambda item: (item.supply_ua, item.tail_fingers,
+    ordered = sorted(candidates(target), key=lambda item: (recorded_size(item) != prefer,
+                                                          item.supply_ua, item.tail_fingers,
                                                           item.degeneration_units,
                                                           item.cc_side_um, item.pair_fingers))
+    aim = max(THRESHOLD_LOW, target.swapped_ratio + FAULT_MARGIN) + THRESHOLD_AIM
+    at_edge = []
     for candidate in ordered:
         reason = judge_current(candidate.supply_ua)
         if reason:
@@ -410,29 +430,47 @@ def size(target, units, tables, ota_corners, mismatch, z_wiring):
         if bad:
             refuse("threshold", *bad)
             continue
-        typical = figures[0]
-        # the offset's pair and mirror runs, side by side
-        tail = candidate.tail_ua * 1e-6
-        mismatch.prefetch([(PAIR, candidate.pair_l, candidate.pair_fingers, tail),
-                           (MIRROR, MIRROR_LENGTH, candidate.mirror_fingers, 2 * tail)])
-        tail_sigma = tail_spread(tables, candidate)
-        spread = gain_spread(candidate, typical, tables, target, tail_sigma)
-        typical.spread = spread
-        reason = judge_spread(spread)
-        if reason:
-            refuse("spread", spread - SPREAD_AIM, reason)
+        lowest = min(item.threshold for item in figures[:len(SIGNOFF_CORNERS)])
+        if lowest < aim and recorded_size(candidate) != prefer:
+            at_edge.append((candidate, figures))
             continue
-        # offset: the four pair devices, the four tails through their strings, and the
-        # mirror's error current over the degenerated transconductance
-        pair_sigma = mismatch(PAIR, candidate.pair_l, candidate.pair_fingers, tail)
-        mirror_sigma = mismatch(MIRROR, MIRROR_LENGTH, candidate.mirror_fingers, 2 * tail)
-        pairs = 2 * pair_sigma * tail / typical.gm_pair
-        tails = 2 * tail_sigma * tail * typical.resistance
-        mirror = math.sqrt(2) * mirror_sigma * 2 * tail / typical.gm_small
-        typical.offset = math.sqrt(pairs ** 2 + tails ** 2 + mirror ** 2)
+        reason = finish(candidate, figures, tables, target, mismatch)
+        if reason:
+            refuse("spread", *reason)
+            continue
+        return candidate, figures
+    for candidate, figures in at_edge:
+        reason = finish(candidate, figures, tables, target, mismatch)
+        if reason:
+            refuse("spread", *reason)
+            continue
         return candidate, figures
     reasons = "; ".join(f"{kind} {message}" for kind, (_, message) in refusals.items())
     raise DesignError(f"no buffer size fits (nearest: {reasons})")
+
+
+def finish(candidate, figures, tables, target, mismatch):
+    """Gain spread and offset of a size that meets its other windows; the refusal or None."""
+    typical = figures[0]
+    # the offset's pair and mirror runs, side by side
+    tail = candidate.tail_ua * 1e-6
+    mismatch.prefetch([(PAIR, candidate.pair_l, candidate.pair_fingers, tail),
+                       (MIRROR, MIRROR_LENGTH, candidate.mirror_fingers, 2 * tail)])
+    tail_sigma = tail_spread(tables, candidate)
+    spread = gain_spread(candidate, typical, tables, target, tail_sigma)
+    typical.spread = spread
+    reason = judge_spread(spread)
+    if reason:
+        return spread - SPREAD_AIM, reason
+    # offset: the four pair devices, the four tails through their strings, and the
+    # mirror's error current over the degenerated transconductance
+    pair_sigma = mismatch(PAIR, candidate.pair_l, candidate.pair_fingers, tail)
+    mirror_sigma = mismatch(MIRROR, MIRROR_LENGTH, candidate.mirror_fingers, 2 * tail)
+    pairs = 2 * pair_sigma * tail / typical.gm_pair
+    tails = 2 * tail_sigma * tail * typical.resistance
+    mirror = math.sqrt(2) * mirror_sigma * 2 * tail / typical.gm_small
+    typical.offset = math.sqrt(pairs ** 2 + tails ** 2 + mirror ** 2)
+    return None
 
 
 def as_dict(chosen, figures):
@@ -477,12 +515,12 @@ RUN_POINTS = (10.0, 1e6, 10e6)     # Hz: the DC gain, the s term, the s^2 term
 
 
 def characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua,
-                      silicon=False):
+                      silicon=False, inner=()):
     from draftsizer.netlist import mso3_buf
     point = CORNERS[corner]
     lines = [f"* small-signal run of the sized mso3_buf at {corner}",
              *header(corner, silicon=silicon),
-             mso3_buf(design, record).replace(".ends", "\n.ends", 0),
+             wired(mso3_buf(design, record), dict(inner)),
              f"vdd vdd 0 {point.vdd:g}", f"vcm cm 0 {vcm_fraction * point.vdd:g}",
              "vv v cm dc 0 ac 1", "vz z cm dc 0", f"iref vdd ibias {ref_ua:g}u",
              f"rl w cm {load_ohm:.6g}", f"cl w 0 {load_f:.6g}",
@@ -512,17 +550,17 @@ def fit_response(values):
 
 
 def characterise(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua, folder,
-                 silicon=False):
+                 silicon=False, inner=()):
     run_text(characterise_deck(design, record, corner, load_ohm, load_f, vcm_fraction, ref_ua,
-                               silicon), "buffer.sp", folder, "buffer.done")
+                               silicon, inner), "buffer.sp", folder, "buffer.done")
     return fit_response(printed(folder))
 
 
-def take_run(item, measured):
+def take_run(item, measured, wiring_v_f):
     """Replace the model's gain, lag and Cv of a corner by its small-signal run."""
     one = item.response(1e6)
     item.model = dict(gain=item.gain, a1=item.a1, a2=item.a2, c_v=item.c_v,
                       lag=-math.degrees(math.atan2(one.imag, one.real)), bandwidth=item.bandwidth)
     item.gain, item.a1, item.a2 = measured["gain"], measured["a1"], measured["a2"]
-    item.c_v = measured["c_v"] + WIRING_V_F
+    item.c_v = measured["c_v"] + wiring_v_f
     return item

@@ -16,7 +16,13 @@ MAX_UNITS_A_STAGE = 20
 @dataclass(frozen=True)
 class CapArray:
     unit_um: float
-    units: int
+    units_low: int             # the MiM counts a stage that the size step may choose
+    units_high: int
+
+    def counts(self, phases):
+        """The counts in range that the array can place point-symmetric."""
+        return [units for units in range(self.units_low, self.units_high + 1)
+                if units * phases % 2 == 0]
 
 
 @dataclass(frozen=True)
@@ -83,14 +89,21 @@ def load(path, kit_name=None):
             raise DesignError(f"{path}: section [{section}] is missing")
 
     where = f"{path} [cap]"
+    if "units" in data["cap"]:
+        raise DesignError(f"{where}: 'units' is chosen by the size step; give the range it may "
+                          f"choose from as 'units_low' and 'units_high'")
     cap = CapArray(unit_um=_number(data["cap"], "unit_um", where),
-                   units=_count(data["cap"], "units", where))
+                   units_low=_count(data["cap"], "units_low", where),
+                   units_high=_count(data["cap"], "units_high", where))
     if cap.unit_um < kit.mim_min_um:
         raise DesignError(f"{where}: unit_um {cap.unit_um} is below the {kit.name} "
                           f"MiM minimum of {kit.mim_min_um} um")
-    if cap.units * phases % 2:
-        raise DesignError(f"{where}: {phases} x {cap.units} units cannot be placed "
-                          f"point-symmetric, use an even count a stage")
+    if cap.units_high < cap.units_low:
+        raise DesignError(f"{where}: 'units_high' {cap.units_high} lies below 'units_low' "
+                          f"{cap.units_low}")
+    if not cap.counts(phases):
+        raise DesignError(f"{where}: no count from {cap.units_low} to {cap.units_high} lets "
+                          f"{phases} stages be placed point-symmetric, use an even count a stage")
 
     where = f"{path} [res]"
     res = ResArray(width_um=_number(data["res"], "width_um", where),
@@ -136,6 +149,78 @@ def load(path, kit_name=None):
 VCM_LOWEST, VCM_HIGHEST = 0.3, 0.7    # vcm over vdd that any design may ask for
 
 
+OTA_INNER = ("d1", "s1", "s2")
+BUFFER_INNER = ("xa", "xb", "cm", "s1a", "s1b", "s2a", "s2b")
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Wiring capacitance of the drawn cells, F, from the tool's wiring file."""
+    z_f: float                 # at z beside C, the OTA's own out the next
+    ota_out_f: float
+    z_cap_f: float             # mso3_cap's share of z_f
+    v_f: float
+    w_f: float
+    ota_inner: dict
+    buffer_inner: dict
+    choices: dict
+    path: str = ""
+
+    def z_at(self, count):
+        """z wiring beside C with count MiM units a stage.
+
+        The array's routing grows with its units, so mso3_cap's share is
+        scaled from the count that the file was extracted with.
+        """
+        drawn = self.choices.get("cap_units")
+        if not drawn:
+            return self.z_f
+        return self.z_f - self.z_cap_f + self.z_cap_f * count / drawn
+
+    @property
+    def z_per_unit(self):
+        drawn = self.choices.get("cap_units")
+        return self.z_cap_f / drawn if drawn else 0.0
+
+    @classmethod
+    def none(cls):
+        """The schematics' wiring: nothing."""
+        return cls(0.0, 0.0, 0.0, 0.0, 0.0, {net: 0.0 for net in OTA_INNER},
+                   {net: 0.0 for net in BUFFER_INNER}, {})
+
+
+def load_wiring(path):
+    """The wiring file that python -m draftsizer wiring writes, every value checked."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such wiring file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+
+    def farad(table, key, where):
+        value = _number(table, key, where)
+        if value < 0:
+            raise DesignError(f"{where}: '{key}' must not be negative, not {value}")
+        return value * 1e-12
+
+    def section(name, nets):
+        if not isinstance(data.get(name), dict):
+            raise DesignError(f"{path}: section [{name}] is missing")
+        return {net: farad(data[name], f"{net}_pf", f"{path} [{name}]") for net in nets}
+
+    if not isinstance(data.get("choices"), dict):
+        raise DesignError(f"{path}: section [choices] is missing")
+    count = data["choices"].get("cap_units")
+    if count is not None and (isinstance(count, bool) or not isinstance(count, int) or count < 1):
+        raise DesignError(f"{path} [choices]: 'cap_units' must be a whole count, not {count!r}")
+    return Wiring(*(farad(data, key, str(path))
+                    for key in ("z_pf", "ota_out_pf", "z_cap_pf", "v_pf", "w_pf")),
+                  section("ota_inner", OTA_INNER), section("buffer_inner", BUFFER_INNER),
+                  dict(data["choices"]), str(path))
+
+
 @dataclass(frozen=True)
 class Targets:
     frequency_hz: float
@@ -144,19 +229,23 @@ class Targets:
     vcm_high: float
     startup_mvpp: float        # the largest start-up swing that the headroom must hold
     ref_ua: float
-    z_wiring_f: float
-    ota_out_f: float
+    wiring: Wiring
+
+    @property
+    def ota_out_f(self):
+        return self.wiring.ota_out_f
 
 
 def load_targets(path, wiring):
-    path, wiring = Path(path), Path(wiring)
+    """The design file's targets; wiring is a wiring file, or None for the schematics'."""
+    path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
-        extra = tomllib.loads(wiring.read_text())
     except FileNotFoundError as error:
         raise DesignError(f"{error.filename}: no such design file") from None
     except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path} or {wiring}: {error}") from None
+        raise DesignError(f"{path}: {error}") from None
+    wiring = Wiring.none() if wiring is None else load_wiring(wiring)
     for section in ("target", "ota"):
         if not isinstance(data.get(section), dict):
             raise DesignError(f"{path}: section [{section}] is missing")
@@ -167,8 +256,6 @@ def load_targets(path, wiring):
     vcm_high = _number(data["target"], "vcm_high", where)
     startup = _number(data["target"], "startup_mvpp", where)
     ref_ua = _number(data["ota"], "ref_ua", f"{path} [ota]")
-    z_pf = _number(extra, "z_pf", str(wiring))
-    ota_out_pf = _number(extra, "ota_out_pf", str(wiring))
     if frequency <= 0:
         raise DesignError(f"{where}: 'frequency_mhz' must be positive, not {frequency}")
     if not 100 <= amplitude <= 300:
@@ -184,12 +271,7 @@ def load_targets(path, wiring):
                           f"{2 * amplitude:g} mVpp, the regulated swing and twice it")
     if ref_ua <= 0:
         raise DesignError(f"{path} [ota]: 'ref_ua' must be positive, not {ref_ua}")
-    if z_pf < 0:
-        raise DesignError(f"{wiring}: 'z_pf' must not be negative, not {z_pf}")
-    if ota_out_pf < 0:
-        raise DesignError(f"{wiring}: 'ota_out_pf' must not be negative, not {ota_out_pf}")
-    return Targets(frequency * 1e6, amplitude, vcm_low, vcm_high, startup, ref_ua, z_pf * 1e-12,
-                   ota_out_pf * 1e-12)
+    return Targets(frequency * 1e6, amplitude, vcm_low, vcm_high, startup, ref_ua, wiring)
 
 
 def load_sized(path, design_path):

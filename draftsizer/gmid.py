@@ -34,6 +34,7 @@ VDS_SWEEPS = ((0.01, 0.30, 0.01), (0.35, 1.80, 0.05))   # low, top, step
 FIGURES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "vdsat")
 CAPACITANCES = ("cgg", "cgs", "cgd")
 LINEAR = CAPACITANCES + ("vdsat",)    # interpolated as they stand, not in their logarithm
+CACHE_POINTS = 400_000     # table lookups kept a table, at about 1 kB each
 COLUMNS = ("l_um", "vsb", "vgs", "vds") + FIGURES
 
 # BSIM4's operating-point capacitances leave out the gate overlaps, about a
@@ -174,6 +175,7 @@ class Table:
 
         self.vgs = numpy.array(VGS)
         self.vds = numpy.array(VDS)
+        self._found = {}
         self.lengths = tuple(sorted(set(data[:, 0].tolist())))
         self.body = tuple(sorted(set(data[:, 1].tolist())))
         shape = (len(self.vgs), len(self.vds))
@@ -265,8 +267,20 @@ class Table:
         """Every figure of a device of the given width; VDSAT does not scale with it.
 
         Trilinear in VGS, VDS and VSB between grid points, in the logarithm for
-        currents and conductances.
+        currents and conductances. The searches ask for the same points many
+        times over, so each is kept once for one finger.
         """
+        key = (length, vgs, vds, vsb)
+        finger = self._found.get(key)
+        if finger is None:
+            finger = self._at(length, vgs, vds, vsb)
+            if len(self._found) < CACHE_POINTS:
+                self._found[key] = finger
+        scale = width / WIDTH_UM
+        return {figure: value if figure == "vdsat" else value * scale
+                for figure, value in finger.items()}
+
+    def _at(self, length, vgs, vds, vsb):
         self._inside("VGS", vgs, self.vgs)
         self._inside("VDS", vds, self.vds)
         self._inside("VSB", vsb, numpy.array(self.body))
@@ -281,14 +295,11 @@ class Table:
                     if weight:
                         points.append((self.figures[length, self.body[body_index]], vgs_index,
                                        vds_index, weight))
-        scale = width / WIDTH_UM
         found = {}
         for figure in FIGURES:
             value = sum(weight * block[figure][vgs_index, vds_index]
                         for block, vgs_index, vds_index, weight in points)
             found[figure] = float(value if figure in LINEAR else math.exp(value))
-            if figure != "vdsat":
-                found[figure] *= scale
         return found
 
     @classmethod
@@ -299,6 +310,15 @@ class Table:
 
     def vgs_for(self, length, density, vds, vsb=0.0):
         """Gate-source voltage at a current density in A/um."""
+        key = ("vgs", length, density, vds, vsb)
+        if key not in self._found:
+            found = self._vgs_for(length, density, vds, vsb)
+            if len(self._found) >= CACHE_POINTS:
+                return found
+            self._found[key] = found
+        return self._found[key]
+
+    def _vgs_for(self, length, density, vds, vsb):
         logs = self._stored(length, vds, vsb, "id") - math.log(WIDTH_UM)
         if not logs[0] < math.log(density) <= logs[-1]:
             raise DesignError(f"{self.path}: current density {density:.4g} A/um lies outside the "

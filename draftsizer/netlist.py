@@ -28,8 +28,8 @@ def res_ports(phases):
     return names + ["vcm", "vss"]
 
 
-def mso3_cap(design):
-    plan = cap_plan(design.phases, design.cap.units)
+def mso3_cap(design, sized):
+    plan = cap_plan(design.phases, sized["cap"]["units"])
     check_cap_plan(plan, design.phases)
     size = _number(design.cap.unit_um)
     lines = header("mso3_cap", design)
@@ -166,8 +166,7 @@ def mso3_operating(design, sized):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"mso3_cap": mso3_cap}
-SIZED_CELLS = {"mso3_res": mso3_res, "mso3_ota": mso3_ota, "mso3_buf": mso3_buf,
+SIZED_CELLS = {"mso3_cap": mso3_cap, "mso3_res": mso3_res, "mso3_ota": mso3_ota, "mso3_buf": mso3_buf,
                "mso3_agc": mso3_agc, "mso3_operating": mso3_operating}
 
 
@@ -175,7 +174,8 @@ def nominal(design, sized):
     """Typical C a stage and resistance of each string, from the kit's model equations."""
     kit, res = design.kit, design.res
     unit_ohm = kit.xpoly_ohm(res.width_um, res.length_um)
-    figures = {"c_stage_pf": design.cap.units * kit.mim_ff(design.cap.unit_um, design.cap.unit_um) / 1000}
+    figures = {"c_stage_pf": sized["cap"]["units"] * kit.mim_ff(design.cap.unit_um,
+                                                                 design.cap.unit_um) / 1000}
     for kind, count in counts_of(sized).items():
         figures[f"{kind}_kohm"] = count * unit_ohm / 1000
     return figures
@@ -183,8 +183,7 @@ def nominal(design, sized):
 
 def write_all(design, folder, sized):
     """Write every schematic, or none when any of them fails."""
-    texts = {name: make(design) for name, make in CELLS.items()}
-    texts.update({name: make(design, sized) for name, make in SIZED_CELLS.items()})
+    texts = {name: make(design, sized) for name, make in SIZED_CELLS.items()}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []

@@ -11,11 +11,13 @@ import numpy
 from draftsizer import DesignError, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM, table
-from draftsizer.spice import ac_points, printed, run_text
+from draftsizer.spice import ac_points, printed, run_text, wired
 
 PAIR, MIRROR, TAIL = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"
 GM_RS_LOW, GM_RS_HIGH = 1.0, 1.5
 FREQUENCY_LOW, FREQUENCY_HIGH = 0.7e6, 1.3e6
+BALANCE = 0.01             # margins to both frequency limits equal within
+MARGIN_AIM = 0.03          # least equal margin, else a listed shortfall
 HEADROOM_AIM = 0.050       # V of VDS above the saturation voltage, at every peak
 HEADROOM_FLOOR = 0.0       # the least kept where no vcm reaches the aim
 SATURATED = 0.95           # share of the saturated line that counts as saturated
@@ -30,10 +32,11 @@ BENCH_PEAKS = (0.09, 0.13) # the OTA bench's large-signal inputs, V
 # search grid, tried in this order so that the first best is kept
 PAIR_LENGTHS = (0.5, 1.0, 2.0)
 PAIR_FINGERS = (2, 4, 6, 8, 12, 16)
-TAIL_RATIOS = (2, 3, 4)    # tail current over the reference current
+TAIL_FINGERS = (8, 10, 12, 14, 16)    # 2 to 4 times the reference current, by halves
 DEGENERATION_UNITS = (1, 2, 3, 4, 5, 6, 7, 8)
-MIRROR_LENGTH, MIRROR_FINGERS = 2.0, 2
-TAIL_LENGTH, REF_FINGERS = 2.0, 2
+MIRROR_LENGTHS = (2.0, 1.0)
+MIRROR_FINGERS = 2         # fingers for each uA, rounded up to even
+TAIL_LENGTH, REF_FINGERS = 2.0, 4
 
 
 @dataclass(frozen=True)
@@ -253,7 +256,8 @@ def evaluate(size, corner, units, tables, target, large=True):
     vsg = mirror.vgs_for(size.mirror_l, tail / mirror_width, 0.5)
     output = mirror.at(size.mirror_l, vsg, point.vdd - vcm, mirror_width)
     diode = mirror.at(size.mirror_l, vsg, vsg, mirror_width)
-    f_mirror = diode["gm"] / (2 * math.pi * (diode["cgg"] + output["cgg"] + device["cgd"]))
+    c_mirror = diode["cgg"] + output["cgg"] + device["cgd"] + dict(target.inner_wiring).get("d1", 0.0)
+    f_mirror = diode["gm"] / (2 * math.pi * c_mirror)
     g_out = output["gds"] + device["gds"] / (1 + (gm + gmbs) * resistance)
 
     # headroom with both inputs at the phase's trough and at its peak
@@ -279,6 +283,7 @@ def evaluate(size, corner, units, tables, target, large=True):
     figures.f_mirror = f_mirror
     figures.large_inputs = (tail, resistance * (1 + gmbs / gm),
                             vgs_curve(pair, size.pair_l, size.pair_fingers, vgs, vsb))
+    figures.large_key = (size, corner, str(pair.path), vcm, units.r_unit)
     if large:
         large_signal(figures, target)
     return figures
@@ -296,14 +301,20 @@ def screened(size, corner, units, tables, target):
 
 
 _SCREENED = {}
+_LARGE = {}
 
 
 def large_signal(figures, target):
-    """The large-signal Gm at the regulated amplitude and at the bench's peaks."""
-    tail, effective, vgs_of = figures.large_inputs
-    figures.gm_large = describing_gm(target.input_peak, tail, effective, vgs_of)
-    figures.bench_large = {peak: describing_gm(peak, tail, effective, vgs_of)
-                           for peak in BENCH_PEAKS}
+    """The large-signal Gm at the regulated amplitude and at the bench's peaks.
+
+    The searches ask again for the same size at the same point, so each is kept.
+    """
+    key = (figures.large_key, target.input_peak)
+    if key not in _LARGE:
+        tail, effective, vgs_of = figures.large_inputs
+        _LARGE[key] = (describing_gm(target.input_peak, tail, effective, vgs_of),
+                       {peak: describing_gm(peak, tail, effective, vgs_of) for peak in BENCH_PEAKS})
+    figures.gm_large, figures.bench_large = _LARGE[key][0], dict(_LARGE[key][1])
     return figures
 
 
@@ -365,6 +376,8 @@ class Target:
     ref_ua: float
     startup_peak: float = math.nan # V, the largest start-up peak of a phase
     least_headroom: float = HEADROOM_AIM
+    inner_wiring: tuple = ()       # (net, F) of the drawn cell's wiring, d1 the mirror's
+    z_per_unit: float = 0.0        # F of z wiring that each further MiM unit adds
 
     @property
     def input_peak(self):
@@ -373,28 +386,62 @@ class Target:
 
 
 def candidates(target):
-    for pair_l, fingers, ratio, units in itertools.product(
-            PAIR_LENGTHS, PAIR_FINGERS, TAIL_RATIOS, DEGENERATION_UNITS):
-        yield OtaSize(pair_l=pair_l, pair_fingers=fingers, mirror_l=MIRROR_LENGTH,
-                      mirror_fingers=MIRROR_FINGERS * ratio, tail_l=TAIL_LENGTH,
-                      ref_fingers=REF_FINGERS, tail_fingers=REF_FINGERS * ratio,
-                      degeneration_units=units, ref_ua=target.ref_ua)
+    # every device is drawn as pairs of fingers, so the mirror takes an even count
+    for mirror_l, pair_l, fingers, tail, units in itertools.product(
+            MIRROR_LENGTHS, PAIR_LENGTHS, PAIR_FINGERS, TAIL_FINGERS, DEGENERATION_UNITS):
+        mirror = 2 * math.ceil(MIRROR_FINGERS * tail / REF_FINGERS / 2)
+        yield OtaSize(pair_l=pair_l, pair_fingers=fingers, mirror_l=mirror_l,
+                      mirror_fingers=mirror, tail_l=TAIL_LENGTH, ref_fingers=REF_FINGERS,
+                      tail_fingers=tail, degeneration_units=units, ref_ua=target.ref_ua)
 
 
-def size(target, units, tables, stage_of=None):
-    """The size whose corner frequencies lie closest to the target, or the reason none fits.
+def recorded_size(size):
+    """The fields of a size that the wiring file records."""
+    return (size.pair_l, size.pair_fingers, size.mirror_l, size.mirror_fingers,
+            size.tail_fingers, size.degeneration_units)
 
-    Each kind of refusal keeps the candidate that came nearest to passing, so
-    the message says how far the best attempt fell short.
+
+def margins(frequencies):
+    """Margins of the lowest and the highest frequency to the row's limits, as fractions."""
+    if not frequencies:
+        raise DesignError("no frequencies to judge")
+    return min(frequencies) / FREQUENCY_LOW - 1, 1 - max(frequencies) / FREQUENCY_HIGH
+
+
+def judge_balance(low, high):
+    """None where both margins are equal within BALANCE and reach MARGIN_AIM, else the reason."""
+    if abs(low - high) > BALANCE:
+        return (f"margins {100 * low:.2f} % to {FREQUENCY_LOW / 1e6:g} MHz and {100 * high:.2f} % "
+                f"to {FREQUENCY_HIGH / 1e6:g} MHz differ by more than {100 * BALANCE:g} %")
+    if min(low, high) < MARGIN_AIM:
+        return (f"equal margin {100 * min(low, high):.2f} %, short of the {100 * MARGIN_AIM:g} % "
+                f"aim")
+    return None
+
+
+def size(target, units, tables, stage_of=None, counts=None, scale=None, prefer=None):
+    """The OTA and the MiM count a stage that centre the frequency, or the reason none fits.
+
+    Among the sizes and counts whose margins to both frequency limits are
+    equal within BALANCE the cheapest is kept, or prefer, a size's recorded
+    fields and its count, where it is among them; where none is balanced, the
+    one with the largest least margin is kept. The frequency is predicted in full at the
+    target's count and carried to the others through C + Cz, the array's own
+    wiring growing with its units, and scale holds
+    a corner's ratio of the full prediction with the cells' runs to this one,
+    from an earlier round. Each kind of refusal keeps the candidate that came
+    nearest to passing, so the message says how far the best attempt fell short.
     """
-    best, best_score, refusals = None, math.inf, {}
+    counts = tuple(counts or (target.cap_units,))
+    scale = scale or {}
+    best, best_key, refusals = None, None, {}
 
     def refuse(kind, distance, message):
         if kind not in refusals or distance < refusals[kind][0]:
             refusals[kind] = (distance, message)
 
     corners = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
-    for candidate in candidates(target):
+    for order, candidate in enumerate(candidates(target)):
         try:
             figures = [screened(candidate, corner, units[corner], tables, target)
                        for corner in corners]
@@ -416,23 +463,47 @@ def size(target, units, tables, stage_of=None):
             continue
         for item in figures:
             large_signal(item, target)
-        for item in figures:
-            item.frequency = predict_frequency(item, target, stage_of)
-        signoff = figures[:len(SIGNOFF_CORNERS)]
-        outside = [item for item in signoff if judge_frequency(item.frequency, item.corner)]
-        if outside:
-            distance = max(max(math.log(FREQUENCY_LOW / item.frequency),
-                               math.log(item.frequency / FREQUENCY_HIGH)) for item in outside)
-            refuse("frequency", distance, "; ".join(judge_frequency(item.frequency, item.corner)
-                                                    for item in outside))
-            continue
-        score = max(abs(math.log(item.frequency / target.frequency)) for item in signoff)
-        if score < best_score - 1e-12:
-            best, best_score = (candidate, figures), score
+        full = {item.corner: (predict_frequency(item, target, stage_of), item.c_stage
+                              + stage_c_z(item, target, stage_of)) for item in figures}
+        for count in counts:
+            estimates = {}
+            for item in figures:
+                frequency, total = full[item.corner]
+                added = (units[item.corner].c_unit + target.z_per_unit) * (count - target.cap_units)
+                estimates[item.corner] = (frequency * total / (total + added)
+                                          * scale.get(item.corner, 1.0))
+            signoff = [estimates[name] for name in SIGNOFF_CORNERS]
+            outside = [judge_frequency(estimates[name], name) for name in SIGNOFF_CORNERS
+                       if judge_frequency(estimates[name], name)]
+            if outside:
+                distance = max(max(math.log(FREQUENCY_LOW / value), math.log(value / FREQUENCY_HIGH))
+                               for value in signoff)
+                refuse("frequency", distance, f"{'; '.join(outside)} with {count} MiM units")
+                continue
+            low, high = margins(signoff)
+            if abs(low - high) <= BALANCE:
+                key = (0, (recorded_size(candidate), count) != prefer, candidate.supply_ua,
+                       count, order)
+            else:
+                key = (1, -min(low, high), order, count)
+            if best_key is None or key < best_key:
+                best_key, best = key, (candidate, figures, count, estimates)
     if best is None:
         reasons = "; ".join(f"{kind} {message}" for kind, (_, message) in refusals.items())
         raise DesignError(f"no OTA size fits (nearest: {reasons})")
-    return best
+    candidate, figures, count, estimates = best
+    kept = []
+    for item in figures:
+        item = copy.copy(item)
+        item.c_stage = units[item.corner].c_unit * count
+        item.frequency = item.estimate = estimates[item.corner]
+        kept.append(item)
+    return candidate, kept, count
+
+
+def stage_c_z(figures, target, stage_of=None):
+    """The capacitance at z beside C in the stage that predicts the frequency."""
+    return target.z_parasitic if stage_of is None else stage_of(figures).c_z
 
 
 def load_tables(folder):
@@ -492,12 +563,12 @@ def model_of(item):
 RUN_POINTS = (10.0, 1e6)   # Hz: the DC transconductance, and the lag near the ring
 
 
-def characterise_deck(design, record, corner, vcm_fraction, ref_ua, silicon=False):
+def characterise_deck(design, record, corner, vcm_fraction, ref_ua, silicon=False, inner=()):
     from draftsizer.netlist import mso3_ota
     point = CORNERS[corner]
     lines = [f"* small-signal run of the sized mso3_ota at {corner}",
              *header(corner, silicon=silicon),
-             mso3_ota(design, record), f"vdd vdd 0 {point.vdd:g}",
+             wired(mso3_ota(design, record), dict(inner)), f"vdd vdd 0 {point.vdd:g}",
              f"vcm cm 0 {vcm_fraction * point.vdd:g}", "vinp inp cm dc 0 ac 1", "vinn inn cm dc 0",
              "vout out cm dc 0", f"iref vdd ibias {ref_ua:g}u",
              "xota inp inn out ibias vdd 0 mso3_ota", ".control", "set num_threads=1"]
@@ -534,9 +605,9 @@ def fit_run(values):
     return dict(gm=gm, f_mirror=RUN_POINTS[1] / u, c_in=values["ci1"], lag=-math.degrees(lag))
 
 
-def characterise(design, record, corner, vcm_fraction, ref_ua, folder, silicon=False):
-    run_text(characterise_deck(design, record, corner, vcm_fraction, ref_ua, silicon), "ota.sp",
-             folder, "ota.done")
+def characterise(design, record, corner, vcm_fraction, ref_ua, folder, silicon=False, inner=()):
+    run_text(characterise_deck(design, record, corner, vcm_fraction, ref_ua, silicon, inner),
+             "ota.sp", folder, "ota.done")
     return fit_run(printed(folder))
 
 

@@ -157,27 +157,35 @@ class Tool:
     ratios: tuple = ()
 
 
-def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=0.0,
+def tool_side(record, design, targets, tables, corner, amplitude=None, extracted=False,
               silicon=False):
     """Small-signal threshold and frequency at a corner, or the large-signal
     frequency at a reached phase amplitude (peak, V).
 
-    The ring is built from schematics, which hold no wiring, so the wiring
-    estimate is left out unless wiring_f is given. With silicon, the resistor
-    units and the OTA's and buffer's own runs are the size step's silicon ones.
+    On schematics the tool takes the size step's runs without wiring and
+    counts none; on the extracted cells it takes the runs with the wiring
+    file's capacitances and counts them, as the size step does. With silicon,
+    the resistor units and the runs are the size step's silicon ones.
     """
     units = {name: Units(value["r_unit_ohm"], value["c_unit_ff"] * 1e-15, value["r_string_ohm"])
              for name, value in record["units"].items()}
-    runs = {"ota": record["ota"]["corners"][corner], "buffer": record["buffer"]["corners"][corner]}
+    if extracted:
+        runs = {"ota": record["ota"]["corners"][corner],
+                "buffer": record["buffer"]["corners"][corner]}
+        if silicon:
+            runs = record["silicon"][corner]
+    else:
+        targets = replace(targets, wiring=design_file.Wiring.none())
+        runs = record["schematic"]["silicon" if silicon else "simulated"][corner]
     if silicon:
         measured = record["silicon"][corner]
         units[corner] = Units(measured["r_unit_ohm"], units[corner].c_unit,
                               measured["r_string_ohm"])
-        runs = {"ota": measured["ota"], "buffer": measured["buffer"]}
     ota_size = ota.OtaSize(**{key: value for key, value in record["ota"]["size"].items()
                               if key not in ("tail_ua", "supply_ua")})
     fraction = record["target"]["vcm_fraction"]
-    target = target_of(design, targets, fraction)
+    count = record["cap"]["units"]
+    target = target_of(design, targets, fraction, cap_units=count)
     ota_figures = ota.evaluate(ota_size, corner, units[corner], tables, target)
     if amplitude is not None:
         tail, effective, vgs_of = ota_figures.large_inputs
@@ -190,7 +198,7 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
     buffer_size = buffer.BufferSize(**{key: value for key, value in record["buffer"]["size"].items()
                                        if key not in ("tail_ua", "output_ua", "supply_ua",
                                                       "nulling_units")})
-    buffer_target = buffer_target_of(design, targets, [ota_figures], fraction)
+    buffer_target = buffer_target_of(design, targets, [ota_figures], fraction, cap_units=count)
     buffer_target = replace(buffer_target, next_gate_f={corner: ota_figures.c_in})
     buffer_figures = buffer.evaluate(buffer_size, corner, units[corner].r_unit, tables,
                                      buffer_target, units[corner].r_string)
@@ -201,7 +209,8 @@ def tool_side(record, design, targets, tables, corner, amplitude=None, wiring_f=
     buffer_figures.c_v = run["c_v_ff"] * 1e-15
     gm = ota_figures.gm_large if amplitude is not None else ota_figures.gm_small
     stage = buffer.stage_of(buffer_figures, gm, ota_figures.g_out, ota_figures.c_stage,
-                            units[corner].r_unit, buffer_target, wiring_f, ota_figures.f_mirror)
+                            units[corner].r_unit, buffer_target, target.z_parasitic,
+                            ota_figures.f_mirror)
     prediction = theory.predict(stage, design.phases)
     return Tool(prediction.threshold, prediction.frequency), stage
 
@@ -266,7 +275,7 @@ def judge(row):
 def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, points=POINTS,
           extracted=False, silicon=False):
     """The ring against the tool at each point; with extracted cells the tool counts the
-    wiring file's z-node wiring, as the size step does, and with silicon every
+    wiring file's capacitances, as the size step does, and with silicon every
     res_xhigh_po takes its silicon value on both sides."""
     unknown = [corner for corner in points if corner not in POINTS]
     if unknown or not points:
@@ -285,10 +294,9 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
             found["tstop"] = stop
         return found
 
-    wiring_f = targets.z_wiring_f + targets.ota_out_f if extracted else 0.0
     tools, r2s, jobs = {}, {}, []
     for corner in points:
-        tool, _ = tool_side(record, design, targets, tables, corner, wiring_f=wiring_f,
+        tool, _ = tool_side(record, design, targets, tables, corner, extracted=extracted,
                             silicon=silicon)
         unit = record["silicon" if silicon else "units"][corner]["r_unit_ohm"]
         r2s[corner] = design.res.r2_units * unit
@@ -374,7 +382,7 @@ def study(design_path, wiring, sized, tables_folder, cells, runs, workers=None, 
         large = math.nan
         if math.isfinite(amplitude):
             large = tool_side(record, design, targets, tables, corner, amplitude,
-                              wiring_f, silicon)[0].frequency
+                              extracted, silicon)[0].frequency
         rates = tuple(item.percent_a_microsecond if item is not None else math.nan
                       for item in (low, high))
         rows.append(judge(Row(corner, tools[corner], threshold, small, bracketed, rates,

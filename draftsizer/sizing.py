@@ -9,41 +9,79 @@ from pathlib import Path
 from draftsizer import DesignError, buffer, control, ota, passives, theory
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, SIGNOFF_CORNERS
+from draftsizer.ota import _rounded
 from draftsizer.gmid import DEVICES, WIDTH_UM
 from draftsizer.spice import run_all
 
 ROUNDS = 4                 # OTA and buffer sized in turn until the buffer stays put
+CENTRING_ROUNDS = 4        # OTA and MiM count chosen again with the runs' frequency error
 VCM_STEP = 0.01            # of vdd, between the vcm levels tried
 MISMATCH_RUNS = 48         # distinct device sizes whose mismatch is simulated
+FREQUENCY_CORNERS = ("ss_hot", "ff_cold")    # slowest and fastest signoff corner
 
 
-def target_of(design, targets, fraction, least=ota.HEADROOM_AIM):
+def middle_count(design):
+    counts = design.cap.counts(design.phases)
+    return counts[len(counts) // 2]
+
+
+def target_of(design, targets, fraction, least=ota.HEADROOM_AIM, cap_units=None):
     res = design.res
+    count = cap_units or middle_count(design)
     return ota.Target(phases=design.phases, frequency=targets.frequency_hz,
                       amplitude_peak=targets.amplitude_mvpp / 2000,
-                      vcm_fraction=fraction, cap_units=design.cap.units,
+                      vcm_fraction=fraction, cap_units=count,
                       r1_units=res.r1_units, r2_units=res.r2_units,
-                      z_parasitic=targets.z_wiring_f, ref_ua=targets.ref_ua,
-                      startup_peak=targets.startup_mvpp / 2000, least_headroom=least)
+                      z_parasitic=targets.wiring.z_at(count), ref_ua=targets.ref_ua,
+                      startup_peak=targets.startup_mvpp / 2000, least_headroom=least,
+                      inner_wiring=tuple(sorted(targets.wiring.ota_inner.items())),
+                      z_per_unit=targets.wiring.z_per_unit)
 
 
-def buffer_target_of(design, targets, ota_figures, fraction, least=ota.HEADROOM_AIM):
+def buffer_target_of(design, targets, ota_figures, fraction, least=ota.HEADROOM_AIM,
+                     cap_units=None):
     res = design.res
+    wiring = targets.wiring
     return buffer.BufferTarget(
         phases=design.phases, amplitude_peak=targets.amplitude_mvpp / 2000,
         vcm_fraction=fraction, r1_units=res.r1_units,
-        r2_units=res.r2_units, cap_units=design.cap.units, ref_ua=targets.ref_ua,
+        r2_units=res.r2_units, cap_units=cap_units or middle_count(design), ref_ua=targets.ref_ua,
         ota_out_f=targets.ota_out_f,
         unit_sigma=buffer.XPOLY_MISMATCH / math.sqrt(design.strings.width_um
                                                      * design.strings.length_um), kit=design.kit,
         next_gate_f={item.corner: item.c_in for item in ota_figures},
-        startup_peak=targets.startup_mvpp / 2000, least_headroom=least)
+        startup_peak=targets.startup_mvpp / 2000, least_headroom=least,
+        wiring_v_f=wiring.v_f, wiring_w_f=wiring.w_f,
+        inner_wiring=tuple(sorted(wiring.buffer_inner.items())))
 
 
 def vcm_grid(targets):
-    """vcm over vdd from the lowest the design allows up, in VCM_STEP."""
+    """vcm over vdd from the lowest the design allows up, in VCM_STEP, with the wiring
+    file's vcm first where it lies on the grid."""
     count = round((targets.vcm_high - targets.vcm_low) / VCM_STEP)
-    return [round(targets.vcm_low + index * VCM_STEP, 4) for index in range(count + 1)]
+    grid = [round(targets.vcm_low + index * VCM_STEP, 4) for index in range(count + 1)]
+    recorded = targets.wiring.choices.get("vcm_fraction")
+    if recorded in grid:
+        grid.remove(recorded)
+        grid.insert(0, recorded)
+    return grid
+
+
+def preferred(choices):
+    """The OTA with its MiM count and the buffer that the wiring file was extracted
+    from, as the searches record them, or None where the file does not hold them."""
+    def pick(*keys):
+        return tuple(choices[key] for key in keys) if all(key in choices for key in keys) \
+            else None
+
+    ota_fields = pick("ota_pair_l", "ota_pair_fingers", "ota_mirror_l", "ota_mirror_fingers",
+                      "ota_tail_fingers", "ota_degeneration_units")
+    count = pick("cap_units")
+    buffer_fields = pick("buffer_pair_l", "buffer_pair_fingers", "buffer_tail_fingers",
+                         "buffer_degeneration_units", "buffer_output_fingers",
+                         "buffer_cc_side_um")
+    ota_key = (ota_fields, count[0]) if ota_fields and count else None
+    return ota_key, buffer_fields
 
 
 class MismatchRuns:
@@ -159,32 +197,49 @@ def headroom_report(cells, targets, fraction):
     return lines
 
 
-def size_at(fraction, least, design, targets, units, tables, mismatch, runs):
-    """OTA and buffer at one vcm, with their own small-signal runs; refuses with the reason."""
-    target = target_of(design, targets, fraction, least)
+def buffer_load(target, ota_item):
+    """The buffer's load at w: the amux3 input, the next OTA's input and the wiring."""
+    return buffer.LOAD_F + ota_item.c_in + target.wiring_w_f
+
+
+def size_at(fraction, least, design, targets, units, tables, mismatch, runs, scale=None,
+            count=None):
+    """OTA, MiM count and buffer at one vcm, with their own small-signal runs; refuses with
+    the reason. scale carries each corner's frequency error of the search from a round before."""
+    counts = design.cap.counts(design.phases)
+    target = target_of(design, targets, fraction, least, count)
     folder = Path(runs) / f"vcm{fraction:.2f}"
+    prefer_ota, prefer_buffer = preferred(targets.wiring.choices)
 
     def measure_ota(chosen, figures):
         jobs = [(ota.characterise, (design, {"ota": ota.as_dict(chosen, figures)}, item.corner,
-                                    fraction, targets.ref_ua, folder / f"ota_{item.corner}"))
+                                    fraction, targets.ref_ua, folder / f"ota_{item.corner}",
+                                    False, target.inner_wiring))
                 for item in figures]
         for item, measured in zip(figures, run_all(jobs)):
             ota.take_run(item, measured)
 
     # OTA with an ideal buffer, then OTA and buffer in turn, each OTA with its own run
-    chosen, figures = ota.size(target, units, tables)
+    chosen, figures, count = ota.size(target, units, tables, counts=counts, scale=scale,
+                                      prefer=prefer_ota)
     previous = None
     for _ in range(ROUNDS):
+        target = replace(target, cap_units=count, z_parasitic=targets.wiring.z_at(count))
         measure_ota(chosen, figures)
-        buffer_target = buffer_target_of(design, targets, figures, fraction, least)
+        buffer_target = buffer_target_of(design, targets, figures, fraction, least, count)
         ota_corners = {item.corner: item for item in figures}
         sized_buffer, buffer_figures = buffer.size(buffer_target, units, tables, ota_corners,
-                                                   mismatch, targets.z_wiring_f)
+                                                   mismatch, target.z_parasitic, prefer_buffer)
         if sized_buffer == previous:
             break
         previous = sized_buffer
-        stage_of = stage_maker(buffer_figures, buffer_target, targets.z_wiring_f)
-        chosen, figures = ota.size(target, units, tables, stage_of)
+        # each keeps its last size while that still meets every window, so the
+        # rounds settle rather than trade two near choices
+        prefer_buffer = buffer.recorded_size(sized_buffer)
+        prefer_ota = (ota.recorded_size(chosen), count)
+        stage_of = stage_maker(buffer_figures, buffer_target, target.z_parasitic)
+        chosen, figures, count = ota.size(target, units, tables, stage_of, counts, scale,
+                                          prefer_ota)
     else:
         raise DesignError(f"OTA and buffer sizes still move after {ROUNDS} rounds")
 
@@ -194,13 +249,13 @@ def size_at(fraction, least, design, targets, units, tables, mismatch, runs):
     jobs = [(buffer.characterise,
              (design, {"buffer": record_buffer}, item.corner,
               (target.r1_units + target.r2_units) * units[item.corner].r_unit,
-              buffer.LOAD_F + ota_corners[item.corner].c_in + buffer.WIRING_W_F,
-              fraction, targets.ref_ua, folder / f"buffer_{item.corner}"))
+              buffer_load(buffer_target, ota_corners[item.corner]), fraction, targets.ref_ua,
+              folder / f"buffer_{item.corner}", False, buffer_target.inner_wiring))
             for item in buffer_figures]
     for item, measured in zip(buffer_figures, run_all(jobs)):
-        buffer.take_run(item, measured)
+        buffer.take_run(item, measured, buffer_target.wiring_v_f)
     by_corner = {item.corner: item for item in buffer_figures}
-    stage_of = stage_maker(buffer_figures, buffer_target, targets.z_wiring_f)
+    stage_of = stage_maker(buffer_figures, buffer_target, target.z_parasitic)
     predictions = {}
     for item in figures:
         prediction = theory.predict(stage_of(item), target.phases)
@@ -220,54 +275,91 @@ def size_at(fraction, least, design, targets, units, tables, mismatch, runs):
     least_found = min(least_headroom(cells, corner, "startup")[0] for corner in CORNERS)
     return dict(fraction=fraction, target=target, chosen=chosen, figures=figures,
                 buffer=sized_buffer, buffer_figures=buffer_figures, cells=cells,
-                least=least_found, buffer_target=buffer_target, predictions=predictions)
+                least=least_found, buffer_target=buffer_target, predictions=predictions,
+                count=count, estimates={item.corner: item.estimate for item in figures},
+                margins=ota.margins([predictions[name].frequency for name in SIGNOFF_CORNERS]))
 
 
-def silicon_predictions(design, targets, sized, units, tables, runs):
-    """Threshold and frequency at every corner with each res_xhigh_po at its silicon value.
+def centred(fraction, least, design, targets, units, tables, mismatch, runs):
+    """size_at again, with the last round's frequency error, until the margins are equal.
 
-    The sized OTA and buffer are evaluated and run again with the silicon
-    resistors, and their runs replace the models in the stage, as in the size
+    The search predicts from the device tables and the runs move the frequency
+    by a few percent, so each round scales the search by the error of the last.
+    The most nearly equal round is kept.
+    """
+    scale, count, rounds = {}, None, []
+    for _ in range(CENTRING_ROUNDS):
+        sized = size_at(fraction, least, design, targets, units, tables, mismatch, runs, scale,
+                        count)
+        low, high = sized["margins"]
+        rounds.append(sized)
+        if abs(low - high) <= ota.BALANCE:
+            break
+        count = sized["count"]
+        scale = {name: scale.get(name, 1.0) * sized["predictions"][name].frequency
+                 / sized["estimates"][name] for name in SIGNOFF_CORNERS}
+    kept = min(rounds, key=lambda item: abs(item["margins"][0] - item["margins"][1]))
+    kept["rounds"] = [(item["count"], item["chosen"].tail_ua, item["chosen"].degeneration_units,
+                       item["chosen"].pair_fingers, *item["margins"]) for item in rounds]
+    return kept
+
+
+def cell_runs(design, targets, sized, units, tables, runs, silicon, wired=True):
+    """Threshold, frequency and the cells' run figures at every corner.
+
+    The sized OTA and buffer are evaluated and run again, with each
+    res_xhigh_po at its silicon value where silicon is set, and without the
+    drawn cells' wiring where wired is not, which is what the schematic ring
+    study replays. Their runs replace the models in the stage, as in the size
     step itself.
     """
     fraction, target = sized["fraction"], sized["target"]
+    buffer_target = sized["buffer_target"]
+    if not wired:
+        target = replace(target, z_parasitic=0.0, inner_wiring=())
+        buffer_target = replace(buffer_target, ota_out_f=0.0, wiring_v_f=0.0, wiring_w_f=0.0,
+                                inner_wiring=())
+    suffix = ("_silicon" if silicon else "") + ("" if wired else "_schematic")
     folder = Path(runs) / f"vcm{fraction:.2f}"
     ota_record = {"ota": ota.as_dict(sized["chosen"], sized["figures"])}
     buffer_record = {"buffer": buffer.as_dict(sized["buffer"], sized["buffer_figures"])}
-    ota_corners = {item.corner: item for item in sized["figures"]}
     names = list(CORNERS)
-    jobs = [(ota.characterise, (design, ota_record, name, fraction, targets.ref_ua,
-                                folder / f"ota_{name}_silicon", True)) for name in names]
-    jobs += [(buffer.characterise,
-              (design, buffer_record, name,
-               (target.r1_units + target.r2_units) * units[name].r_unit,
-               buffer.LOAD_F + ota_corners[name].c_in + buffer.WIRING_W_F, fraction,
-               targets.ref_ua, folder / f"buffer_{name}_silicon", True)) for name in names]
-    measured = run_all(jobs)
-    predictions, runs = {}, {}
-    for index, name in enumerate(names):
-        stage_ota = ota.take_run(ota.evaluate(sized["chosen"], name, units[name], tables, target),
-                                 measured[index])
-        buffer_target = replace(sized["buffer_target"], next_gate_f={name: stage_ota.c_in})
+    models = {name: ota.evaluate(sized["chosen"], name, units[name], tables, target)
+              for name in names}
+    ota_runs = run_all([(ota.characterise, (design, ota_record, name, fraction, targets.ref_ua,
+                                            folder / f"ota_{name}{suffix}", silicon,
+                                            target.inner_wiring)) for name in names])
+    for name, measured in zip(names, ota_runs):
+        ota.take_run(models[name], measured)
+    buffer_runs = run_all([(buffer.characterise,
+                            (design, buffer_record, name,
+                             (target.r1_units + target.r2_units) * units[name].r_unit,
+                             buffer_load(buffer_target, models[name]), fraction, targets.ref_ua,
+                             folder / f"buffer_{name}{suffix}", silicon,
+                             buffer_target.inner_wiring)) for name in names])
+    predictions, figures = {}, {}
+    for name, measured in zip(names, buffer_runs):
+        stage_ota = models[name]
+        corner_target = replace(buffer_target, next_gate_f={name: stage_ota.c_in})
         stage_buffer = buffer.take_run(buffer.evaluate(sized["buffer"], name, units[name].r_unit,
-                                                       tables, buffer_target,
+                                                       tables, corner_target,
                                                        units[name].r_string),
-                                       measured[len(names) + index])
+                                       measured, corner_target.wiring_v_f)
         stage = buffer.stage_of(stage_buffer, stage_ota.gm_large, stage_ota.g_out,
-                                stage_ota.c_stage, stage_ota.r_unit, buffer_target,
-                                targets.z_wiring_f, stage_ota.f_mirror)
+                                stage_ota.c_stage, stage_ota.r_unit, corner_target,
+                                target.z_parasitic, stage_ota.f_mirror)
         predictions[name] = theory.predict(stage, target.phases)
-        runs[name] = dict(
+        figures[name] = dict(
             ota=dict(gm_small_us=stage_ota.gm_small * 1e6, f_mirror_mhz=stage_ota.f_mirror / 1e6,
                      cin_ff=stage_ota.c_in * 1e15),
             buffer=dict(gain=stage_buffer.gain, f_buffer_mhz=stage_buffer.f_buffer / 1e6,
                         a2_s2=stage_buffer.a2, c_v_ff=stage_buffer.c_v * 1e15))
-    return predictions, runs
+    return predictions, figures
 
 
 def control_range(design, targets, sized, units, silicon_units, tables, runs):
     """R1a, R1b and the control device from the thresholds with both resistor values."""
-    silicon, measured = silicon_predictions(design, targets, sized, silicon_units, tables, runs)
+    silicon, measured = cell_runs(design, targets, sized, silicon_units, tables, runs, True)
     thresholds, r_units = {}, {}
     for name in CORNERS:
         thresholds[name, "simulated"] = sized["predictions"][name].threshold
@@ -308,7 +400,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     sized, refusals = None, []
     for fraction in grid:
         try:
-            sized = size_at(fraction, ota.HEADROOM_AIM, design, targets, units, tables, mismatch,
+            sized = centred(fraction, ota.HEADROOM_AIM, design, targets, units, tables, mismatch,
                             runs)
             break
         except DesignError as error:
@@ -318,7 +410,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
         # none reaches the aim: keep the vcm whose least headroom comes nearest
         for fraction in grid:
             try:
-                attempt = size_at(fraction, ota.HEADROOM_FLOOR, design, targets, units, tables,
+                attempt = centred(fraction, ota.HEADROOM_FLOOR, design, targets, units, tables,
                                   mismatch, runs)
             except DesignError as error:
                 refusals.append(f"vcm {fraction:.2f} at the floor: {error}")
@@ -344,7 +436,17 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
               f"{ota.HEADROOM_AIM * 1000:g} mV; kept vcm = {sized['fraction']:.2f}, short by "
               f"{shortfall * 1000:.0f} mV")
     print("\n".join(silicon_report(sized, silicon)))
+    centring = centring_record(sized, silicon, units, design.cap.counts(design.phases))
+    print("\n".join(centring_report(centring, sized)))
+    print("\n".join(threshold_report(sized, silicon)))
     print("\n".join(control.report(choice, points, design.res.r2_units)))
+
+    # the schematics' own runs, without wiring, for the schematic ring study
+    schematic = {}
+    for kind, kind_units, silicon_kind in (("simulated", units, False),
+                                           ("silicon", silicon_units, True)):
+        schematic[kind] = cell_runs(design, targets, sized, kind_units, tables, runs, silicon_kind,
+                                    wired=False)[1]
 
     res = dict(r2_units=design.res.r2_units, r1a_units=choice.r1a_units,
                r1b_units=choice.r1b_units)
@@ -372,6 +474,93 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                            for name, value in silicon.items()},
                   ota=ota.as_dict(chosen, figures),
                   buffer=buffer.as_dict(sized_buffer, buffer_figures),
+                  cap=dict(units=sized["count"], unit_um=design.cap.unit_um,
+                           c_stage_pf=float(f"{sized['count'] * units['tt'].c_unit / 1e-12:.6g}")),
+                  centring=_rounded(centring),
+                  schematic=_rounded(schematic),
                   res=res, control=control.as_dict(choice, points))
+    differ = wiring_differences(design, record, targets.wiring)
+    record["wiring_choices"] = dict(file=str(wiring), differ=differ)
+    for line in differ:
+        print(f"wiring: miss: {line}")
+    if not differ:
+        print(f"wiring: design.json's choices are those that {wiring} was extracted from")
     out.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
     print(f"wrote {out}")
+
+
+def wiring_differences(design, record, wiring):
+    """Where the sized choices differ from those that the wiring file was extracted from."""
+    from draftsizer.wiring import choices_of
+    if not wiring.choices:
+        return ["the wiring file records no choices"]
+    drawn = choices_of(design, record)
+    return [f"{key} {wiring.choices.get(key, 'missing')} in the wiring file, {value} sized"
+            for key, value in sorted(drawn.items()) if wiring.choices.get(key) != value]
+
+
+def centring_record(sized, silicon, units, counts):
+    """Margins to both frequency limits, the spread and its parts, simulated and silicon."""
+    lowest, highest = FREQUENCY_CORNERS
+    record = {}
+    for kind, predictions in (("simulated", sized["predictions"]), ("silicon", silicon)):
+        frequencies = [predictions[name].frequency for name in SIGNOFF_CORNERS]
+        low, high = ota.margins(frequencies)
+        record[kind] = dict(margin_low_pct=100 * low, margin_high_pct=100 * high,
+                            spread=max(frequencies) / min(frequencies),
+                            balanced=abs(low - high) <= ota.BALANCE)
+        if kind == "simulated":
+            record[kind]["shortfall"] = ota.judge_balance(low, high) or ""
+        else:
+            # silicon is not centred on, so only the aim is judged
+            record[kind]["shortfall"] = ("" if min(low, high) >= ota.MARGIN_AIM else
+                                         f"least margin {100 * min(low, high):.2f} %, short of "
+                                         f"the {100 * ota.MARGIN_AIM:g} % aim")
+    ota_corners = {item.corner: item for item in sized["figures"]}
+    record["allowed_spread"] = ota.FREQUENCY_HIGH / ota.FREQUENCY_LOW
+    # the spread's parts from the slowest corner to the fastest, as the stage sees them
+    record["parts"] = dict(
+        resistor=units[lowest].r_unit / units[highest].r_unit,
+        capacitor=units[lowest].c_unit / units[highest].c_unit,
+        gm=ota_corners[highest].gm_large / ota_corners[lowest].gm_large)
+    record["counts_tried"] = f"{counts[0]} to {counts[-1]}"
+    record["rounds"] = [dict(cap_units=count, ota_tail_ua=tail, ota_degeneration_units=degeneration,
+                             ota_pair_fingers=fingers, margin_low_pct=100 * low,
+                             margin_high_pct=100 * high)
+                        for count, tail, degeneration, fingers, low, high in sized["rounds"]]
+    return record
+
+
+def centring_report(centring, sized):
+    lines = [f"centring: {sized['count']} MiM units a stage (tried {centring['counts_tried']}), "
+             f"OTA tail {sized['chosen'].tail_ua:g} uA, in {len(centring['rounds'])} rounds"]
+    for kind in ("simulated", "silicon"):
+        item = centring[kind]
+        lines.append(f"centring: {kind:9s} margins {item['margin_low_pct']:.2f} % to "
+                     f"{ota.FREQUENCY_LOW / 1e6:g} MHz and {item['margin_high_pct']:.2f} % to "
+                     f"{ota.FREQUENCY_HIGH / 1e6:g} MHz, spread {item['spread']:.3f}:1 of "
+                     f"{centring['allowed_spread']:.3f}:1 allowed")
+        if item["shortfall"]:
+            lines.append(f"centring: shortfall ({kind}): {item['shortfall']}")
+    parts = centring["parts"]
+    lines.append(f"centring: spread parts resistor {parts['resistor']:.3f}, capacitor "
+                 f"{parts['capacitor']:.3f}, gm {parts['gm']:.3f}")
+    return lines
+
+
+def threshold_report(sized, silicon):
+    """Margins of the threshold to its low edge and to the swapped ratio's edge."""
+    swapped = sized["buffer_target"].swapped_ratio + buffer.FAULT_MARGIN
+    lines = [f"threshold margins with the wiring, to {buffer.THRESHOLD_LOW:g} and to "
+             f"{swapped:.3f} (the swapped ratio and {buffer.FAULT_MARGIN:g})",
+             f"{'corner':8s} {'(R1/R2)th':>10s} {'to low':>8s} {'to swap':>8s} {'silicon':>8s} "
+             f"{'to low':>8s} {'to swap':>8s}"]
+    for name in SIGNOFF_CORNERS:
+        simulated, measured = sized["predictions"][name].threshold, silicon[name].threshold
+        lines.append(f"{name:8s} {simulated:10.4f} {simulated - buffer.THRESHOLD_LOW:+8.4f} "
+                     f"{simulated - swapped:+8.4f} {measured:8.4f} "
+                     f"{measured - buffer.THRESHOLD_LOW:+8.4f} {measured - swapped:+8.4f}")
+        for value, kind in ((simulated, "simulated"), (measured, "silicon")):
+            if value < max(buffer.THRESHOLD_LOW, swapped):
+                lines.append(f"threshold: shortfall ({kind}) {value:.4f} at {name}")
+    return lines

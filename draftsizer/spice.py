@@ -87,6 +87,19 @@ def ac_points(frequencies, response, source, prefix):
     return lines
 
 
+def wired(subcircuit, capacitances, ground="vss"):
+    """A subcircuit's text with a wiring capacitor from each named net to ground.
+
+    The extracted nets of a drawn cell keep their schematic names, so the
+    small-signal runs of the schematic carry the drawn cell's wiring this way.
+    """
+    lines = [f"cwire_{net} {net} {ground} {value:.6g}"
+             for net, value in capacitances.items() if value > 0]
+    if subcircuit.count(".ends") != 1:
+        raise DesignError("the subcircuit to wire holds no single .ends")
+    return subcircuit.replace(".ends", "\n".join(["* drawn cell's wiring", *lines, ".ends"]))
+
+
 def printed(folder):
     """The numbers that a run in folder printed as 'name = value'."""
     values = {}

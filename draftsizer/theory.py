@@ -5,9 +5,12 @@ import cmath
 import math
 from dataclasses import dataclass, replace
 
+import numpy
+
 from draftsizer import DesignError
 
-SEARCH_STEPS = 56          # bisection steps, each halves the bracket
+SEARCH_STEPS = 56          # most steps of a root search
+ROOT_TOLERANCE = 1e-13     # of the root, where the false-position search stops
 SCAN_POINTS = 240          # log grid of the phase scan
 SCAN_DECADES = 3.0         # either side of the ideal frequency
 RATIO_LIMIT = 100.0        # largest R1/R2 the threshold search tries
@@ -167,15 +170,41 @@ def _lag(stage, omega, n):
     return cmath.phase(-response(stage, 1j * omega)) + math.pi / n
 
 
-def _bisect(function, low, high):
-    f_low = function(low)
+def _root(function, low, high):
+    """Root of a smooth function that changes sign between low and high.
+
+    False position with the Illinois step, which halves the kept end's value
+    when one end stays put, so it converges in about ten calls where
+    bisection takes SEARCH_STEPS; it stops within ROOT_TOLERANCE of the
+    bracket or after SEARCH_STEPS calls.
+    """
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise DesignError("the root search was given no change of sign")
+    side = 0
     for _ in range(SEARCH_STEPS):
-        middle = 0.5 * (low + high)
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
+        if not low < middle < high:
+            middle = 0.5 * (low + high)
         f_middle = function(middle)
+        if f_middle == 0:
+            return middle
         if (f_middle > 0) == (f_low > 0):
             low, f_low = middle, f_middle
+            if side == -1:
+                f_high /= 2
+            side = -1
         else:
-            high = middle
+            high, f_high = middle, f_middle
+            if side == 1:
+                f_low /= 2
+            side = 1
+        if high - low <= ROOT_TOLERANCE * abs(high):
+            break
     return 0.5 * (low + high)
 
 
@@ -185,17 +214,18 @@ def ring_frequency(stage, n):
     stage.checked()
     centre = (stage.gm / stage.c) * math.tan(math.pi / n)
     low = centre * 10 ** -SCAN_DECADES
-    previous = low
-    if _lag(stage, low, n) <= 0:
+    # the whole scan in one array, then the first grid step that crosses
+    omegas = low * 10 ** (2 * SCAN_DECADES * numpy.arange(SCAN_POINTS + 1) / SCAN_POINTS)
+    lags = numpy.angle(-response(stage, 1j * omegas)) + math.pi / n
+    if lags[0] <= 0:
         raise DesignError("the stage lags by pi/n already at a thousandth of the ideal frequency")
-    for index in range(1, SCAN_POINTS + 1):
-        omega = low * 10 ** (2 * SCAN_DECADES * index / SCAN_POINTS)
-        if _lag(stage, omega, n) <= 0:
-            root = _bisect(lambda w: _lag(stage, w, n), previous, omega)
-            return root / (2 * math.pi), abs(response(stage, 1j * root))
-        previous = omega
-    raise DesignError(f"the stage never lags by pi/{n} within {SCAN_DECADES:g} decades "
-                      "of the ideal frequency")
+    crossed = numpy.nonzero(lags <= 0)[0]
+    if not len(crossed):
+        raise DesignError(f"the stage never lags by pi/{n} within {SCAN_DECADES:g} decades "
+                          "of the ideal frequency")
+    index = int(crossed[0])
+    root = _root(lambda w: _lag(stage, w, n), float(omegas[index - 1]), float(omegas[index]))
+    return root / (2 * math.pi), abs(response(stage, 1j * root))
 
 
 @dataclass(frozen=True)
@@ -221,7 +251,7 @@ def predict(stage, n):
     if excess(low) > 0:
         raise DesignError("the ring meets the gain condition with R1 near zero, so it cannot be "
                           "held at threshold")
-    ratio = _bisect(excess, low, highest)
+    ratio = _root(excess, low, highest)
     return Prediction(ring_frequency(stage.with_ratio(ratio), n)[0], ratio)
 
 

@@ -4,6 +4,7 @@
 import math
 import os
 import tempfile
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -142,6 +143,13 @@ def text(stages, inner, choices, sources):
     beside_c = [sum(value for cell, _, value in parts["z"] if cell != "mso3_ota")
                 for parts in stages]
     ota_out = next(value for cell, _, value in stages[0]["z"] if cell == "mso3_ota")
+
+    cap_part = [sum(value for cell, _, value in parts["z"] if cell == "mso3_cap")
+                for parts in stages]
+
+    def mean(node):
+        return sum(sum(value for *_, value in parts[node]) for parts in stages) / len(stages)
+
     lines = [rule, "# mso3_wiring.toml: wiring capacitance at the stage nodes", rule,
              "# Written by python -m draftsizer wiring from signoff's extracted netlists",
              f"# of {', '.join(sources)}.",
@@ -149,6 +157,11 @@ def text(stages, inner, choices, sources):
              "# the size step's z wiring beside C, the mean of the stages, and the OTA's own",
              f"z_pf       = {sum(beside_c) / len(beside_c) / 1e-12:.5f}",
              f"ota_out_pf = {ota_out / 1e-12:.5f}",
+             "# mso3_cap's share of z_pf, which grows with the MiM count",
+             f"z_cap_pf   = {sum(cap_part) / len(cap_part) / 1e-12:.5f}",
+             "# v and w, the means of the stages, each with every cell on the node",
+             f"v_pf       = {mean('v') / 1e-12:.5f}",
+             f"w_pf       = {mean('w') / 1e-12:.5f}",
              "", "# design choices of the extracted cells", "[choices]"]
     lines += [f"{key:24s} = {value}" for key, value in sorted(choices.items())]
     for index, parts in enumerate(stages, start=1):
@@ -166,9 +179,13 @@ def text(stages, inner, choices, sources):
 def choices_of(design, sized):
     """The design choices that the extracted cells were drawn from."""
     ota, buf = sized["ota"]["size"], sized["buffer"]["size"]
-    return {"cap_units": design.cap.units, "cap_unit_um": design.cap.unit_um,
+    return {"vcm_fraction": sized["target"]["vcm_fraction"],
+            "cap_units": sized["cap"]["units"], "cap_unit_um": design.cap.unit_um,
             "r2_units": sized["res"]["r2_units"], "r1a_units": sized["res"]["r1a_units"],
             "r1b_units": sized["res"]["r1b_units"],
+            "ota_pair_l": ota["pair_l"], "ota_mirror_l": ota["mirror_l"],
+            "ota_ref_fingers": ota["ref_fingers"],
+            "buffer_pair_l": buf["pair_l"],
             "ota_pair_fingers": ota["pair_fingers"], "ota_mirror_fingers": ota["mirror_fingers"],
             "ota_tail_fingers": ota["tail_fingers"],
             "ota_degeneration_units": ota["degeneration_units"],
@@ -189,3 +206,111 @@ def write(design, sized, folder, out):
     os.chmod(temporary, 0o644)
     os.replace(temporary, out)
     return stages, inner
+
+
+# ---------------------------------------------------------------------------
+# Comparison of two wiring files
+# ---------------------------------------------------------------------------
+TABLE = object()
+
+
+@dataclass(frozen=True)
+class Comparison:
+    differences: tuple
+    count: int                     # values found in both files
+    largest_ff: float              # largest capacitance difference
+    largest_key: str
+
+
+def load(path):
+    """A parsed wiring file whose every capacitance is a number."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise DesignError(f"{path}: no wiring file ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not a wiring file ({error})") from None
+    for key, value in flat(data).items():
+        if not capacitance(key):
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < 0:
+            raise DesignError(f"{path}: {key} = {value!r} is not a capacitance in pF")
+    return data
+
+
+def flat(data, prefix=""):
+    """Every value by its dotted key, each table marked as TABLE ahead of its keys."""
+    values = {}
+    for key, value in data.items():
+        if isinstance(value, dict):
+            values[prefix + key] = TABLE
+            values.update(flat(value, f"{prefix}{key}."))
+        else:
+            values[prefix + key] = value
+    return values
+
+
+def capacitance(key):
+    return key.endswith("_pf") and not key.startswith("choices.")
+
+
+def comparison(committed, fresh, tolerance_pct=1.0, floor_ff=0.5, choices_only=False):
+    """Differences of a freshly written wiring file from the committed one."""
+    for name, value in (("tolerance", tolerance_pct), ("floor", floor_ff)):
+        if not math.isfinite(value) or value < 0:
+            raise DesignError(f"wiring comparison: {name} {value} must be a number of 0 or more")
+    files = (Path(committed), Path(fresh))
+    old, new = (flat(load(path)) for path in files)
+    if choices_only:
+        old, new = ({key: value for key, value in values.items()
+                     if key == "choices" or key.startswith("choices.")} for values in (old, new))
+
+    differences, missing_tables = [], []
+    count, largest_ff, largest_key = 0, 0.0, ""
+    for path, values in zip(files, (old, new)):
+        if values.get("choices") is not TABLE:
+            differences.append(f"[choices]: no such table in {path}")
+            missing_tables.append("choices")
+    for key in list(old) + [key for key in new if key not in old]:
+        if any(key == table or key.startswith(table + ".") for table in missing_tables):
+            continue
+        before, after = old.get(key), new.get(key)
+
+        # a key or a table on one side only
+        if key not in old or key not in new:
+            there, absent = (files[0], files[1]) if key in old else (files[1], files[0])
+            if (before if key in old else after) is TABLE:
+                differences.append(f"[{key}]: table in {there}, missing from {absent}")
+                missing_tables.append(key)
+            else:
+                value = before if key in old else after
+                differences.append(f"{key}: {value!r} in {there}, missing from {absent}")
+            continue
+        if (before is TABLE) != (after is TABLE):
+            differences.append(f"{key}: a table in one of {files[0]} and {files[1]}, "
+                               f"a value in the other")
+            missing_tables.append(key)
+            continue
+        if before is TABLE:
+            continue
+        count += 1
+
+        # capacitance within the tolerance, anything else exactly
+        if capacitance(key):
+            apart_ff = abs(after - before) * 1e3
+            allowed_ff = max(tolerance_pct / 100 * abs(before) * 1e3, floor_ff)
+            if apart_ff > largest_ff or not largest_key:
+                largest_ff, largest_key = apart_ff, key
+            if apart_ff > allowed_ff:
+                differences.append(f"{key}: {before} pF in {files[0]}, {after} pF in {files[1]}, "
+                                   f"{apart_ff:.2f} fF apart against {allowed_ff:.2f} fF allowed")
+        elif before != after or type(before) is not type(after):
+            differences.append(f"{key}: {before!r} in {files[0]}, {after!r} in {files[1]}")
+    return Comparison(tuple(differences), count, largest_ff, largest_key)
+
+
+def compare(committed, fresh, tolerance_pct=1.0, floor_ff=0.5, choices_only=False):
+    """Each difference of the fresh file from the committed one, an empty list if none."""
+    return list(comparison(committed, fresh, tolerance_pct, floor_ff, choices_only).differences)

@@ -32,3 +32,10 @@ def built(tmp_path_factory):
 def design():
     from draftsizer.design import load
     return load(ROOT / "designs" / "mso3.toml")
+
+
+@pytest.fixture(scope="session")
+def sized():
+    """The size step's record of the default design, which make builds before the tests."""
+    from draftsizer.design import load_sized
+    return load_sized(ROOT / "build" / "mso3" / "design.json", "designs/mso3.toml")

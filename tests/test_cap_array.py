@@ -34,8 +34,8 @@ def grid_of(units):
 # ---------------------------------------------------------------------------
 # Placement
 # ---------------------------------------------------------------------------
-def test_default_centroids_at_centre(design):
-    plan = cap_plan(design.phases, design.cap.units)
+def test_default_centroids_at_centre(design, sized):
+    plan = cap_plan(design.phases, sized["cap"]["units"])
     check_cap_plan(plan, design.phases)
     for stage in (1, 2, 3):
         assert centroid_error(plan, stage) <= 0.5
@@ -127,15 +127,15 @@ def test_dummy_ring_complete(built):
     assert all(grid[key] in ("z1", "z2", "z3") for key in inner)
 
 
-def test_schematic_matches_drawing(built, design):
+def test_schematic_matches_drawing(built, design, sized):
     grid, _, _ = grid_of(read_units(built / "mso3_cap.gds"))
     text = (ROOT / "cells" / "mso3_cap.spice").read_text()
     found = re.findall(r"^xc(\d)_r(\d+)c(\d+) (z\d) vss sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)$",
                        text, re.M)
-    assert len(found) == 3 * design.cap.units
+    assert len(found) == 3 * sized["cap"]["units"]
     for stage, r, c, port, w, l in found:
         assert port == f"z{stage}"
         assert float(w) == float(l) == design.cap.unit_um
         assert grid[(int(r), int(c))] == port
     for stage in (1, 2, 3):
-        assert sum(1 for f in found if f[0] == str(stage)) == design.cap.units
+        assert sum(1 for f in found if f[0] == str(stage)) == sized["cap"]["units"]

@@ -361,8 +361,8 @@ def test_spread_against_the_kit_mismatch_by_hand(sized):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_silicon_predictions_rebuilt_from_the_record(sized, corner):
-    # the ring study's tool side, at the regulated amplitude with the wiring estimate,
-    # rebuilds the size step's silicon figures from design.json alone
+    # the ring study's tool side on the extracted cells, at the regulated amplitude with
+    # the wiring file, rebuilds the size step's silicon figures from design.json alone
     from draftsizer import design as design_file
     from draftsizer import ota, ring
     path = ROOT / "designs" / "mso3.toml"
@@ -370,7 +370,7 @@ def test_silicon_predictions_rebuilt_from_the_record(sized, corner):
     tables = ota.load_tables(ROOT / "build" / "gmid")
     peak = targets.amplitude_mvpp / 2000
     tool, _ = ring.tool_side(sized, design_file.load(path), targets, tables, corner, peak,
-                             targets.z_wiring_f, silicon=True)
+                             extracted=True, silicon=True)
     assert tool.threshold == pytest.approx(sized["silicon"][corner]["threshold"], abs=1e-4)
     assert tool.frequency / 1e6 == pytest.approx(sized["silicon"][corner]["frequency_mhz"],
                                                  rel=1e-4)

@@ -225,8 +225,12 @@ def test_binding_test_is_the_stricter(headroom, sized):
 # mirror pole and input capacitance against an AC run of the OTA
 # ---------------------------------------------------------------------------
 def probed_ota(folder):
-    """The OTA schematic with zero-volt probes in the drains of m1 and m4."""
-    text = (ROOT / "cells" / "mso3_ota.spice").read_text()
+    """The OTA schematic with zero-volt probes in the drains of m1 and m4, and the drawn
+    cell's wiring at d1 that the size step's model counts."""
+    from draftsizer.design import load_wiring
+    from draftsizer.spice import wired
+    d1 = load_wiring(ROOT / "designs" / "mso3_wiring.toml").ota_inner["d1"]
+    text = wired((ROOT / "cells" / "mso3_ota.spice").read_text(), {"d1": d1})
     text = re.sub(r"^(xm4_\d+) out ", r"\1 probe4 ", text, flags=re.M)
     text = re.sub(r"^(xm1_\d+) d1 ", r"\1 probe1 ", text, flags=re.M)
     text = text.replace(".ends mso3_ota", "vprobe4 probe4 out 0\nvprobe1 d1 probe1 0\n.ends mso3_ota")

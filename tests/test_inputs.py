@@ -8,9 +8,11 @@ import pytest
 from conftest import CASES, run_tool
 
 REFUSED = {
-    "cap_units_zero":       "'units' must be at least 1, not 0",
-    "cap_units_negative":   "'units' must be at least 1, not -2",
-    "cap_units_odd":        "point-symmetric",
+    "cap_units_zero":       "'units_low' must be at least 1, not 0",
+    "cap_units_negative":   "'units_low' must be at least 1, not -2",
+    "cap_units_odd":        "no count from 23 to 23 lets 3 stages be placed point-symmetric",
+    "cap_units_given":      "'units' is chosen by the size step",
+    "cap_units_reversed":   "'units_high' 22 lies below 'units_low' 24",
     "res_units_zero":       "'r2_units' must be at least 1, not 0",
     "res_units_negative":   "'r2_units' must be at least 1, not -2",
     "cap_unit_below_kit":   "unit_um 0.995 is below the sky130A MiM minimum of 1.0 um",
@@ -22,7 +24,7 @@ REFUSED = {
     "res_r1_short":         "'r1_units' must be at least 4, not 2",
     "nokit":                "unknown kit 'nokit'",
     "garbled":              "garbled.toml: Invalid value (at line 3",
-    "cap_units_text":       "'units' must be a number, not '24'",
+    "cap_units_text":       "'units_low' must be a number, not '24'",
     "res_section_missing":  "section [res] is missing",
     "phases_even":          "'phases' must be odd, not 4",
     "string_width_not_in_kit": "no res_xhigh_po of width 2.0 um",
@@ -78,8 +80,15 @@ def test_two_builds_are_identical(built, tmp_path):
 
 
 def test_tracks_that_do_not_fit_fail(tmp_path):
+    # the default design's record, as if sized from the case, reaches the array generator
+    import json
+    from conftest import ROOT
+    record = json.loads((ROOT / "build" / "mso3" / "design.json").read_text())
+    record["design"] = str(CASES / "cap_tracks_do_not_fit.toml")
+    sized = tmp_path / "design.json"
+    sized.write_text(json.dumps(record))
     result = run_tool("layout", "--design", str(CASES / "cap_tracks_do_not_fit.toml"),
-                      "--gds", str(tmp_path / "out"))
+                      "--sized", str(sized), "--only", "mso3_cap", "--gds", str(tmp_path / "out"))
     assert result.returncode == 1
     assert "5 met5 tracks need 14.4 um, more than a 12.0 um MiM unit gives" in result.stderr
     assert not (tmp_path / "out").exists()

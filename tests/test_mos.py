@@ -155,3 +155,24 @@ def test_split_rows_keeps_the_middle(counts, rows, expected):
 def test_split_rows_refused(counts, rows):
     with pytest.raises(DesignError):
         mos.split_rows(counts, rows)
+
+
+# ---------------------------------------------------------------------------
+# folded groups with odd unit counts
+# ---------------------------------------------------------------------------
+def test_fold_of_odd_counts_keeps_every_centroid():
+    # five units a tail and one reference unit: three rows leave a row of singles
+    from draftsizer.layout import stack
+    counts = {"m5a": 5, "m6a": 5, "m5b": 5, "m6b": 5, "m9": 1}
+    nets = {name: ("vss", name, "ibias") for name in counts}
+    rows = stack.folded(counts, nets, "vss", 4.0)
+    assert stack.off_centre(rows) <= 1.0
+    assert all(mos.row_width(units, 4.0) <= stack.ROW_AIM for units in rows)
+
+
+@pytest.mark.parametrize("flip", [0, 1])
+def test_row_of_singles_puts_the_least_device_in_the_middle(flip):
+    from draftsizer.layout import stack
+    order = stack.singles({"a": 1, "b": 1, "ref": 1}, {"a": 5, "b": 5, "ref": 1}, flip)
+    assert order[1] == "ref"
+    assert order == (["b", "ref", "a"] if flip else ["a", "ref", "b"])

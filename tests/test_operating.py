@@ -27,13 +27,25 @@ def test_operating_point_out_of_range_refused(case, message):
 
 def test_vcm_range_at_its_edges():
     targets = load_targets(CASES / "vcm_range_at_edges.toml", WIRING)
-    grid = sizing.vcm_grid(targets)
+    grid = sorted(sizing.vcm_grid(targets))
     assert grid[0] == 0.3 and grid[-1] == 0.7 and len(grid) == 41
 
 
 def test_default_grid():
     targets = load_targets(ROOT / "designs" / "mso3.toml", WIRING)
-    assert sizing.vcm_grid(targets) == [round(0.50 + 0.01 * index, 2) for index in range(13)]
+    grid = sizing.vcm_grid(targets)
+    assert sorted(grid) == [round(0.50 + 0.01 * index, 2) for index in range(13)]
+    # the wiring file's vcm first, then the rest from the lowest up
+    recorded = targets.wiring.choices["vcm_fraction"]
+    assert grid[0] == recorded
+    assert grid[1:] == sorted(grid[1:])
+
+
+def test_grid_without_a_recorded_vcm():
+    from dataclasses import replace
+    targets = load_targets(ROOT / "designs" / "mso3.toml", WIRING)
+    bare = replace(targets, wiring=replace(targets.wiring, choices={}))
+    assert sizing.vcm_grid(bare) == [round(0.50 + 0.01 * index, 2) for index in range(13)]
 
 
 class Figures:

@@ -39,8 +39,12 @@ def test_stage_nodes_by_hand():
 
 def test_file_by_hand(tmp_path):
     record = json.loads(SIZED.read_text())
+    record["cap"] = {"units": 24}
+    sized = tmp_path / "design.json"
+    sized.write_text(json.dumps(record))
     out = tmp_path / "mso3_wiring.toml"
-    result = run_tool("wiring", "--netlists", str(NETLISTS), "--out", str(out))
+    result = run_tool("wiring", "--netlists", str(NETLISTS), "--sized", str(sized),
+                      "--out", str(out))
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "Written by python -m draftsizer wiring" in text.splitlines()[3]
@@ -102,3 +106,174 @@ def test_missing_cell_refused(tmp_path):
     (folder / "mso3_res.spice").unlink()
     with pytest.raises(DesignError, match="no extracted netlist of mso3_res"):
         wiring.stage_nodes(folder, 3)
+
+
+# ---------------------------------------------------------------------------
+# Comparison of wiring files
+# ---------------------------------------------------------------------------
+WRITTEN = NETLISTS / "mso3_wiring.toml"
+INNER_OTA = "[ota_inner]\nd1_pf = 0.03100\ns1_pf = 0.03100\ns2_pf = 0.02100\n"
+
+
+def changed(tmp_path, old, new, name="fresh.toml"):
+    """A copy of the case wiring file with text replaced; | parts several."""
+    text = WRITTEN.read_text()
+    for before, after in zip(old.split("|"), new.split("|")):
+        assert text.count(before) == 1
+        text = text.replace(before, after)
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_identical_files_pass():
+    result = wiring.comparison(WRITTEN, WRITTEN)
+    assert result.differences == ()
+    # 27 capacitances (5 at the top, 4 a stage, 3 of the OTA, 7 of the buffer) and 18 choices
+    assert result.count == 45
+    assert result.largest_ff == 0
+
+
+# z_pf of 1.09 pF is allowed 10.9 fF by its 1 %, ota_out_pf of 28 fF the 0.5 fF floor
+@pytest.mark.parametrize("old, new, passes", [
+    ("z_pf       = 1.09000", "z_pf       = 1.10089", True),
+    ("z_pf       = 1.09000", "z_pf       = 1.10091", False),
+    ("z_pf       = 1.09000", "z_pf       = 1.07911", True),
+    ("z_pf       = 1.09000", "z_pf       = 1.07909", False),
+    ("ota_out_pf = 0.02800", "ota_out_pf = 0.02849", True),
+    ("ota_out_pf = 0.02800", "ota_out_pf = 0.02851", False),
+    ("ota_out_pf = 0.02800", "ota_out_pf = 0.02751", True),
+    ("ota_out_pf = 0.02800", "ota_out_pf = 0.02749", False),
+    ("s2_pf = 0.02100", "s2_pf = 0.02151", False),
+    ("z_pf = 1.14800", "z_pf = 1.13651", False),
+])
+def test_capacitance_tolerance(tmp_path, old, new, passes):
+    fresh = changed(tmp_path, old, new)
+    differences = wiring.compare(WRITTEN, fresh, 1.0, 0.5)
+    assert (differences == []) == passes, differences
+    if not passes:
+        assert len(differences) == 1
+        assert re.search(rf"^(\w+\.)?{old.split()[0]}: .*{WRITTEN}.*{fresh}", differences[0])
+
+
+@pytest.mark.parametrize("stage1, stage2, key", [("1.15100", "1.08300", "stage2.z_pf"),
+                                                 ("1.15300", "1.08100", "stage1.z_pf")])
+def test_largest_difference_in_either_order(tmp_path, stage1, stage2, key):
+    fresh = changed(tmp_path, "z_pf = 1.14800|z_pf = 1.07800", f"z_pf = {stage1}|z_pf = {stage2}")
+    result = wiring.comparison(WRITTEN, fresh)
+    assert result.differences == ()
+    assert result.largest_key == key
+    assert result.largest_ff == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("r1a_units                = 6", "r1a_units                = 5"),
+    ("r1a_units                = 6", "r1a_units                = 7"),
+    ("cap_unit_um              = 12.0", "cap_unit_um              = 12.000001"),
+    ("cap_units                = 24", "cap_units                = 24.0"),
+])
+@pytest.mark.parametrize("choices_only", [False, True])
+def test_choice_differing_fails(tmp_path, old, new, choices_only):
+    fresh = changed(tmp_path, old, new)
+    differences = wiring.compare(WRITTEN, fresh, choices_only=choices_only)
+    assert len(differences) == 1
+    assert differences[0].startswith(f"choices.{old.split()[0]}: ")
+
+
+@pytest.mark.parametrize("old, message", [
+    ("d1_pf = 0.03100\n", r"^ota_inner\.d1_pf: 0\.031 in "),
+    ("r2_units                 = 8\n", r"^choices\.r2_units: 8 in "),
+    ("v_pf       = 0.07133\n", r"^v_pf: 0\.07133 in "),
+    (INNER_OTA, r"^\[ota_inner\]: table in "),
+])
+def test_missing_key_on_either_side(tmp_path, old, message):
+    fresh = changed(tmp_path, old, "")
+    for committed, written in ((WRITTEN, fresh), (fresh, WRITTEN)):
+        differences = wiring.compare(committed, written)
+        assert len(differences) == 1, differences
+        assert re.search(f"{message}{WRITTEN}, missing from {fresh}$", differences[0])
+
+
+def test_choices_table_needed_in_both_files(tmp_path):
+    estimate = tmp_path / "estimate.toml"
+    estimate.write_text("z_pf = 0.66\nota_out_pf = 0.057\n")
+    for committed, written in ((estimate, WRITTEN), (WRITTEN, estimate)):
+        differences = wiring.compare(committed, written, choices_only=True)
+        assert differences == [f"[choices]: no such table in {estimate}"]
+    assert wiring.compare(estimate, estimate, choices_only=True) == \
+        [f"[choices]: no such table in {estimate}"] * 2
+
+
+def test_choices_only_ignores_capacitance(tmp_path):
+    fresh = changed(tmp_path, "z_pf       = 1.09000|" + INNER_OTA, "z_pf       = 2.0|")
+    assert len(wiring.compare(WRITTEN, fresh)) == 2
+    result = wiring.comparison(WRITTEN, fresh, choices_only=True)
+    assert result.differences == ()
+    assert result.count == 18
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xa_pf = 0.08000", 'xa_pf = "0.08"', r"buffer_inner\.xa_pf = '0\.08' is not a capacitance"),
+    ("xa_pf = 0.08000", "xa_pf = true", r"buffer_inner\.xa_pf = True is not"),
+    ("xa_pf = 0.08000", "xa_pf = nan", r"buffer_inner\.xa_pf = nan is not"),
+    ("xa_pf = 0.08000", "xa_pf = -0.08", r"buffer_inner\.xa_pf = -0\.08 is not"),
+    ("z_pf       = 1.09000", "z_pf       = [1.09]", r"z_pf = \[1\.09\] is not"),
+    ("xa_pf = 0.08000", "xa_pf = = 0.08", r"not a wiring file"),
+])
+def test_garbled_file_fails_on_either_side(tmp_path, old, new, message):
+    fresh = changed(tmp_path, old, new)
+    for committed, written in ((WRITTEN, fresh), (fresh, WRITTEN)):
+        with pytest.raises(DesignError, match=rf"^{fresh}: {message}"):
+            wiring.compare(committed, written)
+
+
+@pytest.mark.parametrize("tolerance_pct, floor_ff", [(-0.1, 0.5), (1.0, -0.1), (float("nan"), 0.5)])
+def test_tolerance_refused(tolerance_pct, floor_ff):
+    with pytest.raises(DesignError, match="must be a number of 0 or more"):
+        wiring.compare(WRITTEN, WRITTEN, tolerance_pct, floor_ff)
+
+
+def test_compare_command_passes(tmp_path):
+    fresh = changed(tmp_path, "z_pf = 1.14800", "z_pf = 1.15400")
+    result = run_tool("wiring", "--out", str(fresh), "--compare", str(WRITTEN))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == (f"wiring: 45 values of {fresh} compared with {WRITTEN}, "
+                             f"the largest difference 6.00 fF at stage1.z_pf\n")
+
+
+def test_compare_command_fails_naming_each_difference(tmp_path):
+    fresh = changed(tmp_path, "z_pf       = 1.09000|r2_units                 = 8",
+                    "z_pf       = 1.10500|r2_units                 = 9")
+    result = run_tool("wiring", "--out", str(fresh), "--compare", str(WRITTEN))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 2
+    assert re.search(rf"z_pf: 1\.09 pF in {WRITTEN}, 1\.105 pF in {fresh}, 15\.00 fF", lines[0])
+    assert f"choices.r2_units: 8 in {WRITTEN}, 9 in {fresh}" in lines[1]
+    wider = run_tool("wiring", "--out", str(fresh), "--compare", str(WRITTEN),
+                     "--tolerance-pct", "1.5", "--floor-ff", "0", "--choices-only")
+    assert wider.returncode == 1
+    fresh.write_text(fresh.read_text().replace("= 9", "= 8"))
+    wider = run_tool("wiring", "--out", str(fresh), "--compare", str(WRITTEN),
+                     "--tolerance-pct", "1.5", "--floor-ff", "0")
+    assert wider.returncode == 0, wider.stderr
+
+
+@pytest.mark.parametrize("committed, fresh, message", [
+    (WRITTEN, NETLISTS / "garbled.toml", r"garbled\.toml: not a wiring file"),
+    (NETLISTS / "garbled.toml", WRITTEN, r"garbled\.toml: not a wiring file"),
+    (NETLISTS / "absent.toml", WRITTEN, r"absent\.toml: no wiring file"),
+])
+def test_compare_command_refuses_unreadable_file(committed, fresh, message):
+    result = run_tool("wiring", "--out", str(fresh), "--compare", str(committed))
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    assert re.search(message, result.stderr), result.stderr
+
+
+def test_compare_options_need_compare(tmp_path):
+    result = run_tool("wiring", "--out", str(tmp_path / "out.toml"), "--choices-only")
+    assert result.returncode == 1
+    assert "need --compare" in result.stderr
+    assert not (tmp_path / "out.toml").exists()

@@ -44,9 +44,9 @@ def track_offsets(phases, size):
     return [size / 2 + (k - (phases - 1) / 2) * pitch for k in range(phases)]
 
 
-def build(design, name="mso3_cap"):
+def build(design, sized, name="mso3_cap"):
     phases, size = design.phases, design.cap.unit_um
-    plan = cap_plan(phases, design.cap.units)
+    plan = cap_plan(phases, sized["cap"]["units"])
     check_cap_plan(plan, phases)
     tracks = track_offsets(phases, size)
     pitch = size + GAP

@@ -114,14 +114,46 @@ def folded(counts, nets, rail, length):
             split = mos.split_rows(counts, rows)
         except DesignError:
             break
-        drawn = [dummy_row([name and mos.Unit(name, *nets[name])
-                            for name in mos.common_centroid(share)], rail) for share in split]
+        orders = [singles(share, counts, index % 2) if set(share.values()) == {1}
+                  else mos.common_centroid(share) for index, share in enumerate(split)]
+        drawn = [dummy_row([name and mos.Unit(name, *nets[name]) for name in order], rail)
+                 for order in orders]
         widest = max(mos.row_width(units, length) for units in drawn)
-        if best is None or widest < best[0] - 1e-9:
-            best = (widest, drawn)
-        if widest <= ROW_AIM:
+        # a row of single units cannot centre them all, so a fold whose rows
+        # leave a device off the group's centre is passed over
+        key = (off_centre(drawn) > 1.0, widest)
+        if best is None or key < best[0]:
+            best = (key, drawn)
+        if key == (False, widest) and widest <= ROW_AIM:
             break
     return best[1]
+
+
+def singles(share, counts, flip):
+    """A row of one unit a device: the device of fewest units in the group at the
+    middle, the others outward in turn, mirrored on alternate rows."""
+    names = sorted(share, key=lambda name: (counts[name], list(counts).index(name)))
+    slots = len(names)
+    middle = (slots - 1) // 2
+    positions = [middle]
+    for step in range(1, slots):
+        positions += [middle - step, middle + step]
+    order = [None] * slots
+    for name, position in zip(names, (item for item in positions if 0 <= item < slots)):
+        order[position] = name
+    return order[::-1] if flip else order
+
+
+def off_centre(drawn):
+    """The largest distance of a device's centroid from the rows' centre line, in units."""
+    sums, counts = {}, {}
+    for units in drawn:
+        middle = (len(units) - 1) / 2
+        for index, unit in enumerate(units):
+            if unit.device != "dummy":
+                sums[unit.device] = sums.get(unit.device, 0.0) + index - middle
+                counts[unit.device] = counts.get(unit.device, 0) + 1
+    return max((abs(sums[name] / counts[name]) for name in sums), default=0.0)
 
 
 def dummy_row(units, rail):

@@ -3,8 +3,9 @@ kit    = "sky130A"
 phases = 3
 
 [cap]
-unit_um = 12.0
-units   = 24
+unit_um    = 12.0
+units_low  = 16
+units_high = 32
 
 [res]
 width_um  = 1.41

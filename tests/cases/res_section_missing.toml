@@ -4,6 +4,7 @@ phases = 3
 
 # MiM array, one common-centroid block for C1 to C3
 [cap]
-unit_um = 12.0
-units   = 24        # a stage, about 7.1 pF
+unit_um    = 12.0
+units_low  = 16
+units_high = 32
 

@@ -6,8 +6,9 @@ phases = 3
 
 # MiM array, one common-centroid block for C1 to C3
 [cap]
-unit_um = 12.0
-units   = 24        # a stage, about 7.1 pF
+unit_um    = 12.0
+units_low  = 16
+units_high = 32
 
 # res_xhigh_po array for R2, R1a and R1b of every stage
 [res]
