@@ -180,7 +180,7 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - At ss, -40 C, 1.62 V with vcm at vdd/2 a loop-less ring started from 300 mV settles into a clipped mode of about 630 mVpp below its small-signal threshold.
      - high
      - vcm chosen with headroom at the largest start-up swing, and the ring bench started from a large imbalance.
-     - ``python -m draftsizer size`` tries vcm from 0.50 to 0.62 of vdd and keeps the lowest that gives every device of the OTA and the buffer 50 mV of headroom at the 300 mVpp start-up swing at the four points, and prints the least headroom, its device and the swing at each. ``python -m draftsizer ring`` starts the ring with z1 300 mV above vcm at 0.02 under its own threshold at the four points and fails when the swing after 30 us is 250 mVpp or more (doc/ring_tables.rst). tests/test_operating.py holds the vcm range at its edges, tests/test_ota.py the 50 mV headroom at its edge and tests/test_ring.py the swing limit at its edge.
+     - ``python -m draftsizer size`` tries vcm from 0.50 to 0.62 of vdd and keeps the lowest that gives every device of the OTA and the buffer 50 mV of headroom at the 300 mVpp start-up swing at the four points, and prints the least headroom, its device and the swing at each. ``python -m draftsizer ring`` starts the ring with z1 300 mV above vcm at 0.02 under its own threshold at the four points and fails when the swing after 30 us is 250 mVpp or more (doc/ring_tables.rst). tests/test_operating.py holds the vcm range at its edges, tests/test_ota.py the 50 mV headroom at its edge and tests/test_ring.py the swing limit at its edge. With the drawn cells' wiring counted the size step keeps vcm = 0.55 of vdd, and the large start at ss_cold still swings 1063 mVpp after 30 us (tt, ss_hot and ff_cold fall to 58, 106 and 26 mVpp), so the clipped mode is back at that point, listed as miss:ring_large_start. Whether the loop's start-up ever reaches that mode is not known until the loop is built (build:mso3_agc).
    * - DR-25
      - The tool ran 2.1 to 2.9 % fast against the transistor ring, which leaves a thin margin at ss_hot.
      - medium
@@ -255,17 +255,17 @@ Five findings came from a review of the planned wiring step, the layouts of mso3
      - With the extracted wiring folded in, the sized buffer's threshold falls under the 0.80 edge at every corner and the size step stops.
      - high
      - The buffer re-sized with the extracted capacitance in its model and its own run, the margins to 0.80 and 0.767 printed, and a shortfall listed without moving either edge.
-     - ``make ring-extracted`` (out of CI) runs the ring on the extracted mso3_ota, mso3_buf and mso3_cap at the four points and reads thresholds of 0.783, 0.801, 0.763 and 0.811, 0.015 to 0.029 under the tool's (doc/ring_extracted.rst), listed as miss:ring_threshold_extracted and, for the control range, miss:control_range_extracted. The wiring step and the re-sized buffer are not built yet.
+     - The size step's models and the OTA's and buffer's own AC runs carry the wiring file's capacitances at z, v, w and the cells' inner nodes (mso3 datasheet, section 4), and the buffer was sized again with them: pairs of 8 fingers L 1 um, tails of 5 uA, 31 uA a buffer. The step prints the threshold's margins to 0.80 and to 0.767, +0.016, +0.028 and +0.005 and +0.049, +0.062 and +0.038 at tt, ss_hot and ff_cold, and a line ``threshold: shortfall`` where one lies under an edge (mso3 datasheet, section 5). tests/test_centring.py holds the buffer model's lag and Cv against the wiring and the AC run's deck. ``make ring-extracted`` (out of CI) reads the extracted ring's threshold within 0.009 of the tool's at the four points and its small-signal frequency 1.46 to 2.28 % under it (doc/ring_extracted.rst, miss:ring_small_frequency_extracted at tt and ff_cold). At ff_cold the extracted ring's small-signal threshold of 0.780 leaves the control range 1.8 sigma, listed as miss:control_range_extracted.
    * - DR-34
      - The wiring file can describe a layout that is never built, and nothing compares it with the layout that CI builds.
      - high
      - The file records the design choices it was extracted from, ``make wiring`` repeats until they stop changing, and CI rebuilds the file and fails on a difference.
-     - ``python -m draftsizer wiring`` records the design choices that the extracted cells were drawn from (tests/test_wiring.py). The loop of ``make wiring``, the comparison in CI and the size step's check are not built yet, and designs/mso3_wiring.toml still holds the starting estimate.
+     - The file records the choices it was extracted from, vcm and the OTA's and buffer's lengths among them. ``make wiring`` repeats size, layout, extraction and the wiring step within four passes and settled in three from the starting estimate, the searches keeping the file's choices while they meet every window. The size step prints ``wiring: miss:`` where design.json differs from the file and records it, and tests/test_centring.py fails where the default design's list is not empty. .ci/run writes the file from its own extraction after signoff and fails where a choice differs or a capacitance by more than 1 % or 0.5 fF (tests/test_wiring.py holds the comparison just inside and just past both).
    * - DR-35
      - Most of the wiring at v, w and the control node lies outside the three cells first read.
      - medium
      - The wiring step reads each net from the highest extracted cell that exists, mso3_res included.
-     - ``python -m draftsizer wiring`` reads v, w and the control node from mso3_res beside mso3_buf and mso3_ota (mso3 datasheet, section 4); reading them from mso3_agc, mso3_core and mso3 waits for their layouts. The size step does not read the result yet, and the extracted ring's small-signal frequency lies 6.5 to 8.6 % under the tool's with the starting estimate (miss:ring_small_frequency_extracted).
+     - ``python -m draftsizer wiring`` reads v, w and the control node from mso3_res beside mso3_buf and mso3_ota (mso3 datasheet, section 4), and the size step counts v and w in the buffer's model and run. Reading them from mso3_agc, mso3_core and mso3 waits for their layouts, and the control node's 25 to 31 fF is not yet in the control device's figures.
    * - DR-36
      - CI's time once every row runs extracted.
      - medium

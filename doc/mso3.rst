@@ -7,7 +7,7 @@ mso3 datasheet
 
 mso3 is a three-phase oscillator of three VD-DIBA low-pass stages at 1 MHz on SKY130 at 1.8 V. Each stage's gain k = 1 + R1/R2 is set by a res_xhigh_po string, and its amplitude is held by a loop that shunts part of R1. R1 is split into R1a from v to m and R1b from m to vcm, and a control device across R1b in every stage takes one control voltage vc from the loop's integrator. With vc at vss the device is off and the gain is at its largest, so the ring starts fast. As vc rises the device pulls R1/R2 down until the ring sits at its threshold (R1/R2)th.
 
-The loop's detector, integrator, bias and enable are not built yet. This datasheet gives the parts that the size step fixes before them: the R1a and R1b counts and the control device (section 2), and the resistor values that silicon will have and ngspice does not apply (section 3).
+The loop's detector, integrator, bias and enable are not built yet. This datasheet gives the parts that the size step fixes before them: the R1a and R1b counts and the control device (section 2), the resistor values that silicon will have and ngspice does not apply (section 3), the wiring of the drawn cells that the size step counts (section 4), and the MiM count and OTA current that centre the frequency between its limits (section 5).
 
 2. Control range
 ================
@@ -23,7 +23,7 @@ Where several choices have the same area, the largest R1a is kept, since the dev
 
 The candidates are the native nfet_03v3_nvt with its body at vss, drawn as fingers of L 0.5 or 0.9 um (the kit models it for L of 0.5 to 0.908 um only), and nfet_01v8_lvt with its body tied to its source in its own isolated p-well, at L 0.5 or 1 um, each in 2 to 16 fingers of W 2 um. The area counts the device row, its tap ring and its share of the well rules: the lvt device pays for its deep n-well, its n-well ring and half the 6.3 um deep n-well spacing, the native device only for its thick-oxide diffusion's spacing to the tap. The threshold at each point is the size step's prediction from the sized OTA's and buffer's own small-signal runs (doc/buffer.rst). The device's conductance comes from a DC sweep of vc of one finger with its source at vcm, and R1/R2 from that conductance with the unit resistance of the point. The spread is the standard deviation of R1/R2 over 40 stages of one mismatch run (seed 16) with vc at its limit, device and resistor segments both drawn.
 
-The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body at vss, 22 um2 a stage, and R1a of 6 and R1b of 6 units. The least lvt choice that holds at nominal values takes 172 um2 (two fingers of L 0.5 um with R1a of 2 units). The figures of the choice are given in the following table, from ``make`` on designs/mso3.toml at vcm = 0.52 of vdd.
+The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body at vss, 22 um2 a stage, and R1a of 6 and R1b of 6 units. The least lvt choice that holds at nominal values takes 172 um2 (two fingers of L 0.5 um with R1a of 2 units). The figures of the choice are given in the following table, from ``make`` on designs/mso3.toml with designs/mso3_wiring.toml, at vcm = 0.55 of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -40,86 +40,86 @@ The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body
      - Slope at threshold (1/V)
    * - tt
      - simulated
-     - 0.8145
-     - 37.8
-     - 0.7665
+     - 0.8156
+     - 37.7
+     - 0.7673
      - 0.0097
      - 5.0
-     - 1.025
-     - 675
-     - -0.455
+     - 1.080
+     - 620
+     - -0.469
    * - tt
      - silicon
-     - 0.8144
-     - 37.8
-     - 0.7666
-     - 0.0097
-     - 4.9
-     - 1.025
-     - 675
-     - -0.452
-   * - ss_hot
-     - simulated
-     - 0.8258
-     - 36.9
-     - 0.7709
-     - 0.0097
-     - 5.6
-     - 0.915
-     - 605
-     - -0.487
-   * - ss_hot
-     - silicon
-     - 0.8234
-     - 37.1
-     - 0.7743
+     - 0.8155
+     - 37.7
+     - 0.7674
      - 0.0097
      - 5.0
-     - 0.944
-     - 576
-     - -0.391
+     - 1.081
+     - 619
+     - -0.466
+   * - ss_hot
+     - simulated
+     - 0.8285
+     - 36.7
+     - 0.7720
+     - 0.0097
+     - 5.8
+     - 0.962
+     - 558
+     - -0.519
+   * - ss_hot
+     - silicon
+     - 0.8262
+     - 36.9
+     - 0.7755
+     - 0.0097
+     - 5.2
+     - 0.990
+     - 530
+     - -0.421
    * - ff_cold
      - simulated
-     - 0.8042
-     - 38.6
-     - 0.7620
-     - 0.0097
-     - 4.3
-     - 1.131
-     - 749
-     - -0.468
+     - 0.8047
+     - 38.5
+     - 0.7625
+     - 0.0095
+     - 4.4
+     - 1.192
+     - 688
+     - -0.477
    * - ff_cold
      - silicon
-     - 0.8067
-     - 38.4
-     - 0.7604
-     - 0.0098
+     - 0.8075
+     - 38.3
+     - 0.7609
+     - 0.0100
      - 4.7
-     - 1.112
-     - 768
-     - -0.589
+     - 1.173
+     - 707
+     - -0.603
    * - ss_cold
      - simulated
-     - 0.8324
-     - 36.4
-     - 0.7629
+     - 0.8352
+     - 36.2
+     - 0.7637
      - 0.0097
-     - 7.2
-     - 0.971
-     - 549
-     - -1.045
+     - 7.4
+     - 1.020
+     - 500
+     - -1.102
    * - ss_cold
      - silicon
-     - 0.8355
-     - 36.2
-     - 0.7610
+     - 0.8383
+     - 36.0
+     - 0.7617
      - 0.0097
-     - 7.7
-     - 0.957
-     - 563
-     - -1.221
+     - 7.9
+     - 1.007
+     - 513
+     - -1.280
 
-The swapped ratio is 8/12 = 0.667 at every point, 0.137 or more under the threshold. The binding condition is the smallest ratio, 4.3 sigma under the threshold at ff_cold with simulated resistors. R1a alone gives 0.75, so with three sigma of spread this choice serves no threshold under about 0.79. The thresholds above count the wiring file's z-node estimate and none of the drawn cells' other wiring. The ring on the extracted mso3_ota, mso3_buf and mso3_cap (``make ring-extracted``, tables in doc/ring_extracted.rst) reads thresholds of 0.783, 0.801, 0.763 and 0.811 at the four points, and at ff_cold the choice's smallest ratio of 0.762 lies only 0.001 under 0.763. This is listed as miss:control_range_extracted. Once the size step counts the extracted wiring, it must move to a smaller R1a. At the thresholds above, R1a of 4 units also holds with two fingers of the same device before its mismatch run, which was not run for that split.
+The swapped ratio is 8/12 = 0.667 at every point, 0.138 or more under the threshold. The binding condition is the smallest ratio, 4.4 sigma under the threshold at ff_cold with simulated resistors. R1a alone gives 0.75, so with three sigma of spread this choice serves no threshold under about 0.79. The thresholds above count the drawn cells' wiring from designs/mso3_wiring.toml (section 4). The ring on the extracted mso3_ota, mso3_buf and mso3_cap (``make ring-extracted``, tables in doc/ring_extracted.rst) reads small-signal thresholds of 0.800, 0.819, 0.780 and 0.826 at the four points. At ff_cold the choice's smallest ratio of 0.7625 lies 0.018 under 0.780, 1.8 sigma, so the range holds 3 sigma at the size step's thresholds at the regulated amplitude but not at the extracted ring's small-signal one. This is listed as miss:control_range_extracted. At the thresholds above, R1a of 4 units also holds with two fingers of the same device before its mismatch run, which was not run for that split.
 
 With vc at its limit the device is far below R1b, so the spread is that of the strings. The kit's mismatch of the segments' bodies and heads gives 0.0085 at tt by hand, against 0.0097 from the run, whose 40 stages fix the sigma to about 11 % (tests/test_control.py, test_spread_against_the_kit_mismatch_by_hand).
 
@@ -159,29 +159,29 @@ The size step runs the sized OTA and buffer again with the silicon resistors and
      - Frequency simulated (MHz)
      - Frequency silicon (MHz)
    * - tt
-     - 0.8145
-     - 0.8144
-     - 0.928
-     - 0.930
+     - 0.8156
+     - 0.8155
+     - 0.943
+     - 0.945
    * - ss_hot
-     - 0.8258
-     - 0.8234
-     - 0.725
-     - 0.778
+     - 0.8285
+     - 0.8262
+     - 0.743
+     - 0.795
    * - ff_cold
-     - 0.8042
-     - 0.8067
-     - 1.216
-     - 1.136
+     - 0.8047
+     - 0.8075
+     - 1.223
+     - 1.148
    * - ss_cold
-     - 0.8324
-     - 0.8355
-     - 0.809
-     - 0.739
+     - 0.8352
+     - 0.8383
+     - 0.831
+     - 0.762
 
-In silicon the OTA's degeneration falls with temperature, which cancels part of the transconductance's own slope, so the spread narrows at the sign-off corners. At ss_cold it moves the other way, and the predicted frequency falls to 0.739 MHz, 5.6 % above the 0.7 MHz limit before any wiring.
+In silicon the OTA's degeneration falls with temperature, which cancels part of the transconductance's own slope, so the spread narrows at the sign-off corners (section 5). At ss_cold it moves the other way, and the predicted frequency falls to 0.762 MHz, 8.8 % above the 0.7 MHz limit with the drawn cells' wiring counted.
 
-The silicon predictions were compared with the transistor-level ring at the four points, outside CI: ``make ring-silicon`` runs the ring study with every res_xhigh_po of the cells and the bench's R1 and R2 at their silicon values, against the tool's small-signal figures from the size step's silicon runs of the OTA and the buffer (tables in doc/ring_silicon.rst). The ring's threshold lies within 0.005 of the tool's and its small-signal frequency within 0.7 % at every point. The figures are given in the following table beside the same study with simulated resistors (doc/ring_tables.rst, from CI).
+The silicon predictions were compared with the transistor-level ring at the four points, outside CI: ``make ring-silicon`` runs the ring study with every res_xhigh_po of the cells and the bench's R1 and R2 at their silicon values, against the tool's small-signal figures from the size step's silicon runs of the OTA and the buffer (tables in doc/ring_silicon.rst). The ring's threshold lies within 0.005 of the tool's and its small-signal frequency within 1.24 % at every point. The figures are given in the following table beside the same study with simulated resistors (doc/ring_tables.rst, from CI).
 
 .. list-table::
    :header-rows: 1
@@ -192,34 +192,34 @@ The silicon predictions were compared with the transistor-level ring at the four
      - Tool small-signal (kHz) simulated / silicon
      - Ring small-signal (kHz) simulated / silicon
    * - tt
-     - 0.790 / 0.790
-     - 0.792 / 0.792
-     - 1035.1 / 1037.7
-     - 1029.2 / 1031.7
+     - 0.804 / 0.804
+     - 0.807 / 0.807
+     - 1143.2 / 1146.0
+     - 1130.1 / 1132.8
    * - ss_hot
-     - 0.806 / 0.802
-     - 0.810 / 0.806
-     - 793.4 / 857.0
-     - 789.5 / 851.6
+     - 0.821 / 0.819
+     - 0.826 / 0.823
+     - 874.5 / 943.1
+     - 865.7 / 933.0
    * - ff_cold
-     - 0.772 / 0.778
-     - 0.773 / 0.779
-     - 1393.8 / 1288.9
-     - 1384.6 / 1282.2
+     - 0.786 / 0.790
+     - 0.788 / 0.792
+     - 1543.8 / 1429.7
+     - 1523.5 / 1412.0
    * - ss_cold
-     - 0.811 / 0.816
-     - 0.816 / 0.821
-     - 895.5 / 811.5
-     - 892.8 / 810.0
+     - 0.823 / 0.827
+     - 0.828 / 0.832
+     - 989.8 / 898.7
+     - 981.1 / 891.2
 
-The ring study's tool column counts no wiring and takes the small-signal transconductance, so its figures lie under the size step's, which count the wiring estimate and the transconductance at the regulated amplitude. The silicon resistors move the ring's frequency by +7.9 % at ss_hot and -9.3 % at ss_cold, and the tool's by +8.0 % and -9.4 %. The frequency at the amplitude that the loop-less ring reaches misses its 5 % aim at ss_cold with silicon resistors (-15.2 %), listed as miss:ring_large_frequency_silicon.
+The ring study's tool column counts no wiring and takes the small-signal transconductance, so its figures lie above the size step's, which count the drawn cells' wiring and the transconductance at the regulated amplitude. The silicon resistors move the ring's small-signal frequency by +7.8 % at ss_hot and -9.2 % at ss_cold, and the tool's by +7.8 % and -9.2 %. At ss_cold with silicon resistors the loop-less ring grows to 1208 mVpp and clips, its frequency there lies 22.8 % under the tool's (miss:ring_large_frequency_silicon), and its large start stays in the clipped mode (miss:ring_large_start_silicon).
 
 4. Wiring of the drawn cells
 ============================
 
 ``python -m draftsizer wiring`` reads signoff's extracted netlists of mso3_cap, mso3_res, mso3_ota and mso3_buf and writes the capacitance that the extraction adds at each stage node, with the cell and net that each part came from, the cells' inner nodes, and the design choices that the cells were drawn from. A coupling between two nets of one node, such as the OTA's output and its inverting input, is no load. Every other extracted capacitor is counted to ground, except the couplings between the z nodes of mso3_cap, which load a node of a balanced ring by 1.5 times each coupling (3 Cc a node for equal pairs). A missing cell, a net not found or a line that the reader does not take stops the step with the file and line, and nothing is written.
 
-The step writes build/wiring/mso3_wiring.toml for now. The size step still reads the committed designs/mso3_wiring.toml, which holds the starting estimate of 0.66 pF at z and 0.057 pF of the OTA's own output, because the extracted values move the threshold and the frequency enough that the buffer must be sized again and the frequency centred with them. The extracted values are given in the following table, from ``signoff run signoff/mso3.toml --only pex`` (run by ``make ring-extracted``) and the wiring step on the default design.
+The committed designs/mso3_wiring.toml is written by this step from signoff's extraction of the default design (``make wiring``, below), and the size step reads it. It counts the wiring beside C at z, with mso3_cap's share scaled from the MiM count that the file was extracted with to the count it tries, the OTA's own output wiring at z, the wiring at v and w in the buffer's model, the buffer's inner node xa at its output stage's gate, and the OTA's mirror node d1 in its mirror pole. The OTA's and buffer's own AC runs carry every inner node's wiring as a capacitor to vss inside the subcircuit, whose nets keep their schematic names after extraction, and the buffer's run drives w's wiring with its load. The extracted values are given in the following table, from ``make wiring`` on the default design.
 
 .. list-table::
    :header-rows: 1
@@ -230,31 +230,88 @@ The step writes build/wiring/mso3_wiring.toml for now. The size step still reads
      - Stage 3 (fF)
      - Parts
    * - z
-     - 1144.3
-     - 1127.0
-     - 1145.7
-     - mso3_cap about 400 to ground and 660 to 670 to the other phases, mso3_ota 41.5, mso3_buf 30.5
+     - 778.6
+     - 779.3
+     - 787.9
+     - mso3_cap 267 to 276 to ground and 444 to 447 to the other phases, mso3_ota 42.1, mso3_buf 23.6
    * - v
-     - 62.4
-     - 62.6
-     - 62.0
-     - mso3_res 31.7 to 32.4, mso3_buf 30.2
+     - 55.7
+     - 56.0
+     - 55.3
+     - mso3_res 31.7 to 32.4, mso3_buf 23.6
    * - w
-     - 108.8
-     - 109.2
-     - 108.9
-     - mso3_buf 85.5, the next mso3_ota's input 19.4, mso3_res 4.0 to 4.4
+     - 101.0
+     - 101.4
+     - 101.1
+     - mso3_buf 77.3, the next mso3_ota's input 19.7, mso3_res 4.0 to 4.4
    * - m
      - 24.5
      - 30.9
      - 30.6
      - mso3_res
 
-The buffer's inner node xa takes 79.8 fF and the OTA's mirror node d1 47.4 fF. The z wiring is 1.10 pF beside C against the 0.72 pF that the size step counts, and the extracted ring runs 6.5 to 8.6 % under the tool's small-signal frequency (section 2). With the written file in place of the committed one (``python -m draftsizer size --wiring build/wiring/mso3_wiring.toml``, run once outside CI), which gives the size step the extracted z wiring and nothing yet of v, w and the inner nodes, the step finds no size: at vcm 0.52 of vdd the frequency at ss_hot falls to 0.696 MHz, under the 0.7 MHz limit, and from 0.53 to 0.55 no buffer keeps its threshold above 0.80 at tt (0.799). C and the buffer must be sized again with the extracted wiring before the file can replace the estimate. tests/test_wiring.py holds the step against values computed by hand from small netlists in the extractor's format, and each refusal.
+The buffer's inner node xa takes 78.0 fF and its mirror node xb 66.8 fF, and the OTA's mirror node d1 47.1 fF. The couplings between the z tracks of mso3_cap are most of the z wiring. tests/test_wiring.py holds the step against values computed by hand from small netlists in the extractor's format, and each refusal. tests/test_centring.py holds the reader of the file and the capacitors that the AC runs carry.
 
-``make wiring`` renews designs/mso3_wiring.toml by sizing, drawing and extracting the block again until the design choices recorded in the file stop changing, and it fails if they still change after four passes. CI writes the file from its own extraction and compares it with the committed one, which must hold the same design choices and every capacitance within 1 % or 0.5 fF, whichever is larger. The extraction is deterministic for a given layout and the file rounds its values to 0.01 fF, while a 1 % change of the z wiring (about 1.1 pF beside about 7 pF of C) moves the predicted frequency by about 0.15 %, far inside the 2 % aim. The tolerance therefore fails only a layout that changed without the file being renewed.
+The size step also checks that its choices are those that the file was extracted from: the MiM count and unit, vcm, the R1a, R1b and R2 counts, and the OTA's and buffer's lengths and finger counts, all recorded in the file's [choices]. Where one differs it prints a line ``wiring: miss:`` with both values and records them in design.json under wiring_choices. tests/test_centring.py fails the build where the default design's list is not empty.
 
-5. Ring figures
+``make wiring`` renews designs/mso3_wiring.toml by sizing, drawing and extracting the block again until the design choices recorded in the file stop changing, and it fails if they still change after four passes. Each size picks the cheapest choice under the last pass's wiring, whose own wiring can then take it back over an edge, so the OTA, buffer and vcm searches keep the file's choices first while they still meet every window, and the buffer aims its threshold 0.01 above the 0.80 edge. From the starting estimate the loop settled in three passes. CI writes the file from its own extraction and compares it with the committed one, which must hold the same design choices and every capacitance within 1 % or 0.5 fF, whichever is larger. The extraction is deterministic for a given layout and the file rounds its values to 0.01 fF, while a 1 % change of the z wiring (about 0.74 pF beside 4.7 pF of C) moves the predicted frequency by about 0.15 %, far inside the 2 % aim. The tolerance therefore fails only a layout that changed without the file being renewed.
+
+5. Frequency centring
+=====================
+
+The size step chooses the MiM count a stage, from 16 to 32 units (designs/mso3.toml, even counts only, so that three stages place point-symmetric), together with the OTA. Among the OTA sizes and counts that meet every other window, it keeps those whose predicted frequencies at the regulated amplitude keep margins to 0.7 and 1.3 MHz that are equal within 1 %, and of those the one of least supply current, then fewest units. The OTA's tail takes 2 to 4 uA in steps of 0.5 uA (8 to 16 fingers against a 4-finger reference), which gives the search a step fine enough to balance the margins. The search predicts from the device tables, and the OTA's and buffer's own runs then move the frequency by a few percent, so the step repeats the search with each corner's ratio of the run-based prediction to the search's, up to four rounds, and keeps the most nearly balanced round. Where the margins differ by more than 1 % or the equal margin lies below 3 %, the step prints the shortfall with the spread's parts and records it in design.json.
+
+The choice is 16 units (4.72 pF a stage at tt) with an OTA of 2 uA a tail. Its margins are given in the following table, from ``make`` on designs/mso3.toml with designs/mso3_wiring.toml, with the predicted frequencies at ss_hot and ff_cold, simulated and with every res_xhigh_po at its silicon value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistors
+     - Frequency at ss_hot (MHz)
+     - Frequency at ff_cold (MHz)
+     - Margin to 0.7 MHz (%)
+     - Margin to 1.3 MHz (%)
+     - Spread
+   * - simulated
+     - 0.743
+     - 1.223
+     - 6.15
+     - 5.90
+     - 1.646
+   * - silicon
+     - 0.795
+     - 1.148
+     - 13.53
+     - 11.69
+     - 1.445
+
+The row allows a spread of 1.3/0.7 = 1.857. From ss_hot to ff_cold the step sees the resistor unit fall by 1.349 times, the MiM unit by 1.293 times and the OTA's large-signal transconductance rise by 1.339 times. With silicon resistors the degeneration's temperature slope takes part of the spread away, and both margins grow. The silicon margins are printed beside the simulated ones but are not balanced, since ngspice cannot apply them. tests/test_centring.py recomputes both margins and the spread's resistor and capacitor parts from design.json's figures, and holds the balance window and the aim just inside and just past their edges.
+
+The threshold's margins at the extracted level are given in the following table, from the same run, to the 0.80 edge and to 0.767, which is 0.1 above the swapped ratio of 8/12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - (R1/R2)th
+     - To 0.80
+     - To 0.767
+   * - tt
+     - 0.8156
+     - +0.016
+     - +0.049
+   * - ss_hot
+     - 0.8285
+     - +0.028
+     - +0.062
+   * - ff_cold
+     - 0.8047
+     - +0.005
+     - +0.038
+
+The margin at ff_cold lies under the 0.01 that the buffer search aims for, because the buffer was kept from the wiring file's choices at the edge. The ring on the extracted cells, with the tool counting the same wiring (``make ring-extracted``, out of CI, 3 min 21 s on eight cores), is given in doc/ring_extracted.rst. Its threshold lies within 0.009 of the tool's at the four points (0.000 to -0.009), against the 0.02 aim, and its small-signal frequency 1.46 to 2.28 % under the tool's, which misses the 2 % aim at tt (-2.00 %) and ff_cold (-2.28 %), listed as miss:ring_small_frequency_extracted. Before the size step counted the wiring, the same study read -6.5 to -8.6 %. The frequency at the reached amplitude lies within 1.4 to 4.5 % of the tool's at the four points, inside the 5 % aim. The large start at ss_cold still swings 1028 mVpp after 30 us, listed as miss:ring_large_start_extracted beside the same mode on the schematics (miss:ring_large_start).
+
+6. Ring figures
 ===============
 
 ``python -m draftsizer.measure`` reads a ring bench's waveforms and prints the figures of the specification. Its cases and its comparison with ngspice's meas and fourier on one ring at tt are given in draftsizer.measure: figures of the ring benches, sections 1 and 2.
