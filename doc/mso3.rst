@@ -250,7 +250,7 @@ The committed designs/mso3_wiring.toml is written by this step from signoff's ex
      - 30.6
      - mso3_res
 
-The buffer's inner node xa takes 78.0 fF and its mirror node xb 66.8 fF, and the OTA's mirror node d1 47.1 fF. The couplings between the z tracks of mso3_cap are most of the z wiring. tests/test_wiring.py holds the step against values computed by hand from small netlists in the extractor's format, and each refusal. tests/test_centring.py holds the reader of the file and the capacitors that the AC runs carry.
+The buffer's inner node xa takes 78.0 fF and its mirror node xb 66.8 fF, and the OTA's mirror node d1 47.1 fF. The couplings between the z tracks of mso3_cap are most of the z wiring. tests/test_wiring.py holds the step against values that the test sums from the capacitors of small netlists written in the extractor's format, and each refusal. tests/test_centring.py holds the reader of the file and the capacitors that the AC runs carry.
 
 The size step also checks that its choices are those that the file was extracted from: the MiM count and unit, vcm, the R1a, R1b and R2 counts, and the OTA's and buffer's lengths and finger counts, all recorded in the file's [choices]. Where one differs it prints a line ``wiring: miss:`` with both values and records them in design.json under wiring_choices. tests/test_centring.py fails the build where the default design's list is not empty.
 

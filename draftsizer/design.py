@@ -70,14 +70,19 @@ def _count(table, key, where, least=1):
     return int(value)
 
 
-def load(path, kit_name=None):
-    path = Path(path)
+def _read(path, kind):
+    """A TOML file's tables, or the reason it cannot be read."""
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise DesignError(f"{path}: no such design file") from None
+        raise DesignError(f"{path}: no such {kind}") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
+
+
+def load(path, kit_name=None):
+    path = Path(path)
+    data = _read(path, "design file")
 
     kit = get_kit(kit_name or data.get("kit", ""))
     phases = _count(data, "phases", path, least=3)
@@ -192,12 +197,7 @@ class Wiring:
 def load_wiring(path):
     """The wiring file that python -m draftsizer wiring writes, every value checked."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such wiring file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
+    data = _read(path, "wiring file")
 
     def farad(table, key, where):
         value = _number(table, key, where)
@@ -239,12 +239,7 @@ class Targets:
 def load_targets(path, wiring):
     """The design file's targets; wiring is a wiring file, or None for the schematics'."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise DesignError(f"{error.filename}: no such design file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path}: {error}") from None
+    data = _read(path, "design file")
     wiring = Wiring.none() if wiring is None else load_wiring(wiring)
     for section in ("target", "ota"):
         if not isinstance(data.get(section), dict):
