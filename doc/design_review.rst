@@ -260,7 +260,7 @@ Five findings came from a review of the planned wiring step, the layouts of mso3
      - The wiring file can describe a layout that is never built, and nothing compares it with the layout that CI builds.
      - high
      - The file records the design choices it was extracted from, ``make wiring`` repeats until they stop changing, and CI rebuilds the file and fails on a difference.
-     - The file records the choices it was extracted from, vcm and the OTA's and buffer's lengths among them. ``make wiring`` repeats size, layout, extraction and the wiring step within four passes and settled in three from the starting estimate, the searches keeping the file's choices while they meet every window. The size step prints ``wiring: miss:`` where design.json differs from the file and records it, and tests/test_centring.py fails where the default design's list is not empty. .ci/run writes the file from its own extraction after signoff and fails where a choice differs or a capacitance by more than 1 % or 0.5 fF (tests/test_wiring.py holds the comparison just inside and just past both).
+     - The file records the choices it was extracted from, vcm and the OTA's and buffer's lengths among them. ``make wiring`` repeats size, layout, extraction and the wiring step within four passes; from a file extracted from the earlier design the choices settled after five passes over two runs of it, the searches keeping the file's choices while they meet every window. The size step prints ``wiring: miss:`` where design.json differs from the file and records it, and tests/test_centring.py fails where the default design's list is not empty. .ci/run writes the file from its own extraction after signoff and fails where a choice differs or a capacitance by more than 1 % or 0.5 fF (tests/test_wiring.py holds the comparison just inside and just past both).
    * - DR-35
      - Most of the wiring at v, w and the control node lies outside the three cells first read.
      - medium

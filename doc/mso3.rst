@@ -254,7 +254,7 @@ The buffer's inner node xa takes 78.0 fF and its mirror node xb 66.8 fF, and the
 
 The size step also checks that its choices are those that the file was extracted from: the MiM count and unit, vcm, the R1a, R1b and R2 counts, and the OTA's and buffer's lengths and finger counts, all recorded in the file's [choices]. Where one differs it prints a line ``wiring: miss:`` with both values and records them in design.json under wiring_choices. tests/test_centring.py fails the build where the default design's list is not empty.
 
-``make wiring`` renews designs/mso3_wiring.toml by sizing, drawing and extracting the block again until the design choices recorded in the file stop changing, and it fails if they still change after four passes. Each size picks the cheapest choice under the last pass's wiring, whose own wiring can then take it back over an edge, so the OTA, buffer and vcm searches keep the file's choices first while they still meet every window, and the buffer aims its threshold 0.01 above the 0.80 edge. From the starting estimate the loop settled in three passes. CI writes the file from its own extraction and compares it with the committed one, which must hold the same design choices and every capacitance within 1 % or 0.5 fF, whichever is larger. The extraction is deterministic for a given layout and the file rounds its values to 0.01 fF, while a 1 % change of the z wiring (about 0.74 pF beside 4.7 pF of C) moves the predicted frequency by about 0.15 %, far inside the 2 % aim. The tolerance therefore fails only a layout that changed without the file being renewed.
+``make wiring`` renews designs/mso3_wiring.toml by sizing, drawing and extracting the block again until the design choices recorded in the file stop changing, and it fails if they still change after four passes. Each size picks the cheapest choice under the last pass's wiring, whose own wiring can then take it back over an edge, so the OTA, buffer and vcm searches keep the file's choices first while they still meet every window, and the buffer aims its threshold 0.01 above the 0.80 edge. From a file extracted from the earlier design (24 MiM units), the choices settled after five passes over two runs of ``make wiring``, between which the OTA and buffer rounds of the size step were made to keep their last sizes, and one more pass repeated them after the buffer's tail rows were redrawn. CI writes the file from its own extraction and compares it with the committed one, which must hold the same design choices and every capacitance within 1 % or 0.5 fF, whichever is larger. The extraction is deterministic for a given layout and the file rounds its values to 0.01 fF, while a 1 % change of the z wiring (about 0.74 pF beside 4.7 pF of C) moves the predicted frequency by about 0.15 %, far inside the 2 % aim. The tolerance therefore fails only a layout that changed without the file being renewed.
 
 5. Frequency centring
 =====================
