@@ -437,7 +437,7 @@ The units of a matched group are placed common-centroid. Where one row of a grou
 
 The gain is the ratio of the two pairs' transconductance, so the four pair devices share one arrangement in which a unit of the signal pair (m1a, m1b) and one of the feedback pair (m2a, m2b) alternate, except at the centre. The four tails and the reference share one arrangement over three rows. The two degeneration strings are interleaved segment by segment about one centroid, so that a gradient across the row moves both alike. Each string runs through its segments from left to right, with neighbours linked in met1 at their heads and the others by met2 hops across the heads between them. Cc is an 8 x 8 um cap_mim_m3_1 above the spines of w and cm, with its met3 bottom plate on w and its capm and met4 on cm, each reached from its spine by a via1 and via2 stack.
 
-``signoff run signoff/mso3.toml --only pex`` extracts the cell drawn at these sizes and matches it to the schematic, with 24 devices and 14 nets matched after parallel fingers and series segments are merged. build/signoff/mso3/report.json records no drc or lvs run of the cell at these sizes, so signoff's area figure is not given here. The bounding box of build/gds/mso3_buf.gds, as ``python -m draftsizer layout`` draws it, is 111 x 102 um (11332 um2), and five of its seven MOS rows hold the tails and the sink at L 4 um. tests/test_buf_layout.py holds each matched device's centroid within one unit of its group's centre in x and within one row in y, the strings' centroids equal, the drawn fingers and segments equal to the schematic's, every port labelled, two builds byte-identical, and refuses a zero or odd finger count, no degeneration segment, and a Cc side outside the kit's 2 to 30 um.
+``signoff run signoff/mso3.toml --only pex`` extracts the cell drawn at these sizes and matches it to the schematic, with 24 devices and 14 nets matched after parallel fingers and series segments are merged. The whole ``signoff run signoff/mso3.toml`` of a clean-clone CI run at these sizes passes drc, lvs and pex on the cell and gives its area as 11332 um2 (111 x 102 um), and five of its seven MOS rows hold the tails and the sink at L 4 um. tests/test_buf_layout.py holds each matched device's centroid within one unit of its group's centre in x and within one row in y, the strings' centroids equal, the drawn fingers and segments equal to the schematic's, every port labelled, two builds byte-identical, and refuses a zero or odd finger count, no degeneration segment, and a Cc side outside the kit's 2 to 30 um.
 
 6. Extracted buffer
 ===================

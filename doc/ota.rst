@@ -415,7 +415,7 @@ The units of matched devices are ordered so that every device's centroid falls o
      - pfet_01v8_lvt, L 2 um
      - dummy, m3, m4, m4, m3, dummy
 
-``signoff run signoff/mso3.toml --only pex`` extracts the cell drawn at these sizes and matches it to the schematic, with 14 devices and 9 nets matched after parallel fingers and series units are merged. The extraction holds 202 fF of wiring capacitance in 63 capacitors. The same run's report (build/signoff/mso3/report.json) records no drc or lvs run of the cell at these sizes, so signoff's area figure is not given here. The bounding box of build/gds/mso3_ota.gds, as ``python -m draftsizer layout`` draws it, is 69 x 43 um (2982 um2).
+``signoff run signoff/mso3.toml --only pex`` extracts the cell drawn at these sizes and matches it to the schematic, with 14 devices and 9 nets matched after parallel fingers and series units are merged. The extraction holds 202 fF of wiring capacitance in 63 capacitors. The whole ``signoff run signoff/mso3.toml`` of a clean-clone CI run at these sizes passes drc, lvs and pex on the cell and gives its area as 2981 um2 (69 x 43 um).
 
 The extracted bench (``signoff sim signoff/mso3.toml ota --corner C``) is set beside the schematic bench (the same with ``--schematic``) below, both at the size step's vcm of 0.55 of vdd.
 
