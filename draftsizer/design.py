@@ -70,19 +70,19 @@ def _count(table, key, where, least=1):
     return int(value)
 
 
-def _read(path, kind):
+def read_toml(path, kind):
     """A TOML file's tables, or the reason it cannot be read."""
     try:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise DesignError(f"{path}: no such {kind}") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: {error}") from None
 
 
 def load(path, kit_name=None):
     path = Path(path)
-    data = _read(path, "design file")
+    data = read_toml(path, "design file")
 
     kit = get_kit(kit_name or data.get("kit", ""))
     phases = _count(data, "phases", path, least=3)
@@ -197,7 +197,7 @@ class Wiring:
 def load_wiring(path):
     """The wiring file that python -m draftsizer wiring writes, every value checked."""
     path = Path(path)
-    data = _read(path, "wiring file")
+    data = read_toml(path, "wiring file")
 
     def farad(table, key, where):
         value = _number(table, key, where)
@@ -239,7 +239,7 @@ class Targets:
 def load_targets(path, wiring):
     """The design file's targets; wiring is a wiring file, or None for the schematics'."""
     path = Path(path)
-    data = _read(path, "design file")
+    data = read_toml(path, "design file")
     wiring = Wiring.none() if wiring is None else load_wiring(wiring)
     for section in ("target", "ota"):
         if not isinstance(data.get(section), dict):

@@ -4,11 +4,11 @@
 import math
 import os
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from draftsizer import DesignError
+from draftsizer import design as design_file
 
 # Nets read from each drawn cell. A stage node may span several nets of one
 # cell (the OTA's output and its inverting input are both z), and a coupling
@@ -225,12 +225,7 @@ class Comparison:
 def load(path):
     """A parsed wiring file whose every capacitance is a number."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise DesignError(f"{path}: no wiring file ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DesignError(f"{path}: not a wiring file ({error})") from None
+    data = design_file.read_toml(path, "wiring file")
     for key, value in flat(data).items():
         if not capacitance(key):
             continue

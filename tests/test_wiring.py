@@ -218,7 +218,7 @@ def test_choices_only_ignores_capacitance(tmp_path):
     ("xa_pf = 0.08000", "xa_pf = nan", r"buffer_inner\.xa_pf = nan is not"),
     ("xa_pf = 0.08000", "xa_pf = -0.08", r"buffer_inner\.xa_pf = -0\.08 is not"),
     ("z_pf       = 1.09000", "z_pf       = [1.09]", r"z_pf = \[1\.09\] is not"),
-    ("xa_pf = 0.08000", "xa_pf = = 0.08", r"not a wiring file"),
+    ("xa_pf = 0.08000", "xa_pf = = 0.08", r"Invalid value"),
 ])
 def test_garbled_file_fails_on_either_side(tmp_path, old, new, message):
     fresh = changed(tmp_path, old, new)
@@ -261,9 +261,9 @@ def test_compare_command_fails_naming_each_difference(tmp_path):
 
 
 @pytest.mark.parametrize("committed, fresh, message", [
-    (WRITTEN, NETLISTS / "garbled.toml", r"garbled\.toml: not a wiring file"),
-    (NETLISTS / "garbled.toml", WRITTEN, r"garbled\.toml: not a wiring file"),
-    (NETLISTS / "absent.toml", WRITTEN, r"absent\.toml: no wiring file"),
+    (WRITTEN, NETLISTS / "garbled.toml", r"garbled\.toml: Invalid value"),
+    (NETLISTS / "garbled.toml", WRITTEN, r"garbled\.toml: Invalid value"),
+    (NETLISTS / "absent.toml", WRITTEN, r"absent\.toml: no such wiring file"),
 ])
 def test_compare_command_refuses_unreadable_file(committed, fresh, message):
     result = run_tool("wiring", "--out", str(fresh), "--compare", str(committed))
