@@ -119,7 +119,7 @@ The choice is two fingers of nfet_03v3_nvt W 2 um L 0.5 um a stage with its body
      - 513
      - -1.280
 
-The swapped ratio is 8/12 = 0.667 at every point, 0.138 or more under the threshold. The binding condition is the smallest ratio, 4.4 sigma under the threshold at ff_cold with simulated resistors. R1a alone gives 0.75, so with three sigma of spread this choice serves no threshold under about 0.79. The thresholds above count the drawn cells' wiring from designs/mso3_wiring.toml (section 4). The ring on the extracted mso3_ota, mso3_buf and mso3_cap (``make ring-extracted``, tables in doc/ring_extracted.rst) reads small-signal thresholds of 0.800, 0.819, 0.780 and 0.826 at the four points. At ff_cold the choice's smallest ratio of 0.7625 lies 0.018 under 0.780, 1.8 sigma, so the range holds 3 sigma at the size step's thresholds at the regulated amplitude but not at the extracted ring's small-signal one. This is listed as miss:control_range_extracted. At the thresholds above, R1a of 4 units also holds with two fingers of the same device before its mismatch run, which was not run for that split.
+The swapped ratio is 8/12 = 0.667 at every point, 0.138 or more under the threshold. The binding condition is the smallest ratio, 4.4 sigma under the threshold at ff_cold with simulated resistors. R1a alone gives 0.75, so with three sigma of spread this choice serves no threshold under about 0.79. The thresholds above count the drawn cells' wiring from designs/mso3_wiring.toml (section 4). The ring on the extracted mso3_ota, mso3_buf and mso3_cap (``make ring-extracted``, tables in doc/ring_extracted.rst) reads small-signal thresholds of 0.800, 0.819, 0.780 and 0.826 at the four points. At ff_cold the choice's smallest ratio of 0.7625 lies 0.018 under 0.780, 1.8 sigma, so the range holds 3 sigma at the size step's thresholds at the regulated amplitude but not at the extracted ring's small-signal one. This is listed as miss:control_range_extracted. That small-signal threshold also lies under the 0.80 edge, which the size step holds at the regulated amplitude (0.8047 at ff_cold), listed as miss:threshold_edge_extracted. At the thresholds above, R1a of 4 units also holds with two fingers of the same device before its mismatch run, which was not run for that split.
 
 With vc at its limit the device is far below R1b, so the spread is that of the strings. The kit's mismatch of the segments' bodies and heads gives 0.0085 at tt by hand, against 0.0097 from the run, whose 40 stages fix the sigma to about 11 % (tests/test_control.py, test_spread_against_the_kit_mismatch_by_hand).
 
