@@ -132,6 +132,67 @@ def nonideal(arguments):
     return 0 if ok else 1
 
 
+def loop(arguments):
+    from pathlib import Path
+    from draftsizer import loop as bench
+    bounds = bench.limits()
+    if arguments.tables:
+        return loop_tables(arguments, bench, bounds)
+    points = tuple(arguments.points.split(",")) if arguments.points else bench.POINTS
+    results = bench.run(arguments.cells, arguments.runs, points, arguments.silicon,
+                        arguments.jobs)
+    bench.write_csv(results, arguments.csv)
+    case = "silicon" if arguments.silicon else "simulated"
+    for point, (figures, seconds) in results.items():
+        found = bench.misses(figures, bounds)
+        print(f"{point} {case}: " + ", ".join(f"{key} {' '.join(f'{value:g}' for value in values)}"
+                                               for key, values in figures.items())
+              + f"; {seconds:.0f} s")
+        for miss in found:
+            print(f"{point} {case}: miss: {miss}")
+    print(f"wrote {arguments.csv}")
+    return 0
+
+
+def loop_tables(arguments, bench, bounds):
+    from pathlib import Path
+    from draftsizer.corners import CORNERS
+    design = design_file.load(arguments.design, arguments.kit)
+    targets = design_file.load_targets(arguments.design, arguments.wiring)
+    record = design_file.load_sized(arguments.sized, arguments.design)
+    from draftsizer.ota import load_tables
+    tables = load_tables(arguments.gmid)
+    signoff = Path(arguments.signoff)
+    silicon = bench.read_csv(arguments.csv)
+    points, tools = {}, {}
+    for corner in bench.POINTS:
+        runs = bench.signoff_logs(signoff / corner)
+        if len(runs) != 1:
+            raise DesignError(f"{signoff / corner}: {len(runs)} loop.sp runs, not one")
+        if corner not in silicon:
+            raise DesignError(f"{arguments.csv}: no {corner} run")
+        points[corner, "simulated"] = next(iter(runs.values()))
+        points[corner, "silicon"] = silicon[corner][0]
+        for case in ("simulated", "silicon"):
+            tools[corner, case] = bench.predicted(record, design, targets, tables, corner,
+                                                  case == "silicon")
+    samples = bench.signoff_logs(signoff / "samples")
+    note = (f"The simulated points and the {len(samples)} samples are signoff sim's runs of "
+            f"loop.sp on the committed schematics (make loop); the silicon points are {bench.COMMAND}'s "
+            f"runs of the same deck with every res_xhigh_po at its silicon value (make loop-silicon). "
+            f"The tool's figures are the size step's, from build/mso3/design.json.")
+    bench.write_tables(points, samples, tools, [seconds for _, seconds in silicon.values()],
+                       bounds, arguments.tables, note)
+    for (corner, case), figures in points.items():
+        for miss in bench.misses(figures, bounds):
+            print(f"{corner} {case}: miss: {miss}")
+    for name, figures in samples.items():
+        for miss in bench.misses(figures, bounds):
+            print(f"sample {name}: miss: {miss}")
+    print(f"wrote {arguments.tables}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m draftsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -201,6 +262,23 @@ def main(argv=None):
     step.add_argument("--choices-only", action="store_true",
                       help="compare the [choices] tables alone")
     step.set_defaults(run=wiring)
+
+    step = commands.add_parser("loop", help="loop.sp at the four points, or its tables")
+    step.add_argument("--cells", default="cells")
+    step.add_argument("--runs", default="build/loop/silicon")
+    step.add_argument("--csv", default="build/loop/loop_silicon.csv")
+    step.add_argument("--points", default="", help="comma-separated corners, all four by default")
+    step.add_argument("--silicon", action="store_true",
+                      help="every res_xhigh_po at its silicon value")
+    step.add_argument("--tables", default="",
+                      help="write the tables from signoff sim's runs and the csv, running nothing")
+    step.add_argument("--signoff", default="build/loop",
+                      help="folder of signoff sim's runs, one folder a point and samples/")
+    step.add_argument("--sized", default="build/mso3/design.json")
+    step.add_argument("--wiring", default="designs/mso3_wiring.toml")
+    step.add_argument("--gmid", default="build/gmid")
+    step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
+    step.set_defaults(run=loop)
 
     step = commands.add_parser("machine", help="check the kit and the tools")
     step.set_defaults(run=machine)

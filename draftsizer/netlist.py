@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import tempfile
+from types import SimpleNamespace
 from pathlib import Path
 
 from draftsizer.arrays import cap_plan, check_cap_plan, check_res_plan, counts_of, res_plan
@@ -140,23 +141,130 @@ def mso3_buf(design, sized):
     return "\n".join(lines) + "\n"
 
 
+def _devices(name, count, drain, gate, source, body, model, width, length):
+    return [f"x{name}_{finger} {drain} {gate} {source} {body} {model} W={_number(width)} "
+            f"L={_number(length)} nf=1" for finger in range(1, count + 1)]
+
+
+def _kit_model(device):
+    return f"sky130_fd_pr__{device}"
+
+
 def mso3_agc(design, sized):
-    """The amplitude loop's cell; so far its three control devices across R1b."""
-    record = sized["control"]
+    record, loop = sized["control"], sized["agc"]
+    detector, string, integrator = loop["detector"], loop["string"], loop["integrator"]
+    precharge, switches = loop["precharge"], loop["switches"]
+    width = detector["finger_um"]
     body = {"source": "vcm", "vss": "vss"}[record["body"]]
+    strand = SimpleNamespace(width_um=string["width_um"], length_um=string["length_um"])
+    zero = SimpleNamespace(width_um=integrator["zero_width_um"],
+                           length_um=integrator["zero_length_um"])
+
+    def fet(name, count, drain, gate, source, body, device, length, finger=width):
+        return _devices(name, count, drain, gate, source, body, _kit_model(device), finger, length)
+
     lines = header("mso3_agc", design)
     lines.append(f".subckt mso3_agc {' '.join(agc_ports(design.phases))}")
     lines.append("* control devices, drain on the R1a-R1b joint, source at vcm")
     for stage in range(1, design.phases + 1):
-        lines += [f"xmc{stage}_{finger} m{stage} vc vcm {body} {record['model']} "
-                  f"W={_number(record['finger_um'])} L={_number(record['length_um'])} nf=1"
-                  for finger in range(1, record["fingers"] + 1)]
+        lines += _devices(f"mc{stage}", record["fingers"], f"m{stage}", "vc", "vcm", body,
+                          record["model"], record["finger_um"], record["length_um"])
+
+    lines.append("* reference diode and its mirrors")
+    tail = (detector["tail_device"], detector["tail_length_um"])
+    lines += fet("mr", detector["ref_fingers"], "ia", "ia", "vss", "vss", *tail)
+    lines += fet("mt", detector["tail_fingers"], "ds", "ia", "vss", "vss", *tail)
+    lines += fet("mp", precharge["fingers"], "pg", "ia", "vss", "vss", *tail)
+
+    lines.append("* detector on the phases, replica at vcm + a, vcm - a and vcm")
+    sense = (detector["device"], detector["length_um"])
+    for stage in range(1, design.phases + 1):
+        lines += fet(f"md{stage}", detector["fingers"], "dd", f"w{stage}", "ds", "vss", *sense)
+    for name, gate in (("mq1", "rp"), ("mq2", "rn"), ("mq3", "vcm")):
+        lines += fet(name, detector["fingers"], "vc", gate, "ds", "vss", *sense)
+
+    lines.append("* mirror load, the detector's current into vc")
+    load = (detector["load_device"], detector["load_length_um"])
+    lines += fet("ml1", detector["load_fingers"], "dd", "dd", "vdd", "vdd", *load)
+    lines += fet("ml2", detector["load_fingers"], "vc", "dd", "vdd", "vdd", *load)
+
+    lines.append("* integrator, zero resistor in series with C, ripple capacitor across both")
+    lines += _string("rz", "vc", "ci", integrator["zero_units"], design, zero)
+    side, ripple = _number(integrator["side_um"]), _number(integrator["ripple_side_um"])
+    lines.append(f"xci ci vss {design.kit.mim} w={side} l={side}")
+    lines.append(f"xcr vc vss {design.kit.mim} w={ripple} l={ripple}")
+
+    lines.append("* precharge: a replica control device at vcm, saturated at the precharge")
+    lines.append("* current, sets its gate through a follower, and a copy of the follower")
+    lines.append("* holds vc at that gate")
+    lines += fet("mpd", precharge["fingers"], "pg", "pg", "vdd", "vdd", *load)
+    lines += fet("mpo", precharge["fingers"], "pe", "pg", "vdd", "vdd", *load)
+    lines += fet("mps", 1, "pd", "enb", "pe", "vdd", switches["logic_p"], switches["length_um"])
+    lines += _devices("mcr", precharge["replica_fingers"], "pd", "on", "vcm", body,
+                      record["model"], record["finger_um"], record["length_um"])
+    clamp = (precharge["clamp_device"], precharge["clamp_length_um"])
+    lines += fet("mcf", 1, "vdd", "pd", "on", "vss", *clamp)
+    lines += fet("mfs", precharge["fingers"], "on", "ia", "vss", "vss", *tail)
+    lines += fet("mcl", 1, "vdd", "pd", "vc", "vss", *clamp)
+
+    lines.append("* enable: vc and the follower's gate held low, the stages preset, while en is low")
+    logic = switches["length_um"]
+    lines += fet("min", 1, "enb", "en", "vss", "vss", switches["logic_n"], logic)
+    lines += fet("mip", 1, "enb", "en", "vdd", "vdd", switches["logic_p"], logic)
+    lines += fet("mvc", 1, "vc", "enb", "vss", "vss", switches["logic_n"], logic)
+    lines += fet("mgc", 1, "pd", "enb", "vss", "vss", switches["logic_n"], logic)
+    for stage in range(1, design.phases + 1):
+        held = "tp" if stage == 1 else "vcm"
+        lines += fet(f"mg{stage}n", switches["gate_fingers"], f"z{stage}", "enb", held, "vss",
+                     switches["gate_n"], logic)
+        lines += fet(f"mg{stage}p", switches["gate_fingers"], f"z{stage}", "en", held, "vdd",
+                     switches["gate_p"], logic)
+
+    lines.append("* replica string: vcm + a and the preset tap above vcm, vcm - a below")
+    top, above, preset = string["top_units"], string["above_units"], string["preset_units"]
+    bottom, below = string["bottom_units"], string["below_units"]
+    lines += _string("rsp", "vcm", "tp", preset, design, strand)
+    lines += _string("rsa", "tp", "rp", above - preset, design, strand)
+    lines += _string("rst", "rp", "vdd", top - above, design, strand)
+    lines += _string("rsb", "vcm", "rn", below, design, strand)
+    lines += _string("rsv", "rn", "vss", bottom - below, design, strand)
     lines.append(".ends mso3_agc")
     return "\n".join(lines) + "\n"
 
 
 def agc_ports(phases):
-    return [f"m{stage}" for stage in range(1, phases + 1)] + ["vc", "vcm", "vss"]
+    return ([f"w{stage}" for stage in range(1, phases + 1)]
+            + [f"m{stage}" for stage in range(1, phases + 1)]
+            + [f"z{stage}" for stage in range(1, phases + 1)]
+            + ["vc", "vcm", "en", "ia", "vdd", "vss"])
+
+
+def core_ports(phases):
+    return ([f"p{stage}" for stage in range(1, phases + 1)] + ["vcm", "en"]
+            + [f"io{stage}" for stage in range(1, phases + 1)]
+            + [f"ib{stage}" for stage in range(1, phases + 1)] + ["ia", "vdd", "vss"])
+
+
+def mso3_core(design, sized):
+    """The three stages with their passives and the amplitude loop."""
+    phases = design.phases
+    outputs = [f"p{stage}" for stage in range(1, phases + 1)]
+    lines = header("mso3_core", design)
+    lines.append(f".subckt mso3_core {' '.join(core_ports(phases))}")
+    lines.append("* stages: the OTA follows the last phase onto z, the buffer gives w")
+    for stage in range(1, phases + 1):
+        previous = outputs[stage - 2]
+        lines.append(f"xota{stage} {previous} z{stage} z{stage} io{stage} vdd vss mso3_ota")
+        lines.append(f"xbuf{stage} v{stage} z{stage} vcm p{stage} ib{stage} vdd vss mso3_buf")
+    lines.append("* passives and the amplitude loop")
+    zs = " ".join(f"z{stage}" for stage in range(1, phases + 1))
+    vs = " ".join(f"v{stage}" for stage in range(1, phases + 1))
+    ms = " ".join(f"m{stage}" for stage in range(1, phases + 1))
+    lines.append(f"xcap {zs} vss mso3_cap")
+    lines.append(f"xres {' '.join(outputs)} {vs} {ms} vcm vss mso3_res")
+    lines.append(f"xagc {' '.join(outputs)} {ms} {zs} vc vcm en ia vdd vss mso3_agc")
+    lines.append(".ends mso3_core")
+    return "\n".join(lines) + "\n"
 
 
 def mso3_operating(design, sized):
@@ -167,7 +275,7 @@ def mso3_operating(design, sized):
 
 
 SIZED_CELLS = {"mso3_cap": mso3_cap, "mso3_res": mso3_res, "mso3_ota": mso3_ota, "mso3_buf": mso3_buf,
-               "mso3_agc": mso3_agc, "mso3_operating": mso3_operating}
+               "mso3_agc": mso3_agc, "mso3_core": mso3_core, "mso3_operating": mso3_operating}
 
 
 def nominal(design, sized):

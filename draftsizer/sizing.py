@@ -6,9 +6,9 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from draftsizer import DesignError, buffer, control, ota, passives, theory
+from draftsizer import DesignError, agc, buffer, control, ota, passives, theory
 from draftsizer import design as design_file
-from draftsizer.corners import CORNERS, SIGNOFF_CORNERS
+from draftsizer.corners import CORNERS, RESISTOR_CASES, SIGNOFF_CORNERS
 from draftsizer.ota import _rounded
 from draftsizer.gmid import DEVICES, WIDTH_UM
 from draftsizer.spice import run_all
@@ -256,9 +256,10 @@ def size_at(fraction, least, design, targets, units, tables, mismatch, runs, sca
         buffer.take_run(item, measured, buffer_target.wiring_v_f)
     by_corner = {item.corner: item for item in buffer_figures}
     stage_of = stage_maker(buffer_figures, buffer_target, target.z_parasitic)
-    predictions = {}
+    predictions, stages = {}, {}
     for item in figures:
-        prediction = theory.predict(stage_of(item), target.phases)
+        stages[item.corner] = stage_of(item)
+        prediction = theory.predict(stages[item.corner], target.phases)
         predictions[item.corner] = prediction
         item.frequency = prediction.frequency
         if item.corner in SIGNOFF_CORNERS:
@@ -276,6 +277,7 @@ def size_at(fraction, least, design, targets, units, tables, mismatch, runs, sca
     return dict(fraction=fraction, target=target, chosen=chosen, figures=figures,
                 buffer=sized_buffer, buffer_figures=buffer_figures, cells=cells,
                 least=least_found, buffer_target=buffer_target, predictions=predictions,
+                stages=stages,
                 count=count, estimates={item.corner: item.estimate for item in figures},
                 margins=ota.margins([predictions[name].frequency for name in SIGNOFF_CORNERS]))
 
@@ -337,7 +339,7 @@ def cell_runs(design, targets, sized, units, tables, runs, silicon, wired=True):
                              buffer_load(buffer_target, models[name]), fraction, targets.ref_ua,
                              folder / f"buffer_{name}{suffix}", silicon,
                              buffer_target.inner_wiring)) for name in names])
-    predictions, figures = {}, {}
+    predictions, figures, stages = {}, {}, {}
     for name, measured in zip(names, buffer_runs):
         stage_ota = models[name]
         corner_target = replace(buffer_target, next_gate_f={name: stage_ota.c_in})
@@ -348,18 +350,19 @@ def cell_runs(design, targets, sized, units, tables, runs, silicon, wired=True):
         stage = buffer.stage_of(stage_buffer, stage_ota.gm_large, stage_ota.g_out,
                                 stage_ota.c_stage, stage_ota.r_unit, corner_target,
                                 target.z_parasitic, stage_ota.f_mirror)
+        stages[name] = stage
         predictions[name] = theory.predict(stage, target.phases)
         figures[name] = dict(
             ota=dict(gm_small_us=stage_ota.gm_small * 1e6, f_mirror_mhz=stage_ota.f_mirror / 1e6,
                      cin_ff=stage_ota.c_in * 1e15),
             buffer=dict(gain=stage_buffer.gain, f_buffer_mhz=stage_buffer.f_buffer / 1e6,
                         a2_s2=stage_buffer.a2, c_v_ff=stage_buffer.c_v * 1e15))
-    return predictions, figures
+    return predictions, figures, stages
 
 
 def control_range(design, targets, sized, units, silicon_units, tables, runs):
     """R1a, R1b and the control device from the thresholds with both resistor values."""
-    silicon, measured = cell_runs(design, targets, sized, silicon_units, tables, runs, True)
+    silicon, measured, stages = cell_runs(design, targets, sized, silicon_units, tables, runs, True)
     thresholds, r_units = {}, {}
     for name in CORNERS:
         thresholds[name, "simulated"] = sized["predictions"][name].threshold
@@ -367,7 +370,24 @@ def control_range(design, targets, sized, units, silicon_units, tables, runs):
         r_units[name, "simulated"] = units[name].r_unit
         r_units[name, "silicon"] = silicon_units[name].r_unit
     choice, points = control.size(design, thresholds, r_units, sized["fraction"], runs)
-    return silicon, measured, choice, points
+    return silicon, measured, stages, choice, points
+
+
+def amplitude_loop(design, targets, sized, silicon, silicon_stages, choice, points, units,
+                   silicon_units, tables, runs):
+    """Detector, integrator and precharge at the control device's range."""
+    thresholds, stages, r_units = {}, {}, {}
+    for name in CORNERS:
+        for case in RESISTOR_CASES:
+            simulated = case == "simulated"
+            thresholds[name, case] = (sized["predictions"] if simulated else silicon)[name].threshold
+            stages[name, case] = (sized["stages"] if simulated else silicon_stages)[name]
+            r_units[name, case] = (units if simulated else silicon_units)[name].r_unit
+    counts = dict(r2_units=design.res.r2_units, r1a_units=choice.r1a_units,
+                  r1b_units=choice.r1b_units)
+    return agc.size(design, targets, sized["fraction"], control.as_dict(choice, points), counts,
+                    r_units, stages, thresholds, tables, MismatchRuns(tables, Path(runs) / "agc"),
+                    runs)
 
 
 def silicon_report(sized, silicon):
@@ -421,8 +441,10 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
             raise DesignError("no vcm gives a size: " + "; ".join(refusals))
         shortfall = ota.HEADROOM_AIM - sized["least"]
 
-    silicon, measured, choice, points = control_range(design, targets, sized, units,
-                                                      silicon_units, tables, runs)
+    silicon, measured, silicon_stages, choice, points = control_range(
+        design, targets, sized, units, silicon_units, tables, runs)
+    loop = amplitude_loop(design, targets, sized, silicon, silicon_stages, choice, points, units,
+                          silicon_units, tables, runs)
 
     chosen, figures, target = sized["chosen"], sized["figures"], sized["target"]
     sized_buffer, buffer_figures = sized["buffer"], sized["buffer_figures"]
@@ -440,6 +462,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     print("\n".join(centring_report(centring, sized)))
     print("\n".join(threshold_report(sized, silicon)))
     print("\n".join(control.report(choice, points, design.res.r2_units)))
+    print("\n".join(agc.report(loop, design.kit, targets.ref_ua)))
 
     # the schematics' own runs, without wiring, for the schematic ring study
     schematic = {}
@@ -478,7 +501,8 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                            c_stage_pf=float(f"{sized['count'] * units['tt'].c_unit / 1e-12:.6g}")),
                   centring=_rounded(centring),
                   schematic=_rounded(schematic),
-                  res=res, control=control.as_dict(choice, points))
+                  res=res, control=control.as_dict(choice, points),
+                  agc=_rounded(agc.as_dict(loop, design.kit, targets.ref_ua)))
     differ = wiring_differences(design, record, targets.wiring)
     record["wiring_choices"] = dict(file=str(wiring), differ=differ)
     for line in differ:

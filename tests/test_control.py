@@ -215,13 +215,16 @@ RANGE_BENCH = """\
 {header}
 .include {cells}/mso3_res.spice
 .include {cells}/mso3_agc.spice
+vdd vdd 0 {vdd:g}
+ven en 0 {vdd:g}
+iia vdd ia 1u
 vcm cm 0 {vcm:.6f}
 vw1 w1 cm 10m
 vw2 w2 cm 10m
 vw3 w3 cm 10m
 vvc vc 0 0
 xres w1 w2 w3 v1 v2 v3 m1 m2 m3 cm 0 mso3_res
-xagc m1 m2 m3 vc cm 0 mso3_agc
+xagc w1 w2 w3 m1 m2 m3 cm cm cm vc cm en ia vdd 0 mso3_agc
 .control
 set num_threads=1
 {steps}
@@ -242,6 +245,7 @@ def range_run(record, corner, case, folder):
                   for stage in (1, 2, 3)]
         steps += [f"echo {name}{stage} = $&{name}{stage}" for stage in (1, 2, 3)]
     text = RANGE_BENCH.format(corner=corner, case=case, cells=ROOT / "cells", vcm=vcm,
+                              vdd=CORNERS[corner].vdd,
                               header="\n".join(header(corner, silicon=case == "silicon")),
                               steps="\n".join(steps))
     run_text(text, "range.sp", folder, "range.done")

@@ -1,0 +1,283 @@
+# ---------------------------------------------------------------------------
+# loop.py: loop.sp runs with silicon resistors, and the loop's tables
+# ---------------------------------------------------------------------------
+import csv
+import math
+import re
+import time
+import tomllib
+from pathlib import Path
+
+from draftsizer import DesignError, measure
+from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
+from draftsizer.spice import run_all, run_text
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "loop.sp"
+LIMITS = ROOT / "signoff" / "mso3.limits.toml"
+CELLS = ("mso3_operating", "mso3_ota", "mso3_buf", "mso3_cap", "mso3_res", "mso3_agc",
+         "mso3_core")
+POINTS = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
+FIGURES = ("freq_mhz", "phase_deg", "amp_mismatch_pct", "thd_pct", "settle_us", "amp_mvpp",
+           "idd_ua", "peak_mvpp", "vc_end", "vc_top")
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+COMMAND = "python -m draftsizer loop"
+
+# the loop's own aims beside the specification's rows
+SETTLE_AIM_US = 20.0       # the loop within 10 % of its amplitude
+HEADROOM_MVPP = 300.0      # the start-up peak that the headroom check holds
+AIMS = (("settle_us", None, SETTLE_AIM_US, "settling aim"),
+        ("peak_mvpp", None, HEADROOM_MVPP, "headroom limit"))
+
+
+# ---------------------------------------------------------------------------
+# runs
+# ---------------------------------------------------------------------------
+def deck_text(corner, cells, silicon):
+    """loop.sp behind the corner's models and the schematics, as signoff composes it."""
+    body = DECK.read_text().splitlines()
+    cells = Path(cells).resolve()
+    lines = [body[0], *header(corner, silicon=silicon), f".param vdd={CORNERS[corner].vdd:g}"]
+    lines += [f".include {cells / f'{name}.spice'}" for name in CELLS]
+    return "\n".join(lines + body[1:]) + "\n"
+
+
+def read_log(path):
+    """Every 'name = number' line of a run's log; a figure printed more than once
+    keeps each value in order, as the phases are."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no run log") from None
+    found = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in FIGURES:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise DesignError(f"{path}: not a number in '{line.strip()}'") from None
+        found.setdefault(match.group(1), []).append(value)
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise DesignError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def simulate(corner, cells, folder, silicon=True):
+    """One loop.sp run, its figures measured as the bench's post script does, and
+    the seconds that ngspice took on one thread."""
+    # ngspice's settings as signoff sets them for its runs
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT)
+    start = time.perf_counter()
+    output = run_text(deck_text(corner, cells, silicon), "loop.sp", folder, "loop.out")
+    seconds = time.perf_counter() - start
+    figures = measure.measure(measure.read_wave(output), CORNERS[corner].vdd)
+    lines = measure.lines(figures) + [f"measure: {note}" for note in figures.notes]
+    log = Path(folder) / "ngspice.log"
+    (Path(folder) / "run.log").write_text(log.read_text() + "\n".join(lines) + "\n")
+    return read_log(Path(folder) / "run.log"), seconds
+
+
+def run(cells, runs, points=POINTS, silicon=True, workers=None):
+    results = run_all([(simulate, (corner, cells, Path(runs) / corner, silicon))
+                       for corner in points], workers)
+    return dict(zip(points, results))
+
+
+def signoff_logs(folder):
+    """Figures of each run that signoff sim left under folder, by run name."""
+    found = {}
+    for log in sorted(Path(folder).glob("spec/loop/*/run.log")):
+        found[log.parent.name] = read_log(log)
+    if not found:
+        raise DesignError(f"{folder}: no loop.sp runs of signoff sim")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# limits and misses
+# ---------------------------------------------------------------------------
+def limits(path=LIMITS):
+    """Bounds of the specification's single-run osc rows, by figure."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    found = {}
+    for row in data.get("spec", []):
+        figure = row.get("figure", "")
+        if not figure.startswith("osc.") or row.get("samples") or row.get("stretch"):
+            continue
+        found[figure[4:]] = (row.get("min"), row.get("max"), row["name"])
+    if not found:
+        raise DesignError(f"{path}: no osc rows")
+    return found
+
+
+def misses(figures, bounds):
+    """The rows and aims that one run misses, as short phrases with the values."""
+    found = []
+    checks = [(key, *bound) for key, bound in bounds.items()] + list(AIMS)
+    for key, low, high, name in checks:
+        values = figures.get(key)
+        if not values:
+            found.append(f"{name}: no {key}")
+            continue
+        for value in values:
+            if (low is not None and value < low) or (high is not None and value > high):
+                found.append(f"{name}: {key} {value:g}")
+    return found
+
+
+def worst(values, low, high):
+    """The value nearest its bound, or past it furthest: the least against a lone
+    min, the greatest against a lone max, the one nearer either bound of a window."""
+    if not values:
+        raise DesignError("no values to judge")
+    if low is not None and high is not None:
+        return min(values, key=lambda value: min(value - low, high - value))
+    if low is not None:
+        return min(values)
+    return max(values)
+
+
+# ---------------------------------------------------------------------------
+# csv of the tool's own runs
+# ---------------------------------------------------------------------------
+def write_csv(results, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["point", "seconds", *FIGURES])
+        for point, (figures, seconds) in results.items():
+            writer.writerow([point, f"{seconds:.1f}",
+                             *(" ".join(f"{value:.6g}" for value in figures[key])
+                               for key in FIGURES)])
+
+
+def read_csv(path):
+    path = Path(path)
+    try:
+        with path.open() as stream:
+            rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no loop runs") from None
+    found = {}
+    for row in rows:
+        try:
+            found[row["point"]] = ({key: [float(value) for value in row[key].split()]
+                                    for key in FIGURES}, float(row["seconds"]))
+        except (KeyError, ValueError, AttributeError):
+            raise DesignError(f"{path}: unreadable row {row}") from None
+    if not found:
+        raise DesignError(f"{path}: no loop runs")
+    return found
+
+
+# ---------------------------------------------------------------------------
+# the tool's figures at each point
+# ---------------------------------------------------------------------------
+def predicted(record, design, targets, tables, corner, silicon):
+    """Threshold, frequency at the regulated amplitude, the amplitude and the
+    linear loop's settling and overshoot, as the size step gave them."""
+    from draftsizer.ring import tool_side
+    case = "silicon" if silicon else "simulated"
+    point = record["agc"]["points"][f"{corner}_{case}"]
+    peak = point["amplitude_mvpp"] / 2000
+    tool = tool_side(record, design, targets, tables, corner, peak, silicon=silicon)[0]
+    return dict(threshold=record["control"]["points"][f"{corner}_{case}"]["threshold"],
+                freq_mhz=tool.frequency / 1e6, amp_mvpp=point["amplitude_mvpp"],
+                settle_us=point["settle_us"], overshoot_pct=100 * point["overshoot"])
+
+
+# ---------------------------------------------------------------------------
+# tables
+# ---------------------------------------------------------------------------
+def mean(values):
+    return sum(values) / len(values)
+
+
+def error_pct(measured, tool):
+    return 100 * (measured / tool - 1)
+
+
+def spread(values, digits):
+    low, high = min(values), max(values)
+    return f"{low:.{digits}f}" if low == high else f"{low:.{digits}f} to {high:.{digits}f}"
+
+
+def table(title, columns, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for index, cells in enumerate([columns, *rows]):
+        for place, cell in enumerate(cells):
+            lines.append(f"   {'*' if place == 0 else ' '} - {cell}")
+    return lines + [""]
+
+
+def figure_cells(figures):
+    return [f"{figures['freq_mhz'][0]:.4f}", spread(figures["phase_deg"], 2),
+            f"{figures['amp_mismatch_pct'][0]:.2f}", f"{max(figures['thd_pct']):.2f}",
+            f"{figures['settle_us'][0]:.1f}", f"{min(figures['amp_mvpp']):.1f}",
+            f"{figures['idd_ua'][0]:.1f}", f"{figures['peak_mvpp'][0]:.1f}",
+            f"{figures['vc_end'][0]:.3f}"]
+
+
+FIGURE_COLUMNS = ["frequency (MHz)", "spacings (deg)", "amplitude mismatch (%)",
+                  "THD, worst phase (%)", "start-up (us)", "swing, least phase (mVpp)",
+                  "supply (uA)", "start-up peak (mVpp)", "vc at 53 us (V)"]
+
+
+def write_tables(points, samples, tools, seconds, bounds, path, runs_note):
+    """points: {(corner, case): figures}; samples: {name: figures} at tt;
+    tools: {(corner, case): predicted(...)}."""
+    path = Path(path)
+    lines = [".. " + "-" * 75, f".. {path.name}: generated by {COMMAND} --tables, not edited",
+             ".. " + "-" * 75, "", runs_note, ""]
+    rows = []
+    for (corner, case), figures in points.items():
+        tool = tools[corner, case]
+        amplitude = mean(figures["amp_mvpp"])
+        rows.append([corner, case, f"{tool['threshold']:.4f}", f"{1000 * tool['freq_mhz']:.1f}",
+                     f"{1000 * figures['freq_mhz'][0]:.1f}",
+                     f"{error_pct(figures['freq_mhz'][0], tool['freq_mhz']):+.2f}",
+                     f"{tool['amp_mvpp']:.1f}", f"{amplitude:.1f}",
+                     f"{error_pct(amplitude, tool['amp_mvpp']):+.2f}",
+                     f"{tool['settle_us']:.2f} ({tool['overshoot_pct']:.0f} %)",
+                     f"{figures['settle_us'][0]:.1f}"])
+    lines += table("loop.sp against the tool",
+                   ["Point", "resistors", "tool (R1/R2)th", "tool frequency at its amplitude (kHz)",
+                    "loop.sp (kHz)", "error (%)", "tool amplitude (mVpp)",
+                    "loop.sp, mean of the phases (mVpp)", "error (%)",
+                    "tool's linear settling (us) and overshoot", "loop.sp start-up (us)"], rows)
+    rows = [[corner, case, *figure_cells(figures)] for (corner, case), figures in points.items()]
+    lines += table("loop.sp figures at the four points",
+                   ["Point", "resistors", *FIGURE_COLUMNS], rows)
+    rows = [[name, *figure_cells(figures)] for name, figures in samples.items()]
+    worst_row = ["worst"]
+    for key, digits, bound in (("freq_mhz", 4, bounds.get("freq_mhz")),
+                               ("phase_deg", 2, bounds.get("phase_deg")),
+                               ("amp_mismatch_pct", 2, bounds.get("amp_mismatch_pct")),
+                               ("thd_pct", 2, bounds.get("thd_pct")),
+                               ("settle_us", 1, bounds.get("settle_us")),
+                               ("amp_mvpp", 1, bounds.get("amp_mvpp")),
+                               ("idd_ua", 1, bounds.get("idd_ua")),
+                               ("peak_mvpp", 1, (None, HEADROOM_MVPP)), ("vc_end", 3, None)):
+        values = [value for figures in samples.values() for value in figures[key]]
+        if bound is None:
+            worst_row.append(f"{min(values):.{digits}f} to {max(values):.{digits}f}")
+        else:
+            worst_row.append(f"{worst(values, bound[0], bound[1]):.{digits}f}")
+    lines += table(f"loop.sp over {len(samples)} mismatch samples at tt",
+                   ["Sample", *FIGURE_COLUMNS], rows + [worst_row])
+    lines.append(f"One loop.sp run of 53 us took {min(seconds):.0f} to {max(seconds):.0f} s of "
+                 f"ngspice on one thread ({COMMAND}).")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
