@@ -18,7 +18,8 @@ SILICON        = build/ring_silicon
 .DELETE_ON_ERROR:
 
 .PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted \
-        ring-extracted-doc ring-silicon ring-silicon-doc wiring test signoff clean
+        ring-extracted-doc ring-silicon ring-silicon-doc loop loop-silicon loop-doc wiring test \
+        signoff clean
 
 all: netlist layout
 
@@ -116,6 +117,25 @@ ring-silicon: all
 
 ring-silicon-doc: ring-silicon
 	cp $(SILICON)/ring_silicon.rst doc/ring_silicon.rst
+
+# the amplitude loop on the committed schematics: signoff sim at the three corners,
+# at ss, -40 C, 1.62 V and over 20 samples at tt, then the tool's runs with the
+# silicon resistors and the datasheet's tables; out of CI, a few minutes a run
+LOOP           = build/loop
+LOOP_SIM       = signoff sim signoff/mso3.toml loop --schematic
+
+loop: size
+	$(LOOP_SIM) --corner tt --out $(LOOP)/tt
+	$(LOOP_SIM) --corner ss_hot --out $(LOOP)/ss_hot
+	$(LOOP_SIM) --corner ff_cold --out $(LOOP)/ff_cold
+	$(LOOP_SIM) --corner ss_hot --at temp=-40 --out $(LOOP)/ss_cold
+	$(LOOP_SIM) --corner tt --samples 20 --out $(LOOP)/samples
+
+loop-silicon: size
+	$(TOOL) loop --silicon --runs $(LOOP)/silicon --csv $(LOOP)/loop_silicon.csv
+
+loop-doc: size
+	$(TOOL) loop --tables doc/loop_tables.rst --signoff $(LOOP) --csv $(LOOP)/loop_silicon.csv
 
 test: size
 	$(PYTHON) -m pytest -q tests
