@@ -170,7 +170,7 @@ def test_no_string_within_its_error_refused():
 
 def test_garbled_precharge_log_refused():
     with pytest.raises(DesignError, match="not a number"):
-        agc.read_floor(CASES / "precharge_garbled.log")
+        agc.read_floor(CASES / "precharge_garbled.txt")
 
 
 def test_missing_precharge_log_refused(tmp_path):
@@ -182,14 +182,14 @@ def test_missing_precharge_log_refused(tmp_path):
 # loop.sp's logs, limits and misses
 # ---------------------------------------------------------------------------
 def test_run_log_read():
-    figures = loop.read_log(CASES / "loop_run.log")
+    figures = loop.read_log(CASES / "loop_run.txt")
     assert figures["phase_deg"] == [120.0, 119.5, 120.5]
     assert figures["amp_mvpp"] == [247.5, 247.9, 246.9]
     assert figures["peak_mvpp"] == [302.0444]
 
 
-@pytest.mark.parametrize("name, message", [("loop_garbled.log", "not a number"),
-                                           ("loop_short.log", "no settle_us"),
+@pytest.mark.parametrize("name, message", [("loop_garbled.txt", "not a number"),
+                                           ("loop_short.txt", "no settle_us"),
                                            ("none.log", "no run log")])
 def test_broken_run_log_refused(name, message):
     with pytest.raises(DesignError, match=message):
@@ -218,7 +218,7 @@ def test_limits_from_a_wrong_file_refused(name):
 
 
 def test_clear_run_has_no_miss():
-    figures = loop.read_log(CASES / "loop_run.log")
+    figures = loop.read_log(CASES / "loop_run.txt")
     figures["peak_mvpp"] = [299.9]
     assert loop.misses(figures, BOUNDS) == []
 
@@ -231,7 +231,7 @@ def test_clear_run_has_no_miss():
     ("amp_mvpp", 99.9, "swing"), ("idd_ua", 250.1, "supply_current"),
     ("peak_mvpp", 300.1, "headroom limit")])
 def test_just_past_each_bound_is_a_miss(key, value, name):
-    figures = loop.read_log(CASES / "loop_run.log")
+    figures = loop.read_log(CASES / "loop_run.txt")
     figures["peak_mvpp"] = [299.9]
     figures[key] = [value] + figures[key][1:]
     found = loop.misses(figures, BOUNDS)
@@ -239,7 +239,7 @@ def test_just_past_each_bound_is_a_miss(key, value, name):
 
 
 def test_missing_figure_is_a_miss():
-    figures = loop.read_log(CASES / "loop_run.log")
+    figures = loop.read_log(CASES / "loop_run.txt")
     del figures["thd_pct"]
     assert "thd: no thd_pct" in loop.misses(figures, BOUNDS)
 
