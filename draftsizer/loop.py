@@ -43,16 +43,18 @@ def deck_text(corner, cells, silicon):
     return "\n".join(lines + body[1:]) + "\n"
 
 
-def read_log(path):
-    """Every 'name = number' line of a run's log; a figure printed more than once
-    keeps each value in order, as the phases are."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no run log") from None
+def read_log(*paths):
+    """Every 'name = number' line of a run's logs, read in turn; a figure printed
+    more than once keeps each value in order, as the phases are."""
+    path = Path(paths[0])
+    lines = []
+    for each in map(Path, paths):
+        try:
+            lines += each.read_text().splitlines()
+        except FileNotFoundError:
+            raise DesignError(f"{each}: no run log") from None
     found = {}
-    for line in text.splitlines():
+    for line in lines:
         match = PRINTED.match(line)
         if not match or match.group(1) not in FIGURES:
             continue
@@ -89,11 +91,19 @@ def run(cells, runs, points=POINTS, silicon=True, workers=None):
     return dict(zip(points, results))
 
 
+def run_order(log):
+    """Runs by name, samples by their number: tt_sample_2 before tt_sample_10."""
+    name = log.parent.name
+    stem, _, number = name.rpartition("_")
+    return (stem, int(number)) if number.isdigit() else (name, -1)
+
+
 def signoff_logs(folder):
-    """Figures of each run that signoff sim left under folder, by run name."""
+    """Figures of each run that signoff sim left under folder, by run name: the
+    bench's own lines in run.log, the post script's in post.log."""
     found = {}
-    for log in sorted(Path(folder).glob("spec/loop/*/run.log")):
-        found[log.parent.name] = read_log(log)
+    for log in sorted(Path(folder).glob("spec/loop/*/run.log"), key=run_order):
+        found[log.parent.name] = read_log(log, log.parent / "post.log")
     if not found:
         raise DesignError(f"{folder}: no loop.sp runs of signoff sim")
     return found

@@ -196,6 +196,33 @@ def test_broken_run_log_refused(name, message):
         loop.read_log(CASES / name)
 
 
+def test_signoff_logs_join_the_bench_and_its_post_script(tmp_path):
+    # signoff sim leaves the bench's lines in run.log and the measure's in post.log
+    lines = (CASES / "loop_run.txt").read_text().splitlines()
+    for name in ("tt_sample_10", "tt_sample_2"):
+        run = tmp_path / "spec" / "loop" / name
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("\n".join(lines[1:4]) + "\n")
+        (run / "post.log").write_text("\n".join(lines[4:]) + "\n")
+    found = loop.signoff_logs(tmp_path)
+    assert list(found) == ["tt_sample_2", "tt_sample_10"]
+    assert found["tt_sample_2"]["peak_mvpp"] == [302.0444]
+    assert found["tt_sample_2"]["idd_ua"] == [103.22]
+
+
+def test_signoff_run_without_its_post_log_refused(tmp_path):
+    run = tmp_path / "spec" / "loop" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text((CASES / "loop_run.txt").read_text())
+    with pytest.raises(DesignError, match="post.log: no run log"):
+        loop.signoff_logs(tmp_path)
+
+
+def test_no_signoff_runs_refused(tmp_path):
+    with pytest.raises(DesignError, match="no loop.sp runs"):
+        loop.signoff_logs(tmp_path)
+
+
 def test_garbled_csv_refused():
     with pytest.raises(DesignError, match="unreadable row"):
         loop.read_csv(CASES / "loop_garbled.csv")
