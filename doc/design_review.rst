@@ -20,7 +20,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - Matched buffer pairs cancel their own compression, so the ring clips at 375 to 591 mVpp with 19 to 25 % THD.
      - high
      - Amplitude loop on R1b with a triode nfet, a detector and an integrator.
-     - Not built yet: mso3_agc (build:mso3_agc) and the thd, swing and startup rows (mso3:spec:thd*, mso3:spec:swing*, mso3:spec:startup*). The behavioural ring of doc/nonideal_study.rst is linear and has no loop.
+     - The loop is built at schematic level (mso3_agc and mso3_core, mso3 datasheet, section 7). benches/loop.sp holds the ring at 219.7 to 276.6 mVpp at the four points with bench bias (``make loop``, doc/loop_tables.rst), with THD of 1.17 to 1.59 % at tt, ss_hot and ff_cold and 3.131 % at ss_cold, listed as miss:loop_thd_ss_cold, and up to 5.80 % over 20 samples (miss:loop_samples). The rows themselves wait for osc.sp on mso3 (mso3:spec:thd*, mso3:spec:swing*, mso3:spec:startup*), and the loop's layout for its own issue (build:mso3_agc).
    * - DR-2
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
@@ -155,7 +155,7 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - The control nfet loses its gate drive at vcm, so at ss, -40 C and 1.62 V the smallest R1/R2 is 1.05 and the ring clips.
      - medium
      - nfet_01v8_lvt control devices, an integrator output within 0.1 V of vdd, and the smallest-gain check at that crossing.
-     - Not built yet (build:mso3_agc).
+     - The size step's control range check (DR-23) holds the smallest R1/R2 with vc at vdd - 0.1 V at ss, -40 C, 1.62 V. loop.sp at that point (``make loop``, ss_hot at -40 C) regulates at 231.6 mVpp with vc at 0.966 V at the end of the run, under the 1.52 V (vdd - 0.1 V) that the range check allows it, so the ring no longer clips there (mso3 datasheet, section 7). With every phase held 0.3 V over vcm, mso3_agc drives vc to within 0.2 mV of vdd at ss_hot and ss_cold (tests/test_agc.py, test_vc_reaches_within_01_v_of_vdd).
 
 4. Findings of the review of the sized OTA and buffer
 =====================================================
@@ -180,7 +180,7 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - At ss, -40 C, 1.62 V with vcm at vdd/2 a loop-less ring started from 300 mV settles into a clipped mode of about 630 mVpp below its small-signal threshold.
      - high
      - vcm chosen with headroom at the largest start-up swing, and the ring bench started from a large imbalance.
-     - ``python -m draftsizer size`` tries vcm from 0.50 to 0.62 of vdd and keeps the lowest that gives every device of the OTA and the buffer 50 mV of headroom at the 300 mVpp start-up swing at the four points, and prints the least headroom, its device and the swing at each. ``python -m draftsizer ring`` starts the ring with z1 300 mV above vcm at 0.02 under its own threshold at the four points and fails when the swing after 30 us is 250 mVpp or more (doc/ring_tables.rst). tests/test_operating.py holds the vcm range at its edges, tests/test_ota.py the 50 mV headroom at its edge and tests/test_ring.py the swing limit at its edge. With the drawn cells' wiring counted the size step keeps vcm = 0.55 of vdd, and the large start at ss_cold still swings 1063 mVpp after 30 us (tt, ss_hot and ff_cold fall to 58, 106 and 26 mVpp), so the clipped mode is back at that point, listed as miss:ring_large_start. Whether the loop's start-up ever reaches that mode is not known until the loop is built (build:mso3_agc).
+     - ``python -m draftsizer size`` tries vcm from 0.50 to 0.62 of vdd and keeps the lowest that gives every device of the OTA and the buffer 50 mV of headroom at the 300 mVpp start-up swing at the four points, and prints the least headroom, its device and the swing at each. ``python -m draftsizer ring`` starts the ring with z1 300 mV above vcm at 0.02 under its own threshold at the four points and fails when the swing after 30 us is 250 mVpp or more (doc/ring_tables.rst). tests/test_operating.py holds the vcm range at its edges, tests/test_ota.py the 50 mV headroom at its edge and tests/test_ring.py the swing limit at its edge. With the drawn cells' wiring counted the size step keeps vcm = 0.55 of vdd, and the large start at ss_cold still swings 1063 mVpp after 30 us (tt, ss_hot and ff_cold fall to 58, 106 and 26 mVpp), so the clipped mode is back at that point, listed as miss:ring_large_start. loop.sp at ss_cold, started from the preset with vc precharged, settles at 231.6 mVpp in 1.88 us and does not reach that mode (``make loop``, mso3 datasheet, section 7), but its start-up peak passes the 300 mVpp that the headroom holds at tt and ff_cold (302.0 and 347.0 mVpp), listed as miss:loop_startup_peak.
    * - DR-25
      - The tool ran 2.1 to 2.9 % fast against the transistor ring, which leaves a thin margin at ss_hot.
      - medium
@@ -190,7 +190,7 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - ngspice keeps res_xhigh_po flat with temperature, so the corners see no resistor slope and silicon will.
      - medium
      - The ring, the loop and the range check rerun with every res_xhigh_po at its silicon value.
-     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). ``make ring-silicon`` (out of CI) runs the loop-less ring at the four points with silicon resistors, within 0.005 of the tool's threshold and 0.7 % of its small-signal frequency (doc/ring_silicon.rst). The loop with silicon resistors needs the loop and the bias block (build:mso3_agc, build:mso3_bias).
+     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). ``make ring-silicon`` (out of CI) runs the loop-less ring at the four points with silicon resistors, within 0.005 of the tool's threshold and 0.7 % of its small-signal frequency (doc/ring_silicon.rst). ``make loop-silicon`` (out of CI) runs loop.sp at the four points with silicon resistors, through ``python -m draftsizer loop --silicon`` with the same header: the frequency lies within 1.20 % and the amplitude within 2.97 % of the tool's silicon figures, and THD at ss_cold rises to 3.695 % (doc/loop_tables.rst). The same with the bias block needs mso3_bias (build:mso3_bias).
    * - DR-27
      - The device tables misstate the current by up to 6 % below 0.15 V of VDS, where the headroom test reads them.
      - low
@@ -215,7 +215,7 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - An integrator in front of the ring's own integrating envelope settles in 52 us and swings from 39 to 644 mVpp.
      - high
      - A resistor in series with the integrating capacitor and a ripple capacitor across both, sized from the envelope slope, the control device's slope and the detector's gain.
-     - Not built yet (build:mso3_agc). The size step prints the control device's slope of R1/R2 against vc where the ratio meets the threshold, at the four points with both resistor values (mso3 datasheet, section 2).
+     - The size step picks the integrating MiM, the zero resistor and a ripple MiM from the envelope's growth slope against R1/R2, the control device's slope and the detector's gain, for settling within 10 us and 20 % overshoot (mso3 datasheet, section 7). tests/test_agc.py holds the loop's second-order form against a hand case and the linear loop's settling against a behavioural ngspice run of the same loop (1.800 against 1.795 us at tt). loop.sp settles in 1.7 to 3.4 us at the four points and at most 3.0 us over 20 samples, with no swing to 39 or 644 mVpp. The ripple MiM of 9 fF leaves about 85 mV at three times the frequency on vc, which sets THD at ss_cold (miss:loop_thd_ss_cold).
    * - DR-29
      - An n-well resistor extracts as one net and spreads by 27 %.
      - high
@@ -225,7 +225,7 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - A rail-wide preset with vc at vss peaks at 837 to 1267 mVpp.
      - high
      - A preset of about 50 mV from a tap and vc precharged to a replica control device's turn-on.
-     - Not built yet (build:mso3_agc).
+     - mso3_agc presets z1 to a string tap 42.6 mV above vcm at tt while en is low and precharges vc through a replica control device at vcm to a floor of 0.69 to 0.96 V, which keeps 31 to 36 % of start gain (mso3 datasheet, section 7). loop.sp peaks at 262.7 to 347.0 mVpp at the four points, against 837 to 1267 mVpp in the failing case, but passes 300 mVpp at tt and ff_cold (miss:loop_startup_peak).
    * - DR-31
      - lvt pfets leak 51 nA in power-down with their drains pulled low.
      - medium

@@ -7,7 +7,7 @@ mso3 datasheet
 
 mso3 is a three-phase oscillator of three VD-DIBA low-pass stages at 1 MHz on SKY130 at 1.8 V. Each stage's gain k = 1 + R1/R2 is set by a res_xhigh_po string, and its amplitude is held by a loop that shunts part of R1. R1 is split into R1a from v to m and R1b from m to vcm, and a control device across R1b in every stage takes one control voltage vc from the loop's integrator. With vc at vss the device is off and the gain is at its largest, so the ring starts fast. As vc rises the device pulls R1/R2 down until the ring sits at its threshold (R1/R2)th.
 
-The loop's detector, integrator, bias and enable are not built yet. This datasheet gives the parts that the size step fixes before them: the R1a and R1b counts and the control device (section 2), the resistor values that silicon will have and ngspice does not apply (section 3), the wiring of the drawn cells that the size step counts (section 4), and the MiM count and OTA current that centre the frequency between its limits (section 5).
+This datasheet gives the R1a and R1b counts and the control device (section 2), the resistor values that silicon will have and ngspice does not apply (section 3), the wiring of the drawn cells that the size step counts (section 4), the MiM count and OTA current that centre the frequency between its limits (section 5), and the amplitude loop, mso3_agc, with the core that holds the ring and its loop, mso3_core, both at schematic level (section 7). The bias, vcm generator and enable logic (mso3_bias) are not built yet, so every loop figure here is taken with vcm and the bias currents from the bench, and no layout of mso3_agc or mso3_core exists yet.
 
 2. Control range
 ================
@@ -315,3 +315,133 @@ The margin at ff_cold lies under the 0.01 that the buffer search aims for, becau
 ===============
 
 ``python -m draftsizer.measure`` reads a ring bench's waveforms and prints the figures of the specification. Its cases and its comparison with ngspice's meas and fourier on one ring at tt are given in draftsizer.measure: figures of the ring benches, sections 1 and 2.
+
+7. Amplitude loop
+=================
+
+mso3_agc holds the loop. A detector of three matched nfet_01v8_lvt devices on w1, w2 and w3 shares one tail with three replicas whose gates sit at vcm + a, vcm - a and vcm, taken from a res_xhigh_po string from vdd through vcm to vss. A pfet mirror carries the phases' current onto vc, where the replicas' current pulls against it, so vc rises while the phases swing more than the replicas' offsets stand for (Operation of the amplitude loop, architecture section 1.2). On vc hang the integrating MiM behind a res_xhigh_po zero resistor and a small ripple MiM across both (Design review of the architecture, finding DR-28). While en is low vc is held at vss and z1 is preset to a tap of the string about 40 mV above vcm; when en rises a replica control device at vcm, fed with the precharge current, sets a floor under vc through a follower, so the loop starts from the control device's turn-on rather than from vss (DR-30). mso3_core joins the three stages, mso3_cap, mso3_res and mso3_agc, with vcm, the bias currents and en as its ports. Both are written by ``python -m draftsizer netlist`` from the size step's record.
+
+The size step chooses the detector as the first candidate, from the shortest and narrowest device and the least tail current, whose regulated amplitude lies between 150 and 300 mVpp at the four points, whose tail keeps 50 mV over its saturation voltage at the 300 mVpp start-up swing at ss_cold, and whose mismatch moves the regulated amplitude by no more than 3 % (one sigma). The offsets a come from the design's amplitude target of 250 mVpp through the detector's law at tt, and the string's taps are the fewest units that hold a within 1 %. The integrator is the smallest MiM, then the fewest zero units, whose linear loop settles within 10 % of an amplitude error in 10 us with no more than 20 % overshoot at every point. The precharge takes the fewest replica fingers whose floor keeps the start gain 10 % over the threshold gain and stays 50 mV under the threshold's vc. A target outside 100 to 300 mVpp is refused, and a detector whose spread passes its budget is printed as a miss (tests/test_agc.py).
+
+The choice, from ``make`` on designs/mso3.toml, is a detector of two fingers of nfet_01v8_lvt W 2 um L 1 um a device on a 0.5 uA tail, with a = 106.7 mV at tt; a string of 38 units above vcm and 28 below of 0.69 x 20 um, with taps at 5 and 3 units and the preset at 2 units (42.6 mV at tt); an integrator of 0.295 pF (12 um MiM) behind 4.67 MOhm (37 units of 0.69 x 40 um) with a ripple MiM of 9 fF (2 um); and a precharge of 0.25 uA into one replica finger. The detector's current spreads by 5.95 % (2.30 mV at its gate), which moves the regulated amplitude by 2.62 % (one sigma). The tail keeps 401 mV of headroom at ss_cold. The size step's figures at each point are given in the following table: the regulated amplitude, the detector's gain, the envelope's growth in % a microsecond for 0.01 of R1/R2, the control device's slope, the damping, settling and overshoot of the linear loop, the precharge floor and the start gain it leaves over the threshold gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Resistors
+     - Amplitude (mVpp)
+     - Gain (uA/V)
+     - Growth (%/us)
+     - Slope (1/V)
+     - Damping
+     - Settling (us)
+     - Overshoot (%)
+     - Floor (V)
+     - Start gain (%)
+   * - tt
+     - simulated
+     - 249.8
+     - 4.86
+     - 2.55
+     - -0.469
+     - 1.08
+     - 1.80
+     - 13.8
+     - 0.818
+     - 33.8
+   * - tt
+     - silicon
+     - 249.8
+     - 4.86
+     - 2.55
+     - -0.466
+     - 1.08
+     - 1.82
+     - 13.8
+     - 0.818
+     - 33.8
+   * - ss_hot
+     - simulated
+     - 223.4
+     - 4.05
+     - 1.97
+     - -0.519
+     - 0.86
+     - 2.72
+     - 18.0
+     - 0.692
+     - 31.3
+   * - ss_hot
+     - silicon
+     - 223.4
+     - 4.05
+     - 2.11
+     - -0.421
+     - 0.80
+     - 3.04
+     - 19.6
+     - 0.692
+     - 32.2
+   * - ff_cold
+     - simulated
+     - 277.0
+     - 5.69
+     - 3.35
+     - -0.477
+     - 1.42
+     - 0.30
+     - 9.8
+     - 0.959
+     - 36.1
+   * - ff_cold
+     - silicon
+     - 277.0
+     - 5.69
+     - 3.14
+     - -0.603
+     - 1.55
+     - 0.26
+     - 9.0
+     - 0.959
+     - 35.5
+   * - ss_cold
+     - simulated
+     - 225.1
+     - 5.63
+     - 2.19
+     - -1.102
+     - 1.57
+     - 0.24
+     - 8.9
+     - 0.841
+     - 33.4
+   * - ss_cold
+     - silicon
+     - 225.1
+     - 5.63
+     - 2.01
+     - -1.280
+     - 1.62
+     - 0.24
+     - 8.7
+     - 0.841
+     - 32.7
+
+Two of the size step's figures are checked against a second calculation in tests/test_agc.py. The regulated amplitude follows from the square law: three square-law devices on a balanced three-phase set sum to 3 V0^2 + 1.5 A^2 at every instant, and the replicas to about 3 V0^2 + a1^2 + a2^2, so A = sqrt(2 (a1^2 + a2^2) / 3). With the string's offsets this gives 245.5, 221.0, 270.1 and 221.0 mVpp at tt, ss_hot, ff_cold and ss_cold against the tool's 249.8, 223.4, 277.0 and 225.1 mVpp, held within 5 %. The linear loop's settling is compared with ngspice running the same loop as behavioural sources and the chosen R and C: 1.795 us with 13.8 % overshoot at tt and 2.715 us with 18.0 % at ss_hot, against the tool's 1.800 and 2.720 us with the same overshoots, held within 5 %. A hand case of the loop's second-order form (k g = 0.75 A/(V s), 1 pF, 2 MOhm) gives 866 krad/s, a damping of 0.866 and a zero at 500 krad/s, which the tool reproduces to 0.1 %.
+
+benches/loop.sp runs mso3_core with vcm and the seven bias currents of 1 uA from the bench, en rising at 2 us and the run ending at 53 us, 0.1 pF on each phase, and draftsizer.measure as its post script. Its runs are given in the following tables, generated by ``make loop-doc`` from ``make loop`` (``signoff sim signoff/mso3.toml loop --schematic`` at tt, ss_hot, ff_cold, ss at -40 C and 1.62 V, and over 20 mismatch samples at tt) and ``make loop-silicon`` (the same deck with every res_xhigh_po at its silicon value, through ``python -m draftsizer loop --silicon``, since a deck parameter cannot replace the kit's sheet parameter that holds the mismatch term under signoff). The runs were made on eight cores with up to twelve runs at once, so the run times in the last line are those of a loaded machine.
+
+.. include:: loop_tables.rst
+
+The frequency at the regulated amplitude lies 0.31 to 1.20 % under the tool's at the four points with both resistor values, and the amplitude within -1.68 to +2.97 % of the tool's, the largest at ss_cold. At ff_cold the schematic runs at 1.4244 MHz (1.3392 MHz with silicon resistors), over the 1.3 MHz limit, as the tool predicts for the schematic (1.4294 MHz): the schematic has none of the drawn cells' wiring, with which the size step centres the frequency (section 5, 1.223 MHz at ff_cold). This stays listed (miss:loop_frequency_ff_cold) until the loop runs on the extracted block.
+
+The ring settles within 10 % of its amplitude 1.7 to 3.4 us after en at the four points and within 3.0 us over the samples, far inside both the 20 us aim and the 30 us row. The tool's linear loop predicts 1.80 and 2.72 us at tt and ss_hot, close to loop.sp, but 0.24 to 0.30 us at ff_cold and ss_cold, where loop.sp takes 1.7 to 2.8 us: there the linear loop's proportional crossover, k g R, lies at 5.9 and 7.2 Mrad/s, at or above the ring's own frequency, where an envelope that moves only from cycle to cycle can no longer follow. The size step holds no limit on that crossover.
+
+The start-up peak, the widest swing of any phase from en to the end of the run, is 302.0 mVpp at tt and 347.0 mVpp at ff_cold (302.3 and 339.5 mVpp with silicon resistors), over the 300 mVpp at which the size step holds the OTA's and buffer's headroom (DR-24), and up to 348.8 mVpp over the samples, 16 of which pass 300 mVpp. The ring grows from the preset at the start gain of 31 to 36 % and passes its amplitude before the loop has pulled vc up. A precharge of four times the current (four output fingers in a copy of mso3_agc, run as loop.sp at tt and ff_cold in this session, not committed) lowers the peaks to 287.0 and 331.1 mVpp and the settling to 2.36 and 1.58 us, so it alone does not bring ff_cold under 300 mVpp; the peaks stay listed (miss:loop_startup_peak). The large start's clipped mode at ss_cold (miss:ring_large_start) was not reached: the loop's ss_cold run settles at 231.6 mVpp.
+
+THD is 0.95 to 1.82 % at tt, ss_hot and ff_cold with both resistor values, but 3.131 % at ss_cold (3.695 % with silicon resistors), over the 3 % row. The harmonics at ss_cold are 1.44, 0.25, 2.48 and 0.71 % of the fundamental at orders 2 to 5, against 0.57, 0.39, 1.08 and 0.22 % at tt: even orders dominate, which a symmetric stage does not make. Their source is vc. The detector's sum of three phases is constant only for an exact square law, and the weakly inverted detector leaves a current at three times the ring's frequency, which the mirror puts on vc. The size step's ripple MiM of 9 fF, with the control gates on the same node, leaves 87 mV of amplitude at three times the frequency on vc at ss_cold and 82 mV at tt (loop.sp with vc written out, at both points). Through the control device's slope of -1.10/V at ss_cold this moves R1/R2 by about 0.1 at three times the frequency, and the ring's phases carry it as sidebands at the second and fourth harmonics. Two copies of mso3_agc confirm the source (run as loop.sp in this session, not committed). With the control gates fed from vc through an ideal buffer and a 300 kHz RC, THD at ss_cold falls to 0.50 % (second and fourth harmonics 0.07 and 0.39 %). With kit devices only, eight zero-resistor units (1.01 MOhm) into a 16 um MiM (0.52 pF) ahead of the gates, THD falls to 0.42, 0.26, 0.77 and 0.35 % at tt, ss_hot, ff_cold and ss_cold, but the filter's lag lets the start-up peak reach 485 to 584 mVpp and the settling 7.8 to 16.3 us. The size step's linear loop with the filter's pole added finds no integrator up to a 40 um MiM that keeps the overshoot within 20 %: with the detector's gain as it is, a loop slow enough for the filter needs tens of picofarads: by the loop's second-order form, a crossover at a twentieth of the ring's frequency at ss_cold with a damping of 1 takes 4 k g / w^2 = 68 pF. A detector of lower gain, or a ripple budget in the size step, is the next step; the miss stays listed (miss:loop_thd_ss_cold).
+
+Over the 20 samples at tt the phase spacing reaches 115.61 degrees, with a spacing outside 117 to 123 degrees in 6 samples, the amplitude mismatch 6.03 %, over the 5 % row in 2 samples, and THD 5.80 %, over 3 % in 10 samples. With mismatch the detector's sum also leaves a current at the ring's frequency, and the stages' own mismatch is not corrected by a loop that sets one control voltage for all three; how much each part contributes was not separated. These stay listed (miss:loop_samples). The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
+
+vc at 53 us is one instant of a node that carries that ripple, so it is read only as lying between the precharge floor and 0.1 V under vdd: 0.965 to 1.343 V at the four points, and at most 1.726 V (ff_cold with silicon resistors, just after en) over the whole run, 0.25 V under its vdd of 1.98 V.

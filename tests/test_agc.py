@@ -115,6 +115,50 @@ def test_settling_against_a_behavioural_run(sized, tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# the integrator's reach: with the phases far over their amplitude, vc within
+# 0.1 V of vdd at the lowest supply
+# ---------------------------------------------------------------------------
+REACH = """* mso3_agc with every phase held {over:g} V over vcm: its output's reach
+{header}
+.include {cells}/mso3_agc.spice
+vdd vdd 0 {vdd:g}
+vcm vcm 0 {vcm:g}
+ven en 0 {vdd:g}
+iia vdd ia 1u
+vw1 w1 0 {w:g}
+vw2 w2 0 {w:g}
+vw3 w3 0 {w:g}
+rm1 m1 vcm 100k
+rm2 m2 vcm 100k
+rm3 m3 vcm 100k
+rz1 z1 vcm 100k
+rz2 z2 vcm 100k
+rz3 z3 vcm 100k
+xagc w1 w2 w3 m1 m2 m3 z1 z2 z3 vc vcm en ia vdd 0 mso3_agc
+.control
+set num_threads=1
+op
+let spare = {vdd:g} - v(vc)
+echo "spare = $&spare" > reach.txt
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ss_cold"])
+def test_vc_reaches_within_01_v_of_vdd(sized, tmp_path, corner):
+    from draftsizer.corners import CORNERS, header
+    vdd = CORNERS[corner].vdd
+    vcm = sized["target"]["vcm_fraction"] * vdd
+    deck = REACH.format(header="\n".join(header(corner)), cells=ROOT / "cells", vdd=vdd,
+                        vcm=vcm, w=vcm + 0.3, over=0.3)
+    output = run_text(deck, "reach.sp", tmp_path, "reach.txt")
+    spare = float(output.read_text().split("=")[1])
+    print(f"{corner}: vc {1000 * spare:.1f} mV under vdd")
+    assert 0 <= spare < 0.1
+
+
+# ---------------------------------------------------------------------------
 # the regulated amplitude against the square law
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "ss_cold"])
