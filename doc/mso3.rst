@@ -444,4 +444,4 @@ THD is 0.95 to 1.82 % at tt, ss_hot and ff_cold with both resistor values, but 3
 
 Over the 20 samples at tt the phase spacing reaches 115.61 degrees, with a spacing outside 117 to 123 degrees in 6 samples, the amplitude mismatch 6.03 %, over the 5 % row in 2 samples, and THD 5.80 %, over 3 % in 10 samples. With mismatch the detector's sum also leaves a current at the ring's frequency, and the stages' own mismatch is not corrected by a loop that sets one control voltage for all three; how much each part contributes was not separated. These stay listed (miss:loop_samples). The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
 
-vc at 53 us is one instant of a node that carries that ripple, so it is read only as lying between the precharge floor and 0.1 V under vdd: 0.965 to 1.343 V at the four points, and at most 1.726 V (ff_cold with silicon resistors, just after en) over the whole run, 0.25 V under its vdd of 1.98 V.
+With every phase held 0.3 V over vcm, mso3_agc drives vc to within 0.2 mV of vdd at ss_hot and ss_cold (tests/test_agc.py), so the integrator reaches the vdd - 0.1 V that the control range check allows it. vc at 53 us is one instant of a node that carries that ripple, so it is read only as lying between the precharge floor and 0.1 V under vdd: 0.965 to 1.343 V at the four points, and at most 1.726 V (ff_cold with silicon resistors, just after en) over the whole run, 0.25 V under its vdd of 1.98 V.
