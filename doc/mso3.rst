@@ -442,6 +442,6 @@ The start-up peak, the widest swing of any phase from en to the end of the run, 
 
 THD is 0.95 to 1.82 % at tt, ss_hot and ff_cold with both resistor values, but 3.131 % at ss_cold (3.695 % with silicon resistors), over the 3 % row. The harmonics at ss_cold are 1.44, 0.25, 2.48 and 0.71 % of the fundamental at orders 2 to 5, against 0.57, 0.39, 1.08 and 0.22 % at tt: even orders dominate, which a symmetric stage does not make. Their source is vc. The detector's sum of three phases is constant only for an exact square law, and the weakly inverted detector leaves a current at three times the ring's frequency, which the mirror puts on vc. The size step's ripple MiM of 9 fF, with the control gates on the same node, leaves 87 mV of amplitude at three times the frequency on vc at ss_cold and 82 mV at tt (loop.sp with vc written out, at both points). Through the control device's slope of -1.10/V at ss_cold this moves R1/R2 by about 0.1 at three times the frequency, and the ring's phases carry it as sidebands at the second and fourth harmonics. Two copies of mso3_agc confirm the source (run as loop.sp in this session, not committed). With the control gates fed from vc through an ideal buffer and a 300 kHz RC, THD at ss_cold falls to 0.50 % (second and fourth harmonics 0.07 and 0.39 %). With kit devices only, eight zero-resistor units (1.01 MOhm) into a 16 um MiM (0.52 pF) ahead of the gates, THD falls to 0.42, 0.26, 0.77 and 0.35 % at tt, ss_hot, ff_cold and ss_cold, but the filter's lag lets the start-up peak reach 485 to 584 mVpp and the settling 7.8 to 16.3 us. The size step's linear loop with the filter's pole added finds no integrator up to a 40 um MiM that keeps the overshoot within 20 %: with the detector's gain as it is, a loop slow enough for the filter needs tens of picofarads: by the loop's second-order form, a crossover at a twentieth of the ring's frequency at ss_cold with a damping of 1 takes 4 k g / w^2 = 68 pF. The plan's detector has no ripple because three square-law currents sum to a constant (Operation of the amplitude loop, architecture section 1.2); the chosen detector carries 83 nA a device and runs in weak inversion, where the sum leaves about 20 % of its gain at three times the frequency by the device tables (20.1 % at ss_cold and 20.2 % at ff_cold). A second attempt searched the size step (in this session, not committed) with tails up to 32 uA, the ripple held to 6 % of the detector's gain, the loop's proportional crossover to a quarter of the ring's frequency and R1/R2's ripple to 0.01: only devices of L 4 um at 16 uA come near the square law (1.1 % of the gain), and their amplitude spreads 3.55 % (one sigma) against the 3 % budget, while at 32 uA the spread is 4.83 to 5.47 % or no integrator meets all three aims. A detector nearer the square law with longer devices than the tables hold, or a control gain that spreads less than 4 times over the points, is the next step; the miss stays listed (miss:loop_thd_ss_cold).
 
-Over the 20 samples at tt the phase spacing reaches 115.61 degrees, with a spacing outside 117 to 123 degrees in 6 samples, the amplitude mismatch 6.03 %, over the 5 % row in 2 samples, and THD 5.80 %, over 3 % in 10 samples. With mismatch the detector's sum also leaves a current at the ring's frequency, and the stages' own mismatch is not corrected by a loop that sets one control voltage for all three; how much each part contributes was not separated. These stay listed (miss:loop_samples). The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
+Over the 20 samples at tt the phase spacing reaches 115.61 degrees, with a spacing outside 117 to 123 degrees in 6 samples, the amplitude mismatch 6.03 %, over the 5 % row in 2 samples, and THD 5.80 %, over 3 % in 10 samples. With mismatch the detector's sum also leaves a current at the ring's frequency, and the stages' own mismatch is not corrected by a loop that sets one control voltage for all three. The same 20 samples with the control gates fed from vc through the ideal buffer and 300 kHz RC of the THD study (``signoff sim --samples 20`` at tt on a copy of the project with that mso3_agc, in this session, not committed) give spacings of 117.22 to 123.46 degrees, one sample past 123, amplitude mismatch of at most 2.83 % and THD of at most 2.74 %, with start-up peaks of 325 to 490 mVpp. vc's ripple therefore causes most of the misses over the samples, and the stages' own mismatch leaves about 3.5 degrees of spacing error. These stay listed (miss:loop_samples). The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
 
 With every phase held 0.3 V over vcm, mso3_agc drives vc to within 0.2 mV of vdd at ss_hot and ss_cold (tests/test_agc.py), so the integrator reaches the vdd - 0.1 V that the control range check allows it. vc at 53 us is one instant of a node that carries that ripple, so it is read only as lying between the precharge floor and 0.1 V under vdd: 0.965 to 1.343 V at the four points, and at most 1.726 V (ff_cold with silicon resistors, just after en) over the whole run, 0.25 V under its vdd of 1.98 V.
