@@ -18,8 +18,8 @@ SILICON        = build/ring_silicon
 .DELETE_ON_ERROR:
 
 .PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted \
-        ring-extracted-doc ring-silicon ring-silicon-doc loop loop-silicon loop-doc wiring test \
-        signoff clean
+        ring-extracted-doc ring-silicon ring-silicon-doc loop loop-silicon loop-doc block osc \
+        osc-silicon osc-doc tuning powerdown schematic-signoff wiring test signoff clean
 
 all: netlist layout
 
@@ -137,11 +137,54 @@ loop-silicon: size
 loop-doc: size
 	$(TOOL) loop --tables doc/loop_tables.rst --signoff $(LOOP) --csv $(LOOP)/loop_silicon.csv
 
+# the whole mso3 on its schematic. The tool's operating points at every corner and
+# crossing are cheap and run in CI; signoff sim of the specification's benches at
+# the three corners, at ss, -40 C, 1.62 V and over 20 samples at tt, the tool's
+# osc.sp runs with the silicon resistors and the tables stay out of CI, a few
+# minutes a run
+BLOCK          = build/block
+SCHEMATIC_SIM  = signoff sim signoff/mso3_schematic.toml
+
+block: size
+	$(TOOL) block --cells cells --runs $(BLOCK)/runs --out $(BLOCK)/block.txt
+
+osc: size
+	$(SCHEMATIC_SIM) osc --schematic --samples 0 --corner tt --out $(BLOCK)/osc/tt
+	$(SCHEMATIC_SIM) osc --schematic --samples 0 --corner ss_hot --out $(BLOCK)/osc/ss_hot
+	$(SCHEMATIC_SIM) osc --schematic --samples 0 --corner ff_cold --out $(BLOCK)/osc/ff_cold
+	$(SCHEMATIC_SIM) osc --schematic --samples 0 --corner ss_hot --at temp=-40 \
+		--out $(BLOCK)/osc/ss_cold
+	$(SCHEMATIC_SIM) osc --schematic --samples 20 --corner tt --out $(BLOCK)/osc/samples
+
+osc-silicon: size
+	$(TOOL) loop --bench osc --silicon --runs $(BLOCK)/osc/silicon --csv $(BLOCK)/osc_silicon.csv
+
+osc-doc: size
+	$(TOOL) loop --bench osc --tables doc/osc_tables.rst --signoff $(BLOCK)/osc \
+		--csv $(BLOCK)/osc_silicon.csv
+
+tuning: size
+	$(SCHEMATIC_SIM) tuning --schematic --samples 0 --corner tt --out $(BLOCK)/tuning/tt
+	$(SCHEMATIC_SIM) tuning --schematic --samples 0 --corner ss_hot --out $(BLOCK)/tuning/ss_hot
+	$(SCHEMATIC_SIM) tuning --schematic --samples 0 --corner ff_cold --out $(BLOCK)/tuning/ff_cold
+
+# ff_cold at 85 C is ff, 85 C, 1.98 V with low passives, the worst leakage
+powerdown: size
+	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --corner tt --out $(BLOCK)/powerdown/tt
+	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --corner ss_hot --out $(BLOCK)/powerdown/ss_hot
+	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --corner ff_cold --out $(BLOCK)/powerdown/ff_cold
+	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --corner ff_cold --at temp=85 \
+		--out $(BLOCK)/powerdown/ff_hot
+
+# every row judged by signoff on the schematic, about 30 runs
+schematic-signoff: size
+	signoff run signoff/mso3_schematic.toml --only spec
+
 test: size
 	$(PYTHON) -m pytest -q tests
 	$(TOOL) board
 
-signoff: all study ring
+signoff: all study ring block
 	signoff run signoff/mso3.toml
 
 clean:

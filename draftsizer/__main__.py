@@ -140,8 +140,8 @@ def loop(arguments):
         return loop_tables(arguments, bench, bounds)
     points = tuple(arguments.points.split(",")) if arguments.points else bench.POINTS
     results = bench.run(arguments.cells, arguments.runs, points, arguments.silicon,
-                        arguments.jobs)
-    bench.write_csv(results, arguments.csv)
+                        arguments.jobs, bench.BENCHES[arguments.bench])
+    bench.write_csv(results, arguments.csv, bench.BENCHES[arguments.bench])
     case = "silicon" if arguments.silicon else "simulated"
     for point, (figures, seconds) in results.items():
         found = bench.misses(figures, bounds)
@@ -163,12 +163,13 @@ def loop_tables(arguments, bench, bounds):
     from draftsizer.ota import load_tables
     tables = load_tables(arguments.gmid)
     signoff = Path(arguments.signoff)
-    silicon = bench.read_csv(arguments.csv)
+    kind = bench.BENCHES[arguments.bench]
+    silicon = bench.read_csv(arguments.csv, kind)
     points, tools = {}, {}
     for corner in bench.POINTS:
-        runs = bench.signoff_logs(signoff / corner)
+        runs = bench.signoff_logs(signoff / corner, kind)
         if len(runs) != 1:
-            raise DesignError(f"{signoff / corner}: {len(runs)} loop.sp runs, not one")
+            raise DesignError(f"{signoff / corner}: {len(runs)} {kind.name}.sp runs, not one")
         if corner not in silicon:
             raise DesignError(f"{arguments.csv}: no {corner} run")
         points[corner, "simulated"] = next(iter(runs.values()))
@@ -176,13 +177,15 @@ def loop_tables(arguments, bench, bounds):
         for case in ("simulated", "silicon"):
             tools[corner, case] = bench.predicted(record, design, targets, tables, corner,
                                                   case == "silicon")
-    samples = bench.signoff_logs(signoff / "samples")
+    samples = bench.signoff_logs(signoff / "samples", kind)
+    command = bench.COMMAND if kind is bench.LOOP else f"{bench.COMMAND} --bench {kind.name}"
     note = (f"The simulated points and the {len(samples)} samples are signoff sim's runs of "
-            f"loop.sp on the committed schematics (make loop); the silicon points are {bench.COMMAND}'s "
-            f"runs of the same deck with every res_xhigh_po at its silicon value (make loop-silicon). "
+            f"{kind.name}.sp on the committed schematics (make {kind.name}); the silicon points "
+            f"are {command}'s runs of the same deck with every res_xhigh_po at its silicon value "
+            f"(make {kind.name}-silicon). "
             f"The tool's figures are the size step's, from build/mso3/design.json.")
     bench.write_tables(points, samples, tools, [seconds for _, seconds in silicon.values()],
-                       bounds, arguments.tables, note)
+                       bounds, arguments.tables, note, kind)
     for (corner, case), figures in points.items():
         for miss in bench.misses(figures, bounds):
             print(f"{corner} {case}: miss: {miss}")
@@ -191,6 +194,17 @@ def loop_tables(arguments, bench, bounds):
             print(f"sample {name}: miss: {miss}")
     print(f"wrote {arguments.tables}")
     return 0
+
+
+def block(arguments):
+    from draftsizer import block as block_points
+    on, tuning, off = block_points.run(arguments.cells, arguments.runs)
+    lines = block_points.report(on, tuning, off)
+    print("\n".join(lines))
+    if arguments.out:
+        from pathlib import Path
+        Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.out).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -263,7 +277,8 @@ def main(argv=None):
                       help="compare the [choices] tables alone")
     step.set_defaults(run=wiring)
 
-    step = commands.add_parser("loop", help="loop.sp at the four points, or its tables")
+    step = commands.add_parser("loop", help="loop.sp or osc.sp at the four points, or its tables")
+    step.add_argument("--bench", default="loop", choices=("loop", "osc"))
     step.add_argument("--cells", default="cells")
     step.add_argument("--runs", default="build/loop/silicon")
     step.add_argument("--csv", default="build/loop/loop_silicon.csv")
@@ -279,6 +294,12 @@ def main(argv=None):
     step.add_argument("--gmid", default="build/gmid")
     step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
     step.set_defaults(run=loop)
+
+    step = commands.add_parser("block", help="supply and leakage of the mso3 schematic")
+    step.add_argument("--cells", default="cells")
+    step.add_argument("--runs", default="build/block/runs")
+    step.add_argument("--out", default="build/block/block.txt")
+    step.set_defaults(run=block)
 
     step = commands.add_parser("machine", help="check the kit and the tools")
     step.set_defaults(run=machine)

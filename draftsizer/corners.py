@@ -28,11 +28,34 @@ CORNERS = {
 SIGNOFF_CORNERS = ("tt", "ss_hot", "ff_cold")
 HEADROOM_CORNER = "ss_cold"
 
+# the other crossings of the supply, temperature and passive ranges
+CROSSINGS = {
+    "ff_hot_low":    Corner("ff_hot_low",    "ff", "low",  "low",  85,  1.62),
+    "ff_hot":        Corner("ff_hot",        "ff", "low",  "low",  85,  1.98),
+    "sf_cold":       Corner("sf_cold",       "sf", "nom",  "nom",  -40, 1.80),
+    "sf_hot":        Corner("sf_hot",        "sf", "nom",  "nom",  85,  1.80),
+    "fs_cold":       Corner("fs_cold",       "fs", "nom",  "nom",  -40, 1.80),
+    "fs_hot":        Corner("fs_hot",        "fs", "nom",  "nom",  85,  1.80),
+    "ss_hot_low_rc": Corner("ss_hot_low_rc", "ss", "low",  "low",  85,  1.62),
+    "ff_cold_high_rc": Corner("ff_cold_high_rc", "ff", "high", "high", -40, 1.98),
+}
+LEAKAGE_CORNER = "ff_hot"
+
+# the typical process at both ends of the temperature range, for the reference's drift
+DRIFT = {
+    "tt_cold": Corner("tt_cold", "tt", "nom", "nom", -40, 1.80),
+    "tt_hot":  Corner("tt_hot",  "tt", "nom", "nom", 85,  1.80),
+}
+
 
 def corner(name):
-    if name not in CORNERS:
-        raise DesignError(f"unknown corner {name} (corners: {', '.join(CORNERS)})")
-    return CORNERS[name]
+    if name in CORNERS:
+        return CORNERS[name]
+    if name in CROSSINGS:
+        return CROSSINGS[name]
+    if name in DRIFT:
+        return DRIFT[name]
+    raise DesignError(f"unknown corner {name} (corners: {', '.join([*CORNERS, *CROSSINGS, *DRIFT])})")
 
 
 RESISTOR_CASES = ("simulated", "silicon")

@@ -6,6 +6,7 @@ import math
 import re
 import time
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from draftsizer import DesignError, measure
@@ -13,13 +14,30 @@ from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.spice import run_all, run_text
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "loop.sp"
 LIMITS = ROOT / "signoff" / "mso3.limits.toml"
-CELLS = ("mso3_operating", "mso3_ota", "mso3_buf", "mso3_cap", "mso3_res", "mso3_agc",
-         "mso3_core")
 POINTS = SIGNOFF_CORNERS + (HEADROOM_CORNER,)
-FIGURES = ("freq_mhz", "phase_deg", "amp_mismatch_pct", "thd_pct", "settle_us", "amp_mvpp",
-           "idd_ua", "peak_mvpp", "vc_end", "vc_top")
+RING_FIGURES = ("freq_mhz", "phase_deg", "amp_mismatch_pct", "thd_pct", "settle_us", "amp_mvpp",
+                "idd_ua", "peak_mvpp")
+
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    cells: tuple
+    figures: tuple
+    last: str                  # the bench's own figure in the last column of its tables
+
+    @property
+    def deck(self):
+        return ROOT / "benches" / f"{self.name}.sp"
+
+
+LOOP = Bench("loop", ("mso3_operating", "mso3_ota", "mso3_buf", "mso3_cap", "mso3_res", "mso3_agc",
+                      "mso3_core"), RING_FIGURES + ("vc_end", "vc_top"), "vc_end")
+OSC = Bench("osc", LOOP.cells + ("mso3_bias", "mso3"), RING_FIGURES + ("vcm_end", "ibias_off_v"),
+            "vcm_end")
+BENCHES = {bench.name: bench for bench in (LOOP, OSC)}
+FIGURES = LOOP.figures
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 COMMAND = "python -m draftsizer loop"
@@ -34,16 +52,16 @@ AIMS = (("settle_us", None, SETTLE_AIM_US, "settling aim"),
 # ---------------------------------------------------------------------------
 # runs
 # ---------------------------------------------------------------------------
-def deck_text(corner, cells, silicon):
-    """loop.sp behind the corner's models and the schematics, as signoff composes it."""
-    body = DECK.read_text().splitlines()
+def deck_text(corner, cells, silicon, bench=LOOP):
+    """The bench behind the corner's models and the schematics, as signoff composes it."""
+    body = bench.deck.read_text().splitlines()
     cells = Path(cells).resolve()
     lines = [body[0], *header(corner, silicon=silicon), f".param vdd={CORNERS[corner].vdd:g}"]
-    lines += [f".include {cells / f'{name}.spice'}" for name in CELLS]
+    lines += [f".include {cells / f'{name}.spice'}" for name in bench.cells]
     return "\n".join(lines + body[1:]) + "\n"
 
 
-def read_log(*paths):
+def read_log(*paths, bench=LOOP):
     """Every 'name = number' line of a run's logs, read in turn; a figure printed
     more than once keeps each value in order, as the phases are."""
     path = Path(paths[0])
@@ -56,37 +74,38 @@ def read_log(*paths):
     found = {}
     for line in lines:
         match = PRINTED.match(line)
-        if not match or match.group(1) not in FIGURES:
+        if not match or match.group(1) not in bench.figures:
             continue
         try:
             value = float(match.group(2))
         except ValueError:
             raise DesignError(f"{path}: not a number in '{line.strip()}'") from None
         found.setdefault(match.group(1), []).append(value)
-    missing = [name for name in FIGURES if name not in found]
+    missing = [name for name in bench.figures if name not in found]
     if missing:
         raise DesignError(f"{path}: no {', '.join(missing)}")
     return found
 
 
-def simulate(corner, cells, folder, silicon=True):
-    """One loop.sp run, its figures measured as the bench's post script does, and
+def simulate(corner, cells, folder, silicon=True, bench=LOOP):
+    """One run of the bench, its figures measured as its post script does, and
     the seconds that ngspice took on one thread."""
     # ngspice's settings as signoff sets them for its runs
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / ".spiceinit").write_text(SPICEINIT)
     start = time.perf_counter()
-    output = run_text(deck_text(corner, cells, silicon), "loop.sp", folder, "loop.out")
+    output = run_text(deck_text(corner, cells, silicon, bench), f"{bench.name}.sp", folder,
+                      f"{bench.name}.out")
     seconds = time.perf_counter() - start
     figures = measure.measure(measure.read_wave(output), CORNERS[corner].vdd)
     lines = measure.lines(figures) + [f"measure: {note}" for note in figures.notes]
     log = Path(folder) / "ngspice.log"
     (Path(folder) / "run.log").write_text(log.read_text() + "\n".join(lines) + "\n")
-    return read_log(Path(folder) / "run.log"), seconds
+    return read_log(Path(folder) / "run.log", bench=bench), seconds
 
 
-def run(cells, runs, points=POINTS, silicon=True, workers=None):
-    results = run_all([(simulate, (corner, cells, Path(runs) / corner, silicon))
+def run(cells, runs, points=POINTS, silicon=True, workers=None, bench=LOOP):
+    results = run_all([(simulate, (corner, cells, Path(runs) / corner, silicon, bench))
                        for corner in points], workers)
     return dict(zip(points, results))
 
@@ -98,14 +117,14 @@ def run_order(log):
     return (stem, int(number)) if number.isdigit() else (name, -1)
 
 
-def signoff_logs(folder):
+def signoff_logs(folder, bench=LOOP):
     """Figures of each run that signoff sim left under folder, by run name: the
     bench's own lines in run.log, the post script's in post.log."""
     found = {}
-    for log in sorted(Path(folder).glob("spec/loop/*/run.log"), key=run_order):
-        found[log.parent.name] = read_log(log, log.parent / "post.log")
+    for log in sorted(Path(folder).glob(f"spec/{bench.name}/*/run.log"), key=run_order):
+        found[log.parent.name] = read_log(log, log.parent / "post.log", bench=bench)
     if not found:
-        raise DesignError(f"{folder}: no loop.sp runs of signoff sim")
+        raise DesignError(f"{folder}: no {bench.name}.sp runs of signoff sim")
     return found
 
 
@@ -161,34 +180,34 @@ def worst(values, low, high):
 # ---------------------------------------------------------------------------
 # csv of the tool's own runs
 # ---------------------------------------------------------------------------
-def write_csv(results, path):
+def write_csv(results, path, bench=LOOP):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["point", "seconds", *FIGURES])
+        writer.writerow(["point", "seconds", *bench.figures])
         for point, (figures, seconds) in results.items():
             writer.writerow([point, f"{seconds:.1f}",
                              *(" ".join(f"{value:.6g}" for value in figures[key])
-                               for key in FIGURES)])
+                               for key in bench.figures)])
 
 
-def read_csv(path):
+def read_csv(path, bench=LOOP):
     path = Path(path)
     try:
         with path.open() as stream:
             rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
     except FileNotFoundError:
-        raise DesignError(f"{path}: no loop runs") from None
+        raise DesignError(f"{path}: no {bench.name} runs") from None
     found = {}
     for row in rows:
         try:
             found[row["point"]] = ({key: [float(value) for value in row[key].split()]
-                                    for key in FIGURES}, float(row["seconds"]))
+                                    for key in bench.figures}, float(row["seconds"]))
         except (KeyError, ValueError, AttributeError):
             raise DesignError(f"{path}: unreadable row {row}") from None
     if not found:
-        raise DesignError(f"{path}: no loop runs")
+        raise DesignError(f"{path}: no {bench.name} runs")
     return found
 
 
@@ -232,24 +251,26 @@ def table(title, columns, rows):
     return lines + [""]
 
 
-def figure_cells(figures):
+def figure_cells(figures, bench=LOOP):
     return [f"{figures['freq_mhz'][0]:.4f}", spread(figures["phase_deg"], 2),
             f"{figures['amp_mismatch_pct'][0]:.2f}", f"{max(figures['thd_pct']):.2f}",
             f"{figures['settle_us'][0]:.1f}", f"{min(figures['amp_mvpp']):.1f}",
             f"{figures['idd_ua'][0]:.1f}", f"{figures['peak_mvpp'][0]:.1f}",
-            f"{figures['vc_end'][0]:.3f}"]
+            f"{figures[bench.last][0]:.3f}"]
 
 
 FIGURE_COLUMNS = ["frequency (MHz)", "spacings (deg)", "amplitude mismatch (%)",
                   "THD, worst phase (%)", "start-up (us)", "swing, least phase (mVpp)",
-                  "supply (uA)", "start-up peak (mVpp)", "vc at 53 us (V)"]
+                  "supply (uA)", "start-up peak (mVpp)"]
+LAST_COLUMNS = {"vc_end": "vc at 53 us (V)", "vcm_end": "vcm at 53 us (V)"}
 
 
-def write_tables(points, samples, tools, seconds, bounds, path, runs_note):
+def write_tables(points, samples, tools, seconds, bounds, path, runs_note, bench=LOOP):
     """points: {(corner, case): figures}; samples: {name: figures} at tt;
     tools: {(corner, case): predicted(...)}."""
     path = Path(path)
-    lines = [".. " + "-" * 75, f".. {path.name}: generated by {COMMAND} --tables, not edited",
+    command = COMMAND if bench is LOOP else f"{COMMAND} --bench {bench.name}"
+    lines = [".. " + "-" * 75, f".. {path.name}: generated by {command} --tables, not edited",
              ".. " + "-" * 75, "", runs_note, ""]
     rows = []
     for (corner, case), figures in points.items():
@@ -262,15 +283,18 @@ def write_tables(points, samples, tools, seconds, bounds, path, runs_note):
                      f"{error_pct(amplitude, tool['amp_mvpp']):+.2f}",
                      f"{tool['settle_us']:.2f} ({tool['overshoot_pct']:.0f} %)",
                      f"{figures['settle_us'][0]:.1f}"])
-    lines += table("loop.sp against the tool",
+    lines += table(f"{bench.name}.sp against the tool",
                    ["Point", "resistors", "tool (R1/R2)th", "tool frequency at its amplitude (kHz)",
-                    "loop.sp (kHz)", "error (%)", "tool amplitude (mVpp)",
-                    "loop.sp, mean of the phases (mVpp)", "error (%)",
-                    "tool's linear settling (us) and overshoot", "loop.sp start-up (us)"], rows)
-    rows = [[corner, case, *figure_cells(figures)] for (corner, case), figures in points.items()]
-    lines += table("loop.sp figures at the four points",
-                   ["Point", "resistors", *FIGURE_COLUMNS], rows)
-    rows = [[name, *figure_cells(figures)] for name, figures in samples.items()]
+                    f"{bench.name}.sp (kHz)", "error (%)", "tool amplitude (mVpp)",
+                    f"{bench.name}.sp, mean of the phases (mVpp)", "error (%)",
+                    "tool's linear settling (us) and overshoot", f"{bench.name}.sp start-up (us)"],
+                   rows)
+    columns = [*FIGURE_COLUMNS, LAST_COLUMNS[bench.last]]
+    rows = [[corner, case, *figure_cells(figures, bench)]
+            for (corner, case), figures in points.items()]
+    lines += table(f"{bench.name}.sp figures at the four points", ["Point", "resistors", *columns],
+                   rows)
+    rows = [[name, *figure_cells(figures, bench)] for name, figures in samples.items()]
     worst_row = ["worst"]
     for key, digits, bound in (("freq_mhz", 4, bounds.get("freq_mhz")),
                                ("phase_deg", 2, bounds.get("phase_deg")),
@@ -279,15 +303,15 @@ def write_tables(points, samples, tools, seconds, bounds, path, runs_note):
                                ("settle_us", 1, bounds.get("settle_us")),
                                ("amp_mvpp", 1, bounds.get("amp_mvpp")),
                                ("idd_ua", 1, bounds.get("idd_ua")),
-                               ("peak_mvpp", 1, (None, HEADROOM_MVPP)), ("vc_end", 3, None)):
+                               ("peak_mvpp", 1, (None, HEADROOM_MVPP)), (bench.last, 3, None)):
         values = [value for figures in samples.values() for value in figures[key]]
         if bound is None:
             worst_row.append(f"{min(values):.{digits}f} to {max(values):.{digits}f}")
         else:
             worst_row.append(f"{worst(values, bound[0], bound[1]):.{digits}f}")
-    lines += table(f"loop.sp over {len(samples)} mismatch samples at tt",
-                   ["Sample", *FIGURE_COLUMNS], rows + [worst_row])
-    lines.append(f"One loop.sp run of 53 us took {min(seconds):.0f} to {max(seconds):.0f} s of "
-                 f"ngspice on one thread ({COMMAND}).")
+    lines += table(f"{bench.name}.sp over {len(samples)} mismatch samples at tt",
+                   ["Sample", *columns], rows + [worst_row])
+    lines.append(f"One {bench.name}.sp run of 53 us took {min(seconds):.0f} to {max(seconds):.0f} s of "
+                 f"ngspice on one thread ({command}).")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

@@ -267,6 +267,123 @@ def mso3_core(design, sized):
     return "\n".join(lines) + "\n"
 
 
+def bias_ports(phases):
+    return (["ibias", "en", "vcm", "enc"] + [f"io{stage}" for stage in range(1, phases + 1)]
+            + [f"ib{stage}" for stage in range(1, phases + 1)] + ["ia", "vdda", "vdd", "vss"])
+
+
+def mso3_bias(design, sized):
+    """Reference, ibias mirrors, vcm, enable logic and the supply header."""
+    record = sized["bias"]
+    reference, mirror, vcm = record["reference"], record["mirror"], record["vcm"]
+    logic, head, delay = record["logic"], record["header"], record["delay"]
+    phases = design.phases
+
+    def fet(name, count, drain, gate, source, body, device, width, length):
+        return _devices(name, count, drain, gate, source, body, _kit_model(device), width, length)
+
+    ref_n = (reference["n_device"], reference["n_finger_um"], reference["n_length_um"])
+    ref_p = (reference["p_device"], reference["p_finger_um"], reference["p_length_um"])
+    mirror_n = (mirror["device"], mirror["finger_um"], mirror["length_um"])
+    logic_n = (logic["n_device"], logic["n_finger_um"], logic["length_um"])
+    logic_p = (logic["p_device"], logic["p_finger_um"], logic["length_um"])
+
+    lines = header("mso3_bias", design)
+    lines.append(f".subckt mso3_bias {' '.join(bias_ports(phases))}")
+    lines.append("* enable logic, standard-Vt on vdd")
+    lines += fet("mi1n", 1, "enb", "en", "vss", "vss", *logic_n)
+    lines += fet("mi1p", 1, "enb", "en", "vdd", "vdd", *logic_p)
+
+    lines.append("* header: every branch below it runs from vdda, cut while en is low")
+    lines += fet("mh", head["fingers"], "vdda", "enb", "vdd", "vdd", head["device"],
+                 head["finger_um"], head["length_um"])
+
+    lines.append("* ibias diode with its power-down shunt, and a mirror to each OTA")
+    lines += fet("mb", mirror["ibias_fingers"], "ibias", "ibias", "vss", "vss", *mirror_n)
+    lines += fet("mbs", 1, "ibias", "enb", "vss", "vss", *logic_n)
+    turn = mirror["turn_fingers"]
+    for stage in range(1, phases + 1):
+        lines += fet(f"mo{stage}", 1, f"t{stage}", "ibias", "vss", "vss", *mirror_n)
+        lines += fet(f"mt{stage}", turn, f"t{stage}", f"t{stage}", "vdda", "vdda", *ref_p)
+        lines += fet(f"mu{stage}", turn, f"io{stage}", f"t{stage}", "vdda", "vdda", *ref_p)
+
+    lines.append("* self-biased reference, K to 1 with the resistor under the wide side")
+    lines += fet("mn1", 1, "ng", "ng", "vss", "vss", *ref_n)
+    lines += fet("mn2", reference["ratio"], "pg", "ng", "rs", "vss", *ref_n)
+    lines += fet("mp1", 1, "ng", "pg", "vdda", "vdda", *ref_p)
+    lines += fet("mp2", 1, "pg", "pg", "vdda", "vdda", *ref_p)
+    nodes = ["rs"] + [f"rr{index}" for index in range(1, reference["r_units"])] + ["vss"]
+    lines += [f"xrr{index + 1} {nodes[index]} {nodes[index + 1]} vss "
+              f"sky130_fd_pr__res_generic_nd w={_number(reference['r_width_um'])} "
+              f"l={_number(reference['r_length_um'])}" for index in range(reference["r_units"])]
+    lines.append("* start-up: a weak pull-up that the running reference overrides")
+    lines += fet("msp", 1, "st", "vss", "vdda", "vdda", "pfet_01v8",
+                 reference["start_finger_um"], reference["start_p_length_um"])
+    lines += fet("msn", 1, "st", "ng", "vss", "vss", "nfet_01v8", reference["start_sense_um"],
+                 reference["start_sense_length_um"])
+    lines += fet("msi", 1, "pg", "st", "ng", "vss", "nfet_01v8", reference["start_finger_um"], 1.0)
+    lines += fet("msd", 1, "ng", "enb", "vss", "vss", *logic_n)
+
+    lines.append("* reference shares for the buffers, the loop, the vcm follower and the delay")
+    for stage in range(1, phases + 1):
+        lines += fet(f"ms{stage}", 1, f"ib{stage}", "pg", "vdda", "vdda", *ref_p)
+    lines += fet("msa", 1, "ia", "pg", "vdda", "vdda", *ref_p)
+    lines += fet("msv", 1, "vt", "pg", "vdda", "vdda", *ref_p)
+    lines += fet("msl", delay["shares"], "dl", "pg", "vdda", "vdda", *ref_p)
+
+    lines.append("* vcm string, open at its foot while en is low")
+    strand = SimpleNamespace(width_um=vcm["width_um"], length_um=vcm["length_um"])
+    lines += _string("rva", "vdda", "vr", vcm["above_units"], design, strand)
+    lines += _string("rvb", "vr", "vf", vcm["below_units"], design, strand)
+    lines += fet("mvf", 1, "vf", "en", "vss", "vss", *logic_n)
+
+    lines.append("* vcm buffer: two stages with Miller compensation. The pfet output stage")
+    lines.append("* sources whatever the stage strings draw, so vcm cannot be held low by")
+    lines.append("* phases that start low.")
+    lines += fet("mvd", 1, "vt", "vt", "vss", "vss", *mirror_n)
+    lines += fet("mvt", vcm["tail_fingers"], "vs", "vt", "vss", "vss", *mirror_n)
+    pair = (vcm["pair_device"], vcm["pair_finger_um"], vcm["pair_length_um"])
+    lines += fet("mv1", vcm["pair_fingers"], "vd", "vcm", "vs", "vss", *pair)
+    lines += fet("mv2", vcm["pair_fingers"], "vo", "vr", "vs", "vss", *pair)
+    lines += fet("mvl1", vcm["pair_fingers"], "vd", "vd", "vdda", "vdda", *ref_p)
+    lines += fet("mvl2", vcm["pair_fingers"], "vo", "vd", "vdda", "vdda", *ref_p)
+    lines += fet("mvo", vcm["out_fingers"], "vcm", "vo", "vdda", "vdda", vcm["out_device"],
+                 vcm["out_finger_um"], vcm["out_length_um"])
+    lines += fet("mvk", vcm["sink_fingers"], "vcm", "vt", "vss", "vss", *mirror_n)
+    miller = _number(vcm["miller_side_um"])
+    lines.append(f"xvc vo vz {design.kit.mim} w={miller} l={miller}")
+    lines += _string("rvz", "vz", "vcm", vcm["null_units"], design)
+
+    lines.append("* the core's enable, a reference share into a gate capacitor behind en")
+    side = delay["cap_um"]
+    lines += fet("mdc", 1, "vss", "dl", "vss", "vss", "nfet_01v8", side, side)
+    lines += fet("mdr", 1, "dl", "enb", "vss", "vss", *logic_n)
+    lines += fet("md1n", 1, "dlb", "dl", "vss", "vss", *logic_n)
+    lines += fet("md1p", 1, "dlb", "dl", "vdd", "vdd", *logic_p)
+    lines += fet("md2n", 1, "enc", "dlb", "vss", "vss", *logic_n)
+    lines += fet("md2p", 1, "enc", "dlb", "vdd", "vdd", *logic_p)
+    lines.append(".ends mso3_bias")
+    return "\n".join(lines) + "\n"
+
+
+def block_ports(phases):
+    return [f"p{stage}" for stage in range(1, phases + 1)] + ["ibias", "en", "vdd", "vss"]
+
+
+def mso3(design, sized):
+    """The core behind the bias block's header and enable."""
+    phases = design.phases
+    refs = ([f"io{stage}" for stage in range(1, phases + 1)]
+            + [f"ib{stage}" for stage in range(1, phases + 1)] + ["ia"])
+    outputs = [f"p{stage}" for stage in range(1, phases + 1)]
+    lines = header("mso3", design)
+    lines.append(f".subckt mso3 {' '.join(block_ports(phases))}")
+    lines.append(f"xbias ibias en vcm enc {' '.join(refs)} vdda vdd vss mso3_bias")
+    lines.append(f"xcore {' '.join(outputs)} vcm enc {' '.join(refs)} vdda vss mso3_core")
+    lines.append(".ends mso3")
+    return "\n".join(lines) + "\n"
+
+
 def mso3_operating(design, sized):
     """The operating point that every bench reads, as parameters."""
     lines = header("mso3_operating", design)
@@ -275,7 +392,8 @@ def mso3_operating(design, sized):
 
 
 SIZED_CELLS = {"mso3_cap": mso3_cap, "mso3_res": mso3_res, "mso3_ota": mso3_ota, "mso3_buf": mso3_buf,
-               "mso3_agc": mso3_agc, "mso3_core": mso3_core, "mso3_operating": mso3_operating}
+               "mso3_agc": mso3_agc, "mso3_core": mso3_core, "mso3_bias": mso3_bias, "mso3": mso3,
+               "mso3_operating": mso3_operating}
 
 
 def nominal(design, sized):

@@ -6,7 +6,7 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from draftsizer import DesignError, agc, buffer, control, ota, passives, theory
+from draftsizer import DesignError, agc, bias, buffer, control, ota, passives, theory
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, RESISTOR_CASES, SIGNOFF_CORNERS
 from draftsizer.ota import _rounded
@@ -445,6 +445,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
         design, targets, sized, units, silicon_units, tables, runs)
     loop = amplitude_loop(design, targets, sized, silicon, silicon_stages, choice, points, units,
                           silicon_units, tables, runs)
+    reference = bias.size(sized["fraction"], targets.ref_ua, targets.ref_ua, Path(runs) / "bias")
 
     chosen, figures, target = sized["chosen"], sized["figures"], sized["target"]
     sized_buffer, buffer_figures = sized["buffer"], sized["buffer_figures"]
@@ -463,6 +464,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     print("\n".join(threshold_report(sized, silicon)))
     print("\n".join(control.report(choice, points, design.res.r2_units)))
     print("\n".join(agc.report(loop, design.kit, targets.ref_ua)))
+    print("\n".join(bias.report(reference, targets.ref_ua)))
 
     # the schematics' own runs, without wiring, for the schematic ring study
     schematic = {}
@@ -502,7 +504,8 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                   centring=_rounded(centring),
                   schematic=_rounded(schematic),
                   res=res, control=control.as_dict(choice, points),
-                  agc=_rounded(agc.as_dict(loop, design.kit, targets.ref_ua)))
+                  agc=_rounded(agc.as_dict(loop, design.kit, targets.ref_ua)),
+                  bias=_rounded(bias.as_dict(reference, targets.ref_ua, targets.ref_ua)))
     differ = wiring_differences(design, record, targets.wiring)
     record["wiring_choices"] = dict(file=str(wiring), differ=differ)
     for line in differ:

@@ -1,0 +1,94 @@
+# ---------------------------------------------------------------------------
+# tuning.py: post script of the tuning bench, the bias span
+# ---------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+from draftsizer import DesignError
+from draftsizer.loop import limits
+from draftsizer.measure import VDD, measure, read_wave
+
+# the rows that a bias must hold to count, every binding osc row but frequency
+COUNTED = ("phase_deg", "amp_mismatch_pct", "thd_pct", "settle_us", "amp_mvpp", "idd_ua")
+
+
+def osc_limits(path):
+    """Least and most of each counted osc figure, from the specification's rows."""
+    rows = limits(path)
+    missing = [figure for figure in COUNTED if figure not in rows]
+    if missing:
+        raise DesignError(f"{path}: no osc row for {', '.join(missing)}")
+    return {figure: rows[figure][:2] for figure in COUNTED}
+
+
+def failures(figures, limits):
+    """The counted figures that a bias misses, or lacks."""
+    found = []
+    for figure in COUNTED:
+        low, high = limits[figure]
+        value = figures.get(figure)
+        values = value if isinstance(value, list) else [value]
+        if not values or any(item is None for item in values):
+            found.append(f"{figure} missing")
+            continue
+        if low is not None and min(values) < low:
+            found.append(f"{figure} {min(values):g} < {low:g}")
+        if high is not None and max(values) > high:
+            found.append(f"{figure} {max(values):g} > {high:g}")
+    return found
+
+
+def bias_span(tables, limits):
+    """Largest over smallest bias whose figures hold every counted row; 0 when none does."""
+    if not tables:
+        raise DesignError("no bias to span")
+    held = [bias for bias, figures in tables.items() if not failures(figures, limits)]
+    if not held:
+        return 0.0
+    return max(held) / min(held)
+
+
+def figures_of(path, vdd):
+    found = measure(read_wave(path), vdd)
+    return dict(phase_deg=found.phase_deg or None, amp_mismatch_pct=found.amp_mismatch_pct,
+                thd_pct=found.thd_pct or None, settle_us=found.settle_us,
+                amp_mvpp=found.amp_mvpp or None, idd_ua=found.idd_ua,
+                freq_mhz=found.freq_mhz)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m draftsizer.tuning",
+        description="Print the bias span of the tuning bench's runs, one 'name = number' a line.")
+    parser.add_argument("folder", help="folder of the runs, osc_BIAS.out for each bias in uA")
+    parser.add_argument("--biases", default="2.5,5,10", help="biases in uA (default 2.5,5,10)")
+    parser.add_argument("--limits", default="signoff/mso3.limits.toml")
+    parser.add_argument("--vdd", type=float, default=VDD)
+    arguments = parser.parse_args(argv)
+    try:
+        limits = osc_limits(arguments.limits)
+        biases = [float(item) for item in arguments.biases.split(",")]
+        tables = {}
+        for bias in biases:
+            name = f"{bias:g}".replace(".", "p")
+            tables[bias] = figures_of(Path(arguments.folder) / f"osc_{name}.out", arguments.vdd)
+        span = bias_span(tables, limits)
+    except (DesignError, ValueError) as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        return 1
+    for bias, figures in tables.items():
+        missed = failures(figures, limits)
+        name = f"{bias:g}".replace(".", "p")
+        if figures["freq_mhz"] is not None:
+            print(f"freq_mhz_{name} = {figures['freq_mhz']:.4f}")
+        if figures["idd_ua"] is not None:
+            print(f"idd_ua_{name} = {figures['idd_ua']:.2f}")
+        print(f"tuning: {bias:g} uA {'holds' if not missed else 'misses ' + '; '.join(missed)}",
+              file=sys.stderr)
+    print(f"bias_span = {span:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,235 @@
+# ---------------------------------------------------------------------------
+# test_bias.py: mso3_bias sizing, the block's budget and the bias span
+# ---------------------------------------------------------------------------
+import math
+
+import pytest
+
+from conftest import CASES
+from draftsizer import DesignError, bias, block, tuning
+from draftsizer.corners import LEAKAGE_CORNER
+
+LIMITS = CASES.parent.parent / "signoff" / "mso3.limits.toml"
+
+
+# ---------------------------------------------------------------------------
+# reference
+# ---------------------------------------------------------------------------
+def test_worst_reference_is_the_largest_in_either_order():
+    assert bias.worst_reference({"tt": 1.0, "ss_hot_low_rc": 1.23}) == "ss_hot_low_rc"
+    assert bias.worst_reference({"ss_hot_low_rc": 1.23, "tt": 1.0}) == "ss_hot_low_rc"
+    assert bias.worst_reference({"ff_cold": 0.9, "ff_hot": 1.08, "tt": 1.0}) == "ff_hot"
+
+
+def test_worst_reference_refuses_no_currents():
+    with pytest.raises(DesignError, match="no reference currents"):
+        bias.worst_reference({})
+
+
+def test_units_for_takes_the_nearest_and_the_fewer_on_a_tie():
+    assert bias.units_for({11: 1.05, 12: 0.956}, 1.0) == 12
+    assert bias.units_for({12: 0.956, 11: 1.05}, 1.0) == 12
+    assert bias.units_for({10: 1.25, 12: 0.75}, 1.0) == 10
+    assert bias.units_for({12: 0.75, 10: 1.25}, 1.0) == 10
+
+
+def test_reference_current_by_hand(tmp_path):
+    # weak inversion: I = n Vt ln(K) / R. 12 units of 0.5 x 30 um at 120 Ohm a
+    # square, 0.5 um drawn and 0.517 um after the kit's width trim, are 83.6 kOhm;
+    # with n = 1.4, Vt = 25.85 mV and K = 8, I = 1.4 x 25.85m x 2.079 / 83.6k
+    # = 0.900 uA. Moderate inversion lifts the simulated figure a little.
+    simulated = bias.reference_run("tt", 12, tmp_path / "reference")
+    hand = 1.4 * 25.85e-3 * math.log(8) / (12 * 120 * 30 / 0.517) * 1e6
+    assert hand == pytest.approx(0.900, rel=0.01)
+    assert simulated == pytest.approx(hand, rel=0.15)
+
+
+def test_read_reference_refuses_a_missing_or_garbled_log(tmp_path):
+    with pytest.raises(DesignError, match="no reference log"):
+        bias.read_reference(tmp_path / "none.log")
+    log = tmp_path / "ngspice.log"
+    log.write_text("reference_ua = fast\n")
+    with pytest.raises(DesignError, match="not a number"):
+        bias.read_reference(log)
+    log.write_text("reference_ua = 1e-6\nreference_ua = 1e-6\n")
+    with pytest.raises(DesignError, match="printed 2 times"):
+        bias.read_reference(log)
+    log.write_text("reference_ua = 1e-15\n".replace("1e-15", "-2e-12"))
+    with pytest.raises(DesignError, match="did not start"):
+        bias.read_reference(log)
+
+
+def test_drift_just_past_the_aim_is_a_miss():
+    typical = 1.0
+    inside = {"tt": typical, "tt_cold": 0.851, "tt_hot": 1.149}
+    outside = {"tt": typical, "tt_cold": 0.849, "tt_hot": 1.10}
+    assert "miss" not in bias.judge_drift(inside, typical)
+    assert "miss" in bias.judge_drift(outside, typical)
+    assert "miss" in bias.judge_drift({"tt": typical, "tt_hot": 1.151}, typical)
+
+
+# ---------------------------------------------------------------------------
+# header and vcm string
+# ---------------------------------------------------------------------------
+def test_header_fingers_hold_the_drop():
+    # 250 uA through 1894 Ohm / 48 is 9.86 mV, through 1894 / 47 is 10.07 mV
+    assert bias.header_fingers(1894.0) == 48
+    assert bias.header_fingers(40.0) == 1
+    with pytest.raises(DesignError, match="drop more"):
+        bias.header_fingers(1e6)
+    with pytest.raises(DesignError, match="header finger of"):
+        bias.header_fingers(0.0)
+
+
+def test_vcm_string_meets_the_fraction():
+    assert bias.vcm_string(0.55) == (11, 9)
+    below, above = bias.vcm_string(0.52)
+    assert abs(below / (below + above) - 0.52) <= bias.VCM_ERROR
+    with pytest.raises(DesignError, match="outside 0 to 1"):
+        bias.vcm_string(1.2)
+
+
+# ---------------------------------------------------------------------------
+# supply and leakage judgements
+# ---------------------------------------------------------------------------
+def test_supply_just_over_the_limit_is_refused_with_its_message():
+    assert bias.judge_supply(249.9, "tt") == 249.9
+    with pytest.raises(DesignError, match=r"supply current 250\.1 uA at ss_hot over the 250 uA"):
+        bias.judge_supply(250.1, "ss_hot")
+    with pytest.raises(DesignError):
+        bias.judge_supply(math.nan, "tt")
+
+
+def test_leakage_just_over_the_limit_is_printed_as_a_miss():
+    assert "miss" not in bias.judge_leakage(99.9, LEAKAGE_CORNER)
+    line = bias.judge_leakage(100.1, LEAKAGE_CORNER)
+    assert line.startswith("bias: miss: off-state leakage 100.10 nA at ff_hot")
+    with pytest.raises(DesignError):
+        bias.judge_leakage(math.nan, LEAKAGE_CORNER)
+
+
+def figures(idd):
+    return {"idd_ua": idd, "vdda_v": 1.79, "vcm_v": 0.99, "ibias_v": 0.004}
+
+
+def test_block_report_picks_the_worst_supply_in_either_order():
+    off = {"tt": figures(0.0001), "ff_hot": figures(0.0002)}
+    for on in ({"tt": figures(120.0), "ff_hot": figures(131.0)},
+               {"ff_hot": figures(131.0), "tt": figures(120.0)}):
+        lines = block.report(on, figures(140.0), off)
+        assert "supply 131.00 uA at its worst point, ff_hot" in "\n".join(lines)
+
+
+def test_block_report_refuses_a_supply_over_the_limit():
+    off = {"tt": figures(0.0001), "ff_hot": figures(0.0002)}
+    with pytest.raises(DesignError, match="250.1 uA at ss_hot with 10 uA"):
+        block.report({"tt": figures(120.0), "ff_hot": figures(131.0)}, figures(250.1), off)
+
+
+def test_block_report_names_an_ibias_pin_above_vdd():
+    on = {"tt": figures(120.0), "ff_hot": figures(131.0)}
+    off = {"tt": figures(0.0001), "ff_hot": dict(figures(0.0002), ibias_v=2.0)}
+    assert "the ibias pin rises above vdd with en low at ff_hot" in "\n".join(
+        block.report(on, figures(140.0), off))
+
+
+def test_block_figures_refuse_a_missing_or_garbled_log(tmp_path):
+    with pytest.raises(DesignError, match="no operating-point log"):
+        block.read_figures(tmp_path / "none.log")
+    log = tmp_path / "ngspice.log"
+    log.write_text("idd_ua = 120\nibias_v = 0.004\nvdda_v = 1.79\n")
+    with pytest.raises(DesignError, match="no vcm_v"):
+        block.read_figures(log)
+    log.write_text("idd_ua = 120\nibias_v = 0.004\nvdda_v = 1.79\nvcm_v = low\n")
+    with pytest.raises(DesignError, match="not a number"):
+        block.read_figures(log)
+
+
+# ---------------------------------------------------------------------------
+# bias span
+# ---------------------------------------------------------------------------
+def holding(**changes):
+    table = dict(phase_deg=[120.0, 119.5, 120.5], amp_mismatch_pct=1.0, thd_pct=[1.0, 1.1, 1.2],
+                 settle_us=5.0, amp_mvpp=[250.0, 249.0, 251.0], idd_ua=130.0, freq_mhz=1.0)
+    table.update(changes)
+    return table
+
+
+def test_bias_span_counts_a_bias_only_where_every_row_holds():
+    limits = tuning.osc_limits(LIMITS)
+    every = {2.5: holding(), 5.0: holding(), 10.0: holding()}
+    assert tuning.bias_span(every, limits) == pytest.approx(4.0)
+    # 10 uA breaks the supply row alone, 2.5 uA the start-up row alone
+    supply = {2.5: holding(), 5.0: holding(), 10.0: holding(idd_ua=250.5)}
+    assert tuning.bias_span(supply, limits) == pytest.approx(2.0)
+    startup = {2.5: holding(settle_us=30.5), 5.0: holding(), 10.0: holding()}
+    assert tuning.bias_span(startup, limits) == pytest.approx(2.0)
+    both = {2.5: holding(settle_us=30.5), 5.0: holding(), 10.0: holding(idd_ua=250.5)}
+    assert tuning.bias_span(both, limits) == pytest.approx(1.0)
+    assert tuning.bias_span({5.0: holding(freq_mhz=1.5)}, limits) == pytest.approx(1.0)
+
+
+def test_bias_span_is_zero_when_no_bias_holds_and_a_missing_figure_fails():
+    limits = tuning.osc_limits(LIMITS)
+    stopped = {5.0: holding(phase_deg=None, thd_pct=None), 10.0: holding(amp_mvpp=[90.0] * 3)}
+    assert tuning.bias_span(stopped, limits) == 0.0
+    assert tuning.failures(holding(phase_deg=[116.9, 121.0, 122.1]), limits) == [
+        "phase_deg 116.9 < 117"]
+    with pytest.raises(DesignError, match="no bias"):
+        tuning.bias_span({}, limits)
+
+
+def test_osc_limits_refuse_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(DesignError, match="no limits file"):
+        tuning.osc_limits(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(DesignError):
+        tuning.osc_limits(garbled)
+    short = tmp_path / "short.toml"
+    short.write_text('[[spec]]\nname = "thd"\nfigure = "osc.thd_pct"\nmax = 3\n')
+    with pytest.raises(DesignError, match="no osc row for phase_deg"):
+        tuning.osc_limits(short)
+
+
+# ---------------------------------------------------------------------------
+# the written schematics
+# ---------------------------------------------------------------------------
+def instances(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("x"):
+            words = line.split()
+            found[words[0]] = words
+    return found
+
+
+def test_bias_schematic_keeps_lvt_out_of_the_logic_and_the_header(built, sized):
+    devices = instances((built / "mso3_bias.spice").read_text())
+    gated = [name for name in devices
+             if name.startswith(("xmi1", "xmh_", "xmd1", "xmd2", "xmbs", "xmsd", "xmdr", "xmvf"))]
+    assert len(gated) == 10 + sized["bias"]["header"]["fingers"]
+    for name in gated:
+        assert "lvt" not in devices[name][5], name
+    headers = [name for name in devices if name.startswith("xmh_")]
+    assert len(headers) == sized["bias"]["header"]["fingers"]
+    assert all(devices[name][1:5] == ["vdda", "enb", "vdd", "vdd"] for name in headers)
+
+
+def test_bias_schematic_counts_against_the_record(built, sized):
+    record = sized["bias"]
+    devices = instances((built / "mso3_bias.spice").read_text())
+    count = lambda prefix: len([name for name in devices if name.startswith(prefix)])
+    assert count("xmb_") == record["mirror"]["ibias_fingers"]
+    assert count("xmn2_") == record["reference"]["ratio"]
+    assert count("xrr") == record["reference"]["r_units"]
+    assert count("xrva") == record["vcm"]["above_units"]
+    assert count("xrvb") == record["vcm"]["below_units"]
+    # the ibias shunt sits across the diode, gated by enb
+    assert devices["xmbs_1"][1:4] == ["ibias", "enb", "vss"]
+
+
+def test_mso3_has_the_pins_of_the_block(built):
+    text = (built / "mso3.spice").read_text()
+    assert ".subckt mso3 p1 p2 p3 ibias en vdd vss" in text
+    assert "xcore p1 p2 p3 vcm enc io1 io2 io3 ib1 ib2 ib3 ia vdda vss mso3_core" in text
