@@ -18,7 +18,7 @@ SILICON        = build/ring_silicon
 .DELETE_ON_ERROR:
 
 .PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted \
-        ring-extracted-doc ring-silicon ring-silicon-doc loop loop-silicon loop-doc block osc \
+        ring-extracted-doc ring-silicon ring-silicon-doc loop loop-silicon loop-doc block osc osc-cold \
         osc-silicon osc-doc tuning powerdown schematic-signoff wiring test signoff clean
 
 all: netlist layout
@@ -152,16 +152,20 @@ osc: size
 	$(SCHEMATIC_SIM) osc --schematic --samples 0 --corner tt --out $(BLOCK)/osc/tt
 	$(SCHEMATIC_SIM) osc --schematic --samples 0 --corner ss_hot --out $(BLOCK)/osc/ss_hot
 	$(SCHEMATIC_SIM) osc --schematic --samples 0 --corner ff_cold --out $(BLOCK)/osc/ff_cold
+	$(SCHEMATIC_SIM) osc --schematic --samples 20 --corner tt --out $(BLOCK)/osc/samples
+	$(MAKE) osc-cold
+
+osc-cold: size
 	$(SCHEMATIC_SIM) osc --schematic --samples 0 --corner ss_hot --at temp=-40 \
 		--out $(BLOCK)/osc/ss_cold
-	$(SCHEMATIC_SIM) osc --schematic --samples 20 --corner tt --out $(BLOCK)/osc/samples
 
 osc-silicon: size
 	$(TOOL) loop --bench osc --silicon --runs $(BLOCK)/osc/silicon --csv $(BLOCK)/osc_silicon.csv
 
+# from make osc, or from make schematic-signoff and make osc-cold
 osc-doc: size
-	$(TOOL) loop --bench osc --tables doc/osc_tables.rst --signoff $(BLOCK)/osc \
-		--csv $(BLOCK)/osc_silicon.csv
+	$(TOOL) loop --bench osc --tables doc/osc_tables.rst \
+		--signoff $(BLOCK)/osc,build/signoff/mso3_schematic --csv $(BLOCK)/osc_silicon.csv
 
 tuning: size
 	$(SCHEMATIC_SIM) tuning --schematic --samples 0 --corner tt --out $(BLOCK)/tuning/tt

@@ -115,7 +115,7 @@ Three further findings came from a second reading of the plan and the specificat
      - bias_span counts 10 uA as good although the supply current then exceeds its limit. The budget of 180 uA for mirrored parts at 5 uA doubles to 360 uA, which with 20 uA for vcm gives about 380 uA against 250 uA.
      - medium
      - bias_span counts a bias only where the supply_current and startup rows hold as well as phase, mismatch, THD and amplitude. Only the OTA tails follow ibias, and the buffers, detector and vcm run from a self-biased reference in mso3_bias. With everything mirrored from ibias the span is at most 2.
-     - Not built yet (mso3:spec:bias_tuning).
+     - mso3_bias mirrors ibias to the OTA tails only, and the buffers, the detector and the vcm buffer run from its self-biased reference. benches/tuning.sp runs the block at 2.5, 5 and 10 uA, and draftsizer.tuning counts a bias only where phase, mismatch, THD, swing, start-up and supply current all hold; tests/test_bias.py computes the span on tables where one bias breaks only the supply row and one only start-up. ``make block`` gives 161.64 uA at 10 uA of ibias at ss_hot. tuning.sp runs out of CI (mso3 datasheet, section 9; build:tuning_bench).
 
 3. Findings of the buffer plan review
 =====================================
@@ -145,7 +145,7 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - A constant-gm reference on res_xhigh_po runs hot, for totals of 231 to 304 uA against 250 uA.
      - high
      - A positive-coefficient resistor in series until the current moves by 15 % or less, the supply budgeted at its worst crossing, or everything back on ibias with bias_span as a listed miss.
-     - Not built yet (build:mso3_bias, build:crossings, mso3:spec:supply_current*).
+     - The reference's res_generic_nd has the positive coefficient, and its current moves by -10.3 to +8.2 % over temperature at tt. ``make block`` (in CI) budgets the supply at every corner and crossing at the reference's current and refuses one over 250 uA: 173.25 uA at its worst (ss, 85 C, low resistors) and 161.64 uA at 10 uA at ss_hot, at the operating point (mso3 datasheet, section 8). osc.sp at the crossings is not run yet (build:crossings).
    * - DR-21
      - Near threshold the envelope moves by under 1 % a microsecond, so a kicked ring just below threshold still shows 186 mVpp after 50 us.
      - medium
@@ -220,7 +220,7 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - An n-well resistor extracts as one net and spreads by 27 %.
      - high
      - res_generic_nd in the reference, with the current budgeted over resistor corners and temperature.
-     - Not built yet (build:mso3_bias).
+     - mso3_bias's reference runs on 12 units of res_generic_nd (0.5 x 30 um). The size step runs it alone from a supply ramp at the three corners, ss_cold, the crossings and tt at -40 and 85 C, and prints its current: -10.3 to +8.2 % over temperature at tt, -24.0 to +28.9 % with the passives at the opposite extreme of the transistors. tests/test_bias.py holds the tt current against n Vt ln K / R within 15 %. ``make block`` (in CI) takes the supply at every point at the reference's own current, 173.25 uA at the worst point (mso3 datasheet, section 8). The buffer and ring figures of the size step still take the design's 1 uA reference at every corner; osc.sp takes the reference's own current (section 9).
    * - DR-30
      - A rail-wide preset with vc at vss peaks at 837 to 1267 mVpp.
      - high
@@ -230,7 +230,7 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - lvt pfets leak 51 nA in power-down with their drains pulled low.
      - medium
      - Standard-Vt pfet headers, no lvt device in the enable logic, and the leakage summed before layout.
-     - Not built yet (build:mso3_bias, mso3:spec:powerdown_current).
+     - One header of 48 pfet_01v8 fingers (W 5 um, L 0.35 um) cuts vdda, the supply of the core and of every bias branch but the enable logic, so no lvt pfet sits between vdd and a node pulled low in power-down; the enable logic, the ibias shunt and the header use standard-Vt devices of L 0.35 um, since at 0.15 um a pfet_01v8 leaks 31.6 nA a micrometre at ff, 85 C, 1.98 V (tests/test_bias.py holds the device types of the logic and header). ``make block`` (in CI) gives 0.12 nA from vdd with en low at ff, 85 C, 1.98 V by the schematic's operating point, and a leakage just over 100 nA is printed as a miss (tests/test_bias.py). powerdown.sp, run out of CI, is given in the mso3 datasheet, section 9.
    * - DR-32
      - Planted in the sizing, the R1-below-R2 swap meets the size step's own checks and the copy fails to build; a swap of R2 with R1a or R1b alone leaves a ratio that the loop regulates.
      - medium

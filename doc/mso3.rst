@@ -7,7 +7,7 @@ mso3 datasheet
 
 mso3 is a three-phase oscillator of three VD-DIBA low-pass stages at 1 MHz on SKY130 at 1.8 V. Each stage's gain k = 1 + R1/R2 is set by a res_xhigh_po string, and its amplitude is held by a loop that shunts part of R1. R1 is split into R1a from v to m and R1b from m to vcm, and a control device across R1b in every stage takes one control voltage vc from the loop's integrator. With vc at vss the device is off and the gain is at its largest, so the ring starts fast. As vc rises the device pulls R1/R2 down until the ring sits at its threshold (R1/R2)th.
 
-This datasheet gives the R1a and R1b counts and the control device (section 2), the resistor values that silicon will have and ngspice does not apply (section 3), the wiring of the drawn cells that the size step counts (section 4), the MiM count and OTA current that centre the frequency between its limits (section 5), and the amplitude loop, mso3_agc, with the core that holds the ring and its loop, mso3_core, both at schematic level (section 7). The bias, vcm generator and enable logic (mso3_bias) are not built yet, so every loop figure here is taken with vcm and the bias currents from the bench, and no layout of mso3_agc or mso3_core exists yet.
+This datasheet gives the R1a and R1b counts and the control device (section 2), the resistor values that silicon will have and ngspice does not apply (section 3), the wiring of the drawn cells that the size step counts (section 4), the MiM count and OTA current that centre the frequency between its limits (section 5), the amplitude loop, mso3_agc, with the core that holds the ring and its loop, mso3_core (section 7), and the bias, vcm and enable block, mso3_bias, with the whole block, mso3 (sections 8 and 9). Every cell of sections 7 to 9 exists at schematic level only, and no layout of mso3_agc, mso3_core, mso3_bias or mso3 exists yet.
 
 2. Control range
 ================
@@ -445,3 +445,235 @@ THD is 0.95 to 1.82 % at tt, ss_hot and ff_cold with both resistor values, but 3
 Over the 20 samples at tt the phase spacing reaches 115.61 degrees, with a spacing outside 117 to 123 degrees in 6 samples, the amplitude mismatch 6.03 %, over the 5 % row in 2 samples, and THD 5.80 %, over 3 % in 10 samples. With mismatch the detector's sum also leaves a current at the ring's frequency, and the stages' own mismatch is not corrected by a loop that sets one control voltage for all three. The same 20 samples with the control gates fed from vc through the ideal buffer and 300 kHz RC of the THD study (``signoff sim --samples 20`` at tt on a copy of the project with that mso3_agc, in this session, not committed) give spacings of 117.22 to 123.46 degrees, one sample past 123, amplitude mismatch of at most 2.83 % and THD of at most 2.74 %, with start-up peaks of 325 to 490 mVpp. vc's ripple therefore causes most of the misses over the samples, and the stages' own mismatch leaves about 3.5 degrees of spacing error. These stay listed (miss:loop_samples). The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
 
 With every phase held 0.3 V over vcm, mso3_agc drives vc to within 0.2 mV of vdd at ss_hot and ss_cold (tests/test_agc.py), so the integrator reaches the vdd - 0.1 V that the control range check allows it. vc at 53 us is one instant of a node that carries that ripple, so it is read only as lying between the precharge floor and 0.1 V under vdd: 0.965 to 1.343 V at the four points, and at most 1.726 V (ff_cold with silicon resistors, just after en) over the whole run, 0.25 V under its vdd of 1.98 V.
+
+8. Bias, vcm and enable
+=======================
+
+mso3_bias feeds the core from the four pins of the block. The ibias pin sinks the external reference current into a diode of five nfet_01v8 fingers (W 2 um, L 2 um), and one finger of the same device under each OTA mirrors a fifth of it through an lvt pfet turn-around into that OTA's bias input, so that only the OTA tails follow ibias. A self-biased reference feeds the buffers, the detector of the loop, the vcm buffer and the enable delay with one lvt pfet share each. It is a K = 8 to 1 pair of nfet_01v8 (W 4 um, L 2 um a finger) in weak inversion with res_generic_nd under the wide side, so its current follows n Vt ln K / R with a resistor whose positive coefficient (+1.42e-3/K) cancels part of Vt's (Design review of the architecture, finding DR-29). A long pfet pulls a start-up node up until the running reference's gate line pulls it down, and while that node is high an nfet drives current from the pfet gate line into the nfet gate line. vcm comes from a string of res_xhigh_po units from vdda to a foot switch that en opens, through a two-stage buffer whose lvt pfet output sources whatever the stage strings draw. The enable logic, the ibias shunt and the supply header use standard-Vt devices only.
+
+In power-down one standard-Vt pfet header cuts vdda, the supply of the core and of every branch of mso3_bias but its enable logic, so no lvt pfet has its source at vdd while its drain is pulled low (DR-31). The ibias diode is shunted to vss, the reference's nfet gate line is pulled to vss, and the core's enable is held low. When en rises, the header restores vdda, the reference and vcm settle, and one reference share charges a 20 x 20 um nfet gate capacitor behind two inverters. The core's enable (enc) rises once that capacitor passes the inverter's threshold, which gives z1 time to settle on the loop's preset tap before the ring is released. The pins of mso3 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.8 V nominal
+   * - vss
+     - supply
+     - ground and substrate
+   * - ibias
+     - input
+     - reference current, 5 uA nominal, sunk into a diode-connected nfet; shunted to vss with en low
+   * - en
+     - input
+     - 1.8 V logic, high runs the oscillator, low powers it down
+   * - p1, p2, p3
+     - output
+     - phase outputs, the w nodes of stages 1 to 3
+
+The size step chooses the reference resistor as the res_generic_nd count, in units of 0.5 x 30 um, whose current at tt lies nearest the design's 1 uA reference, from runs of the reference alone from a supply ramp, so that each run must start up by itself. It takes 12 units, 0.956 uA at tt. The header takes the fewest fingers of pfet_01v8 W 5 um L 0.35 um that drop no more than 10 mV at 250 uA at ss_cold: 48 fingers of 1894 Ohm each. At L 0.15 um a pfet_01v8 leaks 31.6 nA a micrometre at ff, 85 C, 1.98 V, and at 0.35 um 0.0004 nA (operating points of one device in this session), so the header and the logic use 0.35 um. The vcm string is the shortest of 16 to 40 units that meets the size step's vcm fraction within 0.0025 of vdd: 11 units below and 9 above, 0.55 of vdda. The vcm buffer has an nfet_01v8 pair of two fingers (W 2 um, L 1 um) on a 2 uA tail, an lvt pfet output of four fingers (W 4 um, L 1 um) over a 24 uA sink, and a Miller MiM of 22 um (about 1 pF) behind three res_xhigh_po units.
+
+The reference current at every corner and crossing is given in the following table, from the size step's runs of the reference alone (``make``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors
+     - Reference (uA)
+     - Against tt (%)
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+     - 0.956
+     - 0.0
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+     - 0.996
+     - +4.3
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+     - 0.898
+     - -6.0
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+     - 0.817
+     - -14.5
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 85
+     - low
+     - 1.042
+     - +9.0
+   * - ff_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+     - 1.076
+     - +12.6
+   * - sf_cold
+     - sf
+     - 1.80
+     - -40
+     - typical
+     - 0.845
+     - -11.5
+   * - sf_hot
+     - sf
+     - 1.80
+     - 85
+     - typical
+     - 1.023
+     - +7.1
+   * - fs_cold
+     - fs
+     - 1.80
+     - -40
+     - typical
+     - 0.868
+     - -9.2
+   * - fs_hot
+     - fs
+     - 1.80
+     - 85
+     - typical
+     - 1.050
+     - +9.9
+   * - ss_hot_low_rc
+     - ss
+     - 1.62
+     - 85
+     - low
+     - 1.232
+     - +28.9
+   * - ff_cold_high_rc
+     - ff
+     - 1.98
+     - -40
+     - high
+     - 0.726
+     - -24.0
+   * - tt_cold
+     - tt
+     - 1.80
+     - -40
+     - typical
+     - 0.857
+     - -10.3
+   * - tt_hot
+     - tt
+     - 1.80
+     - 85
+     - typical
+     - 1.034
+     - +8.2
+
+At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % that the plan asks of it (Supply budgets, architecture section 5.1). The resistor corners add their own 10 %, so the passives at the opposite extreme of the transistors give the largest spread, -24.0 % at ff, -40 C with high resistors and +28.9 % at ss, 85 C with low resistors, as the plan's first-order figures foresaw (0.69 to 1.37 of typical). The first-order figure for the chosen reference is n Vt ln 8 / R = 0.900 uA at tt with n = 1.4 and R = 83.6 kOhm from the kit's sheet and width trim, 6 % under the simulated 0.956 uA, which tests/test_bias.py holds within 15 %.
+
+``make block`` (``python -m draftsizer block``, part of ``make signoff`` and so of CI) runs the whole mso3 schematic at its operating point at every corner and crossing, with en high at 5 uA of ibias, once more at 10 uA at ss_hot, and with en low. An operating point whose supply, vcm or current is not physical is refused and the next of three starting guesses is tried, since ngspice's gmin stepping can end on a wrong branch. Its figures are given in the following table (the run of this commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Supply, en high (uA)
+     - vdda (V)
+     - vcm (V)
+     - Supply, en low (nA)
+     - ibias pin, en low (mV)
+   * - tt
+     - 140.62
+     - 1.796
+     - 0.988
+     - 0.09
+     - 8.07
+   * - ss_hot
+     - 143.86
+     - 1.615
+     - 0.888
+     - 0.09
+     - 12.34
+   * - ff_cold
+     - 135.67
+     - 1.977
+     - 1.088
+     - 0.11
+     - 5.09
+   * - ss_cold
+     - 119.69
+     - 1.615
+     - 0.889
+     - 0.08
+     - 7.51
+   * - ff_hot_low
+     - 151.28
+     - 1.615
+     - 0.889
+     - 0.10
+     - 10.14
+   * - ff_hot
+     - 158.81
+     - 1.976
+     - 1.087
+     - 0.12
+     - 8.34
+   * - sf_cold
+     - 126.34
+     - 1.796
+     - 0.988
+     - 0.09
+     - 5.80
+   * - sf_hot
+     - 149.90
+     - 1.795
+     - 0.988
+     - 0.11
+     - 9.54
+   * - fs_cold
+     - 128.57
+     - 1.797
+     - 0.988
+     - 0.09
+     - 6.33
+   * - fs_hot
+     - 152.75
+     - 1.796
+     - 0.988
+     - 0.11
+     - 10.42
+   * - ss_hot_low_rc
+     - 173.25
+     - 1.613
+     - 0.888
+     - 0.09
+     - 12.34
+   * - ff_cold_high_rc
+     - 113.72
+     - 1.977
+     - 1.088
+     - 0.11
+     - 5.09
+
+The supply's worst point is ss, 85 C with low resistors, 173.25 uA, where the reference runs 29 % over typical, and 10 uA of ibias at ss_hot draws 161.64 uA. Both lie under the 250 uA row; a budget over it stops the step (tests/test_bias.py). The header drops 3 to 7 mV. The off-state leakage at ff, 85 C, 1.98 V is 0.12 nA against the 100 nA row, and the ibias pin stays at 5 to 12 mV with en low. The operating points agree with osc.sp's transient supply current, which averages over the ring's last ten cycles: 135.67 against 135.67 uA at ff_cold, 143.86 against 143.85 uA at ss_hot and 119.69 against 119.73 uA at ss, -40 C, 1.62 V (section 9).
+
+Two earlier vcm buffers failed in osc.sp, and the chosen one follows from both. A one-stage follower of 4 uA let the block settle with every phase near vss: its operating point put vcm at 0.12 V at nine of the twelve points, since the three stage strings draw about 30 uA from vcm when the phases sit low and the buffers, whose inputs then lie below their range, keep them there; osc.sp at ss_hot ended with no oscillation. A two-stage buffer whose output sank only 4 uA broke the other way: with the phases 0.2 V over vcm at the release, the strings pushed vcm up to 1.12 V, and the block settled into an in-phase oscillation of all three phases at 0.77 MHz and 1.49 Vpp. A sink of 24 uA holds vcm within 1 mV of its string in both directions.

@@ -162,14 +162,14 @@ def loop_tables(arguments, bench, bounds):
     record = design_file.load_sized(arguments.sized, arguments.design)
     from draftsizer.ota import load_tables
     tables = load_tables(arguments.gmid)
-    signoff = Path(arguments.signoff)
+    folders = arguments.signoff.split(",")
     kind = bench.BENCHES[arguments.bench]
     silicon = bench.read_csv(arguments.csv, kind)
     points, tools = {}, {}
     for corner in bench.POINTS:
-        runs = bench.signoff_logs(signoff / corner, kind)
+        runs = bench.point_logs(folders, corner, kind)
         if len(runs) != 1:
-            raise DesignError(f"{signoff / corner}: {len(runs)} {kind.name}.sp runs, not one")
+            raise DesignError(f"{corner}: {len(runs)} {kind.name}.sp runs, not one")
         if corner not in silicon:
             raise DesignError(f"{arguments.csv}: no {corner} run")
         points[corner, "simulated"] = next(iter(runs.values()))
@@ -177,7 +177,7 @@ def loop_tables(arguments, bench, bounds):
         for case in ("simulated", "silicon"):
             tools[corner, case] = bench.predicted(record, design, targets, tables, corner,
                                                   case == "silicon")
-    samples = bench.signoff_logs(signoff / "samples", kind)
+    samples = bench.point_logs(folders, "samples", kind)
     command = bench.COMMAND if kind is bench.LOOP else f"{bench.COMMAND} --bench {kind.name}"
     note = (f"The simulated points and the {len(samples)} samples are signoff sim's runs of "
             f"{kind.name}.sp on the committed schematics (make {kind.name}); the silicon points "
@@ -288,7 +288,8 @@ def main(argv=None):
     step.add_argument("--tables", default="",
                       help="write the tables from signoff sim's runs and the csv, running nothing")
     step.add_argument("--signoff", default="build/loop",
-                      help="folder of signoff sim's runs, one folder a point and samples/")
+                      help="folders of signoff's runs, comma-separated and searched in turn: "
+                           "signoff sim's, one folder a point and samples/, or a signoff run's")
     step.add_argument("--sized", default="build/mso3/design.json")
     step.add_argument("--wiring", default="designs/mso3_wiring.toml")
     step.add_argument("--gmid", default="build/gmid")

@@ -51,7 +51,9 @@ HEADER_DROP_MV = 10.0
 HEADER_FINGERS = range(1, 65)
 
 # delay of the core's enable behind the supply and vcm
-DELAY_CAP_UM = 10.0        # side of the nfet gate capacitor
+DELAY_CAP_UM = 20.0        # side of the nfet gate capacitor: about 3 us at the reference
+                           # current, for z1 to settle on its preset tap behind the
+                           # string before the ring is released
 DELAY_SHARES = 1
 
 SUPPLY_LIMIT_UA = 250.0

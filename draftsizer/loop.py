@@ -128,6 +128,24 @@ def signoff_logs(folder, bench=LOOP):
     return found
 
 
+def point_logs(folders, name, bench=LOOP):
+    """Figures of one point or of the samples, from the first of the folders that
+    holds them: a folder of signoff sim's own (FOLDER/name), or a signoff run's,
+    whose runs lie in FOLDER/spec/BENCH by corner and sample."""
+    for folder in map(Path, folders):
+        if (folder / name).is_dir():
+            return signoff_logs(folder / name, bench)
+        runs = folder / "spec" / bench.name
+        if name == "samples":
+            logs = sorted(runs.glob("*_sample_*/run.log"), key=run_order)
+        else:
+            logs = [runs / name / "run.log"] if (runs / name / "run.log").is_file() else []
+        if logs:
+            return {log.parent.name: read_log(log, log.parent / "post.log", bench=bench)
+                    for log in logs}
+    raise DesignError(f"no {bench.name}.sp runs for {name} in {', '.join(map(str, folders))}")
+
+
 # ---------------------------------------------------------------------------
 # limits and misses
 # ---------------------------------------------------------------------------
