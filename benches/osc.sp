@@ -22,12 +22,13 @@ cl3 w3 0 {cload}
 .control
 set num_threads=1
 
-* the ibias pin with en low
-op
-let ibias_off_v = v(ibias)
-print ibias_off_v
+* The run starts from every node at 0 V rather than from an operating point:
+* with en low the core is unpowered, and the operating point's gmin stepping
+* overflowed a res_xhigh_po body in some mismatch samples, which voids the run.
+tran 5n 53u 0 5n uic
 
-tran 5n 53u 0 5n
+* the ibias pin with en low, once the power-down state has settled
+meas tran ibias_off_v find v(ibias) at=1.9u
 
 * largest swing of any phase once the core's enable releases the ring; before
 * it the phases rise from vss with the supply

@@ -297,6 +297,10 @@ def mso3_bias(design, sized):
     lines.append("* header: every branch below it runs from vdda, cut while en is low")
     lines += fet("mh", head["fingers"], "vdda", "enb", "vdd", "vdd", head["device"],
                  head["finger_um"], head["length_um"])
+    lines.append("* vdda and vcm pulled to vss while en is low. A core left floating in power-down")
+    lines.append("* let ngspice's operating point overflow a res_xhigh_po body in 3 of 20 samples.")
+    lines += fet("mhd", 1, "vdda", "enb", "vss", "vss", *logic_n)
+    lines += fet("mvz", 1, "vcm", "enb", "vss", "vss", *logic_n)
 
     lines.append("* ibias diode with its power-down shunt, and a mirror to each OTA")
     lines += fet("mb", mirror["ibias_fingers"], "ibias", "ibias", "vss", "vss", *mirror_n)
