@@ -29,7 +29,7 @@ meas tran idd_on avg i(vdd) from=15u to=20u
 meas tran idd_off avg i(vdd) from=41.1u to=51.1u
 
 * the ibias pin with en low
-meas tran ibias_off_v find v(ibias) at=51.1u
+meas tran ibias_off_v find v(ibias) at=51u
 let idd_na = -1e9 * idd_off
 let idd_on_ua = -1e6 * idd_on
 print idd_na

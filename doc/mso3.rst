@@ -451,7 +451,7 @@ With every phase held 0.3 V over vcm, mso3_agc drives vc to within 0.2 mV of vdd
 
 mso3_bias feeds the core from the four pins of the block. The ibias pin sinks the external reference current into a diode of five nfet_01v8 fingers (W 2 um, L 2 um), and one finger of the same device under each OTA mirrors a fifth of it through an lvt pfet turn-around into that OTA's bias input, so that only the OTA tails follow ibias. A self-biased reference feeds the buffers, the detector of the loop, the vcm buffer and the enable delay with one lvt pfet share each. It is a K = 8 to 1 pair of nfet_01v8 (W 4 um, L 2 um a finger) in weak inversion with res_generic_nd under the wide side, so its current follows n Vt ln K / R with a resistor whose positive coefficient (+1.42e-3/K) cancels part of Vt's (Design review of the architecture, finding DR-29). A long pfet pulls a start-up node up until the running reference's gate line pulls it down, and while that node is high an nfet drives current from the pfet gate line into the nfet gate line. vcm comes from a string of res_xhigh_po units from vdda to a foot switch that en opens, through a two-stage buffer whose lvt pfet output sources whatever the stage strings draw. The enable logic, the ibias shunt and the supply header use standard-Vt devices only.
 
-In power-down one standard-Vt pfet header cuts vdda, the supply of the core and of every branch of mso3_bias but its enable logic, so no lvt pfet has its source at vdd while its drain is pulled low (DR-31). The ibias diode is shunted to vss, the reference's nfet gate line is pulled to vss, and the core's enable is held low. When en rises, the header restores vdda, the reference and vcm settle, and one reference share charges a 20 x 20 um nfet gate capacitor behind two inverters. The core's enable (enc) rises once that capacitor passes the inverter's threshold, which gives z1 time to settle on the loop's preset tap before the ring is released. The pins of mso3 are given in the following table.
+In power-down one standard-Vt pfet header cuts vdda, the supply of the core and of every branch of mso3_bias but its enable logic, so no lvt pfet has its source at vdd while its drain is pulled low (DR-31). The ibias diode is shunted to vss, vcm is pulled to vss, and the core's enable is held low. When en rises, the header restores vdda, the reference and vcm settle, and one reference share charges a 20 x 20 um nfet gate capacitor behind two inverters. The core's enable (enc) rises once that capacitor passes the inverter's threshold, which gives z1 time to settle on the loop's preset tap before the ring is released. The pins of mso3 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -677,3 +677,46 @@ At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % t
 The supply's worst point is ss, 85 C with low resistors, 173.25 uA, where the reference runs 29 % over typical, and 10 uA of ibias at ss_hot draws 161.64 uA. Both lie under the 250 uA row; a budget over it stops the step (tests/test_bias.py). The header drops 3 to 7 mV. The off-state leakage at ff, 85 C, 1.98 V is 0.12 nA against the 100 nA row, and the ibias pin stays at 5 to 12 mV with en low. The operating points agree with osc.sp's transient supply current, which averages over the ring's last ten cycles: 135.67 against 135.67 uA at ff_cold, 143.86 against 143.85 uA at ss_hot and 119.69 against 119.73 uA at ss, -40 C, 1.62 V (section 9).
 
 Two earlier vcm buffers failed in osc.sp, and the chosen one follows from both. A one-stage follower of 4 uA let the block settle with every phase near vss: its operating point put vcm at 0.12 V at nine of the twelve points, since the three stage strings draw about 30 uA from vcm when the phases sit low and the buffers, whose inputs then lie below their range, keep them there; osc.sp at ss_hot ended with no oscillation. A two-stage buffer whose output sank only 4 uA broke the other way: with the phases 0.2 V over vcm at the release, the strings pushed vcm up to 1.12 V, and the block settled into an in-phase oscillation of all three phases at 0.77 MHz and 1.49 Vpp. A sink of 24 uA holds vcm within 1 mV of its string in both directions.
+
+9. The whole block on its schematic
+===================================
+
+mso3 joins mso3_core and mso3_bias with the pins of section 8 and nothing else. benches/osc.sp runs it from every node at 0 V with en low, raises en at 2 us and runs to 53 us with a 5 ns step limit, with 5 uA into ibias from a supply of its own and 0.1 pF on each phase; draftsizer.measure is its post script. benches/tuning.sp runs the same at 2.5, 5 and 10 uA, and draftsizer.tuning prints bias_span. benches/powerdown.sp runs en high from 0.1 to 20.1 us, lets it fall over 1 us and averages the current from vdd over the last 10 us, from 20 us after the fall. signoff/mso3_schematic.toml names the three benches beside the specification, and ``make schematic-signoff`` (``signoff run signoff/mso3_schematic.toml --only spec``) judges every row on the schematic. It stays out of CI: one osc.sp run takes 313 to 319 s of ngspice on one thread (loaded machine, ``make osc-silicon``), so the 23 osc.sp runs, three tuning runs of three transients each and three power-down runs would take about 130 CPU minutes, over the 60 minutes that CI has on 2 cores. powerdown.sp alone runs in CI from signoff/mso3.toml.
+
+The runs in this section are those of this session on the committed schematics of commit f612c1e, which differ from the final schematics only by two nfet pulls of mso3_bias that are off while en is high (a vdda discharge and a pull-down of the reference's nfet gate line, removed afterwards because ngspice's time step failed in en's fall with them). The following tables are generated by ``make osc-doc`` from ``make schematic-signoff``, ``make osc-cold`` (ss, -40 C, 1.62 V) and ``make osc-silicon`` (the same deck with every res_xhigh_po at its silicon value).
+
+.. include:: osc_tables.rst
+
+The frequency lies -0.45 to +3.42 % from the tool's at the regulated amplitude, the largest at ff_cold, and the amplitude within -2.04 to +2.08 % of the tool's. The tool takes the design's 1 uA reference in the buffers at every corner, where osc.sp runs them at the reference's own current (0.898 uA at ff_cold, section 8). At ff_cold the schematic runs at 1.4783 MHz (1.3857 MHz with silicon resistors), over the 1.3 MHz row, as loop.sp did (section 7), since the schematic has none of the drawn cells' wiring with which the size step centres the frequency. THD lies between 0.98 and 2.92 % at the four points with both resistor values, under the 3 % row; at ss_cold it is 2.39 % against loop.sp's 3.13 %, with the reference's own current in the buffers and the detector. The start-up, from en to the last cycle outside 10 % of the final amplitude, takes 3.6 to 5.3 us, of which about 1.7 us is the delay of the core's enable, against the 30 us row. The supply current is 119.5 to 144.1 uA at the four points and 134.5 to 147.0 uA over the samples, against the 250 uA row, and the ibias pin sits at 5 to 12 mV with en low.
+
+The start-up peak, the widest swing of any phase after the core's enable, is 396 to 619 mVpp at the four points, over the 300 mVpp that the size step holds the headroom at. At the release the loop's precharge drives vc from 0.16 V to 1.43 to 1.48 V within 10 ns (ff_cold, a short run with the inner nodes written out, in this session), above its 0.96 V floor, and the three control devices then lift vcm by 170 mV for about 100 ns, and all three phases with it: an in-phase step of about 0.4 V. A 10 pF MiM on vcm (in a copy of the schematic, in this session, not committed) halves vcm's step but leaves a swing of 0.44 V. The precharge's overshoot is the loop's own and stays listed (miss:loop_startup_peak).
+
+Over the 20 samples at tt, 19 regulate: their spacings lie between 117.33 and 123.19 degrees (one sample past 123), their amplitude mismatch reaches 4.48 %, under the 5 % row, and THD reaches 4.76 %, over 3 % in five samples, as loop.sp's samples did (miss:loop_samples). The 20th sample, tt_sample_14, falls into a clipped mode of 0.407 MHz and 885 mVpp with 57 % THD that lasts to the end of the run, the mode that the large start reaches at ss_cold without the loop (miss:ring_large_start, DR-24); loop.sp's samples, whose preset holds from an operating point, never reached it. Before the core's enable the z nodes are pulled from 0 V to vcm and the preset tap through the preset gates while the OTAs drive them, and the phases swing widely until they settle, which is where such a start can come from.
+
+tuning.sp gives the following bias spans, counting a bias only where phase, mismatch, THD, swing, start-up and supply current all hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 2.5 uA
+     - 5 uA
+     - 10 uA
+     - bias_span
+   * - tt
+     - 0.7916 MHz, THD 3.75 %
+     - 1.1177 MHz, holds
+     - 1.4098 MHz, holds
+     - 2
+   * - ss_hot
+     - 0.6156 MHz, holds
+     - 0.8632 MHz, holds
+     - 1.0903 MHz, holds
+     - 4
+   * - ff_cold
+     - 1.0308 MHz, THD 5.44 %
+     - 1.4783 MHz, holds
+     - 1.7420 MHz, THD 5.09 %
+     - 1
+
+The supply current stays at 126.3 to 161.6 uA at every bias, so only THD breaks the span, and the stretch row's 4 holds at ss_hot alone. On the schematics of f612c1e ngspice's time step failed in en's fall in powerdown.sp at tt (20.76 us, at the reference's nfet gate line). On the final schematics, without the two pulls, powerdown.sp gives 0.25, 0.20 and 0.25 nA at tt, ss_hot and ff_cold against the 100 nA row, with the supply at 140.6, 143.8 and 135.7 uA while en is high (``make powerdown``, in this session); CI judges the same row with ``signoff run``. With en falling in 1 or 10 ns the time step stalled in the fall, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).

@@ -179,8 +179,10 @@ def loop_tables(arguments, bench, bounds):
                                                   case == "silicon")
     samples = bench.point_logs(folders, "samples", kind)
     command = bench.COMMAND if kind is bench.LOOP else f"{bench.COMMAND} --bench {kind.name}"
-    note = (f"The simulated points and the {len(samples)} samples are signoff sim's runs of "
-            f"{kind.name}.sp on the committed schematics (make {kind.name}); the silicon points "
+    made = ("make loop" if kind is bench.LOOP else
+            "make schematic-signoff, or make osc, with make osc-cold for ss, -40 C, 1.62 V")
+    note = (f"The simulated points and the {len(samples)} samples are signoff's runs of "
+            f"{kind.name}.sp on the committed schematics ({made}); the silicon points "
             f"are {command}'s runs of the same deck with every res_xhigh_po at its silicon value "
             f"(make {kind.name}-silicon). "
             f"The tool's figures are the size step's, from build/mso3/design.json.")

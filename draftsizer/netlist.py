@@ -297,9 +297,7 @@ def mso3_bias(design, sized):
     lines.append("* header: every branch below it runs from vdda, cut while en is low")
     lines += fet("mh", head["fingers"], "vdda", "enb", "vdd", "vdd", head["device"],
                  head["finger_um"], head["length_um"])
-    lines.append("* vdda and vcm pulled to vss while en is low. A core left floating in power-down")
-    lines.append("* let ngspice's operating point overflow a res_xhigh_po body in 3 of 20 samples.")
-    lines += fet("mhd", 1, "vdda", "enb", "vss", "vss", *logic_n)
+    lines.append("* vcm held at vss while en is low, so that no stage node floats in power-down")
     lines += fet("mvz", 1, "vcm", "enb", "vss", "vss", *logic_n)
 
     lines.append("* ibias diode with its power-down shunt, and a mirror to each OTA")
@@ -326,7 +324,6 @@ def mso3_bias(design, sized):
     lines += fet("msn", 1, "st", "ng", "vss", "vss", "nfet_01v8", reference["start_sense_um"],
                  reference["start_sense_length_um"])
     lines += fet("msi", 1, "pg", "st", "ng", "vss", "nfet_01v8", reference["start_finger_um"], 1.0)
-    lines += fet("msd", 1, "ng", "enb", "vss", "vss", *logic_n)
 
     lines.append("* reference shares for the buffers, the loop, the vcm follower and the delay")
     for stage in range(1, phases + 1):

@@ -207,9 +207,8 @@ def instances(text):
 def test_bias_schematic_keeps_lvt_out_of_the_logic_and_the_header(built, sized):
     devices = instances((built / "mso3_bias.spice").read_text())
     gated = [name for name in devices
-             if name.startswith(("xmi1", "xmh_", "xmd1", "xmd2", "xmbs", "xmsd", "xmdr", "xmvf",
-                                 "xmhd", "xmvz"))]
-    assert len(gated) == 12 + sized["bias"]["header"]["fingers"]
+             if name.startswith(("xmi1", "xmh_", "xmd1", "xmd2", "xmbs", "xmdr", "xmvf", "xmvz"))]
+    assert len(gated) == 10 + sized["bias"]["header"]["fingers"]
     for name in gated:
         assert "lvt" not in devices[name][5], name
     headers = [name for name in devices if name.startswith("xmh_")]
