@@ -115,7 +115,7 @@ Three further findings came from a second reading of the plan and the specificat
      - bias_span counts 10 uA as good although the supply current then exceeds its limit. The budget of 180 uA for mirrored parts at 5 uA doubles to 360 uA, which with 20 uA for vcm gives about 380 uA against 250 uA.
      - medium
      - bias_span counts a bias only where the supply_current and startup rows hold as well as phase, mismatch, THD and amplitude. Only the OTA tails follow ibias, and the buffers, detector and vcm run from a self-biased reference in mso3_bias. With everything mirrored from ibias the span is at most 2.
-     - mso3_bias mirrors ibias to the OTA tails only, and the buffers, the detector and the vcm buffer run from its self-biased reference. benches/tuning.sp runs the block at 2.5, 5 and 10 uA, and draftsizer.tuning counts a bias only where phase, mismatch, THD, swing, start-up and supply current all hold; tests/test_bias.py computes the span on tables where one bias breaks only the supply row and one only start-up. ``make block`` gives 161.64 uA at 10 uA of ibias at ss_hot. tuning.sp runs out of CI (mso3 datasheet, section 9; build:tuning_bench).
+     - mso3_bias mirrors ibias to the OTA tails only, and the buffers, the detector and the vcm buffer run from its self-biased reference. benches/tuning.sp runs the block at 2.5, 5 and 10 uA, and draftsizer.tuning counts a bias only where phase, mismatch, THD, swing, start-up and supply current all hold; tests/test_bias.py computes the span on tables where one bias breaks only the supply row and one only start-up. ``make block`` gives 161.64 uA at 10 uA of ibias at ss_hot. tuning.sp runs out of CI and gives a span of 2, 4 and 1 at tt, ss_hot and ff_cold, broken by THD alone (mso3 datasheet, section 9; build:tuning_bench).
 
 3. Findings of the buffer plan review
 =====================================
@@ -190,7 +190,7 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - ngspice keeps res_xhigh_po flat with temperature, so the corners see no resistor slope and silicon will.
      - medium
      - The ring, the loop and the range check rerun with every res_xhigh_po at its silicon value.
-     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). ``make ring-silicon`` (out of CI) runs the loop-less ring at the four points with silicon resistors, within 0.005 of the tool's threshold and 0.7 % of its small-signal frequency (doc/ring_silicon.rst). ``make loop-silicon`` (out of CI) runs loop.sp at the four points with silicon resistors, through ``python -m draftsizer loop --silicon`` with the same header: the frequency lies within 1.20 % and the amplitude within 2.97 % of the tool's silicon figures, and THD at ss_cold rises to 3.695 % (doc/loop_tables.rst). The same with the bias block needs mso3_bias (build:mso3_bias).
+     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). ``make ring-silicon`` (out of CI) runs the loop-less ring at the four points with silicon resistors, within 0.005 of the tool's threshold and 0.7 % of its small-signal frequency (doc/ring_silicon.rst). ``make loop-silicon`` (out of CI) runs loop.sp at the four points with silicon resistors, through ``python -m draftsizer loop --silicon`` with the same header: the frequency lies within 1.20 % and the amplitude within 2.97 % of the tool's silicon figures, and THD at ss_cold rises to 3.695 % (doc/loop_tables.rst). ``make osc-silicon`` (out of CI) runs osc.sp on the whole mso3 schematic at the four points with silicon resistors: 1.1202, 0.9263, 1.3857 and 0.8714 MHz with THD of at most 2.92 % at ss_cold, beside 1.1177, 0.8632, 1.4783 and 0.9520 MHz simulated; no row holds in simulation and fails with the silicon values at these points (mso3 datasheet, section 9). The crossings are not run yet (build:crossings).
    * - DR-27
      - The device tables misstate the current by up to 6 % below 0.15 V of VDS, where the headroom test reads them.
      - low
@@ -230,7 +230,7 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - lvt pfets leak 51 nA in power-down with their drains pulled low.
      - medium
      - Standard-Vt pfet headers, no lvt device in the enable logic, and the leakage summed before layout.
-     - One header of 48 pfet_01v8 fingers (W 5 um, L 0.35 um) cuts vdda, the supply of the core and of every bias branch but the enable logic, so no lvt pfet sits between vdd and a node pulled low in power-down; the enable logic, the ibias shunt and the header use standard-Vt devices of L 0.35 um, since at 0.15 um a pfet_01v8 leaks 31.6 nA a micrometre at ff, 85 C, 1.98 V (tests/test_bias.py holds the device types of the logic and header). ``make block`` (in CI) gives 0.12 nA from vdd with en low at ff, 85 C, 1.98 V by the schematic's operating point, and a leakage just over 100 nA is printed as a miss (tests/test_bias.py). powerdown.sp, run out of CI, is given in the mso3 datasheet, section 9.
+     - One header of 48 pfet_01v8 fingers (W 5 um, L 0.35 um) cuts vdda, the supply of the core and of every bias branch but the enable logic, so no lvt pfet sits between vdd and a node pulled low in power-down; the enable logic, the ibias shunt and the header use standard-Vt devices of L 0.35 um, since at 0.15 um a pfet_01v8 leaks 31.6 nA a micrometre at ff, 85 C, 1.98 V (tests/test_bias.py holds the device types of the logic and header). ``make block`` (in CI) gives 0.12 nA from vdd with en low at ff, 85 C, 1.98 V by the schematic's operating point, and a leakage just over 100 nA is printed as a miss (tests/test_bias.py). powerdown.sp runs in CI from signoff/mso3.toml and gave 0.25, 0.20 and 0.25 nA at tt, ss_hot and ff_cold in this session (mso3 datasheet, section 9).
    * - DR-32
      - Planted in the sizing, the R1-below-R2 swap meets the size step's own checks and the copy fails to build; a swap of R2 with R1a or R1b alone leaves a ratio that the loop regulates.
      - medium
