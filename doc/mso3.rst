@@ -719,4 +719,4 @@ tuning.sp gives the following bias spans, counting a bias only where phase, mism
      - 1.7420 MHz, THD 5.09 %
      - 1
 
-The supply current stays at 126.3 to 161.6 uA at every bias, so only THD breaks the span, and the stretch row's 4 holds at ss_hot alone. On the schematics of f612c1e ngspice's time step failed in en's fall in powerdown.sp at tt (20.76 us, at the reference's nfet gate line). On the final schematics, without the two pulls, powerdown.sp gives 0.25, 0.20 and 0.25 nA at tt, ss_hot and ff_cold against the 100 nA row, with the supply at 140.6, 143.8 and 135.7 uA while en is high (``make powerdown``, in this session); CI judges the same row with ``signoff run``. With en falling in 1 or 10 ns the time step stalled in the fall, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).
+The supply current stays at 126.3 to 161.6 uA at every bias, so only THD breaks the span, and the stretch row's 4 holds at ss_hot alone. On the schematics of f612c1e ngspice's time step failed in en's fall in powerdown.sp at tt (20.76 us, at the reference's nfet gate line). On the final schematics, without the two pulls, powerdown.sp gives 0.25, 0.20 and 0.25 nA at tt, ss_hot and ff_cold against the 100 nA row, with the supply at 140.6, 143.8 and 135.7 uA while en is high (``signoff sim signoff/mso3.toml powerdown --schematic`` at each corner, and the same figures from ``signoff run`` in the clean-clone CI of commit 22e3ab6). The block's operating point with en low gives 0.09, 0.09 and 0.11 nA at the same corners (section 8), under half of powerdown.sp's figures; the cause of that difference has not been found (miss:leakage_op_against_powerdown). With en falling in 1 or 10 ns the time step stalled in the fall on the schematics of commit 4ee5233, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).

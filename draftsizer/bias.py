@@ -165,16 +165,28 @@ def header_fingers(finger_ohm):
                       f"than {HEADER_DROP_MV:g} mV at {HEADER_DESIGN_UA:g} uA")
 
 
-def header_run(point_name, folder):
-    run_text(header_deck(point_name), "header.sp", folder, "header.done")
-    text = (Path(folder) / "ngspice.log").read_text()
+def read_header(path):
+    """One header finger's resistance, Ohm, from the current it carries at 50 mV."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no header log") from None
     found = re.findall(r"^header_ua = (\S+)\s*$", text, re.M)
     if len(found) != 1:
-        raise DesignError(f"{folder}: the header current is not printed once")
-    current = float(found[0])
-    if not current > 0:
-        raise DesignError(f"{folder}: the header finger carries {current:g} A")
+        raise DesignError(f"{path}: the header current is printed {len(found)} times")
+    try:
+        current = float(found[0])
+    except ValueError:
+        raise DesignError(f"{path}: the header current '{found[0]}' is not a number") from None
+    if not math.isfinite(current) or not current > 0:
+        raise DesignError(f"{path}: the header finger carries {current:g} A")
     return 0.05 / current
+
+
+def header_run(point_name, folder):
+    run_text(header_deck(point_name), "header.sp", folder, "header.done")
+    return read_header(Path(folder) / "ngspice.log")
 
 
 # ---------------------------------------------------------------------------

@@ -81,6 +81,20 @@ def test_header_fingers_hold_the_drop():
         bias.header_fingers(0.0)
 
 
+def test_read_header_by_hand_and_refuses_a_garbled_log(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("header_ua = 2.64e-05\n")
+    # 50 mV over 26.4 uA is 1894 Ohm
+    assert bias.read_header(log) == pytest.approx(1894, rel=1e-3)
+    with pytest.raises(DesignError, match="no header log"):
+        bias.read_header(tmp_path / "none.log")
+    for text, message in (("header_ua = on\n", "not a number"), ("", "printed 0 times"),
+                          ("header_ua = -1e-6\n", "carries")):
+        log.write_text(text)
+        with pytest.raises(DesignError, match=message):
+            bias.read_header(log)
+
+
 def test_vcm_string_meets_the_fraction():
     assert bias.vcm_string(0.55) == (11, 9)
     below, above = bias.vcm_string(0.52)
@@ -131,6 +145,26 @@ def test_block_report_names_an_ibias_pin_above_vdd():
     off = {"tt": figures(0.0001), "ff_hot": dict(figures(0.0002), ibias_v=2.0)}
     assert "the ibias pin rises above vdd with en low at ff_hot" in "\n".join(
         block.report(on, figures(140.0), off))
+
+
+def test_physical_refuses_just_past_each_bound():
+    good = {"idd_ua": 120.0, "vdda_v": 1.79, "vcm_v": 0.99, "ibias_v": 0.004}
+    assert block.physical(dict(good), 1.8, True, "tt") == good
+    assert block.physical(dict(good, vdda_v=1.809), 1.8, True, "tt")
+    for changes, message in (({"vdda_v": 1.811}, "outside the 1.8 V supply"),
+                             ({"vdda_v": -0.011}, "outside the 1.8 V supply"),
+                             ({"vcm_v": 1.811}, "outside the 1.8 V supply"),
+                             ({"idd_ua": -0.1}, "returns"),
+                             ({"vcm_v": 0.359}, "vcm sits at"),
+                             ({"vcm_v": 1.441}, "vcm sits at"),
+                             ({"idd_ua": math.nan}, "not finite")):
+        with pytest.raises(DesignError, match=message):
+            block.physical(dict(good, **changes), 1.8, True, "tt")
+    # with en low vcm may sit at vss, and a current under 1 nA either way is let through
+    off = dict(good, vcm_v=0.0, vdda_v=0.0, idd_ua=-0.0009)
+    assert block.physical(dict(off), 1.8, False, "tt") == off
+    with pytest.raises(DesignError, match="returns"):
+        block.physical(dict(off, idd_ua=-0.0011), 1.8, False, "tt")
 
 
 def test_block_figures_refuse_a_missing_or_garbled_log(tmp_path):
