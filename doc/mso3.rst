@@ -693,7 +693,7 @@ The start-up peak, the widest swing of any phase after the core's enable, is 396
 
 Over the 20 samples at tt, 19 regulate: their spacings lie between 117.33 and 123.19 degrees (one sample past 123), their amplitude mismatch reaches 4.48 %, under the 5 % row, and THD reaches 4.76 %, over 3 % in five samples, as loop.sp's samples did (miss:loop_samples). The 20th sample, tt_sample_14, falls into a clipped mode of 0.407 MHz and 885 mVpp with 57 % THD that lasts to the end of the run, the mode that the large start reaches at ss_cold without the loop (miss:ring_large_start, DR-24); loop.sp's samples, whose preset holds from an operating point, never reached it. Before the core's enable the z nodes are pulled from 0 V to vcm and the preset tap through the preset gates while the OTAs drive them, and the phases swing widely until they settle, which is where such a start can come from.
 
-tuning.sp gives the following bias spans, counting a bias only where phase, mismatch, THD, swing, start-up and supply current all hold.
+tuning.sp gives the following bias spans. A bias holds where phase, mismatch, THD, swing, start-up and supply current all meet their rows, and a figure that is no finite number misses its row. bias_span is the ratio of the largest to the smallest bias of the widest run of neighbouring grid points that all hold, so a bias that fails between two that hold splits the span (2.5 and 10 uA holding with 5 uA failing give 1, not 4), and it is 0 where no bias holds.
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from draftsizer import DesignError, control, theory
+from draftsizer import DesignError, control, number, outside, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, RESISTOR_CASES, header
 from draftsizer.gmid import WIDTH_UM
 from draftsizer.spice import run_all, run_text
@@ -129,9 +129,9 @@ def difference(law, vcm, peak, replica, total, shifts=None):
 def regulated(law, vcm, replica, total, shifts=None):
     """Peak amplitude at which the detector's mean current meets the replica's."""
     low, high = 1e-3, 0.4
-    if difference(law, vcm, high, replica, total, shifts) <= 0:
+    if not difference(law, vcm, high, replica, total, shifts) > 0:
         raise DesignError("the detector does not meet its replica below 400 mV peak")
-    if difference(law, vcm, low, replica, total, shifts) >= 0:
+    if not difference(law, vcm, low, replica, total, shifts) < 0:
         raise DesignError("the detector lies above its replica at 1 mV peak")
     for _ in range(SOLVE_STEPS):
         middle = 0.5 * (low + high)
@@ -185,7 +185,7 @@ def check_target(amplitude_mvpp):
 
 def judge_sigma(sigma_share):
     """A miss where the detector's spread of the regulated amplitude passes its budget."""
-    if sigma_share > SIGMA_BUDGET:
+    if outside(sigma_share, high=SIGMA_BUDGET):
         return (f"miss: regulated amplitude spreads {100 * sigma_share:.2f} % (one sigma) from the "
                 f"detector's mismatch, over the {100 * SIGMA_BUDGET:g} % budget")
     return ""
@@ -228,7 +228,7 @@ def string_for(offset, vdd, fraction, unit_ohm):
             preset = round(0.5 * sum(PRESET_MV) * 1e-3 * top / ((1 - fraction) * vdd))
             candidate = String(top, above, preset, bottom, below)
             plus, minus, tap = candidate.offsets(vdd, fraction)
-            if max(abs(plus / offset - 1), abs(minus / offset - 1)) > STRING_ERROR:
+            if any(outside(abs(tap / offset - 1), high=STRING_ERROR) for tap in (plus, minus)):
                 continue
             if not PRESET_MV[0] <= 1000 * tap <= PRESET_MV[1] or not 0 < preset < above:
                 continue
@@ -297,13 +297,13 @@ def settling(matrix, band=SETTLE_BAND, horizon=SETTLE_HORIZON, step=SETTLE_STEP)
     """Time after which an amplitude error stays within band of its start, and the
     largest swing past zero as a share of the start; inf where it never settles."""
     values, vectors = numpy.linalg.eig(matrix)
-    if numpy.any(values.real >= 0):
+    if not numpy.all(values.real < 0):
         return math.inf, math.inf
     start = numpy.linalg.solve(vectors, numpy.array([1.0, 0.0, 0.0]))
     times = numpy.arange(0, horizon + step / 2, step)
     error = (vectors[0] * start * numpy.exp(numpy.outer(times, values))).sum(axis=1).real
-    outside = numpy.nonzero(numpy.abs(error) > band)[0]
-    settle = 0.0 if not len(outside) else times[outside[-1]] + step
+    wide = numpy.nonzero(numpy.abs(error) > band)[0]
+    settle = 0.0 if not len(wide) else times[wide[-1]] + step
     if settle >= horizon:
         return math.inf, float(max(0.0, -error.min()))
     return float(settle), float(max(0.0, -error.min()))
@@ -345,10 +345,10 @@ def integrator_for(points, kit):
                 for point in points:
                     found.append(settling(loop_matrix(point.k_envelope, point.current_gain,
                                                       c_int, c_ripple, r_zero)))
-                    if found[-1][1] > OVERSHOOT:
+                    if outside(found[-1][1], high=OVERSHOOT):
                         break
                 worst = max(settle for settle, _ in found)
-                if max(over for _, over in found) > OVERSHOOT:
+                if any(outside(over, high=OVERSHOOT) for _, over in found):
                     continue
                 if nearest is None or worst < nearest[0]:
                     nearest = (worst, side, units)
@@ -399,11 +399,12 @@ def read_floor(path):
         text = path.read_text()
     except FileNotFoundError:
         raise DesignError(f"{path}: no precharge log") from None
-    try:
-        found = {name: float(value) for name, value in FLOOR_LINE.findall(text)}
-    except ValueError:
-        raise DesignError(f"{path}: the floor or turn-on is not a number") from None
-    if set(found) != {"floor", "turn_on"} or not all(map(math.isfinite, found.values())):
+    found = {}
+    for name, value in FLOOR_LINE.findall(text):
+        if name in found:
+            raise DesignError(f"{path}: {name} is printed twice")
+        found[name] = number(value, name, path)
+    if set(found) != {"floor", "turn_on"}:
         raise DesignError(f"{path}: the floor and turn-on are not both printed")
     return found
 
@@ -494,7 +495,7 @@ def size(design, targets, fraction, control_record, res, r_units, stages, thresh
                    if not SWING_FLOOR <= 2000 * peak <= targets.startup_mvpp]
         headroom = tail_headroom(tables, laws[HEADROOM_CORNER], detector,
                                  vcm_of[HEADROOM_CORNER], startup_peak, targets.ref_ua)
-        if headroom < HEADROOM:
+        if outside(headroom, low=HEADROOM):
             reasons.append(f"tail keeps {1000 * headroom:.0f} mV at {HEADROOM_CORNER} and the "
                            f"start-up peak, not {1000 * HEADROOM:g}")
         spread = mismatch(DETECTOR, detector.length, detector.fingers, total / 6)
@@ -558,10 +559,10 @@ def precharge_for(res, control_record, r_units, thresholds, fraction, detector, 
                 figures[corner, case] = dict(floor=floor, turn_on=floors[corner]["turn_on"],
                                              ratio=ratio, gain_margin=margin,
                                              spare=vc_threshold - floor)
-                if margin < control.GAIN_MARGIN - 1:
+                if outside(margin, low=control.GAIN_MARGIN - 1):
                     reasons.append(f"start gain {100 * margin:.1f} % over the threshold gain at "
                                    f"{corner}, {case}")
-                if vc_threshold - floor < FLOOR_SPARE:
+                if outside(vc_threshold - floor, low=FLOOR_SPARE):
                     reasons.append(f"floor {floor:.3f} V within {1000 * FLOOR_SPARE:g} mV of the "
                                    f"threshold's vc {vc_threshold:.3f} V at {corner}, {case}")
         if not reasons:

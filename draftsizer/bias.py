@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from draftsizer import DesignError
+from draftsizer import DesignError, outside
 from draftsizer.corners import CORNERS, CROSSINGS, DRIFT, HEADROOM_CORNER, corner, header
 from draftsizer.spice import run_all, run_text
 
@@ -231,13 +231,15 @@ def judge_leakage(current_na, where):
 def spread_of(currents, typical):
     if not currents or not typical > 0:
         raise DesignError("no reference currents to spread")
+    if any(outside(value) for value in currents.values()) or outside(typical):
+        raise DesignError("a reference current is no finite number")
     return min(currents.values()) / typical - 1, max(currents.values()) / typical - 1
 
 
 def judge_drift(currents, typical):
     """A line on the reference's drift over temperature, a miss past the aim."""
     low, high = spread_of(currents, typical)
-    verdict = "miss: " if max(-low, high) > DRIFT_AIM else ""
+    verdict = "miss: " if outside(low, low=-DRIFT_AIM) or outside(high, high=DRIFT_AIM) else ""
     return (f"bias: {verdict}the reference drifts {100 * low:+.1f} to {100 * high:+.1f} % from "
             f"-40 to 85 C at tt against {100 * DRIFT_AIM:g} %")
 

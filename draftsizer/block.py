@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from draftsizer import DesignError, bias
+from draftsizer import DesignError, bias, number, outside
 from draftsizer.corners import CORNERS, CROSSINGS, LEAKAGE_CORNER, corner, header
 from draftsizer.spice import run_all, run_text
 
@@ -67,10 +67,7 @@ def read_figures(path):
     for name, value in FIGURE.findall(text):
         if name in found:
             raise DesignError(f"{path}: {name} is printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise DesignError(f"{path}: {name} '{value}' is not a number") from None
+        found[name] = number(value, name, path)
     missing = sorted({"idd_ua", "ibias_v", "vdda_v", "vcm_v"} - set(found))
     if missing:
         raise DesignError(f"{path}: no {', '.join(missing)}")
@@ -135,14 +132,16 @@ def report(on, tuning, off):
         lines.append(f"{name:16s} {point.process:7s} {point.vdd:6.2f} {point.temp:6.0f} "
                      f"{on[name]['idd_ua']:8.2f} {on[name]['vdda_v']:7.3f} {on[name]['vcm_v']:6.3f} "
                      f"{1000 * off[name]['idd_ua']:8.2f} {1000 * off[name]['ibias_v']:13.2f}")
-    worst = max(on, key=lambda name: (on[name]["idd_ua"], name))
+    # a supply that is no number ranks worst, so that judge_supply refuses it
+    worst = max(on, key=lambda name: (math.inf if outside(on[name]["idd_ua"]) else on[name]["idd_ua"],
+                                      name))
     lines.append(f"block: supply {on[worst]['idd_ua']:.2f} uA at its worst point, {worst}; "
                  f"{tuning['idd_ua']:.2f} uA at {max(bias.TUNING_UA):g} uA of ibias at "
                  f"{TUNING_CORNER}, both at the operating point without oscillation")
     bias.judge_supply(on[worst]["idd_ua"], worst)
     bias.judge_supply(tuning["idd_ua"], f"{TUNING_CORNER} with {max(bias.TUNING_UA):g} uA")
     lines.append(bias.judge_leakage(1000 * off[LEAKAGE_CORNER]["idd_ua"], LEAKAGE_CORNER))
-    above = [name for name in off if off[name]["ibias_v"] > corner(name).vdd]
+    above = [name for name in off if outside(off[name]["ibias_v"], high=corner(name).vdd)]
     if above:
         lines.append(f"block: miss: the ibias pin rises above vdd with en low at {', '.join(above)}")
     return lines

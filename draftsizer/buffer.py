@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from draftsizer import DesignError, theory
+from draftsizer import DesignError, outside, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM
 from draftsizer.ota import (HEADROOM_AIM, PAIR, MIRROR, TAIL, describing_gm, drawn, input_capacitance,
@@ -345,23 +345,23 @@ def worst(figures, key, pick=min):
 
 def judge_threshold(threshold, swapped):
     """None where the threshold sits in its window, else the reason."""
-    if threshold < THRESHOLD_LOW:
+    if outside(threshold, low=THRESHOLD_LOW):
         return f"{threshold:.3f} lies below {THRESHOLD_LOW:g}"
     if threshold > THRESHOLD_HIGH:
         return f"{threshold:.3f} lies above {THRESHOLD_HIGH:g}"
-    if threshold < swapped + FAULT_MARGIN:
+    if outside(threshold, low=swapped + FAULT_MARGIN):
         return f"{threshold:.3f} lies within {FAULT_MARGIN:g} of the swapped ratio {swapped:.3f}"
     return None
 
 
 def judge_spread(spread):
-    if spread > SPREAD_AIM:
+    if outside(spread, high=SPREAD_AIM):
         return f"{spread:.3f} % at tt, more than the {SPREAD_AIM:g} % aim (limit {SPREAD_LIMIT:g} %)"
     return None
 
 
 def judge_current(supply_ua):
-    if supply_ua > CURRENT_LIMIT:
+    if outside(supply_ua, high=CURRENT_LIMIT):
         return f"{supply_ua:.1f} uA a buffer, more than {CURRENT_LIMIT:g} uA"
     return None
 
@@ -544,7 +544,7 @@ def fit_response(values):
     omega_one, omega_two = (2 * math.pi * frequency for frequency in RUN_POINTS[1:])
     a1 = (gain / first - 1).imag / omega_one
     a2 = -(gain / second - 1).real / omega_two ** 2
-    if a1 <= 0:
+    if not a1 > 0:
         raise DesignError(f"buffer run gives no lag at {RUN_POINTS[1]:g} Hz")
     return dict(gain=gain, a1=a1, a2=max(a2, 0.0), c_v=values["ci1"])
 

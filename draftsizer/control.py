@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from draftsizer import DesignError
+from draftsizer import DesignError, outside
 from draftsizer.corners import CORNERS, header
 from draftsizer.envelope import read_columns
 from draftsizer.spice import run_all, run_text
@@ -105,7 +105,7 @@ def judge(point):
     """The reasons that a point refuses its choice; empty when it holds."""
     where = f"at {point.corner} with {point.case} resistors"
     reasons = []
-    if point.gain_margin < GAIN_MARGIN - 1:
+    if outside(point.gain_margin, low=GAIN_MARGIN - 1):
         reasons.append(f"largest gain {1 + point.largest:.3f} is {100 * point.gain_margin:.1f} % "
                        f"over the threshold gain {1 + point.threshold:.3f}, not "
                        f"{100 * (GAIN_MARGIN - 1):g} % {where}")
@@ -116,11 +116,11 @@ def judge(point):
     if not math.isfinite(point.vc_threshold):
         reasons.append(f"R1/R2 never meets the threshold {point.threshold:.4f} up to vc = "
                        f"{point.vc_limit:.3f} V {where}")
-    elif point.vc_margin < VC_MARGIN:
+    elif outside(point.vc_margin, low=VC_MARGIN):
         reasons.append(f"vc meets the threshold at {point.vc_threshold:.3f} V, "
                        f"{1000 * point.vc_margin:.0f} mV under its limit of "
                        f"{point.vc_limit:.3f} V, not {1000 * VC_MARGIN:g} mV {where}")
-    if point.swap_margin < SWAP_MARGIN:
+    if outside(point.swap_margin, low=SWAP_MARGIN):
         reasons.append(f"swapped R1/R2 {point.swapped:.3f} lies {point.swap_margin:.3f} under the "
                        f"threshold {point.threshold:.3f}, not {SWAP_MARGIN:g} {where}")
     return reasons

@@ -272,8 +272,11 @@ def load_targets(path, wiring):
 def load_sized(path, design_path):
     """The size step's record, which must come from the same design file."""
     path = Path(path)
+    def refuse(constant):
+        raise DesignError(f"{path}: {constant} is no finite number")
+
     try:
-        record = json.loads(path.read_text())
+        record = json.loads(path.read_text(), parse_constant=refuse)
     except FileNotFoundError:
         raise DesignError(f"{path}: no sized design (run python -m draftsizer size)") from None
     except json.JSONDecodeError as error:

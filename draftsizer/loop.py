@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from draftsizer import DesignError, measure
+from draftsizer import DesignError, measure, number, outside
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.spice import run_all, run_text
 
@@ -68,19 +68,16 @@ def read_log(*paths, bench=LOOP):
     lines = []
     for each in map(Path, paths):
         try:
-            lines += each.read_text().splitlines()
+            lines += [(each, line) for line in each.read_text().splitlines()]
         except FileNotFoundError:
             raise DesignError(f"{each}: no run log") from None
     found = {}
-    for line in lines:
+    for each, line in lines:
         match = PRINTED.match(line)
         if not match or match.group(1) not in bench.figures:
             continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise DesignError(f"{path}: not a number in '{line.strip()}'") from None
-        found.setdefault(match.group(1), []).append(value)
+        name = match.group(1)
+        found.setdefault(name, []).append(number(match.group(2), name, f"{each}: '{line.strip()}'"))
     missing = [name for name in bench.figures if name not in found]
     if missing:
         raise DesignError(f"{path}: no {', '.join(missing)}")
@@ -178,7 +175,7 @@ def misses(figures, bounds):
             found.append(f"{name}: no {key}")
             continue
         for value in values:
-            if (low is not None and value < low) or (high is not None and value > high):
+            if outside(value, low, high):
                 found.append(f"{name}: {key} {value:g}")
     return found
 
@@ -188,6 +185,9 @@ def worst(values, low, high):
     min, the greatest against a lone max, the one nearer either bound of a window."""
     if not values:
         raise DesignError("no values to judge")
+    failed = [value for value in values if outside(value)]
+    if failed:
+        return failed[0]
     if low is not None and high is not None:
         return min(values, key=lambda value: min(value - low, high - value))
     if low is not None:
@@ -220,10 +220,13 @@ def read_csv(path, bench=LOOP):
     found = {}
     for row in rows:
         try:
-            found[row["point"]] = ({key: [float(value) for value in row[key].split()]
-                                    for key in bench.figures}, float(row["seconds"]))
-        except (KeyError, ValueError, AttributeError):
+            point, seconds = row["point"], row["seconds"]
+            texts = {key: row[key].split() for key in bench.figures}
+        except (KeyError, AttributeError):
             raise DesignError(f"{path}: unreadable row {row}") from None
+        where = f"{path}: point {point}"
+        found[point] = ({key: [number(text, key, where) for text in texts[key]]
+                         for key in bench.figures}, number(seconds, "seconds", where))
     if not found:
         raise DesignError(f"{path}: no {bench.name} runs")
     return found

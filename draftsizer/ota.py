@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass
 
 import numpy
 
-from draftsizer import DesignError, theory
+from draftsizer import DesignError, outside, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM, table
 from draftsizer.spice import ac_points, printed, run_text, wired
@@ -86,7 +86,7 @@ class CornerFigures:
 
     @property
     def least_margin(self):
-        return min(self.margins.values())
+        return min(self.margins.values(), key=judged)
 
 
 # ---------------------------------------------------------------------------
@@ -115,7 +115,7 @@ def saturation_voltage(device_table, length, density):
         fraction = (SATURATED - share[lower]) / (share[upper] - share[lower])
         knee = float(device_table.vds[lower]
                      + fraction * (device_table.vds[upper] - device_table.vds[lower]))
-        if knee > KNEE_TOP:
+        if outside(knee, high=KNEE_TOP):
             raise DesignError(f"{where} saturates only at {knee:.3f} V, above the "
                               f"{KNEE_TOP:g} V that a line from {LINE_FROM:g} V can judge")
         _SATURATION[key] = knee
@@ -207,6 +207,8 @@ def pair_bias(pair, length, density, vcm, corner=""):
     vsb = 0.0
     for _ in range(BIAS_STEPS):
         vgs = pair.vgs_for(length, density, 0.5, vsb)
+        if outside(vgs):
+            raise DesignError(f"{pair.path}: VGS {vgs} at {density:.4g} A/um and VSB {vsb:.4f} V")
         if vcm - vgs < 0:
             _BIAS[key] = (vgs, vcm - vgs)
             raise NoRoom(vcm - vgs, vcm, corner)
@@ -346,7 +348,7 @@ def judge_frequency(frequency, corner):
 
 
 def judge_headroom(corner, part, margin, least=HEADROOM_AIM):
-    if margin < least:
+    if outside(margin, low=least):
         return f"{part} {margin * 1000:.1f} mV at {corner}, short of {least * 1000:g} mV"
     return None
 
@@ -355,9 +357,14 @@ def worst_margin(figures):
     """The corner and part with the least headroom."""
     if not figures:
         raise DesignError("no corners to check for headroom")
-    worst = min(figures, key=lambda item: item.least_margin)
-    part = min(worst.margins, key=worst.margins.get)
+    worst = min(figures, key=lambda item: judged(item.least_margin))
+    part = min(worst.margins, key=lambda name: judged(worst.margins[name]))
     return worst.corner, part, worst.margins[part]
+
+
+def judged(value):
+    """A figure's rank for the least-pickers, where one that is no number ranks least."""
+    return -math.inf if outside(value) else value
 
 
 # ---------------------------------------------------------------------------
@@ -405,15 +412,20 @@ def margins(frequencies):
     """Margins of the lowest and the highest frequency to the row's limits, as fractions."""
     if not frequencies:
         raise DesignError("no frequencies to judge")
+    if any(outside(value) for value in frequencies):
+        raise DesignError(f"frequencies {', '.join(f'{value:g}' for value in frequencies)} Hz are "
+                          f"not all finite numbers")
     return min(frequencies) / FREQUENCY_LOW - 1, 1 - max(frequencies) / FREQUENCY_HIGH
 
 
 def judge_balance(low, high):
     """None where both margins are equal within BALANCE and reach MARGIN_AIM, else the reason."""
-    if abs(low - high) > BALANCE:
+    if outside(low) or outside(high):
+        return f"margins {low} and {high} are not both finite numbers"
+    if outside(abs(low - high), high=BALANCE):
         return (f"margins {100 * low:.2f} % to {FREQUENCY_LOW / 1e6:g} MHz and {100 * high:.2f} % "
                 f"to {FREQUENCY_HIGH / 1e6:g} MHz differ by more than {100 * BALANCE:g} %")
-    if min(low, high) < MARGIN_AIM:
+    if outside(min(low, high), low=MARGIN_AIM):
         return (f"equal margin {100 * min(low, high):.2f} %, short of the {100 * MARGIN_AIM:g} % "
                 f"aim")
     return None
@@ -437,6 +449,7 @@ def size(target, units, tables, stage_of=None, counts=None, scale=None, prefer=N
     best, best_key, refusals = None, None, {}
 
     def refuse(kind, distance, message):
+        distance = math.inf if outside(distance) else distance
         if kind not in refusals or distance < refusals[kind][0]:
             refusals[kind] = (distance, message)
 
@@ -473,12 +486,12 @@ def size(target, units, tables, stage_of=None, counts=None, scale=None, prefer=N
                 estimates[item.corner] = (frequency * total / (total + added)
                                           * scale.get(item.corner, 1.0))
             signoff = [estimates[name] for name in SIGNOFF_CORNERS]
-            outside = [judge_frequency(estimates[name], name) for name in SIGNOFF_CORNERS
-                       if judge_frequency(estimates[name], name)]
-            if outside:
+            missed = [judge_frequency(estimates[name], name) for name in SIGNOFF_CORNERS
+                      if judge_frequency(estimates[name], name)]
+            if missed:
                 distance = max(max(math.log(FREQUENCY_LOW / value), math.log(value / FREQUENCY_HIGH))
                                for value in signoff)
-                refuse("frequency", distance, f"{'; '.join(outside)} with {count} MiM units")
+                refuse("frequency", distance, f"{'; '.join(missed)} with {count} MiM units")
                 continue
             low, high = margins(signoff)
             if abs(low - high) <= BALANCE:
@@ -595,10 +608,10 @@ def fit_run(values):
     if not 1e-7 < gm < 1e-2:
         raise DesignError(f"OTA run gives a transconductance of {gm:.4g} S")
     lag = math.atan2((fast / slow).imag, (fast / slow).real)
-    if lag >= 0:
+    if not lag < 0:
         raise DesignError(f"OTA run gives no lag at {RUN_POINTS[1]:g} Hz")
     slope = math.tan(lag)
-    if 2 * slope * slope > 0.25:
+    if outside(2 * slope * slope, high=0.25):
         raise DesignError(f"OTA run lags {-math.degrees(lag):.1f} degrees at {RUN_POINTS[1]:g} Hz, "
                           "more than a one-pole mirror can give")
     u = (-0.5 + math.sqrt(0.25 - 2 * slope * slope)) / slope

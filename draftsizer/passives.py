@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from draftsizer import DesignError
+from draftsizer import DesignError, number
 from draftsizer.corners import header
 from draftsizer.spice import run_text
 
@@ -37,11 +37,11 @@ def deck(design, corner, silicon=False):
 
 def measure(design, corner, folder, silicon=False):
     run_text(deck(design, corner, silicon), "units.sp", folder, "units.done")
-    log = (Path(folder) / "ngspice.log").read_text()
-    found = dict(PRINTED.findall(log))
+    path = Path(folder) / "ngspice.log"
+    found = dict(PRINTED.findall(path.read_text()))
     if set(found) != {"r_ohm", "c_f", "rs_ohm"}:
-        raise DesignError(f"{folder}/ngspice.log: r_ohm, rs_ohm or c_f not printed")
-    units = Units(float(found["r_ohm"]), float(found["c_f"]), float(found["rs_ohm"]))
+        raise DesignError(f"{path}: r_ohm, rs_ohm or c_f not printed")
+    units = Units(*(number(found[name], name, path) for name in ("r_ohm", "c_f", "rs_ohm")))
     if not (units.r_unit > 0 and units.c_unit > 0 and units.r_string > 0):
         raise DesignError(f"{folder}/ngspice.log: unit values {units} are not positive")
     return units

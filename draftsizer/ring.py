@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from draftsizer import DesignError, buffer, ota, theory
+from draftsizer import DesignError, buffer, ota, outside, theory
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.envelope import fit, read_columns, rising_crossings, zero_growth
@@ -255,13 +255,13 @@ def judge(row):
         if not row.bracketed:
             row.misses.append(Miss(None, "the ring's threshold lies outside the two runs"))
         difference = row.ring_threshold - row.tool.threshold
-        if abs(difference) > THRESHOLD_AIM:
+        if outside(difference, -THRESHOLD_AIM, THRESHOLD_AIM):
             row.misses.append(Miss(THRESHOLD_ROW, f"threshold {difference:+.3f} "
                                                   f"(aim {THRESHOLD_AIM:g})"))
-        if abs(row.small_error) > FREQUENCY_AIM:
+        if outside(row.small_error, -FREQUENCY_AIM, FREQUENCY_AIM):
             row.misses.append(Miss(SMALL_ROW, f"small-signal frequency {row.small_error:+.2f} % "
                                               f"(aim {FREQUENCY_AIM:g} %)"))
-    if LARGE_ROW not in unmeasured and abs(row.large_error) > LARGE_AIM:
+    if LARGE_ROW not in unmeasured and outside(row.large_error, -LARGE_AIM, LARGE_AIM):
         row.misses.append(Miss(LARGE_ROW, f"frequency at the reached amplitude "
                                           f"{row.large_error:+.2f} % (aim {LARGE_AIM:g} %)"))
     if LARGE_START_ROW not in unmeasured and not row.settled_swing < SWING_LIMIT:

@@ -6,7 +6,7 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from draftsizer import DesignError, agc, bias, buffer, control, ota, passives, theory
+from draftsizer import DesignError, agc, bias, buffer, control, ota, outside, passives, theory
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, RESISTOR_CASES, SIGNOFF_CORNERS
 from draftsizer.ota import _rounded
@@ -300,10 +300,15 @@ def centred(fraction, least, design, targets, units, tables, mismatch, runs):
         count = sized["count"]
         scale = {name: scale.get(name, 1.0) * sized["predictions"][name].frequency
                  / sized["estimates"][name] for name in SIGNOFF_CORNERS}
-    kept = min(rounds, key=lambda item: abs(item["margins"][0] - item["margins"][1]))
+    kept = min(rounds, key=lambda item: imbalance(*item["margins"]))
     kept["rounds"] = [(item["count"], item["chosen"].tail_ua, item["chosen"].degeneration_units,
                        item["chosen"].pair_fingers, *item["margins"]) for item in rounds]
     return kept
+
+
+def imbalance(low, high):
+    """How far two margins differ, where a margin that is no number differs most."""
+    return math.inf if outside(low) or outside(high) else abs(low - high)
 
 
 def cell_runs(design, targets, sized, units, tables, runs, silicon, wired=True):
@@ -512,7 +517,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
         print(f"wiring: miss: {line}")
     if not differ:
         print(f"wiring: design.json's choices are those that {wiring} was extracted from")
-    out.write_text(json.dumps(record, indent=2, sort_keys=True) + "\n")
+    out.write_text(json.dumps(record, indent=2, sort_keys=True, allow_nan=False) + "\n")
     print(f"wrote {out}")
 
 

@@ -7,7 +7,7 @@ import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from draftsizer import DesignError
+from draftsizer import DesignError, number
 
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
@@ -101,11 +101,11 @@ def wired(subcircuit, capacitances, ground="vss"):
 
 
 def printed(folder):
-    """The numbers that a run in folder printed as 'name = value'."""
+    """The numbers that a run in folder printed as 'name = value', each once."""
+    path = Path(folder) / "ngspice.log"
     values = {}
-    for name, text in PRINTED.findall((Path(folder) / "ngspice.log").read_text()):
-        try:
-            values[name] = float(text)
-        except ValueError:
-            continue
+    for name, text in PRINTED.findall(path.read_text()):
+        if name in values:
+            raise DesignError(f"{path}: {name} is printed twice")
+        values[name] = number(text, name, path)
     return values

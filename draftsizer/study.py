@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from draftsizer import DesignError, theory
+from draftsizer import DesignError, outside, theory
 from draftsizer.envelope import fit, read_columns, zero_growth
 from draftsizer.spice import run, run_all
 
@@ -125,9 +125,9 @@ def judge(row):
     row.misses = []
     if not row.bracketed:
         row.misses.append("the ring's threshold lies outside the two runs")
-    if abs(row.frequency_error) > FREQUENCY_LIMIT:
+    if outside(row.frequency_error, -FREQUENCY_LIMIT, FREQUENCY_LIMIT):
         row.misses.append(f"frequency {row.frequency_error:+.3f} % (limit {FREQUENCY_LIMIT:g} %)")
-    if abs(row.threshold_difference) > THRESHOLD_LIMIT:
+    if outside(row.threshold_difference, -THRESHOLD_LIMIT, THRESHOLD_LIMIT):
         row.misses.append(f"threshold {row.threshold_difference:+.4f} (limit {THRESHOLD_LIMIT:g})")
     return row
 

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from draftsizer import DesignError
+from draftsizer import DesignError, outside
 from draftsizer.loop import limits
 from draftsizer.measure import VDD, measure, read_wave
 
@@ -23,7 +23,7 @@ def osc_limits(path):
 
 
 def failures(figures, limits):
-    """The counted figures that a bias misses, or lacks."""
+    """The counted figures that a bias misses, or lacks, a value at a time."""
     found = []
     for figure in COUNTED:
         low, high = limits[figure]
@@ -32,21 +32,33 @@ def failures(figures, limits):
         if not values or any(item is None for item in values):
             found.append(f"{figure} missing")
             continue
-        if low is not None and min(values) < low:
-            found.append(f"{figure} {min(values):g} < {low:g}")
-        if high is not None and max(values) > high:
-            found.append(f"{figure} {max(values):g} > {high:g}")
+        for item in values:
+            if outside(item):
+                found.append(f"{figure} {item} is no finite number")
+            elif low is not None and item < low:
+                found.append(f"{figure} {item:g} < {low:g}")
+            elif high is not None and item > high:
+                found.append(f"{figure} {item:g} > {high:g}")
     return found
 
 
 def bias_span(tables, limits):
-    """Largest over smallest bias whose figures hold every counted row; 0 when none does."""
+    """Largest over smallest bias of the widest contiguous run of the grid whose
+    biases all hold every counted row; 0 when none holds.
+
+    A bias that fails between two that hold splits the run, since the ring is
+    then not known to hold over the range between them.
+    """
     if not tables:
         raise DesignError("no bias to span")
-    held = [bias for bias, figures in tables.items() if not failures(figures, limits)]
-    if not held:
-        return 0.0
-    return max(held) / min(held)
+    span, run = 0.0, []
+    for bias in sorted(tables):
+        if failures(tables[bias], limits):
+            run = []
+            continue
+        run.append(bias)
+        span = max(span, run[-1] / run[0])
+    return span
 
 
 def figures_of(path, vdd):

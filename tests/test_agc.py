@@ -222,6 +222,22 @@ def test_missing_precharge_log_refused(tmp_path):
         agc.read_floor(tmp_path / "none.log")
 
 
+@pytest.mark.parametrize("text, message", [
+    ("floor = 0.801\n", "the floor and turn-on are not both printed"),
+    ("turn_on = 0.842\n", "the floor and turn-on are not both printed"),
+    ("", "the floor and turn-on are not both printed"),
+    ("floor = 0.801\nturn_on = 0.842\nfloor = 0.805\n", "floor is printed twice"),
+    ("turn_on = 0.842\nfloor = 0.801\nturn_on = 0.842\n", "turn_on is printed twice"),
+])
+def test_precharge_log_with_a_missing_or_repeated_line_refused(tmp_path, text, message):
+    log = tmp_path / "ngspice.log"
+    log.write_text(text)
+    with pytest.raises(DesignError, match=message):
+        agc.read_floor(log)
+    log.write_text("floor = 0.801\nturn_on = 0.842\n")
+    assert agc.read_floor(log) == {"floor": 0.801, "turn_on": 0.842}
+
+
 # ---------------------------------------------------------------------------
 # loop.sp's logs, limits and misses
 # ---------------------------------------------------------------------------
@@ -307,6 +323,23 @@ def test_just_past_each_bound_is_a_miss(key, value, name):
     figures[key] = [value] + figures[key][1:]
     found = loop.misses(figures, BOUNDS)
     assert any(text.startswith(f"{name}: {key} {value:g}") for text in found), found
+
+
+@pytest.mark.parametrize("values", [[116.9, 120.0, 122.0], [122.0, 120.0, 116.9],
+                                    [120.0, 116.9, 122.0]])
+def test_failing_phase_is_a_miss_in_any_place(values):
+    figures = loop.read_log(CASES / "loop_run.txt")
+    figures["peak_mvpp"] = [299.9]
+    figures["phase_deg"] = values
+    assert loop.misses(figures, BOUNDS) == ["phase_spacing: phase_deg 116.9"]
+
+
+@pytest.mark.parametrize("values", [[1.3, 3.01, 1.2], [3.01, 1.3, 1.2], [1.2, 1.3, 3.01]])
+def test_list_over_its_maximum_is_a_miss_in_any_place(values):
+    figures = loop.read_log(CASES / "loop_run.txt")
+    figures["peak_mvpp"] = [299.9]
+    figures["thd_pct"] = values
+    assert loop.misses(figures, BOUNDS) == ["thd: thd_pct 3.01"]
 
 
 def test_missing_figure_is_a_miss():

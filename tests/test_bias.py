@@ -54,6 +54,9 @@ def test_read_reference_refuses_a_missing_or_garbled_log(tmp_path):
     log.write_text("reference_ua = 1e-6\nreference_ua = 1e-6\n")
     with pytest.raises(DesignError, match="printed 2 times"):
         bias.read_reference(log)
+    log.write_text("iref = 1e-6\n")
+    with pytest.raises(DesignError, match="printed 0 times"):
+        bias.read_reference(log)
     log.write_text("reference_ua = 1e-15\n".replace("1e-15", "-2e-12"))
     with pytest.raises(DesignError, match="did not start"):
         bias.read_reference(log)
@@ -103,6 +106,20 @@ def test_vcm_string_meets_the_fraction():
         bias.vcm_string(1.2)
 
 
+def test_vcm_string_just_inside_and_just_past_its_error():
+    # the lowest string fraction is 1 of 40 units, so 1/40 - 0.0025 of vdd is the edge
+    edge = 1 / 40 - bias.VCM_ERROR
+    assert bias.vcm_string(edge + 1e-5) == (1, 39)
+    with pytest.raises(DesignError, match="comes within 0.0025 of 0.02249"):
+        bias.vcm_string(edge - 1e-5)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 1.0, math.nan])
+def test_vcm_string_of_no_fraction_refused(fraction):
+    with pytest.raises(DesignError, match="outside 0 to 1"):
+        bias.vcm_string(fraction)
+
+
 # ---------------------------------------------------------------------------
 # supply and leakage judgements
 # ---------------------------------------------------------------------------
@@ -132,6 +149,39 @@ def test_block_report_picks_the_worst_supply_in_either_order():
                {"ff_hot": figures(131.0), "tt": figures(120.0)}):
         lines = block.report(on, figures(140.0), off)
         assert "supply 131.00 uA at its worst point, ff_hot" in "\n".join(lines)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_block_report_refuses_the_worst_point_just_past_the_limit(order):
+    off = {"tt": figures(0.0001), "ff_hot": figures(0.0002)}
+    values = {"tt": figures(120.0), "ff_hot": figures(250.01)}
+    with pytest.raises(DesignError, match=r"supply current 250\.0 uA at ff_hot over the 250 uA"):
+        block.report({name: values[name] for name in order}, figures(140.0), off)
+    values["ff_hot"] = figures(249.99)
+    assert "supply 249.99 uA at its worst point, ff_hot" in "\n".join(
+        block.report({name: values[name] for name in order}, figures(140.0), off))
+
+
+def test_block_report_gives_the_leakage_in_na():
+    # 0.0425 uA from vdd with en low is 42.5 nA
+    on = {"tt": figures(120.0), "ff_hot": figures(131.0)}
+    off = {"tt": figures(0.0001), "ff_hot": figures(0.0425)}
+    lines = "\n".join(block.report(on, figures(140.0), off))
+    assert "bias: off-state leakage 42.50 nA at ff_hot against 100 nA" in lines
+    off["ff_hot"] = figures(0.1001)
+    assert "bias: miss: off-state leakage 100.10 nA at ff_hot" in "\n".join(
+        block.report(on, figures(140.0), off))
+
+
+@pytest.mark.parametrize("name, vdd", [("tt", 1.8), ("ss_hot", 1.62), ("ff_hot", 1.98)])
+def test_ibias_pin_just_inside_and_just_past_its_own_vdd(name, vdd):
+    on = {"tt": figures(120.0), "ss_hot": figures(125.0), "ff_hot": figures(131.0)}
+    off = {key: figures(0.0001) for key in on}
+    off[name] = dict(figures(0.0001), ibias_v=vdd - 0.001)
+    assert "ibias pin" not in "\n".join(block.report(on, figures(140.0), off))
+    off[name] = dict(figures(0.0001), ibias_v=vdd + 0.001)
+    assert f"the ibias pin rises above vdd with en low at {name}" in "\n".join(
+        block.report(on, figures(140.0), off))
 
 
 def test_block_report_refuses_a_supply_over_the_limit():
@@ -165,6 +215,20 @@ def test_physical_refuses_just_past_each_bound():
     assert block.physical(dict(off), 1.8, False, "tt") == off
     with pytest.raises(DesignError, match="returns"):
         block.physical(dict(off, idd_ua=-0.0011), 1.8, False, "tt")
+    assert block.physical(dict(off, vcm_v=-0.009, vdda_v=-0.009), 1.8, False, "tt")
+    for changes in ({"vcm_v": -0.011}, {"vdda_v": -0.011}, {"vcm_v": 1.811}, {"vdda_v": 1.811}):
+        with pytest.raises(DesignError, match="outside the 1.8 V supply"):
+            block.physical(dict(off, **changes), 1.8, False, "tt")
+
+
+def test_physical_keeps_just_inside_each_bound():
+    good = {"idd_ua": 120.0, "vdda_v": 1.79, "vcm_v": 0.99, "ibias_v": 0.004}
+    for changes in ({"vcm_v": 0.361}, {"vcm_v": 1.439}, {"vdda_v": -0.009}, {"idd_ua": 0.0}):
+        assert block.physical(dict(good, **changes), 1.8, True, "tt")
+    # ff_hot's own 1.98 V supply bounds vdda
+    assert block.physical(dict(good, vdda_v=1.989), 1.98, True, "ff_hot")
+    with pytest.raises(DesignError, match="outside the 1.98 V supply"):
+        block.physical(dict(good, vdda_v=1.991), 1.98, True, "ff_hot")
 
 
 def test_block_figures_refuse_a_missing_or_garbled_log(tmp_path):
@@ -176,6 +240,9 @@ def test_block_figures_refuse_a_missing_or_garbled_log(tmp_path):
         block.read_figures(log)
     log.write_text("idd_ua = 120\nibias_v = 0.004\nvdda_v = 1.79\nvcm_v = low\n")
     with pytest.raises(DesignError, match="not a number"):
+        block.read_figures(log)
+    log.write_text("idd_ua = 120\nibias_v = 0.004\nvdda_v = 1.79\nvcm_v = 0.99\nidd_ua = 121\n")
+    with pytest.raises(DesignError, match="idd_ua is printed twice"):
         block.read_figures(log)
 
 
@@ -201,6 +268,37 @@ def test_bias_span_counts_a_bias_only_where_every_row_holds():
     both = {2.5: holding(settle_us=30.5), 5.0: holding(), 10.0: holding(idd_ua=250.5)}
     assert tuning.bias_span(both, limits) == pytest.approx(1.0)
     assert tuning.bias_span({5.0: holding(freq_mhz=1.5)}, limits) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("biases", [(2.5, 5.0, 10.0), (10.0, 5.0, 2.5), (5.0, 10.0, 2.5)])
+def test_bias_span_in_any_order_of_the_biases(biases):
+    limits = tuning.osc_limits(LIMITS)
+    failing = {2.5: holding(settle_us=30.5), 5.0: holding(), 10.0: holding()}
+    assert tuning.bias_span({bias: holding() for bias in biases}, limits) == pytest.approx(4.0)
+    assert tuning.bias_span({bias: failing[bias] for bias in biases}, limits) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("biases", [(2.5, 5.0, 10.0), (10.0, 5.0, 2.5)])
+def test_bias_span_counts_only_a_run_of_neighbours(biases):
+    # 5 uA fails between 2.5 and 10 uA, which hold, so no span reaches past one bias
+    limits = tuning.osc_limits(LIMITS)
+    split = {2.5: holding(), 5.0: holding(thd_pct=[1.0, 3.2, 1.1]), 10.0: holding()}
+    assert tuning.bias_span({bias: split[bias] for bias in biases}, limits) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("values", [[116.9, 120.0, 122.1], [122.1, 120.0, 116.9],
+                                    [120.0, 116.9, 122.1]])
+def test_failures_find_a_value_under_the_least_in_any_place(values):
+    limits = tuning.osc_limits(LIMITS)
+    assert tuning.failures(holding(phase_deg=values), limits) == ["phase_deg 116.9 < 117"]
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.01, 1.2], [3.01, 1.2, 1.0], [1.2, 1.0, 3.01]])
+def test_failures_find_a_list_over_its_maximum(values):
+    limits = tuning.osc_limits(LIMITS)
+    assert tuning.failures(holding(thd_pct=values), limits) == ["thd_pct 3.01 > 3"]
+    assert tuning.failures(holding(phase_deg=[120.0, 123.01, 118.0]), limits) == [
+        "phase_deg 123.01 > 123"]
 
 
 def test_bias_span_is_zero_when_no_bias_holds_and_a_missing_figure_fails():

@@ -4,6 +4,7 @@
 import json
 import math
 import shutil
+from types import SimpleNamespace
 
 import pytest
 
@@ -74,6 +75,64 @@ def test_margins_by_hand_from_the_record(record):
         units["ss_hot"]["r_unit_ohm"] / units["ff_cold"]["r_unit_ohm"], rel=1e-4)
     assert centring["parts"]["capacitor"] == pytest.approx(
         units["ss_hot"]["c_unit_ff"] / units["ff_cold"]["c_unit_ff"], rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# the centring rounds and the silicon aim
+# ---------------------------------------------------------------------------
+def scripted_round(count, low, high):
+    frequency = SimpleNamespace(frequency=1e6)
+    return dict(margins=(low, high), count=count,
+                predictions={name: frequency for name in ("tt", "ss_hot", "ff_cold")},
+                estimates={name: 1e6 for name in ("tt", "ss_hot", "ff_cold")},
+                chosen=SimpleNamespace(tail_ua=2.0, degeneration_units=4, pair_fingers=8))
+
+
+@pytest.mark.parametrize("rounds", [
+    [(14, 0.02, 0.05), (15, 0.04, 0.052), (16, 0.03, 0.05), (17, 0.01, 0.06)],
+    [(17, 0.01, 0.06), (16, 0.03, 0.05), (15, 0.04, 0.052), (14, 0.02, 0.05)],
+])
+def test_centring_keeps_the_most_nearly_equal_round_in_either_order(monkeypatch, rounds):
+    # no round is balanced, so all four run, and the one 0.012 apart is kept
+    scripted = iter([scripted_round(*item) for item in rounds])
+    monkeypatch.setattr(sizing, "size_at", lambda *arguments: next(scripted))
+    chosen = sizing.centred(0.55, 0.05, None, None, None, None, None, None)
+    assert chosen["count"] == 15 and chosen["margins"] == (0.04, 0.052)
+    assert len(chosen["rounds"]) == sizing.CENTRING_ROUNDS
+
+
+def test_centring_stops_at_the_first_balanced_round(monkeypatch):
+    rounds = iter([scripted_round(14, 0.02, 0.05), scripted_round(15, 0.05, 0.0599),
+                   scripted_round(16, 0.05, 0.05)])
+    monkeypatch.setattr(sizing, "size_at", lambda *arguments: next(rounds))
+    chosen = sizing.centred(0.55, 0.05, None, None, None, None, None, None)
+    assert chosen["count"] == 15 and len(chosen["rounds"]) == 2
+
+
+def centring_of(simulated, silicon):
+    """centring_record of the given signoff corners' frequencies, in MHz."""
+    def predictions(values):
+        return {name: SimpleNamespace(frequency=1e6 * value)
+                for name, value in zip(("tt", "ss_hot", "ff_cold"), values)}
+
+    units = {name: SimpleNamespace(r_unit=5e3, c_unit=1e-13) for name in ("ss_hot", "ff_cold")}
+    sized = dict(predictions=predictions(simulated),
+                 figures=[SimpleNamespace(corner=name, gm_large=2e-5)
+                          for name in ("ss_hot", "ff_cold")],
+                 rounds=[(16, 2.0, 4, 8, 0.05, 0.05)])
+    return sizing.centring_record(sized, predictions(silicon), units, (12, 20))
+
+
+@pytest.mark.parametrize("lowest, highest, short", [
+    (0.7 * 1.0301, 1.3 * (1 - 0.0301), False), (0.7 * 1.0299, 1.3 * (1 - 0.0301), True),
+    (0.7 * 1.0301, 1.3 * (1 - 0.0299), True), (0.7 * 1.0299, 1.3 * (1 - 0.0299), True),
+])
+def test_silicon_margin_aim_just_inside_and_just_past(lowest, highest, short):
+    centring = centring_of((1.0, 0.749, 1.22), (1.0, lowest, highest))
+    assert bool(centring["silicon"]["shortfall"]) is short
+    if short:
+        assert "short of the 3 % aim" in centring["silicon"]["shortfall"]
+    assert centring["simulated"]["shortfall"] == ""
 
 
 def test_cap_count_is_the_size_steps_and_drawn(record):
