@@ -6,6 +6,7 @@ DESIGN        ?= designs/mso3.toml
 VENV           = .venv
 PYTHON         = $(VENV)/bin/python
 TOOL           = $(PYTHON) -m draftsizer
+JOBS          ?= $(shell nproc)
 
 SIZED          = build/mso3/design.json
 TABLES         = build/gmid/tables.stamp
@@ -19,7 +20,8 @@ SILICON        = build/ring_silicon
 
 .PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted \
         ring-extracted-doc ring-silicon ring-silicon-doc loop loop-silicon loop-doc block osc osc-cold \
-        osc-silicon osc-doc tuning powerdown schematic-signoff wiring test signoff clean
+        osc-silicon osc-doc tuning powerdown crossings crossings-doc convergence solver wiring test \
+        signoff clean
 
 all: netlist layout
 
@@ -39,7 +41,7 @@ $(TABLES): draftsizer/gmid.py draftsizer/corners.py | machine
 
 tables: $(TABLES)
 
-$(SIZED): $(TABLES) $(DESIGN) designs/mso3_wiring.toml $(wildcard draftsizer/*.py)
+$(SIZED): $(TABLES) $(DESIGN) designs/mso3_wiring.toml $(wildcard draftsizer/*.py draftsizer/cells/*.py)
 	$(TOOL) size --design $(DESIGN) --out $@
 
 size: machine $(SIZED)
@@ -65,7 +67,7 @@ study-doc: machine
 	$(TOOL) nonideal --tables doc/nonideal_tables.rst
 
 # transistor-level ring study on the committed schematics, a few minutes
-$(RING): $(SIZED) $(wildcard cells/*.spice) benches/ring.sp signoff/pending $(wildcard draftsizer/*.py)
+$(RING): $(SIZED) $(wildcard cells/*.spice) benches/ring.sp signoff/pending $(wildcard draftsizer/*.py draftsizer/cells/*.py)
 	$(TOOL) ring --out $@
 
 ring: machine $(RING)
@@ -137,13 +139,13 @@ loop-silicon: size
 loop-doc: size
 	$(TOOL) loop --tables doc/loop_tables.rst --signoff $(LOOP) --csv $(LOOP)/loop_silicon.csv
 
-# the whole mso3 on its schematic. The tool's operating points at every corner and
-# crossing are cheap and run in CI; signoff sim of the specification's benches at
-# the three corners, at ss, -40 C, 1.62 V and over 20 samples at tt, the tool's
-# osc.sp runs with the silicon resistors and the tables stay out of CI, a few
-# minutes a run
+# the whole mso3 on its schematic. make signoff runs osc.sp, tuning.sp and
+# powerdown.sp with the rest of signoff/mso3.toml; the targets below run them
+# alone with signoff sim, the block's operating points, the silicon resistors,
+# the crossings and the step limit's convergence check, out of CI
 BLOCK          = build/block
-SCHEMATIC_SIM  = signoff sim signoff/mso3_schematic.toml
+SCHEMATIC_SIM  = signoff sim signoff/mso3.toml
+CONVERGENCE    = build/convergence
 
 block: size
 	$(TOOL) block --cells cells --runs $(BLOCK)/runs --out $(BLOCK)/block.txt
@@ -162,30 +164,53 @@ osc-cold: size
 osc-silicon: size
 	$(TOOL) loop --bench osc --silicon --runs $(BLOCK)/osc/silicon --csv $(BLOCK)/osc_silicon.csv
 
-# from make osc, or from make schematic-signoff and make osc-cold
+# from make osc, or from make signoff and make osc-cold
 osc-doc: size
 	$(TOOL) loop --bench osc --tables doc/osc_tables.rst \
-		--signoff $(BLOCK)/osc,build/signoff/mso3_schematic --csv $(BLOCK)/osc_silicon.csv
+		--signoff $(BLOCK)/osc,build/signoff/mso3 --csv $(BLOCK)/osc_silicon.csv
 
+# tuning.sp's post script takes 5 uA from osc.sp's run of the same corner
 tuning: size
-	$(SCHEMATIC_SIM) tuning --schematic --samples 0 --corner tt --out $(BLOCK)/tuning/tt
-	$(SCHEMATIC_SIM) tuning --schematic --samples 0 --corner ss_hot --out $(BLOCK)/tuning/ss_hot
-	$(SCHEMATIC_SIM) tuning --schematic --samples 0 --corner ff_cold --out $(BLOCK)/tuning/ff_cold
+	$(SCHEMATIC_SIM) osc tuning --schematic --samples 0 --out $(BLOCK)/tuning
 
-# ff_cold at 85 C is ff, 85 C, 1.98 V with low passives, the worst leakage
 powerdown: size
-	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --corner tt --out $(BLOCK)/powerdown/tt
-	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --corner ss_hot --out $(BLOCK)/powerdown/ss_hot
-	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --corner ff_cold --out $(BLOCK)/powerdown/ff_cold
-	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --corner ff_cold --at temp=85 \
-		--out $(BLOCK)/powerdown/ff_hot
+	$(SCHEMATIC_SIM) powerdown --schematic --samples 0 --out $(BLOCK)/powerdown
 
-# every row judged by signoff on the schematic, about 30 runs
-schematic-signoff: size
-	signoff run signoff/mso3_schematic.toml --only spec
+# osc.sp and powerdown.sp at the three corners and every crossing
+crossings: size
+	signoff sim signoff/mso3_crossings.toml osc powerdown --schematic --samples 0 \
+		--out build/crossings || true
+	$(TOOL) crossings build/crossings --tables build/crossings/crossing_tables.rst
+
+crossings-doc: crossings
+	cp build/crossings/crossing_tables.rst doc/crossing_tables.rst
+
+# osc.sp and tuning.sp without KLU, from a copy of the project with the option
+# removed, against the runs with it
+SOLVER         = build/solver
+
+solver: size
+	rm -rf $(SOLVER)/project && mkdir -p $(SOLVER)/project
+	git ls-files -z | xargs -0 cp --parents -t $(SOLVER)/project
+	ln -s $(CURDIR)/.venv $(SOLVER)/project/.venv
+	sed -i '/^\.options klu/d' $(SOLVER)/project/benches/osc.sp $(SOLVER)/project/benches/tuning.sp
+	cd $(SOLVER)/project && signoff sim signoff/mso3.toml osc tuning --schematic \
+		--out $(CURDIR)/$(SOLVER)/sparse || true
+	test -d $(CONVERGENCE)/coarse || $(SCHEMATIC_SIM) osc tuning --schematic \
+		--out $(CONVERGENCE)/coarse || true
+	$(TOOL) convergence $(CONVERGENCE)/coarse $(SOLVER)/sparse --names "KLU run,Sparse run" \
+		> $(SOLVER)/solver.txt; status=$$?; cat $(SOLVER)/solver.txt; exit $$status
+
+# osc.sp and tuning.sp at the step limit and at a quarter of it, at the three
+# corners and over the 20 samples, run against run
+convergence: size
+	$(SCHEMATIC_SIM) osc tuning --schematic --out $(CONVERGENCE)/coarse || true
+	$(SCHEMATIC_SIM) osc tuning --schematic --at step=2.5n --out $(CONVERGENCE)/fine || true
+	$(TOOL) convergence $(CONVERGENCE)/coarse $(CONVERGENCE)/fine > $(CONVERGENCE)/convergence.txt; \
+		status=$$?; cat $(CONVERGENCE)/convergence.txt; exit $$status
 
 test: size
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 	$(TOOL) board
 
 signoff: all study ring block

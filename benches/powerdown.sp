@@ -9,6 +9,11 @@
 * osc.sp does.
 * ---------------------------------------------------------------------------
 .param ibias = 5u
+.param step = 10n
+.csparam tmax = {step}
+
+* KLU's sparse solver, as osc.sp takes it
+.options klu
 
 vdd   vdd  0 {vdd}
 vbias bias 0 {vdd}
@@ -24,7 +29,7 @@ cl3 w3 0 0.1p
 .control
 set num_threads=1
 
-tran 5n 51.1u 0 5n uic
+tran $&tmax 51.1u 0 $&tmax uic
 meas tran idd_on avg i(vdd) from=15u to=20u
 meas tran idd_off avg i(vdd) from=41.1u to=51.1u
 

@@ -20,17 +20,17 @@ The plan was reviewed once before design work started (Design review of the arch
      - Matched buffer pairs cancel their own compression, so the ring clips at 375 to 591 mVpp with 19 to 25 % THD.
      - high
      - Amplitude loop on R1b with a triode nfet, a detector and an integrator.
-     - The loop is built at schematic level (mso3_agc and mso3_core, mso3 datasheet, section 7). benches/loop.sp holds the ring at 219.7 to 276.6 mVpp at the four points with bench bias (``make loop``, doc/loop_tables.rst), with THD of 1.17 to 1.59 % at tt, ss_hot and ff_cold and 3.131 % at ss_cold, listed as miss:loop_thd_ss_cold, and up to 5.80 % over 20 samples (miss:loop_samples). The rows themselves wait for osc.sp on mso3 (mso3:spec:thd*, mso3:spec:swing*, mso3:spec:startup*), and the loop's layout for its own issue (build:mso3_agc).
+     - The loop is built at schematic level (mso3_agc and mso3_core, mso3 datasheet, section 7). benches/loop.sp holds the ring at 219.7 to 276.6 mVpp at the four points with bench bias (``make loop``, doc/loop_tables.rst), with THD of 1.17 to 1.59 % at tt, ss_hot and ff_cold and 3.131 % at ss_cold, listed as miss:loop_thd_ss_cold, and up to 5.80 % over 20 samples (miss:loop_samples). CI's ``signoff run`` judges the rows with osc.sp on the mso3 schematic (items ROW/schematic): THD, swing and start-up hold at tt, ss_hot and ff_cold, and the samples' misses are listed (mso3:spec:thd_mc/schematic, miss:osc_clipped_sample; mso3 datasheet, section 9). The loop's layout waits for its own issue (build:mso3_agc).
    * - DR-2
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
      - The tool computes the threshold from the buffer lag, the buffer gain and the OTA output conductance, and holds it between 0.80 and 1.15 and 0.1 above the swapped ratio (after DR-18).
-     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and 0.05 either side of one threshold in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing refuses a threshold outside the window at any sign-off corner, and tests/test_buffer.py checks both edges of the window. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.006 of the tool's at the four points tt, ss_hot, ff_cold and ss_cold (doc/buffer.rst, section 4). The fault entry needs the block's benches (fault:r1_below_r2).
+     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and 0.05 either side of one threshold in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing refuses a threshold outside the window at any sign-off corner, and tests/test_buffer.py checks both edges of the window. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.006 of the tool's at the four points tt, ss_hot, ff_cold and ss_cold (doc/buffer.rst, section 4). The r1_below_r2 entry of signoff/mso3.toml patches a copy's size step to swap R2 with R1a + R1b after its checks and renews the copy's schematics (``make cells``); CI's ``signoff run`` catches it by spec:swing/schematic, 0 mV at tt, ss_hot and ff_cold (the clean-clone CI run of commit COMMIT_A).
    * - DR-3
      - A decaying ring still reads a valid frequency, spacing and THD.
      - high
      - Below 20 mVpp a phase counts as stopped, and the swing row catches it.
-     - The decaying ring at R1/R2 = 0.909 is a pytest case of the behavioural ring (tests/test_study.py, test_decaying_ring_below_the_ideal_threshold). draftsizer.measure prints only amp_mvpp for a phase under 20 mVpp and gives a decaying ring no settling time (tests/test_measure.py, test_stopped_phase_gives_swing_alone and test_changing_ring_is_given_no_settle). The swing row and the fault entry need osc.sp (mso3:spec:swing*, fault:r1_below_r2).
+     - The decaying ring at R1/R2 = 0.909 is a pytest case of the behavioural ring (tests/test_study.py, test_decaying_ring_below_the_ideal_threshold). draftsizer.measure prints only amp_mvpp for a phase under 20 mVpp and gives a decaying ring no settling time (tests/test_measure.py, test_stopped_phase_gives_swing_alone and test_changing_ring_is_given_no_settle). CI's osc.sp judges the swing row on the mso3 schematic, and the r1_below_r2 entry is caught there by spec:swing/schematic (DR-2).
    * - DR-4
      - A patch planted in a copy never reaches an installed tool.
      - high
@@ -75,7 +75,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - The OTA numbers did not fit together.
      - medium
      - gm Rs between 1 and 1.5 and C about 7 pF a stage.
-     - C is 7.09 pF a stage in mso3_cap as ``python -m draftsizer netlist`` prints it, within 1 % of ngspice (tests/test_nominal.py). The OTA sizing keeps gm Rs between 1 and 1.5 at tt (tests/test_ota.py), and ``python -m draftsizer size`` prints gm Rs and the predicted frequency at every corner (doc/ota.rst, section 2). The osc bench at the crossings needs the block (build:crossings).
+     - C is 7.09 pF a stage in mso3_cap as ``python -m draftsizer netlist`` prints it, within 1 % of ngspice (tests/test_nominal.py). The OTA sizing keeps gm Rs between 1 and 1.5 at tt (tests/test_ota.py), and ``python -m draftsizer size`` prints gm Rs and the predicted frequency at every corner (doc/ota.rst, section 2). ``make crossings`` (out of CI) runs osc.sp on the mso3 schematic at the corners and crossings, from 0.863 MHz at ss_hot to 1.4776 MHz at ff_cold, over the 1.3 MHz row there and at ff, 85 C, 1.98 V with low passives (mso3:spec:frequency/schematic, miss:crossing_frequency_ff_hot; mso3 datasheet, section 11).
    * - DR-13
      - The bench load and buffer current were inconsistent.
      - medium
@@ -110,12 +110,12 @@ Three further findings came from a second reading of the plan and the specificat
      - The crossings of the corners run only the shortest bench, which is power-down, so the oscillator is never checked at ss, -40 C and 1.62 V, and power-down leakage never at ff, 85 C and 1.98 V.
      - medium
      - osc.sp and powerdown.sp both run at every crossing, every row of each is checked, and ff at 85 C and 1.98 V is added to the crossings.
-     - Not run yet (build:crossings).
+     - ``make crossings`` (out of CI) runs osc.sp and powerdown.sp on the mso3 schematic at the three corners, at ss, -40 C, 1.62 V and at the eight crossings, ff at 85 C and 1.98 V among them, from signoff/mso3_crossings.toml, and every row of both benches is judged at each. Every row holds at every crossing but the frequency at ff_cold and at ff, 85 C, 1.98 V with low passives (miss:crossing_frequency_ff_hot), and power-down there draws 0.148 nA (mso3 datasheet, section 11). On the extracted block they wait for its layout (build:mso3).
    * - DR-17
      - bias_span counts 10 uA as good although the supply current then exceeds its limit. The budget of 180 uA for mirrored parts at 5 uA doubles to 360 uA, which with 20 uA for vcm gives about 380 uA against 250 uA.
      - medium
      - bias_span counts a bias only where the supply_current and startup rows hold as well as phase, mismatch, THD and amplitude. Only the OTA tails follow ibias, and the buffers, detector and vcm run from a self-biased reference in mso3_bias. With everything mirrored from ibias the span is at most 2.
-     - mso3_bias mirrors ibias to the OTA tails only, and the buffers, the detector and the vcm buffer run from its self-biased reference. benches/tuning.sp runs the block at 2.5, 5 and 10 uA, and draftsizer.tuning counts a bias only where phase, mismatch, THD, swing, start-up and supply current all hold; tests/test_bias.py computes the span on tables where one bias breaks only the supply row and one only start-up. ``make block`` gives 161.64 uA at 10 uA of ibias at ss_hot. tuning.sp runs out of CI and gives a span of 2, 4 and 1 at tt, ss_hot and ff_cold, broken by THD alone (mso3 datasheet, section 9; build:tuning_bench).
+     - mso3_bias mirrors ibias to the OTA tails only, and the buffers, the detector and the vcm buffer run from its self-biased reference. benches/tuning.sp runs the block at 2.5, 5 and 10 uA, and draftsizer.tuning counts a bias only where phase, mismatch, THD, swing, start-up and supply current all hold; tests/test_bias.py computes the span on tables where one bias breaks only the supply row and one only start-up. ``make block`` gives 161.64 uA at 10 uA of ibias at ss_hot. CI's ``signoff run`` runs tuning.sp on the mso3 schematic and gives a span of 2, 4 and 1 at tt, ss_hot and ff_cold, broken by THD alone (mso3 datasheet, section 9; miss:bias_tuning_schematic).
 
 3. Findings of the buffer plan review
 =====================================
@@ -145,7 +145,7 @@ Five findings came from a review of the buffer, bias and amplitude-loop parts of
      - A constant-gm reference on res_xhigh_po runs hot, for totals of 231 to 304 uA against 250 uA.
      - high
      - A positive-coefficient resistor in series until the current moves by 15 % or less, the supply budgeted at its worst crossing, or everything back on ibias with bias_span as a listed miss.
-     - The reference's res_generic_nd has the positive coefficient, and its current moves by -10.3 to +8.2 % over temperature at tt. ``make block`` (in CI) budgets the supply at every corner and crossing at the reference's current and refuses one over 250 uA: 173.25 uA at its worst (ss, 85 C, low resistors) and 161.64 uA at 10 uA at ss_hot, at the operating point (mso3 datasheet, section 8). osc.sp at the crossings is not run yet (build:crossings).
+     - The reference's res_generic_nd has the positive coefficient, and its current moves by -10.3 to +8.2 % over temperature at tt. ``make block`` (in CI) budgets the supply at every corner and crossing at the reference's current and refuses one over 250 uA: 173.25 uA at its worst (ss, 85 C, low resistors) and 161.64 uA at 10 uA at ss_hot, at the operating point (mso3 datasheet, section 8). osc.sp at the corners and crossings (``make crossings``, out of CI) draws 113.63 to 173.18 uA, the most at ss, 85 C with low passives (mso3 datasheet, section 11).
    * - DR-21
      - Near threshold the envelope moves by under 1 % a microsecond, so a kicked ring just below threshold still shows 186 mVpp after 50 us.
      - medium
@@ -190,7 +190,7 @@ Five findings came from a review of the sized OTA and buffer in a stand-in ring 
      - ngspice keeps res_xhigh_po flat with temperature, so the corners see no resistor slope and silicon will.
      - medium
      - The ring, the loop and the range check rerun with every res_xhigh_po at its silicon value.
-     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). ``make ring-silicon`` (out of CI) runs the loop-less ring at the four points with silicon resistors, within 0.005 of the tool's threshold and 0.7 % of its small-signal frequency (doc/ring_silicon.rst). ``make loop-silicon`` (out of CI) runs loop.sp at the four points with silicon resistors, through ``python -m draftsizer loop --silicon`` with the same header: the frequency lies within 1.20 % and the amplitude within 2.97 % of the tool's silicon figures, and THD at ss_cold rises to 3.695 % (doc/loop_tables.rst). ``make osc-silicon`` (out of CI) runs osc.sp on the whole mso3 schematic at the four points with silicon resistors: 1.1202, 0.9263, 1.3857 and 0.8714 MHz with THD of at most 2.92 % at ss_cold, beside 1.1177, 0.8632, 1.4783 and 0.9520 MHz simulated; no row holds in simulation and fails with the silicon values at these points (mso3 datasheet, section 9). The crossings are not run yet (build:crossings).
+     - The silicon value is the kit's body sheet scaled by the model's tc1 and tc2 at the corner's temperature, set in every deck that asks for it (``draftsizer.corners.header``), and tests/test_control.py holds the unit's value against a hand calculation at the four points. The size step reruns the OTA and buffer with it and prints the threshold and frequency both ways, and the range check runs both ways (mso3 datasheet, sections 2 and 3). ``make ring-silicon`` (out of CI) runs the loop-less ring at the four points with silicon resistors, within 0.005 of the tool's threshold and 0.7 % of its small-signal frequency (doc/ring_silicon.rst). ``make loop-silicon`` (out of CI) runs loop.sp at the four points with silicon resistors, through ``python -m draftsizer loop --silicon`` with the same header: the frequency lies within 1.20 % and the amplitude within 2.97 % of the tool's silicon figures, and THD at ss_cold rises to 3.695 % (doc/loop_tables.rst). ``make osc-silicon`` (out of CI) runs osc.sp on the whole mso3 schematic at the four points with silicon resistors: 1.1202, 0.9263, 1.3857 and 0.8714 MHz with THD of at most 2.92 % at ss_cold, beside 1.1177, 0.8632, 1.4783 and 0.9520 MHz simulated; no row holds in simulation and fails with the silicon values at these points (mso3 datasheet, section 9). ``make crossings`` (out of CI) runs osc.sp at the crossings with the simulated resistors only (mso3 datasheet, section 11).
    * - DR-27
      - The device tables misstate the current by up to 6 % below 0.15 V of VDS, where the headroom test reads them.
      - low
@@ -230,12 +230,12 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - lvt pfets leak 51 nA in power-down with their drains pulled low.
      - medium
      - Standard-Vt pfet headers, no lvt device in the enable logic, and the leakage summed before layout.
-     - One header of 48 pfet_01v8 fingers (W 5 um, L 0.35 um) cuts vdda, the supply of the core and of every bias branch but the enable logic, so no lvt pfet sits between vdd and a node pulled low in power-down; the enable logic, the ibias shunt and the header use standard-Vt devices of L 0.35 um, since at 0.15 um a pfet_01v8 leaks 31.6 nA a micrometre at ff, 85 C, 1.98 V (tests/test_bias.py holds the device types of the logic and header). ``make block`` (in CI) gives 0.12 nA from vdd with en low at ff, 85 C, 1.98 V by the schematic's operating point, and a leakage just over 100 nA is printed as a miss (tests/test_bias.py). powerdown.sp runs in CI from signoff/mso3.toml and gave 0.25, 0.20 and 0.25 nA at tt, ss_hot and ff_cold in this session (mso3 datasheet, section 9).
+     - One header of 48 pfet_01v8 fingers (W 5 um, L 0.35 um) cuts vdda, the supply of the core and of every bias branch but the enable logic, so no lvt pfet sits between vdd and a node pulled low in power-down; the enable logic, the ibias shunt and the header use standard-Vt devices of L 0.35 um, since at 0.15 um a pfet_01v8 leaks 31.6 nA a micrometre at ff, 85 C, 1.98 V (tests/test_bias.py holds the device types of the logic and header). ``make block`` (in CI) gives 0.12 nA from vdd with en low at ff, 85 C, 1.98 V by the schematic's operating point, and a leakage just over 100 nA is printed as a miss (tests/test_bias.py). powerdown.sp runs in CI from signoff/mso3.toml and gave 0.25, 0.20 and 0.25 nA at tt, ss_hot and ff_cold in the clean-clone CI of commit 22e3ab6 (mso3 datasheet, section 9).
    * - DR-32
      - Planted in the sizing, the R1-below-R2 swap meets the size step's own checks and the copy fails to build; a swap of R2 with R1a or R1b alone leaves a ratio that the loop regulates.
      - medium
      - The patch swaps R2 with R1a + R1b in the writer of design.json after every check.
-     - tests/faults/r1_below_r2.patch does so, keeping R1a's share of the new R1 and even counts. tests/test_control.py (test_swapped_counts_build) applies it to a copy of the project, runs the size, netlist and layout steps there, and reads R2 of 12 units against R1a + R1b of 8 in its design.json and its mso3_res schematic. The size step refuses a choice whose swapped ratio lies less than 0.1 under the threshold at any point (test_swapped_ratio_just_inside_01_of_the_threshold_refused). The fault entry, caught by spec:swing, needs osc.sp (fault:r1_below_r2).
+     - tests/faults/r1_below_r2.patch does so, keeping R1a's share of the new R1 and even counts. tests/test_control.py (test_swapped_counts_build) applies it to a copy of the project, runs the size, netlist and layout steps there, and reads R2 of 12 units against R1a + R1b of 8 in its design.json and its mso3_res schematic. The size step refuses a choice whose swapped ratio lies less than 0.1 under the threshold at any point (test_swapped_ratio_just_inside_01_of_the_threshold_refused). The entry r1_below_r2 of signoff/mso3.toml plants it and is caught by spec:swing/schematic in CI's ``signoff run`` (DR-2).
 
 6. Findings of the review of the wiring, the cell layouts and the whole block
 =============================================================================
@@ -270,14 +270,59 @@ Five findings came from a review of the planned wiring step, the layouts of mso3
      - CI's time once every row runs extracted.
      - medium
      - ring-extracted out of CI, the MiM fault in the array generator, the device-voltage check on signoff's waveforms, slow runs made faster in the design.
-     - ``make ring-extracted`` stays out of CI's targets. The rest needs the block (build:mso3).
+     - ``make ring-extracted`` stays out of CI's targets. osc.sp and tuning.sp run in CI on the schematic at a 10 ns step limit with KLU's solver and with the strings and the zero resistor drawn as long units, which took one osc.sp run at tt from 283 to 298 s of CPU to 66 to 82 s beside a second run; .ci/run prints each step's 2-core estimate (mso3 datasheet, section 10). The extracted run's time, the MiM fault and the device-voltage check need the block (build:mso3).
    * - DR-37
      - An extraction output as a test fixture.
      - low
      - A small netlist in the extractor's format, written here, with values computed by hand in the test.
      - No extraction output is committed. tests/cases/wiring holds four small netlists written here in the extractor's format, and tests/test_wiring.py computes their values by hand.
 
-7. Figures found sound
+7. Findings of the review of the loop's third attempt and the bench budget
+==========================================================================
+
+Six findings came from a review of the plan for the loop's third attempt and for the benches' place in CI (Design review of the architecture, section 1.6). They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 7 27 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-38
+     - A filter ahead of the control gates lets the start-up peak pass the headroom amplitude.
+     - high
+     - The size step checks G dr tau against ln(300 mVpp over the regulated amplitude) at every point, and a filter that fails it is bypassed during the start or replaced.
+     - The issue of the loop's third attempt. Until then the peaks stay listed (miss:loop_startup_peak), and osc.sp's start-up peak is printed in every CI run and compared in the convergence check.
+   * - DR-39
+     - The ripple budget at 3f alone leaves the Monte Carlo rows open.
+     - high
+     - The ripple budget counts f, 2f and 3f with the detector's spread at the worst of 20 samples, and the spacing error is budgeted from the stages' own spreads.
+     - The issue of the loop's third attempt. The samples' misses are judged in CI on the schematic (mso3:spec:thd_mc/schematic and the other _mc rows in signoff/pending, miss:loop_samples).
+   * - DR-40
+     - The clipped-mode check starts where the mode does not occur.
+     - high
+     - The check starts inside the mode at the four points, the crossings and the samples' smallest ratio, and z and w are held at their presets until the OTAs and vcm settle.
+     - The issue of the loop's third attempt. CI's osc.sp runs over 20 samples tell a clipped sample from a regulated one, and the convergence check fails where the two step limits disagree on it.
+   * - DR-41
+     - The CPU budget did not give 60 minutes on 2 cores.
+     - high
+     - The budget as 2-core wall time, pytest in parallel processes, tuning.sp's 5 uA figures from osc.sp's run, the first extracted run timed with the other core busy.
+     - .ci/run prints each step's wall and CPU time and its 2-core estimate, and the total; pytest runs in parallel processes (pytest-xdist); tuning.sp runs 2.5 and 10 uA and its post script reads osc.sp's 5 uA run of the same corner (tests/test_tuning.py). The timing of the first extracted run waits for the block's layout (build:mso3).
+   * - DR-42
+     - A coarser step can turn a THD failure into a pass.
+     - medium
+     - The step limit is accepted only where a quarter-step run of every corner and sample gives the same verdict on every row and the same outcome, within the tolerances of architecture section 8.2.
+     - ``python -m draftsizer convergence``, run by ``make convergence`` on osc.sp and tuning.sp at 10 and 2.5 ns at the three corners and over the 20 samples (mso3 datasheet, section 10); tests/test_convergence.py holds each tolerance just inside and just past, verdicts that differ in either direction, figures and runs in one set only and a garbled log.
+   * - DR-43
+     - The clipped mode survives far below the control range under mismatch.
+     - high
+     - The smallest ratio lies 0.05 under the lowest surviving ratio over 20 samples at the four points, reached by a second shunt near the top of vc.
+     - The issue of the loop's third attempt; until then miss:osc_clipped_sample and miss:ring_large_start.
+
+8. Figures found sound
 ======================
 
 The review recomputed some figures of the plan (Design review of the architecture, section 2). Those that the tool now makes are checked as given below.

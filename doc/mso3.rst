@@ -438,11 +438,11 @@ The frequency at the regulated amplitude lies 0.31 to 1.20 % under the tool's at
 
 The ring settles within 10 % of its amplitude 1.7 to 3.4 us after en at the four points and within 3.0 us over the samples, far inside both the 20 us aim and the 30 us row. The tool's linear loop predicts 1.80 and 2.72 us at tt and ss_hot, close to loop.sp, but 0.24 to 0.30 us at ff_cold and ss_cold, where loop.sp takes 1.7 to 2.8 us: there the linear loop's proportional crossover, k g R, lies at 5.9 and 7.2 Mrad/s, at or above the ring's own frequency, where an envelope that moves only from cycle to cycle can no longer follow. The size step holds no limit on that crossover.
 
-The start-up peak, the widest swing of any phase from en to the end of the run, is 302.0 mVpp at tt and 347.0 mVpp at ff_cold (302.3 and 339.5 mVpp with silicon resistors), over the 300 mVpp at which the size step holds the OTA's and buffer's headroom (DR-24), and up to 348.8 mVpp over the samples, 16 of which pass 300 mVpp. The ring grows from the preset at the start gain of 31 to 36 % and passes its amplitude before the loop has pulled vc up. A precharge of four times the current (four output fingers in a copy of mso3_agc, run as loop.sp at tt and ff_cold in this session, not committed) lowers the peaks to 287.0 and 331.1 mVpp and the settling to 2.36 and 1.58 us, so it alone does not bring ff_cold under 300 mVpp; the peaks stay listed (miss:loop_startup_peak). The large start's clipped mode at ss_cold (miss:ring_large_start) was not reached: the loop's ss_cold run settles at 231.6 mVpp.
+The start-up peak, the widest swing of any phase from en to the end of the run, is 302.0 mVpp at tt and 347.0 mVpp at ff_cold (302.3 and 339.5 mVpp with silicon resistors), over the 300 mVpp at which the size step holds the OTA's and buffer's headroom (DR-24), and up to 348.8 mVpp over the samples, 16 of which pass 300 mVpp. The ring grows from the preset at the start gain of 31 to 36 % and passes its amplitude before the loop has pulled vc up. A precharge of four times the current (four output fingers in an uncommitted copy of mso3_agc on the schematics of commit ead14a7, run as loop.sp at tt and ff_cold) lowers the peaks to 287.0 and 331.1 mVpp and the settling to 2.36 and 1.58 us, so it alone does not bring ff_cold under 300 mVpp; the peaks stay listed (miss:loop_startup_peak). The large start's clipped mode at ss_cold (miss:ring_large_start) was not reached: the loop's ss_cold run settles at 231.6 mVpp.
 
-THD is 0.95 to 1.82 % at tt, ss_hot and ff_cold with both resistor values, but 3.131 % at ss_cold (3.695 % with silicon resistors), over the 3 % row. The harmonics at ss_cold are 1.44, 0.25, 2.48 and 0.71 % of the fundamental at orders 2 to 5, against 0.57, 0.39, 1.08 and 0.22 % at tt: even orders dominate, which a symmetric stage does not make. Their source is vc. The detector's sum of three phases is constant only for an exact square law, and the weakly inverted detector leaves a current at three times the ring's frequency, which the mirror puts on vc. The size step's ripple MiM of 9 fF, with the control gates on the same node, leaves 87 mV of amplitude at three times the frequency on vc at ss_cold and 82 mV at tt (loop.sp with vc written out, at both points). Through the control device's slope of -1.10/V at ss_cold this moves R1/R2 by about 0.1 at three times the frequency, and the ring's phases carry it as sidebands at the second and fourth harmonics. Two copies of mso3_agc confirm the source (run as loop.sp in this session, not committed). With the control gates fed from vc through an ideal buffer and a 300 kHz RC, THD at ss_cold falls to 0.50 % (second and fourth harmonics 0.07 and 0.39 %). With kit devices only, eight zero-resistor units (1.01 MOhm) into a 16 um MiM (0.52 pF) ahead of the gates, THD falls to 0.42, 0.26, 0.77 and 0.35 % at tt, ss_hot, ff_cold and ss_cold, but the filter's lag lets the start-up peak reach 485 to 584 mVpp and the settling 7.8 to 16.3 us. The size step's linear loop with the filter's pole added finds no integrator up to a 40 um MiM that keeps the overshoot within 20 %: with the detector's gain as it is, a loop slow enough for the filter needs tens of picofarads: by the loop's second-order form, a crossover at a twentieth of the ring's frequency at ss_cold with a damping of 1 takes 4 k g / w^2 = 68 pF. The plan's detector has no ripple because three square-law currents sum to a constant (Operation of the amplitude loop, architecture section 1.2); the chosen detector carries 83 nA a device and runs in weak inversion, where the sum leaves about 20 % of its gain at three times the frequency by the device tables (20.1 % at ss_cold and 20.2 % at ff_cold). A second attempt searched the size step (in this session, not committed) with tails up to 32 uA, the ripple held to 6 % of the detector's gain, the loop's proportional crossover to a quarter of the ring's frequency and R1/R2's ripple to 0.01: only devices of L 4 um at 16 uA come near the square law (1.1 % of the gain), and their amplitude spreads 3.55 % (one sigma) against the 3 % budget, while at 32 uA the spread is 4.83 to 5.47 % or no integrator meets all three aims. A detector nearer the square law with longer devices than the tables hold, or a control gain that spreads less than 4 times over the points, is the next step; the miss stays listed (miss:loop_thd_ss_cold).
+THD is 0.95 to 1.82 % at tt, ss_hot and ff_cold with both resistor values, but 3.131 % at ss_cold (3.695 % with silicon resistors), over the 3 % row. The harmonics at ss_cold are 1.44, 0.25, 2.48 and 0.71 % of the fundamental at orders 2 to 5, against 0.57, 0.39, 1.08 and 0.22 % at tt: even orders dominate, which a symmetric stage does not make. Their source is vc. The detector's sum of three phases is constant only for an exact square law, and the weakly inverted detector leaves a current at three times the ring's frequency, which the mirror puts on vc. The size step's ripple MiM of 9 fF, with the control gates on the same node, leaves 87 mV of amplitude at three times the frequency on vc at ss_cold and 82 mV at tt (loop.sp with vc written out, at both points, on the committed schematics of commit 818587e). Through the control device's slope of -1.10/V at ss_cold this moves R1/R2 by about 0.1 at three times the frequency, and the ring's phases carry it as sidebands at the second and fourth harmonics. Two uncommitted copies of mso3_agc on the schematics of commit 818587e confirm the source, each run as loop.sp. With the control gates fed from vc through an ideal buffer and a 300 kHz RC, THD at ss_cold falls to 0.50 % (second and fourth harmonics 0.07 and 0.39 %). With kit devices only, eight zero-resistor units (1.01 MOhm) into a 16 um MiM (0.52 pF) ahead of the gates, THD falls to 0.42, 0.26, 0.77 and 0.35 % at tt, ss_hot, ff_cold and ss_cold, but the filter's lag lets the start-up peak reach 485 to 584 mVpp and the settling 7.8 to 16.3 us. The size step's linear loop with the filter's pole added finds no integrator up to a 40 um MiM that keeps the overshoot within 20 %: with the detector's gain as it is, a loop slow enough for the filter needs tens of picofarads: by the loop's second-order form, a crossover at a twentieth of the ring's frequency at ss_cold with a damping of 1 takes 4 k g / w^2 = 68 pF. The plan's detector has no ripple because three square-law currents sum to a constant (Operation of the amplitude loop, architecture section 1.2); the chosen detector carries 83 nA a device and runs in weak inversion, where the sum leaves about 20 % of its gain at three times the frequency by the device tables (20.1 % at ss_cold and 20.2 % at ff_cold). A second attempt searched an uncommitted copy of the size step at commit 818587e with tails up to 32 uA, the ripple held to 6 % of the detector's gain, the loop's proportional crossover to a quarter of the ring's frequency and R1/R2's ripple to 0.01: only devices of L 4 um at 16 uA come near the square law (1.1 % of the gain), and their amplitude spreads 3.55 % (one sigma) against the 3 % budget, while at 32 uA the spread is 4.83 to 5.47 % or no integrator meets all three aims. A detector nearer the square law with longer devices than the tables hold, or a control gain that spreads less than 4 times over the points, is the next step; the miss stays listed (miss:loop_thd_ss_cold).
 
-Over the 20 samples at tt the phase spacing reaches 115.61 degrees, with a spacing outside 117 to 123 degrees in 6 samples, the amplitude mismatch 6.03 %, over the 5 % row in 2 samples, and THD 5.80 %, over 3 % in 10 samples. With mismatch the detector's sum also leaves a current at the ring's frequency, and the stages' own mismatch is not corrected by a loop that sets one control voltage for all three. The same 20 samples with the control gates fed from vc through the ideal buffer and 300 kHz RC of the THD study (``signoff sim --samples 20`` at tt on a copy of the project with that mso3_agc, in this session, not committed) give spacings of 117.22 to 123.46 degrees, one sample past 123, amplitude mismatch of at most 2.83 % and THD of at most 2.74 %, with start-up peaks of 325 to 490 mVpp. vc's ripple therefore causes most of the misses over the samples, and the stages' own mismatch leaves about 3.5 degrees of spacing error. These stay listed (miss:loop_samples). The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
+Over the 20 samples at tt the phase spacing reaches 115.61 degrees, with a spacing outside 117 to 123 degrees in 6 samples, the amplitude mismatch 6.03 %, over the 5 % row in 2 samples, and THD 5.80 %, over 3 % in 10 samples. With mismatch the detector's sum also leaves a current at the ring's frequency, and the stages' own mismatch is not corrected by a loop that sets one control voltage for all three. The same 20 samples with the control gates fed from vc through the ideal buffer and 300 kHz RC of the THD study (``signoff sim --samples 20`` at tt on an uncommitted copy of the project at commit a390c3c with that mso3_agc) give spacings of 117.22 to 123.46 degrees, one sample past 123, amplitude mismatch of at most 2.83 % and THD of at most 2.74 %, with start-up peaks of 325 to 490 mVpp. vc's ripple therefore causes most of the misses over the samples, and the stages' own mismatch leaves about 3.5 degrees of spacing error. These stay listed (miss:loop_samples). The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
 
 With every phase held 0.3 V over vcm, mso3_agc drives vc to within 0.2 mV of vdd at ss_hot and ss_cold (tests/test_agc.py), so the integrator reaches the vdd - 0.1 V that the control range check allows it. vc at 53 us is one instant of a node that carries that ripple, so it is read only as lying between the precharge floor and 0.1 V under vdd: 0.965 to 1.343 V at the four points, and at most 1.726 V (ff_cold with silicon resistors, just after en) over the whole run, 0.25 V under its vdd of 1.98 V.
 
@@ -475,7 +475,7 @@ In power-down one standard-Vt pfet header cuts vdda, the supply of the core and 
      - output
      - phase outputs, the w nodes of stages 1 to 3
 
-The size step chooses the reference resistor as the res_generic_nd count, in units of 0.5 x 30 um, whose current at tt lies nearest the design's 1 uA reference, from runs of the reference alone from a supply ramp, so that each run must start up by itself. It takes 12 units, 0.956 uA at tt. The header takes the fewest fingers of pfet_01v8 W 5 um L 0.35 um that drop no more than 10 mV at 250 uA at ss_cold: 48 fingers of 1894 Ohm each. At L 0.15 um a pfet_01v8 leaks 31.6 nA a micrometre at ff, 85 C, 1.98 V, and at 0.35 um 0.0004 nA (operating points of one device in this session), so the header and the logic use 0.35 um. The vcm string is the shortest of 16 to 40 units that meets the size step's vcm fraction within 0.0025 of vdd: 11 units below and 9 above, 0.55 of vdda. The vcm buffer has an nfet_01v8 pair of two fingers (W 2 um, L 1 um) on a 2 uA tail, an lvt pfet output of four fingers (W 4 um, L 1 um) over a 24 uA sink, and a Miller MiM of 22 um (about 1 pF) behind three res_xhigh_po units.
+The size step chooses the reference resistor as the res_generic_nd count, in units of 0.5 x 30 um, whose current at tt lies nearest the design's 1 uA reference, from runs of the reference alone from a supply ramp, so that each run must start up by itself. It takes 12 units, 0.956 uA at tt. The header takes the fewest fingers of pfet_01v8 W 5 um L 0.35 um that drop no more than 10 mV at 250 uA at ss_cold: 48 fingers of 1894 Ohm each. At L 0.15 um a pfet_01v8 leaks 31.6 nA a micrometre at ff, 85 C, 1.98 V, and at 0.35 um 0.0004 nA (operating points of one device, run on an uncommitted deck while commit 4b7f2fb was written), so the header and the logic use 0.35 um. The vcm string is the shortest of 16 to 40 units that meets the size step's vcm fraction within 0.0025 of vdd: 11 units below and 9 above, 0.55 of vdda. The vcm buffer has an nfet_01v8 pair of two fingers (W 2 um, L 1 um) on a 2 uA tail, an lvt pfet output of four fingers (W 4 um, L 1 um) over a 24 uA sink, and a Miller MiM of 22 um (about 1 pF) behind three res_xhigh_po units.
 
 The reference current at every corner and crossing is given in the following table, from the size step's runs of the reference alone (``make``).
 
@@ -681,17 +681,17 @@ Two earlier vcm buffers failed in osc.sp, and the chosen one follows from both. 
 9. The whole block on its schematic
 ===================================
 
-mso3 joins mso3_core and mso3_bias with the pins of section 8 and nothing else. benches/osc.sp runs it from every node at 0 V with en low, raises en at 2 us and runs to 53 us with a 5 ns step limit, with 5 uA into ibias from a supply of its own and 0.1 pF on each phase; draftsizer.measure is its post script. benches/tuning.sp runs the same at 2.5, 5 and 10 uA, and draftsizer.tuning prints bias_span. benches/powerdown.sp runs en high from 0.1 to 20.1 us, lets it fall over 1 us and averages the current from vdd over the last 10 us, from 20 us after the fall. signoff/mso3_schematic.toml names the three benches beside the specification, and ``make schematic-signoff`` (``signoff run signoff/mso3_schematic.toml --only spec``) judges every row on the schematic. It stays out of CI: one osc.sp run takes 313 to 319 s of ngspice on one thread (loaded machine, ``make osc-silicon``), so the 23 osc.sp runs, three tuning runs of three transients each and three power-down runs would take about 130 CPU minutes, over the 60 minutes that CI has on 2 cores. powerdown.sp alone runs in CI from signoff/mso3.toml.
+mso3 joins mso3_core and mso3_bias with the pins of section 8 and nothing else. benches/osc.sp runs it from every node at 0 V with en low, raises en at 2 us and runs to 53 us with a 10 ns step limit and KLU's solver (section 10), with 5 uA into ibias from a supply of its own and 0.1 pF on each phase; draftsizer.measure is its post script. benches/tuning.sp runs the same at 2.5 and 10 uA, and draftsizer.tuning reads both waveforms with osc.sp's 5 uA run of the same corner and prints bias_span. benches/powerdown.sp runs en high from 0.1 to 20.1 us, lets it fall over 1 us and averages the current from vdd over the last 10 us, from 20 us after the fall. signoff/mso3.toml names the three benches, so CI's ``signoff run`` judges every row on the schematic at tt, ss_hot and ff_cold and over the 20 samples.
 
-The runs in this section are those of this session on the committed schematics of commit f612c1e, which differ from the final schematics only by two nfet pulls of mso3_bias that are off while en is high (a vdda discharge and a pull-down of the reference's nfet gate line, removed afterwards because ngspice's time step failed in en's fall with them). The following tables are generated by ``make osc-doc`` from ``make schematic-signoff``, ``make osc-cold`` (ss, -40 C, 1.62 V) and ``make osc-silicon`` (the same deck with every res_xhigh_po at its silicon value).
+The detector's replica string, the integrator's zero resistor and the vcm string are drawn as few long units since commit COMMIT_A (section 10), so the mismatch samples draw other values than in the runs of earlier commits, and the runs below were made on the committed schematics of commit COMMIT_A. The tables are generated by ``make osc-doc`` from the 10 ns runs of ``make convergence`` (the decks, seeds and step of CI's signoff run), ``make osc-cold`` (ss, -40 C, 1.62 V) and ``make osc-silicon`` (the same deck with every res_xhigh_po at its silicon value).
 
 .. include:: osc_tables.rst
 
-The frequency lies -0.45 to +3.42 % from the tool's at the regulated amplitude, the largest at ff_cold, and the amplitude within -2.04 to +2.08 % of the tool's. The tool takes the design's 1 uA reference in the buffers at every corner, where osc.sp runs them at the reference's own current (0.898 uA at ff_cold, section 8). At ff_cold the schematic runs at 1.4783 MHz (1.3857 MHz with silicon resistors), over the 1.3 MHz row, as loop.sp did (section 7), since the schematic has none of the drawn cells' wiring with which the size step centres the frequency. THD lies between 0.98 and 2.92 % at the four points with both resistor values, under the 3 % row; at ss_cold it is 2.39 % against loop.sp's 3.13 %, with the reference's own current in the buffers and the detector. The start-up, from en to the last cycle outside 10 % of the final amplitude, takes 3.6 to 5.3 us, of which about 1.7 us is the delay of the core's enable, against the 30 us row. The supply current is 119.5 to 144.1 uA at the four points and 134.5 to 147.0 uA over the samples, against the 250 uA row, and the ibias pin sits at 5 to 12 mV with en low.
+The frequency lies -0.47 to +3.37 % from the tool's at the regulated amplitude, the largest at ff_cold, and the amplitude within -1.99 to +2.13 % of the tool's. The tool takes the design's 1 uA reference in the buffers at every corner, where osc.sp runs them at the reference's own current (0.898 uA at ff_cold, section 8; build:mso3_bias). At ff_cold the schematic runs at 1.4776 MHz (1.3851 MHz with silicon resistors), over the 1.3 MHz row, as loop.sp did (section 7), since the schematic has none of the drawn cells' wiring with which the size step centres the frequency. THD lies between 0.99 and 2.98 % at the four points with both resistor values, under the 3 % row, the largest at ss_cold with silicon resistors. The start-up, from en to the last cycle outside 10 % of the final amplitude, takes 3.4 to 5.3 us, of which about 1.7 us is the delay of the core's enable, against the 30 us row. The supply current is 119.5 to 144.1 uA at the four points and 129.2 to 146.4 uA over the samples, against the 250 uA row, and the ibias pin sits at 5 to 12 mV with en low.
 
-The start-up peak, the widest swing of any phase after the core's enable, is 396 to 619 mVpp at the four points, over the 300 mVpp that the size step holds the headroom at. At the release the loop's precharge drives vc from 0.16 V to 1.43 to 1.48 V within 10 ns (ff_cold, a short run with the inner nodes written out, in this session), above its 0.96 V floor, and the three control devices then lift vcm by 170 mV for about 100 ns, and all three phases with it: an in-phase step of about 0.4 V. A 10 pF MiM on vcm (in a copy of the schematic, in this session, not committed) halves vcm's step but leaves a swing of 0.44 V. The precharge's overshoot is the loop's own and stays listed (miss:loop_startup_peak).
+The start-up peak, the widest swing of any phase after the core's enable, is 387 to 610 mVpp at the four points, over the 300 mVpp that the size step holds the headroom at. At the release the loop's precharge drives vc from 0.16 V to 1.43 to 1.48 V within 10 ns (ff_cold, a short uncommitted copy of osc.sp with the inner nodes written out, on the schematics of commit f612c1e), above its 0.96 V floor, and the three control devices then lift vcm by 170 mV for about 100 ns, and all three phases with it: an in-phase step of about 0.3 to 0.4 V within 30 ns of the enable. A 10 pF MiM on vcm (in an uncommitted copy of the schematics of commit f612c1e) halves vcm's step but leaves a swing of 0.44 V. The precharge's overshoot is the loop's own and stays listed (miss:loop_startup_peak).
 
-Over the 20 samples at tt, 19 regulate: their spacings lie between 117.33 and 123.19 degrees (one sample past 123), their amplitude mismatch reaches 4.48 %, under the 5 % row, and THD reaches 4.76 %, over 3 % in five samples, as loop.sp's samples did (miss:loop_samples). The 20th sample, tt_sample_14, falls into a clipped mode of 0.407 MHz and 885 mVpp with 57 % THD that lasts to the end of the run, the mode that the large start reaches at ss_cold without the loop (miss:ring_large_start, DR-24); loop.sp's samples, whose preset holds from an operating point, never reached it. Before the core's enable the z nodes are pulled from 0 V to vcm and the preset tap through the preset gates while the OTAs drive them, and the phases swing widely until they settle, which is where such a start can come from.
+Over the 20 samples at tt, 17 regulate: their spacings lie between 116.25 and 123.42 degrees (tt_sample_19 past both edges), their amplitude mismatch reaches 3.39 %, under the 5 % row, and THD reaches 3.97 %, over 3 % in four samples, as loop.sp's samples did (miss:loop_samples). tt_sample_1, 3 and 7 fall into a clipped mode of 0.50 to 0.75 MHz and 639 to 1025 mVpp with 9 to 51 % THD that lasts to the end of the run, the mode that the large start reaches at ss_cold without the loop (miss:ring_large_start, DR-24), after start-up peaks of 1032 to 1068 mVpp (miss:osc_clipped_sample). Before the core's enable the z nodes are pulled from 0 V to vcm and the preset tap through the preset gates while the OTAs drive them, and the phases swing widely until they settle, which is where such a start can come from.
 
 tuning.sp gives the following bias spans. A bias holds where phase, mismatch, THD, swing, start-up and supply current all meet their rows, and a figure that is no finite number misses its row. bias_span is the ratio of the largest to the smallest bias of the widest run of neighbouring grid points that all hold, so a bias that fails between two that hold splits the span (2.5 and 10 uA holding with 5 uA failing give 1, not 4), and it is 0 where no bias holds.
 
@@ -700,23 +700,95 @@ tuning.sp gives the following bias spans. A bias holds where phase, mismatch, TH
 
    * - Point
      - 2.5 uA
-     - 5 uA
+     - 5 uA (osc.sp)
      - 10 uA
      - bias_span
    * - tt
-     - 0.7916 MHz, THD 3.75 %
-     - 1.1177 MHz, holds
-     - 1.4098 MHz, holds
+     - 0.7915 MHz, THD 3.82 %
+     - 1.1174 MHz, holds
+     - 1.4091 MHz, holds
      - 2
    * - ss_hot
      - 0.6156 MHz, holds
-     - 0.8632 MHz, holds
-     - 1.0903 MHz, holds
+     - 0.8630 MHz, holds
+     - 1.0900 MHz, holds
      - 4
    * - ff_cold
-     - 1.0308 MHz, THD 5.44 %
-     - 1.4783 MHz, holds
-     - 1.7420 MHz, THD 5.09 %
+     - 1.0306 MHz, THD 5.59 %
+     - 1.4776 MHz, holds
+     - 1.7401 MHz, THD 5.05 %
      - 1
 
-The supply current stays at 126.3 to 161.6 uA at every bias, so only THD breaks the span, and the stretch row's 4 holds at ss_hot alone. On the schematics of f612c1e ngspice's time step failed in en's fall in powerdown.sp at tt (20.76 us, at the reference's nfet gate line). On the final schematics, without the two pulls, powerdown.sp gives 0.25, 0.20 and 0.25 nA at tt, ss_hot and ff_cold against the 100 nA row, with the supply at 140.6, 143.8 and 135.7 uA while en is high (``signoff sim signoff/mso3.toml powerdown --schematic`` at each corner, and the same figures from ``signoff run`` in the clean-clone CI of commit 22e3ab6). The block's operating point with en low gives 0.09, 0.09 and 0.11 nA at the same corners (section 8), under half of powerdown.sp's figures; the cause of that difference has not been found (miss:leakage_op_against_powerdown). With en falling in 1 or 10 ns the time step stalled in the fall on the schematics of commit 4ee5233, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).
+The supply current stays at 126.3 to 161.6 uA at every bias, so only THD breaks the span, and the stretch row's 4 holds at ss_hot alone (miss:bias_tuning_schematic). powerdown.sp gives 0.248, 0.202 and 0.252 nA at tt, ss_hot and ff_cold against the 100 nA row, and 0.148 nA at ff, 85 C, 1.98 V, with the supply at 140.6, 143.8 and 135.7 uA while en is high (``signoff sim signoff/mso3_crossings.toml powerdown --schematic --corner tt,ss_hot,ff_cold,ff_hot``, 10 ns with KLU). The same deck at a 5 ns step without KLU (``make crossings``, before the powerdown deck took the step and KLU) gives the same figures within 0.1 %. The block's operating point with en low gives 0.09, 0.09 and 0.11 nA at the same corners (section 8), under half of powerdown.sp's figures; the cause of that difference has not been found (miss:leakage_op_against_powerdown). With en falling in 1 or 10 ns the time step stalled in the fall on the schematics of commit 4ee5233, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).
+
+
+10. Bench budget and step limit
+===============================
+
+signoff/mso3.toml names osc.sp, tuning.sp and powerdown.sp, so every landing judges every row of the specification on the mso3 schematic at tt, ss_hot and ff_cold and over the 20 mismatch samples at tt. tuning.sp runs 2.5 and 10 uA, and its post script takes the 5 uA figures from osc.sp's run of the same corner, which signoff starts first; a missing or garbled osc.sp waveform fails the tuning run (tests/test_tuning.py). osc.sp and tuning.sp run with a 10 ns step limit and KLU's sparse solver, and so does powerdown.sp, whose figures at tt, ss_hot, ff_cold and ff, 85 C, 1.98 V lie within 0.1 % of those at a 5 ns step without KLU (section 9). The ring study's deck takes KLU too, and its tables and csv came out the same to the last printed digit as the clean-clone CI run of commit 6ebddda without it. The planted fault r1_below_r2 (tests/faults/r1_below_r2.patch) swaps R2 with R1a + R1b in a copy's size step after its checks and renews the copy's schematics, and signoff's fault check runs the swing rows there, where the ring must stop at every corner.
+
+The CPU time of one osc.sp run at tt, on one thread beside a second copy of the same run, is given below for each lever in turn, against the 80 s that architecture section 11 allows the extracted run. Each run was made on the machine of this project with two ngspice processes started together from a deck composed as signoff composes it (tt models, the committed cells), and both processes' user time is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit and schematic
+     - res_xhigh_po units in mso3
+     - CPU time, two runs side by side (s)
+   * - 5 ns, the schematics of commit ff31674
+     - 252
+     - 283 and 298
+   * - 10 ns, the same schematics
+     - 252
+     - 142 and 153
+   * - 10 ns, the strings and the zero resistor as long units
+     - 164
+     - 101 and 96
+   * - 10 ns, long units, KLU
+     - 164
+     - 66 and 82
+
+The res_xhigh_po units of the detector's replica string, the integrator's zero resistor and the vcm string carry a value, not a ratio between units, so the size step draws each stretch of them as the fewest equal units of at most 100 um whose sum is the stretch's value: the replica string's 66 units of 20 um become 15, the zero resistor's 37 units of 40 um become 15 of 98.665 um, and the vcm string's 20 units of 20 um become five. Each value lies within 0.003 % of the one before by the model's equations, and within 1 % in ngspice at tt, ss_hot and ff_cold for strings of 33 and 11 units of 20 um and 37 units of 40 um against their long units (tests/test_segments.py), so the tap ratios of the replica string hold to the 1 % of its offsets. The netlist step prints the block's instances: 718 MOS, 164 res_xhigh_po and 12 other resistor units and 54 MiM units, where there were 252 res_xhigh_po units.
+
+The step limit was judged by the rule of architecture section 8.2 with ``make convergence``: osc.sp and tuning.sp at the three corners and over the 20 samples at 10 ns (``signoff sim signoff/mso3.toml osc tuning --schematic``, the runs that signoff makes in CI) and at 2.5 ns (the same with ``--at step=2.5n``), compared run against run by ``python -m draftsizer convergence``. Every run keeps its outcome, regulated or clipped, at both steps, and every verdict but one: tt_sample_8's THD is 3.011 % at 10 ns and 2.963 % at 2.5 ns, so thd_mc misses there at the coarse step only. The figures move past the section's tolerances in the following ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tolerance
+     - 10 ns against 2.5 ns
+     - 5 ns against 2.5 ns
+   * - start-up peak
+     - 0.5 %
+     - past it in 20 of the 23 osc.sp runs, up to 6.1 %
+     - past it in 18 runs, up to 6.4 %
+   * - settling
+     - 0.5 us
+     - past it in tt_sample_2, 4 and 14 (up to 2.07 us) and at 10 uA at ss_hot in tuning.sp (0.63 us)
+     - past it in tt_sample_14 (0.95 us) and at 2.5 uA at ss_hot and ff_cold in tuning.sp (up to 0.67 us)
+   * - frequency
+     - 0.05 %
+     - past it at ff_cold (0.06 %), in the three clipped samples and at 10 uA in tuning.sp (up to 0.10 %)
+     - past it in tt_sample_1, which is clipped (0.08 %)
+   * - THD
+     - 0.05 point
+     - past it at ff_cold (0.054 point), in tt_sample_2 and 19 (0.051 and 0.053 point), in the three clipped samples and at 2.5 uA in tuning.sp (up to 0.16 point)
+     - within it
+   * - spacing, mismatch, swing and supply
+     - 0.1 degree, 0.1 point, 0.5 %, 0.5 %
+     - within them, except the spacings of the clipped samples (up to 0.41 degree)
+     - within them
+
+The start-up peak is the widest swing of any phase after the core's enable, and it is set within 30 ns of that enable: the loop's precharge drives vc to the control devices' turn-on and the phases step up together by about 0.3 V (section 9). That spike is what moves with the step, at 5 ns as much as at 10 ns, and a second run at 10 ns with the Sparse solver in place of KLU (``make solver``) moves tt_sample_8's peak by 0.74 %, with every other figure of the 26 runs and every verdict and outcome unchanged. The peak therefore does not converge at any step that CI could afford, and the start without that kick belongs to the loop's third attempt (architecture section 1.3). A 5 ns step would double the runs' cost, past the budget below, and still miss the peak's and settling's tolerances. CI keeps 10 ns, the convergence stays listed with these figures (miss:step_convergence), and a CI figure within its tolerance of a limit is judged again from the 2.5 ns run: tt_sample_8's THD of 3.011 % is 2.963 % there. The comparison's command is tested with a value just inside and just past each tolerance, verdicts that differ in either direction, a figure or a run in one set only and a garbled log (tests/test_convergence.py).
+
+CI's time is budgeted as 2-core wall time (architecture section 11). .ci/run prints each step's wall and CPU time and an estimate of the step on two cores: from the wall and CPU times on the cores that ran it, a serial part and a part spread over every core are solved for, and the estimate runs the serial part at its length and the other at half its CPU time. pytest runs in as many processes as there are cores (pytest-xdist). The step's figures of the clean-clone CI run of commit COMMIT_A are given below.
+
+CI_TABLE
+
+11. Crossings
+=============
+
+``make crossings`` runs osc.sp and powerdown.sp on the schematic at the three corners, at ss, -40 C, 1.62 V and at the eight crossings of architecture section 3, as the corners of signoff/mso3_crossings.toml, and ``make crossings-doc`` writes the table below. Every row holds at every crossing but the frequency at ff_cold and at ff, 85 C, 1.98 V with low passives (1.3128 MHz), where the schematic carries none of the drawn cells' wiring, as at ff_cold (miss:crossing_frequency_ff_hot). The start-up peaks reach 842 and 940 mVpp at ff, 85 C with low passives at 1.62 and 1.98 V, over the corners' 387 to 610 mVpp (miss:loop_startup_peak), and power-down at ff, 85 C, 1.98 V draws 0.148 nA.
+
+.. include:: crossing_tables.rst

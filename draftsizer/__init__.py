@@ -2,6 +2,7 @@
 # draftsizer: sizing tool for VD-DIBA odd-phase oscillators
 # ---------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 
 class DesignError(Exception):
@@ -17,6 +18,25 @@ def number(text, name, where):
     if not math.isfinite(value):
         raise DesignError(f"{where}: {name} is {text}, not a finite number")
     return value
+
+
+def read_printed(path, pattern, what):
+    """The figures that a log prints as 'name = value', by name.
+
+    pattern finds (name, value) pairs. A missing log, a name printed twice and
+    a value that is no finite number are refused.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no {what}") from None
+    found = {}
+    for name, value in pattern.findall(text):
+        if name in found:
+            raise DesignError(f"{path}: {name} is printed twice")
+        found[name] = number(value, name, path)
+    return found
 
 
 def outside(value, low=None, high=None):

@@ -9,11 +9,15 @@ from draftsizer import design as design_file
 
 
 def netlist(arguments):
-    from draftsizer.netlist import nominal, write_all
+    from draftsizer.netlist import instance_counts, nominal, write_all
     design = design_file.load(arguments.design, arguments.kit)
     sized = design_file.load_sized(arguments.sized, arguments.design)
-    for path in write_all(design, arguments.cells, sized):
+    written = write_all(design, arguments.cells, sized)
+    for path in written:
         print(f"wrote {path}")
+    counts = instance_counts([path.read_text() for path in written], "mso3")
+    print(f"mso3: {counts['mos']} MOS, {counts['xhigh_po']} res_xhigh_po and "
+          f"{counts['resistor']} other resistor units, {counts['mim']} MiM units")
     for name, value in nominal(design, sized).items():
         print(f"{name} = {value:.4g}")
 
@@ -133,7 +137,6 @@ def nonideal(arguments):
 
 
 def loop(arguments):
-    from pathlib import Path
     from draftsizer import loop as bench
     bounds = bench.limits()
     if arguments.tables:
@@ -155,12 +158,10 @@ def loop(arguments):
 
 
 def loop_tables(arguments, bench, bounds):
-    from pathlib import Path
-    from draftsizer.corners import CORNERS
     design = design_file.load(arguments.design, arguments.kit)
     targets = design_file.load_targets(arguments.design, arguments.wiring)
     record = design_file.load_sized(arguments.sized, arguments.design)
-    from draftsizer.ota import load_tables
+    from draftsizer.cells.ota import load_tables
     tables = load_tables(arguments.gmid)
     folders = arguments.signoff.split(",")
     kind = bench.BENCHES[arguments.bench]
@@ -180,7 +181,7 @@ def loop_tables(arguments, bench, bounds):
     samples = bench.point_logs(folders, "samples", kind)
     command = bench.COMMAND if kind is bench.LOOP else f"{bench.COMMAND} --bench {kind.name}"
     made = ("make loop" if kind is bench.LOOP else
-            "make schematic-signoff, or make osc, with make osc-cold for ss, -40 C, 1.62 V")
+            "make signoff, or make osc, with make osc-cold for ss, -40 C, 1.62 V")
     note = (f"The simulated points and the {len(samples)} samples are signoff's runs of "
             f"{kind.name}.sp on the committed schematics ({made}); the silicon points "
             f"are {command}'s runs of the same deck with every res_xhigh_po at its silicon value "
@@ -207,6 +208,23 @@ def block(arguments):
         from pathlib import Path
         Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.out).write_text("\n".join(lines) + "\n")
+
+
+def convergence(arguments):
+    from draftsizer import convergence as check
+    names = tuple(arguments.names.split(","))
+    if len(names) != 2:
+        raise DesignError(f"--names takes two names, not '{arguments.names}'")
+    lines, alike = check.main(arguments.coarse, arguments.fine, arguments.limits, names)
+    print("\n".join(lines))
+    return 0 if alike else 1
+
+
+def crossings(arguments):
+    from draftsizer import crossings as runs
+    print("\n".join(runs.main(arguments.folder, arguments.tables, arguments.limits)))
+    if arguments.tables:
+        print(f"wrote {arguments.tables}")
 
 
 def main(argv=None):
@@ -303,6 +321,22 @@ def main(argv=None):
     step.add_argument("--runs", default="build/block/runs")
     step.add_argument("--out", default="build/block/block.txt")
     step.set_defaults(run=block)
+
+    step = commands.add_parser("convergence",
+                               help="osc.sp and tuning.sp at two step limits, run against run")
+    step.add_argument("coarse", help="signoff's folder of the runs at the step limit")
+    step.add_argument("fine", help="signoff's folder of the runs at a quarter of it")
+    step.add_argument("--limits", default="signoff/mso3.limits.toml")
+    step.add_argument("--names", default="coarse step,fine step",
+                      help="the two sets' names in the report, comma-separated")
+    step.set_defaults(run=convergence)
+
+    step = commands.add_parser("crossings", help="osc.sp and powerdown.sp at every crossing")
+    step.add_argument("folder", nargs="?", default="build/crossings",
+                      help="signoff sim's folder of the runs")
+    step.add_argument("--tables", default="", help="write the table to this file")
+    step.add_argument("--limits", default="signoff/mso3.limits.toml")
+    step.set_defaults(run=crossings)
 
     step = commands.add_parser("machine", help="check the kit and the tools")
     step.set_defaults(run=machine)

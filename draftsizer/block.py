@@ -5,7 +5,8 @@ import math
 import re
 from pathlib import Path
 
-from draftsizer import DesignError, bias, number, outside
+from draftsizer import DesignError, outside, read_printed
+from draftsizer.cells import bias
 from draftsizer.corners import CORNERS, CROSSINGS, LEAKAGE_CORNER, corner, header
 from draftsizer.spice import run_all, run_text
 
@@ -58,16 +59,7 @@ def deck(point_name, cells, enabled, ibias_ua, guess=GUESSES[0]):
 
 
 def read_figures(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no operating-point log") from None
-    found = {}
-    for name, value in FIGURE.findall(text):
-        if name in found:
-            raise DesignError(f"{path}: {name} is printed twice")
-        found[name] = number(value, name, path)
+    found = read_printed(path, FIGURE, "operating-point log")
     missing = sorted({"idd_ua", "ibias_v", "vdda_v", "vcm_v"} - set(found))
     if missing:
         raise DesignError(f"{path}: no {', '.join(missing)}")

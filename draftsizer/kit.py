@@ -25,6 +25,7 @@ class Kit:
     xpoly_tc1_per_ohm: float
     xpoly_tc2: float
     xpoly_tnom: float
+    grid_um: float                 # manufacturing grid
 
     def xpoly(self, width_um):
         if width_um not in self.xpoly_widths:
@@ -43,6 +44,29 @@ class Kit:
         head = self.xpoly_head_ohm_um / (weff + 1.41)
         body = self.xpoly_sheet_ohm * (length_um - self.xpoly_length_trim_um) / weff
         return 2 * head + body
+
+    def xpoly_length(self, width_um, ohm):
+        """Length of one res_xhigh_po whose typical value is ohm, the inverse of xpoly_ohm."""
+        weff = width_um - self.xpoly_width_trim_um
+        head = self.xpoly_head_ohm_um / (weff + 1.41)
+        return (ohm - 2 * head) * weff / self.xpoly_sheet_ohm + self.xpoly_length_trim_um
+
+    def xpoly_segments(self, width_um, ohm, longest_um):
+        """The fewest equal units of at most longest_um that give ohm in series:
+        their count and length, on the manufacturing grid."""
+        if not ohm > 0 or not longest_um >= self.xpoly_min_length_um:
+            raise DesignError(f"no res_xhigh_po units give {ohm} Ohm within {longest_um} um")
+        for count in range(1, 1001):
+            length = round(round(self.xpoly_length(width_um, ohm / count) / self.grid_um)
+                           * self.grid_um, 3)
+            if length <= longest_um:
+                break
+        else:
+            raise DesignError(f"{ohm:.0f} Ohm needs over 1000 res_xhigh_po units of {longest_um} um")
+        if length < self.xpoly_min_length_um:
+            raise DesignError(f"{ohm:.0f} Ohm is shorter than one res_xhigh_po of "
+                              f"{self.xpoly_min_length_um} um")
+        return count, length
 
     def xpoly_silicon_sheet(self, res_corner, temp):
         """Body sheet at a temperature, with the coefficients that ngspice drops."""
@@ -74,6 +98,7 @@ KITS = {
         xpoly_tc1_per_ohm    = -5e-7,
         xpoly_tc2            = 2.7e-6,
         xpoly_tnom           = 25.0,
+        grid_um              = 0.005,
     ),
 }
 

@@ -2,7 +2,6 @@
 # loop.py: loop.sp runs with silicon resistors, and the loop's tables
 # ---------------------------------------------------------------------------
 import csv
-import math
 import re
 import time
 import tomllib

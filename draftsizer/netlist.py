@@ -6,6 +6,7 @@ import tempfile
 from types import SimpleNamespace
 from pathlib import Path
 
+from draftsizer import DesignError
 from draftsizer.arrays import cap_plan, check_cap_plan, check_res_plan, counts_of, res_plan
 
 
@@ -156,9 +157,11 @@ def mso3_agc(design, sized):
     precharge, switches = loop["precharge"], loop["switches"]
     width = detector["finger_um"]
     body = {"source": "vcm", "vss": "vss"}[record["body"]]
-    strand = SimpleNamespace(width_um=string["width_um"], length_um=string["length_um"])
-    zero = SimpleNamespace(width_um=integrator["zero_width_um"],
-                           length_um=integrator["zero_length_um"])
+    segments = string["segments"]
+
+    def stretch(name, start, end, segment, width):
+        unit = SimpleNamespace(width_um=width, length_um=segment["length_um"])
+        return _string(name, start, end, segment["count"], design, unit)
 
     def fet(name, count, drain, gate, source, body, device, length, finger=width):
         return _devices(name, count, drain, gate, source, body, _kit_model(device), finger, length)
@@ -189,7 +192,7 @@ def mso3_agc(design, sized):
     lines += fet("ml2", detector["load_fingers"], "vc", "dd", "vdd", "vdd", *load)
 
     lines.append("* integrator, zero resistor in series with C, ripple capacitor across both")
-    lines += _string("rz", "vc", "ci", integrator["zero_units"], design, zero)
+    lines += stretch("rz", "vc", "ci", integrator["zero_segments"], integrator["zero_width_um"])
     side, ripple = _number(integrator["side_um"]), _number(integrator["ripple_side_um"])
     lines.append(f"xci ci vss {design.kit.mim} w={side} l={side}")
     lines.append(f"xcr vc vss {design.kit.mim} w={ripple} l={ripple}")
@@ -221,13 +224,12 @@ def mso3_agc(design, sized):
                      switches["gate_p"], logic)
 
     lines.append("* replica string: vcm + a and the preset tap above vcm, vcm - a below")
-    top, above, preset = string["top_units"], string["above_units"], string["preset_units"]
-    bottom, below = string["bottom_units"], string["below_units"]
-    lines += _string("rsp", "vcm", "tp", preset, design, strand)
-    lines += _string("rsa", "tp", "rp", above - preset, design, strand)
-    lines += _string("rst", "rp", "vdd", top - above, design, strand)
-    lines += _string("rsb", "vcm", "rn", below, design, strand)
-    lines += _string("rsv", "rn", "vss", bottom - below, design, strand)
+    width = string["width_um"]
+    lines += stretch("rsp", "vcm", "tp", segments["preset"], width)
+    lines += stretch("rsa", "tp", "rp", segments["above"], width)
+    lines += stretch("rst", "rp", "vdd", segments["top"], width)
+    lines += stretch("rsb", "vcm", "rn", segments["below"], width)
+    lines += stretch("rsv", "rn", "vss", segments["bottom"], width)
     lines.append(".ends mso3_agc")
     return "\n".join(lines) + "\n"
 
@@ -333,9 +335,10 @@ def mso3_bias(design, sized):
     lines += fet("msl", delay["shares"], "dl", "pg", "vdda", "vdda", *ref_p)
 
     lines.append("* vcm string, open at its foot while en is low")
-    strand = SimpleNamespace(width_um=vcm["width_um"], length_um=vcm["length_um"])
-    lines += _string("rva", "vdda", "vr", vcm["above_units"], design, strand)
-    lines += _string("rvb", "vr", "vf", vcm["below_units"], design, strand)
+    for name, start, end, side in (("rva", "vdda", "vr", "above"), ("rvb", "vr", "vf", "below")):
+        segment = vcm[f"{side}_segments"]
+        unit = SimpleNamespace(width_um=vcm["width_um"], length_um=segment["length_um"])
+        lines += _string(name, start, end, segment["count"], design, unit)
     lines += fet("mvf", 1, "vf", "en", "vss", "vss", *logic_n)
 
     lines.append("* vcm buffer: two stages with Miller compensation. The pfet output stage")
@@ -406,6 +409,49 @@ def nominal(design, sized):
     for kind, count in counts_of(sized).items():
         figures[f"{kind}_kohm"] = count * unit_ohm / 1000
     return figures
+
+
+def instance_counts(texts, top):
+    """Flat counts of top's devices by kind (mos, xhigh_po, resistor, mim), through
+    the subcircuits that texts define; every bench evaluates each of them."""
+    lines = [line.split() for text in texts for line in text.splitlines() if line.split()]
+    names = {words[1] for words in lines if words[0].lower() == ".subckt"}
+    cells, current = {}, None
+    for words in lines:
+        if words[0].lower() == ".subckt":
+            current = cells.setdefault(words[1], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0][0].lower() == "x":
+            model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")
+                          or word in names), None)
+            if model is None:
+                raise DesignError(f"no model or cell in '{' '.join(words)}'")
+            current.append(model)
+
+    def count(cell, seen=()):
+        if cell in seen:
+            raise DesignError(f"{cell} instantiates itself")
+        found = dict(mos=0, xhigh_po=0, resistor=0, mim=0)
+        for model in cells.get(cell, []):
+            if model in cells:
+                for kind, number in count(model, seen + (cell,)).items():
+                    found[kind] += number
+            elif "fet" in model:
+                found["mos"] += 1
+            elif "res_xhigh_po" in model:
+                found["xhigh_po"] += 1
+            elif "res_" in model:
+                found["resistor"] += 1
+            elif "cap_mim" in model:
+                found["mim"] += 1
+            else:
+                raise DesignError(f"{cell}: no kind for {model}")
+        return found
+
+    if top not in cells:
+        raise DesignError(f"no subcircuit {top}")
+    return count(top)
 
 
 def write_all(design, folder, sized):

@@ -7,7 +7,7 @@ from pathlib import Path
 from draftsizer import DesignError
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
-KEY = re.compile(r"\w+(:(\w+\*?|\*))+")   # a trailing * names a group
+KEY = re.compile(r"\w+(:(\w+(/\w+)?\*?|\*))+")   # a trailing * names a group, /schematic an item
 
 
 def keys(path=None):

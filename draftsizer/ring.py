@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy
 
-from draftsizer import DesignError, buffer, ota, outside, theory
+from draftsizer import DesignError, outside, theory
+from draftsizer.cells import buffer, ota
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.envelope import fit, read_columns, rising_crossings, zero_growth

@@ -6,10 +6,11 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from draftsizer import DesignError, agc, bias, buffer, control, ota, outside, passives, theory
+from draftsizer import DesignError, outside, passives, theory
+from draftsizer.cells import agc, bias, buffer, control, ota
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, RESISTOR_CASES, SIGNOFF_CORNERS
-from draftsizer.ota import _rounded
+from draftsizer.cells.ota import _rounded
 from draftsizer.gmid import DEVICES, WIDTH_UM
 from draftsizer.spice import run_all
 
@@ -469,7 +470,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     print("\n".join(threshold_report(sized, silicon)))
     print("\n".join(control.report(choice, points, design.res.r2_units)))
     print("\n".join(agc.report(loop, design.kit, targets.ref_ua)))
-    print("\n".join(bias.report(reference, targets.ref_ua)))
+    print("\n".join(bias.report(reference, targets.ref_ua, design.kit)))
 
     # the schematics' own runs, without wiring, for the schematic ring study
     schematic = {}
@@ -510,7 +511,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                   schematic=_rounded(schematic),
                   res=res, control=control.as_dict(choice, points),
                   agc=_rounded(agc.as_dict(loop, design.kit, targets.ref_ua)),
-                  bias=_rounded(bias.as_dict(reference, targets.ref_ua, targets.ref_ua)))
+                  bias=_rounded(bias.as_dict(reference, targets.ref_ua, targets.ref_ua, design.kit)))
     differ = wiring_differences(design, record, targets.wiring)
     record["wiring_choices"] = dict(file=str(wiring), differ=differ)
     for line in differ:

@@ -1,13 +1,15 @@
 # ---------------------------------------------------------------------------
 # spice.py: ngspice runs, one folder and one thread each
 # ---------------------------------------------------------------------------
+import multiprocessing
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from draftsizer import DesignError, number
+from draftsizer import DesignError, read_printed
 
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
@@ -62,12 +64,23 @@ def run_text(text, name, folder, output):
     return folder / output
 
 
+def threaded():
+    """Whether this process runs more than one thread, its own or a library's."""
+    try:
+        return len(os.listdir("/proc/self/task")) > 1
+    except OSError:
+        return threading.active_count() > 1
+
+
 def run_all(jobs, workers=None):
     """Run (function, arguments) pairs in a process pool; results in the given order."""
     if len(jobs) > RUNS_A_BATCH:
         raise DesignError(f"{len(jobs)} runs in one batch, at most {RUNS_A_BATCH}")
     workers = workers or os.cpu_count() or 1
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    # A fork from a process with threads (a pytest-xdist worker) can deadlock
+    # the child, so such a caller's workers come from a fork server instead.
+    context = multiprocessing.get_context("forkserver" if threaded() else "fork")
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]
 
@@ -102,10 +115,4 @@ def wired(subcircuit, capacitances, ground="vss"):
 
 def printed(folder):
     """The numbers that a run in folder printed as 'name = value', each once."""
-    path = Path(folder) / "ngspice.log"
-    values = {}
-    for name, text in PRINTED.findall(path.read_text()):
-        if name in values:
-            raise DesignError(f"{path}: {name} is printed twice")
-        values[name] = number(text, name, path)
-    return values
+    return read_printed(Path(folder) / "ngspice.log", PRINTED, "ngspice log")

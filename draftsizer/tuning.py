@@ -7,7 +7,9 @@ from pathlib import Path
 
 from draftsizer import DesignError, outside
 from draftsizer.loop import limits
-from draftsizer.measure import VDD, measure, read_wave
+from draftsizer.measure import VDD, lines, measure, read_wave
+
+NOMINAL_UA = 5.0           # osc.sp's ibias, whose run the tuning bench does not repeat
 
 # the rows that a bias must hold to count, every binding osc row but frequency
 COUNTED = ("phase_deg", "amp_mismatch_pct", "thd_pct", "settle_us", "amp_mvpp", "idd_ua")
@@ -62,40 +64,61 @@ def bias_span(tables, limits):
 
 
 def figures_of(path, vdd):
+    """The counted figures of one bias's waveform, and its printed lines."""
     found = measure(read_wave(path), vdd)
-    return dict(phase_deg=found.phase_deg or None, amp_mismatch_pct=found.amp_mismatch_pct,
-                thd_pct=found.thd_pct or None, settle_us=found.settle_us,
-                amp_mvpp=found.amp_mvpp or None, idd_ua=found.idd_ua,
-                freq_mhz=found.freq_mhz)
+    return (dict(phase_deg=found.phase_deg or None, amp_mismatch_pct=found.amp_mismatch_pct,
+                 thd_pct=found.thd_pct or None, settle_us=found.settle_us,
+                 amp_mvpp=found.amp_mvpp or None, idd_ua=found.idd_ua, freq_mhz=found.freq_mhz),
+            lines(found))
+
+
+def suffix(bias):
+    return f"{bias:g}".replace(".", "p")
+
+
+def osc_beside(folder):
+    """osc.sp's waveform of the same corner in signoff's tree, spec/osc/POINT/osc.out
+    beside spec/tuning/POINT."""
+    folder = Path(folder)
+    return folder.parent.parent / "osc" / folder.name / "osc.out"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m draftsizer.tuning",
-        description="Print the bias span of the tuning bench's runs, one 'name = number' a line.")
-    parser.add_argument("folder", help="folder of the runs, osc_BIAS.out for each bias in uA")
-    parser.add_argument("--biases", default="2.5,5,10", help="biases in uA (default 2.5,5,10)")
+        description="Print the bias span of the tuning bench's runs and each bias's figures, "
+                    "one 'name = number' a line.")
+    parser.add_argument("folder", help="folder of the runs, osc_BIAS.out for each of --biases")
+    parser.add_argument("--biases", default="2.5,10",
+                        help="biases of the folder's runs in uA (default 2.5,10)")
+    parser.add_argument("--osc", default=None,
+                        help=f"osc.sp's waveform at the nominal {NOMINAL_UA:g} uA; by default the "
+                             "osc run of the same corner in signoff's tree")
     parser.add_argument("--limits", default="signoff/mso3.limits.toml")
     parser.add_argument("--vdd", type=float, default=VDD)
     arguments = parser.parse_args(argv)
     try:
         limits = osc_limits(arguments.limits)
-        biases = [float(item) for item in arguments.biases.split(",")]
-        tables = {}
-        for bias in biases:
-            name = f"{bias:g}".replace(".", "p")
-            tables[bias] = figures_of(Path(arguments.folder) / f"osc_{name}.out", arguments.vdd)
+        waves = {float(item): Path(arguments.folder) / f"osc_{suffix(float(item))}.out"
+                 for item in arguments.biases.split(",")}
+        if NOMINAL_UA in waves:
+            raise DesignError(f"{NOMINAL_UA:g} uA is osc.sp's run, not the tuning bench's")
+        waves[NOMINAL_UA] = Path(arguments.osc) if arguments.osc else osc_beside(arguments.folder)
+        tables, printed = {}, {}
+        for bias in sorted(waves):
+            try:
+                tables[bias], printed[bias] = figures_of(waves[bias], arguments.vdd)
+            except DesignError as error:
+                raise DesignError(f"{bias:g} uA: {error}") from None
         span = bias_span(tables, limits)
     except (DesignError, ValueError) as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
     for bias, figures in tables.items():
+        for line in printed[bias]:
+            name, _, value = line.partition(" = ")
+            print(f"{name}_{suffix(bias)} = {value}")
         missed = failures(figures, limits)
-        name = f"{bias:g}".replace(".", "p")
-        if figures["freq_mhz"] is not None:
-            print(f"freq_mhz_{name} = {figures['freq_mhz']:.4f}")
-        if figures["idd_ua"] is not None:
-            print(f"idd_ua_{name} = {figures['idd_ua']:.2f}")
         print(f"tuning: {bias:g} uA {'holds' if not missed else 'misses ' + '; '.join(missed)}",
               file=sys.stderr)
     print(f"bias_span = {span:g}")

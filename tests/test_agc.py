@@ -7,7 +7,8 @@ import numpy
 import pytest
 
 from conftest import CASES, ROOT
-from draftsizer import DesignError, agc, loop
+from draftsizer import DesignError, loop
+from draftsizer.cells import agc
 from draftsizer.spice import run_text
 
 BOUNDS = loop.limits()

@@ -6,7 +6,8 @@ import math
 import pytest
 
 from conftest import CASES
-from draftsizer import DesignError, bias, block, tuning
+from draftsizer import DesignError, block, tuning
+from draftsizer.cells import bias
 from draftsizer.corners import LEAKAGE_CORNER
 
 LIMITS = CASES.parent.parent / "signoff" / "mso3.limits.toml"
@@ -52,10 +53,10 @@ def test_read_reference_refuses_a_missing_or_garbled_log(tmp_path):
     with pytest.raises(DesignError, match="not a number"):
         bias.read_reference(log)
     log.write_text("reference_ua = 1e-6\nreference_ua = 1e-6\n")
-    with pytest.raises(DesignError, match="printed 2 times"):
+    with pytest.raises(DesignError, match="reference_ua is printed twice"):
         bias.read_reference(log)
     log.write_text("iref = 1e-6\n")
-    with pytest.raises(DesignError, match="printed 0 times"):
+    with pytest.raises(DesignError, match="no reference_ua"):
         bias.read_reference(log)
     log.write_text("reference_ua = 1e-15\n".replace("1e-15", "-2e-12"))
     with pytest.raises(DesignError, match="did not start"):
@@ -91,7 +92,8 @@ def test_read_header_by_hand_and_refuses_a_garbled_log(tmp_path):
     assert bias.read_header(log) == pytest.approx(1894, rel=1e-3)
     with pytest.raises(DesignError, match="no header log"):
         bias.read_header(tmp_path / "none.log")
-    for text, message in (("header_ua = on\n", "not a number"), ("", "printed 0 times"),
+    for text, message in (("header_ua = on\n", "not a number"), ("", "no header_ua"),
+                          ("header_ua = 1e-5\nheader_ua = 1e-5\n", "printed twice"),
                           ("header_ua = -1e-6\n", "carries")):
         log.write_text(text)
         with pytest.raises(DesignError, match=message):
@@ -355,8 +357,9 @@ def test_bias_schematic_counts_against_the_record(built, sized):
     assert count("xmb_") == record["mirror"]["ibias_fingers"]
     assert count("xmn2_") == record["reference"]["ratio"]
     assert count("xrr") == record["reference"]["r_units"]
-    assert count("xrva") == record["vcm"]["above_units"]
-    assert count("xrvb") == record["vcm"]["below_units"]
+    assert count("xrva") == record["vcm"]["above_segments"]["count"]
+    assert count("xrvb") == record["vcm"]["below_segments"]["count"]
+    assert devices["xrva1"][-1] == f"l={record['vcm']['above_segments']['length_um']:g}"
     # the ibias shunt sits across the diode, gated by enb
     assert devices["xmbs_1"][1:4] == ["ibias", "enb", "vss"]
 

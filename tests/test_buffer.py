@@ -10,7 +10,8 @@ import numpy
 import pytest
 
 from conftest import CASES, ROOT
-from draftsizer import DesignError, buffer
+from draftsizer import DesignError
+from draftsizer.cells import buffer
 from draftsizer.envelope import fit, read_columns
 
 SIZED = ROOT / "build" / "mso3" / "design.json"
@@ -203,7 +204,7 @@ def test_fit_skips_a_flat_start():
 
 
 def test_tail_spread_by_hand(sized):
-    from draftsizer import ota
+    from draftsizer.cells import ota
     tables = ota.load_tables(ROOT / "build" / "gmid")
     size = buffer.BufferSize(**{key: value for key, value in sized["buffer"]["size"].items()
                                 if key not in ("tail_ua", "output_ua", "supply_ua", "nulling_units")})

@@ -9,7 +9,8 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import CASES, ROOT
-from draftsizer import DesignError, ota, sizing
+from draftsizer import DesignError, sizing
+from draftsizer.cells import ota
 from draftsizer.design import Wiring, load, load_wiring
 from draftsizer.spice import wired
 
@@ -196,7 +197,7 @@ def test_wiring_without_ends_refused():
 
 
 def test_buffer_run_deck_holds_the_inner_wiring(record):
-    from draftsizer import buffer
+    from draftsizer.cells import buffer
     design = load(ROOT / "designs" / "mso3.toml")
     wiring = load_wiring(WIRING)
     deck = buffer.characterise_deck(design, record, "tt", 1e5, 1e-13, 0.5, 1.0,
@@ -239,7 +240,7 @@ def test_missing_choice_named(record):
 def test_buffer_model_slows_with_the_wiring(record):
     from dataclasses import replace
 
-    from draftsizer import buffer
+    from draftsizer.cells import buffer
     from draftsizer.passives import Units
     design = load(ROOT / "designs" / "mso3.toml")
     tables = ota.load_tables(ROOT / "build" / "gmid")

@@ -12,7 +12,8 @@ import numpy
 import pytest
 
 from conftest import ROOT
-from draftsizer import DesignError, control
+from draftsizer import DesignError
+from draftsizer.cells import control
 from draftsizer.corners import CORNERS, RESISTOR_CASES, header
 from draftsizer.spice import printed, run_all, run_text
 
@@ -368,7 +369,8 @@ def test_silicon_predictions_rebuilt_from_the_record(sized, corner):
     # the ring study's tool side on the extracted cells, at the regulated amplitude with
     # the wiring file, rebuilds the size step's silicon figures from design.json alone
     from draftsizer import design as design_file
-    from draftsizer import ota, ring
+    from draftsizer import ring
+    from draftsizer.cells import ota
     path = ROOT / "designs" / "mso3.toml"
     targets = design_file.load_targets(path, ROOT / "designs" / "mso3_wiring.toml")
     tables = ota.load_tables(ROOT / "build" / "gmid")

@@ -8,8 +8,8 @@ import numpy
 import pytest
 
 from conftest import CASES, ROOT
-from draftsizer import (DesignError, agc, bias, block, buffer, control, loop, number, ota,
-                        outside, ring, sizing, study, theory, tuning)
+from draftsizer import DesignError, block, loop, number, outside, ring, sizing, study, theory, tuning
+from draftsizer.cells import agc, bias, buffer, control, ota
 from draftsizer.design import load_sized
 from draftsizer.envelope import read_columns
 from draftsizer.spice import printed
@@ -110,10 +110,10 @@ def test_operating_point_log_not_finite_refused(tmp_path, value):
 def test_reference_and_header_logs_not_finite_refused(tmp_path, value):
     log = tmp_path / "ngspice.log"
     log.write_text(f"reference_ua = {value}\n")
-    with pytest.raises(DesignError, match=f"ngspice.log: the reference did not start \\({value} uA"):
+    with pytest.raises(DesignError, match=f"ngspice.log: reference_ua is {value}, not a finite"):
         bias.read_reference(log)
     log.write_text(f"header_ua = {value}\n")
-    with pytest.raises(DesignError, match=f"ngspice.log: the header finger carries {value} A"):
+    with pytest.raises(DesignError, match=f"ngspice.log: header_ua is {value}, not a finite"):
         bias.read_header(log)
 
 

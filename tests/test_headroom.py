@@ -11,7 +11,8 @@ import numpy
 import pytest
 
 from conftest import ROOT
-from draftsizer import DesignError, ota
+from draftsizer import DesignError
+from draftsizer.cells import ota
 from draftsizer.corners import CORNERS, header
 from draftsizer.gmid import LENGTHS_UM, VDS, VGS, WIDTH_UM, Table, write_table
 
@@ -174,7 +175,7 @@ def operating_points(cell, folder, fraction):
 
 
 def tool_saturation(sized, tables, cell, part):
-    from draftsizer.buffer import TAIL_LENGTH
+    from draftsizer.cells.buffer import TAIL_LENGTH
     size = sized[cell]["size"]
     tail = size["tail_ua"] * 1e-6
     if part == "tail":

@@ -11,7 +11,8 @@ import numpy
 import pytest
 
 from conftest import CASES, ROOT, run_tool
-from draftsizer import DesignError, ota
+from draftsizer import DesignError
+from draftsizer.cells import ota
 from draftsizer.design import load_sized
 
 SIZED = ROOT / "build" / "mso3" / "design.json"

@@ -260,3 +260,13 @@ def test_unknown_ring_point_refused(points, tmp_path):
         ring.study(ROOT / "designs" / "mso3.toml", ROOT / "designs" / "mso3_wiring.toml",
                    ROOT / "build" / "mso3" / "design.json", ROOT / "build" / "gmid", ROOT / "cells",
                    tmp_path, points=points)
+
+
+def test_pending_key_of_a_schematic_item(tmp_path):
+    listed = tmp_path / "pending"
+    listed.write_text("mso3:spec:thd_mc/schematic   over 3 % in four samples\n"
+                      "mso3:spec:thd_mc             no layout yet\n")
+    assert pending.keys(listed) == {"mso3:spec:thd_mc/schematic", "mso3:spec:thd_mc"}
+    listed.write_text("mso3:spec:thd_mc/  no item after the slash\n")
+    with pytest.raises(DesignError, match="not a pending key"):
+        pending.keys(listed)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy
 
-from draftsizer import DesignError, control, number, outside, theory
+from draftsizer import DesignError, outside, read_printed, theory
+from draftsizer.cells import control
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, RESISTOR_CASES, header
 from draftsizer.gmid import WIDTH_UM
 from draftsizer.spice import run_all, run_text
@@ -35,6 +36,10 @@ STRING_UNITS = range(4, 61)                # a side
 STRING_ERROR = 0.01                        # of a, at each tap
 PRESET_MV = (40.0, 60.0)                   # the preset tap above vcm, at tt
 STRING_UA = 3.0                            # most current from vdd or into vss
+
+# the strings and the zero resistor are drawn as few long units, since each unit
+# is a subcircuit that the benches evaluate at every step
+LONGEST_UM = 100.0
 
 # integrator, a series R and C onto vc with a ripple capacitor across both
 ZERO_WIDTH_UM, ZERO_LENGTH_UM = 0.69, 40.0
@@ -394,16 +399,7 @@ FLOOR_LINE = re.compile(r"^(floor|turn_on) = (\S+)\s*$", re.M)
 
 
 def read_floor(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no precharge log") from None
-    found = {}
-    for name, value in FLOOR_LINE.findall(text):
-        if name in found:
-            raise DesignError(f"{path}: {name} is printed twice")
-        found[name] = number(value, name, path)
+    found = read_printed(path, FLOOR_LINE, "precharge log")
     if set(found) != {"floor", "turn_on"}:
         raise DesignError(f"{path}: the floor and turn-on are not both printed")
     return found
@@ -571,6 +567,21 @@ def precharge_for(res, control_record, r_units, thresholds, fraction, detector, 
     raise DesignError("no precharge replica keeps the start gain: " + " | ".join(refused))
 
 
+def string_segments(string, kit, unit_ohm):
+    """Each stretch of the replica string between its taps as few long units."""
+    stretches = (("preset", string.preset), ("above", string.above - string.preset),
+                 ("top", string.top - string.above), ("below", string.below),
+                 ("bottom", string.bottom - string.below))
+    return {name: dict(zip(("count", "length_um"),
+                           kit.xpoly_segments(STRING_WIDTH_UM, units * unit_ohm, LONGEST_UM)))
+            for name, units in stretches}
+
+
+def zero_segments(kit, units):
+    return dict(zip(("count", "length_um"),
+                    kit.xpoly_segments(ZERO_WIDTH_UM, zero_ohm(kit, units), LONGEST_UM)))
+
+
 def describe(detector):
     return (f"{DETECTOR} L {detector.length:g} um, {detector.fingers} fingers a device, tail "
             f"{detector.tail_ua:g} uA")
@@ -606,6 +617,10 @@ def report(chosen, kit, ref_ua):
              f"{r_zero / 1e6:.2f} MOhm ({chosen['zero_units']} units), ripple {c_ripple:.0f} fF; "
              f"precharge {PRECHARGE_UA:g} uA into {chosen['precharge']['replica_fingers']} "
              f"replica fingers",
+             "agc: drawn as " + ", ".join(
+                 f"{name} {item['count']} x {item['length_um']:g} um" for name, item in
+                 [*string_segments(string, kit, chosen["unit_ohm"]).items(),
+                  ("zero", zero_segments(kit, chosen["zero_units"]))]),
              f"agc: detector spread {100 * chosen['spread']:.2f} % of current ({1000 * chosen['sigma_v']:.2f}"
              f" mV), regulated amplitude {100 * chosen['sigma'] / chosen['peaks']['tt']:.2f} % "
              f"(one sigma); tail headroom {1000 * chosen['headroom']:.0f} mV at "
@@ -655,9 +670,11 @@ def as_dict(chosen, kit, ref_ua):
         string=dict(width_um=STRING_WIDTH_UM, length_um=STRING_LENGTH_UM, top_units=string.top,
                     above_units=string.above, preset_units=string.preset,
                     bottom_units=string.bottom, below_units=string.below,
-                    unit_ohm=chosen["unit_ohm"]),
+                    unit_ohm=chosen["unit_ohm"],
+                    segments=string_segments(string, kit, chosen["unit_ohm"])),
         integrator=dict(side_um=chosen["side"], ripple_side_um=chosen["ripple_side"],
                         zero_units=chosen["zero_units"], zero_width_um=ZERO_WIDTH_UM,
+                        zero_segments=zero_segments(kit, chosen["zero_units"]),
                         zero_length_um=ZERO_LENGTH_UM,
                         c_pf=kit.mim_ff(chosen["side"], chosen["side"]) / 1000,
                         ripple_pf=kit.mim_ff(chosen["ripple_side"], chosen["ripple_side"]) / 1000,

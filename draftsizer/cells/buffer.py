@@ -12,7 +12,7 @@ import numpy
 from draftsizer import DesignError, outside, theory
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.gmid import WIDTH_UM
-from draftsizer.ota import (HEADROOM_AIM, PAIR, MIRROR, TAIL, describing_gm, drawn, input_capacitance,
+from draftsizer.cells.ota import (HEADROOM_AIM, PAIR, MIRROR, TAIL, describing_gm, drawn, input_capacitance,
                             judge_headroom, millivolts, model_saturation, NoRoom, pair_bias,
                             saturation_voltage, source_voltage, vgs_curve, _rounded)
 from draftsizer.spice import ac_points, printed, run_text, wired

@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from draftsizer import DesignError, outside
+from draftsizer import DesignError, outside, read_printed
 from draftsizer.corners import CORNERS, CROSSINGS, DRIFT, HEADROOM_CORNER, corner, header
 from draftsizer.spice import run_all, run_text
 
@@ -31,6 +31,7 @@ TURN_FINGERS = 2           # pfet fingers of each turn-around diode and output
 VCM_WIDTH_UM, VCM_LENGTH_UM = 0.69, 20.0
 VCM_UNITS = range(16, 41)
 VCM_ERROR = 0.0025         # of vdd
+VCM_LONGEST_UM = 100.0     # each side drawn as few long units, the layout's longest
 VCM_PAIR, VCM_PAIR_FINGER_UM, VCM_PAIR_LENGTH_UM = "nfet_01v8", 2.0, 1.0
 VCM_PAIR_FINGERS = 2
 VCM_TAIL_FINGERS = 2       # reference shares in the first stage's tail
@@ -100,24 +101,22 @@ def reference_deck(point_name, r_units):
         "shell echo done > reference.done", ".endc", ".end"]) + "\n"
 
 
-REFERENCE_LINE = re.compile(r"^reference_ua = (\S+)\s*$", re.M)
+REFERENCE_LINE = re.compile(r"^(reference_ua) = (\S+)\s*$", re.M)
+HEADER_LINE = re.compile(r"^(header_ua) = (\S+)\s*$", re.M)
+
+
+def read_one(path, pattern, name, what):
+    """The one figure name that a log prints, refused where it is missing."""
+    found = read_printed(path, pattern, what)
+    if name not in found:
+        raise DesignError(f"{path}: no {name}")
+    return found[name]
 
 
 def read_reference(path):
     """The output current in uA, which the mirror drives into the 0.6 V source."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no reference log") from None
-    found = REFERENCE_LINE.findall(text)
-    if len(found) != 1:
-        raise DesignError(f"{path}: the reference current is printed {len(found)} times")
-    try:
-        value = 1e6 * float(found[0])
-    except ValueError:
-        raise DesignError(f"{path}: the reference current '{found[0]}' is not a number") from None
-    if not math.isfinite(value) or value <= 0:
+    value = 1e6 * read_one(path, REFERENCE_LINE, "reference_ua", "reference log")
+    if not value > 0:
         raise DesignError(f"{path}: the reference did not start ({value:g} uA)")
     return value
 
@@ -167,19 +166,8 @@ def header_fingers(finger_ohm):
 
 def read_header(path):
     """One header finger's resistance, Ohm, from the current it carries at 50 mV."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no header log") from None
-    found = re.findall(r"^header_ua = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise DesignError(f"{path}: the header current is printed {len(found)} times")
-    try:
-        current = float(found[0])
-    except ValueError:
-        raise DesignError(f"{path}: the header current '{found[0]}' is not a number") from None
-    if not math.isfinite(current) or not current > 0:
+    current = read_one(path, HEADER_LINE, "header_ua", "header log")
+    if not current > 0:
         raise DesignError(f"{path}: the header finger carries {current:g} A")
     return 0.05 / current
 
@@ -268,7 +256,7 @@ def size(fraction, ref_ua, ota_ref_ua, runs):
                 vcm_below=below, vcm_above=above, ibias_fingers=ibias_fingers)
 
 
-def report(chosen, ref_ua):
+def report(chosen, ref_ua, kit):
     low, high = spread_of(chosen["currents"], chosen["typical"])
     worst = worst_reference(chosen["currents"])
     lines = [f"bias: reference {chosen['r_units']} res_generic_nd units of {REF_R_WIDTH_UM:g} x "
@@ -279,8 +267,12 @@ def report(chosen, ref_ua):
              f"{HEADER_LENGTH_UM:g}, {chosen['finger_ohm']:.0f} Ohm a finger at "
              f"{HEADROOM_CORNER}, {HEADER_DESIGN_UA * chosen['finger_ohm'] / chosen['header_fingers'] / 1000:.1f}"
              f" mV at {HEADER_DESIGN_UA:g} uA",
-             f"bias: vcm string {chosen['vcm_below']} units below and {chosen['vcm_above']} above; "
-             f"ibias diode {chosen['ibias_fingers']} fingers",
+             f"bias: vcm string {chosen['vcm_below']} units below and {chosen['vcm_above']} above, "
+             "drawn as " + " and ".join(
+                 f"{item['count']} x {item['length_um']:g} um"
+                 for item in (vcm_segments(chosen["vcm_below"], kit),
+                              vcm_segments(chosen["vcm_above"], kit)))
+             + f"; ibias diode {chosen['ibias_fingers']} fingers",
              f"{'point':16s} {'process':7s} {'vdd V':>6s} {'temp C':>6s} {'R':>5s} "
              f"{'reference uA':>13s} {'of tt':>7s}"]
     for name, value in chosen["currents"].items():
@@ -292,7 +284,13 @@ def report(chosen, ref_ua):
     return lines
 
 
-def as_dict(chosen, ref_ua, ota_ref_ua):
+def vcm_segments(units, kit):
+    """One side of the vcm string, units of VCM_LENGTH_UM, as few long units."""
+    value = units * kit.xpoly_ohm(VCM_WIDTH_UM, VCM_LENGTH_UM)
+    return dict(zip(("count", "length_um"), kit.xpoly_segments(VCM_WIDTH_UM, value, VCM_LONGEST_UM)))
+
+
+def as_dict(chosen, ref_ua, ota_ref_ua, kit):
     return dict(
         ibias_ua=IBIAS_UA, tuning_ua=list(TUNING_UA), ref_ua=ref_ua, ota_ref_ua=ota_ref_ua,
         reference=dict(n_device=REF_N, n_finger_um=REF_N_FINGER_UM, n_length_um=REF_N_LENGTH_UM,
@@ -305,7 +303,9 @@ def as_dict(chosen, ref_ua, ota_ref_ua):
         mirror=dict(device=MIRROR_N, finger_um=MIRROR_N_FINGER_UM, length_um=MIRROR_N_LENGTH_UM,
                     ibias_fingers=chosen["ibias_fingers"], turn_fingers=TURN_FINGERS),
         vcm=dict(width_um=VCM_WIDTH_UM, length_um=VCM_LENGTH_UM, below_units=chosen["vcm_below"],
-                 above_units=chosen["vcm_above"], pair_device=VCM_PAIR,
+                 above_units=chosen["vcm_above"],
+                 below_segments=vcm_segments(chosen["vcm_below"], kit),
+                 above_segments=vcm_segments(chosen["vcm_above"], kit), pair_device=VCM_PAIR,
                  pair_finger_um=VCM_PAIR_FINGER_UM, pair_length_um=VCM_PAIR_LENGTH_UM,
                  pair_fingers=VCM_PAIR_FINGERS, tail_fingers=VCM_TAIL_FINGERS,
                  sink_fingers=VCM_SINK_FINGERS, out_device=VCM_OUT, out_finger_um=VCM_OUT_FINGER_UM,
