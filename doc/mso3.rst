@@ -590,7 +590,7 @@ The reference current at every corner and crossing is given in the following tab
 
 At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % that the plan asks of it (Supply budgets, architecture section 5.1). The resistor corners add their own 10 %, so the passives at the opposite extreme of the transistors give the largest spread, -24.0 % at ff, -40 C with high resistors and +28.9 % at ss, 85 C with low resistors, as the plan's first-order figures foresaw (0.69 to 1.37 of typical). The first-order figure for the chosen reference is n Vt ln 8 / R = 0.900 uA at tt with n = 1.4 and R = 83.6 kOhm from the kit's sheet and width trim, 6 % under the simulated 0.956 uA, which tests/test_bias.py holds within 15 %.
 
-``make block`` (``python -m draftsizer block``, part of ``make signoff`` and so of CI) runs the whole mso3 schematic at its operating point at every corner and crossing, with en high at 5 uA of ibias, once more at 10 uA at ss_hot, and with en low. An operating point whose supply, vcm or current is not physical is refused and the next of three starting guesses is tried, since ngspice's gmin stepping can end on a wrong branch. Its figures are given in the following table (the run of this commit).
+``make block`` (``python -m draftsizer block``, part of ``make signoff`` and so of CI) runs the whole mso3 schematic at its operating point at every corner and crossing, with en high at 5 uA of ibias, once more at 10 uA at ss_hot, and with en low. An operating point whose supply, vcm or current is not physical is refused and the next of five starting guesses is tried, since ngspice's gmin stepping can end on a wrong branch: at fs_cold the first and the third end with vdda over the supply and vcm under vss on the schematics with the long units, and the fourth, the reference's nodeset alone, gives the point. Its figures are given in the following table (CI's ``make block`` of commit COMMIT_B).
 
 .. list-table::
    :header-rows: 1
@@ -608,7 +608,7 @@ At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % t
      - 0.09
      - 8.07
    * - ss_hot
-     - 143.86
+     - 143.85
      - 1.615
      - 0.888
      - 0.09
@@ -650,7 +650,7 @@ At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % t
      - 0.11
      - 9.54
    * - fs_cold
-     - 128.57
+     - 128.58
      - 1.797
      - 0.988
      - 0.09
@@ -674,7 +674,7 @@ At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % t
      - 0.11
      - 5.09
 
-The supply's worst point is ss, 85 C with low resistors, 173.25 uA, where the reference runs 29 % over typical, and 10 uA of ibias at ss_hot draws 161.64 uA. Both lie under the 250 uA row; a budget over it stops the step (tests/test_bias.py). The header drops 3 to 7 mV. The off-state leakage at ff, 85 C, 1.98 V is 0.12 nA against the 100 nA row, and the ibias pin stays at 5 to 12 mV with en low. The operating points agree with osc.sp's transient supply current, which averages over the ring's last ten cycles: 135.67 against 135.67 uA at ff_cold, 143.86 against 143.85 uA at ss_hot and 119.69 against 119.73 uA at ss, -40 C, 1.62 V (section 9).
+The supply's worst point is ss, 85 C with low resistors, 173.25 uA, where the reference runs 29 % over typical, and 10 uA of ibias at ss_hot draws 161.64 uA. Both lie under the 250 uA row; a budget over it stops the step (tests/test_bias.py). The header drops 3 to 7 mV. The off-state leakage at ff, 85 C, 1.98 V is 0.12 nA against the 100 nA row, and the ibias pin stays at 5 to 12 mV with en low. The operating points agree with osc.sp's transient supply current, which averages over the ring's last ten cycles: the operating point's 135.67, 143.85 and 119.69 uA at ff_cold, ss_hot and ss, -40 C, 1.62 V against osc.sp's 135.53, 143.90 and 119.75 uA (``make crossings`` on the schematics of commit COMMIT_A, section 11), within 0.1 %.
 
 Two earlier vcm buffers failed in osc.sp, and the chosen one follows from both. A one-stage follower of 4 uA let the block settle with every phase near vss: its operating point put vcm at 0.12 V at nine of the twelve points, since the three stage strings draw about 30 uA from vcm when the phases sit low and the buffers, whose inputs then lie below their range, keep them there; osc.sp at ss_hot ended with no oscillation. A two-stage buffer whose output sank only 4 uA broke the other way: with the phases 0.2 V over vcm at the release, the strings pushed vcm up to 1.12 V, and the block settled into an in-phase oscillation of all three phases at 0.77 MHz and 1.49 Vpp. A sink of 24 uA holds vcm within 1 mV of its string in both directions.
 

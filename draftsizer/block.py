@@ -29,8 +29,11 @@ def cells_text(folder):
 
 
 # nodesets tried in turn, since ngspice's gmin stepping can end on a wrong branch
-# or overflow a resistor's expression from one start and not from another
-GUESSES = (("vcm", "vdda", "reference"), ("vcm", "reference"), ("vdda", "reference"))
+# or overflow a resistor's expression from one start and not from another (at
+# fs_cold the first and third end with vdda over the supply and vcm under vss
+# on the schematics with the long units)
+GUESSES = (("vcm", "vdda", "reference"), ("vcm", "reference"), ("vdda", "reference"),
+           ("reference",), ())
 OFF_GUESSES = (("off",), ())
 
 

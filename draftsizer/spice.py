@@ -77,9 +77,12 @@ def run_all(jobs, workers=None):
     if len(jobs) > RUNS_A_BATCH:
         raise DesignError(f"{len(jobs)} runs in one batch, at most {RUNS_A_BATCH}")
     workers = workers or os.cpu_count() or 1
-    # A fork from a process with threads (a pytest-xdist worker) can deadlock
-    # the child, so such a caller's workers come from a fork server instead.
-    context = multiprocessing.get_context("forkserver" if threaded() else "fork")
+    # A fork from a process with threads (a pytest-xdist worker, or the BLAS
+    # threads that numpy starts) can deadlock the child, so such a caller's
+    # workers are spawned. A spawned worker is the caller's child, so its CPU
+    # time and its runs' count in the caller's, as .ci/run reads them; a fork
+    # server's workers are not, and their time is lost.
+    context = multiprocessing.get_context("spawn" if threaded() else "fork")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]

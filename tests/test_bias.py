@@ -368,3 +368,32 @@ def test_mso3_has_the_pins_of_the_block(built):
     text = (built / "mso3.spice").read_text()
     assert ".subckt mso3 p1 p2 p3 ibias en vdd vss" in text
     assert "xcore p1 p2 p3 vcm enc io1 io2 io3 ib1 ib2 ib3 ia vdda vss mso3_core" in text
+
+
+def fake_runs(monkeypatch, logs):
+    """block.run_text writes the next of logs as the run's ngspice.log."""
+    given = iter(logs)
+
+    def run_text(text, name, folder, done):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "ngspice.log").write_text(next(given))
+    monkeypatch.setattr(block, "run_text", run_text)
+
+
+WRONG = "idd_ua = -4297.96\nibias_v = 0.71\nvdda_v = 1.90357\nvcm_v = -0.24529\n"
+RIGHT = "idd_ua = 128.58\nibias_v = 0.71\nvdda_v = 1.797\nvcm_v = 0.988\n"
+
+
+def test_operating_point_takes_the_first_physical_guess(monkeypatch, tmp_path):
+    # fs_cold on the schematics with the long units: the first three guesses
+    # end over the supply, the fourth gives the point
+    fake_runs(monkeypatch, [WRONG, WRONG, WRONG, RIGHT, WRONG])
+    found = block.operating_point("fs_cold", "", True, 5, tmp_path)
+    assert found["idd_ua"] == 128.58
+    assert not (tmp_path / "guess_5").exists()
+
+
+def test_operating_point_refused_where_no_guess_is_physical(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [WRONG] * len(block.GUESSES))
+    with pytest.raises(DesignError, match="no operating point at fs_cold: .*guess_5"):
+        block.operating_point("fs_cold", "", True, 5, tmp_path)
