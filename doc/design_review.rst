@@ -25,7 +25,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
      - The tool computes the threshold from the buffer lag, the buffer gain and the OTA output conductance, and holds it between 0.80 and 1.15 and 0.1 above the swapped ratio (after DR-18).
-     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and 0.05 either side of one threshold in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing refuses a threshold outside the window at any sign-off corner, and tests/test_buffer.py checks both edges of the window. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.006 of the tool's at the four points tt, ss_hot, ff_cold and ss_cold (doc/buffer.rst, section 4). The r1_below_r2 entry of signoff/mso3.toml patches a copy's size step to swap R2 with R1a + R1b after its checks and renews the copy's schematics (``make cells``); CI's ``signoff run`` catches it by spec:swing/schematic, 0 mV at tt, ss_hot and ff_cold (the clean-clone CI run of commit COMMIT_A).
+     - The threshold with all three terms is ``theory.predict``, held against the behavioural ring at 29 points by ``python -m draftsizer nonideal`` (doc/nonideal_study.rst, section 3) and 0.05 either side of one threshold in tests/test_study.py (test_ring_follows_the_tool_threshold). The buffer sizing refuses a threshold outside the window at any sign-off corner, and tests/test_buffer.py checks both edges of the window. The committed ring tables from ``python -m draftsizer ring`` put the transistor ring's threshold within 0.006 of the tool's at the four points tt, ss_hot, ff_cold and ss_cold (doc/buffer.rst, section 4). The r1_below_r2 entry of signoff/mso3.toml patches a copy's size step to swap R2 with R1a + R1b after its checks and renews the copy's schematics (``make cells``); CI's ``signoff run`` catches it by spec:swing/schematic, 0 mV at tt, ss_hot and ff_cold (the clean-clone CI run of commit de8ad69).
    * - DR-3
      - A decaying ring still reads a valid frequency, spacing and THD.
      - high
@@ -310,7 +310,7 @@ Six findings came from a review of the plan for the loop's third attempt and for
      - The CPU budget did not give 60 minutes on 2 cores.
      - high
      - The budget as 2-core wall time, pytest in parallel processes, tuning.sp's 5 uA figures from osc.sp's run, the first extracted run timed with the other core busy.
-     - .ci/run prints each step's wall and CPU time and its 2-core estimate, and the total; pytest runs in parallel processes (pytest-xdist); tuning.sp runs 2.5 and 10 uA and its post script reads osc.sp's 5 uA run of the same corner (tests/test_tuning.py). The timing of the first extracted run waits for the block's layout (build:mso3).
+     - .ci/run prints each step's wall and CPU time and its 2-core estimate, and the total; pytest runs in parallel processes (pytest-xdist); tuning.sp runs 2.5 and 10 uA and its post script reads osc.sp's 5 uA run of the same corner (tests/test_tuning.py). A clean-clone CI run of commit de8ad69 took 2746 s pinned to two cores, with an estimate of 2435 s from the same commit's run on eight cores (mso3 datasheet, section 10). The timing of the first extracted run waits for the block's layout (build:mso3).
    * - DR-42
      - A coarser step can turn a THD failure into a pass.
      - medium

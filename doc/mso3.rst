@@ -590,7 +590,7 @@ The reference current at every corner and crossing is given in the following tab
 
 At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % that the plan asks of it (Supply budgets, architecture section 5.1). The resistor corners add their own 10 %, so the passives at the opposite extreme of the transistors give the largest spread, -24.0 % at ff, -40 C with high resistors and +28.9 % at ss, 85 C with low resistors, as the plan's first-order figures foresaw (0.69 to 1.37 of typical). The first-order figure for the chosen reference is n Vt ln 8 / R = 0.900 uA at tt with n = 1.4 and R = 83.6 kOhm from the kit's sheet and width trim, 6 % under the simulated 0.956 uA, which tests/test_bias.py holds within 15 %.
 
-``make block`` (``python -m draftsizer block``, part of ``make signoff`` and so of CI) runs the whole mso3 schematic at its operating point at every corner and crossing, with en high at 5 uA of ibias, once more at 10 uA at ss_hot, and with en low. An operating point whose supply, vcm or current is not physical is refused and the next of five starting guesses is tried, since ngspice's gmin stepping can end on a wrong branch: at fs_cold the first and the third end with vdda over the supply and vcm under vss on the schematics with the long units, and the fourth, the reference's nodeset alone, gives the point. Its figures are given in the following table (CI's ``make block`` of commit COMMIT_B).
+``make block`` (``python -m draftsizer block``, part of ``make signoff`` and so of CI) runs the whole mso3 schematic at its operating point at every corner and crossing, with en high at 5 uA of ibias, once more at 10 uA at ss_hot, and with en low. An operating point whose supply, vcm or current is not physical is refused and the next of five starting guesses is tried, since ngspice's gmin stepping can end on a wrong branch: at fs_cold the first and the third end with vdda over the supply and vcm under vss on the schematics with the long units, and the fourth, the reference's nodeset alone, gives the point. Its figures are given in the following table (``make block`` in the clean-clone CI run of commit de8ad69).
 
 .. list-table::
    :header-rows: 1
@@ -674,7 +674,7 @@ At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % t
      - 0.11
      - 5.09
 
-The supply's worst point is ss, 85 C with low resistors, 173.25 uA, where the reference runs 29 % over typical, and 10 uA of ibias at ss_hot draws 161.64 uA. Both lie under the 250 uA row; a budget over it stops the step (tests/test_bias.py). The header drops 3 to 7 mV. The off-state leakage at ff, 85 C, 1.98 V is 0.12 nA against the 100 nA row, and the ibias pin stays at 5 to 12 mV with en low. The operating points agree with osc.sp's transient supply current, which averages over the ring's last ten cycles: the operating point's 135.67, 143.85 and 119.69 uA at ff_cold, ss_hot and ss, -40 C, 1.62 V against osc.sp's 135.53, 143.90 and 119.75 uA (``make crossings`` on the schematics of commit COMMIT_A, section 11), within 0.1 %.
+The supply's worst point is ss, 85 C with low resistors, 173.25 uA, where the reference runs 29 % over typical, and 10 uA of ibias at ss_hot draws 161.64 uA. Both lie under the 250 uA row; a budget over it stops the step (tests/test_bias.py). The header drops 3 to 7 mV. The off-state leakage at ff, 85 C, 1.98 V is 0.12 nA against the 100 nA row, and the ibias pin stays at 5 to 12 mV with en low. The operating points agree with osc.sp's transient supply current, which averages over the ring's last ten cycles: the operating point's 135.67, 143.85 and 119.69 uA at ff_cold, ss_hot and ss, -40 C, 1.62 V against osc.sp's 135.53, 143.90 and 119.75 uA (``make crossings``, section 11), within 0.1 %.
 
 Two earlier vcm buffers failed in osc.sp, and the chosen one follows from both. A one-stage follower of 4 uA let the block settle with every phase near vss: its operating point put vcm at 0.12 V at nine of the twelve points, since the three stage strings draw about 30 uA from vcm when the phases sit low and the buffers, whose inputs then lie below their range, keep them there; osc.sp at ss_hot ended with no oscillation. A two-stage buffer whose output sank only 4 uA broke the other way: with the phases 0.2 V over vcm at the release, the strings pushed vcm up to 1.12 V, and the block settled into an in-phase oscillation of all three phases at 0.77 MHz and 1.49 Vpp. A sink of 24 uA holds vcm within 1 mV of its string in both directions.
 
@@ -683,7 +683,7 @@ Two earlier vcm buffers failed in osc.sp, and the chosen one follows from both. 
 
 mso3 joins mso3_core and mso3_bias with the pins of section 8 and nothing else. benches/osc.sp runs it from every node at 0 V with en low, raises en at 2 us and runs to 53 us with a 10 ns step limit and KLU's solver (section 10), with 5 uA into ibias from a supply of its own and 0.1 pF on each phase; draftsizer.measure is its post script. benches/tuning.sp runs the same at 2.5 and 10 uA, and draftsizer.tuning reads both waveforms with osc.sp's 5 uA run of the same corner and prints bias_span. benches/powerdown.sp runs en high from 0.1 to 20.1 us, lets it fall over 1 us and averages the current from vdd over the last 10 us, from 20 us after the fall. signoff/mso3.toml names the three benches, so CI's ``signoff run`` judges every row on the schematic at tt, ss_hot and ff_cold and over the 20 samples.
 
-The detector's replica string, the integrator's zero resistor and the vcm string are drawn as few long units since commit COMMIT_A (section 10), so the mismatch samples draw other values than in the runs of earlier commits, and the runs below were made on the committed schematics of commit COMMIT_A. The tables are generated by ``make osc-doc`` from the 10 ns runs of ``make convergence`` (the decks, seeds and step of CI's signoff run), ``make osc-cold`` (ss, -40 C, 1.62 V) and ``make osc-silicon`` (the same deck with every res_xhigh_po at its silicon value).
+The detector's replica string, the integrator's zero resistor and the vcm string are drawn as few long units since commit fde2771 (section 10), so the mismatch samples draw other values than in the runs of earlier commits. The tables are generated by ``make osc-doc`` from the signoff run of the clean-clone CI run of commit de8ad69 (tt, ss_hot, ff_cold and the 20 samples), and from ``make osc-cold`` (ss, -40 C, 1.62 V) and ``make osc-silicon`` (the same deck with every res_xhigh_po at its silicon value) on a checkout of the same commit whose docs alone differed. The 10 ns runs of ``make convergence`` (section 10), made on an uncommitted copy whose schematics and decks are those of commit fde2771, gave the same tables.
 
 .. include:: osc_tables.rst
 
@@ -727,7 +727,7 @@ The supply current stays at 126.3 to 161.6 uA at every bias, so only THD breaks 
 
 signoff/mso3.toml names osc.sp, tuning.sp and powerdown.sp, so every landing judges every row of the specification on the mso3 schematic at tt, ss_hot and ff_cold and over the 20 mismatch samples at tt. tuning.sp runs 2.5 and 10 uA, and its post script takes the 5 uA figures from osc.sp's run of the same corner, which signoff starts first; a missing or garbled osc.sp waveform fails the tuning run (tests/test_tuning.py). osc.sp and tuning.sp run with a 10 ns step limit and KLU's sparse solver, and so does powerdown.sp, whose figures at tt, ss_hot, ff_cold and ff, 85 C, 1.98 V lie within 0.1 % of those at a 5 ns step without KLU (section 9). The ring study's deck takes KLU too, and its tables and csv came out the same to the last printed digit as the clean-clone CI run of commit 6ebddda without it. The planted fault r1_below_r2 (tests/faults/r1_below_r2.patch) swaps R2 with R1a + R1b in a copy's size step after its checks and renews the copy's schematics, and signoff's fault check runs the swing rows there, where the ring must stop at every corner.
 
-The CPU time of one osc.sp run at tt, on one thread beside a second copy of the same run, is given below for each lever in turn, against the 80 s that architecture section 11 allows the extracted run. Each run was made on the machine of this project with two ngspice processes started together from a deck composed as signoff composes it (tt models, the committed cells), and both processes' user time is given.
+The CPU time of one osc.sp run at tt, on one thread beside a second copy of the same run, is given below for each lever in turn, against the 80 s that architecture section 11 allows the extracted run. Each run was made on the machine of this project with two ngspice processes started together from a deck composed as signoff composes it (tt models), on the schematics of commit ff31674 for the first two rows and, for the last two, on an uncommitted copy whose schematics are those of commit fde2771; both processes' user time is given.
 
 .. list-table::
    :header-rows: 1
@@ -750,7 +750,7 @@ The CPU time of one osc.sp run at tt, on one thread beside a second copy of the 
 
 The res_xhigh_po units of the detector's replica string, the integrator's zero resistor and the vcm string carry a value, not a ratio between units, so the size step draws each stretch of them as the fewest equal units of at most 100 um whose sum is the stretch's value: the replica string's 66 units of 20 um become 15, the zero resistor's 37 units of 40 um become 15 of 98.665 um, and the vcm string's 20 units of 20 um become five. Each value lies within 0.003 % of the one before by the model's equations, and within 1 % in ngspice at tt, ss_hot and ff_cold for strings of 33 and 11 units of 20 um and 37 units of 40 um against their long units (tests/test_segments.py), so the tap ratios of the replica string hold to the 1 % of its offsets. The netlist step prints the block's instances: 718 MOS, 164 res_xhigh_po and 12 other resistor units and 54 MiM units, where there were 252 res_xhigh_po units.
 
-The step limit was judged by the rule of architecture section 8.2 with ``make convergence``: osc.sp and tuning.sp at the three corners and over the 20 samples at 10 ns (``signoff sim signoff/mso3.toml osc tuning --schematic``, the runs that signoff makes in CI) and at 2.5 ns (the same with ``--at step=2.5n``), compared run against run by ``python -m draftsizer convergence``. Every run keeps its outcome, regulated or clipped, at both steps, and every verdict but one: tt_sample_8's THD is 3.011 % at 10 ns and 2.963 % at 2.5 ns, so thd_mc misses there at the coarse step only. The figures move past the section's tolerances in the following ways.
+The step limit was judged by the rule of architecture section 8.2 with ``make convergence``: osc.sp and tuning.sp at the three corners and over the 20 samples at 10 ns (``signoff sim signoff/mso3.toml osc tuning --schematic``, the runs that signoff makes in CI) and at 2.5 ns (the same with ``--at step=2.5n``), compared run against run by ``python -m draftsizer convergence``, on an uncommitted copy whose schematics and decks are those of commit fde2771. Every run keeps its outcome, regulated or clipped, at both steps, and every verdict but one: tt_sample_8's THD is 3.011 % at 10 ns and 2.963 % at 2.5 ns, so thd_mc misses there at the coarse step only. The figures move past the section's tolerances in the following ways.
 
 .. list-table::
    :header-rows: 1
@@ -782,13 +782,52 @@ The step limit was judged by the rule of architecture section 8.2 with ``make co
 
 The start-up peak is the widest swing of any phase after the core's enable, and it is set within 30 ns of that enable: the loop's precharge drives vc to the control devices' turn-on and the phases step up together by about 0.3 V (section 9). That spike is what moves with the step, at 5 ns as much as at 10 ns, and a second run at 10 ns with the Sparse solver in place of KLU (``make solver``) moves tt_sample_8's peak by 0.74 %, with every other figure of the 26 runs and every verdict and outcome unchanged. The peak therefore does not converge at any step that CI could afford, and the start without that kick belongs to the loop's third attempt (architecture section 1.3). A 5 ns step would double the runs' cost, past the budget below, and still miss the peak's and settling's tolerances. CI keeps 10 ns, the convergence stays listed with these figures (miss:step_convergence), and a CI figure within its tolerance of a limit is judged again from the 2.5 ns run: tt_sample_8's THD of 3.011 % is 2.963 % there. The comparison's command is tested with a value just inside and just past each tolerance, verdicts that differ in either direction, a figure or a run in one set only and a garbled log (tests/test_convergence.py).
 
-CI's time is budgeted as 2-core wall time (architecture section 11). .ci/run prints each step's wall and CPU time and an estimate of the step on two cores: from the wall and CPU times on the cores that ran it, a serial part and a part spread over every core are solved for, and the estimate runs the serial part at its length and the other at half its CPU time. pytest runs in as many processes as there are cores (pytest-xdist). The step's figures of the clean-clone CI run of commit COMMIT_A are given below.
+CI's time is budgeted as 2-core wall time (architecture section 11). .ci/run prints each step's wall and CPU time and an estimate of the step on two cores: from the wall and CPU times on the cores that ran it, a serial part and a part spread over every core are solved for, and the estimate runs the serial part at its length and the other at half its CPU time. pytest runs in as many processes as there are cores (pytest-xdist). The steps' figures are given below for two clean-clone CI runs of commit de8ad69 (``CI=true bash .ci/run`` with an empty HOME): one on all eight cores of the machine and one pinned to two of them (``taskset -c 0,1``), on which .ci/run's estimate is the wall time itself.
 
-CI_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wall, 8 cores (s)
+     - CPU, 8 cores (s)
+     - 2-core estimate from the 8-core run (s)
+     - Wall, pinned to 2 cores (s)
+   * - build (``make``)
+     - 69
+     - 179
+     - 116
+     - 109
+   * - test (``make test``)
+     - 129
+     - 555
+     - 312
+     - 303
+   * - ring (``make ring``)
+     - 113
+     - 616
+     - 329
+     - 399
+   * - signoff (``make signoff``)
+     - 544
+     - 3188
+     - 1677
+     - 1934
+   * - wiring
+     - 1
+     - 0
+     - 1
+     - 1
+   * - total
+     - 856
+     - 4538
+     - 2435
+     - 2746
+
+Pinned to two cores the run took 2746 s, 45.8 minutes, under the 50 minutes that leave the budget's margin and under the 60 minutes of architecture section 11. The signoff step's 1934 s hold the spec check's 1346 s (osc.sp at the three corners and over the 20 samples, tuning.sp and powerdown.sp at the three corners) and the planted faults' 347 s, of which r1_below_r2 runs the swing rows on its copy; the non-ideal study, the block's operating points, DRC, LVS and extraction take the rest. The estimate from the eight-core run, 2435 s, lies 11 % under the pinned run's wall time: the ring step by 70 s and the signoff step by 257 s, while build and test came out within 10 s. An eight-core estimate over about 2700 s therefore points to a pinned run past 50 minutes before .ci/run's own warning at 3000 s does. The next lever is the start without the enable's kick, which the loop's third attempt brings: the start-up peak is the figure that keeps the step limit at 10 ns (above).
 
 11. Crossings
 =============
 
-``make crossings`` runs osc.sp and powerdown.sp on the schematic at the three corners, at ss, -40 C, 1.62 V and at the eight crossings of architecture section 3, as the corners of signoff/mso3_crossings.toml, and ``make crossings-doc`` writes the table below. Every row holds at every crossing but the frequency at ff_cold and at ff, 85 C, 1.98 V with low passives (1.3128 MHz), where the schematic carries none of the drawn cells' wiring, as at ff_cold (miss:crossing_frequency_ff_hot). The start-up peaks reach 842 and 940 mVpp at ff, 85 C with low passives at 1.62 and 1.98 V, over the corners' 387 to 610 mVpp (miss:loop_startup_peak), and power-down at ff, 85 C, 1.98 V draws 0.148 nA.
+``make crossings`` runs osc.sp and powerdown.sp on the schematic at the three corners, at ss, -40 C, 1.62 V and at the eight crossings of architecture section 3, as the corners of signoff/mso3_crossings.toml, and ``make crossings-doc`` writes the table below. The table's run was made on an uncommitted copy of the project whose schematics and decks are those of commit fde2771. Every row holds at every crossing but the frequency at ff_cold and at ff, 85 C, 1.98 V with low passives (1.3128 MHz), where the schematic carries none of the drawn cells' wiring, as at ff_cold (miss:crossing_frequency_ff_hot). The start-up peaks reach 842 and 940 mVpp at ff, 85 C with low passives at 1.62 and 1.98 V, over the corners' 387 to 610 mVpp (miss:loop_startup_peak), and power-down at ff, 85 C, 1.98 V draws 0.148 nA.
 
 .. include:: crossing_tables.rst

@@ -33,20 +33,20 @@ Both need python3 with its venv module, make, and the package index for the pack
 
 ## Make targets
 
-The targets are given in the following table. The times are wall times of the runs named in doc/mso3.rst on eight cores, and pytest runs in as many processes as `nproc` gives (JOBS).
+The targets are given in the following table. The times are rough wall times on eight cores: those of CI's steps from the clean-clone CI run of commit de8ad69 (doc/mso3.rst, section 10, gives them pinned to two cores as well), the others from single runs on working copies. pytest runs in as many processes as `nproc` gives (JOBS).
 
 | Target | Runs | Time | In CI |
 |---|---|---|---|
-| `make` | device tables, the size step, schematics into build/cells, layouts into build/gds | about 2.5 minutes | yes |
-| `make test` | pytest and the board check | about 5 minutes | yes |
-| `make ring` | transistor-level ring study at four points against the tool | about 4 minutes | yes |
-| `make signoff` | the non-ideal study, the ring study, the block's operating points and `signoff run signoff/mso3.toml`: DRC, LVS, extraction, every row on the schematic with osc.sp, tuning.sp and powerdown.sp, and the planted faults | about 15 minutes | yes |
+| `make` | device tables, the size step, schematics into build/cells, layouts into build/gds | about 1 minute | yes |
+| `make test` | pytest and the board check | about 2 minutes | yes |
+| `make ring` | transistor-level ring study at four points against the tool | about 2 minutes | yes |
+| `make signoff` | the non-ideal study, the ring study, the block's operating points and `signoff run signoff/mso3.toml`: DRC, LVS, extraction, every row on the schematic with osc.sp, tuning.sp and powerdown.sp, and the planted faults | about 9 minutes | yes |
 | `make cells` | renews the committed schematics in cells/ | with make | no |
 | `make block` | the mso3 schematic's operating point at every corner and crossing, en high and low | about 1 minute | with make signoff |
-| `make osc`, `make osc-cold` | osc.sp with `signoff sim` at the three corners, over 20 samples and at ss, -40 C, 1.62 V | about 8 minutes | no |
+| `make osc`, `make osc-cold` | osc.sp with `signoff sim` at the three corners, over 20 samples and at ss, -40 C, 1.62 V | about 5 minutes | no |
 | `make tuning`, `make powerdown` | tuning.sp (with osc.sp for 5 uA) and powerdown.sp at the three corners | about 5 minutes each | no |
-| `make osc-silicon`, `make osc-doc` | osc.sp with every res_xhigh_po at its silicon value, then doc/osc_tables.rst | about 3 minutes | no |
-| `make crossings`, `make crossings-doc` | osc.sp and powerdown.sp at the three corners and every crossing, then doc/crossing_tables.rst | about 15 minutes | no |
+| `make osc-silicon`, `make osc-doc` | osc.sp with every res_xhigh_po at its silicon value, then doc/osc_tables.rst | about 4 minutes | no |
+| `make crossings`, `make crossings-doc` | osc.sp and powerdown.sp at the three corners and every crossing, then doc/crossing_tables.rst | about 10 minutes | no |
 | `make convergence` | osc.sp and tuning.sp at the 10 ns step limit and at 2.5 ns, compared run against run | about 40 minutes | no |
 | `make solver` | osc.sp and tuning.sp without KLU, compared run against run with the KLU runs | about 10 minutes | no |
 | `make loop`, `make loop-silicon`, `make loop-doc` | loop.sp on mso3_core with the bench's bias at four points and over 20 samples, then doc/loop_tables.rst | about 15 minutes | no |
