@@ -220,7 +220,7 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - An n-well resistor extracts as one net and spreads by 27 %.
      - high
      - res_generic_nd in the reference, with the current budgeted over resistor corners and temperature.
-     - mso3_bias's reference runs on 12 units of res_generic_nd (0.5 x 30 um). The size step runs it alone from a supply ramp at the three corners, ss_cold, the crossings and tt at -40 and 85 C, and prints its current: -10.3 to +8.2 % over temperature at tt, -24.0 to +28.9 % with the passives at the opposite extreme of the transistors. tests/test_bias.py holds the tt current against n Vt ln K / R within 15 %. ``make block`` (in CI) takes the supply at every point at the reference's own current, 173.25 uA at the worst point (mso3 datasheet, section 8). The buffer and ring figures of the size step still take the design's 1 uA reference at every corner; osc.sp takes the reference's own current (section 9).
+     - mso3_bias's reference runs on 12 units of res_generic_nd (0.5 x 30 um). The size step runs it alone from a supply ramp at the three corners, ss_cold, the crossings and tt at -40 and 85 C, and prints its current: -10.3 to +8.2 % over temperature at tt, -24.0 to +28.9 % with the passives at the opposite extreme of the transistors. tests/test_bias.py holds the tt current against n Vt ln K / R within 15 %. ``make block`` (in CI) takes the supply at every point at the reference's own current, 173.25 uA at the worst point (mso3 datasheet, section 8). The size step runs the buffers again at the reference's own current of each corner and prints the ring's threshold and frequency with it: 0.8005 at ff_cold, 0.0005 over the 0.80 edge, against 0.8047 at 1 uA (tests/test_reference.py; mso3 datasheet, section 8). Its choices still take the figures at 1 uA (build:mso3_bias).
    * - DR-30
      - A rail-wide preset with vc at vss peaks at 837 to 1267 mVpp.
      - high

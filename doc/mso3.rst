@@ -590,6 +590,44 @@ The reference current at every corner and crossing is given in the following tab
 
 At tt the reference moves by -10.3 to +8.2 % from -40 to 85 C, inside the 15 % that the plan asks of it (Supply budgets, architecture section 5.1). The resistor corners add their own 10 %, so the passives at the opposite extreme of the transistors give the largest spread, -24.0 % at ff, -40 C with high resistors and +28.9 % at ss, 85 C with low resistors, as the plan's first-order figures foresaw (0.69 to 1.37 of typical). The first-order figure for the chosen reference is n Vt ln 8 / R = 0.900 uA at tt with n = 1.4 and R = 83.6 kOhm from the kit's sheet and width trim, 6 % under the simulated 0.956 uA, which tests/test_bias.py holds within 15 %.
 
+The buffers run from this reference in the block, so the size step runs them again at the reference's own current of each corner and prints the ring's small-signal threshold and frequency with the drawn cells' wiring at that current beside those at the design's 1 uA (``make``; design.json, at_reference), with a shortfall line where such a threshold leaves the 0.80 to 1.15 window at tt, ss_hot or ff_cold. They are given in the following table. Its choices, the centring, the control range and the loop, still take the figures at 1 uA (build:mso3_bias).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Reference (uA)
+     - (R1/R2)th at 1 uA
+     - (R1/R2)th at the reference's current
+     - Frequency at 1 uA (MHz)
+     - Frequency at the reference's current (MHz)
+   * - tt
+     - 0.956
+     - 0.8156
+     - 0.8138
+     - 0.943
+     - 0.941
+   * - ss_hot
+     - 0.996
+     - 0.8285
+     - 0.8284
+     - 0.743
+     - 0.743
+   * - ff_cold
+     - 0.898
+     - 0.8047
+     - 0.8005
+     - 1.223
+     - 1.218
+   * - ss_cold
+     - 0.817
+     - 0.8352
+     - 0.8279
+     - 0.831
+     - 0.825
+
+At ff_cold the threshold falls by 0.0042 to 0.8005, 0.0005 over the 0.80 edge, and the frequency by 0.4 %; ss_cold, at 0.817 uA, loses 0.0073 and 0.7 %. tests/test_reference.py holds the buffer's bandwidth at each corner between the current's ratio to 1 uA and 1, which a current passed the wrong way or doubled would leave.
+
 ``make block`` (``python -m draftsizer block``, part of ``make signoff`` and so of CI) runs the whole mso3 schematic at its operating point at every corner and crossing, with en high at 5 uA of ibias, once more at 10 uA at ss_hot, and with en low. An operating point whose supply, vcm or current is not physical is refused and the next of five starting guesses is tried, since ngspice's gmin stepping can end on a wrong branch: at fs_cold the first and the third end with vdda over the supply and vcm under vss on the schematics with the long units, and the fourth, the reference's nodeset alone, gives the point. Its figures are given in the following table (``make block`` in the clean-clone CI run of commit de8ad69).
 
 .. list-table::
@@ -687,7 +725,7 @@ The detector's replica string, the integrator's zero resistor and the vcm string
 
 .. include:: osc_tables.rst
 
-The frequency lies -0.47 to +3.37 % from the tool's at the regulated amplitude, the largest at ff_cold, and the amplitude within -1.99 to +2.13 % of the tool's. The tool takes the design's 1 uA reference in the buffers at every corner, where osc.sp runs them at the reference's own current (0.898 uA at ff_cold, section 8; build:mso3_bias). At ff_cold the schematic runs at 1.4776 MHz (1.3851 MHz with silicon resistors), over the 1.3 MHz row, as loop.sp did (section 7), since the schematic has none of the drawn cells' wiring with which the size step centres the frequency. THD lies between 0.99 and 2.98 % at the four points with both resistor values, under the 3 % row, the largest at ss_cold with silicon resistors. The start-up, from en to the last cycle outside 10 % of the final amplitude, takes 3.4 to 5.3 us, of which about 1.7 us is the delay of the core's enable, against the 30 us row. The supply current is 119.5 to 144.1 uA at the four points and 129.2 to 146.4 uA over the samples, against the 250 uA row, and the ibias pin sits at 5 to 12 mV with en low.
+The frequency lies -0.47 to +3.37 % from the tool's at the regulated amplitude, the largest at ff_cold, and the amplitude within -1.99 to +2.13 % of the tool's. The tool's figures in the table take the design's 1 uA reference in the buffers, where osc.sp runs them at the reference's own current (0.898 uA at ff_cold); with the wiring, that current lowers the tool's small-signal frequency by 0.4 % at ff_cold (section 8), far less than the +3.37 %. At ff_cold the schematic runs at 1.4776 MHz (1.3851 MHz with silicon resistors), over the 1.3 MHz row, as loop.sp did (section 7), since the schematic has none of the drawn cells' wiring with which the size step centres the frequency. THD lies between 0.99 and 2.98 % at the four points with both resistor values, under the 3 % row, the largest at ss_cold with silicon resistors. The start-up, from en to the last cycle outside 10 % of the final amplitude, takes 3.4 to 5.3 us, of which about 1.7 us is the delay of the core's enable, against the 30 us row. The supply current is 119.5 to 144.1 uA at the four points and 129.2 to 146.4 uA over the samples, against the 250 uA row, and the ibias pin sits at 5 to 12 mV with en low.
 
 The start-up peak, the widest swing of any phase after the core's enable, is 387 to 610 mVpp at the four points, over the 300 mVpp that the size step holds the headroom at. At the release the loop's precharge drives vc from 0.16 V to 1.43 to 1.48 V within 10 ns (ff_cold, a short uncommitted copy of osc.sp with the inner nodes written out, on the schematics of commit f612c1e), above its 0.96 V floor, and the three control devices then lift vcm by 170 mV for about 100 ns, and all three phases with it: an in-phase step of about 0.3 to 0.4 V within 30 ns of the enable. A 10 pF MiM on vcm (in an uncommitted copy of the schematics of commit f612c1e) halves vcm's step but leaves a swing of 0.44 V. The precharge's overshoot is the loop's own and stays listed (miss:loop_startup_peak).
 

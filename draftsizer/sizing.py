@@ -312,14 +312,15 @@ def imbalance(low, high):
     return math.inf if outside(low) or outside(high) else abs(low - high)
 
 
-def cell_runs(design, targets, sized, units, tables, runs, silicon, wired=True):
+def cell_runs(design, targets, sized, units, tables, runs, silicon, wired=True, reference=None):
     """Threshold, frequency and the cells' run figures at every corner.
 
     The sized OTA and buffer are evaluated and run again, with each
-    res_xhigh_po at its silicon value where silicon is set, and without the
-    drawn cells' wiring where wired is not, which is what the schematic ring
-    study replays. Their runs replace the models in the stage, as in the size
-    step itself.
+    res_xhigh_po at its silicon value where silicon is set, without the drawn
+    cells' wiring where wired is not, which is what the schematic ring study
+    replays, and with the buffers at mso3_bias's reference current of each
+    corner, {corner: uA}, where reference is given rather than at the design's.
+    Their runs replace the models in the stage, as in the size step itself.
     """
     fraction, target = sized["fraction"], sized["target"]
     buffer_target = sized["buffer_target"]
@@ -327,7 +328,9 @@ def cell_runs(design, targets, sized, units, tables, runs, silicon, wired=True):
         target = replace(target, z_parasitic=0.0, inner_wiring=())
         buffer_target = replace(buffer_target, ota_out_f=0.0, wiring_v_f=0.0, wiring_w_f=0.0,
                                 inner_wiring=())
-    suffix = ("_silicon" if silicon else "") + ("" if wired else "_schematic")
+    suffix = (("_silicon" if silicon else "") + ("" if wired else "_schematic")
+              + ("_reference" if reference else ""))
+    buffer_ua = {name: reference[name] if reference else targets.ref_ua for name in CORNERS}
     folder = Path(runs) / f"vcm{fraction:.2f}"
     ota_record = {"ota": ota.as_dict(sized["chosen"], sized["figures"])}
     buffer_record = {"buffer": buffer.as_dict(sized["buffer"], sized["buffer_figures"])}
@@ -342,14 +345,15 @@ def cell_runs(design, targets, sized, units, tables, runs, silicon, wired=True):
     buffer_runs = run_all([(buffer.characterise,
                             (design, buffer_record, name,
                              (target.r1_units + target.r2_units) * units[name].r_unit,
-                             buffer_load(buffer_target, models[name]), fraction, targets.ref_ua,
+                             buffer_load(buffer_target, models[name]), fraction, buffer_ua[name],
                              folder / f"buffer_{name}{suffix}", silicon,
                              buffer_target.inner_wiring)) for name in names])
     predictions, figures, stages = {}, {}, {}
     for name, measured in zip(names, buffer_runs):
         stage_ota = models[name]
         corner_target = replace(buffer_target, next_gate_f={name: stage_ota.c_in})
-        stage_buffer = buffer.take_run(buffer.evaluate(sized["buffer"], name, units[name].r_unit,
+        sized_buffer = replace(sized["buffer"], ref_ua=buffer_ua[name])
+        stage_buffer = buffer.take_run(buffer.evaluate(sized_buffer, name, units[name].r_unit,
                                                        tables, corner_target,
                                                        units[name].r_string),
                                        measured, corner_target.wiring_v_f)
@@ -471,6 +475,10 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     print("\n".join(control.report(choice, points, design.res.r2_units)))
     print("\n".join(agc.report(loop, design.kit, targets.ref_ua)))
     print("\n".join(bias.report(reference, targets.ref_ua, design.kit)))
+    own_current = {name: reference["currents"][name] for name in CORNERS}
+    at_reference, reference_figures, _ = cell_runs(design, targets, sized, units, tables, runs,
+                                                   False, reference=own_current)
+    print("\n".join(reference_report(sized, at_reference, own_current)))
 
     # the schematics' own runs, without wiring, for the schematic ring study
     schematic = {}
@@ -505,6 +513,13 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                            for name, value in silicon.items()},
                   ota=ota.as_dict(chosen, figures),
                   buffer=buffer.as_dict(sized_buffer, buffer_figures),
+                  at_reference={name: dict(reference_ua=float(f"{own_current[name]:.6g}"),
+                                           threshold=float(f"{value.threshold:.6g}"),
+                                           frequency_mhz=float(f"{value.frequency / 1e6:.6g}"),
+                                           **{cell: {key: float(f"{figure:.6g}")
+                                                     for key, figure in figures.items()}
+                                              for cell, figures in reference_figures[name].items()})
+                                for name, value in at_reference.items()},
                   cap=dict(units=sized["count"], unit_um=design.cap.unit_um,
                            c_stage_pf=float(f"{sized['count'] * units['tt'].c_unit / 1e-12:.6g}")),
                   centring=_rounded(centring),
@@ -578,6 +593,25 @@ def centring_report(centring, sized):
     parts = centring["parts"]
     lines.append(f"centring: spread parts resistor {parts['resistor']:.3f}, capacitor "
                  f"{parts['capacitor']:.3f}, gm {parts['gm']:.3f}")
+    return lines
+
+
+def reference_report(sized, at_reference, own_current):
+    """Threshold and frequency with the buffers at the reference's own current, beside
+    those at the design's, and a shortfall line where the threshold leaves its window."""
+    lines = [f"{'corner':8s} {'ref uA':>7s} {'(R1/R2)th':>10s} {'own ref':>8s} {'f MHz':>7s} "
+             f"{'own ref':>8s}"]
+    for name in CORNERS:
+        simulated, own = sized["predictions"][name], at_reference[name]
+        lines.append(f"{name:8s} {own_current[name]:7.3f} {simulated.threshold:10.4f} "
+                     f"{own.threshold:8.4f} {simulated.frequency / 1e6:7.3f} "
+                     f"{own.frequency / 1e6:8.3f}")
+    lines.append("reference: the buffers at mso3_bias's reference current of each corner, "
+                 "which the block runs them at")
+    for name in SIGNOFF_CORNERS:
+        value = at_reference[name].threshold
+        if outside(value, buffer.THRESHOLD_LOW, buffer.THRESHOLD_HIGH):
+            lines.append(f"threshold: shortfall (reference's own current) {value:.4f} at {name}")
     return lines
 
 

@@ -56,7 +56,7 @@ The targets are given in the following table. The times are rough wall times on 
 
 ## How the tool runs
 
-The package runs as `python -m draftsizer` from the root and is never installed, so a patched copy of the project runs its own code. `make` runs `python -m draftsizer gmid` (device tables in build/gmid), `size` (build/mso3/design.json), `netlist` and `layout` in turn. Each cell's sizing is a module of draftsizer/cells, and each drawn cell's generator a module of draftsizer/layout; the two meet only in design.json. The size step chooses vcm, the OTA and buffer sizes and the MiM count a stage that centres the frequency between its limits, with the drawn cells' wiring from designs/mso3_wiring.toml in its models and in the cells' own AC runs. It picks the R1a and R1b counts, the control device, the detector, its replica string and the integrator, and the reference, mirrors, vcm string and header of mso3_bias, and it prints the ring's threshold and frequency with every res_xhigh_po at its silicon value beside the simulated ones, since ngspice drops that resistor's temperature coefficient. The netlist step writes vcm into cells/mso3_operating.spice, which every bench reads, and prints the block's instance counts.
+The package runs as `python -m draftsizer` from the root and is never installed, so a patched copy of the project runs its own code. `make` runs `python -m draftsizer gmid` (device tables in build/gmid), `size` (build/mso3/design.json), `netlist` and `layout` in turn. Each cell's sizing is a module of draftsizer/cells, and each drawn cell's generator a module of draftsizer/layout; the two meet only in design.json. The size step chooses vcm, the OTA and buffer sizes and the MiM count a stage that centres the frequency between its limits, with the drawn cells' wiring from designs/mso3_wiring.toml in its models and in the cells' own AC runs. It picks the R1a and R1b counts, the control device, the detector, its replica string and the integrator, and the reference, mirrors, vcm string and header of mso3_bias, and it prints the ring's threshold and frequency with every res_xhigh_po at its silicon value beside the simulated ones, since ngspice drops that resistor's temperature coefficient, and with the buffers at mso3_bias's reference current of each corner beside those at the design's 1 uA. The netlist step writes vcm into cells/mso3_operating.spice, which every bench reads, and prints the block's instance counts.
 
 `python -m draftsizer board` checks the paper's own board and simulation cases against the ideal equations and exits non-zero on a miss. `python -m draftsizer convergence COARSE FINE` compares two signoff runs of osc.sp and tuning.sp run against run and exits non-zero where a verdict, an outcome or a figure differs past its tolerance. `python -m draftsizer wiring`, after an extraction, writes the wiring at every stage node and inner node of the drawn cells, and CI compares the committed file with one written from its own extraction. The ring and loop studies fail on a miss that signoff/pending does not list.
 
