@@ -763,7 +763,7 @@ The supply current stays at 126.3 to 161.6 uA at every bias, so only THD breaks 
 10. Bench budget and step limit
 ===============================
 
-signoff/mso3.toml names osc.sp, tuning.sp and powerdown.sp, so every landing judges every row of the specification on the mso3 schematic at tt, ss_hot and ff_cold and over the 20 mismatch samples at tt. tuning.sp runs 2.5 and 10 uA, and its post script takes the 5 uA figures from osc.sp's run of the same corner, which signoff starts first; a missing or garbled osc.sp waveform fails the tuning run (tests/test_tuning.py). osc.sp and tuning.sp run with a 10 ns step limit and KLU's sparse solver, and so does powerdown.sp, whose figures at tt, ss_hot, ff_cold and ff, 85 C, 1.98 V lie within 0.1 % of those at a 5 ns step without KLU (section 9). The ring study's deck takes KLU too, and its tables and csv came out the same to the last printed digit as the clean-clone CI run of commit 6ebddda without it. The planted fault r1_below_r2 (tests/faults/r1_below_r2.patch) swaps R2 with R1a + R1b in a copy's size step after its checks and renews the copy's schematics, and signoff's fault check runs the swing rows there, where the ring must stop at every corner.
+signoff/mso3.toml names osc.sp, tuning.sp and powerdown.sp, so every landing judges every row of the specification on the mso3 schematic at tt, ss_hot and ff_cold and over the 20 mismatch samples at tt. tuning.sp runs 2.5 and 10 uA, and its post script takes the 5 uA figures from osc.sp's run of the same corner, which signoff starts first; a missing or garbled osc.sp waveform, or one that ends more than 1 ns from the tuning runs' own, as a run still being written would, fails the tuning run (tests/test_tuning.py). osc.sp and tuning.sp run with a 10 ns step limit and KLU's sparse solver, and so does powerdown.sp, whose figures at tt, ss_hot, ff_cold and ff, 85 C, 1.98 V lie within 0.1 % of those at a 5 ns step without KLU (section 9). The ring study's deck takes KLU too, and its tables and csv came out the same to the last printed digit as the clean-clone CI run of commit 6ebddda without it. The planted fault r1_below_r2 (tests/faults/r1_below_r2.patch) swaps R2 with R1a + R1b in a copy's size step after its checks and renews the copy's schematics, and signoff's fault check runs the swing rows there, where the ring must stop at every corner.
 
 The CPU time of one osc.sp run at tt, on one thread beside a second copy of the same run, is given below for each lever in turn, against the 80 s that architecture section 11 allows the extracted run. Each run was made on the machine of this project with two ngspice processes started together from a deck composed as signoff composes it (tt models), on the schematics of commit ff31674 for the first two rows and, for the last two, on an uncommitted copy whose schematics are those of commit fde2771; both processes' user time is given.
 
@@ -818,7 +818,7 @@ The step limit was judged by the rule of architecture section 8.2 with ``make co
      - within them, except the spacings of the clipped samples (up to 0.41 degree)
      - within them
 
-The start-up peak is the widest swing of any phase after the core's enable, and it is set within 30 ns of that enable: the loop's precharge drives vc to the control devices' turn-on and the phases step up together by about 0.3 V (section 9). That spike is what moves with the step, at 5 ns as much as at 10 ns, and a second run at 10 ns with the Sparse solver in place of KLU (``make solver``) moves tt_sample_8's peak by 0.74 %, with every other figure of the 26 runs and every verdict and outcome unchanged. The peak therefore does not converge at any step that CI could afford, and the start without that kick belongs to the loop's third attempt (architecture section 1.3). A 5 ns step would double the runs' cost, past the budget below, and still miss the peak's and settling's tolerances. CI keeps 10 ns, the convergence stays listed with these figures (miss:step_convergence), and a CI figure within its tolerance of a limit is judged again from the 2.5 ns run: tt_sample_8's THD of 3.011 % is 2.963 % there. The comparison's command is tested with a value just inside and just past each tolerance, verdicts that differ in either direction, a figure or a run in one set only and a garbled log (tests/test_convergence.py).
+The start-up peak is the widest swing of any phase after the core's enable, and it is set within 30 ns of that enable: the loop's precharge drives vc to the control devices' turn-on and the phases step up together by about 0.3 V (section 9). That spike is what moves with the step, at 5 ns as much as at 10 ns, and a second run at 10 ns with the Sparse solver in place of KLU (``make solver``) moves tt_sample_8's peak by 0.74 %, with every other figure of the 26 runs and every verdict and outcome unchanged. The peak therefore does not converge at any step that CI could afford, and the start without that kick belongs to the loop's third attempt (architecture section 1.3). A 5 ns step would double the runs' cost, past the budget below, and still miss the peak's and settling's tolerances. CI keeps 10 ns, the convergence stays listed with these figures (miss:step_convergence), and a CI figure within its tolerance of a limit, tuning.sp's at each bias included, is named by the command with its 2.5 ns figure and judged again from it: tt_sample_8's THD of 3.011 % is 2.963 % there. The comparison's command is tested with a value just inside and just past each tolerance, verdicts that differ in either direction, a figure or a run in one set only and a garbled log (tests/test_convergence.py).
 
 CI's time is budgeted as 2-core wall time (architecture section 11). .ci/run prints each step's wall and CPU time and an estimate of the step on two cores: from the wall and CPU times on the cores that ran it, a serial part and a part spread over every core are solved for, and the estimate runs the serial part at its length and the other at half its CPU time. pytest runs in as many processes as there are cores (pytest-xdist). The steps' figures are given below for two clean-clone CI runs of commit de8ad69 (``CI=true bash .ci/run`` with an empty HOME): one on all eight cores of the machine and one pinned to two of them (``taskset -c 0,1``), on which .ci/run's estimate is the wall time itself.
 

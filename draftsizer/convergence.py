@@ -227,25 +227,34 @@ def compare(coarse, fine, limits, names=("coarse step", "fine step")):
 
 
 def near_limits(coarse, fine, limits, second_name="fine step"):
-    """Coarse figures within their tolerance of a row's limit, with the fine figure."""
+    """Coarse figures within their tolerance of a row's limit, with the fine figure.
+    A tuning run's biases are judged by the single-run osc rows, as in verdicts."""
     found = []
     for key, run in coarse.items():
-        for name, bench, figure, low, high in limits:
-            if not applies(name, bench, run) or figure not in TOLERANCES or figure not in run.figures:
-                continue
-            relative, tolerance = TOLERANCES[figure]
-            for index, value in enumerate(run.figures[figure]):
-                for limit in (low, high):
-                    if limit is None or outside(value):
+        other = fine.get(key)
+        for bias, figures in (by_bias(run) if run.bench == "tuning" else {None: run.figures}).items():
+            for name, bench, figure, low, high in limits:
+                if run.bench == "tuning":
+                    if bench != "osc" or name.endswith("_mc"):
                         continue
-                    reach = tolerance * abs(limit) if relative else tolerance
-                    if abs(value - limit) <= reach:
-                        reference = fine.get(key)
-                        other = (reference.figures.get(figure, [None] * (index + 1))[index]
-                                 if reference else None)
-                        there = (f"{second_name} {other:.6g}" if other is not None
-                                 else f"no run at the {second_name}")
-                        found.append(f"{key[0]} {key[1]}: {figure} {value:.6g} within "
+                elif not applies(name, bench, run):
+                    continue
+                if figure not in TOLERANCES or figure not in figures:
+                    continue
+                printed = figure if bias is None else f"{figure}_{bias.replace('.', 'p')}"
+                references = other.figures.get(printed, []) if other else []
+                relative, tolerance = TOLERANCES[figure]
+                for index, value in enumerate(figures[figure]):
+                    for limit in (low, high):
+                        if limit is None or outside(value):
+                            continue
+                        reach = tolerance * abs(limit) if relative else tolerance
+                        if abs(value - limit) > reach:
+                            continue
+                        there = (f"{second_name} {references[index]:.6g}"
+                                 if index < len(references) else f"no figure at the {second_name}")
+                        at = "" if bias is None else f" at {bias} uA"
+                        found.append(f"{key[0]} {key[1]}{at}: {printed} {value:.6g} within "
                                      f"{tolerance_text(figure)} of the {name} limit {limit:g}; "
                                      f"{there}")
     return found

@@ -68,7 +68,9 @@ def cells(point, figures, powerdown, limits):
             spread(figures["phase_deg"], 2) if "phase_deg" in figures else "none",
             first("amp_mismatch_pct", 2),
             f"{max(figures['thd_pct']):.2f}" if "thd_pct" in figures else "none",
-            first("settle_us", 1), f"{min(figures['amp_mvpp']):.1f}", first("idd_ua", 1),
+            first("settle_us", 1),
+            f"{min(figures['amp_mvpp']):.1f}" if "amp_mvpp" in figures else "none",
+            first("idd_ua", 1),
             first("peak_mvpp", 1), f"{powerdown['idd_na']:.3f}",
             "; ".join(misses(figures, powerdown, limits)) or "none"]
 

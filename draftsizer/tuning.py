@@ -64,12 +64,25 @@ def bias_span(tables, limits):
 
 
 def figures_of(path, vdd):
-    """The counted figures of one bias's waveform, and its printed lines."""
-    found = measure(read_wave(path), vdd)
+    """The counted figures of one bias's waveform, its printed lines and its last time."""
+    wave = read_wave(path)
+    found = measure(wave, vdd)
     return (dict(phase_deg=found.phase_deg or None, amp_mismatch_pct=found.amp_mismatch_pct,
                  thd_pct=found.thd_pct or None, settle_us=found.settle_us,
                  amp_mvpp=found.amp_mvpp or None, idd_ua=found.idd_ua, freq_mhz=found.freq_mhz),
-            lines(found))
+            lines(found), float(wave.time[-1]))
+
+
+END_TOLERANCE_S = 1e-9
+
+
+def same_end(ends):
+    """Refuse waveforms that end at other times: osc.sp's run, which signoff starts
+    before tuning.sp's, must have finished and run to the tuning bench's stop."""
+    first = min(ends.values())
+    if any(outside(end, first, first + END_TOLERANCE_S) for end in ends.values()):
+        text = ", ".join(f"{bias:g} uA at {end * 1e6:g} us" for bias, end in sorted(ends.items()))
+        raise DesignError(f"the waveforms end at other times ({text})")
 
 
 def suffix(bias):
@@ -104,12 +117,13 @@ def main(argv=None):
         if NOMINAL_UA in waves:
             raise DesignError(f"{NOMINAL_UA:g} uA is osc.sp's run, not the tuning bench's")
         waves[NOMINAL_UA] = Path(arguments.osc) if arguments.osc else osc_beside(arguments.folder)
-        tables, printed = {}, {}
+        tables, printed, ends = {}, {}, {}
         for bias in sorted(waves):
             try:
-                tables[bias], printed[bias] = figures_of(waves[bias], arguments.vdd)
+                tables[bias], printed[bias], ends[bias] = figures_of(waves[bias], arguments.vdd)
             except DesignError as error:
                 raise DesignError(f"{bias:g} uA: {error}") from None
+        same_end(ends)
         span = bias_span(tables, limits)
     except (DesignError, ValueError) as error:
         print(f"tuning: {error}", file=sys.stderr)

@@ -151,6 +151,24 @@ def test_figure_near_its_limit_is_named_with_the_fine_figure(tmp_path):
     assert convergence.compare(coarse, fine, LIMITS) == []
 
 
+def test_tuning_figure_near_its_limit_is_named_by_its_bias(tmp_path):
+    coarse = convergence.read_runs(tree(tmp_path / "coarse", tuning_changes=[
+        ("thd_pct_2p5 = 2.751", "thd_pct_2p5 = 2.990")]))
+    fine = convergence.read_runs(tree(tmp_path / "fine", tuning_changes=[
+        ("thd_pct_2p5 = 2.751", "thd_pct_2p5 = 2.930")]))
+    assert convergence.near_limits(coarse, fine, LIMITS) == [
+        "tuning tt at 2.5 uA: thd_pct_2p5 2.99 within 0.05 points of the thd limit 3; "
+        "fine step 2.93"]
+
+
+def test_near_limit_without_a_fine_figure_says_so(tmp_path):
+    coarse = convergence.read_runs(tree(tmp_path / "coarse", {"tt": [("thd_pct = 1.281", "thd_pct = 2.960")]}))
+    fine = convergence.read_runs(tree(tmp_path / "fine", {"tt": [
+        (f"thd_pct = {value}\n", "") for value in ("1.277", "1.281", "1.270")]}))
+    assert convergence.near_limits(coarse, fine, LIMITS) == [
+        "osc tt: thd_pct 2.96 within 0.05 points of the thd limit 3; no figure at the fine step"]
+
+
 # ---------------------------------------------------------------------------
 # garbled or missing input
 # ---------------------------------------------------------------------------

@@ -1,7 +1,11 @@
 # ---------------------------------------------------------------------------
 # test_tuning.py: the tuning bench's post script and osc.sp's 5 uA run
 # ---------------------------------------------------------------------------
-from draftsizer import tuning
+import math
+
+import pytest
+
+from draftsizer import DesignError, tuning
 from test_measure import ring
 
 
@@ -60,3 +64,20 @@ def test_nominal_bias_in_the_folder_refused(tmp_path, capsys):
 def test_osc_beside_follows_signoff_tree(tmp_path):
     assert tuning.osc_beside(tmp_path / "spec" / "tuning" / "ss_hot") == \
         tmp_path / "spec" / "osc" / "ss_hot" / "osc.out"
+
+
+def test_osc_run_that_ends_early_refused(tmp_path, capsys):
+    # an osc.sp waveform cut short, as one still being written would be
+    folder = runs(tmp_path)
+    ring(tmp_path / "spec" / "osc" / "tt" / "osc.out", frequency=1.1e6, stop=52e-6)
+    assert tuning.main([str(folder)]) == 1
+    assert "end at other times" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ends", [{2.5: 53e-6, 5.0: 53e-6 + 1.5e-9},
+                                  {2.5: 53e-6 + 1.5e-9, 5.0: 53e-6},
+                                  {2.5: 53e-6, 5.0: math.nan}])
+def test_waveforms_past_a_nanosecond_apart_refused_in_either_order(ends):
+    tuning.same_end({2.5: 53e-6, 5.0: 53e-6 + 0.5e-9, 10.0: 53e-6})
+    with pytest.raises(DesignError, match="end at other times"):
+        tuning.same_end(ends)
