@@ -310,7 +310,7 @@ Six findings came from a review of the plan for the loop's third attempt and for
      - The CPU budget did not give 60 minutes on 2 cores.
      - high
      - The budget as 2-core wall time, pytest in parallel processes, tuning.sp's 5 uA figures from osc.sp's run, the first extracted run timed with the other core busy.
-     - .ci/run prints each step's wall and CPU time and its 2-core estimate, and the total; pytest runs in parallel processes (pytest-xdist); tuning.sp runs 2.5 and 10 uA and its post script reads osc.sp's 5 uA run of the same corner (tests/test_tuning.py). A clean-clone CI run of commit de8ad69 took 2746 s pinned to two cores, with an estimate of 2435 s from the same commit's run on eight cores (mso3 datasheet, section 10). The timing of the first extracted run waits for the block's layout (build:mso3).
+     - .ci/run prints each step's wall and CPU time and its 2-core estimate, and the total; pytest runs in parallel processes (pytest-xdist); tuning.sp runs 2.5 and 10 uA and its post script reads osc.sp's 5 uA run of the same corner (tests/test_tuning.py). Clean-clone CI runs pinned to two cores took 2746 s at commit de8ad69 and 2501 s at commit 761873a, against estimates of 2435 and 2854 s from the same commits' runs on eight cores (mso3 datasheet, section 10). The timing of the first extracted run waits for the block's layout (build:mso3).
    * - DR-42
      - A coarser step can turn a THD failure into a pass.
      - medium
