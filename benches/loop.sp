@@ -53,5 +53,6 @@ print peak_mvpp
 
 set wr_vecnames
 wrdata loop.out v(en) v(w1) v(w2) v(w3) i(vdd)
+wrdata loop_gate.out v(xcore.xagc.vg) v(xcore.vc)
 .endc
 .end

@@ -49,6 +49,32 @@ let peak_mvpp = 1000 * max(max(w1_top - w1_bottom, w2_top - w2_bottom), w3_top -
 meas tran vcm_end find v(xdut.vcm) at=53u
 print peak_mvpp
 
+* the start: the widest swing from en to the core's enable, which holds the
+* phases' rise from vss, and in its last half microsecond, once settled; vcm's
+* largest step in the microsecond after the core's enable, and vc's top
+let enc_settled = enc_rise - 0.5u
+let enc_after = enc_rise + 1u
+meas tran pre_w1_top max v(w1) from=2u to=$&enc_rise
+meas tran pre_w1_bottom min v(w1) from=2u to=$&enc_rise
+meas tran pre_w2_top max v(w2) from=2u to=$&enc_rise
+meas tran pre_w2_bottom min v(w2) from=2u to=$&enc_rise
+meas tran pre_w3_top max v(w3) from=2u to=$&enc_rise
+meas tran pre_w3_bottom min v(w3) from=2u to=$&enc_rise
+let pre_mvpp = 1000 * max(max(pre_w1_top - pre_w1_bottom, pre_w2_top - pre_w2_bottom), pre_w3_top - pre_w3_bottom)
+meas tran set_w1_top max v(w1) from=$&enc_settled to=$&enc_rise
+meas tran set_w1_bottom min v(w1) from=$&enc_settled to=$&enc_rise
+meas tran set_w2_top max v(w2) from=$&enc_settled to=$&enc_rise
+meas tran set_w2_bottom min v(w2) from=$&enc_settled to=$&enc_rise
+meas tran set_w3_top max v(w3) from=$&enc_settled to=$&enc_rise
+meas tran set_w3_bottom min v(w3) from=$&enc_settled to=$&enc_rise
+let settled_mvpp = 1000 * max(max(set_w1_top - set_w1_bottom, set_w2_top - set_w2_bottom), set_w3_top - set_w3_bottom)
+meas tran vcm_at_enc find v(xdut.vcm) at=$&enc_rise
+meas tran vcm_high max v(xdut.vcm) from=$&enc_rise to=$&enc_after
+meas tran vcm_low min v(xdut.vcm) from=$&enc_rise to=$&enc_after
+let vcm_step_mv = 1000 * max(vcm_high - vcm_at_enc, vcm_at_enc - vcm_low)
+meas tran vc_top max v(xdut.xcore.vc) from=$&enc_rise to=53u
+print pre_mvpp settled_mvpp vcm_step_mv
+
 set wr_vecnames
 wrdata osc.out v(en) v(w1) v(w2) v(w3) i(vdd)
 .endc

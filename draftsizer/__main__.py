@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import argparse
 import sys
+from pathlib import Path
 
 from draftsizer import DesignError
 from draftsizer import design as design_file
@@ -154,6 +155,25 @@ def loop(arguments):
         for miss in found:
             print(f"{point} {case}: miss: {miss}")
     print(f"wrote {arguments.csv}")
+    return 0
+
+
+def gates(arguments):
+    """The control gates' ripple in loop.sp's runs against the size step's."""
+    import json
+
+    from draftsizer import loop as bench
+    from draftsizer import read_printed
+    points = json.loads(Path(arguments.sized).read_text())["agc"]["points"]
+    for folder in arguments.folders:
+        folder = Path(folder)
+        figures = read_printed(folder / "post.log", bench.PRINTED_FREQUENCY, "post log")
+        found = bench.gate_harmonics(folder / "loop_gate.out", 1e6 * figures["freq_mhz"])
+        point = points[arguments.point]
+        slope = abs(point["slope_per_v"])
+        print(f"{folder}: gates " + ", ".join(f"{1000 * value:.2f}" for value in found)
+              + f" mV at f, 2f, 3f; R1/R2 {slope * sum(found):.5f} at {slope:.3f}/V against the "
+              f"size step's {point['ripple']:.5f} at {arguments.point}")
     return 0
 
 
@@ -315,6 +335,12 @@ def main(argv=None):
     step.add_argument("--gmid", default="build/gmid")
     step.add_argument("--jobs", type=int, default=None, help="workers, one ngspice each")
     step.set_defaults(run=loop)
+
+    step = commands.add_parser("gates", help="the control gates' ripple in loop.sp's runs")
+    step.add_argument("folders", nargs="+", help="run folders holding loop_gate.out and post.log")
+    step.add_argument("--point", default="tt_simulated", help="the size step's point to compare")
+    step.add_argument("--sized", default="build/mso3/design.json")
+    step.set_defaults(run=gates)
 
     step = commands.add_parser("block", help="supply and leakage of the mso3 schematic")
     step.add_argument("--cells", default="cells")

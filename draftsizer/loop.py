@@ -2,13 +2,17 @@
 # loop.py: loop.sp runs with silicon resistors, and the loop's tables
 # ---------------------------------------------------------------------------
 import csv
+import math
 import re
 import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from draftsizer import DesignError, measure, number, outside
+from draftsizer.envelope import read_columns
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, SIGNOFF_CORNERS, header
 from draftsizer.spice import run_all, run_text
 
@@ -335,3 +339,33 @@ def write_tables(points, samples, tools, seconds, bounds, path, runs_note, bench
                  f"ngspice on one thread ({command}).")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# the control gates' spectrum in loop.sp
+# ---------------------------------------------------------------------------
+GATE_HEADER = ("time", "v(xcore.xagc.vg)", "time", "v(xcore.vc)")
+PRINTED_FREQUENCY = re.compile(r"^(freq_mhz) = (\S+)\s*$", re.M)
+GATE_SPAN = 20e-6          # s, the end of the run over which the gates are read
+HARMONIC_ORDERS = (1, 2, 3)
+
+
+def gate_harmonics(path, frequency, span=GATE_SPAN):
+    """Amplitudes of the control gates' voltage at f, 2f and 3f over the run's
+    last span, V, from loop.sp's loop_gate.out and the ring's frequency in Hz."""
+    samples = read_columns(path, len(GATE_HEADER), GATE_HEADER)
+    frequency = number(frequency, "frequency", path)
+    if outside(frequency, low=1.0):
+        raise DesignError(f"{path}: frequency {frequency:g} Hz")
+    time, gate = samples[:, 0], samples[:, 1]
+    periods = math.floor(span * frequency)
+    if periods < 1 or time[-1] - time[0] < periods / frequency:
+        raise DesignError(f"{path}: fewer than one period of {frequency:g} Hz in the run")
+    start = time[-1] - periods / frequency
+    grid = numpy.linspace(start, time[-1], 64 * periods, endpoint=False)
+    values = numpy.interp(grid, time, gate)
+    found = []
+    for order in HARMONIC_ORDERS:
+        phase = 2 * math.pi * order * frequency * grid
+        found.append(2 * abs(numpy.mean(values * numpy.exp(-1j * phase))))
+    return found

@@ -155,6 +155,7 @@ def mso3_agc(design, sized):
     record, loop = sized["control"], sized["agc"]
     detector, string, integrator = loop["detector"], loop["string"], loop["integrator"]
     precharge, switches = loop["precharge"], loop["switches"]
+    gate_filter, timer = loop["filter"], loop["timer"]
     width = detector["finger_um"]
     body = {"source": "vcm", "vss": "vss"}[record["body"]]
     segments = string["segments"]
@@ -168,9 +169,9 @@ def mso3_agc(design, sized):
 
     lines = header("mso3_agc", design)
     lines.append(f".subckt mso3_agc {' '.join(agc_ports(design.phases))}")
-    lines.append("* control devices, drain on the R1a-R1b joint, source at vcm")
+    lines.append("* control devices, drain on the R1a-R1b joint, source at vcm, gate behind the filter")
     for stage in range(1, design.phases + 1):
-        lines += _devices(f"mc{stage}", record["fingers"], f"m{stage}", "vc", "vcm", body,
+        lines += _devices(f"mc{stage}", record["fingers"], f"m{stage}", "vg", "vcm", body,
                           record["model"], record["finger_um"], record["length_um"])
 
     lines.append("* reference diode and its mirrors")
@@ -197,25 +198,46 @@ def mso3_agc(design, sized):
     lines.append(f"xci ci vss {design.kit.mim} w={side} l={side}")
     lines.append(f"xcr vc vss {design.kit.mim} w={ripple} l={ripple}")
 
+    lines.append("* gate filter from vc to the control gates")
+    lines += stretch("rf", "vc", "vg", gate_filter["segments"], integrator["zero_width_um"])
+    filter_side = _number(gate_filter["side_um"])
+    lines.append(f"xcf vg vss {design.kit.mim} w={filter_side} l={filter_side}")
+    if gate_filter["bypass"]:
+        lines.append("* the filter's resistor shorted while the bypass timer runs")
+        lines += fet("mbn", switches["gate_fingers"], "vc", "byp", "vg", "vss",
+                     switches["gate_n"], switches["length_um"])
+        lines += fet("mbp", switches["gate_fingers"], "vc", "bypb", "vg", "vdd",
+                     switches["gate_p"], switches["length_um"])
+
     lines.append("* precharge: a replica control device at vcm, saturated at the precharge")
     lines.append("* current, sets its gate through a follower, and a copy of the follower")
-    lines.append("* holds vc at that gate")
+    lines.append("* lifts vc to that gate from a bounded current. It runs with the reference,")
+    lines.append("* so that vc sits at its floor before the core's enable.")
     lines += fet("mpd", precharge["fingers"], "pg", "pg", "vdd", "vdd", *load)
-    lines += fet("mpo", precharge["fingers"], "pe", "pg", "vdd", "vdd", *load)
-    lines += fet("mps", 1, "pd", "enb", "pe", "vdd", switches["logic_p"], switches["length_um"])
+    lines += fet("mpo", precharge["fingers"], "pd", "pg", "vdd", "vdd", *load)
+    lines += fet("mpc", precharge["lift_fingers"], "pc", "pg", "vdd", "vdd", *load)
     lines += _devices("mcr", precharge["replica_fingers"], "pd", "on", "vcm", body,
                       record["model"], record["finger_um"], record["length_um"])
     clamp = (precharge["clamp_device"], precharge["clamp_length_um"])
     lines += fet("mcf", 1, "vdd", "pd", "on", "vss", *clamp)
     lines += fet("mfs", precharge["fingers"], "on", "ia", "vss", "vss", *tail)
-    lines += fet("mcl", 1, "vdd", "pd", "vc", "vss", *clamp)
+    lines += fet("mcl", 1, "pc", "pd", "vc", "vss", *clamp)
 
-    lines.append("* enable: vc and the follower's gate held low, the stages preset, while en is low")
     logic = switches["length_um"]
+    if gate_filter["bypass"]:
+        lines.append("* bypass timer: a precharge share into a gate capacitor from the enable")
+        lines += fet("mtp", timer["fingers"], "dl", "pg", "vdd", "vdd", *load)
+        lines += fet("mtc", timer["units"], "vss", "dl", "vss", "vss", timer["device"],
+                     timer["length_um"], timer["width_um"])
+        lines += fet("mtr", 1, "dl", "enb", "vss", "vss", switches["logic_n"], logic)
+        lines += fet("mt1n", 1, "byp", "dl", "vss", "vss", switches["logic_n"], logic)
+        lines += fet("mt1p", 1, "byp", "dl", "vdd", "vdd", switches["logic_p"], logic)
+        lines += fet("mt2n", 1, "bypb", "byp", "vss", "vss", switches["logic_n"], logic)
+        lines += fet("mt2p", 1, "bypb", "byp", "vdd", "vdd", switches["logic_p"], logic)
+
+    lines.append("* enable: the stages preset and the timer held while en is low")
     lines += fet("min", 1, "enb", "en", "vss", "vss", switches["logic_n"], logic)
     lines += fet("mip", 1, "enb", "en", "vdd", "vdd", switches["logic_p"], logic)
-    lines += fet("mvc", 1, "vc", "enb", "vss", "vss", switches["logic_n"], logic)
-    lines += fet("mgc", 1, "pd", "enb", "vss", "vss", switches["logic_n"], logic)
     for stage in range(1, design.phases + 1):
         held = "tp" if stage == 1 else "vcm"
         lines += fet(f"mg{stage}n", switches["gate_fingers"], f"z{stage}", "enb", held, "vss",
@@ -360,7 +382,7 @@ def mso3_bias(design, sized):
 
     lines.append("* the core's enable, a reference share into a gate capacitor behind en")
     side = delay["cap_um"]
-    lines += fet("mdc", 1, "vss", "dl", "vss", "vss", "nfet_01v8", side, side)
+    lines += fet("mdc", delay["units"], "vss", "dl", "vss", "vss", "nfet_01v8", side, side)
     lines += fet("mdr", 1, "dl", "enb", "vss", "vss", *logic_n)
     lines += fet("md1n", 1, "dlb", "dl", "vss", "vss", *logic_n)
     lines += fet("md1p", 1, "dlb", "dl", "vdd", "vdd", *logic_p)

@@ -6,8 +6,8 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from draftsizer import DesignError, outside, passives, theory
-from draftsizer.cells import agc, bias, buffer, control, ota
+from draftsizer import DesignError, number, outside, passives, theory
+from draftsizer.cells import agc, bias, buffer, control, ota, spacing
 from draftsizer import design as design_file
 from draftsizer.corners import CORNERS, RESISTOR_CASES, SIGNOFF_CORNERS
 from draftsizer.cells.ota import _rounded
@@ -400,6 +400,57 @@ def amplitude_loop(design, targets, sized, silicon, silicon_stages, choice, poin
                     runs)
 
 
+def spacing_sigmas(record, unit_sigma, tail_sigma):
+    """One sigma of each part's relative spread a stage, for the phase-spacing budget.
+
+    record holds the ota, buffer, control and res entries as design.json keeps
+    them, unit_sigma is one array unit's relative mismatch and tail_sigma one
+    OTA tail device's relative current spread. A missing or non-finite figure
+    and a count or threshold that is not positive are refused.
+    """
+    def figure(*keys):
+        value = record
+        for key in keys:
+            if not isinstance(value, dict) or key not in value:
+                raise DesignError(f"spacing: the size step's record lacks {'.'.join(keys)}")
+            value = value[key]
+        return number(value, ".".join(keys), "spacing")
+
+    def positive(*keys):
+        value = figure(*keys)
+        if value <= 0:
+            raise DesignError(f"spacing: {'.'.join(keys)} is {value:g}, not positive")
+        return value
+
+    unit_sigma = number(unit_sigma, "the unit's mismatch", "spacing")
+    tail_sigma = number(tail_sigma, "the OTA tail's spread", "spacing")
+    r1_units = positive("res", "r1a_units") + positive("res", "r1b_units")
+    r2_units = positive("res", "r2_units")
+    gm_rs = positive("ota", "corners", "tt", "gm_rs")
+    # the degeneration is one string of 2 N units between the sources
+    string = unit_sigma / math.sqrt(2 * positive("ota", "size", "degeneration_units"))
+    typical = "control", "points", "tt_simulated"
+    return {
+        # Gm = gm/(1 + gm Rs) with gm taken as following the tail current, so near
+        # gm Rs = 1 the tail and the string each enter at about half their spread
+        "gm/C": math.hypot(tail_sigma, gm_rs * string) / (1 + gm_rs),
+        "buffer gain": figure("buffer", "corners", "tt", "spread_pct") / 100,
+        "R1/R2": unit_sigma * math.sqrt(1 / r1_units + 1 / r2_units),
+        # estimated from the fully-on spread of the smallest ratio, which is what
+        # the control range's own mismatch run gives
+        "control": figure(*typical, "sigma") / positive(*typical, "threshold"),
+    }
+
+
+def spacing_record(result):
+    """The phase-spacing budget as design.json keeps it."""
+    parts = {part: dict(sigma=share.sigma, deg_per_sigma=share.per_sigma, alone_deg=share.alone,
+                        share=share.share)
+             for part, share in result.parts.items()}
+    return _rounded(dict(worst_deg=result.worst, sigma_deg=result.sigma, factor=result.factor,
+                         budget_deg=spacing.BUDGET_DEG, largest=result.largest, parts=parts))
+
+
 def silicon_report(sized, silicon):
     lines = [f"{'corner':8s} {'(R1/R2)th':>10s} {'silicon':>8s} {'f MHz':>7s} {'silicon':>8s}"]
     for name in CORNERS:
@@ -459,6 +510,19 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
 
     chosen, figures, target = sized["chosen"], sized["figures"], sized["target"]
     sized_buffer, buffer_figures = sized["buffer"], sized["buffer_figures"]
+    res = dict(r2_units=design.res.r2_units, r1a_units=choice.r1a_units,
+               r1b_units=choice.r1b_units)
+    cell_records = dict(ota=ota.as_dict(chosen, figures),
+                        buffer=buffer.as_dict(sized_buffer, buffer_figures),
+                        control=control.as_dict(choice, points), res=res)
+
+    # phase spacing of the tt stage at its own threshold
+    unit_sigma = buffer.XPOLY_MISMATCH / math.sqrt(design.res.width_um * design.res.length_um)
+    tail_sigma = mismatch(ota.TAIL, chosen.tail_l, chosen.tail_fingers, chosen.tail_ua * 1e-6)
+    typical = sized["stages"]["tt"].with_ratio(sized["predictions"]["tt"].threshold)
+    phase_spread = spacing.budget(spacing.phase_sensitivities(typical, design.phases),
+                                  spacing_sigmas(cell_records, unit_sigma, tail_sigma),
+                                  n=design.phases)
     print("\n".join(report(chosen, figures, target)))
     print("\n".join(buffer_report(sized_buffer, buffer_figures)))
     print("\n".join(headroom_report(sized["cells"], targets, sized["fraction"])))
@@ -474,6 +538,10 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
     print("\n".join(threshold_report(sized, silicon)))
     print("\n".join(control.report(choice, points, design.res.r2_units)))
     print("\n".join(agc.report(loop, design.kit, targets.ref_ua)))
+    print("\n".join(spacing.report(phase_spread)))
+    miss = spacing.judge(phase_spread)
+    if miss:
+        print(f"spacing: {miss}")
     print("\n".join(bias.report(reference, targets.ref_ua, design.kit)))
     own_current = {name: reference["currents"][name] for name in CORNERS}
     at_reference, reference_figures, _ = cell_runs(design, targets, sized, units, tables, runs,
@@ -486,9 +554,6 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                                            ("silicon", silicon_units, True)):
         schematic[kind] = cell_runs(design, targets, sized, kind_units, tables, runs, silicon_kind,
                                     wired=False)[1]
-
-    res = dict(r2_units=design.res.r2_units, r1a_units=choice.r1a_units,
-               r1b_units=choice.r1b_units)
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -511,8 +576,7 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                                                 for key, figure in figures.items()}
                                          for cell, figures in measured[name].items()})
                            for name, value in silicon.items()},
-                  ota=ota.as_dict(chosen, figures),
-                  buffer=buffer.as_dict(sized_buffer, buffer_figures),
+                  ota=cell_records["ota"], buffer=cell_records["buffer"],
                   at_reference={name: dict(reference_ua=float(f"{own_current[name]:.6g}"),
                                            threshold=float(f"{value.threshold:.6g}"),
                                            frequency_mhz=float(f"{value.frequency / 1e6:.6g}"),
@@ -524,8 +588,9 @@ def run(design_path, kit_name, wiring, tables_folder, out, runs):
                            c_stage_pf=float(f"{sized['count'] * units['tt'].c_unit / 1e-12:.6g}")),
                   centring=_rounded(centring),
                   schematic=_rounded(schematic),
-                  res=res, control=control.as_dict(choice, points),
+                  res=res, control=cell_records["control"],
                   agc=_rounded(agc.as_dict(loop, design.kit, targets.ref_ua)),
+                  spacing=spacing_record(phase_spread),
                   bias=_rounded(bias.as_dict(reference, targets.ref_ua, targets.ref_ua, design.kit)))
     differ = wiring_differences(design, record, targets.wiring)
     record["wiring_choices"] = dict(file=str(wiring), differ=differ)

@@ -331,7 +331,7 @@ def test_agc_schematic_follows_the_choice(sized):
     text = (ROOT / "cells" / "mso3_agc.spice").read_text()
     body = "vss" if record["body"] == "vss" else "vcm"
     for stage in (1, 2, 3):
-        found = re.findall(rf"^xmc{stage}_\d+ m{stage} vc vcm (\S+) (\S+) W=(\S+) L=(\S+) nf=1$",
+        found = re.findall(rf"^xmc{stage}_\d+ m{stage} vg vcm (\S+) (\S+) W=(\S+) L=(\S+) nf=1$",
                            text, re.M)
         assert len(found) == record["fingers"]
         assert set(found) == {(body, record["model"], f"{record['finger_um']:g}",

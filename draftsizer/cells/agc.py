@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from draftsizer import DesignError, outside, read_printed, theory
+from draftsizer import DesignError, number, outside, read_printed, theory
 from draftsizer.cells import control
 from draftsizer.corners import CORNERS, HEADROOM_CORNER, RESISTOR_CASES, header
 from draftsizer.gmid import WIDTH_UM
@@ -54,6 +54,26 @@ OVERSHOOT = 0.20           # swing past the regulated amplitude, of the error
 SETTLE_HORIZON = 80e-6
 SETTLE_STEP = 20e-9
 GROWTH_STEP = 0.005        # R1/R2 either side of the threshold for the growth slope
+
+# gate filter from vc to the control gates, of zero-resistor units into a MiM
+FILTER_UNITS = tuple(range(4, 65, 2))
+FILTER_SIDES_UM = tuple(range(4, 25))
+FILTER_SHARE = 0.1         # the filter's pole over the lowest third harmonic
+RIPPLE_LIMIT = 0.003       # R1/R2 at f, 2f and 3f together
+HARMONICS = (1, 2, 3)
+RIPPLE_SAMPLES = 20        # detector mismatch draws, the worst of which is budgeted
+RIPPLE_SEED = 31
+HEADROOM_MVPP = 300.0      # swing at which the OTA's and buffer's headroom is held
+
+# bypass timer: a precharge finger into an nfet gate capacitor, two inverters
+TIMER_DEVICE = "nfet_01v8"
+TIMER_WIDTH_UM = 20.0
+TIMER_LENGTH_UM = 20.0     # the longest that the kit's nfet models bin
+TIMER_UNITS = range(1, 9)
+TIMER_FF_UM2 = 8.3         # the 1.8 V gate oxide of 4.15 nm
+TIMER_THRESHOLD_V = 0.5    # the gate takes little charge below the nfet's threshold
+TIMER_MARGIN = 2.0         # timer over the unfiltered loop's time to settle
+LIFT_FINGERS = 2           # precharge fingers that bound vc's lift
 
 # precharge: a replica control device at vcm sets a floor under vc through a follower
 PRECHARGE_UA = 0.25       # the floor's current, one reference finger
@@ -116,19 +136,24 @@ def phase_gates(vcm, peak, phases=3, points=THETA_POINTS):
     return vcm + peak * numpy.cos(theta[:, None] + 2 * math.pi * numpy.arange(phases) / phases)
 
 
-def difference(law, vcm, peak, replica, total, shifts=None):
-    """Mean over a period of the detector's current less the replica's, A.
+def output_current(law, vcm, peak, replica, total, shifts=None, points=THETA_POINTS):
+    """The detector's current less the replica's over one period, A.
 
     replica holds the three replica gates; shifts adds a threshold-like step
     to each of the six gates, detector first, for the offset.
     """
-    detector = phase_gates(vcm, peak)
+    detector = phase_gates(vcm, peak, points=points)
     gates = numpy.hstack([detector, numpy.broadcast_to(replica, (len(detector), 3))])
     if shifts is not None:
         gates = gates + numpy.asarray(shifts)
     source = source_voltage(law, gates, total)
     currents = law.current(gates - source[:, None], source[:, None])
-    return float(numpy.mean(currents[:, :3].sum(axis=1) - currents[:, 3:].sum(axis=1)))
+    return currents[:, :3].sum(axis=1) - currents[:, 3:].sum(axis=1)
+
+
+def difference(law, vcm, peak, replica, total, shifts=None):
+    """Mean over a period of the detector's current less the replica's, A."""
+    return float(numpy.mean(output_current(law, vcm, peak, replica, total, shifts)))
 
 
 def regulated(law, vcm, replica, total, shifts=None):
@@ -221,28 +246,37 @@ class String:
 def string_for(offset, vdd, fraction, unit_ohm):
     """The fewest units whose taps give offset either side within STRING_ERROR."""
     found = None
+    refused = dict.fromkeys(("current", "taps", "error", "preset"), 0)
     for top in STRING_UNITS:
         for bottom in STRING_UNITS:
-            if (1 - fraction) * vdd / (top * unit_ohm) > STRING_UA * 1e-6 or \
-                    fraction * vdd / (bottom * unit_ohm) > STRING_UA * 1e-6:
+            if outside((1 - fraction) * vdd / (top * unit_ohm), high=STRING_UA * 1e-6) or \
+                    outside(fraction * vdd / (bottom * unit_ohm), high=STRING_UA * 1e-6):
+                refused["current"] += 1
                 continue
             above = round(offset * top / ((1 - fraction) * vdd))
             below = round(offset * bottom / (fraction * vdd))
             if not 0 < above < top or not 0 < below < bottom:
+                refused["taps"] += 1
                 continue
             preset = round(0.5 * sum(PRESET_MV) * 1e-3 * top / ((1 - fraction) * vdd))
             candidate = String(top, above, preset, bottom, below)
             plus, minus, tap = candidate.offsets(vdd, fraction)
             if any(outside(abs(tap / offset - 1), high=STRING_ERROR) for tap in (plus, minus)):
+                refused["error"] += 1
                 continue
-            if not PRESET_MV[0] <= 1000 * tap <= PRESET_MV[1] or not 0 < preset < above:
+            if outside(1000 * tap, low=PRESET_MV[0], high=PRESET_MV[1]) or not 0 < preset < above:
+                refused["preset"] += 1
                 continue
             if found is None or candidate.units < found.units:
                 found = candidate
     if found is None:
+        reasons = {"current": f"more than {STRING_UA:g} uA", "taps": "a tap off the string",
+                   "error": f"a tap error over {100 * STRING_ERROR:g} %",
+                   "preset": f"a preset outside {PRESET_MV[0]:g} to {PRESET_MV[1]:g} mV"}
         raise DesignError(f"no replica string of {STRING_UNITS.start} to {STRING_UNITS.stop - 1} "
-                          f"units a side gives a = {1000 * offset:.1f} mV within "
-                          f"{100 * STRING_ERROR:g} %")
+                          f"units a side gives a = {1000 * offset:.1f} mV: " + ", ".join(
+                              f"{count} with {reasons[name]}" for name, count in refused.items()
+                              if count))
     return found
 
 
@@ -304,7 +338,9 @@ def settling(matrix, band=SETTLE_BAND, horizon=SETTLE_HORIZON, step=SETTLE_STEP)
     values, vectors = numpy.linalg.eig(matrix)
     if not numpy.all(values.real < 0):
         return math.inf, math.inf
-    start = numpy.linalg.solve(vectors, numpy.array([1.0, 0.0, 0.0]))
+    state = numpy.zeros(len(matrix))
+    state[0] = 1.0
+    start = numpy.linalg.solve(vectors, state)
     times = numpy.arange(0, horizon + step / 2, step)
     error = (vectors[0] * start * numpy.exp(numpy.outer(times, values))).sum(axis=1).real
     wide = numpy.nonzero(numpy.abs(error) > band)[0]
@@ -312,6 +348,102 @@ def settling(matrix, band=SETTLE_BAND, horizon=SETTLE_HORIZON, step=SETTLE_STEP)
     if settle >= horizon:
         return math.inf, float(max(0.0, -error.min()))
     return float(settle), float(max(0.0, -error.min()))
+
+
+# ---------------------------------------------------------------------------
+# ripple at the control gates
+# ---------------------------------------------------------------------------
+def harmonics(current):
+    """Amplitudes of a period's current at f, 2f and 3f."""
+    if not numpy.all(numpy.isfinite(current)):
+        raise DesignError("the detector's current over a period is not finite")
+    spectrum = numpy.abs(numpy.fft.rfft(current)) * 2 / len(current)
+    return spectrum[list(HARMONICS)]
+
+
+def mismatch_draws(sigma_v, samples=RIPPLE_SAMPLES, seed=RIPPLE_SEED):
+    """Threshold steps of the six detector and replica devices, one row a sample."""
+    return sigma_v * numpy.random.default_rng(seed).standard_normal((samples, 6))
+
+
+def ripple_currents(law, vcm, peak, replica, total, sigma_v):
+    """The harmonic currents into vc without mismatch, and the worst of each over
+    the draws, A."""
+    nominal = harmonics(output_current(law, vcm, peak, replica, total))
+    worst = nominal.copy()
+    for shifts in mismatch_draws(sigma_v):
+        worst = numpy.maximum(worst, harmonics(output_current(law, vcm, peak, replica, total,
+                                                               shifts)))
+    return nominal, worst
+
+
+@dataclass(frozen=True)
+class Network:
+    r_zero: float              # Ohm, in series with the integrating capacitor
+    c_int: float               # F
+    c_ripple: float            # F, on vc
+    r_filter: float            # Ohm, vc to the control gates
+    c_filter: float            # F, on the control gates
+
+    def gate_per_amp(self, omega):
+        """Control-gate voltage for each ampere into vc at omega, Ohm."""
+        s = 1j * omega
+        branch = 1 / (self.r_filter + 1 / (s * self.c_filter))
+        admittance = s * self.c_ripple + 1 / (self.r_zero + 1 / (s * self.c_int)) + branch
+        return abs(branch / (s * self.c_filter) / admittance)
+
+
+def ratio_ripple(slope, currents, frequency, network):
+    """R1/R2 moved at f, 2f and 3f together by the harmonic currents into vc."""
+    omega = 2 * math.pi * frequency
+    return float(abs(slope) * sum(current * network.gate_per_amp(order * omega)
+                                  for order, current in zip(HARMONICS, currents)))
+
+
+def judge_ripple(ripple, where):
+    if outside(ripple, high=RIPPLE_LIMIT):
+        return (f"miss: R1/R2 ripples {ripple:.4f} at {where}, over the {RIPPLE_LIMIT:g} budget")
+    return ""
+
+
+def filtered_matrix(k_envelope, gain, network):
+    """State matrix of (ln-amplitude error, vc, integrating capacitor, control gates)."""
+    zero = 1 / (network.r_zero * network.c_ripple)
+    gate = 1 / (network.r_filter * network.c_ripple)
+    return numpy.array([
+        [0.0, 0.0, 0.0, -k_envelope],
+        [gain / network.c_ripple, -zero - gate, zero, gate],
+        [0.0, 1 / (network.r_zero * network.c_int), -1 / (network.r_zero * network.c_int), 0.0],
+        [0.0, 1 / (network.r_filter * network.c_filter), 0.0,
+         -1 / (network.r_filter * network.c_filter)]])
+
+
+def bypassed_matrix(k_envelope, gain, network):
+    """The loop while the filter's resistor is shorted: its capacitor joins vc's."""
+    return loop_matrix(k_envelope, gain, network.c_int, network.c_ripple + network.c_filter,
+                       network.r_zero)
+
+
+def start_room(growth, excess, tau, peak):
+    """The envelope's further growth through a lag tau after the detector reaches
+    its target, and the room to the headroom swing, both in ln-amplitude."""
+    return growth * excess * tau, math.log(HEADROOM_MVPP / (2000 * peak))
+
+
+def judge_start(growth, excess, tau, peak, where):
+    grown, room = start_room(growth, excess, tau, peak)
+    if outside(grown, high=room):
+        return (f"the filter's lag grows the start {grown:.3f} past its target at {where}, "
+                f"over the {room:.3f} to {HEADROOM_MVPP:g} mVpp")
+    return ""
+
+
+def spread_of(values):
+    """Largest over least of positive figures, the k g spread."""
+    values = [number(value, "k g", "the loop points") for value in values]
+    if not values or min(values) <= 0:
+        raise DesignError("the k g spread needs positive figures")
+    return max(values) / min(values)
 
 
 @dataclass(frozen=True)
@@ -368,10 +500,62 @@ def integrator_for(points, kit):
                       f"{worst * 1e6:.1f} us)")
 
 
+def network_of(kit, side, ripple_side, zero_units, filter_units, filter_side):
+    return Network(r_zero=zero_ohm(kit, zero_units), c_int=kit.mim_ff(side, side) * 1e-15,
+                   c_ripple=kit.mim_ff(ripple_side, ripple_side) * 1e-15,
+                   r_filter=zero_ohm(kit, filter_units),
+                   c_filter=kit.mim_ff(filter_side, filter_side) * 1e-15)
+
+
+def filter_for(kit, frequencies):
+    """The gate filter of least MiM, then fewest units, whose pole lies at
+    FILTER_SHARE of the lowest third harmonic or under it."""
+    tau = 1 / (2 * math.pi * FILTER_SHARE * 3 * min(frequencies.values()))
+    found = [(side, units) for side in FILTER_SIDES_UM for units in FILTER_UNITS
+             if not outside(zero_ohm(kit, units) * kit.mim_ff(side, side) * 1e-15, low=tau)]
+    if not found:
+        raise DesignError(f"no gate filter up to {FILTER_UNITS[-1]} units and a "
+                          f"{FILTER_SIDES_UM[-1]} um MiM reaches {tau * 1e6:.2f} us")
+    side, units = min(found)
+    return units, side
+
+
 def ripple_side_for(kit, c_int, share):
     target = share * c_int * 1e15
     side = math.sqrt(target / kit.mim_area_ff_um2) - kit.mim_edge_um
     return max(kit.mim_min_um, round(side))
+
+
+# ---------------------------------------------------------------------------
+# bypass timer
+# ---------------------------------------------------------------------------
+def timer_delay(units, vdd):
+    """The timer's delay from the core's enable, s: one precharge finger charges
+    the gates past the nfet's threshold to half the supply."""
+    area = units * TIMER_WIDTH_UM * TIMER_LENGTH_UM
+    charge = TIMER_FF_UM2 * 1e-15 * area * (vdd / 2 - TIMER_THRESHOLD_V)
+    return charge / (PRECHARGE_UA * 1e-6)
+
+
+def time_to_target(point, excess, preset):
+    """The envelope's growth from the preset to the regulated peak at the start gain, s."""
+    return math.log(point.peak / preset) / (point.growth * excess)
+
+
+def timer_for(points, network, excesses, preset):
+    """The shortest timer that outlasts, by TIMER_MARGIN, the start's growth and the
+    integrator's own settling at every point, and that need."""
+    need = 0.0
+    for point in points:
+        settle, _ = settling(loop_matrix(point.k_envelope, point.current_gain, network.c_int,
+                                         network.c_ripple, network.r_zero))
+        grow = time_to_target(point, excesses[point.corner, point.case], preset)
+        need = max(need, TIMER_MARGIN * (grow + settle))
+    for units in TIMER_UNITS:
+        if all(not outside(timer_delay(units, CORNERS[name].vdd), low=need) for name in CORNERS):
+            return units, need
+    raise DesignError(f"no timer up to {TIMER_UNITS[-1]} gate units lasts the start's "
+                      f"{need * 1e6:.1f} us")
 
 
 # ---------------------------------------------------------------------------
@@ -380,7 +564,7 @@ def ripple_side_for(kit, c_int, share):
 def precharge_deck(control_record, corner, vcm, replica, sink_ua):
     """The precharge alone: a replica control device at vcm in saturation at
     PRECHARGE_UA sets its gate through a follower, and a copy of the follower
-    holds vc at that gate against the detector's sink."""
+    lifts vc to that gate from a bounded current against the detector's sink."""
     point = CORNERS[corner]
     follower = f"sky130_fd_pr__{DETECTOR} W={WIDTH_UM:g} L={CLAMP_LENGTH:g} nf=1"
     return "\n".join([
@@ -390,7 +574,8 @@ def precharge_deck(control_record, corner, vcm, replica, sink_ua):
         *[f"xmr{finger} pd on cm 0 {control_record['model']} W={control_record['finger_um']:g} "
           f"L={control_record['length_um']:g} nf=1" for finger in range(replica)],
         f"xmf vdd pd on 0 {follower}", f"if on 0 {PRECHARGE_UA:g}u",
-        f"xmc vdd pd vc 0 {follower}", f"isink vc 0 {sink_ua:g}u",
+        f"ilift vdd pc {LIFT_FINGERS * PRECHARGE_UA:g}u", f"xmc pc pd vc 0 {follower}",
+        f"isink vc 0 {sink_ua:g}u",
         ".control", "set num_threads=1", "op", "echo floor = $&v(vc)", "echo turn_on = $&v(on)",
         "shell echo done > precharge.done", ".endc", ".end"]) + "\n"
 
@@ -462,6 +647,8 @@ def size(design, targets, fraction, control_record, res, r_units, stages, thresh
 
     # growth of the envelope and the control device's slope at every point
     growth = {key: growth_slope(stages[key], design.phases, thresholds[key]) for key in stages}
+    frequencies = {key: theory.ring_frequency(stages[key].with_ratio(thresholds[key]),
+                                              design.phases)[0] for key in stages}
     slopes = {key: control_record["points"][f"{key[0]}_{key[1]}"]["slope_per_v"]
               for key in stages}
 
@@ -510,23 +697,69 @@ def size(design, targets, fraction, control_record, res, r_units, stages, thresh
         points = [LoopPoint(corner, case, peaks[corner], growth[corner, case],
                             slopes[corner, case], gains[corner])
                   for corner, case in stages]
+        currents = {name: ripple_currents(laws[name], vcm_of[name], peaks[name], replicas[name],
+                                          total, sigma_v) for name in CORNERS}
+        filter_units, filter_side = filter_for(kit, frequencies)
         try:
             side, ripple_side, zero_units = integrator_for(points, kit)
         except DesignError as error:
             refused.append(f"{describe(detector)}: {error}")
             continue
+        loop = dict(side=side, ripple_side=ripple_side, zero_units=zero_units,
+                    filter_units=filter_units, filter_side=filter_side)
+        network = network_of(kit, **loop)
         precharge = precharge_for(res, control_record, r_units, thresholds, fraction,
                                   detector, runs)
+        excesses = {key: figures["ratio"] - thresholds[key]
+                    for key, figures in precharge["points"].items()}
+        preset = string.offsets(CORNERS["tt"].vdd, fraction)[2]
+        tau = network.r_filter * network.c_filter
+        starts = [judge_start(point.growth, excesses[point.corner, point.case], tau, point.peak,
+                              f"{point.corner}, {point.case}") for point in points]
+        bypass = any(starts)
+        timer_units, timer_need = (timer_for(points, network, excesses, preset) if bypass
+                                    else (None, 0.0))
         return dict(detector=detector, string=string, offset=offset, peaks=peaks, gains=gains,
                     sigma=sigma, sigma_v=sigma_v, spread=spread, headroom=headroom,
-                    points=points, side=side, ripple_side=ripple_side, zero_units=zero_units,
+                    points=points, side=loop["side"], ripple_side=loop["ripple_side"],
+                    zero_units=loop["zero_units"], filter_units=loop["filter_units"],
+                    filter_side=loop["filter_side"], network=network, currents=currents,
+                    frequencies=frequencies, excesses=excesses, preset=preset,
+                    timer_units=timer_units, timer_need=timer_need, bypass=bypass,
+                    starts=[line for line in starts if line],
                     precharge=precharge, unit_ohm=unit_ohm)
     raise DesignError("no detector meets its aims: " + " | ".join(refused))
+
+
+def judge_start_gain(margin, where):
+    if outside(margin, low=control.GAIN_MARGIN - 1):
+        return f"start gain {100 * margin:.1f} % over the threshold gain at {where}"
+    return ""
+
+
+def judge_floor(floor, vc_threshold, where):
+    """Refuses a floor that the bounded lift would carry past, or near, the
+    threshold's vc."""
+    if outside(vc_threshold - floor, low=FLOOR_SPARE):
+        return (f"floor {floor:.3f} V within {1000 * FLOOR_SPARE:g} mV of the threshold's vc "
+                f"{vc_threshold:.3f} V at {where}")
+    return ""
+
+
+def judge_lift(sink_ua):
+    """The bounded lift must carry vc to its floor against the detector's largest sink."""
+    lift = LIFT_FINGERS * PRECHARGE_UA
+    if outside(lift, low=sink_ua):
+        return f"the lift of {lift:g} uA does not pass the detector's sink of {sink_ua:g} uA"
+    return ""
 
 
 def precharge_for(res, control_record, r_units, thresholds, fraction, detector, runs):
     """The fewest replica fingers whose floor keeps the start gain and leaves the
     threshold's vc free, with the floor at every corner."""
+    lifted = judge_lift(detector.tail_ua / 2)
+    if lifted:
+        raise DesignError(lifted)
     corners = list(CORNERS)
     sweeps = dict(zip(corners, run_all([
         (control.sweep, (control_record["device"], name, fraction * CORNERS[name].vdd,
@@ -555,12 +788,9 @@ def precharge_for(res, control_record, r_units, thresholds, fraction, detector, 
                 figures[corner, case] = dict(floor=floor, turn_on=floors[corner]["turn_on"],
                                              ratio=ratio, gain_margin=margin,
                                              spare=vc_threshold - floor)
-                if outside(margin, low=control.GAIN_MARGIN - 1):
-                    reasons.append(f"start gain {100 * margin:.1f} % over the threshold gain at "
-                                   f"{corner}, {case}")
-                if outside(vc_threshold - floor, low=FLOOR_SPARE):
-                    reasons.append(f"floor {floor:.3f} V within {1000 * FLOOR_SPARE:g} mV of the "
-                                   f"threshold's vc {vc_threshold:.3f} V at {corner}, {case}")
+                reasons += [reason for reason in (
+                    judge_start_gain(margin, f"{corner}, {case}"),
+                    judge_floor(floor, vc_threshold, f"{corner}, {case}")) if reason]
         if not reasons:
             return dict(replica_fingers=replica, points=figures)
         refused.append(f"{replica} fingers: " + "; ".join(reasons))
@@ -590,62 +820,116 @@ def describe(detector):
 # ---------------------------------------------------------------------------
 # report and record
 # ---------------------------------------------------------------------------
-def point_figures(chosen, kit):
-    c_int = kit.mim_ff(chosen["side"], chosen["side"]) * 1e-15
-    c_ripple = kit.mim_ff(chosen["ripple_side"], chosen["ripple_side"]) * 1e-15
-    r_zero = zero_ohm(kit, chosen["zero_units"])
+def point_figures(chosen):
+    network = chosen["network"]
+    tau = network.r_filter * network.c_filter
     found = {}
     for point in chosen["points"]:
-        matrix = loop_matrix(point.k_envelope, point.current_gain, c_int, c_ripple, r_zero)
-        settle, overshoot = settling(matrix)
-        natural, damping, _ = second_order(point, c_int, r_zero)
-        found[point.corner, point.case] = dict(settle=settle, overshoot=overshoot,
-                                               natural=natural, damping=damping)
+        key = (point.corner, point.case)
+        settle, overshoot = settling(loop_matrix(point.k_envelope, point.current_gain,
+                                                 network.c_int, network.c_ripple, network.r_zero))
+        filtered_settle, filtered_over = settling(filtered_matrix(point.k_envelope,
+                                                                  point.current_gain, network))
+        start_settle, start_over = settling(bypassed_matrix(point.k_envelope, point.current_gain,
+                                                            network))
+        natural, damping, _ = second_order(point, network.c_int, network.r_zero)
+        nominal, worst = chosen["currents"][point.corner]
+        frequency = chosen["frequencies"][key]
+        grown, room = start_room(point.growth, chosen["excesses"][key], tau, point.peak)
+        found[key] = dict(
+            settle=settle, overshoot=overshoot, filtered_settle=filtered_settle,
+            filtered_overshoot=filtered_over, start_settle=start_settle,
+            start_overshoot=start_over, natural=natural, damping=damping,
+            frequency=frequency, currents=worst,
+            ripple_nominal=ratio_ripple(point.slope, nominal, frequency, network),
+            ripple=ratio_ripple(point.slope, worst, frequency, network),
+            parts=[ratio_ripple(point.slope, [current if order == index else 0.0
+                                              for index, current in zip(HARMONICS, worst)],
+                                frequency, network) for order in HARMONICS],
+            grown=grown, room=room, k_g=point.k_envelope * point.current_gain)
+    return found
+
+
+def misses(chosen):
+    """The loop's figures past their budgets, one line each."""
+    found = []
+    for key, figures in point_figures(chosen).items():
+        where = f"{key[0]}, {key[1]}"
+        found += [line for line in (judge_ripple(figures["ripple"], where),) if line]
     return found
 
 
 def report(chosen, kit, ref_ua):
-    detector, string = chosen["detector"], chosen["string"]
-    c_int = kit.mim_ff(chosen["side"], chosen["side"])
-    c_ripple = kit.mim_ff(chosen["ripple_side"], chosen["ripple_side"])
-    r_zero = zero_ohm(kit, chosen["zero_units"])
+    detector, string, network = chosen["detector"], chosen["string"], chosen["network"]
+    settled = point_figures(chosen)
+    spread = spread_of([figures["k_g"] for figures in settled.values()])
     lines = [f"agc: detector {describe(detector)} ({tail_fingers(detector, ref_ua)} tail "
              f"fingers), a = {1000 * chosen['offset']:.1f} mV at tt; string {string.top} units "
              f"up and {string.bottom} down of {STRING_WIDTH_UM:g} x {STRING_LENGTH_UM:g} um, taps "
              f"{string.above} and {string.below}, preset {string.preset}",
-             f"agc: integrator {c_int / 1000:.3f} pF ({chosen['side']} um MiM) behind "
-             f"{r_zero / 1e6:.2f} MOhm ({chosen['zero_units']} units), ripple {c_ripple:.0f} fF; "
-             f"precharge {PRECHARGE_UA:g} uA into {chosen['precharge']['replica_fingers']} "
-             f"replica fingers",
+             f"agc: integrator {network.c_int * 1e12:.3f} pF ({chosen['side']} um MiM) behind "
+             f"{network.r_zero / 1e6:.2f} MOhm ({chosen['zero_units']} units), ripple "
+             f"{network.c_ripple * 1e15:.0f} fF; gate filter {network.r_filter / 1e6:.2f} MOhm "
+             f"({chosen['filter_units']} units) into {network.c_filter * 1e15:.0f} fF "
+             f"({chosen['filter_side']} um), {1e-3 / (2 * math.pi * network.r_filter * network.c_filter):.0f} kHz",
+             f"agc: precharge {PRECHARGE_UA:g} uA into {chosen['precharge']['replica_fingers']} "
+             f"replica fingers, vc lifted by {LIFT_FINGERS * PRECHARGE_UA:g} uA; " + (
+                 f"filter bypassed through the start ({len(chosen['starts'])} of "
+                 f"{len(chosen['points'])} points fail G dr tau), timer "
+                 f"{chosen['timer_units']} gates of {TIMER_WIDTH_UM:g} x {TIMER_LENGTH_UM:g} um, "
+                 + ", ".join(
+                     f"{1e6 * timer_delay(chosen['timer_units'], CORNERS[name].vdd):.1f} us at "
+                     f"{name}" for name in CORNERS)
+                 + f", against {1e6 * chosen['timer_need']:.1f} us" if chosen["bypass"]
+                 else "the filter passes the start at every point, no bypass"),
              "agc: drawn as " + ", ".join(
                  f"{name} {item['count']} x {item['length_um']:g} um" for name, item in
                  [*string_segments(string, kit, chosen["unit_ohm"]).items(),
-                  ("zero", zero_segments(kit, chosen["zero_units"]))]),
+                  ("zero", zero_segments(kit, chosen["zero_units"])),
+                  ("filter", zero_segments(kit, chosen["filter_units"]))]),
              f"agc: detector spread {100 * chosen['spread']:.2f} % of current ({1000 * chosen['sigma_v']:.2f}"
              f" mV), regulated amplitude {100 * chosen['sigma'] / chosen['peaks']['tt']:.2f} % "
              f"(one sigma); tail headroom {1000 * chosen['headroom']:.0f} mV at "
-             f"{HEADROOM_CORNER}",
+             f"{HEADROOM_CORNER}; k g spreads {spread:.2f} times over the points",
              f"{'corner':8s} {'resistors':9s} {'mVpp':>6s} {'uA/V':>6s} {'growth /us':>11s} "
-             f"{'slope /V':>9s} {'damping':>8s} {'settle us':>10s} {'over %':>7s} {'floor V':>8s} "
-             f"{'start %':>8s} {'spare mV':>9s}"]
-    settled = point_figures(chosen, kit)
+             f"{'slope /V':>9s} {'k g':>6s} {'own us':>7s} {'over %':>7s} {'filter us':>10s} "
+             f"{'over %':>7s} {'start us':>9s} {'over %':>7s} {'floor V':>8s} {'start %':>8s} "
+             f"{'spare mV':>9s} {'G dr tau':>9s} {'room':>6s}"]
     for point in chosen["points"]:
         key = (point.corner, point.case)
-        pre = chosen["precharge"]["points"][key]
+        pre, fig = chosen["precharge"]["points"][key], settled[key]
         lines.append(f"{point.corner:8s} {point.case:9s} {2000 * point.peak:6.1f} "
                      f"{1e6 * point.gain:6.2f} {point.growth * 1e-6 * 0.01 * 100:11.2f} "
-                     f"{point.slope:9.3f} {settled[key]['damping']:8.2f} {1e6 * settled[key]['settle']:10.2f} "
-                     f"{100 * settled[key]['overshoot']:7.1f} {pre['floor']:8.3f} "
-                     f"{100 * pre['gain_margin']:8.1f} {1000 * pre['spare']:9.0f}")
+                     f"{point.slope:9.3f} {fig['k_g']:6.3f} {1e6 * fig['settle']:7.2f} "
+                     f"{100 * fig['overshoot']:7.1f} {1e6 * fig['filtered_settle']:10.2f} "
+                     f"{100 * fig['filtered_overshoot']:7.1f} {1e6 * fig['start_settle']:9.2f} "
+                     f"{100 * fig['start_overshoot']:7.1f} {pre['floor']:8.3f} "
+                     f"{100 * pre['gain_margin']:8.1f} {1000 * pre['spare']:9.0f} "
+                     f"{fig['grown']:9.3f} {fig['room']:6.3f}")
     lines.append("agc: growth in % a microsecond for 0.01 of R1/R2; settling of the linear loop "
                  f"within {100 * SETTLE_BAND:g} % of an amplitude error, aimed at "
-                 f"{SETTLE_AIM * 1e6:g} us")
+                 f"{SETTLE_AIM * 1e6:g} us, of the integrator alone (own), with the gate "
+                 "filter's pole (filter) and with the filter's capacitor on vc (start); "
+                 "G dr tau is the start's growth through the filter's lag, room the ln of "
+                 f"{HEADROOM_MVPP:g} mVpp over the regulated amplitude")
+    lines.append(f"{'corner':8s} {'resistors':9s} {'MHz':>7s} {'I1 nA':>7s} {'I2 nA':>7s} "
+                 f"{'I3 nA':>7s} {'R1/R2 f':>8s} {'2f':>8s} {'3f':>8s} {'all':>8s} "
+                 f"{'no mismatch':>12s}")
+    for point in chosen["points"]:
+        fig = settled[point.corner, point.case]
+        lines.append(f"{point.corner:8s} {point.case:9s} {fig['frequency'] * 1e-6:7.4f} "
+                     + " ".join(f"{current * 1e9:7.2f}" for current in fig["currents"]) + " "
+                     + " ".join(f"{part:8.5f}" for part in fig["parts"])
+                     + f" {fig['ripple']:8.5f} {fig['ripple_nominal']:12.5f}")
+    lines.append(f"agc: R1/R2 ripple at the control gates from the detector's current at f, 2f "
+                 f"and 3f, the worst of {RIPPLE_SAMPLES} mismatch draws, against {RIPPLE_LIMIT:g}")
+    lines += misses(chosen)
     return lines
 
 
 def as_dict(chosen, kit, ref_ua):
-    detector, string = chosen["detector"], chosen["string"]
-    settled = point_figures(chosen, kit)
+    detector, string, network = chosen["detector"], chosen["string"], chosen["network"]
+    settled = point_figures(chosen)
     points = {}
     for point in chosen["points"]:
         key = (point.corner, point.case)
@@ -657,7 +941,17 @@ def as_dict(chosen, kit, ref_ua):
             natural_khz=settled[key]["natural"] / (2e3 * math.pi),
             damping=settled[key]["damping"],
             floor_v=pre["floor"], turn_on_v=pre["turn_on"], start_ratio=pre["ratio"],
-            start_gain_margin=pre["gain_margin"], floor_spare_v=pre["spare"])
+            start_gain_margin=pre["gain_margin"], floor_spare_v=pre["spare"],
+            filtered_settle_us=1e6 * settled[key]["filtered_settle"],
+            filtered_overshoot=settled[key]["filtered_overshoot"],
+            start_settle_us=1e6 * settled[key]["start_settle"],
+            start_overshoot=settled[key]["start_overshoot"],
+            frequency_mhz=1e-6 * settled[key]["frequency"],
+            ripple_na=[1e9 * current for current in settled[key]["currents"]],
+            ripple=settled[key]["ripple"], ripple_parts=settled[key]["parts"],
+            ripple_nominal=settled[key]["ripple_nominal"],
+            start_growth=settled[key]["grown"], start_room=settled[key]["room"],
+            k_g=settled[key]["k_g"])
     return dict(
         detector=dict(device=DETECTOR, length_um=detector.length, fingers=detector.fingers,
                       tail_ua=detector.tail_ua, tail_device=TAIL, tail_length_um=TAIL_LENGTH,
@@ -683,7 +977,19 @@ def as_dict(chosen, kit, ref_ua):
                                          * kit.mim_ff(chosen["side"], chosen["side"]) * 1e-15)),
         precharge=dict(current_ua=PRECHARGE_UA, replica_fingers=chosen["precharge"]["replica_fingers"],
                        fingers=max(1, round(REF_FINGERS * PRECHARGE_UA / ref_ua)),
+                       lift_fingers=LIFT_FINGERS * max(1, round(REF_FINGERS * PRECHARGE_UA / ref_ua)),
                        clamp_device=DETECTOR, clamp_length_um=CLAMP_LENGTH),
+        filter=dict(units=chosen["filter_units"], side_um=chosen["filter_side"],
+                    segments=zero_segments(kit, chosen["filter_units"]),
+                    mohm=network.r_filter / 1e6, pf=network.c_filter * 1e12,
+                    khz=1e-3 / (2 * math.pi * network.r_filter * network.c_filter),
+                    ripple_limit=RIPPLE_LIMIT, ripple_samples=RIPPLE_SAMPLES,
+                    ripple_seed=RIPPLE_SEED, bypass=chosen["bypass"],
+                    k_g_spread=spread_of([figures["k_g"] for figures in settled.values()])),
+        timer=dict(device=TIMER_DEVICE, width_um=TIMER_WIDTH_UM, length_um=TIMER_LENGTH_UM,
+                   units=chosen["timer_units"], fingers=1, need_us=1e6 * chosen["timer_need"],
+                   delay_us={name: 1e6 * timer_delay(chosen["timer_units"], CORNERS[name].vdd)
+                             for name in CORNERS}) if chosen["bypass"] else None,
         switches=dict(logic_n=LOGIC_N, logic_p=LOGIC_P, gate_n=GATE_N, gate_p=GATE_P,
                       length_um=SWITCH_LENGTH, gate_fingers=GATE_FINGERS, finger_um=WIDTH_UM),
         points=points)

@@ -52,9 +52,10 @@ HEADER_DROP_MV = 10.0
 HEADER_FINGERS = range(1, 65)
 
 # delay of the core's enable behind the supply and vcm
-DELAY_CAP_UM = 20.0        # side of the nfet gate capacitor: about 3 us at the reference
-                           # current, for z1 to settle on its preset tap behind the
-                           # string before the ring is released
+DELAY_CAP_UM = 20.0        # side of each nfet gate capacitor
+DELAY_UNITS = 3            # about 4.5 us at the reference current, for z1 to settle on
+                           # its preset tap behind the string, and the phases with it,
+                           # before the ring is released (1.7 us left 0.9 V of swing)
 DELAY_SHARES = 1
 
 SUPPLY_LIMIT_UA = 250.0
@@ -315,4 +316,4 @@ def as_dict(chosen, ref_ua, ota_ref_ua, kit):
                    n_finger_um=LOGIC_N_UM, p_finger_um=LOGIC_P_UM),
         header=dict(device=HEADER, finger_um=HEADER_FINGER_UM, length_um=HEADER_LENGTH_UM,
                     fingers=chosen["header_fingers"], finger_ohm=chosen["finger_ohm"]),
-        delay=dict(cap_um=DELAY_CAP_UM, shares=DELAY_SHARES))
+        delay=dict(cap_um=DELAY_CAP_UM, units=DELAY_UNITS, shares=DELAY_SHARES))
