@@ -19,8 +19,8 @@ SILICON        = build/ring_silicon
 .DELETE_ON_ERROR:
 
 .PHONY: all machine tables size layout netlist cells board study study-doc ring ring-doc ring-extracted \
-        ring-extracted-doc ring-silicon ring-silicon-doc loop loop-silicon loop-doc block osc osc-cold \
-        osc-silicon osc-doc tuning powerdown crossings crossings-doc convergence solver wiring test \
+        ring-extracted-doc ring-silicon ring-silicon-doc loop loop-gates loop-silicon loop-doc block osc osc-cold \
+        osc-silicon osc-doc tuning powerdown crossings crossings-doc clipped convergence solver wiring test \
         signoff clean
 
 all: netlist layout
@@ -133,6 +133,11 @@ loop: size
 	$(LOOP_SIM) --corner ss_hot --at temp=-40 --out $(LOOP)/ss_cold
 	$(LOOP_SIM) --corner tt --samples 20 --out $(LOOP)/samples
 
+# the control gates' ripple in loop.sp's runs against the size step's
+loop-gates:
+	$(TOOL) gates $(LOOP)/tt/spec/loop/tt --point tt_simulated
+	$(TOOL) gates $(LOOP)/ss_cold/spec/loop/ss_hot --point ss_cold_simulated
+
 loop-silicon: size
 	$(TOOL) loop --silicon --runs $(LOOP)/silicon --csv $(LOOP)/loop_silicon.csv
 
@@ -181,6 +186,17 @@ crossings: size
 	signoff sim signoff/mso3_crossings.toml osc powerdown --schematic --samples 0 \
 		--out build/crossings || true
 	$(TOOL) crossings build/crossings --tables build/crossings/crossing_tables.rst
+
+# the loop-less ring from inside its clipped mode at each point's smallest
+# ratio over 20 samples, and at the crossings without mismatch
+CLIPPED        = build/clipped
+SMALLEST       = $(PYTHON) -c "import json, sys; print(json.load(open('$(SIZED)'))['control']['points'][sys.argv[1] + '_simulated']['smallest'])"
+
+clipped: size
+	for point in tt ss_hot ff_cold ss_cold; do \
+		signoff sim signoff/mso3_crossings.toml clipped --schematic --samples 20 \
+			--corner $$point --at ratio=$$($(SMALLEST) $$point) --out $(CLIPPED)/$$point || true; \
+	done
 
 crossings-doc: crossings
 	cp build/crossings/crossing_tables.rst doc/crossing_tables.rst

@@ -235,7 +235,9 @@ def mso3_agc(design, sized):
         lines += fet("mt2n", 1, "bypb", "byp", "vss", "vss", switches["logic_n"], logic)
         lines += fet("mt2p", 1, "bypb", "byp", "vdd", "vdd", switches["logic_p"], logic)
 
-    lines.append("* enable: the stages preset and the timer held while en is low")
+    lines.append("* enable: z1 preset above vcm, z2, z3 and the buffers' v inputs at vcm, and the")
+    lines.append("* timer held, while en is low. Pinning v keeps each buffer's inputs within its")
+    lines.append("* linear range, so no stage can latch at a rail before the ring is released.")
     lines += fet("min", 1, "enb", "en", "vss", "vss", switches["logic_n"], logic)
     lines += fet("mip", 1, "enb", "en", "vdd", "vdd", switches["logic_p"], logic)
     for stage in range(1, design.phases + 1):
@@ -243,6 +245,11 @@ def mso3_agc(design, sized):
         lines += fet(f"mg{stage}n", switches["gate_fingers"], f"z{stage}", "enb", held, "vss",
                      switches["gate_n"], logic)
         lines += fet(f"mg{stage}p", switches["gate_fingers"], f"z{stage}", "en", held, "vdd",
+                     switches["gate_p"], logic)
+    for stage in range(1, design.phases + 1):
+        lines += fet(f"mh{stage}n", switches["gate_fingers"], f"v{stage}", "enb", "vcm", "vss",
+                     switches["gate_n"], logic)
+        lines += fet(f"mh{stage}p", switches["gate_fingers"], f"v{stage}", "en", "vcm", "vdd",
                      switches["gate_p"], logic)
 
     lines.append("* replica string: vcm + a and the preset tap above vcm, vcm - a below")
@@ -260,6 +267,7 @@ def agc_ports(phases):
     return ([f"w{stage}" for stage in range(1, phases + 1)]
             + [f"m{stage}" for stage in range(1, phases + 1)]
             + [f"z{stage}" for stage in range(1, phases + 1)]
+            + [f"v{stage}" for stage in range(1, phases + 1)]
             + ["vc", "vcm", "en", "ia", "vdd", "vss"])
 
 
@@ -286,7 +294,7 @@ def mso3_core(design, sized):
     ms = " ".join(f"m{stage}" for stage in range(1, phases + 1))
     lines.append(f"xcap {zs} vss mso3_cap")
     lines.append(f"xres {' '.join(outputs)} {vs} {ms} vcm vss mso3_res")
-    lines.append(f"xagc {' '.join(outputs)} {ms} {zs} vc vcm en ia vdd vss mso3_agc")
+    lines.append(f"xagc {' '.join(outputs)} {ms} {zs} {vs} vc vcm en ia vdd vss mso3_agc")
     lines.append(".ends mso3_core")
     return "\n".join(lines) + "\n"
 

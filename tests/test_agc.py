@@ -135,7 +135,10 @@ rm3 m3 vcm 100k
 rz1 z1 vcm 100k
 rz2 z2 vcm 100k
 rz3 z3 vcm 100k
-xagc w1 w2 w3 m1 m2 m3 z1 z2 z3 vc vcm en ia vdd 0 mso3_agc
+rv1 v1 vcm 100k
+rv2 v2 vcm 100k
+rv3 v3 vcm 100k
+xagc w1 w2 w3 m1 m2 m3 z1 z2 z3 v1 v2 v3 vc vcm en ia vdd 0 mso3_agc
 .control
 set num_threads=1
 op

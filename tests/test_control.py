@@ -225,7 +225,10 @@ vw2 w2 cm 10m
 vw3 w3 cm 10m
 vvc vc 0 0
 xres w1 w2 w3 v1 v2 v3 m1 m2 m3 cm 0 mso3_res
-xagc w1 w2 w3 m1 m2 m3 cm cm cm vc cm en ia vdd 0 mso3_agc
+xagc w1 w2 w3 m1 m2 m3 cm cm cm v1 v2 v3 vc cm en ia vdd 0 mso3_agc
+* the operating point otherwise finds a root of the res_xhigh_po bodies far
+* outside the rails at ff_cold with silicon resistors
+.nodeset v(v1)={vcm:.6f} v(v2)={vcm:.6f} v(v3)={vcm:.6f} v(m1)={vcm:.6f} v(m2)={vcm:.6f} v(m3)={vcm:.6f}
 .control
 set num_threads=1
 {steps}
