@@ -136,7 +136,7 @@ loop: size
 # the control gates' ripple in loop.sp's runs against the size step's
 loop-gates:
 	$(TOOL) gates $(LOOP)/tt/spec/loop/tt --point tt_simulated
-	$(TOOL) gates $(LOOP)/ss_cold/spec/loop/ss_hot --point ss_cold_simulated
+	$(TOOL) gates $(LOOP)/ss_cold/spec/loop/ss_hot_temp_-40.0 --point ss_cold_simulated
 
 loop-silicon: size
 	$(TOOL) loop --silicon --runs $(LOOP)/silicon --csv $(LOOP)/loop_silicon.csv

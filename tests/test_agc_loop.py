@@ -135,6 +135,7 @@ def test_start_room_by_hand():
 
 def test_filter_takes_the_least_mim_at_its_pole(monkeypatch):
     # a pole at a tenth of 3 x 1 MHz is 0.53 us; the fewest units on the least MiM reaching it
+    monkeypatch.setattr(agc, "FILTER_SHARE", 0.1)
     monkeypatch.setattr(agc, "FILTER_UNITS", (4, 8, 16))
     monkeypatch.setattr(agc, "FILTER_SIDES_UM", (8, 12, 16))
     tau = 1 / (2 * math.pi * 0.1 * 3e6)
@@ -321,3 +322,78 @@ def test_string_refusal_names_the_rule(monkeypatch, unit_ohm, offset, rule):
     monkeypatch.setattr(agc, "STRING_UNITS", range(40, 41))
     with pytest.raises(DesignError, match=rule):
         agc.string_for(offset, 1.62, 5 / 9, unit_ohm)
+
+
+# ---------------------------------------------------------------------------
+# the detector's swing floor and tail headroom
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("mvpp, refused", [(150.1, False), (149.9, True), (299.9, False),
+                                           (300.1, True), (math.nan, True)])
+def test_regulated_swing_against_its_window(mvpp, refused):
+    peaks = {"tt": 0.125, "ss_cold": mvpp / 2000}
+    reasons = agc.judge_swings(peaks, 300.0)
+    assert bool(reasons) == refused
+    assert all("ss_cold" in reason for reason in reasons)
+
+
+@pytest.mark.parametrize("step, refused", [(1e-4, False), (-1e-4, True)])
+def test_tail_headroom_against_its_floor(step, refused):
+    assert bool(agc.judge_tail(agc.HEADROOM + step)) == refused
+
+
+# ---------------------------------------------------------------------------
+# the integrator's limits and picks
+# ---------------------------------------------------------------------------
+def integrator_points():
+    return [agc.LoopPoint("tt", "simulated", 0.125, 2.55e6, -0.469, 4.86e-6),
+            agc.LoopPoint("ss_hot", "silicon", 0.112, 2.11e6, -0.421, 4.05e-6),
+            agc.LoopPoint("ff_cold", "simulated", 0.1385, 3.35e6, -0.477, 5.69e-6)]
+
+
+def worst_of(points, choice):
+    side, ripple, units = choice
+    return [agc.settling(agc.loop_matrix(point.k_envelope, point.current_gain,
+                                         KIT.mim_ff(side, side) * 1e-15,
+                                         KIT.mim_ff(ripple, ripple) * 1e-15,
+                                         agc.zero_ohm(KIT, units))) for point in points]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_integrator_pick_in_any_order_of_points(order):
+    points = integrator_points()
+    assert agc.integrator_for(points[::order], KIT) == agc.integrator_for(points, KIT)
+
+
+def test_integrator_is_the_smallest_mim_that_settles(monkeypatch):
+    points = integrator_points()
+    side, _, _ = agc.integrator_for(points, KIT)
+    smaller = [item for item in agc.MIM_SIDES_UM if item < side]
+    if smaller:
+        monkeypatch.setattr(agc, "MIM_SIDES_UM", tuple(smaller))
+        with pytest.raises(DesignError, match="no integrator"):
+            agc.integrator_for(points, KIT)
+
+
+def test_integrator_against_its_overshoot_limit(monkeypatch):
+    points = integrator_points()
+    choice = agc.integrator_for(points, KIT)
+    worst = max(over for _, over in worst_of(points, choice))
+    monkeypatch.setattr(agc, "OVERSHOOT", worst * 1.001)
+    assert agc.integrator_for(points, KIT) == choice
+    monkeypatch.setattr(agc, "OVERSHOOT", worst * 0.999)
+    assert agc.integrator_for(points, KIT) != choice
+
+
+def test_integrator_against_its_settling_aim(monkeypatch):
+    points = integrator_points()
+    choice = agc.integrator_for(points, KIT)
+    worst = max(settle for settle, _ in worst_of(points, choice))
+    monkeypatch.setattr(agc, "SETTLE_AIM", worst)
+    assert agc.integrator_for(points, KIT) == choice
+    monkeypatch.setattr(agc, "SETTLE_AIM", worst - agc.SETTLE_STEP)
+    found = None
+    try:
+        found = agc.integrator_for(points, KIT)
+    except DesignError as error:
+        assert "settles within" in str(error)
+    assert found != choice

@@ -308,3 +308,12 @@ def test_comparison_tolerances(field, change, agrees):
     rows = judged(figures, period, leads, distortion)
     assert len(rows) == 7
     assert all(row[3] for row in rows) == agrees
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:settle_silent_start: a ring that is "
+                                       "silent from en until its first crossing settles in 0 us")
+def test_silent_start_counts_until_the_ring_runs(tmp_path):
+    # no swing for 4.5 us after en, as while the core's enable waits, then the
+    # final amplitude at once: the ring is in its band only from about 4.5 us
+    figures = figures_of(tmp_path, envelope=lambda elapsed: numpy.where(elapsed < 4.5e-6, 0.0, 1.0))
+    assert figures.settle_us >= 4.0

@@ -58,7 +58,9 @@ GROWTH_STEP = 0.005        # R1/R2 either side of the threshold for the growth s
 # gate filter from vc to the control gates, of zero-resistor units into a MiM
 FILTER_UNITS = tuple(range(4, 65, 2))
 FILTER_SIDES_UM = tuple(range(4, 25))
-FILTER_SHARE = 0.1         # the filter's pole over the lowest third harmonic
+FILTER_SHARE = 0.25        # the filter's pole over the lowest third harmonic; at a tenth the
+                           # loop with the filter kept a slow swing of 2.5 to 3.2 % at ss_hot
+                           # and ss_cold
 RIPPLE_LIMIT = 0.003       # R1/R2 at f, 2f and 3f together
 HARMONICS = (1, 2, 3)
 RIPPLE_SAMPLES = 20        # detector mismatch draws, the worst of which is budgeted
@@ -628,6 +630,21 @@ def tail_headroom(tables, law, detector, vcm, peak, ref_ua):
     return float(source - table.at(TAIL_LENGTH, vgs, 0.5)["vdsat"])
 
 
+def judge_swings(peaks, startup_mvpp):
+    """A reason for every corner whose regulated swing leaves the floor to the
+    start-up swing."""
+    return [f"regulated {2000 * peak:.0f} mVpp at {name}, outside {SWING_FLOOR:g} to "
+            f"{startup_mvpp:g}" for name, peak in peaks.items()
+            if outside(2000 * peak, low=SWING_FLOOR, high=startup_mvpp)]
+
+
+def judge_tail(headroom):
+    if outside(headroom, low=HEADROOM):
+        return (f"tail keeps {1000 * headroom:.0f} mV at {HEADROOM_CORNER} and the start-up "
+                f"peak, not {1000 * HEADROOM:g}")
+    return ""
+
+
 def tail_fingers(detector, ref_ua):
     return max(1, round(REF_FINGERS * detector.tail_ua / ref_ua))
 
@@ -673,14 +690,10 @@ def size(design, targets, fraction, control_record, res, r_units, stages, thresh
             peaks[name] = regulated(laws[name], vcm_of[name], replicas[name], total)
             gains[name] = detector_gain(laws[name], vcm_of[name], peaks[name], replicas[name],
                                         total)
-        reasons = [f"regulated {2000 * peak:.0f} mVpp at {name}, outside {SWING_FLOOR:g} to "
-                   f"{targets.startup_mvpp:g}" for name, peak in peaks.items()
-                   if not SWING_FLOOR <= 2000 * peak <= targets.startup_mvpp]
+        reasons = judge_swings(peaks, targets.startup_mvpp)
         headroom = tail_headroom(tables, laws[HEADROOM_CORNER], detector,
                                  vcm_of[HEADROOM_CORNER], startup_peak, targets.ref_ua)
-        if outside(headroom, low=HEADROOM):
-            reasons.append(f"tail keeps {1000 * headroom:.0f} mV at {HEADROOM_CORNER} and the "
-                           f"start-up peak, not {1000 * HEADROOM:g}")
+        reasons += [reason for reason in (judge_tail(headroom),) if reason]
         spread = mismatch(DETECTOR, detector.length, detector.fingers, total / 6)
         table = tables[DETECTOR, "tt"]
         density = total / 6 / (detector.fingers * WIDTH_UM)
@@ -850,6 +863,13 @@ def point_figures(chosen):
     return found
 
 
+def third_share(chosen):
+    """The detector's current at 3f without mismatch at tt, over its current a unit
+    of ln-amplitude."""
+    nominal, _ = chosen["currents"]["tt"]
+    return float(nominal[2] / (chosen["gains"]["tt"] * chosen["peaks"]["tt"]))
+
+
 def misses(chosen):
     """The loop's figures past their budgets, one line each."""
     found = []
@@ -887,6 +907,10 @@ def report(chosen, kit, ref_ua):
                  [*string_segments(string, kit, chosen["unit_ohm"]).items(),
                   ("zero", zero_segments(kit, chosen["zero_units"])),
                   ("filter", zero_segments(kit, chosen["filter_units"]))]),
+             f"agc: the detector leaves {100 * third_share(chosen):.1f} % of its gain at 3f at "
+             f"tt, where a square law leaves none; the gate filter carries the ripple, since a "
+             f"detector near the square law needed 16 uA and spread the amplitude past its "
+             f"budget (second attempt)",
              f"agc: detector spread {100 * chosen['spread']:.2f} % of current ({1000 * chosen['sigma_v']:.2f}"
              f" mV), regulated amplitude {100 * chosen['sigma'] / chosen['peaks']['tt']:.2f} % "
              f"(one sigma); tail headroom {1000 * chosen['headroom']:.0f} mV at "
@@ -985,6 +1009,10 @@ def as_dict(chosen, kit, ref_ua):
                     khz=1e-3 / (2 * math.pi * network.r_filter * network.c_filter),
                     ripple_limit=RIPPLE_LIMIT, ripple_samples=RIPPLE_SAMPLES,
                     ripple_seed=RIPPLE_SEED, bypass=chosen["bypass"],
+                    third_share=third_share(chosen),
+                    reason="the weak-inversion detector leaves its 3f current, and a detector "
+                           "near the square law needed 16 uA and spread the amplitude past its "
+                           "budget (second attempt)",
                     k_g_spread=spread_of([figures["k_g"] for figures in settled.values()])),
         timer=dict(device=TIMER_DEVICE, width_um=TIMER_WIDTH_UM, length_um=TIMER_LENGTH_UM,
                    units=chosen["timer_units"], fingers=1, need_us=1e6 * chosen["timer_need"],
