@@ -16,10 +16,6 @@ ven   en   0 pwl(0 0 2u 0 2.001u {vdd})
 
 xcore w1 w2 w3 cm en io1 io2 io3 ib1 ib2 ib3 ia vdd 0 mso3_core
 
-* the phases start their operating point at vcm: under ngspice's HSPICE
-* compatibility, which signoff sets, the operating point of the whole core
-* otherwise settles on a solution with a phase above vdd
-.nodeset v(w1)={vdd * vcm_fraction} v(w2)={vdd * vcm_fraction} v(w3)={vdd * vcm_fraction}
 
 * amux3 input on each phase
 cl1 w1 0 {cload}
@@ -37,7 +33,12 @@ ia  bias ia  {iref}
 
 .control
 set num_threads=1
-tran 5n 53u 0 5n
+
+* The run starts from every node at 0 V, as osc.sp does, rather than from an
+* operating point: with mismatch the operating point overflowed a res_xhigh_po
+* body in two of 20 samples, and in a third it settled with vc at vdd and the
+* phases latched under vcm, a state that the supply's rise never passes through.
+tran 5n 53u 0 5n uic
 
 * largest swing of any phase after en, and the control voltage
 meas tran w1_top max v(w1) from=2u to=53u

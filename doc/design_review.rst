@@ -20,7 +20,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - Matched buffer pairs cancel their own compression, so the ring clips at 375 to 591 mVpp with 19 to 25 % THD.
      - high
      - Amplitude loop on R1b with a triode nfet, a detector and an integrator.
-     - The loop is built at schematic level (mso3_agc and mso3_core, mso3 datasheet, section 7). benches/loop.sp holds the ring at 219.7 to 276.6 mVpp at the four points with bench bias (``make loop``, doc/loop_tables.rst), with THD of 1.17 to 1.59 % at tt, ss_hot and ff_cold and 3.131 % at ss_cold, listed as miss:loop_thd_ss_cold, and up to 5.80 % over 20 samples (miss:loop_samples). CI's ``signoff run`` judges the rows with osc.sp on the mso3 schematic (items ROW/schematic): THD, swing and start-up hold at tt, ss_hot and ff_cold, and the samples' misses are listed (mso3:spec:thd_mc/schematic, miss:osc_clipped_sample; mso3 datasheet, section 9). The loop's layout waits for its own issue (build:mso3_agc).
+     - The loop is built at schematic level (mso3_agc and mso3_core, mso3 datasheet, section 7). benches/loop.sp holds the ring at 219.5 to 276.5 mVpp at the four points with bench bias (``make loop`` on commit 859ed0c, doc/loop_tables.rst), with THD of 0.26 to 0.78 % and at most 1.79 % over 20 samples. CI's ``signoff run`` judges the rows with osc.sp on the mso3 schematic (items ROW/schematic), and every row but the frequency at ff_cold holds at tt, ss_hot and ff_cold and over the 20 samples (mso3 datasheet, section 9). The loop's layout waits for its own issue (build:mso3_agc).
    * - DR-2
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
@@ -215,7 +215,7 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - An integrator in front of the ring's own integrating envelope settles in 52 us and swings from 39 to 644 mVpp.
      - high
      - A resistor in series with the integrating capacitor and a ripple capacitor across both, sized from the envelope slope, the control device's slope and the detector's gain.
-     - The size step picks the integrating MiM, the zero resistor and a ripple MiM from the envelope's growth slope against R1/R2, the control device's slope and the detector's gain, for settling within 10 us and 20 % overshoot (mso3 datasheet, section 7). tests/test_agc.py holds the loop's second-order form against a hand case and the linear loop's settling against a behavioural ngspice run of the same loop (1.800 against 1.795 us at tt). loop.sp settles in 1.7 to 3.4 us at the four points and at most 3.0 us over 20 samples, with no swing to 39 or 644 mVpp. The ripple MiM of 9 fF leaves about 85 mV at three times the frequency on vc, which sets THD at ss_cold (miss:loop_thd_ss_cold).
+     - The size step picks the integrating MiM, the zero resistor and a ripple MiM from the envelope's growth slope against R1/R2, the control device's slope and the detector's gain, for settling within 10 us and 20 % overshoot (mso3 datasheet, section 7). tests/test_agc.py holds the loop's second-order form against a hand case and the linear loop's settling against a behavioural ngspice run of the same loop (1.800 against 1.795 us at tt). loop.sp settles in 0.9 to 2.9 us at the four points and at most 3.2 us over 20 samples, with no swing to 39 or 644 mVpp (commit 859ed0c). vc still carries 64 to 70 mV at three times the frequency, which the gate filter of the third attempt keeps off the control gates (mso3 datasheet, section 7).
    * - DR-29
      - An n-well resistor extracts as one net and spreads by 27 %.
      - high
@@ -295,17 +295,17 @@ Six findings came from a review of the plan for the loop's third attempt and for
      - A filter ahead of the control gates lets the start-up peak pass the headroom amplitude.
      - high
      - The size step checks G dr tau against ln(300 mVpp over the regulated amplitude) at every point, and a filter that fails it is bypassed during the start or replaced.
-     - The issue of the loop's third attempt. Until then the peaks stay listed (miss:loop_startup_peak), and osc.sp's start-up peak is printed in every CI run and compared in the convergence check.
+     - The size step's start check at every point, printed with each point's G dr tau and room (``make size`` at commit 859ed0c: the gate filter fails it at all eight points and is bypassed by a timer through the start), and tests/test_agc_loop.py, which holds a filter just inside and just past the check. osc.sp prints the start-up peak in every CI run; the peaks left over 300 mVpp stay listed (miss:loop_startup_peak).
    * - DR-39
      - The ripple budget at 3f alone leaves the Monte Carlo rows open.
      - high
      - The ripple budget counts f, 2f and 3f with the detector's spread at the worst of 20 samples, and the spacing error is budgeted from the stages' own spreads.
-     - The issue of the loop's third attempt. The samples' misses are judged in CI on the schematic (mso3:spec:thd_mc/schematic and the other _mc rows in signoff/pending, miss:loop_samples).
+     - The size step's ripple at f, 2f and 3f over 20 draws of the detector's mismatch, and its spacing budget from the stages' own spreads, both printed (``make size`` at commit 859ed0c; tests/test_agc_loop.py and tests/test_spacing.py), and the control gates' spectrum in loop.sp's runs (``make loop-gates``). The ripple stays over its budget (miss:loop_ripple); the _mc rows are met on the schematic over CI's 20 samples and the review's twelve (mso3 datasheet, sections 7 and 9).
    * - DR-40
      - The clipped-mode check starts where the mode does not occur.
      - high
      - The check starts inside the mode at the four points, the crossings and the samples' smallest ratio, and z and w are held at their presets until the OTAs and vcm settle.
-     - The issue of the loop's third attempt. CI's osc.sp runs over 20 samples tell a clipped sample from a regulated one, and the convergence check fails where the two step limits disagree on it.
+     - ``make clipped``: clipped.sp starts the loop-less ring 0.6 V out of balance at each point's smallest ratio over 20 samples (mso3 datasheet, section 7). z and the buffers' v inputs are held at their presets until the core's enable, which follows en by about 4.5 us, and osc.sp prints the widest swing before the core's enable and in its last half microsecond.
    * - DR-41
      - The CPU budget did not give 60 minutes on 2 cores.
      - high
@@ -320,7 +320,7 @@ Six findings came from a review of the plan for the loop's third attempt and for
      - The clipped mode survives far below the control range under mismatch.
      - high
      - The smallest ratio lies 0.05 under the lowest surviving ratio over 20 samples at the four points, reached by a second shunt near the top of vc.
-     - The issue of the loop's third attempt; until then miss:osc_clipped_sample and miss:ring_large_start.
+     - ``make clipped`` measures the mode at the four points' smallest ratio over 20 samples; the second shunt is not built (miss:clipped_mode_range), and the start no longer enters the mode in CI's 20 samples or the review's twelve.
 
 8. Figures found sound
 ======================

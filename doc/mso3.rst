@@ -319,11 +319,13 @@ The margin at ff_cold lies under the 0.01 that the buffer search aims for, becau
 7. Amplitude loop
 =================
 
-mso3_agc holds the loop. A detector of three matched nfet_01v8_lvt devices on w1, w2 and w3 shares one tail with three replicas whose gates sit at vcm + a, vcm - a and vcm, taken from a res_xhigh_po string from vdd through vcm to vss. A pfet mirror carries the phases' current onto vc, where the replicas' current pulls against it, so vc rises while the phases swing more than the replicas' offsets stand for (Operation of the amplitude loop, architecture section 1.2). On vc hang the integrating MiM behind a res_xhigh_po zero resistor and a small ripple MiM across both (Design review of the architecture, finding DR-28). While en is low vc is held at vss and z1 is preset to a tap of the string about 40 mV above vcm; when en rises a replica control device at vcm, fed with the precharge current, sets a floor under vc through a follower, so the loop starts from the control device's turn-on rather than from vss (DR-30). mso3_core joins the three stages, mso3_cap, mso3_res and mso3_agc, with vcm, the bias currents and en as its ports. Both are written by ``python -m draftsizer netlist`` from the size step's record.
+mso3_agc holds the loop. A detector of three matched nfet_01v8_lvt devices on w1, w2 and w3 shares one tail with three replicas whose gates sit at vcm + a, vcm - a and vcm, taken from a res_xhigh_po string from vdd through vcm to vss. A pfet mirror carries the phases' current onto vc, where the replicas' current pulls against it, so vc rises while the phases swing more than the replicas' offsets stand for (Operation of the amplitude loop, architecture section 1.2). On vc hang the integrating MiM behind a res_xhigh_po zero resistor and a small ripple MiM across both (Design review of the architecture, finding DR-28). The control gates sit behind a gate filter, a res_xhigh_po resistor from vc into a MiM, which keeps most of the detector's current at three times the ring's frequency off the gates. mso3_core joins the three stages, mso3_cap, mso3_res and mso3_agc, with vcm, the bias currents and en as its ports. Both are written by ``python -m draftsizer netlist`` from the size step's record.
 
-The size step chooses the detector as the first candidate, from the shortest and narrowest device and the least tail current, whose regulated amplitude lies between 150 and 300 mVpp at the four points, whose tail keeps 50 mV over its saturation voltage at the 300 mVpp start-up swing at ss_cold, and whose mismatch moves the regulated amplitude by no more than 3 % (one sigma). The offsets a come from the design's amplitude target of 250 mVpp through the detector's law at tt, and the string's taps are the fewest units that hold a within 1 %. The integrator is the smallest MiM, then the fewest zero units, whose linear loop settles within 10 % of an amplitude error in 10 us with no more than 20 % overshoot at every point. The precharge takes the fewest replica fingers whose floor keeps the start gain 10 % over the threshold gain and stays 50 mV under the threshold's vc. A target outside 100 to 300 mVpp is refused, and a detector whose spread passes its budget is printed as a miss (tests/test_agc.py).
+The start is built so that the core's enable does not kick the ring (architecture section 1.3). A replica control device at vcm, fed with the precharge current, sets a floor through a follower, and a copy of the follower lifts vc to that floor from a bounded current of two precharge fingers, so vc cannot pass the floor, which lies at least 50 mV under the threshold's vc. The precharge runs from the reference, so vc already sits at its floor when the core's enable rises, and no device holds vc, the follower's gate or the control gates while en is low: the hold of the follower's gate at vss drew 28 uA from vcm through the native replica device until the core's enable, and releasing it lifted vcm by 0.13 V within 5 ns, which was the kick of the second attempt. While en is low z1 is preset to a tap of the string about 40 mV above vcm and z2 and z3 to vcm. The core's enable now follows en by about 4.5 us (three 20 x 20 um gate capacitors in mso3_bias, section 8), by which time the phases have settled on their presets. The filter's lag would let the envelope grow too far past its target while the ring starts (DR-38), so a transmission gate shorts the filter's resistor from the core's enable until a timer ends: one precharge finger charges nfet gate capacitors, and two inverters release the gate.
 
-The choice, from ``make`` on designs/mso3.toml, is a detector of two fingers of nfet_01v8_lvt W 2 um L 1 um a device on a 0.5 uA tail, with a = 106.7 mV at tt; a string of 38 units above vcm and 28 below of 0.69 x 20 um, with taps at 5 and 3 units and the preset at 2 units (42.6 mV at tt); an integrator of 0.295 pF (12 um MiM) behind 4.67 MOhm (37 units of 0.69 x 40 um) with a ripple MiM of 9 fF (2 um); and a precharge of 0.25 uA into one replica finger. The detector's current spreads by 5.95 % (2.30 mV at its gate), which moves the regulated amplitude by 2.62 % (one sigma). The tail keeps 401 mV of headroom at ss_cold. The size step's figures at each point are given in the following table: the regulated amplitude, the detector's gain, the envelope's growth in % a microsecond for 0.01 of R1/R2, the control device's slope, the damping, settling and overshoot of the linear loop, the precharge floor and the start gain it leaves over the threshold gain.
+The size step chooses the detector as the first candidate, from the shortest and narrowest device and the least tail current, whose regulated amplitude lies between 150 and 300 mVpp at the four points, whose tail keeps 50 mV over its saturation voltage at the 300 mVpp start-up swing at ss_cold, and whose mismatch moves the regulated amplitude by no more than 3 % (one sigma). The offsets a come from the design's amplitude target of 250 mVpp through the detector's law at tt, and the string's taps are the fewest units that hold a within 1 %. The integrator is the smallest MiM, then the fewest zero units, whose linear loop settles within 10 % of an amplitude error in 10 us with no more than 20 % overshoot at every point. The gate filter is the least MiM, then the fewest zero units, whose pole lies at a quarter of the lowest third harmonic of the ring's frequency among the eight points or under it. With the pole at a tenth (7.07 MOhm into 102 fF, 220 kHz, commits 46a0818 and 5d70da7), the loop with the filter kept a slow swing of the amplitude, 2.5 % over ten cycles in loop.sp at ss_cold (``make loop``) and 3.2 % in tuning.sp at ss_hot and 10 uA (``signoff run``), both at commit 5d70da7, so that neither run settled. The start check of DR-38 compares the envelope's further growth through the filter's lag, G dr tau (G the growth a unit of R1/R2, dr the start ratio's excess over the threshold, tau the filter's time constant), with ln(300 mVpp over the regulated amplitude) at every point, and a filter that fails it at any point is bypassed through the start. The timer is the fewest gate capacitors whose delay, estimated from the gate oxide's 8.3 fF/um^2 charged from the nfet's 0.5 V threshold to half the supply, lasts twice the start's growth from the preset to the regulated peak plus the integrator's own settling, at the lowest supply. The precharge takes the fewest replica fingers whose floor keeps the start gain 10 % over the threshold gain and stays 50 mV under the threshold's vc, and its bounded lift must exceed the detector's largest sink. A target outside 100 to 300 mVpp is refused, and a detector whose spread passes its budget is printed as a miss (tests/test_agc.py, tests/test_agc_loop.py and tests/test_agc_sizing.py).
+
+The choice, from ``make`` on designs/mso3.toml at commit 859ed0c, is a detector of two fingers of nfet_01v8_lvt W 2 um L 1 um a device on a 0.5 uA tail, with a = 106.7 mV at tt; a string of 38 units above vcm and 28 below of 0.69 x 20 um, with taps at 5 and 3 units and the preset at 2 units (42.6 mV at tt); an integrator of 0.295 pF (12 um MiM) behind 4.67 MOhm (37 units of 0.69 x 40 um) with a ripple MiM of 9 fF (2 um); a gate filter of 5.55 MOhm (44 units, drawn as 18 segments of 97.775 um) into 53 fF (5 um), a pole at 540 kHz; a timer of two 20 x 20 um nfet gates, 10.6, 8.2, 13.0 and 8.2 us at tt, ss_hot, ff_cold and ss_cold against the 7.8 us that the start needs; and a precharge of 0.25 uA into one replica finger with a lift of 0.5 uA. The detector's current spreads by 5.95 % (2.30 mV at its gate), which moves the regulated amplitude by 2.62 % (one sigma). The tail keeps 401 mV of headroom at ss_cold. The filter fails the start check at all eight points (G dr tau of 0.30 to 0.60 against rooms of 0.08 to 0.30), so it is bypassed. The size step's figures at each point are given in the following table: the regulated amplitude, the detector's gain, the envelope's growth in % a microsecond for 0.01 of R1/R2, the control device's slope, the product k g of the envelope's growth a volt of vc and the detector's current a unit of ln-amplitude, the settling and overshoot of the linear loop with the integrator alone, with the filter's pole and with the filter's capacitor on vc through the start, the precharge floor and the start gain it leaves over the threshold gain.
 
 .. list-table::
    :header-rows: 1
@@ -334,9 +336,10 @@ The choice, from ``make`` on designs/mso3.toml, is a detector of two fingers of 
      - Gain (uA/V)
      - Growth (%/us)
      - Slope (1/V)
-     - Damping
-     - Settling (us)
-     - Overshoot (%)
+     - k g (A/(V s))
+     - Alone (us, %)
+     - Filtered (us, %)
+     - Start (us, %)
      - Floor (V)
      - Start gain (%)
    * - tt
@@ -345,113 +348,245 @@ The choice, from ``make`` on designs/mso3.toml, is a detector of two fingers of 
      - 4.86
      - 2.55
      - -0.469
-     - 1.08
-     - 1.80
-     - 13.8
-     - 0.818
-     - 33.8
+     - 0.725
+     - 1.80, 13.8
+     - 4.62, 61.0
+     - 1.96, 34.8
+     - 0.843
+     - 31.0
    * - tt
      - silicon
      - 249.8
      - 4.86
      - 2.55
      - -0.466
-     - 1.08
-     - 1.82
-     - 13.8
-     - 0.818
-     - 33.8
+     - 0.722
+     - 1.82, 13.8
+     - 4.62, 61.0
+     - 1.98, 34.8
+     - 0.843
+     - 31.0
    * - ss_hot
      - simulated
      - 223.4
      - 4.05
      - 1.97
      - -0.519
-     - 0.86
-     - 2.72
-     - 18.0
-     - 0.692
-     - 31.3
+     - 0.464
+     - 2.72, 18.0
+     - 4.60, 57.3
+     - 2.86, 33.9
+     - 0.719
+     - 28.2
    * - ss_hot
      - silicon
      - 223.4
      - 4.05
      - 2.11
      - -0.421
-     - 0.80
-     - 3.04
-     - 19.6
-     - 0.692
-     - 32.2
+     - 0.403
+     - 3.04, 19.6
+     - 5.06, 56.5
+     - 3.20, 34.2
+     - 0.719
+     - 29.4
    * - ff_cold
      - simulated
      - 277.0
      - 5.69
      - 3.35
      - -0.477
-     - 1.42
-     - 0.30
-     - 9.8
-     - 0.959
-     - 36.1
+     - 1.259
+     - 0.30, 9.8
+     - 4.36, 67.9
+     - 1.28, 39.5
+     - 0.983
+     - 33.6
    * - ff_cold
      - silicon
      - 277.0
      - 5.69
      - 3.14
      - -0.603
-     - 1.55
-     - 0.26
-     - 9.0
-     - 0.959
-     - 35.5
+     - 1.493
+     - 0.26, 9.0
+     - 4.08, 70.4
+     - 1.14, 41.5
+     - 0.983
+     - 32.8
    * - ss_cold
      - simulated
      - 225.1
      - 5.63
      - 2.19
      - -1.102
-     - 1.57
-     - 0.24
-     - 8.9
-     - 0.841
-     - 33.4
+     - 1.532
+     - 0.24, 8.9
+     - 4.02, 70.7
+     - 1.12, 41.8
+     - 0.868
+     - 29.9
    * - ss_cold
      - silicon
      - 225.1
      - 5.63
      - 2.01
      - -1.280
-     - 1.62
-     - 0.24
-     - 8.7
-     - 0.841
-     - 32.7
+     - 1.630
+     - 0.24, 8.7
+     - 4.64, 71.7
+     - 1.08, 42.6
+     - 0.868
+     - 28.8
+
+The product k g spreads 4.05 times over the eight points (0.403 to 1.630 A/(V s)), as in the second attempt, because neither the control device nor the detector was changed. With the filter's pole added, the linear loop settles in 4.0 to 5.1 us but with 57 to 72 % overshoot, past the loop's 20 % (miss:loop_filtered_settling); the transistor-level runs below settle at every point and sample.
+
+The ripple at the control gates is computed from the device tables over one period at each point: the detector's current less the replicas' at f, 2f and 3f, without mismatch and as the worst of 20 fixed draws of the six devices' threshold spread (2.30 mV one sigma), carried through vc's network (the ripple MiM, the integrator's branch and the filter's branch) and the filter into the control gates, and through the control slope into R1/R2. The following table gives the worst draw's currents and the R1/R2 ripple of each harmonic, their sum, and the sum without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Resistors
+     - Frequency (MHz)
+     - I at f, 2f, 3f (nA)
+     - R1/R2 at f
+     - at 2f
+     - at 3f
+     - Sum
+     - Without mismatch
+   * - tt
+     - simulated
+     - 0.9431
+     - 14.65, 6.00, 112.78
+     - 0.00897
+     - 0.00186
+     - 0.02261
+     - 0.03343
+     - 0.02260
+   * - tt
+     - silicon
+     - 0.9451
+     - 14.65, 6.00, 112.78
+     - 0.00888
+     - 0.00184
+     - 0.02238
+     - 0.03311
+     - 0.02238
+   * - ss_hot
+     - simulated
+     - 0.7431
+     - 12.31, 4.62, 72.00
+     - 0.01031
+     - 0.00202
+     - 0.02073
+     - 0.03306
+     - 0.02072
+   * - ss_hot
+     - silicon
+     - 0.7947
+     - 12.31, 4.62, 72.00
+     - 0.00788
+     - 0.00153
+     - 0.01564
+     - 0.02506
+     - 0.01563
+   * - ff_cold
+     - simulated
+     - 1.2232
+     - 17.07, 7.45, 166.58
+     - 0.00831
+     - 0.00178
+     - 0.02508
+     - 0.03517
+     - 0.02508
+   * - ff_cold
+     - silicon
+     - 1.1481
+     - 17.07, 7.45, 166.58
+     - 0.01116
+     - 0.00241
+     - 0.03420
+     - 0.04778
+     - 0.03420
+   * - ss_cold
+     - simulated
+     - 0.8306
+     - 17.03, 7.02, 120.61
+     - 0.02747
+     - 0.00583
+     - 0.06538
+     - 0.09868
+     - 0.06534
+   * - ss_cold
+     - silicon
+     - 0.7618
+     - 17.03, 7.02, 120.61
+     - 0.03442
+     - 0.00739
+     - 0.08340
+     - 0.12521
+     - 0.08335
+
+The sum lies at 0.025 to 0.125, eight to forty times the 0.003 budget of architecture section 1.2, the largest at ss_cold with silicon resistors, where the control slope is steepest (miss:loop_ripple). The frequencies are the size step's, with the drawn cells' wiring, so they lie under the schematic's. By a first-order estimate on the size step's own network, a filter that met the budget at the 3f part alone would need its pole near 75 kHz, under the loop's own crossover at every point, and the part at f, which a pole attenuates three times less, comes from the detector's mismatch and remains. loop.sp's control gates carry far less than this network predicts (below), so the network leaves out most of what filters vc: the capacitance at vc, along the filter's resistor and at the control gates.
+
+The phase-spacing budget of architecture section 1.1 takes each stage's own spread (one sigma): the OTA's gm over C at 0.730 %, from a mismatch run of its tail device and its degeneration string, the buffer's gain at 0.440 % from its own mismatch run, R1/R2 at 0.974 % from the resistor units, and the control device at 1.191 % of R1/R2, an estimate from the spread of the smallest ratio in the control range's mismatch run. Through each part's slope of the stage's phase at the ring's frequency, 20 fixed draws give a worst spacing error of 0.40 degrees, 2.49 times one sigma of 0.162 degrees, under the 2 degree budget; gm over C takes 97.2 % of it. CI's osc.sp samples move a spacing by up to 1.98 degrees from 120 (section 9), about five times the budget's figure, so the budget's parts leave most of the measured spread out. The ripple at f, common to the three stages but met by each at its own phase, is the likeliest part not counted (miss:spacing_budget_parts).
 
 Two of the size step's figures are checked against a second calculation in tests/test_agc.py. The regulated amplitude follows from the square law: three square-law devices on a balanced three-phase set sum to 3 V0^2 + 1.5 A^2 at every instant, and the replicas to about 3 V0^2 + a1^2 + a2^2, so A = sqrt(2 (a1^2 + a2^2) / 3). With the string's offsets this gives 245.5, 221.0, 270.1 and 221.0 mVpp at tt, ss_hot, ff_cold and ss_cold against the tool's 249.8, 223.4, 277.0 and 225.1 mVpp, held within 5 %. The linear loop's settling is compared with ngspice running the same loop as behavioural sources and the chosen R and C: 1.795 us with 13.8 % overshoot at tt and 2.715 us with 18.0 % at ss_hot, against the tool's 1.800 and 2.720 us with the same overshoots, held within 5 %. A hand case of the loop's second-order form (k g = 0.75 A/(V s), 1 pF, 2 MOhm) gives 866 krad/s, a damping of 0.866 and a zero at 500 krad/s, which the tool reproduces to 0.1 %.
+
+The third attempt's figures have their own checks in tests/test_agc_loop.py and tests/test_agc_sizing.py. Three exponential devices on a balanced set leave 2 I3(a)/I0(a) of their mean current at 3f, a = A/(n UT): 54 % at a 125 mV peak, 27 C and n = 1.3, which the ripple calculation reproduces to 1 %, and a square law leaves none. The control-gate voltage a unit of current into vc is held against its closed form, the R1/R2 ripple against the sum of its harmonics, the start check against G dr tau by hand, and the gate spectrum reader of loop.sp against sines of known amplitude. The timer's estimate is held within a third of a transient run of the timer alone (one 20 x 20 um gate): 5.31 us estimated against 4.39 us simulated at tt, and 4.12 us against 4.24 us at ss_hot. The envelope's growth slope is held against a hand calculation for an ideal stage (gm/2C) and against the roots of the ring's characteristic polynomial, the control slope against a linear conductance by hand, and the detector's gain against an exponential law through the Bessel function I1, each within 2 %.
 
 benches/loop.sp runs mso3_core with vcm and the seven bias currents of 1 uA from the bench, en rising at 2 us and the run ending at 53 us, 0.1 pF on each phase, and draftsizer.measure as its post script. Its runs are given in the following tables, generated by ``make loop-doc`` from ``make loop`` (``signoff sim signoff/mso3.toml loop --schematic`` at tt, ss_hot, ff_cold, ss at -40 C and 1.62 V, and over 20 mismatch samples at tt) and ``make loop-silicon`` (the same deck with every res_xhigh_po at its silicon value, through ``python -m draftsizer loop --silicon``, since a deck parameter cannot replace the kit's sheet parameter that holds the mismatch term under signoff). The runs were made on eight cores with up to twelve runs at once, so the run times in the last line are those of a loaded machine.
 
 .. include:: loop_tables.rst
 
-The frequency at the regulated amplitude lies 0.31 to 1.20 % under the tool's at the four points with both resistor values, and the amplitude within -1.68 to +2.97 % of the tool's, the largest at ss_cold. At ff_cold the schematic runs at 1.4244 MHz (1.3392 MHz with silicon resistors), over the 1.3 MHz limit, as the tool predicts for the schematic (1.4294 MHz): the schematic has none of the drawn cells' wiring, with which the size step centres the frequency (section 5, 1.223 MHz at ff_cold). This stays listed (miss:loop_frequency_ff_cold) until the loop runs on the extracted block.
+The frequency at the regulated amplitude lies 0.35 to 1.24 % under the tool's at the four points with both resistor values, and the amplitude within -1.77 to +2.22 % of the tool's. At ff_cold the schematic runs at 1.4245 MHz (1.3390 MHz with silicon resistors), over the 1.3 MHz limit, as the tool predicts for the schematic (1.4294 MHz): the schematic has none of the drawn cells' wiring, with which the size step centres the frequency (section 5, 1.223 MHz at ff_cold). This stays listed (miss:loop_frequency_ff_cold) until the loop runs on the extracted block.
 
-The ring settles within 10 % of its amplitude 1.7 to 3.4 us after en at the four points and within 3.0 us over the samples, far inside both the 20 us aim and the 30 us row. The tool's linear loop predicts 1.80 and 2.72 us at tt and ss_hot, close to loop.sp, but 0.24 to 0.30 us at ff_cold and ss_cold, where loop.sp takes 1.7 to 2.8 us: there the linear loop's proportional crossover, k g R, lies at 5.9 and 7.2 Mrad/s, at or above the ring's own frequency, where an envelope that moves only from cycle to cycle can no longer follow. The size step holds no limit on that crossover.
+The ring settles within 10 % of its amplitude 0.9 to 2.9 us after en at the four points with both resistor values and within 3.2 us over the samples, inside both the 20 us aim and the 30 us row. The filter is shorted by its timer for the first 8 to 13 us, so the loop settles as the integrator alone, and the filter's pole then joins it without a visible step. With the pole at a tenth of the third harmonic (commit 5d70da7) loop.sp at ss_cold did not settle: the swing moved by 2.5 % over the last ten cycles.
 
-The start-up peak, the widest swing of any phase from en to the end of the run, is 302.0 mVpp at tt and 347.0 mVpp at ff_cold (302.3 and 339.5 mVpp with silicon resistors), over the 300 mVpp at which the size step holds the OTA's and buffer's headroom (DR-24), and up to 348.8 mVpp over the samples, 16 of which pass 300 mVpp. The ring grows from the preset at the start gain of 31 to 36 % and passes its amplitude before the loop has pulled vc up. A precharge of four times the current (four output fingers in an uncommitted copy of mso3_agc on the schematics of commit ead14a7, run as loop.sp at tt and ff_cold) lowers the peaks to 287.0 and 331.1 mVpp and the settling to 2.36 and 1.58 us, so it alone does not bring ff_cold under 300 mVpp; the peaks stay listed (miss:loop_startup_peak). The large start's clipped mode at ss_cold (miss:ring_large_start) was not reached: the loop's ss_cold run settles at 231.6 mVpp.
+The start-up peak, the widest swing of any phase from en to the end of the run, is 260.8 to 321.9 mVpp at the four points with both resistor values and 272.8 to 346.1 mVpp over the samples, against 302.0 to 347.0 mVpp in the second attempt, and still passes the 300 mVpp at which the size step holds the OTA's and buffer's headroom at ff_cold (321.9 and 315.6 mVpp) and in 8 of the samples (miss:loop_startup_peak). loop.sp takes vcm and the bias from the bench, so it shows the loop's own start without the enable's sequence of mso3_bias (section 9).
 
-THD is 0.95 to 1.82 % at tt, ss_hot and ff_cold with both resistor values, but 3.131 % at ss_cold (3.695 % with silicon resistors), over the 3 % row. The harmonics at ss_cold are 1.44, 0.25, 2.48 and 0.71 % of the fundamental at orders 2 to 5, against 0.57, 0.39, 1.08 and 0.22 % at tt: even orders dominate, which a symmetric stage does not make. Their source is vc. The detector's sum of three phases is constant only for an exact square law, and the weakly inverted detector leaves a current at three times the ring's frequency, which the mirror puts on vc. The size step's ripple MiM of 9 fF, with the control gates on the same node, leaves 87 mV of amplitude at three times the frequency on vc at ss_cold and 82 mV at tt (loop.sp with vc written out, at both points, on the committed schematics of commit 818587e). Through the control device's slope of -1.10/V at ss_cold this moves R1/R2 by about 0.1 at three times the frequency, and the ring's phases carry it as sidebands at the second and fourth harmonics. Two uncommitted copies of mso3_agc on the schematics of commit 818587e confirm the source, each run as loop.sp. With the control gates fed from vc through an ideal buffer and a 300 kHz RC, THD at ss_cold falls to 0.50 % (second and fourth harmonics 0.07 and 0.39 %). With kit devices only, eight zero-resistor units (1.01 MOhm) into a 16 um MiM (0.52 pF) ahead of the gates, THD falls to 0.42, 0.26, 0.77 and 0.35 % at tt, ss_hot, ff_cold and ss_cold, but the filter's lag lets the start-up peak reach 485 to 584 mVpp and the settling 7.8 to 16.3 us. The size step's linear loop with the filter's pole added finds no integrator up to a 40 um MiM that keeps the overshoot within 20 %: with the detector's gain as it is, a loop slow enough for the filter needs tens of picofarads: by the loop's second-order form, a crossover at a twentieth of the ring's frequency at ss_cold with a damping of 1 takes 4 k g / w^2 = 68 pF. The plan's detector has no ripple because three square-law currents sum to a constant (Operation of the amplitude loop, architecture section 1.2); the chosen detector carries 83 nA a device and runs in weak inversion, where the sum leaves about 20 % of its gain at three times the frequency by the device tables (20.1 % at ss_cold and 20.2 % at ff_cold). A second attempt searched an uncommitted copy of the size step at commit 818587e with tails up to 32 uA, the ripple held to 6 % of the detector's gain, the loop's proportional crossover to a quarter of the ring's frequency and R1/R2's ripple to 0.01: only devices of L 4 um at 16 uA come near the square law (1.1 % of the gain), and their amplitude spreads 3.55 % (one sigma) against the 3 % budget, while at 32 uA the spread is 4.83 to 5.47 % or no integrator meets all three aims. A detector nearer the square law with longer devices than the tables hold, or a control gain that spreads less than 4 times over the points, is the next step; the miss stays listed (miss:loop_thd_ss_cold).
+THD is 0.26 to 0.78 % at the four points with both resistor values, against 0.95 to 3.131 % in the second attempt, where ss_cold passed the 3 % row (3.695 % with silicon resistors). The detector is the second attempt's, and its current at three times the ring's frequency is unchanged: vc still carries 64.4 mV of it at tt (70.0 mV at ss_cold). The gate filter takes it down to 3.05 and 2.55 mV at the control gates, which move R1/R2 by 0.0014 and 0.0028 (``make loop-gates``, the gates' amplitude at f, 2f and 3f over the last 20 us through the control slope), under the 0.003 budget of architecture section 1.2 without mismatch, where the size step's network predicts 0.0226 and 0.0653 (section 7's ripple table). The two earlier attempts are recorded in signoff/pending: a gate filter of 1.01 MOhm into 0.52 pF without a bypass, which gave 0.26 to 0.77 % THD but start-up peaks of 485 to 584 mVpp, and a detector near the square law, which needed 16 uA and spread the regulated amplitude by 3.55 % against the 3 % budget. The bypass of the third attempt keeps the filter's lag out of the start, and its slower pole (540 kHz) out of the settling.
 
-Over the 20 samples at tt the phase spacing reaches 115.61 degrees, with a spacing outside 117 to 123 degrees in 6 samples, the amplitude mismatch 6.03 %, over the 5 % row in 2 samples, and THD 5.80 %, over 3 % in 10 samples. With mismatch the detector's sum also leaves a current at the ring's frequency, and the stages' own mismatch is not corrected by a loop that sets one control voltage for all three. The same 20 samples with the control gates fed from vc through the ideal buffer and 300 kHz RC of the THD study (``signoff sim --samples 20`` at tt on an uncommitted copy of the project at commit a390c3c with that mso3_agc) give spacings of 117.22 to 123.46 degrees, one sample past 123, amplitude mismatch of at most 2.83 % and THD of at most 2.74 %, with start-up peaks of 325 to 490 mVpp. vc's ripple therefore causes most of the misses over the samples, and the stages' own mismatch leaves about 3.5 degrees of spacing error. These stay listed (miss:loop_samples). The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
+Over the 20 samples at tt the phase spacing lies between 118.28 and 122.58 degrees, the amplitude mismatch reaches 3.87 % and THD 1.79 %, all within their rows, against 115.61 degrees, 6.03 % and 5.80 % in the second attempt. The control gates' ripple over the samples is 0.0030 to 0.0136 of R1/R2, of which the part at f, from the detector's mismatch, is at most 0.0109 (23 mV at f), so with mismatch the ripple passes the 0.003 budget, as the size step's figure says it would, while every row holds. The supply current is 100.9 to 104.7 uA at every point and sample with the bench's bias, against the 250 uA row; the bias block's own current is not in it.
 
-With every phase held 0.3 V over vcm, mso3_agc drives vc to within 0.2 mV of vdd at ss_hot and ss_cold (tests/test_agc.py), so the integrator reaches the vdd - 0.1 V that the control range check allows it. vc at 53 us is one instant of a node that carries that ripple, so it is read only as lying between the precharge floor and 0.1 V under vdd: 0.965 to 1.343 V at the four points, and at most 1.726 V (ff_cold with silicon resistors, just after en) over the whole run, 0.25 V under its vdd of 1.98 V.
+The case of the ring study that starts inside the clipped mode (benches/clipped.sp, ``make clipped`` on commit 859ed0c) runs the loop-less ring at the size step's vcm with R1/R2 at each point's smallest ratio, the control devices fully on, and z1 started 0.6 V over vcm, which swings the phases by about 1 V in the first microsecond. The swing from 30 us to 40 us is given below over 20 samples at each point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Smallest R1/R2
+     - Samples in the clipped mode
+     - End swing of the others (mVpp)
+   * - tt
+     - 0.7673
+     - none
+     - 3.6 to 35.1
+   * - ss_hot
+     - 0.7720
+     - none
+     - 4.1 to 21.8
+   * - ff_cold
+     - 0.7625
+     - none
+     - 4.8 to 112.8
+   * - ss_cold
+     - 0.7637
+     - samples 3 and 8, 980 and 1064 mVpp
+     - 1.0 to 7.6
+
+At ss_cold the mode outlives the smallest ratio in 2 of 20 samples, so the control range does not end the mode everywhere it can be reached. The second shunt near the top of vc that architecture section 1.3 proposes is not built, and the lowest ratio at which the mode survives was not swept, so the 0.05 margin is not shown (miss:clipped_mode_range). The crossings were not run. The start no longer reaches the mode in CI's 20 samples or the review's twelve (section 9). DR-43 found the mode at the loop's smallest ratio in 8 of 11 runs with signoff's samples 1 to 3, from a scratch configuration of ring.sp; here sample 3 stays in it at ss_cold, and samples 1 and 2 decay at every point.
+
+With every phase held 0.3 V over vcm, mso3_agc drives vc to within 0.2 mV of vdd at ss_hot and ss_cold (tests/test_agc.py), so the integrator reaches the vdd - 0.1 V that the control range check allows it. vc at 53 us is one instant of a node that carries the detector's ripple, so it is read only as lying between the precharge floor and 0.1 V under vdd: 0.934 to 1.284 V at the four points, and at most 1.325 V (ff_cold), 0.66 V under its vdd of 1.98 V over the whole run.
+
 
 8. Bias, vcm and enable
 =======================
 
 mso3_bias feeds the core from the four pins of the block. The ibias pin sinks the external reference current into a diode of five nfet_01v8 fingers (W 2 um, L 2 um), and one finger of the same device under each OTA mirrors a fifth of it through an lvt pfet turn-around into that OTA's bias input, so that only the OTA tails follow ibias. A self-biased reference feeds the buffers, the detector of the loop, the vcm buffer and the enable delay with one lvt pfet share each. It is a K = 8 to 1 pair of nfet_01v8 (W 4 um, L 2 um a finger) in weak inversion with res_generic_nd under the wide side, so its current follows n Vt ln K / R with a resistor whose positive coefficient (+1.42e-3/K) cancels part of Vt's (Design review of the architecture, finding DR-29). A long pfet pulls a start-up node up until the running reference's gate line pulls it down, and while that node is high an nfet drives current from the pfet gate line into the nfet gate line. vcm comes from a string of res_xhigh_po units from vdda to a foot switch that en opens, through a two-stage buffer whose lvt pfet output sources whatever the stage strings draw. The enable logic, the ibias shunt and the supply header use standard-Vt devices only.
 
-In power-down one standard-Vt pfet header cuts vdda, the supply of the core and of every branch of mso3_bias but its enable logic, so no lvt pfet has its source at vdd while its drain is pulled low (DR-31). The ibias diode is shunted to vss, vcm is pulled to vss, and the core's enable is held low. When en rises, the header restores vdda, the reference and vcm settle, and one reference share charges a 20 x 20 um nfet gate capacitor behind two inverters. The core's enable (enc) rises once that capacitor passes the inverter's threshold, which gives z1 time to settle on the loop's preset tap before the ring is released. The pins of mso3 are given in the following table.
+In power-down one standard-Vt pfet header cuts vdda, the supply of the core and of every branch of mso3_bias but its enable logic, so no lvt pfet has its source at vdd while its drain is pulled low (DR-31). The ibias diode is shunted to vss, vcm is pulled to vss, and the core's enable is held low. When en rises, the header restores vdda, the reference and vcm settle, and one reference share charges three 20 x 20 um nfet gate capacitors behind two inverters. The core's enable (enc) rises once they pass the inverter's threshold, about 4.5 us after en, which gives z1 time to settle on the loop's preset tap, and the phases with it, before the ring is released. One capacitor (1.7 us) left the phases swinging by 552 to 884 mVpp in the half microsecond before the core's enable at the three corners (osc.sp at commit 46a0818), and three leave 0.5 to 1.1 mVpp (section 9). The pins of mso3 are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -721,15 +856,15 @@ Two earlier vcm buffers failed in osc.sp, and the chosen one follows from both. 
 
 mso3 joins mso3_core and mso3_bias with the pins of section 8 and nothing else. benches/osc.sp runs it from every node at 0 V with en low, raises en at 2 us and runs to 53 us with a 10 ns step limit and KLU's solver (section 10), with 5 uA into ibias from a supply of its own and 0.1 pF on each phase; draftsizer.measure is its post script. benches/tuning.sp runs the same at 2.5 and 10 uA, and draftsizer.tuning reads both waveforms with osc.sp's 5 uA run of the same corner and prints bias_span. benches/powerdown.sp runs en high from 0.1 to 20.1 us, lets it fall over 1 us and averages the current from vdd over the last 10 us, from 20 us after the fall. signoff/mso3.toml names the three benches, so CI's ``signoff run`` judges every row on the schematic at tt, ss_hot and ff_cold and over the 20 samples.
 
-The detector's replica string, the integrator's zero resistor and the vcm string are drawn as few long units since commit fde2771 (section 10), so the mismatch samples draw other values than in the runs of earlier commits. The tables are generated by ``make osc-doc`` from the signoff run of the clean-clone CI run of commit de8ad69 (tt, ss_hot, ff_cold and the 20 samples), and from ``make osc-cold`` (ss, -40 C, 1.62 V) and ``make osc-silicon`` (the same deck with every res_xhigh_po at its silicon value) on a checkout of the same commit whose docs alone differed. The 10 ns runs of ``make convergence`` (section 10), made on an uncommitted copy whose schematics and decks are those of commit fde2771, gave the same tables.
+The detector's replica string, the integrator's zero resistor and the vcm string are drawn as few long units since commit fde2771 (section 10), and the loop's third attempt added devices to mso3_agc (section 7), so the mismatch samples draw other values than in the runs of earlier commits. The tables are generated by ``make osc-doc`` from ``signoff run signoff/mso3.toml`` on commit 859ed0c (tt, ss_hot, ff_cold and the 20 samples), and from ``make osc-cold`` (ss, -40 C, 1.62 V) and ``make osc-silicon`` (the same deck with every res_xhigh_po at its silicon value) on the same checkout, whose docs alone differed.
 
 .. include:: osc_tables.rst
 
-The frequency lies -0.47 to +3.37 % from the tool's at the regulated amplitude, the largest at ff_cold, and the amplitude within -1.99 to +2.13 % of the tool's. The tool's figures in the table take the design's 1 uA reference in the buffers, where osc.sp runs them at the reference's own current (0.898 uA at ff_cold); with the wiring, that current lowers the tool's small-signal frequency by 0.4 % at ff_cold (section 8), far less than the +3.37 %. At ff_cold the schematic runs at 1.4776 MHz (1.3851 MHz with silicon resistors), over the 1.3 MHz row, as loop.sp did (section 7), since the schematic has none of the drawn cells' wiring with which the size step centres the frequency. THD lies between 0.99 and 2.98 % at the four points with both resistor values, under the 3 % row, the largest at ss_cold with silicon resistors. The start-up, from en to the last cycle outside 10 % of the final amplitude, takes 3.4 to 5.3 us, of which about 1.7 us is the delay of the core's enable, against the 30 us row. The supply current is 119.5 to 144.1 uA at the four points and 129.2 to 146.4 uA over the samples, against the 250 uA row, and the ibias pin sits at 5 to 12 mV with en low.
+The frequency lies -0.54 to +3.40 % from the tool's at the regulated amplitude, the largest at ff_cold, and the amplitude within -1.99 to +2.17 % of the tool's. The tool's figures in the table take the design's 1 uA reference in the buffers, where osc.sp runs them at the reference's own current (0.898 uA at ff_cold); with the wiring, that current lowers the tool's small-signal frequency by 0.4 % at ff_cold (section 8), far less than the +3.40 %. At ff_cold the schematic runs at 1.4780 MHz (1.3852 MHz with silicon resistors), over the 1.3 MHz row, as loop.sp did (section 7), since the schematic has none of the drawn cells' wiring with which the size step centres the frequency. THD lies between 0.31 and 0.94 % at the four points with both resistor values, against 0.99 to 2.98 % in the second attempt, the largest at ff_cold. The start-up, from en to the last cycle outside 10 % of the final amplitude, takes 6.1 to 7.4 us, of which about 4.5 us is the delay of the core's enable, against the 30 us row. The supply current is 119.5 to 144.1 uA at the four points and 128.6 to 146.8 uA over the samples, against the 250 uA row, and the ibias pin sits at 5 to 12 mV with en low.
 
-The start-up peak, the widest swing of any phase after the core's enable, is 387 to 610 mVpp at the four points, over the 300 mVpp that the size step holds the headroom at. At the release the loop's precharge drives vc from 0.16 V to 1.43 to 1.48 V within 10 ns (ff_cold, a short uncommitted copy of osc.sp with the inner nodes written out, on the schematics of commit f612c1e), above its 0.96 V floor, and the three control devices then lift vcm by 170 mV for about 100 ns, and all three phases with it: an in-phase step of about 0.3 to 0.4 V within 30 ns of the enable. A 10 pF MiM on vcm (in an uncommitted copy of the schematics of commit f612c1e) halves vcm's step but leaves a swing of 0.44 V. The precharge's overshoot is the loop's own and stays listed (miss:loop_startup_peak).
+The start no longer kicks the ring. While the core's enable waits, z1 sits on its preset tap and z2, z3 and the buffers' v inputs at vcm, vc at its floor. The phases rise from vss with the supply after en, so the widest swing from en to the core's enable is 1209 to 1523 mVpp at the three corners, but in the last half microsecond before it they move by 1.5 to 3.7 mVpp (at most 14.1 mVpp over the samples). vcm steps by 18.8 to 28.6 mV in the microsecond after the core's enable (11.5 to 28.3 mV over the samples), under the 50 mV of architecture section 1.3, and vc's top after it is 1.07 to 1.41 V. The start-up peak, the widest swing of any phase after the core's enable, is 292, 259 and 329 mVpp at tt, ss_hot and ff_cold and 250 to 343 mVpp over the samples, against 387 to 610 mVpp and up to 1068 mVpp in the second attempt (CI run of commit c73c51f). The peaks still pass the 300 mVpp at which the size step holds the headroom, since the ring grows at the start gain of 28 to 34 % and passes its target before the loop has lifted vc (miss:loop_startup_peak). In the second attempt the hold of the precharge follower's gate drew 28 uA from vcm through the native replica device, and its release at the core's enable lifted vcm by 0.13 V within 5 ns and the phases with it (an uncommitted copy of osc.sp with vcm's branches written out, on the schematics of commit c73c51f with a gate filter added); that hold and vc's are gone.
 
-Over the 20 samples at tt, 17 regulate: their spacings lie between 116.25 and 123.42 degrees (tt_sample_19 past both edges), their amplitude mismatch reaches 3.39 %, under the 5 % row, and THD reaches 3.97 %, over 3 % in four samples, as loop.sp's samples did (miss:loop_samples). tt_sample_1, 3 and 7 fall into a clipped mode of 0.50 to 0.75 MHz and 639 to 1025 mVpp with 9 to 51 % THD that lasts to the end of the run, the mode that the large start reaches at ss_cold without the loop (miss:ring_large_start, DR-24), after start-up peaks of 1032 to 1068 mVpp (miss:osc_clipped_sample). Before the core's enable the z nodes are pulled from 0 V to vcm and the preset tap through the preset gates while the OTAs drive them, and the phases swing widely until they settle, which is where such a start can come from.
+Every one of the 20 samples at tt regulates. Their spacings lie between 118.02 and 121.60 degrees, their amplitude mismatch reaches 4.95 % (tt_sample_19), under the 5 % row by 0.05 point, and THD reaches 2.16 % (tt_sample_11), under the 3 % row, so the _mc rows are met on the schematic. In the second attempt three samples fell into the clipped mode and four passed 3 % THD. The review's twelve samples (``signoff sim signoff/mso3.toml osc --schematic --samples 12 --seed 7`` at tt, seeds 70001 to 70012, on commit 859ed0c) all regulate, with spacings of 118.11 to 122.33 degrees, amplitude mismatch of at most 3.88 %, THD of at most 1.92 % and start-up peaks of 259 to 312 mVpp; in the second attempt 70009 fell into the clipped mode and 70001, 70008 and 70011 passed 3 % THD. The mismatch of tt_sample_19 lies within the step limit's tolerance of its row and has not been judged again at 2.5 ns (miss:step_convergence).
 
 tuning.sp gives the following bias spans. A bias holds where phase, mismatch, THD, swing, start-up and supply current all meet their rows, and a figure that is no finite number misses its row. bias_span is the ratio of the largest to the smallest bias of the widest run of neighbouring grid points that all hold, so a bias that fails between two that hold splits the span (2.5 and 10 uA holding with 5 uA failing give 1, not 4), and it is 0 where no bias holds.
 
@@ -742,22 +877,22 @@ tuning.sp gives the following bias spans. A bias holds where phase, mismatch, TH
      - 10 uA
      - bias_span
    * - tt
-     - 0.7915 MHz, THD 3.82 %
-     - 1.1174 MHz, holds
-     - 1.4091 MHz, holds
-     - 2
+     - 0.7911 MHz, holds
+     - 1.1171 MHz, holds
+     - 1.4087 MHz, holds
+     - 4
    * - ss_hot
-     - 0.6156 MHz, holds
-     - 0.8630 MHz, holds
-     - 1.0900 MHz, holds
+     - 0.6151 MHz, holds
+     - 0.8626 MHz, holds
+     - 1.0896 MHz, holds
      - 4
    * - ff_cold
-     - 1.0306 MHz, THD 5.59 %
-     - 1.4776 MHz, holds
-     - 1.7401 MHz, THD 5.05 %
-     - 1
+     - 1.0316 MHz, holds
+     - 1.4780 MHz, holds
+     - 1.7388 MHz, THD 5.14 %
+     - 2
 
-The supply current stays at 126.3 to 161.6 uA at every bias, so only THD breaks the span, and the stretch row's 4 holds at ss_hot alone (miss:bias_tuning_schematic). powerdown.sp gives 0.248, 0.202 and 0.252 nA at tt, ss_hot and ff_cold against the 100 nA row, and 0.148 nA at ff, 85 C, 1.98 V, with the supply at 140.6, 143.8 and 135.7 uA while en is high (``signoff sim signoff/mso3_crossings.toml powerdown --schematic --corner tt,ss_hot,ff_cold,ff_hot``, 10 ns with KLU). The same deck at a 5 ns step without KLU (``make crossings``, before the powerdown deck took the step and KLU) gives the same figures within 0.1 %. The block's operating point with en low gives 0.09, 0.09 and 0.11 nA at the same corners (section 8), under half of powerdown.sp's figures; the cause of that difference has not been found (miss:leakage_op_against_powerdown). With en falling in 1 or 10 ns the time step stalled in the fall on the schematics of commit 4ee5233, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).
+The supply current stays at 126.3 to 161.6 uA at every bias. At ff_cold and 10 uA the ring regulates at 528 mVpp with 5.14 % THD, since the control devices cannot pull R1/R2 under the threshold there, so the stretch row's 4 holds at tt and ss_hot (miss:bias_tuning_schematic). These are figures of ``signoff run`` on commit 859ed0c. powerdown.sp gives 0.312, 0.257 and 0.383 nA at tt, ss_hot and ff_cold in the same run (0.248, 0.202 and 0.252 nA before the third attempt's devices), against the 100 nA row, and 0.203 nA at ff, 85 C, 1.98 V (``make crossings`` on the same commit). The block's operating point with en low gives 0.09, 0.09 and 0.11 nA at the same corners (``make block`` on the same commit, section 8), under a third of powerdown.sp's figures; the cause of that difference has not been found (miss:leakage_op_against_powerdown). With en falling in 1 or 10 ns the time step stalled in the fall on the schematics of commit 4ee5233, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).
 
 
 10. Bench budget and step limit
@@ -818,7 +953,7 @@ The step limit was judged by the rule of architecture section 8.2 with ``make co
      - within them, except the spacings of the clipped samples (up to 0.41 degree)
      - within them
 
-The start-up peak is the widest swing of any phase after the core's enable, and it is set within 30 ns of that enable: the loop's precharge drives vc to the control devices' turn-on and the phases step up together by about 0.3 V (section 9). That spike is what moves with the step, at 5 ns as much as at 10 ns, and a second run at 10 ns with the Sparse solver in place of KLU (``make solver``) moves tt_sample_8's peak by 0.74 %, with every other figure of the 26 runs and every verdict and outcome unchanged. The peak therefore does not converge at any step that CI could afford, and the start without that kick belongs to the loop's third attempt (architecture section 1.3). A 5 ns step would double the runs' cost, past the budget below, and still miss the peak's and settling's tolerances. CI keeps 10 ns, the convergence stays listed with these figures (miss:step_convergence), and a CI figure within its tolerance of a limit, tuning.sp's at each bias included, is named by the command with its 2.5 ns figure and judged again from it: tt_sample_8's THD of 3.011 % is 2.963 % there. The comparison's command is tested with a value just inside and just past each tolerance, verdicts that differ in either direction, a figure or a run in one set only and a garbled log (tests/test_convergence.py).
+The start-up peak is the widest swing of any phase after the core's enable, and it is set within 30 ns of that enable: the loop's precharge drives vc to the control devices' turn-on and the phases step up together by about 0.3 V (section 9). That spike is what moves with the step, at 5 ns as much as at 10 ns, and a second run at 10 ns with the Sparse solver in place of KLU (``make solver``) moves tt_sample_8's peak by 0.74 %, with every other figure of the 26 runs and every verdict and outcome unchanged. The peak therefore does not converge at any step that CI could afford, and the start without that kick belongs to the loop's third attempt (architecture section 1.3). A 5 ns step would double the runs' cost, past the budget below, and still miss the peak's and settling's tolerances. CI keeps 10 ns, the convergence stays listed with these figures (miss:step_convergence), and a CI figure within its tolerance of a limit, tuning.sp's at each bias included, is named by the command with its 2.5 ns figure and judged again from it: tt_sample_8's THD of 3.011 % is 2.963 % there. The comparison's command is tested with a value just inside and just past each tolerance, verdicts that differ in either direction, a figure or a run in one set only and a garbled log (tests/test_convergence.py). These runs were made before the loop's third attempt. Since commit 46a0818 the core's enable no longer kicks the phases (section 9), and the convergence check has not been run on that start.
 
 CI's time is budgeted as 2-core wall time (architecture section 11). .ci/run prints each step's wall and CPU time and an estimate of the step on two cores: from the wall and CPU times on the cores that ran it, a serial part and a part spread over every core are solved for, and the estimate runs the serial part at its length and the other at half its CPU time. pytest runs in as many processes as there are cores (pytest-xdist). The steps' figures are given below for two clean-clone CI runs of commit de8ad69 (``CI=true bash .ci/run`` with an empty HOME): one on all eight cores of the machine and one pinned to two of them (``taskset -c 0,1``), on which .ci/run's estimate is the wall time itself.
 
@@ -866,6 +1001,6 @@ Pinned to two cores the run took 2746 s, 45.8 minutes, under the 50 minutes that
 11. Crossings
 =============
 
-``make crossings`` runs osc.sp and powerdown.sp on the schematic at the three corners, at ss, -40 C, 1.62 V and at the eight crossings of architecture section 3, as the corners of signoff/mso3_crossings.toml, and ``make crossings-doc`` writes the table below. The table's run was made on an uncommitted copy of the project whose schematics and decks are those of commit fde2771. Every row holds at every crossing but the frequency at ff_cold and at ff, 85 C, 1.98 V with low passives (1.3128 MHz), where the schematic carries none of the drawn cells' wiring, as at ff_cold (miss:crossing_frequency_ff_hot). The start-up peaks reach 842 and 940 mVpp at ff, 85 C with low passives at 1.62 and 1.98 V, over the corners' 387 to 610 mVpp (miss:loop_startup_peak), and power-down at ff, 85 C, 1.98 V draws 0.148 nA.
+``make crossings`` runs osc.sp and powerdown.sp on the schematic at the three corners, at ss, -40 C, 1.62 V and at the eight crossings of architecture section 3, as the corners of signoff/mso3_crossings.toml, and ``make crossings-doc`` writes the table below. The table's run was made on commit 859ed0c. Every row holds at every crossing but the frequency at ff_cold and at ff, 85 C, 1.98 V with low passives (1.3126 MHz), where the schematic carries none of the drawn cells' wiring, as at ff_cold (miss:crossing_frequency_ff_hot). The start-up peaks reach 253.6 to 329.4 mVpp over the crossings and corners, over 300 mVpp at ff_cold, ff, 85 C, 1.98 V (307.6 mVpp), fs, -40 C (303.9 mVpp) and ff, -40 C with high passives (318.8 mVpp) (miss:loop_startup_peak), where the second attempt's enable kick gave up to 940 mVpp. Power-down at ff, 85 C, 1.98 V draws 0.203 nA.
 
 .. include:: crossing_tables.rst

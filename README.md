@@ -12,7 +12,7 @@ The cells of mso3 are listed in the following table with how far each has come.
 | mso3_res | R1a, R1b and R2 of the three stages | yes | yes | yes | yes | ring study, osc.sp |
 | mso3_ota | degenerated OTA | yes | yes | yes | yes | ring study, osc.sp |
 | mso3_buf | differential difference buffer | yes | yes | yes | yes | ring study, osc.sp |
-| mso3_agc | amplitude detector, integrator, precharge and control devices | yes | yes | no | no | osc.sp |
+| mso3_agc | amplitude detector, integrator, gate filter, precharge and control devices | yes | yes | no | no | osc.sp |
 | mso3_core | the three stages and the loop | yes | yes | no | no | osc.sp |
 | mso3_bias | reference, mirrors, vcm, enable and supply header | yes | yes | no | no | osc.sp, powerdown.sp, operating points |
 | mso3 | the whole block | yes | yes | no | no | osc.sp, tuning.sp, powerdown.sp |
@@ -50,13 +50,15 @@ The targets are given in the following table. The times are rough wall times on 
 | `make convergence` | osc.sp and tuning.sp at the 10 ns step limit and at 2.5 ns, compared run against run | about 40 minutes | no |
 | `make solver` | osc.sp and tuning.sp without KLU, compared run against run with the KLU runs | about 10 minutes | no |
 | `make loop`, `make loop-silicon`, `make loop-doc` | loop.sp on mso3_core with the bench's bias at four points and over 20 samples, then doc/loop_tables.rst | about 15 minutes | no |
+| `make loop-gates` | the control gates' ripple in loop.sp's runs at tt and ss, -40 C, 1.62 V against the size step's figure | seconds, after make loop | no |
+| `make clipped` | the loop-less ring started 0.6 V out of balance at each of the four points' smallest R1/R2, over 20 samples | about 15 minutes | no |
 | `make ring-extracted`, `make ring-silicon` and their `-doc` targets | the ring study on the extracted cells, and with silicon resistors | about 5 minutes each | no |
 | `make study`, `make study-doc` | the non-ideal study against the behavioural ring | about 1 minute | with make signoff |
 | `make wiring` | renews designs/mso3_wiring.toml from the extraction until the design choices repeat | up to four builds | no |
 
 ## How the tool runs
 
-The package runs as `python -m draftsizer` from the root and is never installed, so a patched copy of the project runs its own code. `make` runs `python -m draftsizer gmid` (device tables in build/gmid), `size` (build/mso3/design.json), `netlist` and `layout` in turn. Each cell's sizing is a module of draftsizer/cells, and each drawn cell's generator a module of draftsizer/layout; the two meet only in design.json. The size step chooses vcm, the OTA and buffer sizes and the MiM count a stage that centres the frequency between its limits, with the drawn cells' wiring from designs/mso3_wiring.toml in its models and in the cells' own AC runs. It picks the R1a and R1b counts, the control device, the detector, its replica string and the integrator, and the reference, mirrors, vcm string and header of mso3_bias, and it prints the ring's threshold and frequency with every res_xhigh_po at its silicon value beside the simulated ones, since ngspice drops that resistor's temperature coefficient, and with the buffers at mso3_bias's reference current of each corner beside those at the design's 1 uA. The netlist step writes vcm into cells/mso3_operating.spice, which every bench reads, and prints the block's instance counts.
+The package runs as `python -m draftsizer` from the root and is never installed, so a patched copy of the project runs its own code. `make` runs `python -m draftsizer gmid` (device tables in build/gmid), `size` (build/mso3/design.json), `netlist` and `layout` in turn. Each cell's sizing is a module of draftsizer/cells, and each drawn cell's generator a module of draftsizer/layout; the two meet only in design.json. The size step chooses vcm, the OTA and buffer sizes and the MiM count a stage that centres the frequency between its limits, with the drawn cells' wiring from designs/mso3_wiring.toml in its models and in the cells' own AC runs. It picks the R1a and R1b counts, the control device, the detector, its replica string, the integrator, the gate filter and its bypass timer, and prints the ripple at the control gates and the phase-spacing budget, and the reference, mirrors, vcm string and header of mso3_bias, and it prints the ring's threshold and frequency with every res_xhigh_po at its silicon value beside the simulated ones, since ngspice drops that resistor's temperature coefficient, and with the buffers at mso3_bias's reference current of each corner beside those at the design's 1 uA. The netlist step writes vcm into cells/mso3_operating.spice, which every bench reads, and prints the block's instance counts.
 
 `python -m draftsizer board` checks the paper's own board and simulation cases against the ideal equations and exits non-zero on a miss. `python -m draftsizer convergence COARSE FINE` compares two signoff runs of osc.sp and tuning.sp run against run and exits non-zero where a verdict, an outcome or a figure differs past its tolerance. `python -m draftsizer wiring`, after an extraction, writes the wiring at every stage node and inner node of the drawn cells, and CI compares the committed file with one written from its own extraction. The ring and loop studies fail on a miss that signoff/pending does not list.
 
