@@ -20,7 +20,7 @@ The plan was reviewed once before design work started (Design review of the arch
      - Matched buffer pairs cancel their own compression, so the ring clips at 375 to 591 mVpp with 19 to 25 % THD.
      - high
      - Amplitude loop on R1b with a triode nfet, a detector and an integrator.
-     - The loop is built at schematic level (mso3_agc and mso3_core, mso3 datasheet, section 7). benches/loop.sp holds the ring at 219.5 to 276.5 mVpp at the four points with bench bias (``make loop`` on commit 859ed0c, doc/loop_tables.rst), with THD of 0.26 to 0.78 % and at most 1.79 % over 20 samples. CI's ``signoff run`` judges the rows with osc.sp on the mso3 schematic (items ROW/schematic), and every row but the frequency at ff_cold holds at tt, ss_hot and ff_cold and over the 20 samples (mso3 datasheet, section 9). The loop's layout waits for its own issue (build:mso3_agc).
+     - The loop is built at schematic level (mso3_agc and mso3_core, mso3 datasheet, section 7). benches/loop.sp holds the ring at 219.5 to 276.5 mVpp at the four points with bench bias (``make loop`` on commit 27d632c, doc/loop_tables.rst), with THD of 0.26 to 0.78 % and at most 1.79 % over 20 samples. CI's ``signoff run`` judges the rows with osc.sp on the mso3 schematic (items ROW/schematic), and every row but the frequency at ff_cold holds at tt, ss_hot and ff_cold and over the 20 samples (mso3 datasheet, section 9). The loop's layout waits for its own issue (build:mso3_agc).
    * - DR-2
      - Buffer lag lowers the gain threshold below R1 = R2, so the R1 fault keeps oscillating.
      - high
@@ -215,7 +215,7 @@ Five findings came from a review of the plan for the amplitude loop, the bias, t
      - An integrator in front of the ring's own integrating envelope settles in 52 us and swings from 39 to 644 mVpp.
      - high
      - A resistor in series with the integrating capacitor and a ripple capacitor across both, sized from the envelope slope, the control device's slope and the detector's gain.
-     - The size step picks the integrating MiM, the zero resistor and a ripple MiM from the envelope's growth slope against R1/R2, the control device's slope and the detector's gain, for settling within 10 us and 20 % overshoot (mso3 datasheet, section 7). tests/test_agc.py holds the loop's second-order form against a hand case and the linear loop's settling against a behavioural ngspice run of the same loop (1.800 against 1.795 us at tt). loop.sp settles in 0.9 to 2.9 us at the four points and at most 3.2 us over 20 samples, with no swing to 39 or 644 mVpp (commit 859ed0c). vc still carries 64 to 70 mV at three times the frequency, which the gate filter of the third attempt keeps off the control gates (mso3 datasheet, section 7).
+     - The size step picks the integrating MiM, the zero resistor and a ripple MiM from the envelope's growth slope against R1/R2, the control device's slope and the detector's gain, for settling within 10 us and 20 % overshoot (mso3 datasheet, section 7). tests/test_agc.py holds the loop's second-order form against a hand case and the linear loop's settling against a behavioural ngspice run of the same loop (1.800 against 1.795 us at tt). loop.sp settles in 0.9 to 2.9 us at the four points and at most 3.2 us over 20 samples, with no swing to 39 or 644 mVpp (commit 27d632c). vc still carries 64 to 70 mV at three times the frequency, which the gate filter of the third attempt keeps off the control gates (mso3 datasheet, section 7).
    * - DR-29
      - An n-well resistor extracts as one net and spreads by 27 %.
      - high
