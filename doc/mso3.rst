@@ -996,7 +996,7 @@ CI's time is budgeted as 2-core wall time (architecture section 11). .ci/run pri
      - 2435
      - 2746
 
-Pinned to two cores the run took 2746 s, 45.8 minutes, under the 50 minutes that leave the budget's margin and under the 60 minutes of architecture section 11. The signoff step's 1934 s hold the spec check's 1346 s (osc.sp at the three corners and over the 20 samples, tuning.sp and powerdown.sp at the three corners) and the planted faults' 347 s, of which r1_below_r2 runs the swing rows on its copy; the non-ideal study, the block's operating points, DRC, LVS and extraction take the rest. The estimate from the eight-core run, 2435 s, lies 11 % under the pinned run's wall time: the ring step by 70 s and the signoff step by 257 s, while build and test came out within 10 s. A second pair of clean-clone runs, of commit 761873a, went the other way: 1005 s on eight cores with an estimate of 2854 s, against 2501 s pinned to two cores (build 111 s, test 259 s, ring 361 s, signoff 1769 s of which spec 1247 s and faults 324 s), 14 % over. The eight-core run's CPU time spreads that much from run to run (its signoff step took 3307 s of CPU at commit af39ec6 and 3838 s at 761873a with the same benches), so the estimate tells the budget only roughly, and a pinned run is the measure near the limit. The clean-clone run of commit 140b7a6 on eight cores, with the same benches again, took 1094 s and 5586 s of CPU, and its estimate of 3017 s passed the 3000 s at which .ci/run warns; the estimate stays listed with these figures until a pinned run and the estimates lie clear of it (miss:ci_budget). The next lever is the start without the enable's kick, which the loop's third attempt brings: the start-up peak is the figure that keeps the step limit at 10 ns (above).
+Pinned to two cores the run took 2746 s, 45.8 minutes, under the 50 minutes that leave the budget's margin and under the 60 minutes of architecture section 11. The signoff step's 1934 s hold the spec check's 1346 s (osc.sp at the three corners and over the 20 samples, tuning.sp and powerdown.sp at the three corners) and the planted faults' 347 s, of which r1_below_r2 runs the swing rows on its copy; the non-ideal study, the block's operating points, DRC, LVS and extraction take the rest. The estimate from the eight-core run, 2435 s, lies 11 % under the pinned run's wall time: the ring step by 70 s and the signoff step by 257 s, while build and test came out within 10 s. A second pair of clean-clone runs, of commit 761873a, went the other way: 1005 s on eight cores with an estimate of 2854 s, against 2501 s pinned to two cores (build 111 s, test 259 s, ring 361 s, signoff 1769 s of which spec 1247 s and faults 324 s), 14 % over. The eight-core run's CPU time spreads that much from run to run (its signoff step took 3307 s of CPU at commit af39ec6 and 3838 s at 761873a with the same benches), so the estimate tells the budget only roughly, and a pinned run is the measure near the limit. The clean-clone run of commit 140b7a6 on eight cores, with the same benches again, took 1094 s and 5586 s of CPU, and its estimate of 3017 s passed the 3000 s at which .ci/run warns; the estimate stays listed with these figures until a pinned run and the estimates lie clear of it (miss:ci_budget). The loop's third attempt brings the start without the enable's kick, but adds the gate filter's 18 res_xhigh_po segments, the timer and the holds to every run: the clean-clone run of commit ab83206 on eight cores took 1127 s and 5982 s of CPU (build 81 s, test 174 s, ring 154 s, signoff 718 s of which spec 488 s and faults 189 s), and its estimate of 3208 s lies over the 3000 s again. No pinned run of it has been made. Fewer, longer filter segments and the convergence check on the new start, which may allow a coarser step, are the next levers.
 
 11. Crossings
 =============
