@@ -188,7 +188,7 @@ crossings: size
 	$(TOOL) crossings build/crossings --tables build/crossings/crossing_tables.rst
 
 # the loop-less ring from inside its clipped mode at each point's smallest
-# ratio over 20 samples, and at the crossings without mismatch
+# ratio over 20 samples
 CLIPPED        = build/clipped
 SMALLEST       = $(PYTHON) -c "import json, sys; print(json.load(open('$(SIZED)'))['control']['points'][sys.argv[1] + '_simulated']['smallest'])"
 

@@ -13,18 +13,9 @@ from draftsizer.cells import agc, control
 from draftsizer.corners import CORNERS, header
 from draftsizer.kit import get_kit
 from draftsizer.spice import run_text
+from test_agc_sizing import Exponential, bessel
 
 KIT = get_kit("sky130A")
-THERMAL_27C = 0.025852
-
-
-class Exponential:
-    """Subthreshold law I0 exp(vgs / n UT) with no body effect, n = 1.3 at 27 C."""
-
-    slope_v = 1.3 * THERMAL_27C
-
-    def current(self, vgs, vsb):
-        return 1e-12 * numpy.exp(numpy.asarray(vgs, float) / self.slope_v)
 
 
 class Square:
@@ -33,11 +24,6 @@ class Square:
     def current(self, vgs, vsb):
         overdrive = numpy.maximum(numpy.asarray(vgs, float) - 0.2, 0.0)
         return 20e-6 * overdrive * overdrive
-
-
-def bessel(order, x):
-    return sum((x / 2) ** (2 * k + order) / (math.factorial(k) * math.factorial(k + order))
-               for k in range(40))
 
 
 # ---------------------------------------------------------------------------
@@ -124,11 +110,11 @@ def test_filter_just_past_the_start_check(share, refused):
     room = math.log(300 / 250)
     growth, excess = 3e6, 0.5
     tau = share * room / (growth * excess)
-    assert bool(agc.judge_start(growth, excess, tau, 0.125, "tt")) == refused
+    assert bool(agc.judge_start(growth, excess, tau, 0.125, 300.0, "tt")) == refused
 
 
 def test_start_room_by_hand():
-    grown, room = agc.start_room(3.35e6, 0.18, 0.525e-6, 0.1385)
+    grown, room = agc.start_room(3.35e6, 0.18, 0.525e-6, 0.1385, 300.0)
     assert grown == pytest.approx(0.3166, rel=1e-3)
     assert room == pytest.approx(math.log(300 / 277), rel=1e-6)
 
@@ -397,3 +383,10 @@ def test_integrator_against_its_settling_aim(monkeypatch):
     except DesignError as error:
         assert "settles within" in str(error)
     assert found != choice
+
+
+def test_timer_mirror_carries_the_precharge_current(sized):
+    # one precharge current charges the timer's gates, so its mirror takes the
+    # precharge's fingers from the same diode
+    record = sized["agc"]
+    assert record["timer"]["fingers"] == record["precharge"]["fingers"]

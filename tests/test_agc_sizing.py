@@ -135,9 +135,10 @@ class Exponential:
         return 1e-12 * numpy.exp(numpy.asarray(vgs, float) / self.slope_v)
 
 
-def bessel_i1(x):
-    return sum((x / 2) ** (2 * k + 1) / (math.factorial(k) * math.factorial(k + 1))
-               for k in range(30))
+def bessel(order, x):
+    """Modified Bessel function of the first kind, by its power series."""
+    return sum((x / 2) ** (2 * k + order) / (math.factorial(k) * math.factorial(k + order))
+               for k in range(40))
 
 
 def test_detector_gain_by_hand():
@@ -148,5 +149,5 @@ def test_detector_gain_by_hand():
     law, vcm, peak, total = Exponential(), 0.99, 0.125, 1e-6
     replica = agc.replica_gates(vcm, 0.4, 0.1)
     replica_sum = numpy.exp((replica - vcm) / law.slope_v).sum()
-    by_hand = 6 * total * bessel_i1(peak / law.slope_v) / (law.slope_v * replica_sum)
+    by_hand = 6 * total * bessel(1, peak / law.slope_v) / (law.slope_v * replica_sum)
     assert agc.detector_gain(law, vcm, peak, replica, total) == pytest.approx(by_hand, rel=0.01)

@@ -65,7 +65,9 @@ RIPPLE_LIMIT = 0.003       # R1/R2 at f, 2f and 3f together
 HARMONICS = (1, 2, 3)
 RIPPLE_SAMPLES = 20        # detector mismatch draws, the worst of which is budgeted
 RIPPLE_SEED = 31
-HEADROOM_MVPP = 300.0      # swing at which the OTA's and buffer's headroom is held
+FILTER_REASON = ("the weak-inversion detector leaves its 3f current, and a detector near the "
+                 "square law needed 16 uA and spread the amplitude past its budget (second "
+                 "attempt)")
 
 # bypass timer: a precharge finger into an nfet gate capacitor, two inverters
 TIMER_DEVICE = "nfet_01v8"
@@ -426,17 +428,17 @@ def bypassed_matrix(k_envelope, gain, network):
                        network.r_zero)
 
 
-def start_room(growth, excess, tau, peak):
+def start_room(growth, excess, tau, peak, headroom_mvpp):
     """The envelope's further growth through a lag tau after the detector reaches
     its target, and the room to the headroom swing, both in ln-amplitude."""
-    return growth * excess * tau, math.log(HEADROOM_MVPP / (2000 * peak))
+    return growth * excess * tau, math.log(headroom_mvpp / (2000 * peak))
 
 
-def judge_start(growth, excess, tau, peak, where):
-    grown, room = start_room(growth, excess, tau, peak)
+def judge_start(growth, excess, tau, peak, headroom_mvpp, where):
+    grown, room = start_room(growth, excess, tau, peak, headroom_mvpp)
     if outside(grown, high=room):
         return (f"the filter's lag grows the start {grown:.3f} past its target at {where}, "
-                f"over the {room:.3f} to {HEADROOM_MVPP:g} mVpp")
+                f"over the {room:.3f} to {headroom_mvpp:g} mVpp")
     return ""
 
 
@@ -645,6 +647,11 @@ def judge_tail(headroom):
     return ""
 
 
+def precharge_fingers(ref_ua):
+    """Mirror fingers that carry PRECHARGE_UA from the reference diode."""
+    return max(1, round(REF_FINGERS * PRECHARGE_UA / ref_ua))
+
+
 def tail_fingers(detector, ref_ua):
     return max(1, round(REF_FINGERS * detector.tail_ua / ref_ua))
 
@@ -728,7 +735,8 @@ def size(design, targets, fraction, control_record, res, r_units, stages, thresh
         preset = string.offsets(CORNERS["tt"].vdd, fraction)[2]
         tau = network.r_filter * network.c_filter
         starts = [judge_start(point.growth, excesses[point.corner, point.case], tau, point.peak,
-                              f"{point.corner}, {point.case}") for point in points]
+                              targets.startup_mvpp, f"{point.corner}, {point.case}")
+                  for point in points]
         bypass = any(starts)
         timer_units, timer_need = (timer_for(points, network, excesses, preset) if bypass
                                     else (None, 0.0))
@@ -739,7 +747,7 @@ def size(design, targets, fraction, control_record, res, r_units, stages, thresh
                     filter_side=loop["filter_side"], network=network, currents=currents,
                     frequencies=frequencies, excesses=excesses, preset=preset,
                     timer_units=timer_units, timer_need=timer_need, bypass=bypass,
-                    starts=[line for line in starts if line],
+                    starts=[line for line in starts if line], headroom_mvpp=targets.startup_mvpp,
                     precharge=precharge, unit_ohm=unit_ohm)
     raise DesignError("no detector meets its aims: " + " | ".join(refused))
 
@@ -848,7 +856,8 @@ def point_figures(chosen):
         natural, damping, _ = second_order(point, network.c_int, network.r_zero)
         nominal, worst = chosen["currents"][point.corner]
         frequency = chosen["frequencies"][key]
-        grown, room = start_room(point.growth, chosen["excesses"][key], tau, point.peak)
+        grown, room = start_room(point.growth, chosen["excesses"][key], tau, point.peak,
+                                 chosen["headroom_mvpp"])
         found[key] = dict(
             settle=settle, overshoot=overshoot, filtered_settle=filtered_settle,
             filtered_overshoot=filtered_over, start_settle=start_settle,
@@ -908,9 +917,8 @@ def report(chosen, kit, ref_ua):
                   ("zero", zero_segments(kit, chosen["zero_units"])),
                   ("filter", zero_segments(kit, chosen["filter_units"]))]),
              f"agc: the detector leaves {100 * third_share(chosen):.1f} % of its gain at 3f at "
-             f"tt, where a square law leaves none; the gate filter carries the ripple, since a "
-             f"detector near the square law needed 16 uA and spread the amplitude past its "
-             f"budget (second attempt)",
+             f"tt, where a square law leaves none; the gate filter carries the ripple, since "
+             + FILTER_REASON,
              f"agc: detector spread {100 * chosen['spread']:.2f} % of current ({1000 * chosen['sigma_v']:.2f}"
              f" mV), regulated amplitude {100 * chosen['sigma'] / chosen['peaks']['tt']:.2f} % "
              f"(one sigma); tail headroom {1000 * chosen['headroom']:.0f} mV at "
@@ -935,7 +943,7 @@ def report(chosen, kit, ref_ua):
                  f"{SETTLE_AIM * 1e6:g} us, of the integrator alone (own), with the gate "
                  "filter's pole (filter) and with the filter's capacitor on vc (start); "
                  "G dr tau is the start's growth through the filter's lag, room the ln of "
-                 f"{HEADROOM_MVPP:g} mVpp over the regulated amplitude")
+                 f"{chosen['headroom_mvpp']:g} mVpp over the regulated amplitude")
     lines.append(f"{'corner':8s} {'resistors':9s} {'MHz':>7s} {'I1 nA':>7s} {'I2 nA':>7s} "
                  f"{'I3 nA':>7s} {'R1/R2 f':>8s} {'2f':>8s} {'3f':>8s} {'all':>8s} "
                  f"{'no mismatch':>12s}")
@@ -1000,8 +1008,8 @@ def as_dict(chosen, kit, ref_ua):
                         zero_khz=1e-3 / (2 * math.pi * zero_ohm(kit, chosen["zero_units"])
                                          * kit.mim_ff(chosen["side"], chosen["side"]) * 1e-15)),
         precharge=dict(current_ua=PRECHARGE_UA, replica_fingers=chosen["precharge"]["replica_fingers"],
-                       fingers=max(1, round(REF_FINGERS * PRECHARGE_UA / ref_ua)),
-                       lift_fingers=LIFT_FINGERS * max(1, round(REF_FINGERS * PRECHARGE_UA / ref_ua)),
+                       fingers=precharge_fingers(ref_ua),
+                       lift_fingers=LIFT_FINGERS * precharge_fingers(ref_ua),
                        clamp_device=DETECTOR, clamp_length_um=CLAMP_LENGTH),
         filter=dict(units=chosen["filter_units"], side_um=chosen["filter_side"],
                     segments=zero_segments(kit, chosen["filter_units"]),
@@ -1010,12 +1018,11 @@ def as_dict(chosen, kit, ref_ua):
                     ripple_limit=RIPPLE_LIMIT, ripple_samples=RIPPLE_SAMPLES,
                     ripple_seed=RIPPLE_SEED, bypass=chosen["bypass"],
                     third_share=third_share(chosen),
-                    reason="the weak-inversion detector leaves its 3f current, and a detector "
-                           "near the square law needed 16 uA and spread the amplitude past its "
-                           "budget (second attempt)",
+                    reason=FILTER_REASON,
                     k_g_spread=spread_of([figures["k_g"] for figures in settled.values()])),
         timer=dict(device=TIMER_DEVICE, width_um=TIMER_WIDTH_UM, length_um=TIMER_LENGTH_UM,
-                   units=chosen["timer_units"], fingers=1, need_us=1e6 * chosen["timer_need"],
+                   units=chosen["timer_units"], fingers=precharge_fingers(ref_ua),
+                   need_us=1e6 * chosen["timer_need"],
                    delay_us={name: 1e6 * timer_delay(chosen["timer_units"], CORNERS[name].vdd)
                              for name in CORNERS}) if chosen["bypass"] else None,
         switches=dict(logic_n=LOGIC_N, logic_p=LOGIC_P, gate_n=GATE_N, gate_p=GATE_P,
