@@ -864,7 +864,7 @@ The frequency lies -0.54 to +3.40 % from the tool's at the regulated amplitude, 
 
 The start no longer kicks the ring. While the core's enable waits, z1 sits on its preset tap and z2, z3 and the buffers' v inputs at vcm, vc at its floor. The phases rise from vss with the supply after en, so the widest swing from en to the core's enable is 1209 to 1523 mVpp at the three corners, but in the last half microsecond before it they move by 1.5 to 3.7 mVpp (at most 14.1 mVpp over the samples). vcm steps by 18.8 to 28.6 mV in the microsecond after the core's enable (11.5 to 28.3 mV over the samples), under the 50 mV of architecture section 1.3, and vc's top after it is 1.07 to 1.41 V. The start-up peak, the widest swing of any phase after the core's enable, is 292, 259 and 329 mVpp at tt, ss_hot and ff_cold and 250 to 343 mVpp over the samples, against 387 to 610 mVpp and up to 1068 mVpp in the second attempt (CI run of commit c73c51f). The peaks still pass the 300 mVpp at which the size step holds the headroom, since the ring grows at the start gain of 28 to 34 % and passes its target before the loop has lifted vc (miss:loop_startup_peak). In the second attempt the hold of the precharge follower's gate drew 28 uA from vcm through the native replica device, and its release at the core's enable lifted vcm by 0.13 V within 5 ns and the phases with it (an uncommitted copy of osc.sp with vcm's branches written out, on the schematics of commit c73c51f with a gate filter added); that hold and vc's are gone.
 
-Every one of the 20 samples at tt regulates. Their spacings lie between 118.02 and 121.60 degrees, their amplitude mismatch reaches 4.95 % (tt_sample_19), under the 5 % row by 0.05 point, and THD reaches 2.16 % (tt_sample_11), under the 3 % row, so the _mc rows are met on the schematic. In the second attempt three samples fell into the clipped mode and four passed 3 % THD. The review's twelve samples (``signoff sim signoff/mso3.toml osc --schematic --samples 12 --seed 7`` at tt, seeds 70001 to 70012, on commit 859ed0c) all regulate, with spacings of 118.11 to 122.33 degrees, amplitude mismatch of at most 3.88 %, THD of at most 1.92 % and start-up peaks of 259 to 312 mVpp; in the second attempt 70009 fell into the clipped mode and 70001, 70008 and 70011 passed 3 % THD. The mismatch of tt_sample_19 lies within the step limit's tolerance of its row and has not been judged again at 2.5 ns (miss:step_convergence).
+Every one of the 20 samples at tt regulates. Their spacings lie between 118.02 and 121.60 degrees, their amplitude mismatch reaches 4.95 % (tt_sample_19), under the 5 % row by 0.05 point, and THD reaches 2.16 % (tt_sample_11), under the 3 % row, so the _mc rows are met on the schematic at tt, the only corner of signoff's samples. At ff_cold mismatch samples reach the end of the control range and fail. On the schematic such a sample clips and fails the THD, spacing, amplitude-mismatch and start-up rows, and with the drawn cells extracted samples fail THD and amplitude mismatch. In the second attempt three samples fell into the clipped mode and four passed 3 % THD. The review's twelve samples (``signoff sim signoff/mso3.toml osc --schematic --samples 12 --seed 7`` at tt, seeds 70001 to 70012, on commit 859ed0c) all regulate, with spacings of 118.11 to 122.33 degrees, amplitude mismatch of at most 3.88 %, THD of at most 1.92 % and start-up peaks of 259 to 312 mVpp; in the second attempt 70009 fell into the clipped mode and 70001, 70008 and 70011 passed 3 % THD. The mismatch of tt_sample_19 lies within the step limit's tolerance of its row and has not been judged again at 2.5 ns (miss:step_convergence).
 
 tuning.sp gives the following bias spans. A bias holds where phase, mismatch, THD, swing, start-up and supply current all meet their rows, and a figure that is no finite number misses its row. bias_span is the ratio of the largest to the smallest bias of the widest run of neighbouring grid points that all hold, so a bias that fails between two that hold splits the span (2.5 and 10 uA holding with 5 uA failing give 1, not 4), and it is 0 where no bias holds.
 
@@ -892,7 +892,7 @@ tuning.sp gives the following bias spans. A bias holds where phase, mismatch, TH
      - 1.7388 MHz, THD 5.14 %
      - 2
 
-The supply current stays at 126.3 to 161.6 uA at every bias. At ff_cold and 10 uA the ring regulates at 528 mVpp with 5.14 % THD, since the control devices cannot pull R1/R2 under the threshold there, so the stretch row's 4 holds at tt and ss_hot (miss:bias_tuning_schematic). These are figures of ``signoff run`` on commit 859ed0c. powerdown.sp gives 0.312, 0.257 and 0.383 nA at tt, ss_hot and ff_cold in the same run (0.248, 0.202 and 0.252 nA before the third attempt's devices), against the 100 nA row, and 0.203 nA at ff, 85 C, 1.98 V (``make crossings`` on the same commit). The block's operating point with en low gives 0.09, 0.09 and 0.11 nA at the same corners (``make block`` on the same commit, section 8), under a third of powerdown.sp's figures; the cause of that difference has not been found (miss:leakage_op_against_powerdown). With en falling in 1 or 10 ns the time step stalled in the fall on the schematics of commit 4ee5233, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).
+The supply current stays at 126.3 to 161.6 uA at every bias. At ff_cold and 10 uA the ring regulates at 528 mVpp with 5.14 % THD, since the control devices cannot pull R1/R2 under the threshold there, so the stretch row's 4 holds on the schematic at tt and ss_hot (miss:bias_tuning_schematic). With the drawn cells extracted, 10 uA at tt loses regulation and fails THD. These are figures of ``signoff run`` on commit 859ed0c. powerdown.sp gives 0.312, 0.257 and 0.383 nA at tt, ss_hot and ff_cold in the same run (0.248, 0.202 and 0.252 nA before the third attempt's devices), against the 100 nA row, and 0.203 nA at ff, 85 C, 1.98 V (``make crossings`` on the same commit). The block's operating point with en low gives 0.09, 0.09 and 0.11 nA at the same corners (``make block`` on the same commit, section 8), under a third of powerdown.sp's figures; the cause of that difference has not been found (miss:leakage_op_against_powerdown). With en falling in 1 or 10 ns the time step stalled in the fall on the schematics of commit 4ee5233, so the bench lets en fall over 1 us (miss:powerdown_fast_edge).
 
 
 10. Bench budget and step limit
